@@ -1,0 +1,114 @@
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} holds a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows and header differ in width")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    if np.any(np.diff(columns[header[0].lower()]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: columns[name.lower()] for name in [header[0], *names]}
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level in one sense, by linear interpolation."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("a waveform needs two or more points, as many times as values")
+    above = value >= level
+    index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def cycle_counts(fast_edges, slow_edges):
+    """Rising edges of the fast clock in each interval between consecutive slow-clock edges."""
+    fast_edges = np.asarray(fast_edges, float)
+    return [int(np.count_nonzero((fast_edges >= start) & (fast_edges < stop)))
+            for start, stop in zip(slow_edges[:-1], slow_edges[1:])]
+
+
+def pair_edges(ref_edges, div_edges):
+    """For each reference edge, the divided edge nearest to it, as (t_ref, t_div)."""
+    div_edges = np.asarray(div_edges, float)
+    if div_edges.size == 0 or len(ref_edges) == 0:
+        raise MeasureError("no edges to pair")
+    pairs = []
+    for t_ref in ref_edges:
+        nearest = div_edges[np.argmin(np.abs(div_edges - t_ref))]
+        pairs.append((float(t_ref), float(nearest)))
+    return pairs
+
+
+def phase_errors(ref_edges, div_edges):
+    """t_div - t_ref for each reference edge; positive while the reference leads."""
+    return [t_div - t_ref for t_ref, t_div in pair_edges(ref_edges, div_edges)]
+
+
+def sign_errors(ref_edges, div_edges, ref_period, deadband=0.0):
+    """Cycles whose divided period moves the wrong way for the phase error at their start.
+
+    A reference that leads (t_div > t_ref) needs a shorter divided period, so a cycle is
+    wrong when the error and (ref_period - divided period) differ in sign. Errors within
+    the deadband are not judged.
+    """
+    pairs = pair_edges(ref_edges, div_edges)
+    wrong, judged = 0, 0
+    for (t_ref, t_div), (_, t_next) in zip(pairs[:-1], pairs[1:]):
+        error = t_div - t_ref
+        if abs(error) <= deadband:
+            continue
+        judged += 1
+        speedup = ref_period - (t_next - t_div)
+        if speedup == 0 or math.copysign(1, speedup) != math.copysign(1, error):
+            wrong += 1
+    return wrong, judged
+
+
+def lock_verdict(ref_edges, div_edges, ref_period, window, max_error, max_ppm):
+    """Whether the last `window` reference cycles stay within max_error of their mean phase
+    error and their mean divided period lies within max_ppm of the reference period."""
+    errors = np.array(phase_errors(ref_edges, div_edges))
+    if errors.size < window + 1:
+        raise MeasureError(f"only {errors.size} paired edges, {window + 1} needed")
+    last = errors[-(window + 1):]
+    wander = float(np.max(np.abs(last - np.mean(last))))
+    pairs = pair_edges(ref_edges, div_edges)[-(window + 1):]
+    period = (pairs[-1][1] - pairs[0][1]) / window
+    ppm = (period - ref_period) / ref_period * 1e6
+    return {"locked": int(wander <= max_error and abs(ppm) <= max_ppm), "wander": wander,
+            "ppm": ppm, "mean_error": float(np.mean(last))}
+
+
+def average(time, value, start, stop):
+    """Time average of a sampled waveform from start to stop (trapezoidal)."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the run")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))
