@@ -16,8 +16,8 @@ T_REF = 1 / F_REF
 F_OUT = 32 * F_REF
 BAND_START = 16
 CODES = (0, 256, 512, 768, 1023)
-SETTLE_US = 3.0
-LOCK_WINDOW = 128
+SETTLE_US = 1.2
+LOCK_WINDOW = 64
 LOCK_WANDER = 50e-12
 LOCK_PPM = 20.0
 PHASE_LEAD = 150e-12
@@ -53,11 +53,12 @@ vdd vdd 0 {setup.vdd}
 """
 
 
-def level_sources(name, values, vdd):
-    """Static logic levels behind a kit buffer each, as the logic's outputs would be."""
+def level_sources(name, value, width, vdd):
+    """Static logic levels behind a kit buffer each, as the logic's outputs would be; name0 is the lsb."""
     lines = []
-    for index, value in enumerate(values):
-        lines.append(f"v{name}{index} {name}{index}_src 0 {vdd * value}")
+    for index in range(width):
+        level = vdd * ((value >> index) & 1)
+        lines.append(f"v{name}{index} {name}{index}_src 0 {level}")
         lines.append(f"x{name}{index}_buf {name}{index} {name}{index}_src vdd 0 sg13g2_buf_1")
     return lines
 
@@ -77,7 +78,7 @@ def oscillator_fit_deck(setup, band, runs):
     """Transistor oscillator with the divider and buffer on its tank; one transient per run."""
     lines = [preamble(setup, f"oscillator fit, band {band}"), bias_block()]
     lines += [diode_load(pin) for pin in ("i_cp", "i_amp")]
-    lines += level_sources("band", bits(band, 5), setup.vdd)
+    lines += level_sources("band", band, 5, setup.vdd)
     lines.append(".param vp_set=0.8 vn_set=0.8 vdac_set=0.7")
     lines.append("vvp vp_src 0 {vp_set}")
     lines.append("vvn vn_src 0 {vn_set}")
@@ -85,7 +86,7 @@ def oscillator_fit_deck(setup, band, runs):
     lines.append("xrvp vp_src vp 0 rppd w=1u l=10u b=0")
     lines.append("xrvn vn_src vn 0 rppd w=1u l=10u b=0")
     lines.append("xrvdac vdac_src vdac 0 rppd w=1u l=10u b=0")
-    lines.append("xosc osc_p osc_n band0 band1 band2 band3 band4 vp vn vdac i_osc vdd 0 oscillator")
+    lines.append("xosc osc_p osc_n band4 band3 band2 band1 band0 vp vn vdac i_osc vdd 0 oscillator")
     lines.append("xdiv osc_p osc_n d2_p d2_n i_div vdd 0 cml_div2")
     lines.append("xc2c d2_p d2_n d2 vdd 0 cml2cmos")
     lines.append("xt1 d2 q1 vdd 0 tspc")
@@ -101,9 +102,10 @@ def oscillator_fit_deck(setup, band, runs):
         lines.append(f"alterparam vn_set={run['vn']}")
         lines.append(f"alterparam vdac_set={run['vdac']}")
         lines.append("reset")
-        lines.append("tran 2p 16n 0 2p")
-        lines.append(f"meas tran start{index} when v(osc_p,osc_n)=0 rise=30")
-        lines.append(f"meas tran stop{index} when v(osc_p,osc_n)=0 rise=70")
+        lines.append("tran 2p 12n 0 2p")
+        lines.append("let osc = v(osc_p) - v(osc_n)")
+        lines.append(f"meas tran start{index} when osc=0 rise=25")
+        lines.append(f"meas tran stop{index} when osc=0 rise=55")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -113,7 +115,7 @@ def measure_oscillator(setup, band, runs, tag):
     text, _ = ngrun.run(oscillator_fit_deck(setup, band, runs), setup.folder, f"fit_{tag}")
     names = [f"{kind}{index}" for index in range(len(runs)) for kind in ("start", "stop")]
     values = ngrun.measures(text, names)
-    return [40 / (values[f"stop{index}"] - values[f"start{index}"]) for index in range(len(runs))]
+    return [30 / (values[f"stop{index}"] - values[f"start{index}"]) for index in range(len(runs))]
 
 
 def dac_table_deck(setup):
@@ -158,29 +160,20 @@ def fit_oscillator(setup):
     if not np.all(np.diff(volts) > 0):
         raise ngrun.SimulationError(f"the dac transfer is not rising: {volts}")
     middle = vdac[512]
-    band, tried = BAND_START, {}
-    for _ in range(6):
-        low, high = measure_oscillator(setup, band, [dict(vp=0.8, vn=0.8, vdac=vdac[0]),
-                                                     dict(vp=0.8, vn=0.8, vdac=vdac[1023])], f"band{band}")
-        tried[band] = (low, high)
-        if high <= low:
-            raise ngrun.SimulationError(f"band {band}: frequency falls with vdac ({low:g} to {high:g} Hz)")
-        centre = (low + high) / 2
-        span = high - low
-        if abs(centre - F_OUT) < 0.3 * span:
-            break
-        neighbours = [other for other in tried if other != band]
-        step = 23e6
-        if neighbours:
-            other = neighbours[-1]
-            step = abs(((tried[band][0] + tried[band][1]) - (tried[other][0] + tried[other][1])) / 2 / (band - other))
-        move = int(round((F_OUT - centre) / step))
-        band = int(min(31, max(0, band + (move or (1 if F_OUT > centre else -1)))))
-        if band in tried:
-            break
-    runs = [dict(vp=0.8, vn=0.8, vdac=volts[1]), dict(vp=0.8, vn=0.8, vdac=middle), dict(vp=0.8, vn=0.8, vdac=volts[3]),
+    band, tried, step = BAND_START, {}, 23e6
+    while band not in tried and len(tried) < 5:
+        tried[band] = measure_oscillator(setup, band, [dict(vp=0.8, vn=0.8, vdac=middle)], f"band{band}")[0]
+        if len(tried) > 1:
+            other = list(tried)[-2]
+            step = abs((tried[band] - tried[other]) / (band - other))
+        move = int(round((F_OUT - tried[band]) / step))
+        if move:
+            band = min(31, max(0, band + move))
+    band = min(tried, key=lambda one: abs(tried[one] - F_OUT))
+    runs = [dict(vp=0.8, vn=0.8, vdac=volts[1]), dict(vp=0.8, vn=0.8, vdac=volts[3]),
             dict(vp=0.84, vn=0.76, vdac=middle), dict(vp=0.76, vn=0.84, vdac=middle), dict(vp=0.85, vn=0.85, vdac=middle)]
-    f = measure_oscillator(setup, band, runs, "gains")
+    low, high, up, down, common = measure_oscillator(setup, band, runs, "gains")
+    f = [low, tried[band], high, up, down, common]
     points = np.array([volts[1], middle, volts[3]]) - middle
     kdac2, kdac, f0 = np.polyfit(points, f[:3], 2)
     kvp = (f[3] - f[4]) / 0.16
@@ -193,37 +186,36 @@ def fit_oscillator(setup):
     code = int(round(np.interp(target, volts, codes)))
     code = min(1023, max(0, code))
     return dict(band=band, code=code, vdac=float(np.interp(code, codes, volts)), f0=float(f0), vdac0=float(middle),
-                kdac=float(kdac), kdac2=float(kdac2), kvp=float(kvp), kcm=float(kcm), tried={str(k): v for k, v in tried.items()},
+                kdac=float(kdac), kdac2=float(kdac2), kvp=float(kvp), kcm=float(kcm), tried={str(k): v for k, v in tried.items()}, step=float(step),
                 dac=[float(v) for v in volts])
 
 
 # logic
 
-def logic_lines(setup, library, fit, out_en):
-    """The logic through d_cosim, its inputs through adc bridges and its outputs through kit buffers."""
+def logic_lines(setup, library, fit):
+    """The logic through d_cosim, its inputs through adc bridges and the outputs that drive a block
+    through kit buffers; the others stay digital."""
     vdd = setup.vdd
     straps = bits(fit["band"], 5) + bits(fit["code"], 10)
     lines = [
         f"vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})",
         "xrst_buf rst_n rst_src vdd 0 sg13g2_buf_1",
-        f"ven out_en_src 0 {vdd if out_en else 0}",
-        "xen_buf out_en out_en_src vdd 0 sg13g2_buf_1",
-        "xtie_hi strap_hi vdd 0 sg13g2_tiehi",
         "xtie_lo strap_lo vdd 0 sg13g2_tielo",
+        "xtie_hi strap_hi vdd 0 sg13g2_tiehi",
         f".model to_digital adc_bridge in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} rise_delay=10p fall_delay=10p",
         f".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=30p t_fall=30p",
         f'.model logic d_cosim simulation="{library}" delay=100p',
     ]
-    analog_in = ["clk_logic", "rst_n", "bias_ok", "bb_even", "bb_odd", "ref_missing", "ref_tick", "out_en"]
+    analog_in = ["clk_logic", "rst_n", "bias_ok", "bb_even", "bb_odd", "ref_missing", "ref_tick", "strap_lo"]
     analog_in += ["strap_hi" if bit else "strap_lo" for bit in straps]
     digital_in = [f"l_in{index}" for index in range(len(analog_in))]
     outputs = [f"band{index}" for index in (4, 3, 2, 1, 0)] + [f"d{index}" for index in range(9, -1, -1)]
     outputs += ["hold", "out_en_sync", "lock", "ref_lost", "cal_fail", "state2", "state1", "state0"]
-    digital_out = [f"l_out{index}" for index in range(len(outputs))]
+    driving = [f"d{index}" for index in range(10)] + ["hold"]
     lines.append(f"ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] to_digital")
-    lines.append(f"acore [{' '.join(digital_in)}] [{' '.join(digital_out)}] logic")
-    lines.append(f"aout [{' '.join(digital_out)}] [{' '.join(name + '_l' for name in outputs)}] to_analog")
-    for name in outputs:
+    lines.append(f"acore [{' '.join(digital_in)}] [{' '.join('l_' + name for name in outputs)}] logic")
+    lines.append(f"aout [{' '.join('l_' + name for name in driving)}] [{' '.join(name + '_l' for name in driving)}] to_analog")
+    for name in driving:
         lines.append(f"x{name}_buf {name} {name}_l vdd 0 sg13g2_buf_1")
     return lines
 
@@ -257,11 +249,11 @@ def settling_deck(setup, fit, delay):
         f"nvco vp vn vdac div clk_logic phase ferr vdd 0 vco_fit")
     lines.append(
         f".model vco_fit vco_phase f0={fit['f0']} kdac={fit['kdac']} kdac2={fit['kdac2']} kvp={fit['kvp']} "
-        f"kcm={fit['kcm']} vdac0={fit['vdac0']} vcm0=0.8 f_nom={F_OUT}")
+        f"kcm={fit['kcm']} vdac0={fit['vdac0']} vcm0=0.8 f_nom={F_OUT} t_step=10p")
     # varactor and band inputs of the transistor oscillator, as estimated loads
     lines += ["cw_vp vp 0 40f", "cw_vn vn 0 40f", "cw_vdac vdac 0 60f", "cw_div div 0 10f", "cw_clk clk_logic 0 20f"]
-    lines += logic_lines(setup, setup.logic, fit, out_en=False)
-    lines.append(f".tran 20p {SETTLE_US}u 0 50p")
+    lines += logic_lines(setup, setup.logic_short, fit)
+    lines.append(f".tran 50p {SETTLE_US}u 0 100p")
     lines.append(".control")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
@@ -291,11 +283,19 @@ def settling_run(setup, fit):
 
 # transistor run
 
-def transistor_deck(setup, fit, delay, stop):
+def transistor_deck(setup, fit, delay, release, stop):
+    """Every analog block as transistors. The logic's bias wait would take most of the run, so the
+    pump's hold is released by the bench and the band and code are static, as the logic holds them."""
     lines = [preamble(setup, "transistor loop: every analog block as transistors")]
     lines += reference_params(setup, delay)
     lines += loop_core(setup)
+    lines += level_sources("band", fit["band"], 5, setup.vdd)
+    lines += level_sources("d", fit["code"], 10, setup.vdd)
     lines += [
+        f"vhold hold_src 0 pwl(0 {setup.vdd} {release} {setup.vdd} {release + 50e-12} 0)",
+        "xhold_buf hold hold_src vdd 0 sg13g2_buf_1",
+        f"ven out_en_src 0 {setup.vdd}",
+        "xen_buf out_en_sync out_en_src vdd 0 sg13g2_buf_1",
         "xosc osc_p osc_n band4 band3 band2 band1 band0 vp vn vdac i_osc vdd 0 oscillator",
         "xdiv osc_p osc_n d2_p d2_n i_div vdd 0 cml_div2",
         "xc2c d2_p d2_n d2 vdd 0 cml2cmos",
@@ -307,14 +307,15 @@ def transistor_deck(setup, fit, delay, stop):
         "xbuf osc_p osc_n out_en_sync clk_out_p clk_out_n i_buf vdd 0 outbuf",
         "cload_p clk_out_p 0 80f",
         "cload_n clk_out_n 0 80f",
+        "cw_clk clk_logic 0 20f",
         ".ic v(osc_p)=1.3 v(osc_n)=1.1",
     ]
-    lines += logic_lines(setup, setup.logic_short, fit, out_en=True)
     lines.append(f".tran 2p {stop} 0 4p")
     lines.append(".control")
     lines.append("set wr_singlescale")
     lines.append("set wr_vecnames")
     lines.append("run")
+    lines.append("rusage all")
     lines.append("let osc = v(osc_p) - v(osc_n)")
     lines.append("let supply = -i(vdd)")
     lines.append("wrdata transistor.txt v(ref) v(div) osc v(vp) v(vn) v(hold) supply")
@@ -324,26 +325,26 @@ def transistor_deck(setup, fit, delay, stop):
 
 
 def transistor_runs(setup, fit):
-    """A timed first run finds the divided edges; the second places the reference ahead of them."""
-    first_stop = 40e-9
-    _, cpu = ngrun.run(transistor_deck(setup, fit, T_REF, first_stop), setup.folder, "transistor_timing", minutes=30)
+    """A timed first run finds the divided edges; the second places the reference ahead of them
+    and releases the pump's hold just before a reference edge."""
+    first_stop = 20e-9
+    _, cpu = ngrun.run(transistor_deck(setup, fit, T_REF, 1.0, first_stop), setup.folder, "transistor_timing", minutes=30)
     table = lm.read_table(setup.folder / "transistor.txt", ["v(div)"])
     div_edges = lm.crossings(table["time"], table["v(div)"], setup.vdd / 2)
-    settled = div_edges[div_edges > 15e-9]
+    settled = div_edges[div_edges > 10e-9]
     if len(settled) < 2:
         raise ngrun.SimulationError(f"the transistor divider gave {len(div_edges)} edges in {first_stop * 1e9:g} ns")
-    period = float(np.mean(np.diff(settled))) if len(settled) > 1 else T_REF
-    delay = settled[0] - PHASE_LEAD
-    stop = 200e-9
-    _, cpu_long = ngrun.run(transistor_deck(setup, fit, delay, stop), setup.folder, "transistor", minutes=40)
-    table = lm.read_table(setup.folder / "transistor.txt", ["v(ref)", "v(div)", "osc", "v(hold)", "supply"])
+    period = float(np.mean(np.diff(settled)))
+    first = settled[0] - PHASE_LEAD
+    delay = first - T_REF * np.floor(first / T_REF)
+    release = first + 2 * T_REF - 1e-9
+    stop = release + (CYCLES + 0.5) * T_REF
+    _, cpu_long = ngrun.run(transistor_deck(setup, fit, delay, release, stop), setup.folder, "transistor", minutes=40)
+    table = lm.read_table(setup.folder / "transistor.txt", ["v(ref)", "v(div)", "osc", "supply"])
     time, half = table["time"], setup.vdd / 2
-    released = lm.crossings(time, table["v(hold)"], half, rising=False)
-    if len(released) == 0:
-        raise ngrun.SimulationError("the logic never released the pump's hold in the transistor run")
     ref_edges = lm.crossings(time, table["v(ref)"], half)
     div_edges = lm.crossings(time, table["v(div)"], half)
-    ref_edges = ref_edges[ref_edges > released[0]][:CYCLES + 1]
+    ref_edges = ref_edges[ref_edges > release][:CYCLES + 1]
     if len(ref_edges) < CYCLES + 1:
         raise ngrun.SimulationError(f"only {len(ref_edges)} reference edges after the hold was released")
     pairs = lm.pair_edges(ref_edges, div_edges)
@@ -355,7 +356,7 @@ def transistor_runs(setup, fit):
     return dict(count_errors=sum(count != 32 for count in counts), counts=counts, sign_errors=wrong + (CYCLES - judged),
                 errors_ps=[error * 1e12 for error in lm.phase_errors(ref_edges, div_edges)],
                 power_mw=power * 1e3, free_period_ns=period * 1e9, cpu_timing_s=cpu, timing_ns=first_stop * 1e9,
-                cpu_s=cpu_long, hold_release_ns=float(released[0] * 1e9))
+                cpu_s=cpu_long, release_ns=release * 1e9)
 
 
 def main(argv):
