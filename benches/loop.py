@@ -21,6 +21,7 @@ LOCK_WINDOW = 64
 LOCK_WANDER = 50e-12
 LOCK_PPM = 20.0
 PHASE_LEAD = 150e-12
+SETTLE_LEAD = 200e-12
 CYCLES = 10
 
 
@@ -33,11 +34,11 @@ class Setup:
         self.corner = environment.get("SIGNOFF_CORNER", "tt")
         self.vdd = float(environment["SIGNOFF_VDD"])
         self.temp = float(environment["SIGNOFF_TEMP"])
-        self.logic = ROOT / "build/logic/pacholt_cosim.so"
+        # the logic is built with a bias wait of 2 cycles instead of 64, which saves 0.8 us of
+        # simulated time a run and changes nothing else
         self.logic_short = ROOT / "build/logic/pacholt_cosim_short_wait.so"
-        for path in (self.logic, self.logic_short):
-            if not path.exists():
-                raise ngrun.SimulationError(f"{path} is missing: run make build")
+        if not self.logic_short.exists():
+            raise ngrun.SimulationError(f"{self.logic_short} is missing: run make build")
 
 
 def bits(value, width):
@@ -204,7 +205,7 @@ def logic_lines(setup, library, fit):
         "xtie_hi strap_hi vdd 0 sg13g2_tiehi",
         f".model to_digital adc_bridge in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} rise_delay=10p fall_delay=10p",
         f".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=30p t_fall=30p",
-        f'.model logic d_cosim simulation="{library}" delay=100p',
+        f'.model logic d_cosim simulation="./{library.name}" delay=100p',
     ]
     analog_in = ["clk_logic", "rst_n", "bias_ok", "bb_even", "bb_odd", "ref_missing", "ref_tick", "strap_lo"]
     analog_in += ["strap_hi" if bit else "strap_lo" for bit in straps]
@@ -265,9 +266,17 @@ def settling_deck(setup, fit, delay):
     return "\n".join(lines) + "\n"
 
 
+def link_library(setup, library):
+    # ngspice may lower the case of a model path, so the library is reached through a link here
+    place = setup.folder / library.name
+    place.unlink(missing_ok=True)
+    place.symlink_to(library)
+
+
 def settling_run(setup, fit):
-    # the first divided edge sits at phi0 = 0, one divided period in; the reference leads it by 0.5 ns
-    delay = T_REF - 0.5e-9
+    link_library(setup, setup.logic_short)
+    # divided edges sit at whole reference periods (phi0 = 0), and the reference leads them
+    delay = T_REF - SETTLE_LEAD
     _, cpu = ngrun.run(settling_deck(setup, fit, delay), setup.folder, "settle", minutes=30)
     table = lm.read_table(setup.folder / "settle.txt", ["v(ref)", "v(div)", "v(hold)"])
     time = table["time"]

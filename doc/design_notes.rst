@@ -1,0 +1,172 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and its fix. Figures come from the
+schematic runs named in each block's testbench unless a note says otherwise.
+
+bias
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - bias_ok stayed low at the fast corner
+     - the 0.5/20 um pull-down sank the whole 5.9 uA sense current at -40 C
+     - pull-down lengthened to 40 um
+   * - DC checks of the bias testbench read a dead core
+     - the operating point is taken at t = 0 of a ramped supply (0 V)
+     - supply held flat before those checks
+
+dac
+---
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - vref_hi follower offset of 67 mV and steps up to 4 LSB
+     - a plain NMOS pair had only 10 mV of headroom at a 1.1 V input
+     - NMOS level-shift followers on both inputs
+   * - follower output resistance of 45/35 ohm (tt) and 86/58 ohm (slow)
+     - NMOS at low drain voltage and the output PMOS near triode at 0.1 V
+     - folded-cascode first stages with weak-inversion devices (2.8 to 12.8 ohm)
+   * - minor carries about -0.28 LSB
+     - a 37 ohm switch in series with a 60 kohm leg
+     - one unit of every 2R leg shortened by the mean switch resistance
+   * - open: 0.72 LSB overshoot of a mid-scale step at the slow corner
+     - reduced phase margin of the reference followers (loop gain not yet simulated)
+     - none yet
+   * - open: bias and dac draw 0.71 mW at tt against 0.7 mW in the power budget
+     - 60 uA output stages in both reference followers
+     - none yet
+
+chargepump and propfilter
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - sink-control amplifier could not reach the sink gate
+     - the sink gate sits at 0.29 to 0.34 V in weak inversion, which put the amplifier's input
+       pair in triode
+     - NMOS follower level shift and a Miller capacitor around follower and sink
+   * - Icp of 196 uA instead of 210 uA
+     - the first current reference held 0.24 V across its resistor and its input pair was in
+       triode
+     - reference moved to 2/3 of VDD with an NMOS-input amplifier driving the PMOS master
+   * - PMOS steering switch dropped 0.107 V
+     - 8 um switch
+     - widened to 12 um (about 50 mV)
+   * - dn steering reached only 0.35 V within a 120 ps pulse
+     - kit NOR2, NAND2 and buffer took 90 to 130 ps
+     - one custom NAND/NOR stage a steering line
+   * - open: at the slow corner the charge per cycle grows about twice as fast as the pulse
+       width (2.2 times tt at 10 ps)
+     - steering edges and the discharge of the diodes' source nodes take most of a 120 ps
+       reset pulse
+     - a 150 ps reset pulse brought it to 1.26 times at 10 ps in a trial; not yet adopted
+   * - open: at the slow corner with both outputs at 0.94 V the source falls 45 %
+     - 0.15 V of source headroom at 1.14 V
+     - none yet
+   * - open: with the outputs 0.29 V apart the sinks differ by up to 29 % from their sources
+     - weak-inversion sinks with strong drain-induced barrier lowering
+     - none yet
+   * - the pump's gain changed by 20 % in a testbench
+     - two pumps shared one set of input drivers, so the steering edges were slower
+     - each pump has its own drivers, and the detector must give edges like a kit inv_4
+
+outbuf
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - AND swing only +-0.2 V
+     - the gate's tail node sat at 0.15 to 0.25 V because the top devices needed a large Vgs
+     - wider devices and a 0.6 V clock swing
+   * - duty 46.7 to 48.3 %
+     - unequal gate paths and drain loads
+     - both paths driven from the retimed enable pair, dummy drains on the unused side
+   * - runt pulses down to 10 % of a period
+     - the second latch's output (1.2 kohm into 70 fF) was still moving when the clock rose
+     - second latch at 600 ohm and 1 mA, 8 um enable devices in the gate
+   * - first latch leaked in hold
+     - a +-0.4 V clock left 70 uA in the track pair
+     - clock swing of +-0.5 to 0.6 V
+   * - open: a 1 to 2 ps window of enable phase still gives a 57.5 ps pulse (28.8 % of a
+       period) at tt
+     - the first latch regenerates at 15 to 25 ps an e-fold against about 50 ps available
+     - none yet; the gate_pulse row stays pending
+
+logic
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the cosimulation vectors could not carry the register port
+     - the library built by vlnggen shifts a 32-bit integer, so a vector holds at most 32 bits
+     - the wrapper carries the straps and leaves the register port idle; Ki is a build parameter
+       there
+   * - vlnggen wrote a library named .so
+     - it names the output after the first .v file, and the sources are .sv
+     - the make rule renames it
+   * - a failed vlnggen build exited 0
+     - ngspice returns 0 from the script
+     - the make rule tests that the library exists
+
+model
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the excess phase floated to 20 rad at t = 0 and then restarted
+     - ngspice's transient operating point does not set analysis("static")
+     - the phase node is held by 1 S at t = 0 and integrates once time has advanced
+   * - the compiled model was built for the host processor
+     - openvaf defaults to --target_cpu native
+     - the build passes --target_cpu generic
+   * - divided edges read from 20 ps samples were off by up to 1.8 ps
+     - a few fF of load hold less charge than the truncation control's tolerance, so it never saw
+       the edges
+     - $bound_step holds the step near each edge and lets it jump between edges
+
+loop
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - 0.3 us of the settling run took 6 minutes
+     - about 700 PSP and rppd instances cost 5 ms an iteration, and the model's step bound of
+       4 ps near every edge gave 350 time points a reference cycle
+     - step bound of 10 ps near edges, maximum step 100 ps, and only the logic outputs that
+       drive a block pass through kit buffers
