@@ -16,10 +16,12 @@ T_REF = 1 / F_REF
 F_OUT = 32 * F_REF
 BAND_START = 16
 CODES = (0, 256, 512, 768, 1023)
-SETTLE_US = 1.2
+CARRIES = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (127, 128), (131, 132), (255, 256),
+           (511, 512), (1022, 1023))
+SETTLE_US = 0.9
 LOCK_WINDOW = 64
 LOCK_WANDER = 50e-12
-LOCK_PPM = 20.0
+LOCK_PPM = 50.0
 PHASE_LEAD = 150e-12
 SETTLE_LEAD = 200e-12
 CYCLES = 10
@@ -129,7 +131,7 @@ def dac_table_deck(setup):
     lines.append("xdac d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vref_lo vref_hi vdac vdd 0 dac")
     lines.append("cvdac_load vdac 0 100f")
     lines.append(".control")
-    for code in CODES:
+    for code in dac_codes():
         for index in range(10):
             lines.append(f"alterparam b{index}={(code >> index) & 1}")
         lines.append("reset")
@@ -140,10 +142,21 @@ def dac_table_deck(setup):
     return "\n".join(lines) + "\n"
 
 
+def dac_codes():
+    return sorted(set(CODES) | {code for pair in CARRIES for code in pair})
+
+
+def carry_steps(table):
+    """Steps of the carries in LSB of the whole span; (smallest, largest)."""
+    lsb = (table[1023] - table[0]) / 1023
+    steps = [(table[high] - table[low]) / lsb for low, high in CARRIES]
+    return min(steps), max(steps)
+
+
 def dac_table(setup):
     ngrun.run(dac_table_deck(setup), setup.folder, "dac_table")
     table = {}
-    for code in CODES:
+    for code in dac_codes():
         path = setup.folder / f"vdac_{code}.txt"
         try:
             words = path.read_text().replace("=", " ").split()
@@ -179,6 +192,8 @@ def fit_oscillator(setup):
     kdac2, kdac, f0 = np.polyfit(points, f[:3], 2)
     kvp = (f[3] - f[4]) / 0.16
     kcm = (f[5] - f[1]) / 0.05
+    vp_slope = kvp + kcm / 2
+    vn_slope = kcm / 2 - kvp
     if kvp <= 0 or kdac <= 0:
         raise ngrun.SimulationError(f"an oscillator gain has the wrong sign: kvp {kvp:g}, kdac {kdac:g}")
     roots = np.roots([kdac2, kdac, f0 - F_OUT]) if abs(kdac2) > 0 else np.array([(F_OUT - f0) / kdac])
@@ -186,7 +201,9 @@ def fit_oscillator(setup):
     target = middle + min(roots, key=abs)
     code = int(round(np.interp(target, volts, codes)))
     code = min(1023, max(0, code))
-    return dict(band=band, code=code, vdac=float(np.interp(code, codes, volts)), f0=float(f0), vdac0=float(middle),
+    low_step, high_step = carry_steps(vdac)
+    return dict(band=band, code=code, vp_slope=float(vp_slope), vn_slope=float(vn_slope), carry_min=low_step,
+                carry_max=high_step, vdac=float(np.interp(code, codes, volts)), f0=float(f0), vdac0=float(middle),
                 kdac=float(kdac), kdac2=float(kdac2), kvp=float(kvp), kcm=float(kcm), tried={str(k): v for k, v in tried.items()}, step=float(step),
                 dac=[float(v) for v in volts])
 
@@ -386,6 +403,11 @@ def main(argv):
         "preset_code": fit["code"],
         "kvp_mhz_per_v": fit["kvp"] * 1e-6,
         "kdac_mhz_per_v": fit["kdac"] * 1e-6,
+        "vp_slope_mhz_per_v": fit["vp_slope"] * 1e-6,
+        "vn_slope_mhz_per_v": fit["vn_slope"] * 1e-6,
+        "vn_to_vp_slope_pct": -100 * fit["vn_slope"] / fit["vp_slope"],
+        "dac_carry_min_lsb": fit["carry_min"],
+        "dac_carry_max_lsb": fit["carry_max"],
         "transistor_cpu_min_per_us": transistor["cpu_timing_s"] / 60 / (transistor["timing_ns"] * 1e-3),
         "settle_cpu_s": settle["cpu_s"],
     }
