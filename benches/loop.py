@@ -126,9 +126,9 @@ def dac_table_deck(setup):
     lines += [diode_load(pin) for pin in ("i_osc", "i_div", "i_buf", "i_cp", "i_amp")]
     for index in range(10):
         lines.append(f".param b{index}=0")
-        lines.append(f"vd{index} d{index}_src 0 {{b{index}*{setup.vdd}}}")
-        lines.append(f"xd{index}_buf d{index} d{index}_src vdd 0 sg13g2_buf_1")
-    lines.append("xdac d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vref_lo vref_hi vdac vdd 0 dac")
+        lines.append(f"vdac{index} dac{index}_src 0 {{b{index}*{setup.vdd}}}")
+        lines.append(f"xdac{index}_buf dac{index} dac{index}_src vdd 0 sg13g2_buf_1")
+    lines.append("xdac dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vref_lo vref_hi vdac vdd 0 dac")
     lines.append("cvdac_load vdac 0 100f")
     lines.append(".control")
     for code in dac_codes():
@@ -227,9 +227,9 @@ def logic_lines(setup, library, fit):
     analog_in = ["clk_logic", "rst_n", "bias_ok", "bb_even", "bb_odd", "ref_missing", "ref_tick", "strap_lo"]
     analog_in += ["strap_hi" if bit else "strap_lo" for bit in straps]
     digital_in = [f"l_in{index}" for index in range(len(analog_in))]
-    outputs = [f"band{index}" for index in (4, 3, 2, 1, 0)] + [f"d{index}" for index in range(9, -1, -1)]
+    outputs = [f"band{index}" for index in (4, 3, 2, 1, 0)] + [f"dac{index}" for index in range(9, -1, -1)]
     outputs += ["hold", "out_en_sync", "lock", "ref_lost", "cal_fail", "state2", "state1", "state0"]
-    driving = [f"d{index}" for index in range(10)] + ["hold"]
+    driving = [f"dac{index}" for index in range(10)] + ["hold"]
     lines.append(f"ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] to_digital")
     lines.append(f"acore [{' '.join(digital_in)}] [{' '.join('l_' + name for name in outputs)}] logic")
     lines.append(f"aout [{' '.join('l_' + name for name in driving)}] [{' '.join(name + '_l' for name in driving)}] to_analog")
@@ -247,7 +247,7 @@ def loop_core(setup):
         "xpfd ref_in div ref up upb dn dnb ref_missing vdd 0 pfd",
         "xcp up upb dn dnb ref_missing hold vp vn i_cp vdd 0 chargepump",
         "xpf vp vn vcm i_amp vdd 0 propfilter",
-        "xdac d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vref_lo vref_hi vdac vdd 0 dac",
+        "xdac dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vref_lo vref_hi vdac vdd 0 dac",
         "xsmp up dn ref div clk_logic bb_even bb_odd ref_tick vdd 0 sampler",
     ]
 
@@ -316,7 +316,7 @@ def transistor_deck(setup, fit, delay, release, stop):
     lines += reference_params(setup, delay)
     lines += loop_core(setup)
     lines += level_sources("band", fit["band"], 5, setup.vdd)
-    lines += level_sources("d", fit["code"], 10, setup.vdd)
+    lines += level_sources("dac", fit["code"], 10, setup.vdd)
     lines += [
         f"vhold hold_src 0 pwl(0 {setup.vdd} {release} {setup.vdd} {release + 50e-12} 0)",
         "xhold_buf hold hold_src vdd 0 sg13g2_buf_1",
@@ -354,10 +354,12 @@ def transistor_runs(setup, fit):
     """A timed first run finds the divided edges; the second places the reference ahead of them
     and releases the pump's hold just before a reference edge."""
     first_stop = 20e-9
-    _, cpu = ngrun.run(transistor_deck(setup, fit, T_REF, 1.0, first_stop), setup.folder, "transistor_timing", minutes=30)
+    # the reference's edges stay off whole nanoseconds, where they met a time step too small at slow
+    _, cpu = ngrun.run(transistor_deck(setup, fit, 0.5 * T_REF + 0.37e-9, 1.0, first_stop), setup.folder,
+                       "transistor_timing", minutes=30)
     table = lm.read_table(setup.folder / "transistor.txt", ["v(div)"])
     div_edges = lm.crossings(table["time"], table["v(div)"], setup.vdd / 2)
-    settled = div_edges[div_edges > 10e-9]
+    settled = div_edges[div_edges > 5e-9]
     if len(settled) < 2:
         raise ngrun.SimulationError(f"the transistor divider gave {len(div_edges)} edges in {first_stop * 1e9:g} ns")
     period = float(np.mean(np.diff(settled)))

@@ -86,6 +86,77 @@ chargepump and propfilter
      - two pumps shared one set of input drivers, so the steering edges were slower
      - each pump has its own drivers, and the detector must give edges like a kit inv_4
 
+oscillator
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the vn sub-pair of varactor A never formed a channel
+     - with the tank on its source and drain and its gate on vn, its mean Vgs is about -0.4 V
+     - its gates are coupled to the tank through cap_cmim and biased from vn through rppd, with
+       source and drain held at vdd/3 inside the block (slopes +207 and -206 MHz/V at tt)
+   * - open: the common mode cancels only at tt (-44 MHz/V at slow, +35 MHz/V at fast)
+     - the vp sub-pair sits at VDD - vp and the vn sub-pair at vn - VDD/3, which match only at
+       1.2 V
+     - none yet; a fixed voltage of 1.6 V - VDD would be needed
+   * - a single varactor B gave a 10:1 slope spread over 0.35 to 1.1 V
+     - its C-V step is centred near vdac = 0.75 V and its gate cannot rise above vdd
+     - three segments (gates at 0.7 V and 1.0 V, and one with source and drain at 0.75 vdac),
+       which leaves a spread of +-31 % at tt
+   * - open: smallest DAC step 24.6 kHz at slow and 24.0 kHz at fast against 25 kHz
+     - the same C-V shape
+     - none yet; dac_step_min stays pending
+   * - 1.44 to 1.49 V across tank devices at tt with a 4 mA tail, and 1.503 V at fast in bands 15
+       and 16 with 2.5 mA
+     - the tank at VDD with its swing on top reaches every NMOS bulk on the tank
+     - tail cut to about 2.5 mA; open at fast (band-dependent tail or amplitude control)
+   * - no start-up at 3 mA with a 16 um pair
+     - the tank loses more with bank units on
+     - pair widened to 64 um
+   * - a tank kick by .ic drives a large current through the coil
+     - the coil is a DC short between the forced nodes
+     - the oscillator testbench uses a 1 mA, 100 ps current kick; the loop bench still starts
+       the tank by .ic, which only sets its first cycles
+
+dividers
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - nothing divided with the clock pair DC-coupled to the tank
+     - at a common mode of VDD the pair's source fell to 0.1 to 0.2 V, so the off side stayed on
+     - AC coupling, with the gates biased near 0.7 V
+   * - the latch did not hold
+     - 4 um devices gave a hold-loop gain below 1
+     - 12 um sense and clock devices, 16 um hold devices
+   * - a perfectly symmetric divider stayed balanced after power-up
+     - a simulation has no noise to tip it
+     - one master load resistor is 13 ohm longer (about 10 mV of offset)
+   * - start-up of 13 ns
+     - an RC filter on the tail mirror's gate charged 450 fF from 50 uA
+     - filter removed
+   * - d2 did not reach the rails, and its duty was 56 %
+     - cml2cmos gain of about 1.7 at 2.5 GHz, unequal pull-up and pull-down
+     - wider first stage, second-stage PMOS 3.2 times the NMOS
+   * - first TSPC toggled only to 3.5 GHz at slow
+     - undersized devices
+     - upsized (4.4 GHz at slow)
+   * - no divided edges in the whole transistor loop at tt, and at fast with a 0.1 V tank a
+       0.02 V latch swing
+     - the chain was designed for a 0.45 V tank, while the real tank swings 0.14 to 0.27 V a
+       side, and the coupling ratio was 0.65 with 500 ohm loads
+     - coupling capacitors of about 155 fF, 800 ohm loads, cml2cmos widened 1.5 times
+
 outbuf
 ------
 
@@ -170,3 +241,12 @@ loop
        4 ps near every edge gave 350 time points a reference cycle
      - step bound of 10 ps near edges, maximum step 100 ps, and only the logic outputs that
        drive a block pass through kit buffers
+   * - the first TSPC stopped toggling in the transistor loop at slow, with d2 at 0.88 V at most
+     - the loop deck named the DAC's bit 2 net d2, which tied the cml2cmos output to a kit
+       buffer holding that bit
+     - the DAC's bit nets are named dac0 to dac9 in every loop deck
+   * - the first settling run at tt ended still drifting by 17 ppm
+     - a 0.5 ns starting error saturated the filter for 0.15 us, and the acquisition Ki wound the
+       code up by about 70 codes that it then had to unwind
+     - the settling run starts with the reference 200 ps ahead
+

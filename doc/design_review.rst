@@ -85,3 +85,64 @@ Plan review
      - margin only
      - Settling of 32 cycles a step, budget 43.7 us at 152.34 MHz.
      - lock_time_ref_range row pending (model bench)
+
+Second round
+------------
+
+A second reading of the plan gave six more cases. Each was checked with the shortest run that
+could show it, or is recorded against the part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - case
+     - failing case
+     - status
+     - fix
+     - covered by
+   * - 1
+     - A decision flop clocked by dn that samples up has its zero where up leads by the flop's
+       setup time, tens of picoseconds that vary with corner. The integral path locks there and
+       the pump carries a static correction that hold releases (537 ppm for 30 ps at 2.85 MHz).
+       The holdover bench has no sampler to show it.
+     - held: the first settling run at tt locked with a mean phase error of -22 ps
+     - a symmetric arbiter with matched loads in the sampler; the holdover bench starts at the
+       sampler's measured zero and includes the sampler
+     - row lock_phase_offset (own); holdover row pending
+   * - 2
+     - The model's pump never saturates, so the model relocks at up to 470 MHz of pull while
+       the real filter clamps about 0.14 V from vcm (56 MHz), and relock misses 2 us.
+     - not built yet
+     - the model's pump clamps at the compliance measured at each corner, and a full-period
+       phase step is compared with the transistor loop
+     - model bench, pending
+   * - 3
+     - A reference that starts after reset release sends the loop to track without a band
+       search, over ten bands from the target.
+     - partly handled: the first-cut sequencer waits in its search state while the reference
+       is absent and loads the preset only when it is present
+     - refloss returns to track only after a completed search, and otherwise starts or resumes
+       the search
+     - band search not built yet, pending; logic bench cases pending
+   * - 4
+     - Resistor-divider references make the R-2R DAC non-monotonic at its carries (131 to 132
+       falls about 5 LSB).
+     - held, fixed
+     - unity-gain followers of 3 to 13 ohm inside the dac drive vref_lo and vref_hi; the legs'
+       switch resistance is folded into the 2R units
+     - rows dac_carry_step_min and dac_carry_step_max (own), from the loop bench at each corner
+   * - 5
+     - NMOS varactors on a tank at VDD cannot tune in opposite sense from vn, so half the
+       proportional gain is missing and the common mode tunes the oscillator.
+     - held, fixed
+     - the vn sub-pair's gates are coupled to the tank through cap_cmim and biased from vn
+       through rppd, its source and drain held inside the block
+     - row varactor_a_opposite_sense (own), from the loop bench's fit at each corner
+   * - 6
+     - With the pump live during the search, a band two steps off is pulled to the right count
+       and the search ends on the wrong band.
+     - partly handled: the sequencer holds the pump from reset until track starts
+     - the DAC sits at mid-code during the search, and the chosen band is checked against the
+       open-loop frequencies
+     - band search not built yet, pending

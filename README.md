@@ -68,4 +68,34 @@ the rows in signoff/pending are still open.
 
 ## The loop bench
 
-LOOP_SECTION
+The loop bench (benches/loop.py, bench loop of signoff/pacholt.toml) runs at each corner in four
+steps, all in ngspice with one thread, and prints its figures as `loop.NAME`.
+
+1. Fit. The transistor DAC with the bias block gives vdac at five codes and at twelve carries. The
+   transistor oscillator, loaded by the transistor divider and output buffer, is measured at
+   mid-code in up to five bands to find the band nearest 5.0 GHz, then at two more codes, with
+   v(vp)-v(vn) at +-80 mV and with the common mode raised 50 mV. This gives the band and code for
+   5.0 GHz and the gains of the behavioural oscillator (f0, kdac, kdac2, kvp, kcm).
+2. Settling run. Bias, PFD, charge pump, filter, DAC and sampler are transistors, the oscillator
+   and dividers are the phase-domain Verilog-A model (model/vco_phase.va) with the fitted gains,
+   and the logic runs through d_cosim (Verilator). The logic loads the fitted band and code and
+   releases the pump's hold at about 0.1 us; the reference then leads the divided clock by 200 ps.
+   The run lasts 0.9 us. The loop is taken as locked (`loop.locked` = 1) when, over the last 64
+   reference cycles, no phase error lies more than 50 ps from their mean and the mean divided
+   period lies within 50 ppm of the reference period.
+3. Timed transistor run. Every analog block is transistors for 20 ns. Its CPU time gives
+   `loop.transistor_cpu_min_per_us`, and its divided edges place the reference of the next run.
+4. Ten cycles on transistors. The same deck starts again with the reference 150 ps ahead of the
+   divided edges, and the bench releases the pump's hold 1 ns before a reference edge. The logic
+   is not in this run, because its bias wait alone would take most of it, so the band and code
+   are static levels behind kit buffers. Over the ten reference cycles after the release,
+   `loop.count_errors` counts cycles whose oscillator count is not 32, `loop.sign_errors` counts
+   cycles whose divided period does not move toward the reference (a reference that leads must
+   shorten it), and `loop.power_mw` is the supply power of all analog blocks.
+
+The logic in the settling run is built with a bias wait of 2 cycles instead of 64
+(build/logic/pacholt_cosim_short_wait.so), which saves 0.8 us of simulated time and changes nothing
+else. The band search is not in this cut. The reference is a pulse source with 50 ps edges behind
+50 ohm, and every logic output that drives a block passes through a kit buffer.
+
+CPU_TABLE
