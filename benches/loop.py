@@ -313,6 +313,9 @@ def transistor_deck(setup, fit, delay, release, stop):
     """Every analog block as transistors. The logic's bias wait would take most of the run, so the
     pump's hold is released by the bench and the band and code are static, as the logic holds them."""
     lines = [preamble(setup, "transistor loop: every analog block as transistors")]
+    # 1 Tohm from every node to ground, without which the slow corner stopped with a time step
+    # too small in the bias block's resistor string
+    lines.append(".option rshunt=1e12")
     lines += reference_params(setup, delay)
     lines += loop_core(setup)
     lines += level_sources("band", fit["band"], 5, setup.vdd)
@@ -379,7 +382,7 @@ def transistor_runs(setup, fit):
     divided = [t_div for _, t_div in pairs]
     osc_edges = lm.crossings(time, table["osc"], 0.0)
     counts = lm.cycle_counts(osc_edges, divided)
-    wrong, judged = lm.sign_errors(ref_edges, div_edges, T_REF)
+    wrong, judged = lm.sign_errors(ref_edges, div_edges, period)
     power = lm.average(time, table["supply"], divided[0], divided[-1]) * setup.vdd
     return dict(count_errors=sum(count != 32 for count in counts), counts=counts, sign_errors=wrong + (CYCLES - judged),
                 errors_ps=[error * 1e12 for error in lm.phase_errors(ref_edges, div_edges)],

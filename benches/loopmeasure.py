@@ -69,12 +69,13 @@ def phase_errors(ref_edges, div_edges):
     return [t_div - t_ref for t_ref, t_div in pair_edges(ref_edges, div_edges)]
 
 
-def sign_errors(ref_edges, div_edges, ref_period, deadband=0.0):
-    """Cycles whose divided period moves the wrong way for the phase error at their start.
+def sign_errors(ref_edges, div_edges, free_period, deadband=0.0):
+    """Cycles whose correction has the wrong sign for the phase error at their start.
 
-    A reference that leads (t_div > t_ref) needs a shorter divided period, so a cycle is
-    wrong when the error and (ref_period - divided period) differ in sign. Errors within
-    the deadband are not judged.
+    The correction of a cycle is how much shorter its divided period is than free_period, the
+    period of the oscillator with the pump held. A reference that leads (t_div > t_ref) needs a
+    shorter divided period, so a cycle is wrong when the error and the correction differ in sign.
+    Errors within the deadband are not judged.
     """
     pairs = pair_edges(ref_edges, div_edges)
     wrong, judged = 0, 0
@@ -83,7 +84,7 @@ def sign_errors(ref_edges, div_edges, ref_period, deadband=0.0):
         if abs(error) <= deadband:
             continue
         judged += 1
-        speedup = ref_period - (t_next - t_div)
+        speedup = free_period - (t_next - t_div)
         if speedup == 0 or math.copysign(1, speedup) != math.copysign(1, error):
             wrong += 1
     return wrong, judged

@@ -249,4 +249,13 @@ loop
      - a 0.5 ns starting error saturated the filter for 0.15 us, and the acquisition Ki wound the
        code up by about 70 codes that it then had to unwind
      - the settling run starts with the reference 200 ps ahead
+   * - all ten cycles on transistors counted as wrong corrections at tt
+     - the fitted band and code left the held transistor oscillator 3000 ppm slow (6.419 ns
+       divided), because the fit deck keeps the output buffer disabled while the loop enables
+       it, and the measure compared each period with the reference's
+     - the measure compares each divided period with the held oscillator's own period from the
+       timed run; open: the fit deck must load the tank exactly as the loop does
+   * - the timed transistor run at slow stopped with a time step too small at 12.8 ns
+     - a reference edge met the other edges of the run at a whole number of nanoseconds
+     - the timed run's reference is shifted off that grid
 

@@ -58,6 +58,19 @@ def test_sign_errors_swapped_loop(error):
     assert lm.sign_errors(ref, div, PERIOD) == (10, 10)
 
 
+@pytest.mark.parametrize("error", [150e-12, -150e-12])
+def test_sign_errors_against_a_slow_free_running_oscillator(error):
+    # the held oscillator runs 3000 ppm slow; the loop shortens every period by 10 % of the error
+    free = PERIOD * 1.003
+    ref = np.arange(11) * PERIOD
+    div = [error]
+    for _ in range(10):
+        div.append(div[-1] + (free - PERIOD) - 0.1 * div[-1])
+    div = ref + np.array(div)
+    assert lm.sign_errors(ref, div, free) == (0, 10)
+    assert lm.sign_errors(ref, div, PERIOD)[0] > 0
+
+
 def test_sign_errors_deadband_skips_small_errors():
     ref, div = correcting_edges(1e-12, 4, 0.1, wrong=True)
     assert lm.sign_errors(ref, div, PERIOD, deadband=5e-12) == (0, 0)
