@@ -371,7 +371,7 @@ def transistor_runs(setup, fit):
     release = first + 2 * T_REF - 1e-9
     stop = release + (CYCLES + 0.5) * T_REF
     _, cpu_long = ngrun.run(transistor_deck(setup, fit, delay, release, stop), setup.folder, "transistor", minutes=40)
-    table = lm.read_table(setup.folder / "transistor.txt", ["v(ref)", "v(div)", "osc", "supply"])
+    table = lm.read_table(setup.folder / "transistor.txt", ["v(ref)", "v(div)", "osc", "v(vp)", "v(vn)", "supply"])
     time, half = table["time"], setup.vdd / 2
     ref_edges = lm.crossings(time, table["v(ref)"], half)
     div_edges = lm.crossings(time, table["v(div)"], half)
@@ -382,9 +382,11 @@ def transistor_runs(setup, fit):
     divided = [t_div for _, t_div in pairs]
     osc_edges = lm.crossings(time, table["osc"], 0.0)
     counts = lm.cycle_counts(osc_edges, divided)
-    wrong, judged = lm.sign_errors(ref_edges, div_edges, period)
+    control = table["v(vp)"] - table["v(vn)"]
+    held = float(np.interp(release, time, control))
+    wrong = lm.sign_errors(ref_edges, div_edges, time, control, held)
     power = lm.average(time, table["supply"], divided[0], divided[-1]) * setup.vdd
-    return dict(count_errors=sum(count != 32 for count in counts), counts=counts, sign_errors=wrong + (CYCLES - judged),
+    return dict(count_errors=sum(count != 32 for count in counts), counts=counts, sign_errors=wrong,
                 errors_ps=[error * 1e12 for error in lm.phase_errors(ref_edges, div_edges)],
                 power_mw=power * 1e3, free_period_ns=period * 1e9, cpu_timing_s=cpu, timing_ns=first_stop * 1e9,
                 cpu_s=cpu_long, release_ns=release * 1e9)

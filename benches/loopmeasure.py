@@ -69,25 +69,21 @@ def phase_errors(ref_edges, div_edges):
     return [t_div - t_ref for t_ref, t_div in pair_edges(ref_edges, div_edges)]
 
 
-def sign_errors(ref_edges, div_edges, free_period, deadband=0.0):
+def sign_errors(ref_edges, div_edges, time, control, held):
     """Cycles whose correction has the wrong sign for the phase error at their start.
 
-    The correction of a cycle is how much shorter its divided period is than free_period, the
-    period of the oscillator with the pump held. A reference that leads (t_div > t_ref) needs a
-    shorter divided period, so a cycle is wrong when the error and the correction differ in sign.
-    Errors within the deadband are not judged.
+    The correction of a cycle is the mean of the control voltage (v(vp) - v(vn), which raises the
+    frequency) over that divided cycle, less its held value before the pump was released. A
+    reference that leads (t_div > t_ref) needs a positive correction.
     """
     pairs = pair_edges(ref_edges, div_edges)
-    wrong, judged = 0, 0
+    wrong = 0
     for (t_ref, t_div), (_, t_next) in zip(pairs[:-1], pairs[1:]):
         error = t_div - t_ref
-        if abs(error) <= deadband:
-            continue
-        judged += 1
-        speedup = free_period - (t_next - t_div)
-        if speedup == 0 or math.copysign(1, speedup) != math.copysign(1, error):
+        correction = average(time, control, t_div, t_next) - held
+        if error == 0 or correction == 0 or math.copysign(1, correction) != math.copysign(1, error):
             wrong += 1
-    return wrong, judged
+    return wrong
 
 
 def lock_verdict(ref_edges, div_edges, ref_period, window, max_error, max_ppm):

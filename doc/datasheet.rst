@@ -82,12 +82,76 @@ Registers
 Results
 -------
 
-RESULTS_TABLE
+Figures of the loop bench come from make loop and the hand runs of benches/loop.py at each corner
+on 2026-12-20, with the circuits of this commit. "Schematic" means the hand-written netlists with
+estimated wire loads; nothing is extracted yet. The settling runs are noiseless, so their phase
+wander is deterministic and is not random jitter. No jitter estimate exists yet.
+
+::
+
+   | figure | tt | slow | fast | run | from |
+   |---|---|---|---|---|---|
+   | loop.locked | 1 | 1 | 1 | loop bench, settling run | model oscillator and dividers, other blocks schematic |
+   | phase wander over the last 64 cycles (ps) | 3.0 | 16.6 | 1.3 | settling run | as above |
+   | mean divided period against the reference (ppm) | 10.4 | 49.0 | 2.3 | settling run | as above |
+   | mean phase error at lock, t_div - t_ref (ps) | -17.1 | -26.7 | -9.0 | settling run; own row lock_phase_offset, unmet | as above |
+   | loop.count_errors (of 10 cycles) | 0 | SLOW_COUNT | 0 | ten cycles on transistors | schematic |
+   | loop.sign_errors (of 10 cycles) | 0 | SLOW_SIGN | 0 | ten cycles on transistors | schematic |
+   | loop.power_mw, analog blocks | 15.3 | SLOW_POWER | 16.4 | ten cycles on transistors | schematic |
+   | band and code for 5.0 GHz | 19, 395 | 25, 803 | 12, 322 | fit | schematic |
+   | Kvp on v(vp)-v(vn) (MHz/V) | 208 | 156 | 254 | fit | schematic |
+   | vp and vn slopes (MHz/V) | 196, -220 | 132, -180 | 269, -239 | fit | schematic |
+   | Kdac (MHz/V) | 44.7 | 43.1 | 43.8 | fit | schematic |
+   | DAC carry steps (LSB) | 0.963 to 1.044 | 0.888 to 1.134 | 0.980 to 1.033 | fit | schematic |
+
+   Power excludes the logic, which runs in cosimulation. The transistor run holds the output buffer
+   enabled into 80 fF a side.
+
+   Figures of the block testbenches (schematic, hand runs outside sign-off) that no sign-off row
+   holds yet:
+
+   | figure | tt | slow | fast | testbench |
+   |---|---|---|---|---|
+   | pump source and sink current (uA) | 212.9, 216.5 | 181.9, 185.0 | 250.4, 254.7 | benches/chargepump_tb.sp |
+   | sink excess (%) | 1.69 | 1.68 | 1.71 | benches/chargepump_tb.sp |
+   | bank coverage of the bands run (GHz) | 4.630 to 5.373 | 4.810 to 5.212 | 4.804 to 5.160 | benches/oscillator_tb.sp |
+   | smallest DAC step in the covering bands (kHz) | 27.0 | 24.6 (misses 25) | 24.0 (misses 25) | benches/oscillator_tb.sp |
+   | smallest band overlap (%) | 35.4 | 26.2 | 40.2 | benches/oscillator_tb.sp |
+   | largest device voltage (V) | 1.464 | 1.353 | 1.503 (misses 1.5) | benches/oscillator_tb.sp |
+   | output duty (%) | 50.42 | 49.62 | 50.45 | benches/gate_tb.sp |
+   | output duty, 20 mismatch samples (%) | 48.63 to 51.54 | | | benches/gate_tb.sp |
+   | narrowest pulse while the gate switches (% of a period) | 28.8 (misses 40) | | | benches/gate_tb.sp |
+   | first TSPC toggle rate (GHz) | 6.0 or more | 4.4 | 6.0 or more | benches/dividers_tb.sp |
+
 
 Power by block
 --------------
 
-POWER_TABLE
+Supply current of each block from its own testbench (schematic, tt), in mW at 1.2 V. The
+transistor loop run gives 15.3 mW for all analog blocks together at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - block
+     - mW
+     - testbench
+   * - oscillator
+     - 3.15
+     - benches/oscillator_tb.sp
+   * - cml_div2, cml2cmos, five tspc
+     - 2.1
+     - benches/dividers_tb.sp (0.2 V tank)
+   * - chargepump, propfilter
+     - 0.8
+     - benches/chargepump_tb.sp
+   * - dac, bias
+     - 0.71
+     - benches/dac_tb.sp, benches/bias_tb.sp
+   * - outbuf
+     - 8.6
+     - benches/gate_tb.sp
 
 Notes
 -----

@@ -253,8 +253,9 @@ loop
      - the fitted band and code left the held transistor oscillator 3000 ppm slow (6.419 ns
        divided), because the fit deck keeps the output buffer disabled while the loop enables
        it, and the measure compared each period with the reference's
-     - the measure compares each divided period with the held oscillator's own period from the
-       timed run; open: the fit deck must load the tank exactly as the loop does
+     - the measure takes the correction as the mean of v(vp)-v(vn) over each cycle less its held
+       value, because the divided period also alternates by 1 to 3 ps between even and odd cycles;
+       open: the fit deck must load the tank exactly as the loop does
    * - the timed transistor run at slow stopped with a time step too small at 12.8 ns
      - a reference edge met the other edges of the run at a whole number of nanoseconds
      - the timed run's reference is shifted off that grid

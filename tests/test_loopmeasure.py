@@ -36,44 +36,33 @@ def test_phase_error_sign():
     assert np.allclose(lm.phase_errors(ref, ref - 30e-12), -30e-12)
 
 
-def correcting_edges(error, cycles, gain, wrong=False):
-    """Divided edges of a loop that removes `gain` of the phase error each cycle."""
-    ref = np.arange(cycles + 1) * PERIOD
-    div = [error]
-    for _ in range(cycles):
-        step = -gain * div[-1] if not wrong else gain * div[-1]
-        div.append(div[-1] + step)
-    return ref, ref + np.array(div)
+def loop_run(error, cycles, gain, wrong=False, held=0.02):
+    """Edges and a control voltage of a loop whose control follows the phase error."""
+    ref = 1e-9 + np.arange(cycles + 1) * PERIOD
+    div = ref + error
+    time = np.linspace(0, cycles * PERIOD + 2e-9, 20001)
+    sense = -1 if wrong else 1
+    control = held + sense * gain * error * 1e9 * np.ones_like(time)
+    return ref, div, time, control
 
 
 @pytest.mark.parametrize("error", [150e-12, -150e-12])
 def test_sign_errors_right_loop(error):
-    ref, div = correcting_edges(error, 10, 0.1)
-    assert lm.sign_errors(ref, div, PERIOD) == (0, 10)
+    ref, div, time, control = loop_run(error, 10, 0.3)
+    assert lm.sign_errors(ref, div, time, control, 0.02) == 0
 
 
 @pytest.mark.parametrize("error", [150e-12, -150e-12])
 def test_sign_errors_swapped_loop(error):
-    ref, div = correcting_edges(error, 10, 0.1, wrong=True)
-    assert lm.sign_errors(ref, div, PERIOD) == (10, 10)
+    ref, div, time, control = loop_run(error, 10, 0.3, wrong=True)
+    assert lm.sign_errors(ref, div, time, control, 0.02) == 10
 
 
-@pytest.mark.parametrize("error", [150e-12, -150e-12])
-def test_sign_errors_against_a_slow_free_running_oscillator(error):
-    # the held oscillator runs 3000 ppm slow; the loop shortens every period by 10 % of the error
-    free = PERIOD * 1.003
-    ref = np.arange(11) * PERIOD
-    div = [error]
-    for _ in range(10):
-        div.append(div[-1] + (free - PERIOD) - 0.1 * div[-1])
-    div = ref + np.array(div)
-    assert lm.sign_errors(ref, div, free) == (0, 10)
-    assert lm.sign_errors(ref, div, PERIOD)[0] > 0
-
-
-def test_sign_errors_deadband_skips_small_errors():
-    ref, div = correcting_edges(1e-12, 4, 0.1, wrong=True)
-    assert lm.sign_errors(ref, div, PERIOD, deadband=5e-12) == (0, 0)
+def test_sign_errors_judge_against_the_held_level():
+    # a control that sits above zero but below its held level is a negative correction
+    ref, div, time, control = loop_run(150e-12, 4, 0.0)
+    assert lm.sign_errors(ref, div, time, control - 0.001, 0.02) == 4
+    assert lm.sign_errors(ref, div, time, control + 0.001, 0.02) == 0
 
 
 def test_lock_verdict_settled_and_drifting():

@@ -27,7 +27,51 @@ met, and every part not yet built, stands in [signoff/pending](signoff/pending).
 
 ## Results
 
-RESULTS_TABLE
+Figures of the loop bench come from `make loop` and the hand runs of benches/loop.py at each corner
+on 2026-12-20, with the circuits of this commit. "Schematic" means the hand-written netlists with
+estimated wire loads; nothing is extracted yet. The settling runs are noiseless, so their phase
+wander is deterministic and is not random jitter. No jitter estimate exists yet.
+
+| figure | tt | slow | fast | run | from |
+|---|---|---|---|---|---|
+| loop.locked | 1 | 1 | 1 | loop bench, settling run | model oscillator and dividers, other blocks schematic |
+| phase wander over the last 64 cycles (ps) | 3.0 | 16.6 | 1.3 | settling run | as above |
+| mean divided period against the reference (ppm) | 10.4 | 49.0 | 2.3 | settling run | as above |
+| mean phase error at lock, t_div - t_ref (ps) | -17.1 | -26.7 | -9.0 | settling run; own row lock_phase_offset, unmet | as above |
+| loop.count_errors (of 10 cycles) | 0 | SLOW_COUNT | 0 | ten cycles on transistors | schematic |
+| loop.sign_errors (of 10 cycles) | 0 | SLOW_SIGN | 0 | ten cycles on transistors | schematic |
+| loop.power_mw, analog blocks | 15.3 | SLOW_POWER | 16.4 | ten cycles on transistors | schematic |
+| band and code for 5.0 GHz | 19, 395 | 25, 803 | 12, 322 | fit | schematic |
+| Kvp on v(vp)-v(vn) (MHz/V) | 208 | 156 | 254 | fit | schematic |
+| vp and vn slopes (MHz/V) | 196, -220 | 132, -180 | 269, -239 | fit | schematic |
+| Kdac (MHz/V) | 44.7 | 43.1 | 43.8 | fit | schematic |
+| DAC carry steps (LSB) | 0.963 to 1.044 | 0.888 to 1.134 | 0.980 to 1.033 | fit | schematic |
+
+Power excludes the logic, which runs in cosimulation. The transistor run holds the output buffer
+enabled into 80 fF a side.
+
+Figures of the block testbenches (schematic, hand runs outside sign-off) that no sign-off row
+holds yet:
+
+| figure | tt | slow | fast | testbench |
+|---|---|---|---|---|
+| pump source and sink current (uA) | 212.9, 216.5 | 181.9, 185.0 | 250.4, 254.7 | benches/chargepump_tb.sp |
+| sink excess (%) | 1.69 | 1.68 | 1.71 | benches/chargepump_tb.sp |
+| bank coverage of the bands run (GHz) | 4.630 to 5.373 | 4.810 to 5.212 | 4.804 to 5.160 | benches/oscillator_tb.sp |
+| smallest DAC step in the covering bands (kHz) | 27.0 | 24.6 (misses 25) | 24.0 (misses 25) | benches/oscillator_tb.sp |
+| smallest band overlap (%) | 35.4 | 26.2 | 40.2 | benches/oscillator_tb.sp |
+| largest device voltage (V) | 1.464 | 1.353 | 1.503 (misses 1.5) | benches/oscillator_tb.sp |
+| output duty (%) | 50.42 | 49.62 | 50.45 | benches/gate_tb.sp |
+| output duty, 20 mismatch samples (%) | 48.63 to 51.54 | | | benches/gate_tb.sp |
+| narrowest pulse while the gate switches (% of a period) | 28.8 (misses 40) | | | benches/gate_tb.sp |
+| first TSPC toggle rate (GHz) | 6.0 or more | 4.4 | 6.0 or more | benches/dividers_tb.sp |
+
+![Settling run at tt](doc/lock_transient_tt.png)
+
+The plot shows t_div - t_ref of each reference cycle, v(vp)-v(vn) and vdac in the settling run at tt
+(model oscillator and dividers, every other block schematic). tools/plots.py makes it and
+doc/tuning_tt.png (the oscillator testbench's bands at the DAC's two ends, schematic, tt) from the
+runs' tables.
 
 ## Blocks
 
@@ -78,8 +122,10 @@ steps, all in ngspice with one thread, and prints its figures as `loop.NAME`.
    5.0 GHz and the gains of the behavioural oscillator (f0, kdac, kdac2, kvp, kcm).
 2. Settling run. Bias, PFD, charge pump, filter, DAC and sampler are transistors, the oscillator
    and dividers are the phase-domain Verilog-A model (model/vco_phase.va) with the fitted gains,
-   and the logic runs through d_cosim (Verilator). The logic loads the fitted band and code and
-   releases the pump's hold at about 0.1 us; the reference then leads the divided clock by 200 ps.
+   and the logic runs through d_cosim (Verilator). The reference starts 200 ps ahead of the divided
+   clock. While the logic waits for bias with its code at 0, the divided clock falls further
+   behind, so the phase error is about 0.7 ns at tt when the logic loads the fitted band and code
+   and releases the pump's hold at about 0.1 us.
    The run lasts 0.9 us. The loop is taken as locked (`loop.locked` = 1) when, over the last 64
    reference cycles, no phase error lies more than 50 ps from their mean and the mean divided
    period lies within 50 ppm of the reference period.
@@ -90,12 +136,22 @@ steps, all in ngspice with one thread, and prints its figures as `loop.NAME`.
    is not in this run, because its bias wait alone would take most of it, so the band and code
    are static levels behind kit buffers. Over the ten reference cycles after the release,
    `loop.count_errors` counts cycles whose oscillator count is not 32, `loop.sign_errors` counts
-   cycles whose divided period does not move toward the reference (a reference that leads must
-   shorten it), and `loop.power_mw` is the supply power of all analog blocks.
+   cycles whose correction has the wrong sign (the correction is the mean of v(vp)-v(vn) over the
+   cycle less its held value, and a reference that leads needs it positive), and
+   `loop.power_mw` is the supply power of all analog blocks.
 
 The logic in the settling run is built with a bias wait of 2 cycles instead of 64
 (build/logic/pacholt_cosim_short_wait.so), which saves 0.8 us of simulated time and changes nothing
 else. The band search is not in this cut. The reference is a pulse source with 50 ps edges behind
 50 ohm, and every logic output that drives a block passes through a kit buffer.
 
-CPU_TABLE
+CPU time of the hand runs on 2026-12-20, one thread each, with four runs sharing the machine:
+
+| step | tt | fast |
+|---|---|---|
+| settling run, 0.9 us (s) | 890 | 874 |
+| whole transistor loop, minutes a simulated microsecond (20 ns timed run) | 203 | 220 |
+
+At about 200 minutes a simulated microsecond, settling the whole transistor loop (several
+microseconds) would far exceed 30 minutes a corner, so the bench uses the two runs the
+specification allows. CI_TIME
