@@ -82,8 +82,8 @@ Registers
 Results
 -------
 
-Figures of the loop bench come from make loop and the hand runs of benches/loop.py at each corner
-on 2026-12-20, with the circuits of this commit. "Schematic" means the hand-written netlists with
+Figures of the loop bench come from the CI run of signoff run signoff/pacholt.toml in a fresh
+clone on 2026-12-20, which repeated the hand runs of benches/loop.py at each corner. "Schematic" means the hand-written netlists with
 estimated wire loads; nothing is extracted yet. The settling runs are noiseless, so their phase
 wander is deterministic and is not random jitter. No jitter estimate exists yet.
 
@@ -95,9 +95,9 @@ wander is deterministic and is not random jitter. No jitter estimate exists yet.
    | phase wander over the last 64 cycles (ps) | 3.0 | 16.6 | 1.3 | settling run | as above |
    | mean divided period against the reference (ppm) | 10.4 | 49.0 | 2.3 | settling run | as above |
    | mean phase error at lock, t_div - t_ref (ps) | -17.1 | -26.7 | -9.0 | settling run; own row lock_phase_offset, unmet | as above |
-   | loop.count_errors (of 10 cycles) | 0 | SLOW_COUNT | 0 | ten cycles on transistors | schematic |
-   | loop.sign_errors (of 10 cycles) | 0 | SLOW_SIGN | 0 | ten cycles on transistors | schematic |
-   | loop.power_mw, analog blocks | 15.3 | SLOW_POWER | 16.4 | ten cycles on transistors | schematic |
+   | loop.count_errors (of 10 cycles) | 0 | 0 | 0 | ten cycles on transistors | schematic |
+   | loop.sign_errors (of 10 cycles) | 0 | 0 | 0 | ten cycles on transistors | schematic |
+   | loop.power_mw, analog blocks | 15.3 | 14.6 | 16.4 | ten cycles on transistors | schematic |
    | band and code for 5.0 GHz | 19, 395 | 25, 803 | 12, 322 | fit | schematic |
    | Kvp on v(vp)-v(vn) (MHz/V) | 208 | 156 | 254 | fit | schematic |
    | vp and vn slopes (MHz/V) | 196, -220 | 132, -180 | 269, -239 | fit | schematic |

@@ -27,8 +27,8 @@ met, and every part not yet built, stands in [signoff/pending](signoff/pending).
 
 ## Results
 
-Figures of the loop bench come from `make loop` and the hand runs of benches/loop.py at each corner
-on 2026-12-20, with the circuits of this commit. "Schematic" means the hand-written netlists with
+Figures of the loop bench come from the CI run of `signoff run signoff/pacholt.toml` in a fresh
+clone on 2026-12-20, which repeated the hand runs of benches/loop.py at each corner. "Schematic" means the hand-written netlists with
 estimated wire loads; nothing is extracted yet. The settling runs are noiseless, so their phase
 wander is deterministic and is not random jitter. No jitter estimate exists yet.
 
@@ -38,9 +38,9 @@ wander is deterministic and is not random jitter. No jitter estimate exists yet.
 | phase wander over the last 64 cycles (ps) | 3.0 | 16.6 | 1.3 | settling run | as above |
 | mean divided period against the reference (ppm) | 10.4 | 49.0 | 2.3 | settling run | as above |
 | mean phase error at lock, t_div - t_ref (ps) | -17.1 | -26.7 | -9.0 | settling run; own row lock_phase_offset, unmet | as above |
-| loop.count_errors (of 10 cycles) | 0 | SLOW_COUNT | 0 | ten cycles on transistors | schematic |
-| loop.sign_errors (of 10 cycles) | 0 | SLOW_SIGN | 0 | ten cycles on transistors | schematic |
-| loop.power_mw, analog blocks | 15.3 | SLOW_POWER | 16.4 | ten cycles on transistors | schematic |
+| loop.count_errors (of 10 cycles) | 0 | 0 | 0 | ten cycles on transistors | schematic |
+| loop.sign_errors (of 10 cycles) | 0 | 0 | 0 | ten cycles on transistors | schematic |
+| loop.power_mw, analog blocks | 15.3 | 14.6 | 16.4 | ten cycles on transistors | schematic |
 | band and code for 5.0 GHz | 19, 395 | 25, 803 | 12, 322 | fit | schematic |
 | Kvp on v(vp)-v(vn) (MHz/V) | 208 | 156 | 254 | fit | schematic |
 | vp and vn slopes (MHz/V) | 196, -220 | 132, -180 | 269, -239 | fit | schematic |
@@ -145,13 +145,15 @@ The logic in the settling run is built with a bias wait of 2 cycles instead of 6
 else. The band search is not in this cut. The reference is a pulse source with 50 ps edges behind
 50 ohm, and every logic output that drives a block passes through a kit buffer.
 
-CPU time of the hand runs on 2026-12-20, one thread each, with four runs sharing the machine:
+CPU time in the CI run of 2026-12-20, one thread for each ngspice run, with the three corners of the
+loop bench running side by side:
 
-| step | tt | fast |
-|---|---|---|
-| settling run, 0.9 us (s) | 890 | 874 |
-| whole transistor loop, minutes a simulated microsecond (20 ns timed run) | 203 | 220 |
+| step | tt | slow | fast |
+|---|---|---|---|
+| settling run, 0.9 us (s) | 802 | 772 | 772 |
+| whole transistor loop, minutes a simulated microsecond (20 ns timed run) | 160 | 155 | 169 |
 
-At about 200 minutes a simulated microsecond, settling the whole transistor loop (several
+At about 160 minutes a simulated microsecond, settling the whole transistor loop (several
 microseconds) would far exceed 30 minutes a corner, so the bench uses the two runs the
-specification allows. CI_TIME
+specification allows. The whole `.ci/run` took 2042 s (34 minutes) in a fresh clone with an empty
+HOME on the same day.
