@@ -47,6 +47,44 @@ dac
      - 60 uA output stages in both reference followers
      - none yet
 
+pfd and sampler
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - up and dn overlapped by 350 ps or more
+     - the kit flop takes about 260 ps from its reset pin to Q at tt
+     - up and dn are gated off by a cut latch set from the buffered Q outputs and held until both
+       flops have cleared (111 ps at tt, 151 ps at slow)
+   * - the lagging output became a runt at +-50 ps
+     - an and-or-invert cut latch was faster when one flop was already set
+     - the latch is set from buffered Q through a strong NAND2 and an inv_4
+   * - the pulse vanished through the three output stages at slow
+     - slow Q edges into a weak gating NAND
+     - Q buffered, nand2_2 gate, each stage sized p/n 2
+   * - 20 to 45 ps of skew between up and upb
+     - cross-coupled aligners added hysteresis
+     - aligners removed, pass gate of 0.5/0.5 um in the complement path
+   * - the sampler's decision stuck at its last value at -20 ps
+     - the decision window closed after the requests had dropped, and the NOR arbiter was slow
+     - requests stretched until both inputs are low for about 100 ps, NAND arbiter, grant taken only
+       while both requests are high (zero at -1, -2.5 and -0.5 ps at tt, slow and fast)
+   * - open: dn overlap of 151 ps at slow against 150 ps, pfd current 109 to 128 uA against
+       0.1 mA, gain near zero 1.3 to 1.8, ref_missing 19.6 to 20.05 ns after the last real
+       reference edge against 19 ns
+     - the cut timing depends slightly on which flop fires first, and the counter flags on the
+       third divided edge
+     - none yet
+   * - open: at slow the decision node is still at 0.2 to 0.9 V one nanosecond after leads within
+       about 8 ps
+     - the grant inverters let both latch inputs go partly active while the arbiter is undecided
+     - none yet; a filter that blocks both grants while undecided
+
 chargepump and propfilter
 -------------------------
 
