@@ -66,6 +66,16 @@ def level_sources(name, value, width, vdd):
     return lines
 
 
+def finish(lines, control):
+    """The deck's text with its control section and end."""
+    return "\n".join([*lines, ".control", *control, ".endc", ".end"]) + "\n"
+
+
+def table_control(commands, table, vectors):
+    """Control lines of a run whose vectors are written as one table with a single time column."""
+    return ["set wr_singlescale", "set wr_vecnames", "run", *commands, f"wrdata {table} {vectors}"]
+
+
 def bias_block():
     return "xbias bias_ok i_osc i_div i_buf i_cp i_amp vcm vref_lo vref_hi vdd 0 bias"
 
@@ -99,19 +109,12 @@ def oscillator_fit_deck(setup, band, runs):
     lines.append("cload_n clk_out_n 0 80f")
     lines.append("cload_q1 q1 0 5f")
     lines.append(".ic v(osc_p)=1.3 v(osc_n)=1.1")
-    lines.append(".control")
+    control = []
     for index, run in enumerate(runs):
-        lines.append(f"alterparam vp_set={run['vp']}")
-        lines.append(f"alterparam vn_set={run['vn']}")
-        lines.append(f"alterparam vdac_set={run['vdac']}")
-        lines.append("reset")
-        lines.append("tran 2p 12n 0 2p")
-        lines.append("let osc = v(osc_p) - v(osc_n)")
-        lines.append(f"meas tran start{index} when osc=0 rise=25")
-        lines.append(f"meas tran stop{index} when osc=0 rise=55")
-    lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+        control += [f"alterparam vp_set={run['vp']}", f"alterparam vn_set={run['vn']}", f"alterparam vdac_set={run['vdac']}",
+                    "reset", "tran 2p 12n 0 2p", "let osc = v(osc_p) - v(osc_n)",
+                    f"meas tran start{index} when osc=0 rise=25", f"meas tran stop{index} when osc=0 rise=55"]
+    return finish(lines, control)
 
 
 def measure_oscillator(setup, band, runs, tag):
@@ -130,16 +133,11 @@ def dac_table_deck(setup):
         lines.append(f"xdac{index}_buf dac{index} dac{index}_src vdd 0 sg13g2_buf_1")
     lines.append("xdac dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vref_lo vref_hi vdac vdd 0 dac")
     lines.append("cvdac_load vdac 0 100f")
-    lines.append(".control")
+    control = []
     for code in dac_codes():
-        for index in range(10):
-            lines.append(f"alterparam b{index}={(code >> index) & 1}")
-        lines.append("reset")
-        lines.append("op")
-        lines.append(f"print v(vdac) > vdac_{code}.txt")
-    lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+        control += [f"alterparam b{index}={(code >> index) & 1}" for index in range(10)]
+        control += ["reset", "op", f"print v(vdac) > vdac_{code}.txt"]
+    return finish(lines, control)
 
 
 def dac_codes():
@@ -272,15 +270,8 @@ def settling_deck(setup, fit, delay):
     lines += ["cw_vp vp 0 40f", "cw_vn vn 0 40f", "cw_vdac vdac 0 60f", "cw_div div 0 10f", "cw_clk clk_logic 0 20f"]
     lines += logic_lines(setup, setup.logic_short, fit)
     lines.append(f".tran 50p {SETTLE_US}u 0 100p")
-    lines.append(".control")
-    lines.append("set wr_singlescale")
-    lines.append("set wr_vecnames")
-    lines.append("run")
-    lines.append("linearize v(ref) v(div) v(vp) v(vn) v(vdac) v(hold) v(phase)")
-    lines.append("wrdata settle.txt v(ref) v(div) v(vp) v(vn) v(vdac) v(hold) v(phase)")
-    lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    vectors = "v(ref) v(div) v(vp) v(vn) v(vdac) v(hold) v(phase)"
+    return finish(lines, table_control([f"linearize {vectors}"], "settle.txt", vectors))
 
 
 def link_library(setup, library):
@@ -340,17 +331,8 @@ def transistor_deck(setup, fit, delay, release, stop):
         ".ic v(osc_p)=1.3 v(osc_n)=1.1",
     ]
     lines.append(f".tran 2p {stop} 0 4p")
-    lines.append(".control")
-    lines.append("set wr_singlescale")
-    lines.append("set wr_vecnames")
-    lines.append("run")
-    lines.append("rusage all")
-    lines.append("let osc = v(osc_p) - v(osc_n)")
-    lines.append("let supply = -i(vdd)")
-    lines.append("wrdata transistor.txt v(ref) v(div) osc v(vp) v(vn) v(hold) supply")
-    lines.append(".endc")
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    commands = ["rusage all", "let osc = v(osc_p) - v(osc_n)", "let supply = -i(vdd)"]
+    return finish(lines, table_control(commands, "transistor.txt", "v(ref) v(div) osc v(vp) v(vn) v(hold) supply"))
 
 
 def transistor_runs(setup, fit):
