@@ -43,10 +43,10 @@ xidb2 dnb sdb1 vdddr 0 sg13g2_inv_4
 xih1 sh1 sh vdddr 0 sg13g2_inv_1
 xih2 hold sh1 vdddr 0 sg13g2_inv_1
 xim1 sm1 sm vdddr 0 sg13g2_inv_1
-xim2 ref_missing sm1 vdddr 0 sg13g2_inv_1
+xim2 pump_hold sm1 vdddr 0 sg13g2_inv_1
 
 * pump into the filter through current meters
-xpump up upb dn dnb ref_missing hold vpp vnp i_cp vddcp 0 chargepump
+xpump up upb dn dnb pump_hold hold vpp vnp i_cp vddcp 0 chargepump
 vmp vpp vp 0
 vmn vnp vn 0
 xfilter vp vn vcm i_amp vddfl 0 propfilter
@@ -61,7 +61,7 @@ xcd1 cd1 sd vdddr 0 sg13g2_inv_1
 xcd2 cdn cd1 vdddr 0 sg13g2_inv_4
 xcdb1 cdb1 sdb vdddr 0 sg13g2_inv_1
 xcdb2 cdnb cdb1 vdddr 0 sg13g2_inv_4
-xpumpc cup cupb cdn cdnb ref_missing hold vpc vnc i_cpc vddcc 0 chargepump
+xpumpc cup cupb cdn cdnb pump_hold hold vpc vnc i_cpc vddcc 0 chargepump
 vfp vpc 0 {vforce}
 vfn vnc vpc {vsplit}
 

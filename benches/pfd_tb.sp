@@ -19,7 +19,7 @@ xd1 d1 dp vdd 0 sg13g2_inv_1
 xd2 d2 d1 vdd 0 sg13g2_inv_1
 xd3 div d2 vdd 0 sg13g2_inv_2
 
-xdut ref_in div ref up upb dn dnb ref_missing vdd_dut 0 pfd
+xdut ref_in div ref up upb dn dnb ref_missing pump_hold vdd_dut 0 pfd
 
 * pump steering gates, sampler inputs, hold gates
 cup up 0 10f
@@ -30,6 +30,7 @@ xsu su up vdd 0 sg13g2_inv_1
 xsd sd dn vdd 0 sg13g2_inv_1
 xsr sq sqn ref sqn vdd vdd 0 sg13g2_dfrbp_1
 cmiss ref_missing 0 10f
+cpump_hold pump_hold 0 10f
 
 .option method=trap
 .tran 2p 60n

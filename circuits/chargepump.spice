@@ -1,4 +1,4 @@
-.subckt chargepump up upb dn dnb ref_missing hold vp vn i_cp vdd vss
+.subckt chargepump up upb dn dnb pump_hold hold vp vn i_cp vdd vss
 
 * bias from i_cp
 XMB0 i_cp i_cp vss vss sg13_lv_nmos w=10u l=1u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u ; i_cp diode, five 10 uA fingers
@@ -37,7 +37,7 @@ Cw_rtail rtail vss 2f ; short local wire
 Cw_pcp pcp vss 15f ; gate line to both sources and bleeds, about 150 um
 
 * hold and steering logic
-XLH1 holdb ref_missing hold vdd vss sg13g2_nor2_1 ; any hold input
+XLH1 holdb pump_hold hold vdd vss sg13g2_nor2_1 ; any hold input
 XLH2 holdany holdb vdd vss sg13g2_inv_1
 
 * one gate stage from each input to its steering line, because two kit stages eat the detector's reset pulse

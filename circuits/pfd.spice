@@ -1,4 +1,4 @@
-.subckt pfd ref_in div ref up upb dn dnb ref_missing vdd vss
+.subckt pfd ref_in div ref up upb dn dnb ref_missing pump_hold vdd vss
 
 * reference receiver
 Xrx1 ref_a ref_in vdd vss sg13g2_inv_2 ; squares the incoming edge and drives two branches
@@ -91,9 +91,15 @@ Xc0 c0 c0n div_c c1n clear_b vdd vss sg13g2_dfrbp_1 ; count bit 0
 Xc1 c1 c1n div_c c1_next clear_b vdd vss sg13g2_dfrbp_1 ; count bit 1
 Xcn c1_next c0n c1n vdd vss sg13g2_nand2_1 ; bit 1 sets once bit 0 or bit 1 is set
 Xfl flag c1n c0 vdd vss sg13g2_nor2_1 ; third edge decode
-Xfo ref_missing flag vdd vss sg13g2_buf_2 ; drives the pump hold gates and the logic
+Xfo pump_hold flag vdd vss sg13g2_buf_2 ; drives the pump hold gates at once
 Cw_clear_b clear_b vss 2f ; about 20 um of metal2
 Cw_div_c div_c vss 2f ; about 20 um of metal2
-Cw_ref_missing ref_missing vss 10f ; about 100 um of metal2 to the pump and the logic
+Cw_pump_hold pump_hold vss 6f ; about 60 um of metal2 to the pump
+
+* logic copy
+* Retimed on the falling edge of div, half a reference period from the logic's
+* edge, so the logic never sees it change near its clock.
+Xrt ref_missing ref_missing_n div_n flag vdd vdd vss sg13g2_dfrbp_1 ; same flop as the counter
+Cw_ref_missing ref_missing vss 6f ; about 60 um of metal2 to the logic
 
 .ends pfd
