@@ -1,51 +1,30 @@
-"""Pulse width and duty cycle of the outbuf differential output from ngspice wrdata files."""
-
 import argparse
-import math
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from tables import MeasureError, read_table  # noqa: E402
+from tables import crossings as edge_times  # noqa: E402
+
 
 def load_trace(path, column="vdiff"):
-    """Return (times, values) of one column of a wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = Path(path).read_text().splitlines()
-    if not lines:
-        raise ValueError(f"{path}: empty")
-    names = lines[0].split()
-    if not names or names[0] != "time" or column not in names:
-        raise ValueError(f"{path}: header {names!r} has no time and {column} columns")
-    index = names.index(column)
-    times, values = [], []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            time, value = float(fields[0]), float(fields[index])
-        except ValueError as error:
-            raise ValueError(f"{path}:{number}: {error}") from None
-        if not (math.isfinite(time) and math.isfinite(value)):
-            raise ValueError(f"{path}:{number}: not a finite number")
-        if times and time <= times[-1]:
-            raise ValueError(f"{path}:{number}: time does not increase")
-        times.append(time)
-        values.append(value)
-    if len(times) < 2:
-        raise ValueError(f"{path}: fewer than two samples")
-    return times, values
+    """(times, values) of one column of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        table = read_table(path, [column])
+    except MeasureError as error:
+        raise ValueError(str(error)) from None
+    return list(table["time"]), list(table[column])
 
 
 def crossings(times, values):
     """Zero crossings as (time, +1 rising or -1 falling), linearly interpolated."""
-    if len(times) != len(values) or len(times) < 2:
-        raise ValueError("times and values must be equal lists of two or more samples")
-    found = []
-    for i in range(1, len(times)):
-        before, after = values[i - 1], values[i]
-        if (before <= 0.0) != (after <= 0.0):
-            fraction = before / (before - after)
-            found.append((times[i - 1] + fraction * (times[i] - times[i - 1]), 1 if after > 0.0 else -1))
-    return found
+    try:
+        rising = edge_times(times, values, 0.0, rising=True)
+        falling = edge_times(times, values, 0.0, rising=False)
+    except MeasureError as error:
+        raise ValueError(str(error)) from None
+    return sorted([(float(time), 1) for time in rising] + [(float(time), -1) for time in falling])
 
 
 def pulses(times, values, start=0.0):

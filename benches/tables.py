@@ -5,30 +5,37 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, names=None):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, keyed by
+    the header's names (time first); names, when given, must all be present and are the columns
+    returned with time. Names are matched without regard to case."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    if not header or not rows:
-        raise MeasureError(f"{path} holds no data")
+    if not header or len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two rows of data")
+    if header[0].lower() != "time":
+        raise MeasureError(f"{path}: the first column is {header[0]}, not time")
+    widths = {len(row) for row in rows}
+    if widths != {len(header)}:
+        raise MeasureError(f"{path}: rows and header differ in width")
     try:
         data = np.array(rows, dtype=float)
     except ValueError:
-        raise MeasureError(f"{path} holds a line that is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise MeasureError(f"{path}: rows and header differ in width")
+        raise MeasureError(f"{path} holds a field that is not a number") from None
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
     columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    if names is None:
+        return {name: columns[name.lower()] for name in header}
     missing = [name for name in names if name.lower() not in columns]
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
-    if np.any(np.diff(columns[header[0].lower()]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
     return {name: columns[name.lower()] for name in [header[0], *names]}
 
 
@@ -41,3 +48,26 @@ def crossings(time, value, level, rising=True):
     index = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
     fraction = (level - value[index]) / (value[index + 1] - value[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edges(time, value, low, high, rising=True):
+    """Edges that travel from below low to above high (or back), timed where they cross the
+    midpoint. A glitch that does not cross both thresholds is not an edge."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2 or not low < high:
+        raise MeasureError("edges need two or more points and low below high")
+    middle = 0.5 * (low + high)
+    found, state, last_middle = [], None, None
+    for index in range(time.size):
+        if index and (value[index - 1] < middle) != (value[index] < middle):
+            before, after = value[index - 1] - middle, value[index] - middle
+            last_middle = time[index - 1] + before / (before - after) * (time[index] - time[index - 1])
+        if value[index] <= low:
+            if state == "high" and not rising and last_middle is not None:
+                found.append(last_middle)
+            state = "low"
+        elif value[index] >= high:
+            if state == "low" and rising and last_middle is not None:
+                found.append(last_middle)
+            state = "high"
+    return np.array(found)

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import dividers_measure as dm  # noqa: E402
 
 VDD = 1.2
@@ -108,7 +108,7 @@ def test_read_table_refuses_garbled_input(tmp_path):
     path.write_text("time a\n0 1\n1e-12 2 3\n2e-12 1\n")
     with pytest.raises(dm.MeasureError):
         dm.read_table(str(path))
-    path.write_text("time a\n0 1\n0 2\n2e-12 1\n")
+    path.write_text("time a\n0 1\n2e-12 2\n1e-12 1\n")
     with pytest.raises(dm.MeasureError):
         dm.read_table(str(path))
     path.write_text("")

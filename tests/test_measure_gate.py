@@ -120,7 +120,7 @@ def test_garbled_file_fails():
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(ValueError):
         measure_gate.load_trace(tmp_path / "absent.txt")
 
 

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Divider chain figures from the ngspice tables written by the dividers_tb bench."""
 import argparse
 import json
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 from header import CORNERS  # noqa: E402
+from tables import MeasureError, crossings, edges, read_table  # noqa: E402
 
 # input frequencies of the toggle fixture, one step every TOGGLE_STEP seconds from t = 0
 TOGGLE_FREQUENCIES = [2.5e9, 3.0e9, 3.2e9, 3.4e9, 3.6e9, 3.8e9, 4.0e9, 4.2e9, 4.4e9, 4.6e9,
@@ -24,79 +25,6 @@ TOGGLE_MIN = 3.24e9
 DUTY_D2 = (0.45, 0.55)
 LOGIC_AFTER_DIV_MAX = 1e-9
 BUDGET = {"cml_div2": 2.5e-3, "cml2cmos": 0.5e-3, "tspc": 0.4e-3}
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_table(path):
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
-    names = lines[0]
-    if names[0] != "time":
-        raise MeasureError(f"{path}: first column is not time")
-    columns = {name: [] for name in names}
-    for number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(row)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in row]
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from None
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
-    return columns
-
-
-def need(columns, names, path):
-    missing = [name for name in names if name not in columns]
-    if missing:
-        raise MeasureError(f"{path}: columns missing: {' '.join(missing)}")
-
-
-def _interpolate(time, values, i, level):
-    before, after = values[i - 1] - level, values[i] - level
-    return time[i - 1] + before / (before - after) * (time[i] - time[i - 1])
-
-
-def crossings(time, values, level, rising):
-    found = []
-    for i in range(1, len(time)):
-        below_before, below_after = values[i - 1] < level, values[i] < level
-        if rising and below_before and not below_after:
-            found.append(_interpolate(time, values, i, level))
-        elif not rising and not below_before and below_after:
-            found.append(_interpolate(time, values, i, level))
-    return found
-
-
-def edges(time, values, low, high, rising):
-    """Edges that travel from below low to above high (or back), timed at the midpoint.
-
-    A glitch that does not cross both thresholds is not an edge.
-    """
-    middle = 0.5 * (low + high)
-    found = []
-    state = None
-    last_middle = None
-    for i in range(len(time)):
-        if i and (values[i - 1] < middle) != (values[i] < middle):
-            last_middle = _interpolate(time, values, i, middle)
-        if values[i] <= low:
-            if state == "high" and not rising:
-                found.append(last_middle)
-            state = "low"
-        elif values[i] >= high:
-            if state == "low" and rising:
-                found.append(last_middle)
-            state = "high"
-    return found
 
 
 def ratio(input_edges, output_edges, start, stop):
@@ -197,11 +125,10 @@ def average(time, values, start, stop):
 
 
 def chain_figures(path, vdd, start):
-    columns = read_table(path)
     names = ["osc_p", "osc_n", "d2_p", "d2_n", "d2", "q1", "q2", "q3", "div", "clk_logic",
              "i_cml_div2", "i_div_pin", "i_cml2cmos", "i_tspc1", "i_tspc2", "i_tspc3", "i_tspc4",
              "i_tspc5", "v_i_div"]
-    need(columns, names, path)
+    columns = read_table(path, names)
     time = columns["time"]
     stop = time[-1]
     if stop - start < 30e-9:
@@ -258,8 +185,7 @@ def chain_figures(path, vdd, start):
 
 
 def toggle_figures(path, vdd):
-    columns = read_table(path)
-    need(columns, ["fix_in", "fix_q1"], path)
+    columns = read_table(path, ["fix_in", "fix_q1"])
     time = columns["time"]
     if time[-1] < TOGGLE_STEP * len(TOGGLE_FREQUENCIES):
         raise MeasureError(f"{path}: run ends before the last toggle step")
@@ -292,9 +218,8 @@ def toggle_figures(path, vdd):
 
 
 def start_figures(path, vdd):
-    columns = read_table(path)
     names = [f"st{index}" for index in range(8)]
-    need(columns, ["st_in"] + names, path)
+    columns = read_table(path, ["st_in"] + names)
     time = columns["time"]
     low, high = 0.2 * vdd, 0.8 * vdd
     clock = edges(time, columns["st_in"], low, high, True)
