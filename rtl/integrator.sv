@@ -1,5 +1,5 @@
 module integrator #(
-  parameter int ACQUIRE_CYCLES = 256
+  parameter int REVERSALS = 2
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -10,26 +10,35 @@ module integrator #(
   input  logic       bb_odd,
   input  logic [7:0] ki_track,
   output logic [9:0] code,
-  output logic       acquiring
+  output logic       acquiring,
+  output logic       direction,
+  output logic       direction_known
 );
 
   localparam int WIDTH = 22;
   localparam int FRACTION = 12;
-  localparam int ACQUIRE_WIDTH = $clog2(ACQUIRE_CYCLES + 1);
+  localparam int LAST_STAGE = 3;
+  localparam int REVERSAL_WIDTH = $clog2(REVERSALS + 1);
 
   logic [WIDTH-1:0] accumulator;
   logic [WIDTH-1:0] next_accumulator;
-  logic [ACQUIRE_WIDTH-1:0] acquire_left;
+  logic [1:0] stage;
+  logic [REVERSAL_WIDTH-1:0] reversals;
+  logic one_sided;
+  logic [FRACTION:0] stage_ki;
+  logic [FRACTION:0] next_stage_ki;
   logic [FRACTION:0] ki;
   logic [FRACTION+1:0] step;
   logic [WIDTH:0] raised;
   logic [WIDTH:0] lowered;
   logic [WIDTH-1:0] ceiling;
   logic [WIDTH-1:0] floor;
+  logic stage_done;
 
-  // one code a decision while acquiring
-  assign acquiring = acquire_left != '0;
-  assign ki = acquiring ? (FRACTION+1)'(1 << FRACTION) : (FRACTION+1)'(ki_track);
+  // acquisition stages: 1, 1/4, 1/16 and 1/64 code a decision
+  assign stage_ki = (FRACTION+1)'(1 << FRACTION) >> {stage, 1'b0};
+  assign next_stage_ki = stage_ki >> 2;
+  assign ki = acquiring ? stage_ki : (FRACTION+1)'(ki_track);
   assign step = {ki, 1'b0};
 
   // saturating sum of the decision pair
@@ -37,6 +46,7 @@ module integrator #(
   assign lowered = {1'b0, accumulator} - (WIDTH+1)'(step);
   assign ceiling = raised[WIDTH] ? '1 : raised[WIDTH-1:0];
   assign floor = lowered[WIDTH] ? '0 : lowered[WIDTH-1:0];
+  assign one_sided = bb_even == bb_odd;
 
   always_comb begin
     case ({bb_even, bb_odd})
@@ -46,20 +56,40 @@ module integrator #(
     endcase
   end
 
+  // a stage ends after REVERSALS turns of the decision pairs, when the code
+  // cycles about its target, and a freeze keeps the stage and its count
+  assign stage_done = acquiring && one_sided && direction_known && bb_even != direction
+    && reversals == REVERSAL_WIDTH'(REVERSALS - 1);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      accumulator <= '0;
-      acquire_left <= '0;
+      accumulator <= {10'd512, {FRACTION{1'b0}}};
+      acquiring <= 1'b0;
+      stage <= '0;
+      reversals <= '0;
+      direction <= 1'b0;
+      direction_known <= 1'b0;
     end else if (load) begin
       accumulator <= {code_init, {FRACTION{1'b0}}};
-      acquire_left <= ACQUIRE_WIDTH'(ACQUIRE_CYCLES);
-    end else if (freeze) begin
-      // a hold ends acquisition, so a return from hold tracks at once
-      acquire_left <= '0;
-    end else begin
+      acquiring <= 1'b1;
+      stage <= '0;
+      reversals <= '0;
+      direction_known <= 1'b0;
+    end else if (!freeze) begin
       accumulator <= next_accumulator;
-      if (acquiring)
-        acquire_left <= acquire_left - 1'b1;
+      if (one_sided) begin
+        direction <= bb_even;
+        direction_known <= 1'b1;
+      end
+      if (stage_done) begin
+        reversals <= '0;
+        if (stage == 2'(LAST_STAGE) || next_stage_ki <= (FRACTION+1)'(ki_track))
+          acquiring <= 1'b0;
+        else
+          stage <= stage + 1'b1;
+      end else if (acquiring && one_sided && direction_known && bb_even != direction) begin
+        reversals <= reversals + 1'b1;
+      end
     end
   end
 

@@ -5,29 +5,21 @@ module pacholt_cosim #(
   // d_cosim takes each vector most significant bit first, so the node
   // lists of the instance follow these tables from the top down
   //
-  //   din    signal
-  //   22     clk_logic
-  //   21     rst_n
-  //   20     bias_ok
-  //   19     bb_even
-  //   18     bb_odd
-  //   17     ref_missing
-  //   16     ref_tick
-  //   15     out_en
-  //   14:10  band_init[4:0]
-  //   9:0    code_init[9:0]
-  //
-  //   dout   signal
-  //   22:18  band[4:0]
-  //   17:8   dac[9:0]
-  //   7      hold
-  //   6      out_en_sync
-  //   5      lock
-  //   4      ref_lost
-  //   3      cal_fail
-  //   2:0    state[2:0]
-  input  logic [22:0] din,
-  output logic [22:0] dout
+  //   din    signal            dout   signal
+  //   20     clk_logic         31:27  band[4:0]
+  //   19     rst_n             26:17  dac[9:0]
+  //   18     bias_ok           16     hold
+  //   17     bb_even           15     out_en_sync
+  //   16     bb_odd            14     lock
+  //   15     ref_missing       13     ref_lost
+  //   14     ref_tick          12     cal_fail
+  //   13     out_en            11:9   state[2:0]
+  //   12     reg_req           8      reg_ack
+  //   11     reg_we            7:0    reg_rdata[7:0]
+  //   10:8   reg_addr[2:0]
+  //   7:0    reg_wdata[7:0]
+  input  logic [20:0] din,
+  output logic [31:0] dout
 );
 
   logic [4:0] band;
@@ -37,31 +29,26 @@ module pacholt_cosim #(
   logic lock;
   logic ref_lost;
   logic cal_fail;
-  /* verilator lint_off UNUSEDSIGNAL */
+  logic [2:0] state;
   logic reg_ack;
   logic [7:0] reg_rdata;
-  /* verilator lint_on UNUSEDSIGNAL */
 
-  // the register port is left idle because the shim handles vectors of at
-  // most 32 bits, so Ki is set through KI_TRACK at build time
   pacholt_logic #(
     .KI_TRACK(KI_TRACK),
     .BIAS_WAIT_CYCLES(BIAS_WAIT_CYCLES)
   ) core (
-    .clk_logic(din[22]),
-    .rst_n(din[21]),
-    .bias_ok(din[20]),
-    .bb_even(din[19]),
-    .bb_odd(din[18]),
-    .ref_missing(din[17]),
-    .ref_tick(din[16]),
-    .out_en(din[15]),
-    .band_init(din[14:10]),
-    .code_init(din[9:0]),
-    .reg_req(1'b0),
-    .reg_we(1'b0),
-    .reg_addr(3'd3),
-    .reg_wdata(8'd0),
+    .clk_logic(din[20]),
+    .rst_n(din[19]),
+    .bias_ok(din[18]),
+    .bb_even(din[17]),
+    .bb_odd(din[16]),
+    .ref_missing(din[15]),
+    .ref_tick(din[14]),
+    .out_en(din[13]),
+    .reg_req(din[12]),
+    .reg_we(din[11]),
+    .reg_addr(din[10:8]),
+    .reg_wdata(din[7:0]),
     .band(band),
     .dac(dac),
     .hold(hold),
@@ -69,10 +56,11 @@ module pacholt_cosim #(
     .lock(lock),
     .ref_lost(ref_lost),
     .cal_fail(cal_fail),
+    .state(state),
     .reg_ack(reg_ack),
     .reg_rdata(reg_rdata)
   );
 
-  assign dout = {band, dac, hold, out_en_sync, lock, ref_lost, cal_fail, core.state};
+  assign dout = {band, dac, hold, out_en_sync, lock, ref_lost, cal_fail, state, reg_ack, reg_rdata};
 
 endmodule

@@ -10,8 +10,6 @@ module pacholt_logic #(
   input  logic       ref_missing,
   input  logic       ref_tick,
   input  logic       out_en,
-  input  logic [4:0] band_init,
-  input  logic [9:0] code_init,
   input  logic       reg_req,
   input  logic       reg_we,
   input  logic [2:0] reg_addr,
@@ -23,6 +21,7 @@ module pacholt_logic #(
   output logic       lock,
   output logic       ref_lost,
   output logic       cal_fail,
+  output logic [2:0] state,
   output logic       reg_ack,
   output logic [7:0] reg_rdata
 );
@@ -31,18 +30,31 @@ module pacholt_logic #(
   logic bias_ok_sync;
   logic ref_tick_sync;
   logic ref_tick_last;
-  logic [7:0] ticks;
-  logic [2:0] state;
+  logic tick;
+  logic search_start;
+  logic search_run;
+  logic search_done;
+  logic search_fail;
+  logic searching;
+  logic [4:0] search_band;
   logic load;
-  logic [4:0] band_selected;
+  logic [9:0] load_code;
+  logic freeze;
+  logic acquiring;
+  logic direction;
+  logic direction_known;
+  logic balanced;
+  logic one_sided;
+  logic still;
+  logic rail_high;
+  logic rail_low;
   logic [7:0] ki_track;
   logic band_override;
+  logic integral_freeze;
   logic [4:0] band_forced;
-  // band_step is read by the band search, which is not built yet
-  /* verilator lint_off UNUSEDSIGNAL */
   logic [7:0] band_step;
-  /* verilator lint_on UNUSEDSIGNAL */
-  logic acquiring;
+  logic [9:0] code_preset;
+  logic override_load;
 
   // reset asserted asynchronously, released on clk_logic
   synchroniser reset_sync (
@@ -74,23 +86,34 @@ module pacholt_logic #(
     .q(out_en_sync)
   );
 
-  // ref_tick edges, for the band search
   always_ff @(posedge clk_logic or negedge reset_n) begin
-    if (!reset_n) begin
+    if (!reset_n)
       ref_tick_last <= 1'b0;
-      ticks <= '0;
-    end else begin
+    else
       ref_tick_last <= ref_tick_sync;
-      if (ref_tick_sync && !ref_tick_last)
-        ticks <= ticks + 1'b1;
-    end
   end
 
+  assign tick = ref_tick_sync && !ref_tick_last;
+
+  // bb_even, bb_odd and ref_missing are launched on the falling edge of div,
+  // half a reference period before this edge, so they are taken as
+  // synchronous inputs
   refloss refloss (
     .clk(clk_logic),
     .rst_n(reset_n),
     .ref_missing(ref_missing),
     .lost(ref_lost)
+  );
+
+  band_search band_search (
+    .clk(clk_logic),
+    .rst_n(reset_n),
+    .start(search_start),
+    .run(search_run),
+    .tick(tick),
+    .band(search_band),
+    .done(search_done),
+    .fail(search_fail)
   );
 
   sequencer #(
@@ -101,37 +124,67 @@ module pacholt_logic #(
     .bias_ok(bias_ok_sync),
     .ref_missing(ref_missing),
     .ref_lost(ref_lost),
-    .band_init(band_init),
+    .search_done(search_done),
+    .search_fail(search_fail),
+    .search_band(search_band),
+    .band_override(band_override),
+    .override_load(override_load),
+    .band_forced(band_forced),
+    .code_preset(code_preset),
+    .band_step(band_step),
+    .integral_freeze(integral_freeze),
+    .bb_even(bb_even),
+    .bb_odd(bb_odd),
+    .acquiring(acquiring),
+    .direction(direction),
+    .direction_known(direction_known),
+    .code(dac),
+    .balanced(balanced),
+    .one_sided(one_sided),
+    .still(still),
+    .rail_high(rail_high),
+    .rail_low(rail_low),
     .state(state),
     .hold(hold),
+    .band(band),
     .load(load),
-    .band(band_selected)
+    .load_code(load_code),
+    .freeze(freeze),
+    .search_start(search_start),
+    .search_run(search_run),
+    .searching(searching),
+    .lock(lock),
+    .cal_fail(cal_fail)
   );
 
-  // the raw ref_missing freezes the code one cycle before hold follows
   integrator integrator (
     .clk(clk_logic),
     .rst_n(reset_n),
     .load(load),
-    .code_init(code_init),
-    .freeze(hold || ref_missing),
+    .code_init(load_code),
+    .freeze(freeze),
     .bb_even(bb_even),
     .bb_odd(bb_odd),
     .ki_track(ki_track),
     .code(dac),
-    .acquiring(acquiring)
+    .acquiring(acquiring),
+    .direction(direction),
+    .direction_known(direction_known)
   );
 
-  always_ff @(posedge clk_logic or negedge reset_n) begin
-    if (!reset_n)
-      band <= '0;
-    else
-      band <= band_override ? band_forced : band_selected;
-  end
-
-  // lock detection and band search are not built yet
-  assign lock = 1'b0;
-  assign cal_fail = 1'b0;
+  lock_detect lock_detect (
+    .clk(clk_logic),
+    .rst_n(reset_n),
+    .clear(hold || ref_missing || load),
+    .bb_even(bb_even),
+    .bb_odd(bb_odd),
+    .code(dac),
+    .balanced(balanced),
+    .one_sided(one_sided),
+    .still(still),
+    .rail_high(rail_high),
+    .rail_low(rail_low)
+  );
 
   regs #(
     .KI_TRACK(KI_TRACK)
@@ -148,14 +201,17 @@ module pacholt_logic #(
     .ref_lost(ref_lost),
     .cal_fail(cal_fail),
     .acquiring(acquiring),
+    .searching(searching),
     .state(state),
     .band(band),
     .code(dac),
-    .ticks(ticks),
     .ki_track(ki_track),
     .band_override(band_override),
+    .integral_freeze(integral_freeze),
     .band_forced(band_forced),
-    .band_step(band_step)
+    .band_step(band_step),
+    .code_preset(code_preset),
+    .override_load(override_load)
   );
 
 endmodule

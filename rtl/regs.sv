@@ -1,6 +1,6 @@
 module regs #(
   parameter logic [7:0] KI_TRACK = 8'd16,
-  parameter logic [7:0] BAND_STEP = 8'd160
+  parameter logic [7:0] BAND_STEP = 8'd255
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -14,29 +14,35 @@ module regs #(
   input  logic       ref_lost,
   input  logic       cal_fail,
   input  logic       acquiring,
+  input  logic       searching,
   input  logic [2:0] state,
   input  logic [4:0] band,
   input  logic [9:0] code,
-  input  logic [7:0] ticks,
   output logic [7:0] ki_track,
   output logic       band_override,
+  output logic       integral_freeze,
   output logic [4:0] band_forced,
-  output logic [7:0] band_step
+  output logic [7:0] band_step,
+  output logic [9:0] code_preset,
+  output logic       override_load
 );
 
   localparam logic [2:0] KI = 3'd0;
-  localparam logic [2:0] OVERRIDE = 3'd1;
+  localparam logic [2:0] CONTROL = 3'd1;
   localparam logic [2:0] STEP = 3'd2;
-  localparam logic [2:0] STATUS = 3'd3;
-  localparam logic [2:0] BAND = 3'd4;
-  localparam logic [2:0] CODE_HIGH = 3'd5;
-  localparam logic [2:0] CODE_LOW = 3'd6;
-  localparam logic [2:0] TICKS = 3'd7;
+  localparam logic [2:0] PRESET_HIGH = 3'd3;
+  localparam logic [2:0] PRESET_LOW = 3'd4;
+  localparam logic [2:0] STATUS = 3'd5;
+  localparam logic [2:0] BAND = 3'd6;
+  localparam logic [2:0] CODE = 3'd7;
 
   logic request;
+  logic access;
   logic [7:0] read_value;
+  logic [7:0] preset_high;
+  logic [7:0] preset_low;
+  logic [7:0] band_code;
   logic [7:0] code_high;
-  logic [7:0] code_low;
 
   synchroniser request_sync (
     .clk(clk),
@@ -45,46 +51,64 @@ module regs #(
     .q(request)
   );
 
+  assign preset_high = code_preset[9:2];
+  assign preset_low = {6'b000000, code_preset[1:0]};
+  assign band_code = {1'b0, code[1:0], band};
   assign code_high = code[9:2];
-  assign code_low = {6'b000000, code[1:0]};
 
   always_comb begin
     case (reg_addr)
       KI: read_value = ki_track;
-      OVERRIDE: read_value = {band_override, 2'b00, band_forced};
+      CONTROL: read_value = {band_override, integral_freeze, 1'b0, band_forced};
       STEP: read_value = band_step;
-      STATUS: read_value = {lock, ref_lost, cal_fail, acquiring, 1'b0, state};
-      BAND: read_value = {3'b000, band};
-      CODE_HIGH: read_value = code_high;
-      CODE_LOW: read_value = code_low;
-      TICKS: read_value = ticks;
+      PRESET_HIGH: read_value = preset_high;
+      PRESET_LOW: read_value = preset_low;
+      STATUS: read_value = {lock, ref_lost, cal_fail, acquiring, searching, state};
+      BAND: read_value = band_code;
+      CODE: read_value = code_high;
       default: read_value = '0;
     endcase
   end
 
-  // reg_we, reg_addr and reg_wdata are held by the host from before
-  // reg_req rises until reg_ack is seen, so they need no synchroniser
+  // reg_we, reg_addr and reg_wdata are held from a cycle before reg_req
+  // rises to a cycle after it falls, so they need no synchroniser
+  assign access = request && !reg_ack;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       reg_ack <= 1'b0;
       reg_rdata <= '0;
       ki_track <= KI_TRACK;
       band_override <= 1'b0;
+      integral_freeze <= 1'b0;
       band_forced <= '0;
       band_step <= BAND_STEP;
-    end else if (request && !reg_ack) begin
-      reg_ack <= 1'b1;
-      reg_rdata <= read_value;
-      if (reg_we) begin
-        case (reg_addr)
-          KI: ki_track <= reg_wdata;
-          OVERRIDE: {band_override, band_forced} <= {reg_wdata[7], reg_wdata[4:0]};
-          STEP: band_step <= reg_wdata;
-          default: ;
-        endcase
+      code_preset <= 10'd512;
+      override_load <= 1'b0;
+    end else begin
+      override_load <= 1'b0;
+      if (access) begin
+        reg_ack <= 1'b1;
+        reg_rdata <= read_value;
+        if (reg_we) begin
+          case (reg_addr)
+            KI: ki_track <= reg_wdata;
+            CONTROL: begin
+              band_override <= reg_wdata[7];
+              integral_freeze <= reg_wdata[6];
+              band_forced <= reg_wdata[4:0];
+              // setting the override, or a new band under it, loads the preset
+              override_load <= reg_wdata[7] && (!band_override || reg_wdata[4:0] != band_forced);
+            end
+            STEP: band_step <= reg_wdata;
+            PRESET_HIGH: code_preset[9:2] <= reg_wdata;
+            PRESET_LOW: code_preset[1:0] <= reg_wdata[1:0];
+            default: ;
+          endcase
+        end
+      end else if (!request && reg_ack) begin
+        reg_ack <= 1'b0;
       end
-    end else if (!request && reg_ack) begin
-      reg_ack <= 1'b0;
     end
   end
 

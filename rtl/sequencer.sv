@@ -1,35 +1,80 @@
 module sequencer #(
-  parameter int BIAS_WAIT_CYCLES = 64
+  parameter int BIAS_WAIT_CYCLES = 64,
+  parameter int PULL_IN_CYCLES = 96
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       bias_ok,
   input  logic       ref_missing,
   input  logic       ref_lost,
-  input  logic [4:0] band_init,
+  input  logic       search_done,
+  input  logic       search_fail,
+  input  logic [4:0] search_band,
+  input  logic       band_override,
+  input  logic       override_load,
+  input  logic [4:0] band_forced,
+  input  logic [9:0] code_preset,
+  input  logic [7:0] band_step,
+  input  logic       integral_freeze,
+  input  logic       bb_even,
+  input  logic       bb_odd,
+  input  logic       acquiring,
+  input  logic       direction,
+  input  logic       direction_known,
+  input  logic [9:0] code,
+  input  logic       balanced,
+  input  logic       one_sided,
+  input  logic       still,
+  input  logic       rail_high,
+  input  logic       rail_low,
   output logic [2:0] state,
   output logic       hold,
+  output logic [4:0] band,
   output logic       load,
-  output logic [4:0] band
+  output logic [9:0] load_code,
+  output logic       freeze,
+  output logic       search_start,
+  output logic       search_run,
+  output logic       searching,
+  output logic       lock,
+  output logic       cal_fail
 );
 
   // state encoding, fixed for the status register
   localparam logic [2:0] WAIT_BIAS = 3'd0;
   localparam logic [2:0] SEARCH = 3'd1;
-  localparam logic [2:0] TRACK = 3'd2;
-  localparam logic [2:0] LOCKED = 3'd3;
-  localparam logic [2:0] HOLD = 3'd4;
-  localparam logic [2:0] CAL_FAIL = 3'd5;
+  localparam logic [2:0] ACQUIRE = 3'd2;
+  localparam logic [2:0] TRACK = 3'd3;
+  localparam logic [2:0] LOCKED = 3'd4;
+  localparam logic [2:0] HOLD = 3'd5;
+  localparam logic [2:0] CAL_FAIL = 3'd6;
 
   localparam int WAIT_WIDTH = $clog2(BIAS_WAIT_CYCLES + 1);
+  localparam int PULL_IN_WIDTH = $clog2(PULL_IN_CYCLES + 1);
 
   logic [2:0] next_state;
+  logic [2:0] resume;
+  logic [2:0] next_resume;
+  logic [4:0] next_band;
   logic [WAIT_WIDTH-1:0] bias_cycles;
   logic bias_settled;
-  logic reference_absent;
+  logic absent;
+  logic override_pending;
+  logic take_override;
+  logic set_fail;
+  logic clear_fail;
+  logic at_rail;
+  logic pump_held;
+  logic pull_in;
+  logic [PULL_IN_WIDTH-1:0] pull_in_cycles;
+  logic pull_in_direction;
+  logic pull_in_seen;
+  logic pull_in_done;
 
   assign bias_settled = bias_cycles == WAIT_WIDTH'(BIAS_WAIT_CYCLES);
-  assign reference_absent = ref_missing || ref_lost;
+  assign absent = ref_missing || ref_lost;
+  assign at_rail = (rail_high || rail_low) && !band_override && !integral_freeze;
+  assign searching = state == SEARCH || (state == HOLD && resume == SEARCH);
 
   // bias wait
   always_ff @(posedge clk or negedge rst_n) begin
@@ -41,43 +86,180 @@ module sequencer #(
       bias_cycles <= bias_cycles + 1'b1;
   end
 
-  // the search state loads the preset band and code for now
+  // a hold returns to the state it left, and an override waits out the bias
+  // wait or a hold
   always_comb begin
     next_state = state;
+    next_resume = resume;
+    next_band = band;
     load = 1'b0;
+    load_code = code;
+    search_start = 1'b0;
+    set_fail = 1'b0;
+    clear_fail = 1'b0;
+    take_override = 1'b0;
+
+    if (searching || state == WAIT_BIAS)
+      next_band = search_band;
+
     case (state)
       WAIT_BIAS:
-        if (bias_settled)
-          next_state = SEARCH;
-      SEARCH:
-        if (!reference_absent) begin
-          next_state = TRACK;
-          load = 1'b1;
+        if (bias_settled) begin
+          search_start = 1'b1;
+          if (absent) begin
+            next_state = HOLD;
+            next_resume = SEARCH;
+          end else if (override_pending || override_load) begin
+            take_override = 1'b1;
+          end else begin
+            next_state = SEARCH;
+          end
         end
-      TRACK, LOCKED:
-        if (reference_absent)
+
+      SEARCH:
+        if (absent) begin
           next_state = HOLD;
+          next_resume = SEARCH;
+        end else if (override_pending || override_load) begin
+          take_override = 1'b1;
+        end else if (search_done) begin
+          next_band = search_band;
+          load = 1'b1;
+          load_code = 10'd512;
+          if (search_fail) begin
+            next_state = CAL_FAIL;
+            set_fail = 1'b1;
+          end else begin
+            next_state = ACQUIRE;
+          end
+        end
+
+      ACQUIRE, TRACK, LOCKED:
+        if (absent) begin
+          next_state = HOLD;
+          next_resume = state == ACQUIRE ? ACQUIRE : TRACK;
+        end else if (override_pending || override_load) begin
+          take_override = 1'b1;
+        end else if (at_rail) begin
+          // band step, with the code moved the other way
+          if ((rail_high && band == 5'd31) || (rail_low && band == 5'd0)) begin
+            next_state = CAL_FAIL;
+            set_fail = 1'b1;
+          end else begin
+            next_state = ACQUIRE;
+            load = 1'b1;
+            if (rail_high) begin
+              next_band = band + 1'b1;
+              load_code = code - 10'(band_step);
+            end else begin
+              next_band = band - 1'b1;
+              load_code = code + 10'(band_step);
+            end
+          end
+        end else begin
+          case (state)
+            ACQUIRE:
+              if (!acquiring)
+                next_state = TRACK;
+            TRACK:
+              if (balanced && still && !rail_high && !rail_low)
+                next_state = LOCKED;
+            default:
+              if (one_sided || rail_high || rail_low)
+                next_state = TRACK;
+          endcase
+        end
+
       HOLD:
-        if (!reference_absent)
-          next_state = TRACK;
+        if (!absent) begin
+          if (override_pending || override_load)
+            take_override = 1'b1;
+          else
+            next_state = resume;
+        end
+
       CAL_FAIL:
-        next_state = CAL_FAIL;
+        if (absent) begin
+          next_state = HOLD;
+          next_resume = CAL_FAIL;
+        end else if (override_pending || override_load) begin
+          take_override = 1'b1;
+        end
+
       default:
         next_state = WAIT_BIAS;
     endcase
+
+    // forced band and code preset, then acquisition
+    if (take_override) begin
+      next_state = ACQUIRE;
+      next_band = band_forced;
+      load = 1'b1;
+      load_code = code_preset;
+      clear_fail = 1'b1;
+    end
   end
 
-  // hold is a flop so that the pump never sees a decode glitch
+  assign pump_held = next_state == WAIT_BIAS || next_state == SEARCH || next_state == HOLD;
+  assign search_run = state == SEARCH && !absent;
+  assign freeze = state == WAIT_BIAS || state == SEARCH || state == HOLD || absent || integral_freeze
+    || pull_in;
+
+  // after a return from a hold the integral path waits out the pull-in,
+  // whose decisions measure the phase step and not the frequency. in track
+  // it ends at a split pair or a reversal, in acquisition at the first pair
+  // along the direction held before the loss (so a pull-in never counts as
+  // the code's arrival), and always after PULL_IN_CYCLES
+  assign pull_in_done = bb_even != bb_odd || (pull_in_seen && bb_even != pull_in_direction)
+    || pull_in_cycles == PULL_IN_WIDTH'(PULL_IN_CYCLES);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pull_in <= 1'b0;
+      pull_in_cycles <= '0;
+      pull_in_direction <= 1'b0;
+      pull_in_seen <= 1'b0;
+    end else if (state == HOLD && !take_override && (next_state == TRACK || next_state == ACQUIRE)) begin
+      pull_in <= 1'b1;
+      pull_in_cycles <= '0;
+      pull_in_seen <= next_state == ACQUIRE && direction_known;
+      pull_in_direction <= !direction;
+    end else if (!(state == TRACK || state == ACQUIRE) || absent || pull_in_done) begin
+      pull_in <= 1'b0;
+    end else begin
+      pull_in_cycles <= pull_in_cycles + 1'b1;
+      if (!pull_in_seen) begin
+        pull_in_seen <= 1'b1;
+        pull_in_direction <= bb_even;
+      end
+    end
+  end
+
+  // hold and band are flops so that the pump and the bank never see a
+  // decode glitch
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= WAIT_BIAS;
+      resume <= SEARCH;
       hold <= 1'b1;
-      band <= '0;
+      band <= 5'd16;
+      lock <= 1'b0;
+      cal_fail <= 1'b0;
+      override_pending <= 1'b0;
     end else begin
       state <= next_state;
-      hold <= next_state != TRACK && next_state != LOCKED;
-      if (load)
-        band <= band_init;
+      resume <= next_resume;
+      hold <= pump_held;
+      band <= next_band;
+      lock <= next_state == LOCKED;
+      if (set_fail)
+        cal_fail <= 1'b1;
+      else if (clear_fail)
+        cal_fail <= 1'b0;
+      if (take_override || !band_override)
+        override_pending <= 1'b0;
+      else if (override_load)
+        override_pending <= 1'b1;
     end
   end
 
