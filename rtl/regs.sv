@@ -1,6 +1,6 @@
 module regs #(
   parameter logic [7:0] KI_TRACK = 8'd16,
-  parameter logic [7:0] BAND_STEP = 8'd255
+  parameter logic [7:0] BAND_STEP = 8'd160
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -70,6 +70,16 @@ module sequencer #(
   logic pull_in_direction;
   logic pull_in_seen;
   logic pull_in_done;
+  logic [10:0] step_down;
+  logic [10:0] step_up;
+  logic [9:0] stepped_down;
+  logic [9:0] stepped_up;
+
+  // band step register counts four codes a unit
+  assign step_down = {1'b0, code} - {1'b0, band_step, 2'b00};
+  assign step_up = {1'b0, code} + {1'b0, band_step, 2'b00};
+  assign stepped_down = step_down[10] ? 10'd0 : step_down[9:0];
+  assign stepped_up = step_up[10] ? 10'd1023 : step_up[9:0];
 
   assign bias_settled = bias_cycles == WAIT_WIDTH'(BIAS_WAIT_CYCLES);
   assign absent = ref_missing || ref_lost;
@@ -150,10 +160,10 @@ module sequencer #(
             load = 1'b1;
             if (rail_high) begin
               next_band = band + 1'b1;
-              load_code = code - 10'(band_step);
+              load_code = stepped_down;
             end else begin
               next_band = band - 1'b1;
-              load_code = code + 10'(band_step);
+              load_code = stepped_up;
             end
           end
         end else begin

@@ -713,9 +713,9 @@ module loop_tb;
     wait_state(LOCKED, 10.0, "lock", reached);
     write_register(CONTROL, 8'd21);
     write_register(KI, 8'd255);
-    write_register(BAND_STEP, 8'd200);
+    write_register(BAND_STEP, 8'd159);
     expect_register(KI, 8'd255, 8'hff);
-    expect_register(BAND_STEP, 8'd200, 8'hff);
+    expect_register(BAND_STEP, 8'd159, 8'hff);
     check(state === LOCKED && band === 5'd21, "clearing the override moved the loop");
 
     // the reference moves the target to code 1100 of band 21
@@ -728,7 +728,7 @@ module loop_tb;
     end
     check(band === 5'd22, $sformatf("band %0d after the code reached the rail", band));
     check(code_before >= 10'd992, $sformatf("band stepped at code %0d", code_before));
-    check(dac === code_before - 10'd200, $sformatf("code %0d after the band step from %0d", dac,
+    check(dac === code_before - 10'd636, $sformatf("code %0d after the band step from %0d", dac,
       code_before));
     $display("%s: band %0d to %0d at code %0d, code then %0d", case_name, 21, band, code_before, dac);
     check(state === ACQUIRE, $sformatf("state %0d after the band step", state));
@@ -751,7 +751,7 @@ module loop_tb;
     // reset values
     expect_register(KI, 8'd16, 8'hff);
     expect_register(CONTROL, 8'h00, 8'hff);
-    expect_register(BAND_STEP, 8'd255, 8'hff);
+    expect_register(BAND_STEP, 8'd160, 8'hff);
     expect_register(PRESET_HIGH, 8'd128, 8'hff);
     expect_register(PRESET_LOW, 8'd0, 8'hff);
     expect_register(STATUS, {1'b0, 1'b0, 1'b0, 1'b0, 1'b0, WAIT_BIAS}, 8'hff);
