@@ -111,7 +111,6 @@ let exc_094 = 100*(snk_094-src_094)/src_094
 print src_drop_065 src_drop_094 snk_drop_065 snk_drop_094 exc_065 exc_094
 
 * compliance at 0.94 V and 0.65 V apart: 0.9 ns up, then dn pulses, read 0.4 to 0.7 ns into the pulse
-* the sink-control loop runs open while its sink is on the filter, so longer pulses read a drifting sink
 alterparam t0=2n
 alterparam vforce=0.94
 alterparam vsplit=-0.29

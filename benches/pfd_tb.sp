@@ -124,7 +124,8 @@ foreach p 0 50e-12 -2.88e-9
   let dm = tm - miss
   echo "RESULT stop ph=$p flag_time $&tm after_last_edge $&dl after_first_missing_edge $&dm"
   let pre = -1
-  meas tran pre max v(ref_missing) from=9n to=30n
+  * ref_missing may come out of the operating point high, and clears at the first falling edge of div
+  meas tran pre max v(ref_missing) from=15n to=30n
   echo "RESULT stop ph=$p ref_missing_max_before $&pre"
 end
 .endc

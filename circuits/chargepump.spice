@@ -24,17 +24,17 @@ XMR1 ramp rtop rtail vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u 
 XMR2 pcp tap rtail vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; input pair, 0.8 V level
 XMR3 ramp ramp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror load 5 uA
 XMR4 pcp ramp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror load 5 uA
-XMR5 rtop pcp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3 ad=5.76p as=5.76p pd=33.44u ps=33.44u ; source master, three of the sources' 8 um fingers
+XMR5 rtop pcp vdd vdd sg13_lv_pmos w=192u l=2u ng=24 ad=36.5p as=38.9p pd=198.1u ps=214.5u ; source master, 24 of the sources' 8 um fingers
 XRR1 rtop rr1 vss rppd w=2u l=43u b=0 ; reference resistor, filter unit
 XRR2 rr1 rr2 vss rppd w=2u l=43u b=0 ; reference resistor, filter unit
 XRR3 rr2 rr3 vss rppd w=2u l=43u b=0 ; reference resistor, filter unit
 XRR4 rr3 vss vss rppd w=2u l=43u b=0 ; reference resistor, filter unit
-XCP pcp vdd cap_cmim w=26u l=26u ; dominant pole, holds the source gates against drain kicks
+XCP pcp vdd cap_cmim w=58u l=58u ; 5 pF dominant pole, holds the source gates against drain kicks
 Cw_tap tap vss 2f ; short local wire
 Cw_rtop rtop vss 3f ; short local wire
 Cw_ramp ramp vss 2f ; short local wire
 Cw_rtail rtail vss 2f ; short local wire
-Cw_pcp pcp vss 15f ; gate line to both sources and bleeds, about 150 um
+Cw_pcp pcp vss 30f ; gate line to both sources and bleeds, about 300 um
 
 * hold and steering logic
 XLH1 holdb pump_hold hold vdd vss sg13g2_nor2_1 ; any hold input
@@ -72,29 +72,34 @@ Cw_dneb dneb vss 6f ; steering gate line, about 60 um
 * MESFET Phase-Locked Loops, chapter 5
 
 * path 1 (up): source 1 into vp, sink 1 from vn
-XMS1 src1 pcp vdd vdd sg13_lv_pmos w=144u l=0.5u ng=18 ad=27.36p as=29.76p pd=150.8u ps=167.4u ; six times the master, 0.15 V headroom
-XMU1 src1 upeb vp vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u ; steer to vp, about 50 mV at 214 uA
-XMU2 src1 upe dum1 vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u ; steer to dummy 1
-XMD1 vn vn mid1 vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u ; blocks the filter in hold, 0.45 V at 214 uA with body effect
-XMD2 dum1 dum1 mdum1 vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u ; dummy twin of the diode
+XMS1 src1 pcp vdd vdd sg13_lv_pmos w=1152u l=2u ng=144 ad=218.9p as=221.3p pd=1196.2u ps=1212.6u ; six times the master, 0.15 V headroom, long so vp against vn moves it little
+XMU1 src1 upeb vp vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to vp, about 30 mV at 214 uA
+XMU2 src1 upe dum1 vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to dummy 1
+XMD1 vn vn mid1 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; blocks the filter in hold, about 0.5 V at 214 uA, narrow for little charge on its source
+XMD2 dum1 dum1 mdum1 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; dummy twin of the diode, same drop
 XMK1 mid1 upe snk1 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from vn, about 40 mV
 XMK2 mdum1 upeb snk1 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 1
-XMN1 snk1 gsnk1 vss vss sg13_lv_nmos w=80u l=0.5u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u ; sink, weak inversion for 0.15 V headroom
-XMP1 dum1 pcp vdd vdd sg13_lv_pmos w=2.25u l=0.5u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u ; bleed 1/64 of the source sets the sink excess
+XMN1 snk1 gsnk1 vss vss sg13_lv_nmos w=320u l=2u ng=64 ad=60.8p as=62.3p pd=343.7u ps=354.3u ; sink, weak inversion for 0.15 V headroom, long against drain-induced barrier lowering
+XMP1 bl1 pcp vdd vdd sg13_lv_pmos w=28.8u l=2u ng=4 ad=5.47p as=7.9p pd=30.3u ps=45.4u ; bleed 1/40 of the source sets the sink excess
+XMB11 bl1 upe dum1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; bleed into dummy 1 with its path
+XMB12 bl1 upeb vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; bleed away while the path is on the filter
+Cw_bl1 bl1 vss 1f ; inside the bleed
 Cw_src1 src1 vss 10f ; source to steering pair
 Cw_dum1 dum1 vss 8f ; dummy node
+XCD1 dum1 vss cap_cmim w=28.6u l=28.6u ; 1.2 pF holds dummy 1 against the diode's gate kick when its path steers
 Cw_mid1 mid1 vss 5f ; diode to steering
 Cw_mdum1 mdum1 vss 5f ; diode to steering
 Cw_snk1 snk1 vss 10f ; steering pair to sink
 
-* sink-control loop 1: dummy 1 held at the filter's common mode
-* The bleed can only leave dummy 1 through sink 1, so the loop sets the sink 1/64 above its source
-* whatever the amplifier's offset. The loop runs open while its sink is on the filter.
+* sink-control loop 1: dummy 1 held at vn
+* The bleed can only leave dummy 1 through sink 1, so the loop sets the sink 1/40 above its source
+* whatever the amplifier's offset. Dummy 1 sits at vn, where sink 1 draws from the filter, so the
+* sink's drain sees the same voltage in both states. While the path is on the filter the bleed is
+* steered to ground and dummy 1 carries no current, so the loop holds its sink where it was.
 XMF11 fa1 dum1 tail1 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input, dummy side
-XMF12 fo1 vp tail1 vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; input, half on vp
-XMF13 fo1 vn tail1 vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; input, half on vn
-XMF14 fa1 fa1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror load 5 uA
-XMF15 fo1 fa1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror load 5 uA
+XMF12 fo1 vn tail1 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input on vn, where sink 1 draws from the filter
+XMF14 fa1 fa1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA, wide so the input pair stays saturated with vn at 0.95 V
+XMF15 fo1 fa1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA, wide so the input pair stays saturated with vn at 0.95 V
 XMG1 vdd fo1 gsnk1 vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; level shift to the sink gate
 XCF1 fo1 dum1 cap_cmim w=20u l=20u ; miller capacitor around follower and sink
 Cw_fo1 fo1 vss 3f ; short local wire
@@ -103,27 +108,30 @@ Cw_fa1 fa1 vss 2f ; short local wire
 Cw_tail1 tail1 vss 2f ; short local wire
 
 * path 2 (dn): source 2 into vn, sink 2 from vp
-XMS2 src2 pcp vdd vdd sg13_lv_pmos w=144u l=0.5u ng=18 ad=27.36p as=29.76p pd=150.8u ps=167.4u ; six times the master, 0.15 V headroom
-XMU3 src2 dneb vn vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u ; steer to vn, about 50 mV at 214 uA
-XMU4 src2 dne dum2 vdd sg13_lv_pmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u ; steer to dummy 2
-XMD3 vp vp mid2 vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u ; blocks the filter in hold, 0.45 V at 214 uA with body effect
-XMD4 dum2 dum2 mdum2 vss sg13_lv_nmos w=120u l=0.13u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u ; dummy twin of the diode
+XMS2 src2 pcp vdd vdd sg13_lv_pmos w=1152u l=2u ng=144 ad=218.9p as=221.3p pd=1196.2u ps=1212.6u ; six times the master, 0.15 V headroom, long so vp against vn moves it little
+XMU3 src2 dneb vn vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to vn, about 30 mV at 214 uA
+XMU4 src2 dne dum2 vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to dummy 2
+XMD3 vp vp mid2 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; blocks the filter in hold, about 0.5 V at 214 uA, narrow for little charge on its source
+XMD4 dum2 dum2 mdum2 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; dummy twin of the diode, same drop
 XMK3 mid2 dne snk2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from vp, about 40 mV
 XMK4 mdum2 dneb snk2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 2
-XMN2 snk2 gsnk2 vss vss sg13_lv_nmos w=80u l=0.5u ng=16 ad=15.2p as=16.7p pd=86.08u ps=96.68u ; sink, weak inversion for 0.15 V headroom
-XMP2 dum2 pcp vdd vdd sg13_lv_pmos w=2.25u l=0.5u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u ; bleed 1/64 of the source sets the sink excess
+XMN2 snk2 gsnk2 vss vss sg13_lv_nmos w=320u l=2u ng=64 ad=60.8p as=62.3p pd=343.7u ps=354.3u ; sink, weak inversion for 0.15 V headroom, long against drain-induced barrier lowering
+XMP2 bl2 pcp vdd vdd sg13_lv_pmos w=28.8u l=2u ng=4 ad=5.47p as=7.9p pd=30.3u ps=45.4u ; bleed 1/40 of the source sets the sink excess
+XMB21 bl2 dne dum2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; bleed into dummy 2 with its path
+XMB22 bl2 dneb vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; bleed away while the path is on the filter
+Cw_bl2 bl2 vss 1f ; inside the bleed
 Cw_src2 src2 vss 10f ; source to steering pair
 Cw_dum2 dum2 vss 8f ; dummy node
+XCD2 dum2 vss cap_cmim w=28.6u l=28.6u ; 1.2 pF holds dummy 2 against the diode's gate kick when its path steers
 Cw_mid2 mid2 vss 5f ; diode to steering
 Cw_mdum2 mdum2 vss 5f ; diode to steering
 Cw_snk2 snk2 vss 10f ; steering pair to sink
 
-* sink-control loop 2
+* sink-control loop 2: dummy 2 held at vp
 XMF21 fa2 dum2 tail2 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input, dummy side
-XMF22 fo2 vp tail2 vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; input, half on vp
-XMF23 fo2 vn tail2 vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; input, half on vn
-XMF24 fa2 fa2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror load 5 uA
-XMF25 fo2 fa2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror load 5 uA
+XMF22 fo2 vp tail2 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input on vp, where sink 2 draws from the filter
+XMF24 fa2 fa2 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA, wide so the input pair stays saturated with vp at 0.95 V
+XMF25 fo2 fa2 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA, wide so the input pair stays saturated with vp at 0.95 V
 XMG2 vdd fo2 gsnk2 vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; level shift to the sink gate
 XCF2 fo2 dum2 cap_cmim w=20u l=20u ; miller capacitor around follower and sink
 Cw_fo2 fo2 vss 3f ; short local wire

@@ -55,10 +55,10 @@ XMu2n up_t2 up_t1 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p 
 XMu2p up_t2 up_t1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; second stage, fanout about 3, p/n 2
 XMu3n up_c2 up_c1 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; second stage, fanout about 3, p/n 2
 XMu3p up_c2 up_c1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; second stage, fanout about 3, p/n 2
-XMu4n up up_t2 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u ps=4.56u ; drives about 16 fF of pump gates and wire
+XMu4n up up_t2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; drives about 16 fF of pump gates and wire, strong fall ends the pulse early
 XMu4p up up_t2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; drives about 16 fF of pump gates and wire
 XMu5n upb up_c2 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u ps=4.56u ; same as the true driver
-XMu5p upb up_c2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; same as the true driver
+XMu5p upb up_c2 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u ; strong rise ends the complement's pulse early
 Xupx up_twin upb vdd vss sg13g2_inv_1 ; matches the sampler input on up
 Cw_up up vss 3f ; about 30 um of metal2 to the pump
 Cw_upb upb vss 3f ; about 30 um of metal2 to the pump
@@ -72,10 +72,10 @@ XMd2n dn_t2 dn_t1 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p 
 XMd2p dn_t2 dn_t1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; second stage, fanout about 3, p/n 2
 XMd3n dn_c2 dn_c1 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; second stage, fanout about 3, p/n 2
 XMd3p dn_c2 dn_c1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; second stage, fanout about 3, p/n 2
-XMd4n dn dn_t2 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u ps=4.56u ; drives about 16 fF of pump gates and wire
+XMd4n dn dn_t2 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; drives about 16 fF of pump gates and wire, strong fall ends the pulse early
 XMd4p dn dn_t2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; drives about 16 fF of pump gates and wire
 XMd5n dnb dn_c2 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u ps=4.56u ; same as the true driver
-XMd5p dnb dn_c2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; same as the true driver
+XMd5p dnb dn_c2 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u ; strong rise ends the complement's pulse early
 Xdnx dn_twin dnb vdd vss sg13g2_inv_1 ; matches the sampler input on dn
 Cw_dn dn vss 3f ; about 30 um of metal2 to the pump
 Cw_dnb dnb vss 3f ; about 30 um of metal2 to the pump

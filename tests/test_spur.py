@@ -1,0 +1,263 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import spur  # noqa: E402
+from tables import MeasureError, read_table  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = spur.T_REF
+VDD = 1.2
+
+
+def test_tone_amplitude_and_drift():
+    time = np.linspace(0, 4 * PERIOD, 8001)
+    ripple = 0.8 + 3e-3 * np.sin(2 * np.pi * spur.F_REF * time + 0.4) + 20e-3 * time / time[-1]
+    assert spur.tone(time, ripple, spur.F_REF, 0.0, 2) == pytest.approx(3e-3, rel=0.01)
+    assert spur.tone(time, ripple, 2 * spur.F_REF, 0.0, 2) < 0.1e-3
+    harmonic = 1e-3 * np.cos(2 * np.pi * 2 * spur.F_REF * time)
+    assert spur.tone(time, harmonic, 2 * spur.F_REF, PERIOD, 4) == pytest.approx(1e-3, rel=0.01)
+
+
+def test_tone_window_outside_fails():
+    time = np.linspace(0, 2 * PERIOD, 1001)
+    with pytest.raises(MeasureError):
+        spur.tone(time, np.zeros_like(time), spur.F_REF, PERIOD, 2)
+
+
+def test_spur_dbc_known_answer():
+    # 200 MHz/V and 1 mV peak: beta = 200e3 / 156.25e6, sideband beta / 2
+    assert spur.spur_dbc(200e6, 1e-3) == pytest.approx(20 * math.log10(6.4e-4), abs=1e-9)
+    assert spur.spur_dbc(200e6, 2e-3) - spur.spur_dbc(200e6, 1e-3) == pytest.approx(6.0206, abs=1e-3)
+    assert spur.spur_dbc(200e6, 1e-3, harmonic=2) == pytest.approx(spur.spur_dbc(200e6, 1e-3) - 6.0206, abs=1e-3)
+    with pytest.raises(MeasureError):
+        spur.spur_dbc(-200e6, 1e-3)
+    with pytest.raises(MeasureError):
+        spur.spur_dbc(200e6, 0.0)
+
+
+def test_cycle_leads_sign():
+    ref = 1e-9 + np.arange(4) * PERIOD
+    assert np.allclose(spur.cycle_leads(ref, ref + 7e-12), 7e-12)
+    assert np.allclose(spur.cycle_leads(ref, ref - 3e-12), -3e-12)
+    with pytest.raises(MeasureError):
+        spur.cycle_leads(ref, ref + PERIOD / 2)
+
+
+def test_window_charge():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where((time > 2e-9) & (time < 3e-9), 200e-6, 0.0)
+    assert spur.window_charge(time, current, 1e-9, 5e-9) == pytest.approx(200e-15, rel=0.02)
+    assert spur.window_charge(time, -current, 1e-9, 5e-9) == pytest.approx(-200e-15, rel=0.02)
+    with pytest.raises(MeasureError):
+        spur.window_charge(time, current, 9e-9, 11e-9)
+
+
+def square(time, rise, width, edge=10e-12):
+    return np.clip(np.minimum(time - rise, rise + width - time) / edge + 0.5, 0, 1) * VDD
+
+
+def test_overlap_in_both_orders():
+    time = np.linspace(0, 2e-9, 20001)
+    up, down = square(time, 0.5e-9, 200e-12), square(time, 0.55e-9, 150e-12)
+    assert spur.overlap(time, up, down, VDD / 2) == pytest.approx(150e-12, abs=0.5e-12)
+    assert spur.overlap(time, down, up, VDD / 2) == pytest.approx(150e-12, abs=0.5e-12)
+    late = square(time, 0.6e-9, 120e-12)
+    assert spur.overlap(time, up, late, VDD / 2) == pytest.approx(100e-12, abs=0.5e-12)
+    with pytest.raises(MeasureError):
+        spur.overlap(time, up, square(time, 1.2e-9, 100e-12), VDD / 2)
+
+
+def test_rise_skews_sign():
+    ref = np.array([1e-9, 1e-9 + PERIOD])
+    assert np.allclose(spur.rise_skews(ref, ref + 0.40e-9, ref + 0.42e-9), -20e-12)
+    assert np.allclose(spur.rise_skews(ref, ref + 0.45e-9, ref + 0.42e-9), 30e-12)
+    with pytest.raises(MeasureError):
+        spur.rise_skews(ref, ref + 0.4e-9, [])
+
+
+def test_zero_crossing():
+    leads = np.array([-10e-12, -5e-12, 0.0, 5e-12])
+    assert spur.zero_crossing(leads, 2e-3 * (leads + 3e-12)) == pytest.approx(-3e-12, abs=1e-16)
+    with pytest.raises(MeasureError):
+        spur.zero_crossing(leads, -(leads + 3e-12))
+    with pytest.raises(MeasureError):
+        spur.zero_crossing([1e-12], [0.0])
+
+
+def test_gain_ratio_and_worst():
+    assert spur.gain_ratio(3e-15, 1e-15, 200e-6, 10e-12) == pytest.approx(1.0)
+    assert spur.gain_ratio(5e-15, 1e-15, 200e-6, 10e-12) == pytest.approx(2.0)
+    assert spur.gain_ratio(-1e-15, 1e-15, 200e-6, -10e-12) == pytest.approx(1.0)
+    assert spur.worst_gain([0.9, 1.3]) == 1.3
+    assert spur.worst_gain([1.3, 0.9]) == 1.3
+    assert spur.worst_gain([0.7, 1.2]) == 0.7
+    assert spur.worst_gain([1.2, 0.7]) == 0.7
+    with pytest.raises(MeasureError):
+        spur.worst_gain([])
+    with pytest.raises(MeasureError):
+        spur.gain_ratio(1e-15, 0.0, 200e-6, 0.0)
+
+
+def test_excess_pct():
+    assert spur.excess_pct(202e-6, 200e-6) == pytest.approx(1.0)
+    assert spur.excess_pct(198e-6, 200e-6) == pytest.approx(-1.0)
+    with pytest.raises(MeasureError):
+        spur.excess_pct(200e-6, 0.0)
+
+
+def test_frequency():
+    time = np.linspace(0, 2e-9, 20001)
+    wave = np.sin(2 * np.pi * 5e9 * time)
+    assert spur.frequency(time, wave, 0.1e-9, 1.9e-9) == pytest.approx(5e9, rel=1e-4)
+    with pytest.raises(MeasureError):
+        spur.frequency(time, wave, 0.1e-9, 0.3e-9)
+
+
+def oscillator_table(kvp, slow_drift=0.0):
+    """A tank whose frequency follows v(vp)-v(vn) in the run's three segments."""
+    time = np.arange(0, spur.OSCILLATOR_SEGMENTS[-1][1], 0.5e-12)
+    split = np.where((time >= spur.OSCILLATOR_SEGMENTS[1][0]) & (time < spur.OSCILLATOR_SEGMENTS[1][1]), -0.1, 0.1)
+    rate = 4.9e9 + kvp * split + slow_drift * time / time[-1]
+    phase = 2 * np.pi * np.cumsum(rate) * 0.5e-12
+    return {"time": time, "v(osc_p)": 1.2 + 0.3 * np.sin(phase), "v(osc_n)": 1.2 - 0.3 * np.sin(phase),
+            "v(vp)": 0.8 + split / 2, "v(vn)": 0.8 - split / 2}
+
+
+def test_oscillator_figures_known_gain():
+    found = spur.oscillator_figures(oscillator_table(200e6))
+    assert found["kvp_measured"] == pytest.approx(200e6, rel=0.02)
+    assert found["kvp"] == pytest.approx(found["kvp_measured"] * (spur.F_OUT / found["f_measured"]) ** 3, rel=1e-9)
+    drifting = spur.oscillator_figures(oscillator_table(200e6, slow_drift=10e6))
+    assert drifting["kvp_measured"] == pytest.approx(200e6, rel=0.03)
+    assert spur.oscillator_figures(oscillator_table(100e6))["kvp_measured"] == pytest.approx(100e6, rel=0.02)
+
+
+def test_oscillator_figures_wrong_sign_or_dead_split_fails():
+    with pytest.raises(MeasureError):
+        spur.oscillator_figures(oscillator_table(-200e6))
+    table = oscillator_table(200e6)
+    table["v(vp)"] = table["v(vn)"] = np.full_like(table["time"], 0.8)
+    with pytest.raises(MeasureError):
+        spur.oscillator_figures(table)
+
+
+def sink_table(source, sink_idle, sink_on, path):
+    time = np.arange(0, 4e-9, 5e-12)
+    at = spur.SINK_UP_AT if path == "1" else spur.SINK_DOWN_AT
+    on = (time >= at) & (time <= at + spur.PUMP_PULSE)
+    table = {"time": time}
+    for other in ("1", "2"):
+        table[f"src{other}"] = np.full_like(time, source)
+        table[f"snk{other}"] = np.full_like(time, source * 1.02)
+    table[f"snk{path}"] = np.where(on, sink_on, sink_idle)
+    return table
+
+
+def test_sink_figures_pick_the_smallest_in_both_orders():
+    good = sink_table(200e-6, 203e-6, 203e-6, "1")
+    low_on_filter = sink_table(200e-6, 203e-6, 196e-6, "1")
+    low_on_path_2 = sink_table(200e-6, 203e-6, 196e-6, "2")
+    for tables in ([low_on_filter] + [good] * 4, [good] * 4 + [low_on_path_2]):
+        found = spur.sink_figures(tables, spur.SINK_UP_AT, spur.SINK_DOWN_AT)
+        assert found["excess_min"] == pytest.approx(-2.0)
+        assert found["excess_max"] == pytest.approx(2.0)
+        assert found["lock_max"] == pytest.approx(2.0)
+        assert found["icp"] == pytest.approx(200e-6)
+    found = spur.sink_figures([sink_table(200e-6, 197e-6, 203e-6, "2")] + [good] * 4, spur.SINK_UP_AT,
+                              spur.SINK_DOWN_AT)
+    assert found["excess_min"] == pytest.approx(-1.5)
+    assert found["lock_min"] == pytest.approx(1.5)
+
+
+def test_sink_figures_missing_split_fails():
+    with pytest.raises(MeasureError):
+        spur.sink_figures([sink_table(200e-6, 203e-6, 203e-6, "1")] * 4, spur.SINK_UP_AT, spur.SINK_DOWN_AT)
+
+
+def lock_table(pump_gain=1.0, pfd_offset=0.0, icp=200e-6, width=120e-12, ripple=2e-3):
+    """An ideal detector and pump: up from the reference, dn from div, both cut width after the later."""
+    plan = spur.segments()
+    leads = [lead for lead, cycles in plan for _ in range(cycles)]
+    step = 1e-12
+    first = 2e-9
+    time = np.arange(0, first + len(leads) * PERIOD + 0.5e-9, step)
+    ref = first + np.arange(len(leads)) * PERIOD - np.array(leads)
+    div = first + np.arange(len(leads)) * PERIOD
+    up = np.zeros_like(time)
+    down = np.zeros_like(time)
+    for t_ref, t_div in zip(ref, div):
+        cut = max(t_ref, t_div) + width
+        up = np.maximum(up, square(time, t_ref + 0.4e-9, cut - t_ref, 1e-12))
+        down = np.maximum(down, square(time, t_div + 0.4e-9, cut - t_div, 1e-12))
+    current = icp * pump_gain * (up - down) / VDD + icp * pfd_offset / PERIOD
+    control = ripple * np.sin(2 * np.pi * spur.F_REF * (time - first))
+    table = {"time": time}
+    table["v(xpfd.ref_clk)"] = np.max([square(time, edge, PERIOD / 2, 5e-12) for edge in ref], axis=0)
+    table["v(div)"] = np.max([square(time, edge, PERIOD / 2, 5e-12) for edge in div], axis=0)
+    table.update({"v(up)": up, "v(dn)": down, "v(vp)": 0.8 + control / 2, "v(vn)": 0.8 - control / 2,
+                  "i(vmp)": current, "i(vmn)": -current, "v(pump_hold)": time * 0})
+    return table, plan, first
+
+
+def test_lock_figures_ideal_pump():
+    table, plan, first = lock_table()
+    found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
+    for lead in spur.LEADS:
+        assert found["gains"][lead] == pytest.approx(1.0, abs=0.02)
+    assert found["reset_pulse"] == pytest.approx(120e-12, abs=1e-12)
+    assert found["offset"] == pytest.approx(0.0, abs=0.3e-12)
+    assert found["spurs"][0]["amplitude"] == pytest.approx(2e-3, rel=0.02)
+    assert found["spurs"][0]["dbc"] == pytest.approx(spur.spur_dbc(200e6, 2e-3), abs=0.1)
+
+
+def test_lock_figures_catch_a_doubled_gain_and_an_offset():
+    table, plan, first = lock_table(pump_gain=2.0)
+    found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
+    assert found["gains"][5e-12] == pytest.approx(2.0, abs=0.04)
+    table, plan, first = lock_table(pfd_offset=4e-12)
+    found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
+    # a static charge of Icp times 4 ps puts the pump's zero 4 ps behind the sampler's
+    assert found["offset"] == pytest.approx(-4e-12, abs=0.3e-12)
+
+
+def test_lock_figures_reject_a_raised_hold():
+    table, plan, first = lock_table()
+    table["v(pump_hold)"] = np.where(table["time"] > 20e-9, VDD, 0.0)
+    with pytest.raises(MeasureError):
+        spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
+
+
+def test_garbled_and_missing_tables_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(CASES / "spur_garbled.txt", ["v(vp)", "v(vn)"])
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "lock.txt", ["v(vp)"])
+    table = read_table(CASES / "spur_short.txt", ["v(osc_p)", "v(osc_n)", "v(vp)", "v(vn)"])
+    with pytest.raises(MeasureError):
+        spur.oscillator_figures(table)
+
+
+def test_timing_figures_sampler_zero_sign():
+    time = np.arange(0, 16e-9, 1e-12)
+    trial = 2e-9 + np.arange(2) * PERIOD
+    ref_clk = trial + 25e-12 + 60e-12
+    div = 3.9e-9 + np.arange(2) * PERIOD
+    table = {"time": time}
+    table["v(xpfd.ref_clk)"] = np.max([square(time, edge, PERIOD / 2, 5e-12) for edge in ref_clk], axis=0)
+    table["v(div)"] = np.max([square(time, edge, PERIOD / 2, 5e-12) for edge in div], axis=0)
+    # up 440 ps after the reference, dn 460 ps after div: they rise together when div leads by 20 ps
+    table["v(up)"] = np.max([square(time, edge + 440e-12, 2e-9, 5e-12) for edge in ref_clk], axis=0)
+    table["v(dn)"] = np.max([square(time, edge + 460e-12, 0.2e-9, 5e-12) for edge in div], axis=0)
+    found = spur.timing_figures(table, trial, VDD)
+    assert found["delay"] == pytest.approx(60e-12, abs=1e-12)
+    assert found["first_div"] == pytest.approx(3.9e-9, abs=1e-12)
+    assert found["sampler_zero"] == pytest.approx(-20e-12, abs=1e-12)
+    table["v(dn)"] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        spur.timing_figures(table, trial, VDD)
