@@ -1,5 +1,5 @@
 module pacholt_logic #(
-  parameter logic [7:0] KI_TRACK = 8'd16,
+  parameter logic [7:0] KI_TRACK = 8'd23,
   parameter int BIAS_WAIT_CYCLES = 64
 ) (
   input  logic       clk_logic,

@@ -1,5 +1,5 @@
 module regs #(
-  parameter logic [7:0] KI_TRACK = 8'd16,
+  parameter logic [7:0] KI_TRACK = 8'd23,
   parameter logic [7:0] BAND_STEP = 8'd160
 ) (
   input  logic       clk,

@@ -749,7 +749,7 @@ module loop_tb;
     bias_ok = 1'b0;
 
     // reset values
-    expect_register(KI, 8'd16, 8'hff);
+    expect_register(KI, 8'd23, 8'hff);
     expect_register(CONTROL, 8'h00, 8'hff);
     expect_register(BAND_STEP, 8'd160, 8'hff);
     expect_register(PRESET_HIGH, 8'd128, 8'hff);
