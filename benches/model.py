@@ -1,0 +1,586 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import fit  # noqa: E402
+import ngrun  # noqa: E402
+import registers  # noqa: E402
+import stimulus  # noqa: E402
+from tables import MeasureError, crossings, read_table  # noqa: E402
+
+ROOT = fit.ROOT
+OSDI = [ROOT / "build/model/vco_band.osdi", ROOT / "build/model/pump.osdi"]
+
+# schematic values of the dac's output: ladder 30 kohm and filter 2 kohm at the nominal sheet
+# resistance, 75 fF filter capacitor and 20 fF of wire, and about 30 fF of varactor B (estimate)
+DAC_RESISTANCE = 32e3
+DAC_CAPACITANCE = 125e-15
+FILTER_NOMINAL = 5.6e3
+
+# reference receiver input, logic outputs and divider loads
+REF_LOAD = 5e-15
+DIV_LOAD = 10e-15
+DIV_EDGE = 10e-12
+CLOCK_LOAD = 20e-15
+BRIDGE_EDGE = 20e-12
+LOGIC_DELAY = 100e-12
+DIGITAL_DELAY = 1e-12
+COUNTER_DELAY = 1e-12
+DECISION_DELAY = 60e-12
+
+# sampler input jitter until the jitter budget gives one
+SAMPLER_JITTER = 0.3e-12
+JITTER_SEED = 6
+KI_ZERO_SHARE = 0.1
+
+RESET_RELEASE = 20e-9
+WRITES_START = 60e-9
+LOCK_STOP = 60e-6
+COARSE_STEP = 5e-9
+STEP_EDGE = 5e-12
+FINE_STEP = 0.5e-12
+
+# relock: the reference is lost for LOSS, returns at 16 phases over a period, and each return is
+# watched for RELOCK_WINDOW before the next loss
+LOSS = 0.2e-6
+RELOCK_WINDOW = 4e-6
+RETURNS = 16
+SETTLE_TRACK = 8e-6
+
+# phase modulation: tones at multiples of MOD_BASE, each MOD_AMPLITUDE of reference delay
+MOD_BASE = 0.3e6
+MOD_HARMONICS = (1, 3, 5, 7, 10, 15, 20, 33)
+MOD_AMPLITUDE = 1e-12
+MOD_PERIODS = 2
+
+
+def derive(setup, oscillator, blocks):
+    """Model parameters from the fits: pfd and sampler delays, the pump's skew that puts its zero
+    where the transistors have it, the small-lead gain curve, the bank's slope and the loop gain."""
+    period = 1 / setup.fref
+    up_delay, dn_delay = blocks["up_delay"], blocks["dn_delay"]
+    fixed = 2 * DIGITAL_DELAY + BRIDGE_EDGE / 2
+    if min(up_delay, dn_delay) <= fixed or blocks["reset_width"] <= 2 * DIGITAL_DELAY:
+        raise MeasureError(f"pfd delays {up_delay:g}, {dn_delay:g} s or reset {blocks['reset_width']:g} s too short")
+    i_up, i_dn = blocks["icp_up"], blocks["icp_dn"]
+    icp = (i_up + i_dn) / 2
+    lone_zero = -(i_up - i_dn) * blocks["reset_width"] / icp
+    pump_skew = blocks["pump_zero"] - (up_delay - dn_delay) - lone_zero
+    sampler_skew = blocks["sampler_zero"] - (up_delay - dn_delay)
+    gain_small, t_small = small_gain_fit(blocks["gains"])
+    gain_10 = blocks["gains"]["10"]
+    r_filter, c_filter = blocks["r_filter"], blocks["c_filter"]
+    kp = icp * gain_10 * 2 * r_filter * oscillator["kvp"] / (2 * np.pi)
+    fc = kp / fit.DIVIDE
+    bands = np.array(oscillator["bands"], float)
+    inverse = 1 / np.array(oscillator["band_frequencies"]) ** 2
+    band_slope = float(np.polyfit(bands, inverse, 1)[0]) if len(bands) > 1 else 0.0
+    ki_wanted = tracking_ki(kp, fc, oscillator["kcode"], setup.fref, SAMPLER_JITTER)
+    # the register holds 1 to 255; a wanted value beyond it is written clamped and printed as it is
+    ki = int(min(255, max(1, round(ki_wanted))))
+    return dict(period=period, up_clock=up_delay - fixed, dn_clock=dn_delay - fixed,
+                bb_clock=max(blocks["bb_delay"] - 2 * DIGITAL_DELAY, DIGITAL_DELAY),
+                reset_delay=blocks["reset_width"] - DIGITAL_DELAY, pump_skew=float(pump_skew),
+                sampler_skew=float(sampler_skew), gain_small=gain_small, t_small=t_small, i_up=i_up, i_dn=i_dn,
+                icp=icp, kp=float(kp), fc=float(fc), band_slope=band_slope, ki=ki, ki_wanted=ki_wanted,
+                dac_resistance=DAC_RESISTANCE * r_filter / FILTER_NOMINAL, dac_capacitance=DAC_CAPACITANCE)
+
+
+def small_gain_fit(gains):
+    """gain_small and t_small of a lone pulse whose current starts at gain_small times Icp and
+    settles to Icp with t_small: gain(L) = 1 + (gain_small - 1) * t_small / L * (1 - exp(-L / t_small))."""
+    leads = np.array([float(key) * 1e-12 for key in gains])
+    values = np.array([gains[key] for key in gains], float)
+    if leads.size < 2 or np.any(leads <= 0) or not np.all(np.isfinite(values)):
+        raise MeasureError(f"small-lead gains unusable: {gains}")
+    best = None
+    for tau in np.logspace(-12.5, -9, 141):
+        shape = tau / leads * (1 - np.exp(-leads / tau))
+        excess = float(np.dot(values - 1, shape) / np.dot(shape, shape))
+        error = float(np.sum((values - 1 - excess * shape) ** 2))
+        if best is None or error < best[0]:
+            best = (error, 1 + excess, tau)
+    if best[1] <= 0:
+        raise MeasureError(f"small-lead gains give a gain of {best[1]:g}")
+    return float(best[1]), float(best[2])
+
+
+def tracking_ki(kp, fc, kcode, fref, jitter):
+    """Tracking Ki (in 1/4096 code a decision) that puts the integral zero at fc/10 with the given
+    sampler input jitter: a decision's mean is sqrt(2/pi) times the phase error over its rms."""
+    if not (kp > 0 and fc > 0 and kcode > 0 and fref > 0 and jitter > 0):
+        raise MeasureError(f"no tracking Ki from a gain of {kp:g} Hz/rad and {kcode:g} Hz a code")
+    sigma = 2 * np.pi * fref * jitter
+    per_ki = kcode / 4096 * fref * np.sqrt(2 / np.pi) / sigma
+    return float(2 * np.pi * KI_ZERO_SHARE * fc * kp / per_ki)
+
+
+# reference
+
+def reference_pwl(edges, vdd, high, edge=stimulus.EDGE):
+    """PWL points of a clock with straight edges of the given length; each rising edge has points at
+    its mid-level crossing and just after it, so the time step lands on the crossing."""
+    edges = np.asarray(edges, float)
+    if edges.size == 0 or edges[0] <= edge or np.any(np.diff(edges) <= high + 2 * edge):
+        raise ValueError("the edges, edge length and high time do not fit")
+    after = edge / 100
+    points = ["0 0"]
+    for rise in edges:
+        start = rise - edge / 2
+        points += [f"{start:.12e} 0", f"{rise:.12e} {vdd / 2:.6g}", f"{rise + after:.12e} {vdd * 0.51:.6g}",
+                   f"{start + edge:.12e} {vdd:.6g}", f"{start + edge + high:.12e} {vdd:.6g}",
+                   f"{start + 2 * edge + high:.12e} 0"]
+    return " ".join(points)
+
+
+def reference_lines(edges, vdd, fref):
+    high = 0.5 / fref - stimulus.EDGE
+    return [f"vref ref_src 0 pwl({reference_pwl(edges, vdd, high)})", f"rref ref_src ref_in {stimulus.SOURCE_OHMS}",
+            f"cref ref_in 0 {REF_LOAD}"]
+
+
+def jittered(edges, jitter, seed):
+    rng = np.random.default_rng(seed)
+    return np.asarray(edges, float) + jitter * rng.standard_normal(len(edges))
+
+
+# deck
+
+def link_library(setup, library):
+    # ngspice may lower the case of a model path, so the library is reached through a link here
+    fit.require(library)
+    place = setup.folder / library.name
+    place.unlink(missing_ok=True)
+    place.symlink_to(library)
+    return place.name
+
+
+def digital_models(vdd, params):
+    def flop(name, clock, reset):
+        return (f".model {name} d_dff clk_delay={clock:.6e} set_delay={DIGITAL_DELAY} reset_delay={reset:.6e} ic=0 "
+                f"rise_delay={DIGITAL_DELAY} fall_delay={DIGITAL_DELAY}")
+
+    def gate(name, kind, delay=DIGITAL_DELAY):
+        return f".model {name} {kind} rise_delay={delay:.6e} fall_delay={delay:.6e}"
+
+    pump_up, pump_dn = max(params["pump_skew"], 0) + DIGITAL_DELAY, max(-params["pump_skew"], 0) + DIGITAL_DELAY
+    sampler_up = max(params["sampler_skew"], 0) + DIGITAL_DELAY
+    sampler_dn = max(-params["sampler_skew"], 0) + DIGITAL_DELAY
+    return [
+        f".model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay={DIGITAL_DELAY} "
+        f"fall_delay={DIGITAL_DELAY}",
+        f".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15 "
+        f"t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}",
+        flop("flop_ref", params["up_clock"], params["reset_delay"]),
+        flop("flop_div", params["dn_clock"], params["reset_delay"]),
+        flop("flop_count", COUNTER_DELAY, COUNTER_DELAY),
+        flop("flop_decision", DECISION_DELAY, DIGITAL_DELAY),
+        flop("flop_pair", params["bb_clock"], DIGITAL_DELAY),
+        flop("flop_tick", COUNTER_DELAY, DIGITAL_DELAY),
+        gate("gate_and", "d_and"), gate("gate_or", "d_or"), gate("gate_nand", "d_nand"), gate("gate_nor", "d_nor"),
+        gate("gate_not", "d_inverter"),
+        gate("skew_pump_up", "d_buffer", pump_up), gate("skew_pump_dn", "d_buffer", pump_dn),
+        gate("skew_sampler_up", "d_buffer", sampler_up), gate("skew_sampler_dn", "d_buffer", sampler_dn),
+    ]
+
+
+def pfd_lines():
+    return [
+        "apfd_ref one ref_d zero reset qr qr_n flop_ref",
+        "apfd_div one div_d zero reset qd qd_n flop_div",
+        "apfd_and [qr qd] reset gate_and",
+        # missing reference: gray count of div edges, cleared while the reference flop is set
+        "apfd_div_n div_d div_n gate_not",
+        "apfd_c0 c1_n div_d zero qr c0 c0_n flop_count",
+        "apfd_next [c0_n c1_n] c1_next gate_nand",
+        "apfd_c1 c1_next div_d zero qr c1 c1_n flop_count",
+        "apfd_flag [c1_n c0] pump_hold gate_nor",
+        "apfd_retime pump_hold div_n zero zero ref_missing ref_missing_n flop_count",
+    ]
+
+
+def sampler_lines():
+    return [
+        "asmp_up qr up_s skew_sampler_up",
+        "asmp_dn qd dn_s skew_sampler_dn",
+        "asmp_decision up_s dn_s zero zero decision decision_n flop_decision",
+        # pairing: even loads while clk_logic is low, odd while it is high
+        "asmp_clk_n clk_d clk_n gate_not",
+        "asmp_e1 [decision clk_n] even_new gate_and",
+        "asmp_e2 [bb_even clk_d] even_old gate_and",
+        "asmp_e [even_new even_old] even_next gate_or",
+        "asmp_o1 [decision clk_d] odd_new gate_and",
+        "asmp_o2 [bb_odd clk_n] odd_old gate_and",
+        "asmp_o [odd_new odd_old] odd_next gate_or",
+        "asmp_fe even_next div_n zero zero bb_even bb_even_n flop_pair",
+        "asmp_fo odd_next div_n zero zero bb_odd bb_odd_n flop_pair",
+        # reference divided by 16
+        "asmp_t0 t0_n ref_d zero zero t0 t0_n flop_tick",
+        "asmp_t1 t1_n t0 zero zero t1 t1_n flop_tick",
+        "asmp_t2 t2_n t1 zero zero t2 t2_n flop_tick",
+        "asmp_t3 t3_n t2 zero zero ref_tick t3_n flop_tick",
+    ]
+
+
+def logic_lines(library):
+    din = ["clk_d", "rst_d", "bias_d", "bb_even", "bb_odd", "ref_missing", "ref_tick", "en_d", "req_d", "we_d"]
+    din += [f"addr{index}_d" for index in (2, 1, 0)] + [f"wdata{index}_d" for index in range(7, -1, -1)]
+    dout = [f"band{index}_l" for index in range(4, -1, -1)] + [f"dac{index}_l" for index in range(9, -1, -1)]
+    dout += ["hold_l", "en_sync_l", "lock_l", "lost_l", "fail_l", "state2_l", "state1_l", "state0_l", "ack_l"]
+    dout += [f"rdata{index}_l" for index in range(7, -1, -1)]
+    analog = [f"band{index}" for index in range(4, -1, -1)] + [f"dac{index}" for index in range(9, -1, -1)]
+    watched = ["lock", "lost", "state2", "state1", "state0"]
+    return [
+        f'.model logic d_cosim simulation="./{library}" delay={LOGIC_DELAY}',
+        f"acore [{' '.join(din)}] [{' '.join(dout)}] logic",
+        f"aout [{' '.join(name + '_l' for name in analog + watched)}] [{' '.join(analog + [n + '_a' for n in watched])}] "
+        "to_analog",
+    ]
+
+
+def analog_lines(setup, oscillator, blocks, params):
+    vdd = setup.vdd
+    weights = " + ".join(f"{2 ** index}*v(dac{index})" for index in range(10))
+    vco = (f".model vco_fit vco_band f0={oscillator['f0']:.9e} kdac={oscillator['kdac']:.6e} "
+           f"kdac2={oscillator['kdac2']:.6e} kvp={oscillator['kvp']:.6e} kcm={oscillator['kcm']:.6e} "
+           f"vdac0={oscillator['vdac0']:.6f} vcm0={oscillator['vcm0']:.6f} f_nom={fit.DIVIDE * setup.fref:.9e} "
+           f"band_fit={oscillator['band']} band_slope={params['band_slope']:.6e} t_edge={DIV_EDGE} "
+           f"t_step_early={STEP_EDGE} t_early={{fine_from}} t_step={{edge_step}}")
+    pump = (f".model pump_fit pump i_up={params['i_up']:.6e} i_dn={params['i_dn']:.6e} "
+            f"gain_small={params['gain_small']:.6f} t_small={params['t_small']:.6e} "
+            f"clamp_up={blocks['clamp_up']:.6f} soft_up={blocks['soft_up']:.6f} "
+            f"clamp_dn={blocks['clamp_dn']:.6f} soft_dn={blocks['soft_dn']:.6f}")
+    return [
+        vco, pump,
+        "nvco vp vn vdac band4 band3 band2 band1 band0 div clk_logic phase ferr vdd 0 vco_fit",
+        f"cdiv div 0 {DIV_LOAD}", f"cclk clk_logic 0 {CLOCK_LOAD}",
+        "npump up_a dn_a off_a vp vn vdd 0 pump_fit",
+        f"rfp vp mid {blocks['r_filter']:.6g}", f"rfn vn mid {blocks['r_filter']:.6g}",
+        f"cfp vp 0 {blocks['c_filter']:.6g}", f"cfn vn 0 {blocks['c_filter']:.6g}",
+        f"vmid mid 0 {oscillator['vcm0']:.6f}",
+        f"bdac ladder 0 v={oscillator['dac_zero']:.6f} + {oscillator['dac_lsb']:.6e}*({weights})/{vdd}",
+        f"rdac ladder vdac {params['dac_resistance']:.6g}", f"cdac vdac 0 {params['dac_capacitance']:.6g}",
+    ]
+
+
+def model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=STEP_EDGE, fine_from=0.0, start=0.0):
+    """The model loop with a reference from edges and register writes [(earliest time, (address,
+    data))]; save lists the vectors kept, commands follow the run."""
+    oscillator, blocks, params = fits["oscillator"], fits["blocks"], fits["model"]
+    vdd = setup.vdd
+    library = link_library(setup, setup.logic)
+    lines = [f"behavioural loop at {setup.corner}, reference {setup.fref / 1e6:.4f} MHz", ".option method=trap",
+             f"vdd vdd 0 {vdd}"]
+    lines += reference_lines(edges, vdd, setup.fref)
+    lines += [f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {vdd})", f"vbias bias_ok 0 {vdd}",
+              f"ven out_en 0 {vdd}"]
+    clock = 2 / setup.fref
+    lines += registers.sources(writes, vdd, clock, start=WRITES_START) if writes else [
+        f"v{name} {name} 0 0" for name in ["reg_req", "reg_we"] + [f"reg_addr{i}" for i in range(3)]
+        + [f"reg_wdata{i}" for i in range(8)]]
+    inputs = ["ref_in", "div", "clk_logic", "rst_n", "bias_ok", "out_en", "reg_req", "reg_we"]
+    inputs += [f"reg_addr{index}" for index in (2, 1, 0)] + [f"reg_wdata{index}" for index in range(7, -1, -1)]
+    inputs += ["vdd", "0"]
+    digital = ["ref_d", "div_d", "clk_d", "rst_d", "bias_d", "en_d", "req_d", "we_d"]
+    digital += [f"addr{index}_d" for index in (2, 1, 0)] + [f"wdata{index}_d" for index in range(7, -1, -1)]
+    digital += ["one", "zero"]
+    lines += digital_models(vdd, params)
+    lines.append(f"ain [{' '.join(inputs)}] [{' '.join(digital)}] to_digital")
+    lines += pfd_lines() + sampler_lines() + logic_lines(library)
+    lines += [
+        "apump_up qr up_p skew_pump_up", "apump_dn qd dn_p skew_pump_dn",
+        "ahold [pump_hold hold_l] off_d gate_or",
+        "apump [up_p dn_p off_d] [up_a dn_a off_a] to_analog",
+    ]
+    lines.append(f".param edge_step={edge_step} fine_from={fine_from}")
+    lines += analog_lines(setup, oscillator, blocks, params)
+    lines.append(".save " + " ".join(save))
+    control = ["set num_threads=1"] + [f"pre_osdi {fit.require(path)}" for path in OSDI]
+    control += [f"tran {COARSE_STEP} {stop} {start} {COARSE_STEP / 10}", *commands]
+    return "\n".join(lines + [".control", *control, ".endc", ".end"]) + "\n"
+
+
+def run_model(setup, fits, name, edges, writes, stop, vectors, edge_step=STEP_EDGE, fine_from=0.0, start=0.0, fine=()):
+    """Runs the model; returns the coarse table of vectors (linearised on COARSE_STEP) and, when fine
+    lists vectors, their table at every time point from start."""
+    commands = ["set wr_singlescale", "set wr_vecnames"]
+    if fine:
+        commands += [f"wrdata {name}_fine.txt {' '.join(fine)}"]
+    commands += [f"linearize {' '.join(vectors)}", f"wrdata {name}.txt {' '.join(vectors)}"]
+    save = sorted(set(vectors) | set(fine))
+    deck = model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=edge_step, fine_from=fine_from,
+                      start=start)
+    _, cpu = ngrun.run(deck, setup.folder, name, minutes=30)
+    coarse = read_table(setup.folder / f"{name}.txt", list(vectors))
+    detail = read_table(setup.folder / f"{name}_fine.txt", list(fine)) if fine else None
+    return coarse, detail, cpu
+
+
+def rising(time, value, vdd, after=0.0):
+    edges = crossings(time, value, vdd / 2)
+    return edges[edges > after]
+
+
+def preset_writes(fits, freeze=False):
+    """Register writes that preset the fitted band and code and set the tracking Ki."""
+    oscillator, params = fits["oscillator"], fits["model"]
+    writes = [(0.0, (registers.KI, params["ki"]))]
+    writes += [(0.0, write) for write in registers.preset(oscillator["code"])]
+    writes.append((0.0, (registers.CONTROL, registers.control(band=oscillator["band"], freeze=freeze))))
+    return writes
+
+
+# lock from reset
+
+def lock_run(setup, fits):
+    period = 1 / setup.fref
+    edges = stimulus.edge_times(period, LOCK_STOP, start=period / 2)
+    writes = [(0.0, (registers.KI, fits["model"]["ki"]))]
+    table, _, cpu = run_model(setup, fits, "lock", edges, writes, LOCK_STOP,
+                              ["v(lock_a)", "v(state2_a)", "v(state1_a)", "v(state0_a)", "v(phase)"])
+    first, drops = lock_time(table["time"], table["v(lock_a)"], setup.vdd)
+    return first, drops, cpu
+
+
+def lock_time(time, lock, vdd):
+    """Time from reset release to the first rise of lock, and how often lock fell after it."""
+    rises = crossings(time, lock, vdd / 2)
+    falls = crossings(time, lock, vdd / 2, rising=False)
+    if rises.size == 0:
+        raise MeasureError(f"lock never rose within {time[-1] * 1e6:.1f} us")
+    return float(rises[0] - RESET_RELEASE), int(np.count_nonzero(falls > rises[0]))
+
+
+# relock at 16 phases
+
+def relock_plan(period, first_loss):
+    gaps = []
+    for index in range(RETURNS):
+        off = first_loss + index * (LOSS + RELOCK_WINDOW)
+        gaps.append((off, off + LOSS, index / RETURNS))
+    return gaps
+
+
+def relock_run(setup, fits):
+    period = 1 / setup.fref
+    gaps = relock_plan(period, SETTLE_TRACK)
+    stop = gaps[-1][1] + RELOCK_WINDOW
+    edges = stimulus.edge_times(period, stop, start=period / 2, gaps=gaps)
+    vectors = ["v(lock_a)", "v(state2_a)", "v(state1_a)", "v(state0_a)"]
+    table, _, cpu = run_model(setup, fits, "relock", edges, preset_writes(fits), stop, vectors)
+    returns = [on for _, on, _ in gaps]
+    times = relock_times(table["time"], table["v(lock_a)"], returns, setup.vdd)
+    state = state_codes(table, setup.vdd)
+    searching = table["time"][(state == 1) & (table["time"] > gaps[0][0])]
+    if searching.size:
+        raise MeasureError(f"a band search ran again at {searching[0] * 1e6:.2f} us")
+    return times, cpu
+
+
+def relock_times(time, lock, returns, vdd):
+    """For each return, the time from it to the next rise of lock; lock must be low at the return
+    and rise before the next loss."""
+    rises = crossings(time, lock, vdd / 2)
+    out = []
+    for index, back in enumerate(returns):
+        if float(np.interp(back, time, lock)) > vdd / 2:
+            raise MeasureError(f"lock was still asserted when the reference returned at {back * 1e6:.2f} us")
+        limit = returns[index + 1] - LOSS if index + 1 < len(returns) else time[-1]
+        later = rises[(rises > back) & (rises < limit)]
+        if later.size == 0:
+            raise MeasureError(f"no lock within {(limit - back) * 1e6:.2f} us of the return at {back * 1e6:.2f} us")
+        out.append(float(later[0] - back))
+    return out
+
+
+def state_codes(table, vdd):
+    bits = [(table[f"v(state{index}_a)"] > vdd / 2).astype(int) for index in (2, 1, 0)]
+    return 4 * bits[0] + 2 * bits[1] + bits[2]
+
+
+# bandwidth and peaking
+
+def modulation(times, harmonics=MOD_HARMONICS, base=MOD_BASE, amplitude=MOD_AMPLITUDE, seed=JITTER_SEED):
+    """Delay of the reference from the tones at times, with phases fixed by the seed."""
+    phases = np.random.default_rng(seed + 1).uniform(0, 2 * np.pi, len(harmonics))
+    times = np.asarray(times, float)
+    return sum(amplitude * np.sin(2 * np.pi * base * number * times + phase)
+               for number, phase in zip(harmonics, phases))
+
+
+def bandwidth_run(setup, fits):
+    period = 1 / setup.fref
+    window = MOD_PERIODS / MOD_BASE
+    begin = SETTLE_TRACK
+    stop = begin + window + 0.2e-6
+    edges = stimulus.edge_times(period, stop, start=period / 2)
+    moved = edges + np.where(edges > begin, modulation(edges - begin), 0.0)
+    noisy = jittered(moved, SAMPLER_JITTER, JITTER_SEED)
+    vectors = ["v(lock_a)", "v(phase)"]
+    table, _, cpu = run_model(setup, fits, "bandwidth", noisy, preset_writes(fits), stop, vectors, edge_step=FINE_STEP,
+                              fine_from=begin - 0.1e-6)
+    time = table["time"]
+    locked = rising(time, table["v(lock_a)"], setup.vdd)
+    if locked.size == 0 or locked[0] > begin or float(np.interp(begin, time, table["v(lock_a)"])) < setup.vdd / 2:
+        raise MeasureError("the loop was not locked when the modulation started")
+    # output delay: div comes later as the excess phase falls
+    delay = -table["v(phase)"] / (2 * np.pi * fit.DIVIDE * setup.fref)
+    span = (time >= begin) & (time < begin + window)
+    response = tone_response(time[span] - begin, delay[span], MOD_HARMONICS, MOD_BASE, MOD_AMPLITUDE, JITTER_SEED)
+    frequencies = MOD_BASE * np.array(MOD_HARMONICS)
+    return bandwidth(frequencies, response), peaking(response), response, cpu
+
+
+def tone_response(time, delay, harmonics, base, amplitude, seed):
+    """Complex transfer at each tone: least-squares fit of every tone and a line to the delay, over
+    the reference's own tones."""
+    phases = np.random.default_rng(seed + 1).uniform(0, 2 * np.pi, len(harmonics))
+    if time.size < 4 * len(harmonics) + 2:
+        raise MeasureError("too few samples for the tones")
+    columns = [np.ones_like(time), time]
+    for number in harmonics:
+        omega = 2 * np.pi * base * number
+        columns += [np.sin(omega * time), np.cos(omega * time)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), delay, rcond=None)
+    out = []
+    for index, phase in enumerate(phases):
+        sine, cosine = solution[2 + 2 * index], solution[3 + 2 * index]
+        # the stimulus was amplitude * sin(w t + phase) = amplitude * (sin cos(phase) + cos sin(phase))
+        out.append(complex(sine, cosine) / (amplitude * complex(np.cos(phase), np.sin(phase))))
+    return np.array(out)
+
+
+def bandwidth(frequencies, response):
+    """-3 dB frequency of |response|, interpolated on a log frequency axis; the response must start
+    above -3 dB and fall below it."""
+    level = 20 * np.log10(np.abs(response))
+    below = np.nonzero(level < -3)[0]
+    if level[0] < -3 or below.size == 0:
+        raise MeasureError(f"the response does not cross -3 dB over the tones: {np.round(level, 2)}")
+    index = below[0]
+    low, high = np.log10(frequencies[index - 1]), np.log10(frequencies[index])
+    share = (level[index - 1] + 3) / (level[index - 1] - level[index])
+    return float(10 ** (low + share * (high - low)))
+
+
+def peaking(response):
+    """Largest gain of |response| in dB, at least 0."""
+    return float(max(0.0, np.max(20 * np.log10(np.abs(response)))))
+
+
+# step responses for the loop bench
+
+def step_responses(setup, fits):
+    """Phase, frequency and full-period steps of the reference, each applied from lock with the band
+    and code preset and the integral path frozen, observed for the step window."""
+    period = 1 / setup.fref
+    begin = SETTLE_TRACK
+    stop = begin + stimulus.STEP_WINDOW
+    cases = {
+        "phase": dict(phase_steps=[(begin, stimulus.PHASE_STEP)]),
+        "frequency": dict(frequency_step=(begin, stimulus.FREQUENCY_STEP_PPM)),
+        "full_period": dict(phase_steps=[(begin, period)]),
+    }
+    freeze_at = begin - 1e-6
+    out = {}
+    for name, change in cases.items():
+        edges = stimulus.edge_times(period, stop, start=period / 2, **change)
+        writes = preset_writes(fits) + [(freeze_at, (registers.CONTROL, registers.control(
+            band=fits["oscillator"]["band"], freeze=True)))]
+        vectors = ["v(lock_a)", "v(phase)"]
+        coarse, detail, _ = run_model(setup, fits, f"step_{name}", edges, writes, stop, vectors,
+                                      start=begin - 0.1e-6, fine=["v(ref_in)", "v(div)"])
+        time = detail["time"]
+        if coarse["v(lock_a)"][0] < setup.vdd / 2:
+            raise MeasureError(f"the {name} step began with the loop out of lock")
+        out[name] = dict(ref_edges=rising(time, detail["v(ref_in)"], setup.vdd),
+                         div_edges=rising(time, detail["v(div)"], setup.vdd), step_time=float(begin))
+    return out
+
+
+def fit_all(setup):
+    oscillator = fit.fit_oscillator(setup)
+    blocks = fit.fit_blocks(setup)
+    return dict(oscillator=oscillator, blocks=blocks, model=derive(setup, oscillator, blocks))
+
+
+def figures(setup, fits, lock_us, relocks, band, cpu):
+    oscillator, blocks, params = fits["oscillator"], fits["blocks"], fits["model"]
+    out = {
+        "lock_us": lock_us,
+        "relock_us": max(relocks),
+        "relock_best_us": min(relocks),
+    }
+    if band is not None:
+        out["bandwidth_mhz"] = band[0] * 1e-6
+        out["peaking_db"] = band[1]
+    out |= {
+        "fref_mhz": setup.fref * 1e-6,
+        "crossover_mhz": params["fc"] * 1e-6,
+        "tracking_ki": params["ki"],
+        "tracking_ki_wanted": params["ki_wanted"],
+        "sampler_jitter_ps": SAMPLER_JITTER * 1e12,
+        "fit_band": oscillator["band"],
+        "fit_code": oscillator["code"],
+        "fit_f0_ghz": oscillator["f0"] * 1e-9,
+        "fit_kvp_mhz_per_v": oscillator["kvp"] * 1e-6,
+        "fit_kdac_mhz_per_v": oscillator["kdac"] * 1e-6,
+        "fit_code_step_khz": oscillator["kcode"] * 1e-3,
+        "fit_band_step_mhz": oscillator["step"] * 1e-6,
+        "fit_icp_up_ua": blocks["icp_up"] * 1e6,
+        "fit_icp_dn_ua": blocks["icp_dn"] * 1e6,
+        "fit_pump_gain_5ps": blocks["gains"]["5"],
+        "fit_pump_gain_10ps": blocks["gains"]["10"],
+        "fit_pump_gain_30ps": blocks["gains"]["30"],
+        "fit_pump_gain_50ps": blocks["gains"]["50"],
+        "fit_pump_zero_ps": blocks["pump_zero"] * 1e12,
+        "fit_sampler_zero_ps": blocks["sampler_zero"] * 1e12,
+        "fit_sampler_to_pump_ps": blocks["offset"] * 1e12,
+        "fit_compliance_up_v": blocks["clamp_up"],
+        "fit_compliance_dn_v": blocks["clamp_dn"],
+        "fit_pfd_ref_to_up_ps": blocks["up_delay"] * 1e12,
+        "fit_pfd_div_to_dn_ps": blocks["dn_delay"] * 1e12,
+        "fit_pfd_reset_ps": blocks["reset_width"] * 1e12,
+        "fit_sampler_delay_ps": blocks["bb_delay"] * 1e12,
+        "fit_filter_kohm": blocks["r_filter"] * 1e-3,
+        "fit_filter_pf": blocks["c_filter"] * 1e12,
+        "fit_cpu_s": oscillator["cpu_s"] + blocks["cpu_s"],
+        "model_cpu_s": cpu,
+    }
+    return out
+
+
+def main():
+    setup = fit.Setup()
+    fits = fit_all(setup)
+    (setup.folder / "model_fits.json").write_text(json.dumps(fits, indent=1, default=float))
+    lock_us, drops, cpu_lock = lock_run(setup, fits)
+    relocks, cpu_relock = relock_run(setup, fits)
+    cpu = cpu_lock + cpu_relock
+    # the bandwidth and peaking rows are judged at the nominal reference only, so a run at either
+    # end of the reference range skips them
+    band = None
+    if setup.fref == stimulus.F_REF:
+        width, peak, response, cpu_band = bandwidth_run(setup, fits)
+        band = (width, peak)
+        cpu += cpu_band
+        fits["response"] = [[abs(value), float(np.angle(value))] for value in response]
+    fits["relock_us"] = [value * 1e6 for value in relocks]
+    (setup.folder / "model_fits.json").write_text(json.dumps(fits, indent=1, default=float))
+    printed = figures(setup, fits, lock_us * 1e6, [value * 1e6 for value in relocks], band, cpu)
+    printed["lock_drops"] = drops
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngrun.SimulationError, MeasureError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

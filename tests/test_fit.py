@@ -1,0 +1,216 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import fit  # noqa: E402
+from tables import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def bank(band, f16=4.9e9, slope=-1.0e-22):
+    return 1 / np.sqrt(1 / f16 ** 2 + slope * (band - 16))
+
+
+def test_band_frequency_follows_inverse_square():
+    bands = [16, 19]
+    frequencies = [bank(16), bank(19)]
+    assert fit.band_frequency(25, bands, frequencies) == pytest.approx(bank(25), rel=1e-9)
+    assert fit.band_frequency(3, bands, frequencies) == pytest.approx(bank(3), rel=1e-9)
+
+
+def test_next_band_moves_towards_the_target():
+    # one band: 23 MHz a band, up when the frequency is low, down when it is high
+    assert fit.next_band({16: 4.931e9}, 5.0e9) == 19
+    assert fit.next_band({16: 5.069e9}, 5.0e9) == 13
+    tried = {16: bank(16), 19: bank(19)}
+    target = bank(22)
+    assert fit.next_band(tried, target) == 22
+    assert fit.next_band(tried, bank(40)) == 31
+
+
+def runs_for(f0=5.0e9, kdac=40e6, kdac2=-20e6, kvp=200e6, kcm=30e6, vdac0=0.67, vcm0=0.79):
+    def run(vdac, diff=0.0, common=vcm0):
+        volts = vdac - vdac0
+        return dict(f=f0 + kdac * volts + kdac2 * volts ** 2 + kvp * diff + kcm * (common - vcm0), vdac=vdac,
+                    diff=diff, common=common)
+
+    return (run(vdac0, diff=0.002), run(vdac0 - 0.17), run(vdac0 + 0.17), run(vdac0, diff=0.06), run(vdac0, diff=-0.055),
+            run(vdac0, 0.002, vcm0 + 0.05))
+
+
+def test_oscillator_gains_known_answer():
+    middle, low, high, up, down, common = runs_for()
+    gains = fit.oscillator_gains(middle, low, high, up, down, common)
+    assert gains["kvp"] == pytest.approx(200e6, rel=1e-6)
+    assert gains["kcm"] == pytest.approx(30e6, rel=1e-6)
+    assert gains["kdac"] == pytest.approx(40e6, rel=1e-6)
+    assert gains["kdac2"] == pytest.approx(-20e6, rel=1e-6)
+    assert gains["f0"] == pytest.approx(5.0e9, rel=1e-9)
+    assert gains["vdac0"] == pytest.approx(0.67)
+
+
+def test_oscillator_gains_reject_a_wrong_sign_or_a_dead_input():
+    middle, low, high, up, down, common = runs_for(kvp=-200e6)
+    with pytest.raises(MeasureError):
+        fit.oscillator_gains(middle, low, high, up, down, common)
+    middle, low, high, up, down, common = runs_for()
+    up = dict(up, diff=down["diff"] + 1e-3)
+    with pytest.raises(MeasureError):
+        fit.oscillator_gains(middle, low, high, up, down, common)
+    middle, low, high, up, down, common = runs_for()
+    with pytest.raises(MeasureError):
+        fit.oscillator_gains(middle, high, low, up, down, common)
+
+
+def test_code_for_known_answer():
+    vdac = 0.32 + 0.00068 * np.arange(1024)
+    gains = dict(f0=5.0e9, kdac=44e6, kdac2=0.0, vdac0=float(vdac[512]))
+    assert fit.code_for(gains, vdac, 5.0e9 + 44e6 * 0.00068 * 100) == 612
+    assert fit.code_for(gains, vdac, 5.0e9 - 44e6 * 0.00068 * 100) == 412
+
+
+def test_carry_steps_smallest_and_largest_in_both_orders():
+    table = {code: 0.001 * code + (0.0005 if code >= 512 else 0) - (0.0003 if code >= 256 else 0) for code in range(1024)}
+    low, high = fit.carry_steps(table)
+    lsb = (table[1023] - table[0]) / 1023
+    assert low == pytest.approx(0.7e-3 / lsb)
+    assert high == pytest.approx(1.5e-3 / lsb)
+    assert fit.carry_codes()[0] == 0 and fit.carry_codes()[-1] == 1023
+
+
+def test_filter_values_known_answer():
+    resistance, capacitance = 5.6e3, 1.8e-12
+    omega = 2 * np.pi * fit.FILTER_AC
+    impedance = 2 * resistance / (1 + 1j * omega * resistance * capacitance)
+    found = fit.filter_values(2 * resistance * fit.FILTER_TEST, impedance)
+    assert found == pytest.approx((resistance, capacitance), rel=1e-9)
+    with pytest.raises(MeasureError):
+        fit.filter_values(-2 * resistance * fit.FILTER_TEST, impedance)
+
+
+def logistic(volts, half, soft, current=200e-6):
+    return current * (1 + np.exp(-half / soft)) / (1 + np.exp((volts - half) / soft))
+
+
+def test_compliance_known_answer_and_no_fall():
+    volts = np.linspace(-0.2, 0.9, 500)
+    half, soft = fit.compliance(volts, logistic(volts, 0.6, 0.05))
+    assert half == pytest.approx(0.6, abs=0.01)
+    assert soft == pytest.approx(0.05, rel=0.1)
+    # a dn path pushes towards negative volts, so its samples are mirrored
+    half, _ = fit.compliance(volts, -logistic(volts, 0.45, 0.08))
+    assert half == pytest.approx(0.45, abs=0.01)
+    with pytest.raises(MeasureError):
+        fit.compliance(volts, np.full(volts.size, 200e-6))
+
+
+def test_plan_edges_drop_one_reference_and_one_divided_edge():
+    period = 6.4e-9
+    plan = fit.lead_plan(60e-12, period)
+    ref_edges, div_edges = fit.plan_edges(plan, period, 2e-9)
+    assert len(ref_edges) == len(plan) - 1
+    assert len(div_edges) == len(plan) - 1
+    first_dn = [kind for _, kind in plan].index("dn")
+    assert not np.any(np.isclose(ref_edges, 2e-9 + first_dn * period, rtol=0, atol=1e-12))
+    first_up = [kind for _, kind in plan].index("up")
+    assert not np.any(np.isclose(div_edges, 2e-9 + (first_up + 1) * period - fit.FULL_GAP, rtol=0, atol=1e-12))
+    assert np.all(np.diff(div_edges) > period / 2)
+
+
+def test_cycle_charge_known_answer():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where((time > 2e-9) & (time < 2.05e-9), 200e-6, 0.0)
+    assert fit.cycle_charge(time, current, 0, 6e-9) == pytest.approx(200e-6 * 50e-12, rel=0.05)
+    with pytest.raises(MeasureError):
+        fit.cycle_charge(time, current, 20e-9, 30e-9)
+
+
+def test_zero_crossing_and_its_sign():
+    leads = 60e-12 + np.array([50, -50, 30, -30, 10, -10, 5, -5, 4, -4, 1.5, -1.5]) * 1e-12
+    charges = 200e-6 * (leads - 62e-12)
+    assert fit.zero_crossing(leads, charges, 60e-12) == pytest.approx(62e-12)
+    with pytest.raises(MeasureError):
+        fit.zero_crossing(leads, -charges, 60e-12)
+    with pytest.raises(MeasureError):
+        fit.zero_crossing(leads, charges, 0.0)
+
+
+def test_decision_zero_known_answer_and_bad_orders():
+    leads = np.array([64, 56, 62, 58]) * 1e-12
+    zero, step = fit.decision_zero(leads, np.array([True, False, True, False]))
+    assert zero == pytest.approx(60e-12)
+    assert step == pytest.approx(4e-12)
+    with pytest.raises(MeasureError):
+        fit.decision_zero(leads, np.array([False, True, False, True]))
+    with pytest.raises(MeasureError):
+        fit.decision_zero(leads, np.array([True, True, True, True]))
+    with pytest.raises(MeasureError):
+        fit.decision_zero(leads, np.array([True, False, False, True]))
+
+
+def test_current_at_zero_known_answer():
+    volts = np.linspace(-0.1, 0.4, 50)
+    assert fit.current_at_zero(volts, 210e-6 - 30e-6 * volts) == pytest.approx(210e-6, rel=1e-6)
+    with pytest.raises(MeasureError):
+        fit.current_at_zero(volts + 0.7, 210e-6 - 30e-6 * volts)
+
+
+def pulse_table(vdd=1.2):
+    time = np.linspace(0, 40e-9, 40001)
+    up = np.where((time > 5e-9) & (time < 11e-9), vdd, 0.0)
+    dn = np.where((time > 20e-9) & (time < 26e-9), vdd, 0.0)
+    vp = 0.8 + np.clip(time - 5e-9, 0, 6e-9) * 0.05e9 - np.clip(time - 20e-9, 0, 6e-9) * 0.1e9
+    vn = np.full(time.size, 0.8)
+    current = np.where(up > 0, 200e-6, 0.0) - np.where(dn > 0, 180e-6, 0.0)
+    return time, dict(time=time, up=up, dn=dn, vp=vp, vn=vn, current=current)
+
+
+def test_lone_samples_take_each_long_pulse_alone():
+    time, signals = pulse_table()
+    table = {"v(vp)": signals["vp"], "v(vn)": signals["vn"]}
+    volts, current = fit.lone_samples(time, signals["up"], signals["dn"], table, signals["current"], 1.2)
+    assert np.all(current == 200e-6)
+    assert volts.min() >= fit.LONE_SETTLE * 0.05e9 - 1e-9
+    volts, current = fit.lone_samples(time, signals["dn"], signals["up"], table, signals["current"], 1.2)
+    assert np.all(current == -180e-6)
+    with pytest.raises(MeasureError):
+        fit.lone_samples(time, signals["up"], signals["dn"], table, signals["current"], 1.2, least=7e-9)
+
+
+def test_bb_delay_known_answer():
+    time = np.linspace(0, 20e-9, 20001)
+    div = np.where((time % 6.4e-9) < 3.2e-9, 1.2, 0.0)
+    even = np.where(time > 3.2e-9 + 80e-12, 1.2, 0.0)
+    odd = np.where(time > 9.6e-9 + 120e-12, 1.2, 0.0)
+    table = {"v(div)": div, "v(bb_even)": even, "v(bb_odd)": odd}
+    assert fit.bb_delay(time, table, 1.2) == pytest.approx(100e-12, abs=2e-12)
+    table["v(bb_odd)"] = np.zeros(time.size)
+    table["v(bb_even)"] = np.zeros(time.size)
+    with pytest.raises(MeasureError):
+        fit.bb_delay(time, table, 1.2)
+
+
+def test_setup_needs_signoff(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(fit.ngrun.SimulationError):
+        fit.Setup()
+
+
+def test_setup_reads_the_reference(monkeypatch, tmp_path):
+    values = dict(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_VDD="1.2",
+                  SIGNOFF_TEMP="27")
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_FREF", raising=False)
+    assert fit.Setup().fref == 156.25e6
+    monkeypatch.setenv("SIGNOFF_FREF", "152340000.0")
+    assert fit.Setup().f_out == pytest.approx(32 * 152.34e6)
+    monkeypatch.setenv("SIGNOFF_FREF", "1.5234e9")
+    with pytest.raises(fit.ngrun.SimulationError):
+        fit.Setup()

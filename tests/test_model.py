@@ -1,0 +1,156 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import model  # noqa: E402
+from tables import MeasureError  # noqa: E402
+
+
+def gain_curve(leads, gain, tau):
+    return 1 + (gain - 1) * tau / leads * (1 - np.exp(-leads / tau))
+
+
+def test_small_gain_fit_known_answer():
+    leads = np.array([5, 10, 30, 50]) * 1e-12
+    gains = {f"{lead * 1e12:g}": value for lead, value in zip(leads, gain_curve(leads, 1.5, 20e-12))}
+    gain, tau = model.small_gain_fit(gains)
+    assert gain == pytest.approx(1.5, rel=0.02)
+    assert tau == pytest.approx(20e-12, rel=0.08)
+    gains = {key: 1.0 for key in gains}
+    assert model.small_gain_fit(gains)[0] == pytest.approx(1.0, abs=1e-9)
+    with pytest.raises(MeasureError):
+        model.small_gain_fit({"5": float("nan"), "10": 1.0})
+    with pytest.raises(MeasureError):
+        model.small_gain_fit({"5": 1.0})
+
+
+def test_tracking_ki_known_answer():
+    # Kp 68 MHz/rad, fc 2.125 MHz, 30 kHz a code, 0.3 ps: zero at fc/10
+    kp, fc, kcode, fref, jitter = 68e6, 2.125e6, 30e3, 156.25e6, 0.3e-12
+    sigma = 2 * np.pi * fref * jitter
+    ki = model.tracking_ki(kp, fc, kcode, fref, jitter)
+    integral = kcode * ki / 4096 * fref * np.sqrt(2 / np.pi) / sigma
+    zero = integral / (2 * np.pi * kp)
+    assert zero == pytest.approx(fc / 10, rel=0.03)
+    assert model.tracking_ki(kp, fc, kcode, fref, 2 * jitter) == pytest.approx(2 * ki, rel=1e-9)
+    with pytest.raises(MeasureError):
+        model.tracking_ki(kp, fc, 0.0, fref, jitter)
+
+
+def test_reference_pwl_has_a_point_on_each_crossing():
+    edges = np.array([3.2e-9, 9.6e-9])
+    text = model.reference_pwl(edges, 1.2, 3.1e-9)
+    values = np.array(text.split(), float).reshape(-1, 2)
+    for edge in edges:
+        at = values[np.isclose(values[:, 0], edge, rtol=0, atol=1e-15)]
+        assert at.shape[0] == 1 and at[0, 1] == pytest.approx(0.6)
+    assert np.all(np.diff(values[:, 0]) > 0)
+    with pytest.raises(ValueError):
+        model.reference_pwl(np.array([3.2e-9, 5.0e-9]), 1.2, 3.1e-9)
+
+
+def test_jitter_is_seeded():
+    edges = np.arange(1, 10001) * 6.4e-9
+    first = model.jittered(edges, 0.3e-12, 6) - edges
+    assert np.array_equal(first, model.jittered(edges, 0.3e-12, 6) - edges)
+    assert np.std(first) == pytest.approx(0.3e-12, rel=0.05)
+
+
+def square(time, rises, falls):
+    level = np.zeros(time.size)
+    for rise, fall in zip(rises, falls):
+        level[(time >= rise) & (time < fall)] = 1.2
+    return level
+
+
+def test_lock_time_known_answer_and_failures():
+    time = np.arange(0, 60e-6, 5e-9)
+    lock = square(time, [30e-6], [1])
+    first, drops = model.lock_time(time, lock, 1.2)
+    assert first == pytest.approx(30e-6 - model.RESET_RELEASE, abs=6e-9)
+    assert drops == 0
+    lock = square(time, [30e-6, 40e-6], [32e-6, 45e-6])
+    first, drops = model.lock_time(time, lock, 1.2)
+    assert first == pytest.approx(30e-6 - model.RESET_RELEASE, abs=6e-9)
+    assert drops == 2
+    with pytest.raises(MeasureError):
+        model.lock_time(time, np.zeros(time.size), 1.2)
+
+
+def test_relock_times_known_answer_and_failures():
+    time = np.arange(0, 12e-6, 5e-9)
+    returns = [2e-6, 7e-6]
+    lock = square(time, [0.5e-6, 3.2e-6, 8.0e-6], [1.8e-6, 6.8e-6, 1])
+    assert model.relock_times(time, lock, returns, 1.2) == pytest.approx([1.2e-6, 1.0e-6], abs=6e-9)
+    lock = square(time, [0.5e-6, 3.2e-6], [1.8e-6, 1])
+    with pytest.raises(MeasureError):
+        model.relock_times(time, lock, returns, 1.2)
+    lock = square(time, [0.5e-6, 8.0e-6], [1.8e-6, 1])
+    with pytest.raises(MeasureError):
+        model.relock_times(time, lock, returns, 1.2)
+
+
+def fits():
+    oscillator = dict(band=19, code=700, f0=5e9, kvp=210e6, kdac=44e6, kcode=30e3, step=22e6, cpu_s=100.0)
+    blocks = dict(icp_up=200e-6, icp_dn=190e-6, gains={"5": 1.1, "10": 1.05, "30": 1.02, "50": 1.01},
+                  pump_zero=80e-12, sampler_zero=70e-12, offset=-10e-12, clamp_up=0.6, clamp_dn=0.65,
+                  up_delay=530e-12, dn_delay=465e-12, reset_width=200e-12, bb_delay=150e-12, r_filter=5.6e3,
+                  c_filter=1.8e-12, cpu_s=50.0)
+    return dict(oscillator=oscillator, blocks=blocks, model=dict(fc=2.1e6, ki=24, ki_wanted=24.3))
+
+
+def test_figures_take_the_worst_relock_in_both_orders():
+    class Setup:
+        fref = 156.25e6
+
+    first = model.figures(Setup(), fits(), 30.0, [1.2, 1.7, 0.9], (2.9e6, 0.8), 10.0)
+    second = model.figures(Setup(), fits(), 30.0, [1.7, 0.9, 1.2], (2.9e6, 0.8), 10.0)
+    assert first["relock_us"] == second["relock_us"] == 1.7
+    assert first["bandwidth_mhz"] == pytest.approx(2.9)
+    assert "bandwidth_mhz" not in model.figures(Setup(), fits(), 30.0, [1.2], None, 10.0)
+
+
+def test_tone_response_known_answer():
+    time = np.arange(0, 1 / model.MOD_BASE, 5e-9)
+    harmonics, base, amplitude, seed = (1, 3, 7), 0.3e6, 0.5e-12, 4
+    phases = np.random.default_rng(seed + 1).uniform(0, 2 * np.pi, len(harmonics))
+    wanted = np.array([0.9 * np.exp(0.3j), 1.2 * np.exp(-0.5j), 0.4 * np.exp(-2.0j)])
+    delay = 3e-12 + 1e-6 * time
+    for number, phase, transfer in zip(harmonics, phases, wanted):
+        delay = delay + amplitude * abs(transfer) * np.sin(2 * np.pi * base * number * time + phase + np.angle(transfer))
+    found = model.tone_response(time, delay, harmonics, base, amplitude, seed)
+    assert found == pytest.approx(wanted, abs=1e-6)
+    with pytest.raises(MeasureError):
+        model.tone_response(time[:5], delay[:5], harmonics, base, amplitude, seed)
+
+
+def test_bandwidth_and_peaking_known_answer():
+    frequencies = np.array([0.3, 0.9, 1.5, 2.1, 2.7, 3.3, 4.5, 6.3, 9.9]) * 1e6
+    pole = 3e6
+    response = 1 / (1 + 1j * frequencies / pole)
+    assert model.bandwidth(frequencies, response) == pytest.approx(pole, rel=0.05)
+    assert model.peaking(response) == 0.0
+    peaked = response * np.where(frequencies < 2e6, 1.2, 1.0)
+    assert model.peaking(peaked) == pytest.approx(20 * np.log10(1.2 * abs(response[0])), rel=1e-6)
+    with pytest.raises(MeasureError):
+        model.bandwidth(frequencies, np.ones(frequencies.size))
+    with pytest.raises(MeasureError):
+        model.bandwidth(frequencies, response[::-1])
+
+
+def test_modulation_sums_the_tones():
+    times = np.linspace(0, 1 / model.MOD_BASE, 1001)
+    delay = model.modulation(times, harmonics=(1,), amplitude=1e-12, seed=0)
+    assert np.max(np.abs(delay)) == pytest.approx(1e-12, rel=1e-3)
+    many = model.modulation(times)
+    assert np.std(many) == pytest.approx(model.MOD_AMPLITUDE * np.sqrt(len(model.MOD_HARMONICS) / 2), rel=0.05)
+
+
+def test_state_codes():
+    table = {"v(state2_a)": np.array([0, 1.2, 0]), "v(state1_a)": np.array([1.2, 0, 0]),
+             "v(state0_a)": np.array([1.2, 1.2, 0])}
+    assert model.state_codes(table, 1.2).tolist() == [3, 5, 0]
