@@ -1,5 +1,6 @@
 module integrator #(
-  parameter int REVERSALS = 2
+  parameter int REVERSALS = 2,
+  parameter int BALANCED_PAIRS = 8
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -19,6 +20,7 @@ module integrator #(
   localparam int FRACTION = 12;
   localparam int LAST_STAGE = 3;
   localparam int REVERSAL_WIDTH = $clog2(REVERSALS + 1);
+  localparam int BALANCED_WIDTH = $clog2(BALANCED_PAIRS + 1);
 
   logic [WIDTH-1:0] accumulator;
   logic [WIDTH-1:0] next_accumulator;
@@ -34,6 +36,8 @@ module integrator #(
   logic [WIDTH-1:0] ceiling;
   logic [WIDTH-1:0] floor;
   logic stage_done;
+  logic [BALANCED_WIDTH-1:0] balanced;
+  logic settled;
 
   // acquisition stages: 1, 1/4, 1/16 and 1/64 code a decision
   assign stage_ki = (FRACTION+1)'(1 << FRACTION) >> {stage, 1'b0};
@@ -58,8 +62,11 @@ module integrator #(
 
   // a stage ends after REVERSALS turns of the decision pairs, when the code
   // cycles about its target, and a freeze keeps the stage and its count
-  assign stage_done = acquiring && one_sided && direction_known && bb_even != direction
-    && reversals == REVERSAL_WIDTH'(REVERSALS - 1);
+  // a noiseless loop at its target gives split pairs only, which count as
+  // arrival once BALANCED_PAIRS of them come in a row
+  assign settled = !one_sided && balanced == BALANCED_WIDTH'(BALANCED_PAIRS - 1);
+  assign stage_done = acquiring && (settled || (one_sided && direction_known && bb_even != direction
+    && reversals == REVERSAL_WIDTH'(REVERSALS - 1)));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -67,6 +74,7 @@ module integrator #(
       acquiring <= 1'b0;
       stage <= '0;
       reversals <= '0;
+      balanced <= '0;
       direction <= 1'b0;
       direction_known <= 1'b0;
     end else if (load) begin
@@ -74,15 +82,21 @@ module integrator #(
       acquiring <= 1'b1;
       stage <= '0;
       reversals <= '0;
+      balanced <= '0;
       direction_known <= 1'b0;
     end else if (!freeze) begin
       accumulator <= next_accumulator;
+      if (one_sided || stage_done)
+        balanced <= '0;
+      else
+        balanced <= balanced + 1'b1;
       if (one_sided) begin
         direction <= bb_even;
         direction_known <= 1'b1;
       end
       if (stage_done) begin
         reversals <= '0;
+        balanced <= '0;
         if (stage == 2'(LAST_STAGE) || next_stage_ki <= (FRACTION+1)'(ki_track))
           acquiring <= 1'b0;
         else
