@@ -1,6 +1,10 @@
 import json
 import os
+import re
+import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,42 +13,69 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loopmeasure as lm  # noqa: E402
 import ngrun  # noqa: E402
+from fit import Setup, fit_blocks, fit_oscillator  # noqa: E402
+import registers  # noqa: E402
+import stimulus  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-F_REF = 156.25e6
+F_REF = stimulus.F_REF
 T_REF = 1 / F_REF
+T_LOGIC = 2 * T_REF
 F_OUT = 32 * F_REF
-BAND_START = 16
-CODES = (0, 256, 512, 768, 1023)
-CARRIES = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (127, 128), (131, 132), (255, 256),
-           (511, 512), (1022, 1023))
-SETTLE_US = 0.9
-LOCK_WINDOW = 64
-LOCK_WANDER = 50e-12
-LOCK_PPM = 50.0
-PHASE_LEAD = 150e-12
-SETTLE_LEAD = 200e-12
+
+# settling run
+PRESET_PPM = 150.0
+START_ERROR = 200e-12
+SETTLE_END = 2.2e-6
+FULL_STEP = T_REF
+
+# ten-cycle transistor run
 CYCLES = 10
+LEAD = 50e-12
+WARM_EDGE = 5.5e-9
+TIMING_STOP = 10e-9
+OSC_SETTLED = 4e-9
+JUDGED_FROM = 6e-9
+
+# ngspice time-outs (minutes)
+SETTLE_MINUTES = 180
+TRANSISTOR_MINUTES = 60
 
 
-class Setup:
-    def __init__(self):
-        environment = os.environ
-        self.folder = Path(environment["SIGNOFF_DIR"])
-        self.header = environment["SIGNOFF_HEADER"]
-        self.netlist = environment["SIGNOFF_NETLIST"]
-        self.corner = environment.get("SIGNOFF_CORNER", "tt")
-        self.vdd = float(environment["SIGNOFF_VDD"])
-        self.temp = float(environment["SIGNOFF_TEMP"])
-        # the logic is built with a bias wait of 2 cycles instead of 64, which saves 0.8 us of
-        # simulated time a run and changes nothing else
-        self.logic_short = ROOT / "build/logic/pacholt_cosim_short_wait.so"
-        if not self.logic_short.exists():
-            raise ngrun.SimulationError(f"{self.logic_short} is missing: run make build")
+def run_deck(text, folder, name, minutes):
+    """One ngspice run in batch mode; (log text, CPU seconds, wall seconds) of that process alone,
+    so that runs side by side do not share their times."""
+    folder = Path(folder)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    start = time.monotonic()
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                   env=os.environ | {"OMP_NUM_THREADS": "1"})
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - start > minutes * 60:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise ngrun.SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+            time.sleep(0.5)
+    wall = time.monotonic() - start
+    cpu = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise ngrun.SimulationError(f"{name}: ngspice exited with {code}; see {log}")
+    bad = [match.group(0).strip() for match in ngrun.ERROR.finditer(text)]
+    if bad:
+        raise ngrun.SimulationError(f"{name}: ngspice reported '{bad[0]}'; see {log}")
+    return text, cpu, wall
 
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in reversed(range(width))]
+def timepoints(text):
+    match = re.search(r"(?im)^\s*transient timepoints\s*=\s*(\d+)", text)
+    return int(match.group(1)) if match else -1
 
 
 def preamble(setup, title):
@@ -53,16 +84,17 @@ def preamble(setup, title):
 .include {setup.netlist}
 .option method=trap
 vdd vdd 0 {setup.vdd}
+vlevels vdd_levels 0 {setup.vdd}
 """
 
 
-def level_sources(name, value, width, vdd):
-    """Static logic levels behind a kit buffer each, as the logic's outputs would be; name0 is the lsb."""
+def level_sources(name, value, width):
+    """Static logic levels behind a kit buffer each, as the logic's outputs would be; name0 is the lsb.
+    The buffers draw from their own supply, which the analog blocks' power leaves out."""
     lines = []
     for index in range(width):
-        level = vdd * ((value >> index) & 1)
-        lines.append(f"v{name}{index} {name}{index}_src 0 {level}")
-        lines.append(f"x{name}{index}_buf {name}{index} {name}{index}_src vdd 0 sg13g2_buf_1")
+        level = "vdd_levels" if (value >> index) & 1 else "0"
+        lines.append(f"x{name}{index}_buf {name}{index} {level} vdd_levels 0 sg13g2_buf_1")
     return lines
 
 
@@ -73,7 +105,7 @@ def finish(lines, control):
 
 def table_control(commands, table, vectors):
     """Control lines of a run whose vectors are written as one table with a single time column."""
-    return ["set wr_singlescale", "set wr_vecnames", "run", *commands, f"wrdata {table} {vectors}"]
+    return ["set wr_singlescale", "set wr_vecnames", "run", "rusage all", *commands, f"wrdata {table} {vectors}"]
 
 
 def bias_block():
@@ -85,193 +117,70 @@ def diode_load(pin):
     return f"x{pin}_load {pin} {pin} 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u"
 
 
-# oscillator fit
-
-def oscillator_fit_deck(setup, band, runs):
-    """Transistor oscillator with the divider and buffer on its tank; one transient per run."""
-    lines = [preamble(setup, f"oscillator fit, band {band}"), bias_block()]
-    lines += [diode_load(pin) for pin in ("i_cp", "i_amp")]
-    lines += level_sources("band", band, 5, setup.vdd)
-    lines.append(".param vp_set=0.8 vn_set=0.8 vdac_set=0.7")
-    lines.append("vvp vp_src 0 {vp_set}")
-    lines.append("vvn vn_src 0 {vn_set}")
-    lines.append("vvdac vdac_src 0 {vdac_set}")
-    lines.append("xrvp vp_src vp 0 rppd w=1u l=10u b=0")
-    lines.append("xrvn vn_src vn 0 rppd w=1u l=10u b=0")
-    lines.append("xrvdac vdac_src vdac 0 rppd w=1u l=10u b=0")
-    lines.append("xosc osc_p osc_n band4 band3 band2 band1 band0 vp vn vdac i_osc vdd 0 oscillator")
-    lines.append("xdiv osc_p osc_n d2_p d2_n i_div vdd 0 cml_div2")
-    lines.append("xc2c d2_p d2_n d2 vdd 0 cml2cmos")
-    lines.append("xt1 d2 q1 vdd 0 tspc")
-    lines.append("xbuf osc_p osc_n en_low clk_out_p clk_out_n i_buf vdd 0 outbuf")
-    lines.append("ven en_low 0 0")
-    lines.append("cload_p clk_out_p 0 80f")
-    lines.append("cload_n clk_out_n 0 80f")
-    lines.append("cload_q1 q1 0 5f")
-    lines.append(".ic v(osc_p)=1.3 v(osc_n)=1.1")
-    control = []
-    for index, run in enumerate(runs):
-        control += [f"alterparam vp_set={run['vp']}", f"alterparam vn_set={run['vn']}", f"alterparam vdac_set={run['vdac']}",
-                    "reset", "tran 2p 12n 0 2p", "let osc = v(osc_p) - v(osc_n)",
-                    f"meas tran start{index} when osc=0 rise=25", f"meas tran stop{index} when osc=0 rise=55"]
-    return finish(lines, control)
+def fitted_frequency(fit, code):
+    """The behavioural oscillator's frequency at a code, through the fitted straight dac."""
+    offset = fit["dac_zero"] + fit["dac_lsb"] * code - fit["vdac0"]
+    return fit["f0"] + fit["kdac"] * offset + fit["kdac2"] * offset ** 2
 
 
-def measure_oscillator(setup, band, runs, tag):
-    text, _ = ngrun.run(oscillator_fit_deck(setup, band, runs), setup.folder, f"fit_{tag}")
-    names = [f"{kind}{index}" for index in range(len(runs)) for kind in ("start", "stop")]
-    values = ngrun.measures(text, names)
-    return [30 / (values[f"stop{index}"] - values[f"start{index}"]) for index in range(len(runs))]
-
-
-def dac_table_deck(setup):
-    lines = [preamble(setup, "dac transfer"), bias_block()]
-    lines += [diode_load(pin) for pin in ("i_osc", "i_div", "i_buf", "i_cp", "i_amp")]
-    for index in range(10):
-        lines.append(f".param b{index}=0")
-        lines.append(f"vdac{index} dac{index}_src 0 {{b{index}*{setup.vdd}}}")
-        lines.append(f"xdac{index}_buf dac{index} dac{index}_src vdd 0 sg13g2_buf_1")
-    lines.append("xdac dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vref_lo vref_hi vdac vdd 0 dac")
-    lines.append("cvdac_load vdac 0 100f")
-    control = []
-    for code in dac_codes():
-        control += [f"alterparam b{index}={(code >> index) & 1}" for index in range(10)]
-        control += ["reset", "op", f"print v(vdac) > vdac_{code}.txt"]
-    return finish(lines, control)
-
-
-def dac_codes():
-    return sorted(set(CODES) | {code for pair in CARRIES for code in pair})
-
-
-def carry_steps(table):
-    """Steps of the carries in LSB of the whole span; (smallest, largest)."""
-    lsb = (table[1023] - table[0]) / 1023
-    steps = [(table[high] - table[low]) / lsb for low, high in CARRIES]
-    return min(steps), max(steps)
-
-
-def dac_table(setup):
-    ngrun.run(dac_table_deck(setup), setup.folder, "dac_table")
-    table = {}
-    for code in dac_codes():
-        path = setup.folder / f"vdac_{code}.txt"
-        try:
-            words = path.read_text().replace("=", " ").split()
-            table[code] = float(words[words.index("v(vdac)") + 1])
-        except (OSError, ValueError, IndexError):
-            raise ngrun.SimulationError(f"the dac operating point at code {code} printed no v(vdac)") from None
-    return table
-
-
-def fit_oscillator(setup):
-    """Band and code for 5.0 GHz at this corner, and the model's gains around them."""
-    vdac = dac_table(setup)
-    codes = np.array(CODES)
-    volts = np.array([vdac[code] for code in CODES])
-    if not np.all(np.diff(volts) > 0):
-        raise ngrun.SimulationError(f"the dac transfer is not rising: {volts}")
-    middle = vdac[512]
-    band, tried, step = BAND_START, {}, 23e6
-    while band not in tried and len(tried) < 5:
-        tried[band] = measure_oscillator(setup, band, [dict(vp=0.8, vn=0.8, vdac=middle)], f"band{band}")[0]
-        if len(tried) > 1:
-            other = list(tried)[-2]
-            step = abs((tried[band] - tried[other]) / (band - other))
-        move = int(round((F_OUT - tried[band]) / step))
-        if move:
-            band = min(31, max(0, band + move))
-    band = min(tried, key=lambda one: abs(tried[one] - F_OUT))
-    runs = [dict(vp=0.8, vn=0.8, vdac=volts[1]), dict(vp=0.8, vn=0.8, vdac=volts[3]),
-            dict(vp=0.84, vn=0.76, vdac=middle), dict(vp=0.76, vn=0.84, vdac=middle), dict(vp=0.85, vn=0.85, vdac=middle)]
-    low, high, up, down, common = measure_oscillator(setup, band, runs, "gains")
-    f = [low, tried[band], high, up, down, common]
-    points = np.array([volts[1], middle, volts[3]]) - middle
-    kdac2, kdac, f0 = np.polyfit(points, f[:3], 2)
-    kvp = (f[3] - f[4]) / 0.16
-    kcm = (f[5] - f[1]) / 0.05
-    vp_slope = kvp + kcm / 2
-    vn_slope = kcm / 2 - kvp
-    if kvp <= 0 or kdac <= 0:
-        raise ngrun.SimulationError(f"an oscillator gain has the wrong sign: kvp {kvp:g}, kdac {kdac:g}")
-    roots = np.roots([kdac2, kdac, f0 - F_OUT]) if abs(kdac2) > 0 else np.array([(F_OUT - f0) / kdac])
-    roots = [root.real for root in roots if abs(root.imag) < 1e-12]
-    target = middle + min(roots, key=abs)
-    code = int(round(np.interp(target, volts, codes)))
-    code = min(1023, max(0, code))
-    low_step, high_step = carry_steps(vdac)
-    return dict(band=band, code=code, vp_slope=float(vp_slope), vn_slope=float(vn_slope), carry_min=low_step,
-                carry_max=high_step, vdac=float(np.interp(code, codes, volts)), f0=float(f0), vdac0=float(middle),
-                kdac=float(kdac), kdac2=float(kdac2), kvp=float(kvp), kcm=float(kcm), tried={str(k): v for k, v in tried.items()}, step=float(step),
-                dac=[float(v) for v in volts])
+def preset_code(fit):
+    """A code preset PRESET_PPM or more above the fitted code (below it near the top rail), on a
+    multiple of 4 so that the reset value of PRESET_LOW serves."""
+    target = fit["code"]
+    for sense in (1, -1):
+        code = target - target % 4
+        while 0 <= code + 4 * sense <= 1023:
+            code += 4 * sense
+            if abs(fitted_frequency(fit, code) / fitted_frequency(fit, target) - 1) * 1e6 >= PRESET_PPM:
+                return code
+    raise lm.MeasureError(f"no code lies {PRESET_PPM:g} ppm from the fitted code {target}")
 
 
 # logic
 
-def logic_lines(setup, library, fit):
-    """The logic through d_cosim, its inputs through adc bridges and the outputs that drive a block
-    through kit buffers; the others stay digital."""
+LOGIC_INPUTS = ["clk_logic", "rst_n", "bias_ok", "bb_even", "bb_odd", "ref_missing", "ref_tick", "out_en", "reg_req",
+                "reg_we", "reg_addr2", "reg_addr1", "reg_addr0"] + [f"reg_wdata{index}" for index in range(7, -1, -1)]
+LOGIC_OUTPUTS = ([f"band{index}" for index in range(4, -1, -1)] + [f"dac{index}" for index in range(9, -1, -1)]
+                 + ["hold", "out_en_sync", "lock", "ref_lost", "cal_fail", "state2", "state1", "state0", "reg_ack"]
+                 + [f"reg_rdata{index}" for index in range(7, -1, -1)])
+# outputs brought out as analog levels for the record, and those that drive a block
+WATCHED = ["state2", "state1", "state0", "lock", "band4", "band3", "band2", "band1", "band0"]
+DRIVING = [f"dac{index}" for index in range(10)] + ["hold"]
+
+
+def logic_lines(setup, library, writes):
+    """The logic through d_cosim. Its inputs pass adc bridges, the outputs that drive a block pass
+    dac bridges and kit buffers, and the register port is driven by the bench."""
     vdd = setup.vdd
-    straps = bits(fit["band"], 5) + bits(fit["code"], 10)
     lines = [
         f"vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})",
-        "xrst_buf rst_n rst_src vdd 0 sg13g2_buf_1",
-        "xtie_lo strap_lo vdd 0 sg13g2_tielo",
-        "xtie_hi strap_hi vdd 0 sg13g2_tiehi",
+        "xrst_buf rst_n rst_src vdd_levels 0 sg13g2_buf_1",
+        "xout_en out_en vdd_levels vdd_levels 0 sg13g2_buf_1",
         f".model to_digital adc_bridge in_low={0.4 * vdd:.3f} in_high={0.6 * vdd:.3f} rise_delay=10p fall_delay=10p",
         f".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=30p t_fall=30p",
         f'.model logic d_cosim simulation="./{library.name}" delay=100p',
     ]
-    analog_in = ["clk_logic", "rst_n", "bias_ok", "bb_even", "bb_odd", "ref_missing", "ref_tick", "strap_lo"]
-    analog_in += ["strap_hi" if bit else "strap_lo" for bit in straps]
-    digital_in = [f"l_in{index}" for index in range(len(analog_in))]
-    outputs = [f"band{index}" for index in (4, 3, 2, 1, 0)] + [f"dac{index}" for index in range(9, -1, -1)]
-    outputs += ["hold", "out_en_sync", "lock", "ref_lost", "cal_fail", "state2", "state1", "state0"]
-    driving = [f"dac{index}" for index in range(10)] + ["hold"]
-    lines.append(f"ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] to_digital")
-    lines.append(f"acore [{' '.join(digital_in)}] [{' '.join('l_' + name for name in outputs)}] logic")
-    lines.append(f"aout [{' '.join('l_' + name for name in driving)}] [{' '.join(name + '_l' for name in driving)}] to_analog")
-    for name in driving:
-        lines.append(f"x{name}_buf {name} {name}_l vdd 0 sg13g2_buf_1")
+    lines += registers.sources(writes, vdd, T_LOGIC, start=T_LOGIC)
+    digital_in = [f"l_{name}" for name in LOGIC_INPUTS]
+    lines.append(f"ain [{' '.join(LOGIC_INPUTS)}] [{' '.join(digital_in)}] to_digital")
+    lines.append(f"acore [{' '.join(digital_in)}] [{' '.join('l_' + name for name in LOGIC_OUTPUTS)}] logic")
+    lines.append(f"aout [{' '.join('l_' + name for name in DRIVING)}] [{' '.join(name + '_l' for name in DRIVING)}] to_analog")
+    for name in DRIVING:
+        lines.append(f"x{name}_buf {name} {name}_l vdd_levels 0 sg13g2_buf_1")
+    lines.append(f"awatch [{' '.join('l_' + name for name in WATCHED)}] [{' '.join('w_' + name for name in WATCHED)}] to_analog")
     return lines
 
 
-def loop_core(setup):
+def loop_core():
     """Blocks that are transistors in both runs."""
     return [
         bias_block(),
-        "vref ref_src 0 pulse(0 {vdd_ref} {ref_delay} 50p 50p {ref_width} {ref_period})",
-        "rref ref_src ref_in 50",
         "xpfd ref_in div ref up upb dn dnb ref_missing pump_hold vdd 0 pfd",
         "xcp up upb dn dnb pump_hold hold vp vn i_cp vdd 0 chargepump",
         "xpf vp vn vcm i_amp vdd 0 propfilter",
         "xdac dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vref_lo vref_hi vdac vdd 0 dac",
         "xsmp up dn ref div clk_logic bb_even bb_odd ref_tick vdd 0 sampler",
     ]
-
-
-def reference_params(setup, delay):
-    return [f".param vdd_ref={setup.vdd} ref_delay={delay} ref_width={T_REF / 2 - 50e-12} ref_period={T_REF}"]
-
-
-# settling run
-
-def settling_deck(setup, fit, delay):
-    lines = [preamble(setup, "settling run: behavioural oscillator and dividers, other blocks transistors")]
-    lines += reference_params(setup, delay)
-    lines += loop_core(setup)
-    lines += [diode_load(pin) for pin in ("i_osc", "i_div", "i_buf")]
-    lines.append(
-        f"nvco vp vn vdac div clk_logic phase ferr vdd 0 vco_fit")
-    lines.append(
-        f".model vco_fit vco_phase f0={fit['f0']} kdac={fit['kdac']} kdac2={fit['kdac2']} kvp={fit['kvp']} "
-        f"kcm={fit['kcm']} vdac0={fit['vdac0']} vcm0=0.8 f_nom={F_OUT} t_step=10p")
-    # varactor and band inputs of the transistor oscillator, as estimated loads
-    lines += ["cw_vp vp 0 40f", "cw_vn vn 0 40f", "cw_vdac vdac 0 60f", "cw_div div 0 10f", "cw_clk clk_logic 0 20f"]
-    lines += logic_lines(setup, setup.logic_short, fit)
-    lines.append(f".tran 50p {SETTLE_US}u 0 100p")
-    vectors = "v(ref) v(div) v(vp) v(vn) v(vdac) v(hold) v(phase)"
-    return finish(lines, table_control([f"linearize {vectors}"], "settle.txt", vectors))
 
 
 def link_library(setup, library):
@@ -281,41 +190,120 @@ def link_library(setup, library):
     place.symlink_to(library)
 
 
-def settling_run(setup, fit):
+# settling run
+
+class Schedule:
+    """Times of the settling run: register writes, lock windows, the integral freeze and the steps."""
+
+    def __init__(self, settle_end=SETTLE_END, window=stimulus.STEP_WINDOW):
+        self.judged = settle_end
+        self.freeze = settle_end + T_LOGIC
+        # the freeze lands within four logic cycles of its request, and the 16 reference cycles
+        # after that give the baseline of the first step
+        self.landed = self.freeze + 4 * T_LOGIC
+        self.phase = self.landed + 8 * T_LOGIC
+        self.full = self.phase + window
+        self.frequency = self.full + window
+        self.stop = self.frequency + window
+
+
+def settling_deck(setup, fit, preset, delay, schedule, t_step=20e-12, max_step=400e-12):
+    lines = [preamble(setup, "settling run: behavioural oscillator and dividers, other blocks transistors")]
+    edges = stimulus.edge_times(T_REF, schedule.stop, start=delay,
+                                phase_steps=[(schedule.phase, stimulus.PHASE_STEP), (schedule.full, FULL_STEP)],
+                                frequency_step=(schedule.frequency, stimulus.FREQUENCY_STEP_PPM))
+    lines += stimulus.reference_source(edges, setup.vdd)
+    lines += loop_core()
+    lines += [diode_load(pin) for pin in ("i_osc", "i_div", "i_buf")]
+    lines.append("nvco vp vn vdac div clk_logic phase ferr vdd 0 vco_fit")
+    lines.append(
+        f".model vco_fit vco_phase f0={fit['f0']} kdac={fit['kdac']} kdac2={fit['kdac2']} kvp={fit['kvp']} "
+        f"kcm={fit['kcm']} vdac0={fit['vdac0']} vcm0={fit['vcm0']} f_nom={F_OUT} t_step={t_step}")
+    # varactor and band inputs of the transistor oscillator, as estimated loads
+    lines += ["cw_vp vp 0 40f", "cw_vn vn 0 40f", "cw_vdac vdac 0 60f", "cw_div div 0 10f", "cw_clk clk_logic 0 20f"]
+    control = registers.control(band=fit["band"])
+    writes = [(0.0, write) for write in registers.preset(preset) if write != (registers.PRESET_LOW, 0)]
+    writes += [(0.0, (registers.CONTROL, control)),
+               (schedule.freeze, (registers.CONTROL, registers.control(band=fit["band"], freeze=True)))]
+    lines += logic_lines(setup, setup.logic_short, writes)
+    watched = " ".join(f"v(w_{name})" for name in WATCHED)
+    vectors = f"v(xpfd.ref_clk) v(div) v(vp) v(vn) v(vdac) v(hold) {watched} " + " ".join(f"v(dac{i})" for i in range(10))
+    lines.append(f".save {vectors}")
+    lines.append(f".tran {max_step} {schedule.stop} 0 {max_step}")
+    return finish(lines, table_control([], "settle.txt", vectors))
+
+
+def settling_run(setup, fit, minutes):
+    """The settling run with the steps after it; the lock verdict and the hybrid's step responses."""
     link_library(setup, setup.logic_short)
-    # divided edges sit at whole reference periods (phi0 = 0), and the reference leads them
-    delay = T_REF - SETTLE_LEAD
-    _, cpu = ngrun.run(settling_deck(setup, fit, delay), setup.folder, "settle", minutes=30)
-    table = lm.read_table(setup.folder / "settle.txt", ["v(ref)", "v(div)", "v(hold)"])
-    time = table["time"]
-    half = setup.vdd / 2
-    ref_edges = lm.crossings(time, table["v(ref)"], half)
-    div_edges = lm.crossings(time, table["v(div)"], half)
-    verdict = lm.lock_verdict(ref_edges, div_edges, T_REF, LOCK_WINDOW, LOCK_WANDER, LOCK_PPM)
-    released = lm.crossings(time, table["v(hold)"], half, rising=False)
-    verdict["hold_release_us"] = float(released[0] * 1e6) if len(released) else float("nan")
-    verdict["cpu_s"] = cpu
-    return verdict
+    schedule = Schedule()
+    preset = preset_code(fit)
+    # divided edges start at whole reference periods (phi0 = 0) and the reference a quarter period
+    # after them; the code 512 that the logic holds until the preset, and the preset itself, move
+    # them by a few hundred picoseconds at most before the pump is released
+    delay = T_REF / 4
+    text, cpu, wall = run_deck(settling_deck(setup, fit, preset, delay, schedule), setup.folder, "settle", minutes)
+    out = settling_figures(setup, fit, schedule)
+    return out | dict(preset=preset, cpu_s=cpu, wall_s=wall, points=timepoints(text))
 
 
-# transistor run
+def settling_figures(setup, fit, schedule):
+    """Lock verdict and step responses from the settling run's table."""
+    names = ["v(xpfd.ref_clk)", "v(div)", "v(vp)", "v(vn)", "v(vdac)", "v(hold)"]
+    names += [f"v(w_{name})" for name in WATCHED] + [f"v(dac{index})" for index in range(10)]
+    table = lm.read_table(setup.folder / "settle.txt", names)
+    time_axis, half = table["time"], setup.vdd / 2
+    ref_edges = lm.crossings(time_axis, table["v(xpfd.ref_clk)"], half)
+    div_edges = lm.crossings(time_axis, table["v(div)"], half)
+    state = lm.bus_value(table, [f"v(w_{name})" for name in WATCHED[:3]], half)
+    band = lm.bus_value(table, [f"v(w_{name})" for name in WATCHED[4:]], half)
+    code = lm.bus_value(table, [f"v(dac{index})" for index in range(9, -1, -1)], half)
+    control = table["v(vp)"] - table["v(vn)"]
 
-def transistor_deck(setup, fit, delay, release, stop):
-    """Every analog block as transistors. The logic's bias wait would take most of the run, so the
-    pump's hold is released by the bench and the band and code are static, as the logic holds them."""
+    released = lm.crossings(time_axis, table["v(hold)"], half, rising=False)
+    if not len(released):
+        raise lm.MeasureError("the logic never released the pump's hold in the settling run")
+    start_error = lm.start_error(ref_edges, div_edges, released[0])
+    if abs(start_error) < START_ERROR:
+        raise lm.MeasureError(f"the settling run started with {start_error * 1e12:.0f} ps of phase error, "
+                              f"under {START_ERROR * 1e12:.0f} ps")
+    at_edges = np.minimum(np.searchsorted(time_axis, ref_edges), time_axis.size - 1)
+    verdict = lm.lock_verdict(ref_edges, div_edges, state[at_edges], time_axis, control, fit["kvp"] / F_OUT * 1e6,
+                              schedule.judged)
+    judged = time_axis <= schedule.judged
+    bands = set(band[judged & (time_axis > released[0])].tolist())
+    if bands != {fit["band"]}:
+        raise lm.MeasureError(f"the logic drove band {sorted(bands)} while the oscillator is fitted in band {fit['band']}")
+    frozen = (time_axis > schedule.landed) & (time_axis < schedule.stop)
+    codes = sorted(set(code[frozen].tolist()))
+    if len(codes) != 1:
+        raise lm.MeasureError(f"the integral freeze did not hold the code through the steps: {codes}")
+    held = lm.crossings(time_axis[frozen], table["v(hold)"][frozen], half)
+    if len(held):
+        raise lm.MeasureError(f"the logic held the pump during the steps at {held[0] * 1e6:.3f} us")
+    steps = {}
+    for kind, at in (("phase", schedule.phase), ("full_period", schedule.full), ("frequency", schedule.frequency)):
+        steps[kind] = dict(ref_edges=ref_edges, div_edges=div_edges, step_time=at)
+    return dict(verdict=verdict, steps=steps, start_error=start_error, release=float(released[0]),
+                frozen_codes=codes, lock_code=int(code[judged][-1]), schedule=vars(schedule))
+
+
+# ten-cycle transistor run
+
+def transistor_deck(setup, fit, ref_edges, hold, stop, max_step=4e-12):
+    """Every analog block as transistors, the band and code static behind kit buffers as the logic
+    holds them, and the pump's hold asserted (hold=True) or released from the start."""
     lines = [preamble(setup, "transistor loop: every analog block as transistors")]
     # 1 Tohm from every node to ground, without which the slow corner stopped with a time step
     # too small in the bias block's resistor string
     lines.append(".option rshunt=1e12")
-    lines += reference_params(setup, delay)
-    lines += loop_core(setup)
-    lines += level_sources("band", fit["band"], 5, setup.vdd)
-    lines += level_sources("dac", fit["code"], 10, setup.vdd)
+    lines += stimulus.reference_source(ref_edges, setup.vdd)
+    lines += loop_core()
+    lines += level_sources("band", fit["band"], 5)
+    lines += level_sources("dac", fit["code"], 10)
+    lines.append(f"xhold_buf hold {'vdd_levels' if hold else '0'} vdd_levels 0 sg13g2_buf_1")
     lines += [
-        f"vhold hold_src 0 pwl(0 {setup.vdd} {release} {setup.vdd} {release + 50e-12} 0)",
-        "xhold_buf hold hold_src vdd 0 sg13g2_buf_1",
-        f"ven out_en_src 0 {setup.vdd}",
-        "xen_buf out_en_sync out_en_src vdd 0 sg13g2_buf_1",
+        "xen_buf out_en_sync vdd_levels vdd_levels 0 sg13g2_buf_1",
         "xosc osc_p osc_n band4 band3 band2 band1 band0 vp vn vdac i_osc vdd 0 oscillator",
         "xdiv osc_p osc_n d2_p d2_n i_div vdd 0 cml_div2",
         "xc2c d2_p d2_n d2 vdd 0 cml2cmos",
@@ -327,82 +315,182 @@ def transistor_deck(setup, fit, delay, release, stop):
         "xbuf osc_p osc_n out_en_sync clk_out_p clk_out_n i_buf vdd 0 outbuf",
         "cload_p clk_out_p 0 80f",
         "cload_n clk_out_n 0 80f",
+        # the logic's clock input and the sampler's pairing flops are its load
         "cw_clk clk_logic 0 20f",
         ".ic v(osc_p)=1.3 v(osc_n)=1.1",
     ]
-    lines.append(f".tran 2p {stop} 0 4p")
-    commands = ["rusage all", "let osc = v(osc_p) - v(osc_n)", "let supply = -i(vdd)"]
-    return finish(lines, table_control(commands, "transistor.txt", "v(ref) v(div) osc v(vp) v(vn) v(hold) supply"))
+    vectors = "v(xpfd.ref_clk) v(div) v(osc_p) v(osc_n) v(vp) v(vn) i(vdd)"
+    lines.append(f".save {vectors}")
+    lines.append(f".tran {max_step} {stop} 0 {max_step}")
+    return finish(lines, table_control([], "transistor.txt", vectors))
 
 
-def transistor_runs(setup, fit):
-    """A timed first run finds the divided edges; the second places the reference ahead of them
-    and releases the pump's hold just before a reference edge."""
-    first_stop = 20e-9
-    # the reference's edges stay off whole nanoseconds, where they met a time step too small at slow
-    _, cpu = ngrun.run(transistor_deck(setup, fit, 0.5 * T_REF + 0.37e-9, 1.0, first_stop), setup.folder,
-                       "transistor_timing", minutes=30)
-    table = lm.read_table(setup.folder / "transistor.txt", ["v(div)"])
-    div_edges = lm.crossings(table["time"], table["v(div)"], setup.vdd / 2)
-    settled = div_edges[div_edges > 5e-9]
-    if len(settled) < 2:
-        raise ngrun.SimulationError(f"the transistor divider gave {len(div_edges)} edges in {first_stop * 1e9:g} ns")
-    period = float(np.mean(np.diff(settled)))
-    first = settled[0] - PHASE_LEAD
-    delay = first - T_REF * np.floor(first / T_REF)
-    release = first + 2 * T_REF - 1e-9
-    stop = release + (CYCLES + 0.5) * T_REF
-    _, cpu_long = ngrun.run(transistor_deck(setup, fit, delay, release, stop), setup.folder, "transistor", minutes=40)
-    table = lm.read_table(setup.folder / "transistor.txt", ["v(ref)", "v(div)", "osc", "v(vp)", "v(vn)", "supply"])
-    time, half = table["time"], setup.vdd / 2
-    ref_edges = lm.crossings(time, table["v(ref)"], half)
-    div_edges = lm.crossings(time, table["v(div)"], half)
-    ref_edges = ref_edges[ref_edges > release][:CYCLES + 1]
-    if len(ref_edges) < CYCLES + 1:
-        raise ngrun.SimulationError(f"only {len(ref_edges)} reference edges after the hold was released")
-    pairs = lm.pair_edges(ref_edges, div_edges)
+def transistor_timing(setup, fit, minutes):
+    """The loop with the pump held and one reference edge: the divided edges that the reference is
+    placed against, the delay from the reference source to the pfd's internal edge, and the
+    free-running frequency of the transistor oscillator at the fitted code."""
+    text, cpu, wall = run_deck(transistor_deck(setup, fit, [WARM_EDGE], True, TIMING_STOP), setup.folder,
+                               "transistor_timing", minutes)
+    table = lm.read_table(setup.folder / "transistor.txt", ["v(xpfd.ref_clk)", "v(div)", "v(osc_p)", "v(osc_n)"])
+    time_axis, half = table["time"], setup.vdd / 2
+    osc_edges = lm.crossings(time_axis, table["v(osc_p)"] - table["v(osc_n)"], 0.0)
+    osc_edges = osc_edges[osc_edges > OSC_SETTLED]
+    div_edges = lm.crossings(time_axis, table["v(div)"], half)
+    clock = lm.crossings(time_axis, table["v(xpfd.ref_clk)"], half)
+    if len(osc_edges) < 20 or not len(div_edges) or len(clock) != 1:
+        raise lm.MeasureError(f"the timing run gave {len(osc_edges)} settled oscillator cycles, {len(div_edges)} "
+                              f"divided edges and {len(clock)} reference edges")
+    frequency = (len(osc_edges) - 1) / (osc_edges[-1] - osc_edges[0])
+    return dict(frequency=float(frequency), div_edge=float(div_edges[-1]), offset=float(clock[0] - WARM_EDGE),
+                cpu_s=cpu, wall_s=wall, stop=TIMING_STOP, points=timepoints(text))
+
+
+def transistor_run(setup, fit, timing, minutes):
+    """Ten judged cycles with the pump live from the start and every reference edge placed on a
+    predicted divided edge, alternately LEAD ahead and behind: count, correction sign and power."""
+    period = 32 / timing["frequency"]
+    steps = np.arange(-int(timing["div_edge"] / period), CYCLES + 4)
+    predicted = timing["div_edge"] + steps * period
+    predicted = predicted[predicted > 1e-9]
+    sense = np.where(np.arange(predicted.size) % 2 == 0, 1.0, -1.0)
+    edges = predicted - sense * LEAD - timing["offset"]
+    first = int(np.searchsorted(predicted, JUDGED_FROM))
+    stop = predicted[first + CYCLES] + 1.3e-9
+    deck = transistor_deck(setup, fit, edges[edges < stop], False, stop)
+    text, cpu, wall = run_deck(deck, setup.folder, "transistor", minutes)
+    table = lm.read_table(setup.folder / "transistor.txt",
+                          ["v(xpfd.ref_clk)", "v(div)", "v(osc_p)", "v(osc_n)", "v(vp)", "v(vn)", "i(vdd)"])
+    time_axis, half = table["time"], setup.vdd / 2
+    ref = lm.crossings(time_axis, table["v(xpfd.ref_clk)"], half)
+    div = lm.crossings(time_axis, table["v(div)"], half)
+    ref = ref[ref > predicted[first] - period / 2][:CYCLES]
+    if len(ref) < CYCLES:
+        raise lm.MeasureError(f"only {len(ref)} reference edges in the judged cycles")
+    pairs = lm.pair_edges(ref, div)
     divided = [t_div for _, t_div in pairs]
-    osc_edges = lm.crossings(time, table["osc"], 0.0)
+    following = div[div > divided[-1]]
+    if not len(following):
+        raise lm.MeasureError("the run ended before the divided edge that closes the last cycle")
+    divided.append(float(following[0]))
+    osc_edges = lm.crossings(time_axis, table["v(osc_p)"] - table["v(osc_n)"], 0.0)
     counts = lm.cycle_counts(osc_edges, divided)
     control = table["v(vp)"] - table["v(vn)"]
-    held = float(np.interp(release, time, control))
-    wrong = lm.sign_errors(ref_edges, div_edges, time, control, held)
-    power = lm.average(time, table["supply"], divided[0], divided[-1]) * setup.vdd
-    return dict(count_errors=sum(count != 32 for count in counts), counts=counts, sign_errors=wrong,
-                errors_ps=[error * 1e12 for error in lm.phase_errors(ref_edges, div_edges)],
-                power_mw=power * 1e3, free_period_ns=period * 1e9, cpu_timing_s=cpu, timing_ns=first_stop * 1e9,
-                cpu_s=cpu_long, release_ns=release * 1e9)
+    changes = lm.correction_changes(ref, div, time_axis, control)
+    errors = np.array([error for error, _ in changes])
+    if not np.all(np.diff(np.sign(errors)) != 0):
+        raise lm.MeasureError(f"the reference did not alternate lead and lag: {np.round(errors * 1e12, 1)} ps")
+    power = -lm.average(time_axis, table["i(vdd)"], divided[0], divided[-1]) * setup.vdd
+    return dict(count_errors=sum(count != 32 for count in counts), counts=counts, sign_errors=lm.sign_errors(changes),
+                changes=[[error * 1e12, change * 1e3] for error, change in changes], power_mw=power * 1e3,
+                cpu_s=cpu, wall_s=wall, stop=float(stop), points=timepoints(text))
 
 
-def main(argv):
-    setup = Setup()
+# model comparison
+
+def step_comparison(hybrid, model):
+    """Largest differences of the model's step responses from the hybrid's, in % of each step."""
+    cycles = int(stimulus.STEP_WINDOW * F_REF) - 1
+    out = {}
+    for kind, size in (("phase", stimulus.PHASE_STEP), ("full_period", FULL_STEP)):
+        ours = lm.step_errors(**hybrid[kind], cycles=cycles)
+        theirs = lm.step_errors(**model[kind], cycles=cycles)
+        out[kind] = lm.largest_difference(ours, theirs, size)
+    ours = lm.step_frequency(**hybrid["frequency"], cycles=cycles)
+    theirs = lm.step_frequency(**model["frequency"], cycles=cycles)
+    out["frequency"] = lm.largest_difference(ours, theirs, stimulus.FREQUENCY_STEP_PPM)
+    return out
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def loop_main(setup):
+    if abs(setup.fref / F_REF - 1) > 1e-9:
+        raise lm.MeasureError(f"the loop bench runs at {F_REF:g} Hz, not {setup.fref:g} Hz")
+    import model
+
+    started = time.monotonic()
     fit = fit_oscillator(setup)
-    settle = settling_run(setup, fit)
-    transistor = transistor_runs(setup, fit)
-    (setup.folder / "loop.json").write_text(json.dumps(dict(fit=fit, settle=settle, transistor=transistor), indent=1))
-    figures = {
-        "locked": settle["locked"],
-        "lock_wander_ps": settle["wander"] * 1e12,
-        "lock_error_ppm": settle["ppm"],
-        "lock_phase_ps": settle["mean_error"] * 1e12,
-        "count_errors": transistor["count_errors"],
-        "sign_errors": transistor["sign_errors"],
-        "power_mw": transistor["power_mw"],
+    print_figures({
         "preset_band": fit["band"],
-        "preset_code": fit["code"],
+        "fitted_code": fit["code"],
         "kvp_mhz_per_v": fit["kvp"] * 1e-6,
         "kdac_mhz_per_v": fit["kdac"] * 1e-6,
-        "vp_slope_mhz_per_v": fit["vp_slope"] * 1e-6,
-        "vn_slope_mhz_per_v": fit["vn_slope"] * 1e-6,
         "vn_to_vp_slope_pct": -100 * fit["vn_slope"] / fit["vp_slope"],
         "dac_carry_min_lsb": fit["carry_min"],
         "dac_carry_max_lsb": fit["carry_max"],
-        "transistor_cpu_min_per_us": transistor["cpu_timing_s"] / 60 / (transistor["timing_ns"] * 1e-3),
+        "fit_cpu_s": fit["cpu_s"],
+        "fit_wall_s": time.monotonic() - started,
+    })
+
+    def transistor_side():
+        timing = transistor_timing(setup, fit, minutes=TRANSISTOR_MINUTES)
+        transistor = transistor_run(setup, fit, timing, minutes=TRANSISTOR_MINUTES)
+        transistor["timing"] = timing
+        blocks = fit_blocks(setup)
+        fits = dict(oscillator=fit, blocks=blocks, model=model.derive(setup, fit, blocks))
+        begun = time.monotonic()
+        steps = model.step_responses(setup, fits)
+        return transistor, blocks, steps, time.monotonic() - begun
+
+    # two ngspice processes at most: the settling run beside the transistor run, the block fit and
+    # the model's steps, one after another
+    with ThreadPoolExecutor(2) as pool:
+        settle_job = pool.submit(settling_run, setup, fit, SETTLE_MINUTES)
+        transistor_job = pool.submit(transistor_side)
+        transistor, blocks, steps, model_wall = transistor_job.result()
+        free_ppm = (transistor["timing"]["frequency"] / fitted_frequency(fit, fit["code"]) - 1) * 1e6
+        print_figures({
+            "count_errors": transistor["count_errors"],
+            "sign_errors": transistor["sign_errors"],
+            "power_mw": transistor["power_mw"],
+            "free_running_error_ppm": free_ppm,
+            "transistor_cpu_s": transistor["cpu_s"],
+            "transistor_wall_s": transistor["wall_s"],
+            "transistor_cpu_min_per_us": transistor["cpu_s"] / 60 / (transistor["stop"] * 1e6),
+            "timing_cpu_s": transistor["timing"]["cpu_s"],
+            "block_fit_cpu_s": blocks["cpu_s"],
+            "model_steps_wall_s": model_wall,
+        })
+        settle = settle_job.result()
+
+    verdict = settle["verdict"]
+    (setup.folder / "loop.json").write_text(json.dumps(
+        dict(fit=fit, settle={k: v for k, v in settle.items() if k != "steps"}, transistor=transistor), indent=1,
+        default=float))
+    print_figures({
+        "locked": verdict["locked"],
+        "lock_phase_ps": verdict["mean_phase"] * 1e12,
+        "lock_error_ppm": verdict["worst_ppm"],
+        "lock_wander_ps": verdict["worst_wander"] * 1e12,
+        "static_correction_ppm": verdict["static_ppm"],
+        "start_error_ps": settle["start_error"] * 1e12,
+        "preset_code": settle["preset"],
+        "lock_code": settle["lock_code"],
         "settle_cpu_s": settle["cpu_s"],
-    }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        "settle_wall_s": settle["wall_s"],
+        "settle_cpu_min_per_us": settle["cpu_s"] / 60 / (settle["schedule"]["stop"] * 1e6),
+    })
+    agreement = step_comparison(settle["steps"], steps)
+    print_figures({
+        "phase_step_error_pct": agreement["phase"],
+        "frequency_step_error_pct": agreement["frequency"],
+        "full_period_step_error_pct": agreement["full_period"],
+        "bench_wall_s": time.monotonic() - started,
+    })
     return 0
+
+
+def main(argv):
+    if argv[1:] == ["model"]:
+        import model
+        return model.main()
+    if argv[1:] == ["loop"]:
+        return loop_main(Setup())
+    print("usage: loop.py model | loop", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

@@ -4,6 +4,14 @@ import numpy as np
 
 from tables import MeasureError, crossings, read_table  # noqa: F401
 
+TRACKING_STATES = (3, 4)
+LOCK_WINDOW = 64
+OFFSET_BUDGET = 6e-12
+# ppm: mean frequency error; phase: mean phase error (s); wander: departure from that mean (s);
+# static: mean proportional correction (ppm), here what the offset budget releases at the highest
+# crossover of 2.5 MHz
+LOCK_LIMITS = dict(ppm=20.0, phase=OFFSET_BUDGET, wander=30e-12, static=2 * math.pi * 2.5e6 * OFFSET_BUDGET * 1e6)
+
 
 def cycle_counts(fast_edges, slow_edges):
     """Rising edges of the fast clock in each interval between consecutive slow-clock edges."""
@@ -29,36 +37,145 @@ def phase_errors(ref_edges, div_edges):
     return [t_div - t_ref for t_ref, t_div in pair_edges(ref_edges, div_edges)]
 
 
-def sign_errors(ref_edges, div_edges, time, control, held):
-    """Cycles whose correction has the wrong sign for the phase error at their start.
-
-    The correction of a cycle is the mean of the control voltage (v(vp) - v(vn), which raises the
-    frequency) over that divided cycle, less its held value before the pump was released. A
-    reference that leads (t_div > t_ref) needs a positive correction.
-    """
-    pairs = pair_edges(ref_edges, div_edges)
-    wrong = 0
-    for (t_ref, t_div), (_, t_next) in zip(pairs[:-1], pairs[1:]):
-        error = t_div - t_ref
-        correction = average(time, control, t_div, t_next) - held
-        if error == 0 or correction == 0 or math.copysign(1, correction) != math.copysign(1, error):
-            wrong += 1
-    return wrong
+def counted_pairs(ref_edges, div_edges, first):
+    """Reference edges from index first on, each with the divided edge of the same cycle: the
+    divided edge nearest the first one, then every following divided edge in turn. Unlike
+    pair_edges this follows an error beyond half a period."""
+    ref_edges, div_edges = np.asarray(ref_edges, float), np.asarray(div_edges, float)
+    if not 0 <= first < ref_edges.size or div_edges.size == 0:
+        raise MeasureError("no edges to pair")
+    start = int(np.argmin(np.abs(div_edges - ref_edges[first])))
+    count = min(ref_edges.size - first, div_edges.size - start)
+    return ref_edges[first:first + count], div_edges[start:start + count]
 
 
-def lock_verdict(ref_edges, div_edges, ref_period, window, max_error, max_ppm):
-    """Whether the last `window` reference cycles stay within max_error of their mean phase
-    error and their mean divided period lies within max_ppm of the reference period."""
-    errors = np.array(phase_errors(ref_edges, div_edges))
-    if errors.size < window + 1:
-        raise MeasureError(f"only {errors.size} paired edges, {window + 1} needed")
-    last = errors[-(window + 1):]
-    wander = float(np.max(np.abs(last - np.mean(last))))
-    pairs = pair_edges(ref_edges, div_edges)[-(window + 1):]
-    period = (pairs[-1][1] - pairs[0][1]) / window
-    ppm = (period - ref_period) / ref_period * 1e6
-    return {"locked": int(wander <= max_error and abs(ppm) <= max_ppm), "wander": wander,
-            "ppm": ppm, "mean_error": float(np.mean(last))}
+def bus_value(table, names, level):
+    """Value of a bus sampled at every time point, its columns given most significant bit first."""
+    value = np.zeros(len(table["time"]), dtype=int)
+    for name in names:
+        value = 2 * value + (np.asarray(table[name]) > level)
+    return value
+
+
+def start_error(ref_edges, div_edges, release):
+    """Phase error of the first reference cycle after the pump's hold is released."""
+    ref_edges = np.asarray(ref_edges, float)
+    later = ref_edges[ref_edges > release]
+    if not later.size:
+        raise MeasureError("no reference edge follows the release of the hold")
+    return phase_errors(later[:1], div_edges)[0]
+
+
+def lock_windows(ref_edges, end, window):
+    """Indices of the reference edges of the two consecutive windows of `window` cycles that end
+    at the last reference edge before end: [(first, last), (first, last)], earlier window first."""
+    ref_edges = np.asarray(ref_edges, float)
+    last = int(np.searchsorted(ref_edges, end)) - 1
+    first = last - 2 * window
+    if first < 0:
+        raise MeasureError(f"{last + 1} reference edges before the end of the settling, {2 * window + 1} needed")
+    return [(first, first + window), (first + window, last)]
+
+
+def window_figures(ref_edges, div_edges, states, time, control, ppm_per_volt, first, last):
+    """Mean frequency error (ppm), mean phase error, wander about that mean, static proportional
+    correction (ppm) and whether the logic tracked, over reference edges first to last."""
+    ref, div = counted_pairs(ref_edges, div_edges, first)
+    cycles = last - first
+    if ref.size < cycles + 1:
+        raise MeasureError(f"a lock window holds {ref.size - 1} divided cycles, {cycles} needed")
+    ref, div = ref[:cycles + 1], div[:cycles + 1]
+    errors = div - ref
+    mean = float(np.mean(errors))
+    ppm = ((ref[-1] - ref[0]) / (div[-1] - div[0]) - 1) * 1e6
+    static = average(time, control, ref[0], ref[-1]) * ppm_per_volt
+    tracking = bool(np.all(np.isin(np.asarray(states)[first:last + 1], TRACKING_STATES)))
+    return dict(ppm=float(ppm), phase=mean, wander=float(np.max(np.abs(errors - mean))), static=float(static),
+                tracking=tracking)
+
+
+def window_locked(figures, limits):
+    return (figures["tracking"] and abs(figures["ppm"]) <= limits["ppm"] and abs(figures["phase"]) <= limits["phase"]
+            and figures["wander"] < limits["wander"] and abs(figures["static"]) <= limits["static"])
+
+
+def lock_verdict(ref_edges, div_edges, states, time, control, ppm_per_volt, end, window=LOCK_WINDOW,
+                 limits=LOCK_LIMITS):
+    """Locked only when both of the last two windows before end hold every limit: |ppm| (mean
+    frequency error), |phase| (mean phase error), wander (largest departure from that mean, below),
+    |static| (mean control voltage times the oscillator's gain, ppm), with the logic tracking.
+    states holds the logic's state at each reference edge."""
+    if len(states) != len(ref_edges):
+        raise MeasureError("the logic's state must be given at every reference edge")
+    windows = [window_figures(ref_edges, div_edges, states, time, control, ppm_per_volt, first, last)
+               for first, last in lock_windows(ref_edges, end, window)]
+    locked = all(window_locked(one, limits) for one in windows)
+    return {"locked": int(locked), "windows": windows,
+            "mean_phase": float(np.mean([one["phase"] for one in windows])),
+            "static_ppm": float(np.mean([one["static"] for one in windows])),
+            "worst_ppm": max((one["ppm"] for one in windows), key=abs),
+            "worst_wander": max(one["wander"] for one in windows)}
+
+
+def correction_changes(ref_edges, div_edges, time, control, before=100e-12, after=1e-9):
+    """Phase error and change of the control voltage of each reference cycle, from `before` ahead
+    of the earlier of its two edges to `after` past the later one, which spans the pump's pulse."""
+    time, control = np.asarray(time, float), np.asarray(control, float)
+    out = []
+    for t_ref, t_div in pair_edges(ref_edges, div_edges):
+        start, stop = min(t_ref, t_div) - before, max(t_ref, t_div) + after
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError(f"the cycle at {t_ref:g} s lies outside the run")
+        out.append((t_div - t_ref, float(np.interp(stop, time, control) - np.interp(start, time, control))))
+    return out
+
+
+def sign_errors(changes):
+    """Cycles whose control voltage moved against their phase error, or not at all. A reference
+    that leads (t_div > t_ref) must raise v(vp) - v(vn)."""
+    if not changes:
+        raise MeasureError("no cycles to judge")
+    return sum(1 for error, change in changes
+               if error == 0 or change == 0 or math.copysign(1, change) != math.copysign(1, error))
+
+
+def step_errors(ref_edges, div_edges, step_time, cycles, before=16):
+    """Phase error t_div - t_ref of `cycles` reference cycles from the first reference edge at or
+    after step_time, less its mean over the `before` cycles ahead of that edge."""
+    ref_edges = np.asarray(ref_edges, float)
+    at = int(np.searchsorted(ref_edges, step_time))
+    if at < before:
+        raise MeasureError(f"only {at} reference cycles precede the step, {before} needed")
+    ref, div = counted_pairs(ref_edges, div_edges, at - before)
+    if ref.size < before + cycles:
+        raise MeasureError(f"{ref.size - before} cycles follow the step, {cycles} needed")
+    errors = div - ref
+    return errors[before:before + cycles] - np.mean(errors[:before])
+
+
+def step_frequency(ref_edges, div_edges, step_time, cycles, before=16):
+    """Frequency deviation (ppm) of each divided cycle from the step on, against the mean
+    reference period of the `before` cycles ahead of the step."""
+    ref_edges = np.asarray(ref_edges, float)
+    at = int(np.searchsorted(ref_edges, step_time))
+    if at < before:
+        raise MeasureError(f"only {at} reference cycles precede the step, {before} needed")
+    ref, div = counted_pairs(ref_edges, div_edges, at - before)
+    if ref.size < before + cycles + 1:
+        raise MeasureError(f"{ref.size - before - 1} cycles follow the step, {cycles} needed")
+    nominal = (ref[before] - ref[0]) / before
+    periods = np.diff(div[before:before + cycles + 1])
+    return (nominal / periods - 1) * 1e6
+
+
+def largest_difference(ours, theirs, step):
+    """Largest difference of two responses, cycle by cycle, in % of the step."""
+    ours, theirs = np.asarray(ours, float), np.asarray(theirs, float)
+    if ours.shape != theirs.shape or ours.size == 0:
+        raise MeasureError(f"responses of {ours.size} and {theirs.size} cycles cannot be compared")
+    if step == 0:
+        raise MeasureError("a step of zero")
+    return float(np.max(np.abs(ours - theirs)) / abs(step) * 100)
 
 
 def average(time, value, start, stop):

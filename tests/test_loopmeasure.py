@@ -9,10 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loopmeasure as lm  # noqa: E402
 
 PERIOD = 6.4e-9
-
-
-def square(time, period, delay=0.0, high=1.2):
-    return np.where(((time - delay) / period) % 1.0 < 0.5, high, 0.0)
+# 200 MHz/V against 5 GHz
+PPM_PER_VOLT = 200e6 / 5e9 * 1e6
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_crossings_rising_and_falling():
@@ -36,47 +35,224 @@ def test_phase_error_sign():
     assert np.allclose(lm.phase_errors(ref, ref - 30e-12), -30e-12)
 
 
-def loop_run(error, cycles, gain, wrong=False, held=0.02):
-    """Edges and a control voltage of a loop whose control follows the phase error."""
-    ref = 1e-9 + np.arange(cycles + 1) * PERIOD
-    div = ref + error
-    time = np.linspace(0, cycles * PERIOD + 2e-9, 20001)
-    sense = -1 if wrong else 1
-    control = held + sense * gain * error * 1e9 * np.ones_like(time)
-    return ref, div, time, control
+def test_bus_value_msb_first():
+    table = {"time": np.zeros(2), "b2": np.array([1.2, 0.0]), "b1": np.array([0.0, 1.2]), "b0": np.array([1.2, 1.2])}
+    assert list(lm.bus_value(table, ["b2", "b1", "b0"], 0.6)) == [5, 3]
 
 
-@pytest.mark.parametrize("error", [150e-12, -150e-12])
-def test_sign_errors_right_loop(error):
-    ref, div, time, control = loop_run(error, 10, 0.3)
-    assert lm.sign_errors(ref, div, time, control, 0.02) == 0
+# lock verdict
+
+def settled_run(errors, ppm=0.0, states=None, control=0.0, cycles=200):
+    """Edges of a run that ends in the given per-cycle phase errors (the last len(errors) cycles),
+    with the divided clock ppm fast, the logic in the given states and a constant control voltage."""
+    ref = 10e-9 + np.arange(cycles + 1) * PERIOD
+    errors = np.concatenate([np.full(cycles + 1 - len(errors), errors[0]), errors])
+    drift = -ppm * 1e-6 * (ref - ref[0])
+    div = ref + errors + drift
+    states = np.full(ref.size, 3) if states is None else states
+    time = np.linspace(0, ref[-1] + 5e-9, 4001)
+    return ref, div, states, time, np.full(time.size, control), ref[-1] + 1e-9
 
 
-@pytest.mark.parametrize("error", [150e-12, -150e-12])
-def test_sign_errors_swapped_loop(error):
-    ref, div, time, control = loop_run(error, 10, 0.3, wrong=True)
-    assert lm.sign_errors(ref, div, time, control, 0.02) == 10
+def judge(ref, div, states, time, control, end):
+    return lm.lock_verdict(ref, div, states, time, control, PPM_PER_VOLT, end)
 
 
-def test_sign_errors_judge_against_the_held_level():
-    # a control that sits above zero but below its held level is a negative correction
-    ref, div, time, control = loop_run(150e-12, 4, 0.0)
-    assert lm.sign_errors(ref, div, time, control - 0.001, 0.02) == 4
-    assert lm.sign_errors(ref, div, time, control + 0.001, 0.02) == 0
+def wobble(size, amplitude, offset=0.0):
+    return offset + amplitude * np.sin(np.arange(size) * 2 * np.pi / 16)
 
 
-def test_lock_verdict_settled_and_drifting():
-    ref = np.arange(200) * PERIOD
-    settled = lm.lock_verdict(ref, ref + 20e-12, PERIOD, 64, 30e-12, 20)
-    assert settled["locked"] == 1 and abs(settled["ppm"]) < 1e-6
-    drifting = lm.lock_verdict(ref, ref + np.arange(200) * 2e-12, PERIOD, 64, 30e-12, 20)
-    assert drifting["locked"] == 0 and drifting["ppm"] == pytest.approx(2e-12 / PERIOD * 1e6, rel=1e-6)
+def test_lock_verdict_settled():
+    verdict = judge(*settled_run(wobble(129, 20e-12, 2e-12)))
+    assert verdict["locked"] == 1
+    assert verdict["mean_phase"] == pytest.approx(2e-12, abs=0.5e-12)
+    assert verdict["worst_wander"] == pytest.approx(20e-12, rel=0.05)
+
+
+@pytest.mark.parametrize("amplitude, locked", [(25e-12, 1), (40e-12, 0)])
+def test_lock_verdict_wander_bound(amplitude, locked):
+    # a wander of 40 ps with a perfect mean passes without the wander test or with the bound doubled
+    assert judge(*settled_run(wobble(129, amplitude)))["locked"] == locked
+
+
+@pytest.mark.parametrize("ppm, locked", [(15.0, 1), (-15.0, 1), (25.0, 0), (-25.0, 0)])
+def test_lock_verdict_frequency_bound(ppm, locked):
+    ref, div, states, time, control, end = settled_run(wobble(129, 1e-12), ppm=ppm)
+    # centre the drift of the last two windows on zero phase error
+    div = div - np.mean((div - ref)[-129:])
+    verdict = judge(ref, div, states, time, control, end)
+    assert verdict["worst_ppm"] == pytest.approx(ppm, rel=0.02)
+    assert verdict["locked"] == locked
+
+
+@pytest.mark.parametrize("offset, locked", [(5e-12, 1), (-5e-12, 1), (9e-12, 0), (-9e-12, 0)])
+def test_lock_verdict_phase_bound(offset, locked):
+    assert judge(*settled_run(wobble(129, 5e-12, offset)))["locked"] == locked
+
+
+@pytest.mark.parametrize("bad_first", [True, False])
+def test_lock_verdict_judges_both_windows(bad_first):
+    good, bad = wobble(65, 5e-12), wobble(64, 45e-12)
+    errors = np.concatenate([bad, good]) if bad_first else np.concatenate([good, bad])
+    verdict = judge(*settled_run(errors))
+    assert verdict["locked"] == 0
+    assert [window["wander"] > 30e-12 for window in verdict["windows"]] == [bad_first, not bad_first]
+
+
+def test_lock_verdict_judges_the_windows_before_the_end():
+    # a run that settles only after the judged end
+    ref, div, states, time, control, _ = settled_run(np.concatenate([wobble(129, 45e-12), wobble(129, 1e-12)]),
+                                                     cycles=300)
+    assert judge(ref, div, states, time, control, ref[-1] + 1e-9)["locked"] == 1
+    assert judge(ref, div, states, time, control, ref[-130] + 1e-9)["locked"] == 0
+
+
+def test_lock_verdict_needs_tracking():
+    states = np.full(201, 3)
+    states[-100] = 2
+    assert judge(*settled_run(wobble(129, 5e-12), states=states))["locked"] == 0
+    states[-100] = 4
+    assert judge(*settled_run(wobble(129, 5e-12), states=states))["locked"] == 1
+
+
+@pytest.mark.parametrize("control", [0.3, -0.3])
+def test_lock_verdict_rejects_a_stuck_pump(control):
+    # the edges look locked, but vp - vn sits at a rail
+    verdict = judge(*settled_run(wobble(129, 5e-12), control=control))
+    assert verdict["locked"] == 0
+    assert verdict["static_ppm"] == pytest.approx(control * PPM_PER_VOLT, rel=1e-3)
+
+
+@pytest.mark.parametrize("volts, locked", [(1.5e-3, 1), (-1.5e-3, 1), (3.75e-3, 0), (-3.75e-3, 0)])
+def test_lock_verdict_static_bound(volts, locked):
+    # 60 ppm passes, 150 ppm must fail even with the bound doubled
+    assert judge(*settled_run(wobble(129, 5e-12), control=volts))["locked"] == locked
+
+
+@pytest.mark.parametrize("ppm", [3000.0, -3000.0])
+def test_lock_verdict_rejects_a_runaway_loop(ppm):
+    assert judge(*settled_run(wobble(129, 1e-12), ppm=ppm))["locked"] == 0
 
 
 def test_lock_verdict_needs_enough_cycles():
-    ref = np.arange(10) * PERIOD
+    ref, div, states, time, control, end = settled_run(wobble(90, 1e-12), cycles=100)
     with pytest.raises(lm.MeasureError):
-        lm.lock_verdict(ref, ref, PERIOD, 64, 30e-12, 20)
+        judge(ref, div, states, time, control, end)
+    ref, div, states, time, control, end = settled_run(wobble(129, 1e-12))
+    with pytest.raises(lm.MeasureError):
+        judge(ref, div, states[:-1], time, control, end)
+
+
+def test_start_error():
+    ref = np.arange(1, 10) * PERIOD
+    assert lm.start_error(ref, ref - 1.5e-9, 3.5 * PERIOD) == pytest.approx(-1.5e-9)
+    with pytest.raises(lm.MeasureError):
+        lm.start_error(ref, ref, 20 * PERIOD)
+
+
+# correction sign
+
+def pumped_run(cycles, lead, gain, stuck=0.0, tau=10e-9):
+    """A control voltage that, at each later edge, steps by gain times the cycle's phase error
+    (plus stuck volts whatever the error) and decays towards zero between steps."""
+    ref = 5e-9 + np.arange(cycles) * PERIOD
+    errors = np.where(np.arange(cycles) % 2 == 0, lead, -lead)
+    div = ref + errors
+    time = np.linspace(0, ref[-1] + 5e-9, 40001)
+    control = np.zeros_like(time)
+    for t_ref, error in zip(ref, errors):
+        later = max(t_ref, t_ref + error) + 100e-12
+        control += np.where(time >= later, (gain * error * 1e12 + stuck) * np.exp(-(time - later) / tau), 0.0)
+    return ref, div, time, control
+
+
+def test_sign_errors_right_loop():
+    changes = lm.correction_changes(*pumped_run(10, 50e-12, 1e-3))
+    assert lm.sign_errors(changes) == 0
+    assert [change > 0 for _, change in changes] == [True, False] * 5
+    # the step less its decay over the 1 ns after it
+    assert changes[0][1] == pytest.approx(50e-3 * np.exp(-0.9 / 10), rel=0.02)
+
+
+def test_sign_errors_swapped_loop():
+    assert lm.sign_errors(lm.correction_changes(*pumped_run(10, 50e-12, -1e-3))) == 10
+
+
+@pytest.mark.parametrize("stuck", [0.05, -0.05])
+def test_sign_errors_stuck_pump(stuck):
+    assert lm.sign_errors(lm.correction_changes(*pumped_run(10, 50e-12, 0.0, stuck=stuck))) == 5
+
+
+def test_sign_errors_dead_pump():
+    ref, div, time, control = pumped_run(10, 50e-12, 0.0)
+    assert lm.sign_errors(lm.correction_changes(ref, div, time, control + 0.02)) == 10
+
+
+def test_sign_errors_need_cycles_inside_the_run():
+    ref, div, time, control = pumped_run(10, 50e-12, 1e-3)
+    with pytest.raises(lm.MeasureError):
+        lm.correction_changes(ref + 10e-9, div + 10e-9, time, control)
+    with pytest.raises(lm.MeasureError):
+        lm.sign_errors([])
+
+
+# step responses
+
+def stepped(step_time, response, cycles=120, frequency_ppm=None):
+    """Reference edges with a step at step_time and divided edges whose error follows response(k)
+    from the first reference edge at or after it."""
+    ref = 1e-9 + np.arange(cycles) * PERIOD
+    div = ref.copy()
+    after = ref >= step_time
+    div[after] += response(np.arange(np.count_nonzero(after)))
+    return ref, div
+
+
+def test_step_errors_known_phase_step():
+    ref, div = stepped(50.5 * PERIOD, lambda k: -100e-12 * np.exp(-k / 10.0))
+    div = div + 3e-12
+    errors = lm.step_errors(ref, div, 50.5 * PERIOD, 40)
+    assert errors[0] == pytest.approx(-100e-12, rel=1e-6)
+    assert errors[10] == pytest.approx(-100e-12 * np.exp(-1), rel=1e-6)
+
+
+def test_step_errors_follow_a_full_period():
+    ref = 1e-9 + np.arange(100) * PERIOD
+    ref[ref >= 50 * PERIOD] += PERIOD
+    div = 1e-9 + np.arange(101) * PERIOD
+    errors = lm.step_errors(ref, div, 50 * PERIOD, 20)
+    assert errors[0] == pytest.approx(-PERIOD, rel=1e-6)
+
+
+def test_step_frequency_known_step():
+    ref = 1e-9 + np.arange(120) * PERIOD
+    div = ref.copy()
+    start = 60
+    div[start:] = ref[start] + np.arange(120 - start) * PERIOD / (1 + 200e-6)
+    deviation = lm.step_frequency(ref, div, ref[start] - 1e-12, 40)
+    assert deviation[0] == pytest.approx(200.0, rel=1e-3)
+    assert np.allclose(deviation, 200.0, rtol=1e-3)
+    slow = ref.copy()
+    slow[start:] = ref[start] + np.arange(120 - start) * PERIOD * (1 + 200e-6)
+    assert lm.step_frequency(ref, slow, ref[start] - 1e-12, 40)[0] == pytest.approx(-200.0, rel=1e-3)
+
+
+def test_steps_need_cycles_before_and_after():
+    ref, div = stepped(5 * PERIOD, lambda k: 0 * k)
+    with pytest.raises(lm.MeasureError):
+        lm.step_errors(ref, div, 5 * PERIOD, 40)
+    with pytest.raises(lm.MeasureError):
+        lm.step_frequency(ref, div, 100 * PERIOD, 40)
+
+
+def test_largest_difference_both_orders():
+    ours = np.array([-100e-12, -60e-12, -30e-12])
+    theirs = np.array([-100e-12, -50e-12, -35e-12])
+    assert lm.largest_difference(ours, theirs, 100e-12) == pytest.approx(10.0)
+    assert lm.largest_difference(theirs, ours, 100e-12) == pytest.approx(10.0)
+    assert lm.largest_difference(ours, theirs, 50e-12) == pytest.approx(20.0)
+    with pytest.raises(lm.MeasureError):
+        lm.largest_difference(ours, theirs[:2], 100e-12)
 
 
 def test_average_of_a_known_current():
@@ -93,10 +269,8 @@ def test_read_table(tmp_path):
     good.write_text(" time v(div) v(ref)\n 0 0 1.2\n 1e-9 1.2 0\n")
     table = lm.read_table(good, ["v(div)", "v(ref)"])
     assert list(table["v(div)"]) == [0.0, 1.2]
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text(" time v(div)\n 0 0\n 1e-9 nan?\n")
     with pytest.raises(lm.MeasureError):
-        lm.read_table(garbled, ["v(div)"])
+        lm.read_table(CASES / "loop_garbled.txt", ["v(div)"])
     with pytest.raises(lm.MeasureError):
         lm.read_table(good, ["v(osc_p)"])
     with pytest.raises(lm.MeasureError):
