@@ -2,7 +2,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/pacholt.toml
 
-.PHONY: all build test loop signoff clean
+SWEEPS := sweeps/pacholt_sweeps.toml
+CORNER ?= tt
+
+.PHONY: all build test loop tuning signoff clean
 
 all: build
 
@@ -15,7 +18,11 @@ test: build logic-reset
 	$(PYTHON) -m pytest -q tests
 
 loop: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# the tuning sweep costs about 45 CPU minutes a corner, so it runs outside CI
+tuning: build
+	$(SIGNOFF) sim $(SWEEPS) tuning --corner $(CORNER)
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

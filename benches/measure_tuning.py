@@ -1,264 +1,274 @@
-#!/usr/bin/env python3
-"""Tuning figures from the rows that oscillator_tb.sp prints."""
+import re
 
-import argparse
-import csv
-import sys
+import numpy as np
 
-FIELDS = ("band", "vdac", "vp", "vn", "frequency", "amplitude", "differential_peak",
-          "tail_current", "power", "stress")
-VCM = 0.8
-VDAC_LOW = 0.35
-VDAC_HIGH = 1.1
-CODES = 1024
-TOLERANCE = 1e-6
+from tables import MeasureError, crossings
+
+MIN_CYCLES = 4
+SETTLED = 5e-4
+LOW = 4.875e9
+HIGH = 5.125e9
+TARGET = 5.0e9
 
 
-class TuningError(Exception):
+class TuningError(MeasureError):
     pass
 
 
-def parse(lines):
-    rows = []
-    for number, line in enumerate(lines, 1):
-        if not line.startswith("row,"):
-            continue
-        parts = line.strip().split(",")[1:]
-        if len(parts) != len(FIELDS):
-            raise TuningError(f"line {number}: {len(parts)} fields, expected {len(FIELDS)}")
-        try:
-            values = [float(part) for part in parts]
-        except ValueError as error:
-            raise TuningError(f"line {number}: {error}") from None
-        row = dict(zip(FIELDS, values))
-        row["band"] = int(round(row["band"]))
-        if row["frequency"] <= 0:
-            raise TuningError(f"line {number}: frequency measurement failed")
-        rows.append(row)
-    if not rows:
-        raise TuningError("no rows")
-    return rows
+def device_terminals(text, cell, instance, globals_map):
+    """Terminal nets of every sg13_lv transistor inside a subcircuit and the subcircuits it
+    instantiates, named as the bench sees them (instance.net); ports map to themselves."""
+    bodies, stack = {}, []
+    for line in (line.strip() for line in text.splitlines()):
+        if line.lower().startswith(".subckt"):
+            words = line.split()
+            stack.append(words[1].lower())
+            bodies[stack[-1]] = dict(ports=[word.lower() for word in words[2:]], lines=[])
+        elif line.lower().startswith(".ends"):
+            if not stack:
+                raise TuningError(".ends without .subckt")
+            stack.pop()
+        elif stack and line and not line.startswith("*"):
+            bodies[stack[-1]]["lines"].append(line.split(";")[0].strip())
+    if cell.lower() not in bodies:
+        raise TuningError(f"no subcircuit {cell}")
+
+    def name(net, prefix, mapping):
+        net = net.lower()
+        if net in mapping:
+            return mapping[net]
+        return f"{prefix}.{net}"
+
+    def walk(subcircuit, prefix, mapping):
+        found = []
+        for line in bodies[subcircuit]["lines"]:
+            words = line.split()
+            if not words or not words[0].lower().startswith("x"):
+                continue
+            nets = [word for word in words[1:] if "=" not in word]
+            model = nets[-1].lower() if nets else ""
+            if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                if len(nets) != 5:
+                    raise TuningError(f"transistor line without four nets: {line}")
+                found.append(tuple(name(net, prefix, mapping) for net in nets[:4]))
+            elif model in bodies and model != subcircuit:
+                inner = dict(zip(bodies[model]["ports"], [name(net, prefix, mapping) for net in nets[:-1]]))
+                if len(inner) != len(bodies[model]["ports"]):
+                    raise TuningError(f"instance with the wrong net count: {line}")
+                found += walk(model, f"{prefix}.{words[0].lower()}", inner)
+        return found
+
+    ports = bodies[cell.lower()]["ports"]
+    mapping = {port: globals_map.get(port, port) for port in ports}
+    devices = walk(cell.lower(), instance, mapping)
+    if not devices:
+        raise TuningError(f"{cell} holds no lv transistor")
+    return devices
 
 
-def close(a, b):
-    return abs(a - b) < TOLERANCE
+def frequency(time, difference, start):
+    """Mean frequency over the rising zero crossings after start, and the relative change from
+    the first half of the window to the second."""
+    time, difference = np.asarray(time, float), np.asarray(difference, float)
+    keep = time >= start
+    edges = crossings(time[keep], difference[keep], 0.0)
+    if edges.size < MIN_CYCLES + 1:
+        raise TuningError(f"{edges.size} rising crossings after {start:.3g} s, fewer than {MIN_CYCLES + 1}")
+    cycles = edges.size - 1
+    mean = cycles / (edges[-1] - edges[0])
+    half = cycles // 2
+    first = half / (edges[half] - edges[0])
+    second = (cycles - half) / (edges[-1] - edges[half])
+    return mean, (second - first) / mean
 
 
-def find(rows, band, vdac, vp=VCM, vn=VCM):
-    for row in rows:
-        if (row["band"] == band and close(row["vdac"], vdac) and close(row["vp"], vp)
-                and close(row["vn"], vn)):
-            return row["frequency"]
-    return None
+def amplitude(time, positive, negative, start):
+    """Smaller of the two sides' half peak-to-peak swings after start."""
+    time = np.asarray(time, float)
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise TuningError("no samples after the settling time")
+    sides = [np.asarray(side, float)[keep] for side in (positive, negative)]
+    return min(0.5 * (side.max() - side.min()) for side in sides)
 
 
-def band_ranges(rows):
+def loop_gain(frequencies, admittance, gm, gds):
+    """Small-signal loop gain of the cross-coupled pair at the tank's resonance.
+
+    admittance: differential admittance of the whole tank with the pair, complex, at rest;
+    the pair alone gives -(gm - gds)/2, so the rest of the tank is the remainder."""
+    frequencies = np.asarray(frequencies, float)
+    admittance = np.asarray(admittance, complex)
+    imag = admittance.imag
+    index = np.nonzero((imag[:-1] < 0) & (imag[1:] >= 0))[0]
+    if index.size != 1:
+        raise TuningError(f"{index.size} resonances in the sweep, expected one")
+    i = index[0]
+    fraction = -imag[i] / (imag[i + 1] - imag[i])
+    resonance = frequencies[i] + fraction * (frequencies[i + 1] - frequencies[i])
+    real = admittance.real[i] + fraction * (admittance.real[i + 1] - admittance.real[i])
+    pair = 0.5 * (gm - gds)
+    loss = real + pair
+    if pair <= 0 or loss <= 0:
+        raise TuningError(f"pair conductance {pair:g} S and tank loss {loss:g} S are not both positive")
+    return pair / loss, resonance
+
+
+def band_ranges(frequencies_low, frequencies_high):
+    """Frequency ranges of the bands, from code 0 and code 1023 in each band."""
+    if set(frequencies_low) != set(frequencies_high) or not frequencies_low:
+        raise TuningError("every band needs both dac ends")
     ranges = {}
-    for band in sorted({row["band"] for row in rows}):
-        low = find(rows, band, VDAC_LOW)
-        high = find(rows, band, VDAC_HIGH)
-        if low is not None and high is not None:
-            ranges[band] = (low, high)
-    if not ranges:
-        raise TuningError("no band has both dac ends")
+    for band in sorted(frequencies_low):
+        low, high = frequencies_low[band], frequencies_high[band]
+        if high <= low:
+            raise TuningError(f"band {band} does not rise with the code")
+        ranges[band] = (low, high)
+    bands = sorted(ranges)
+    for band in bands[:-1]:
+        if band + 1 in ranges and sum(ranges[band + 1]) <= sum(ranges[band]):
+            raise TuningError(f"band {band + 1} is not above band {band}")
     return ranges
 
 
-def cover(ranges, target):
-    """Ends of the gap-free run of bands that contains the target frequency."""
+def cover(ranges, target=TARGET):
+    """Ends of the gap-free run of bands that contains the target frequency, and its bands."""
     bands = sorted(ranges)
-    start = [b for b in bands if min(ranges[b]) <= target <= max(ranges[b])]
+    start = [band for band in bands if ranges[band][0] <= target <= ranges[band][1]]
     if not start:
         raise TuningError(f"no band covers {target / 1e9:.4f} GHz")
     low_band = high_band = start[0]
-    while low_band - 1 in ranges and max(ranges[low_band - 1]) >= min(ranges[low_band]):
+    while low_band - 1 in ranges and ranges[low_band - 1][1] >= ranges[low_band][0]:
         low_band -= 1
-    while high_band + 1 in ranges and min(ranges[high_band + 1]) <= max(ranges[high_band]):
+    while high_band + 1 in ranges and ranges[high_band + 1][0] <= ranges[high_band][1]:
         high_band += 1
-    return min(ranges[low_band]), max(ranges[high_band]), low_band, high_band
+    return ranges[low_band][0], ranges[high_band][1], low_band, high_band
 
 
-def overlaps(ranges, low, high):
-    """Overlap of adjacent bands, as a share of the narrower dac range, for bands touching low..high."""
+def overlaps(ranges):
+    """Overlap of every adjacent pair, as a share of the narrower band's dac range, in %."""
     result = {}
     for band in sorted(ranges):
         if band + 1 not in ranges:
             continue
         lower, upper = ranges[band], ranges[band + 1]
-        if max(upper) < low or min(lower) > high:
-            continue
-        shared = max(lower) - min(upper)
-        narrower = min(max(lower) - min(lower), max(upper) - min(upper))
-        if narrower <= 0:
-            raise TuningError(f"band {band} or {band + 1} does not rise with vdac")
-        result[band] = 100.0 * shared / narrower
+        narrower = min(lower[1] - lower[0], upper[1] - upper[0])
+        result[band] = 100.0 * (lower[1] - upper[0]) / narrower
     if not result:
-        raise TuningError("no adjacent bands in the window")
+        raise TuningError("no adjacent bands")
     return result
 
 
-def dac_sweeps(rows):
-    sweeps = {}
-    for band in sorted({row["band"] for row in rows}):
-        points = sorted((row["vdac"], row["frequency"]) for row in rows
-                        if row["band"] == band and close(row["vp"], VCM) and close(row["vn"], VCM))
-        if len(points) >= 8:
-            sweeps[band] = points
-    return sweeps
+def covering_bands(ranges, low=LOW, high=HIGH):
+    """Bands whose range reaches into low..high."""
+    return [band for band in sorted(ranges) if ranges[band][1] >= low and ranges[band][0] <= high]
 
 
-def dac_steps(points):
-    """Output step of one code between adjacent sweep points, in Hz."""
-    volts_per_code = (VDAC_HIGH - VDAC_LOW) / (CODES - 1)
-    return [(f1 - f0) / ((v1 - v0) / volts_per_code) for (v0, f0), (v1, f1) in zip(points, points[1:])]
+def local_slope(points, volts):
+    """Slope of frequency against vdac at volts, from the parabola through the three measured
+    points centred nearest to it; points are (vdac, frequency) pairs."""
+    points = sorted(points)
+    if len(points) < 3:
+        raise TuningError("a local slope needs three points")
+    x = np.array([point[0] for point in points])
+    y = np.array([point[1] for point in points])
+    if np.any(np.diff(x) <= 0):
+        raise TuningError("two slope points share a dac voltage")
+    centre = int(np.clip(np.argmin(np.abs(x - volts)), 1, len(x) - 2))
+    a, b, _ = np.polyfit(x[centre - 1:centre + 2], y[centre - 1:centre + 2], 2)
+    return 2 * a * volts + b
 
 
-def slopes(rows):
-    """Frequency slopes on vp, vn and the common mode around vp = vn = vcm, in Hz/V."""
-    steps = [row for row in rows if not (close(row["vp"], VCM) and close(row["vn"], VCM))]
-    if not steps:
-        return None
-    band, vdac = steps[0]["band"], steps[0]["vdac"]
-
-    def at(vp, vn):
-        for row in rows:
-            if (row["band"] == band and close(row["vdac"], vdac) and close(row["vp"], vp)
-                    and close(row["vn"], vn)):
-                return row["frequency"]
-        raise TuningError(f"missing slope run vp={vp} vn={vn}")
-
-    vps = sorted({row["vp"] for row in steps if close(row["vn"], VCM)})
-    vns = sorted({row["vn"] for row in steps if close(row["vp"], VCM)})
-    cms = sorted({row["vp"] for row in steps if close(row["vp"], row["vn"])})
-    if len(vps) < 2 or len(vns) < 2 or len(cms) < 2:
-        raise TuningError("slope runs incomplete")
-    slope_vp = (at(vps[-1], VCM) - at(vps[0], VCM)) / (vps[-1] - vps[0])
-    slope_vn = (at(VCM, vns[-1]) - at(VCM, vns[0])) / (vns[-1] - vns[0])
-    slope_cm = (at(cms[-1], cms[-1]) - at(cms[0], cms[0])) / (cms[-1] - cms[0])
-    return dict(band=band, vdac=vdac, slope_vp=slope_vp, slope_vn=slope_vn, slope_cm=slope_cm,
-                kvp=(slope_vp - slope_vn) / 2)
+def carry_steps(vdac, points):
+    """Frequency step of every adjacent-code change: the vdac step times the local slope."""
+    vdac = np.asarray(vdac, float)
+    if vdac.ndim != 1 or vdac.size < 2:
+        raise TuningError("the dac table needs two or more codes")
+    steps = np.diff(vdac)
+    middles = 0.5 * (vdac[1:] + vdac[:-1])
+    return np.array([step * local_slope(points, middle) for step, middle in zip(steps, middles)])
 
 
-def setting_for(rows, ranges, sweeps, target):
-    """Band and vdac that give the target frequency, the band whose range centre is nearest."""
-    candidates = [b for b in ranges if min(ranges[b]) <= target <= max(ranges[b])]
-    if not candidates:
-        raise TuningError(f"no band reaches {target / 1e9:.4f} GHz")
-    band = min(candidates, key=lambda b: abs(sum(ranges[b]) / 2 - target))
-    points = sweeps.get(band, [(VDAC_LOW, ranges[band][0]), (VDAC_HIGH, ranges[band][1])])
-    for (v0, f0), (v1, f1) in zip(points, points[1:]):
-        if min(f0, f1) <= target <= max(f0, f1):
-            return band, v0 + (target - f0) * (v1 - v0) / (f1 - f0)
-    raise TuningError("target not bracketed")
+def slope_spread(points):
+    """Largest departure of a segment's slope from the mean slope over the points, as a share."""
+    points = sorted(points)
+    x = np.array([point[0] for point in points])
+    y = np.array([point[1] for point in points])
+    if x.size < 3 or np.any(np.diff(x) <= 0):
+        raise TuningError("a slope spread needs three or more distinct points")
+    segments = np.diff(y) / np.diff(x)
+    mean = (y[-1] - y[0]) / (x[-1] - x[0])
+    if mean <= 0:
+        raise TuningError("the frequency does not rise with vdac")
+    return float(np.max(np.abs(segments / mean - 1)))
 
 
-def figures(rows, low=4.875e9, high=5.125e9, target=5.0e9):
-    ranges = band_ranges(rows)
-    for band, (f_low, f_high) in ranges.items():
-        if f_high <= f_low:
-            raise TuningError(f"band {band} does not rise with vdac")
-    bands = sorted(ranges)
-    for band in bands[:-1]:
-        if band + 1 in ranges and sum(ranges[band + 1]) <= sum(ranges[band]):
-            raise TuningError(f"band {band + 1} is not above band {band}")
-    cover_low, cover_high, low_band, high_band = cover(ranges, (low + high) / 2)
-    overlap = overlaps(ranges, low, high)
-    sweeps = dac_sweeps(rows)
-    result = dict(span_low=min(ranges[bands[0]]), span_high=max(ranges[bands[-1]]),
-                  cover_low=cover_low, cover_high=cover_high, cover_bands=(low_band, high_band),
-                  overlap_min=min(overlap.values()), overlap_band=min(overlap, key=overlap.get))
-    centres = {b: sum(ranges[b]) / 2 for b in ranges}
-    step_bands = [b for b in bands if b + 1 in centres and centres[b] <= target <= centres[b + 1]]
-    if step_bands:
-        result["band_step"] = centres[step_bands[0] + 1] - centres[step_bands[0]]
-    used = [b for b in ranges if max(ranges[b]) >= low and min(ranges[b]) <= high]
-    dac_ranges = [ranges[b][1] - ranges[b][0] for b in used]
-    result["dac_range_min"], result["dac_range_max"] = min(dac_ranges), max(dac_ranges)
-    steps = {b: dac_steps(points) for b, points in sweeps.items()}
-    swept = [b for b in steps if b in used]
-    if swept:
-        values = [s for b in swept for s in steps[b]]
-        result["dac_step_min"], result["dac_step_max"] = min(values), max(values)
-        result["dac_steps"] = {b: steps[b] for b in swept}
-        spreads = []
-        for b in swept:
-            mean = sum(steps[b]) / len(steps[b])
-            spreads.append(max(abs(s / mean - 1) for s in steps[b]))
-        result["dac_slope_spread"] = max(spreads)
-    for b, points in sweeps.items():
-        result.setdefault("kdac", {})[b] = (points[-1][1] - points[0][1]) / (points[-1][0] - points[0][0])
-    slope = slopes(rows)
-    if slope:
-        result.update(slope)
+def gains(runs):
+    """Kvp (on vp - vn) and the common-mode slope, by least squares over (vp, vn, frequency)."""
+    runs = np.asarray(runs, float)
+    if runs.ndim != 2 or runs.shape[1] != 3 or runs.shape[0] < 3:
+        raise TuningError("the gain fit needs three or more (vp, vn, frequency) runs")
+    vp, vn, f = runs.T
+    matrix = np.column_stack([np.ones_like(vp), vp - vn, 0.5 * (vp + vn)])
+    if np.linalg.matrix_rank(matrix) < 3:
+        raise TuningError("the gain runs do not separate vp - vn from the common mode")
+    (_, kvp, kcm), *_ = np.linalg.lstsq(matrix, f, rcond=None)
+    return kvp, kcm
+
+
+def stress(columns, devices):
+    """Largest voltage across any two terminals of any device; columns maps 'v(net)' to its
+    samples, and net 0 is ground."""
+    largest = None
+    for terminals in devices:
+        waves = []
+        for net in set(terminals):
+            if net == "0":
+                continue
+            key = f"v({net})"
+            if key not in columns:
+                raise TuningError(f"no waveform of {net}")
+            waves.append(np.asarray(columns[key], float))
+        if "0" in terminals:
+            waves.append(np.zeros_like(waves[0]))
+        for first in range(len(waves)):
+            for second in range(first + 1, len(waves)):
+                value = float(np.max(np.abs(waves[first] - waves[second])))
+                largest = value if largest is None else max(largest, value)
+    if largest is None:
+        raise TuningError("no device to judge")
+    return largest
+
+
+def read_columns(path):
+    """Columns of an ngspice wrdata table written with wr_singlescale and wr_vecnames whose
+    first column is a sweep (frequency, a swept source) rather than time."""
     try:
-        result["target_band"], result["target_vdac"] = setting_for(rows, ranges, sweeps, target)
-    except TuningError:
-        pass
-    result["power_max"] = max(row["power"] for row in rows)
-    result["tail_min"] = min(row["tail_current"] for row in rows)
-    result["tail_max"] = max(row["tail_current"] for row in rows)
-    result["amplitude_min"] = min(row["amplitude"] for row in rows)
-    result["amplitude_max"] = max(row["amplitude"] for row in rows)
-    result["stress_max"] = max(row["stress"] for row in rows)
-    return result
-
-
-def write_csv(rows, path):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["band", "vdac", "vp", "vn", "frequency_hz", "amplitude_v", "stress_v"])
-        for row in rows:
-            writer.writerow([row["band"], f"{row['vdac']:.6g}", f"{row['vp']:.6g}", f"{row['vn']:.6g}",
-                             f"{row['frequency']:.9g}", f"{row['amplitude']:.4g}", f"{row['stress']:.4g}"])
-
-
-def report(result):
-    lines = []
-    ghz = lambda value: f"{value / 1e9:.4f}"
-    lines.append(f"tuning.span_ghz {ghz(result['span_low'])} {ghz(result['span_high'])}")
-    lines.append(f"tuning.cover_low_ghz {ghz(result['cover_low'])}")
-    lines.append(f"tuning.cover_high_ghz {ghz(result['cover_high'])}")
-    lines.append(f"tuning.band_overlap_pct {result['overlap_min']:.1f} (bands {result['overlap_band']} and {result['overlap_band'] + 1})")
-    if "band_step" in result:
-        lines.append(f"tuning.band_step_mhz {result['band_step'] / 1e6:.2f}")
-    lines.append(f"tuning.dac_range_mhz {result['dac_range_min'] / 1e6:.2f} {result['dac_range_max'] / 1e6:.2f}")
-    if "dac_step_min" in result:
-        lines.append(f"tuning.dac_step_min_khz {result['dac_step_min'] / 1e3:.2f}")
-        lines.append(f"tuning.dac_step_max_khz {result['dac_step_max'] / 1e3:.2f}")
-        lines.append(f"tuning.dac_slope_spread_pct {100 * result['dac_slope_spread']:.1f}")
-    for band, kdac in sorted(result.get("kdac", {}).items()):
-        lines.append(f"tuning.kdac_hz_per_v band {band} {kdac:.4g}")
-    if "kvp" in result:
-        lines.append(f"tuning.slope_vp_hz_per_v {result['slope_vp']:.4g}")
-        lines.append(f"tuning.slope_vn_hz_per_v {result['slope_vn']:.4g}")
-        lines.append(f"tuning.slope_cm_hz_per_v {result['slope_cm']:.4g}")
-        lines.append(f"tuning.kvp_hz_per_v {result['kvp']:.4g}")
-    if "target_band" in result:
-        lines.append(f"tuning.setting_5ghz band {result['target_band']} vdac {result['target_vdac']:.3f}")
-    lines.append(f"tuning.power_mw {1e3 * result['power_max']:.2f}")
-    lines.append(f"tuning.tail_ma {1e3 * result['tail_min']:.3f} {1e3 * result['tail_max']:.3f}")
-    lines.append(f"tuning.amplitude_v {result['amplitude_min']:.3f} {result['amplitude_max']:.3f}")
-    lines.append(f"tuning.device_voltage_max_v {result['stress_max']:.3f}")
-    return "\n".join(lines)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("log")
-    parser.add_argument("--csv")
-    args = parser.parse_args(argv)
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not header or len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two rows of data")
+    if {len(row) for row in rows} != {len(header)}:
+        raise MeasureError(f"{path}: rows and header differ in width")
     try:
-        with open(args.log) as handle:
-            rows = parse(handle)
-        result = figures(rows)
-    except (OSError, TuningError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    if args.csv:
-        write_csv(rows, args.csv)
-    print(report(result))
-    return 0
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} holds a field that is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return {name.lower(): data[:, index] for index, name in enumerate(header)}
 
 
-if __name__ == "__main__":
-    sys.exit(main())
+def read_dac_table(path, codes):
+    """vdac at every code from the dc sweep's table; the sweep must run 0, 1, ... codes - 1."""
+    data = read_columns(path)
+    names = list(data)
+    if len(names) < 2 or "v(vdac)" not in data:
+        raise TuningError(f"{path} lacks v(vdac)")
+    sweep = data[names[0]]
+    if sweep.size != codes or np.any(np.abs(sweep - np.arange(codes)) > 1e-6):
+        raise TuningError(f"{path} does not hold codes 0 to {codes - 1} in order")
+    return data["v(vdac)"]
