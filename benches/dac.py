@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -15,10 +14,14 @@ CARRIES = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (127, 1
 TOGGLES = ((511, 512), (395, 396), (383, 384))
 CYCLE = 12.8e-9
 TOGGLE_COUNT = 8
-START = 20e-9
-POLE_WINDOW = 100e-9
+START = 5e-9
+POLE_WINDOW = 60e-9
 POLE_STEP = (448, 576)
 EDGE = 50e-12
+HOLD = 1e-6
+HOLD_STEP = 100e-9
+HOLD_EDGE = 0.2e-9
+SETTLED_LSB = 0.02
 BITS = 10
 
 
@@ -115,47 +118,79 @@ def static_codes():
     return sorted(codes)
 
 
-def static_deck(setup):
-    """One dc sweep whose integer steps walk through the static codes."""
-    codes = static_codes()
-    lines = preamble(setup, "dac operating points") + ["vstep step 0 0"]
+def code_lines(setup, events, edge=EDGE):
+    lines = []
     for index in range(BITS):
-        points = ", ".join(f"{count}, {setup.vdd * ((code >> index) & 1):g}" for count, code in enumerate(codes))
-        lines += [f"bcode{index} code{index} 0 v=pwl(v(step), {points})",
+        # each source drives its kit buffer through 50 ohm, as a flop's output stage would
+        lines += [f"vcode{index} code{index}_src 0 pwl({bit_pwl(events, index, setup.vdd, edge)})",
+                  f"rcode{index} code{index}_src code{index} 50",
                   f"xbuf{index} d{index} code{index} vdd_levels 0 sg13g2_buf_1"]
-    lines.append(".option reltol=1e-5")
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"dc vstep 0 {len(codes) - 1} 1",
-               "wrdata dac_static.txt v(vdac) i(vsupply_dac) i(vsupply_bias)"]
+    return lines
+
+
+def runs():
+    """The transient runs after the static one, as (table name, code events, stop)."""
+    found = []
+    for low, high in TOGGLES:
+        events, (_, stop) = schedule(low, high)
+        found.append((f"toggle_{low}_{high}", events, stop))
+    before, after = POLE_STEP
+    found.append(("step", [(0.0, before), (START, after)], START + POLE_WINDOW))
+    return found
+
+
+def deck(setup):
+    """One session: the static codes held in turn, then each toggling run and the step from their own
+    operating points."""
+    codes = static_codes()
+    events = [(count * HOLD, code) for count, code in enumerate(codes)]
+    lines = preamble(setup, "dac operating points and code steps") + code_lines(setup, events, HOLD_EDGE)
+    # every operating point needs gmin stepping, so plain newton iterations are skipped
+    lines.append(".option noopiter")
+    probes = "v(vdac) v(xdac.ref_hi) v(xdac.ref_lo)"
+    # backward euler without truncation control lets each hold end at the code's operating point.
+    # a dc sweep falls back to gmin stepping at nearly every code change at slow and fast.
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
+               "option reltol=1e-4 maxord=1 trtol=1e6",
+               f"tran 0.1n {len(codes) * HOLD:.6e} 0 {HOLD_STEP:.6e}",
+               "wrdata dac_static.txt v(vdac) i(vsupply_dac) i(vsupply_bias)",
+               "option reltol=1e-3 maxord=2 trtol=7"]
+    for name, events, stop in runs():
+        for index in range(BITS):
+            control.append(f"alter @vcode{index}[pwl] = [ {bit_pwl(events, index, setup.vdd)} ]")
+        control += [f"tran 0.4n {stop + 1e-9:.6e} 0 0.4n", f"wrdata {name}.txt {probes}"]
     return finish(lines, control)
 
 
-def static_run(setup):
-    _, cpu = ngrun.run(static_deck(setup), setup.folder, "dac_static")
-    return static_table(setup.folder / "dac_static.txt", static_codes()), cpu
-
-
 def static_table(path, codes):
-    """Values of the sweep at each code, keyed by code; the sweep's steps count the codes."""
     names = ["v(vdac)", "i(vsupply_dac)", "i(vsupply_bias)"]
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    lower = [name.lower() for name in header]
-    if not header or lower[0] != "v-sweep" or any(name not in lower for name in names):
-        raise MeasureError(f"{path} is not a sweep of {', '.join(names)}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasureError(f"{path} holds a field that is not a number") from None
-    if data.ndim != 2 or data.shape != (len(codes), len(header)) or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds {len(rows)} sweep points, not the {len(codes)} codes")
-    if np.any(np.abs(data[:, 0] - np.arange(len(codes))) > 1e-6):
-        raise MeasureError(f"{path}: the sweep steps are not 0 to {len(codes) - 1}")
-    return {code: {name: float(data[index, lower.index(name)]) for name in names}
-            for index, code in enumerate(codes)}
+    wave = read_table(path, names)
+    return static_levels(wave["time"], {name: wave[name] for name in names}, codes)
+
+
+def static_levels(time, columns, codes, hold=HOLD):
+    """Values at the end of each code's hold, keyed by code, after checking that v(vdac) has
+    settled there to SETTLED_LSB of the span's LSB (codes 0 and 1023 must be held)."""
+    time = np.asarray(time, float)
+    vdac = np.asarray(columns["v(vdac)"], float)
+    ends, changes = {}, {}
+    for count, code in enumerate(codes):
+        end = (count + 1) * hold
+        inside = np.nonzero((time > count * hold) & (time <= end * (1 + 1e-9)))[0]
+        if inside.size < 3 or abs(time[inside[-1]] - end) > 1e-3 * hold:
+            raise MeasureError(f"the waveform does not hold code {code} until {end:.4g} s")
+        last = inside[-1]
+        ends[code] = {name: float(np.asarray(values, float)[last]) for name, values in columns.items()}
+        changes[code] = abs(vdac[last] - vdac[last - 1])
+    if 0 not in ends or 1023 not in ends:
+        raise MeasureError("codes 0 and 1023 are not among the held codes")
+    lsb = (ends[1023]["v(vdac)"] - ends[0]["v(vdac)"]) / 1023
+    if lsb <= 0:
+        raise MeasureError("vdac does not rise from code 0 to code 1023")
+    unsettled = [code for code, change in changes.items() if change > SETTLED_LSB * lsb]
+    if unsettled:
+        raise MeasureError(f"vdac has not settled to {SETTLED_LSB} LSB at codes {unsettled}")
+    return ends
 
 
 def schedule(low, high):
@@ -167,32 +202,15 @@ def schedule(low, high):
     return events, (START, stop + CYCLE)
 
 
-def bit_pwl(events, index, vdd):
+def bit_pwl(events, index, vdd, edge=EDGE):
     level = vdd * ((events[0][1] >> index) & 1)
     points = [f"0 {level:g}"]
     for time, code in events[1:]:
         new = vdd * ((code >> index) & 1)
         if new != level:
-            points += [f"{time:.6e} {level:g}", f"{time + EDGE:.6e} {new:g}"]
+            points += [f"{time:.6e} {level:g}", f"{time + edge:.6e} {new:g}"]
             level = new
     return " ".join(points)
-
-
-def dynamic_deck(setup, events, stop, table):
-    lines = preamble(setup, "dac code toggling")
-    for index in range(BITS):
-        # each source drives its kit buffer through 50 ohm, as a flop's output stage would
-        lines += [f"vcode{index} code{index}_src 0 pwl({bit_pwl(events, index, setup.vdd)})",
-                  f"rcode{index} code{index}_src code{index} 50",
-                  f"xbuf{index} d{index} code{index} vdd_levels 0 sg13g2_buf_1"]
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
-               f"tran 0.4n {stop + 1e-9:.6e} 0 0.4n", f"wrdata {table} v(vdac) v(xdac.ref_hi) v(xdac.ref_lo)"]
-    return finish(lines, control)
-
-
-def dynamic_run(setup, events, stop, name):
-    _, cpu = ngrun.run(dynamic_deck(setup, events, stop, f"{name}.txt"), setup.folder, name)
-    return read_table(setup.folder / f"{name}.txt", ["v(vdac)"]), cpu
 
 
 def excursion_lsb(time, value, start, stop, level_a, level_b, lsb):
@@ -243,30 +261,27 @@ def pole_mhz(time, value, step_time, stop, before, after):
 
 def main():
     setup = Setup()
-    table, static_cpu = static_run(setup)
+    _, cpu = ngrun.run(deck(setup), setup.folder, "dac")
+    table = static_table(setup.folder / "dac_static.txt", static_codes())
     vdac = {code: values["v(vdac)"] for code, values in table.items()}
     lsb = (vdac[1023] - vdac[0]) / 1023
     carry_min, carry_max = carry_steps(vdac)
     power = -(table[512]["i(vsupply_dac)"] + table[512]["i(vsupply_bias)"]) * setup.vdd
 
-    excursions, cpu, toggle_cpu = {}, static_cpu, 0.0
+    excursions = {}
     for low, high in TOGGLES:
-        events, (start, stop) = schedule(low, high)
-        wave, seconds = dynamic_run(setup, events, stop, f"toggle_{low}_{high}")
+        _, (start, stop) = schedule(low, high)
+        wave = read_table(setup.folder / f"toggle_{low}_{high}.txt", ["v(vdac)"])
         excursions[(low, high)] = excursion_lsb(wave["time"], wave["v(vdac)"], start, stop, vdac[low], vdac[high], lsb)
-        cpu += seconds
-        toggle_cpu += seconds
     before, after = POLE_STEP
-    wave, seconds = dynamic_run(setup, [(0.0, before), (START, after)], START + POLE_WINDOW, "step")
+    wave = read_table(setup.folder / "step.txt", ["v(vdac)"])
     pole = pole_mhz(wave["time"], wave["v(vdac)"], START, START + POLE_WINDOW, vdac[before], vdac[after])
-    cpu += seconds
 
     figures = {"excursion_lsb": max(excursions.values())}
     for (low, high), value in excursions.items():
         figures[f"excursion_{low}_{high}_lsb"] = value
     figures.update(span_low_v=vdac[0], span_high_v=vdac[1023], lsb_mv=lsb * 1e3, carry_min_lsb=carry_min,
-                   carry_max_lsb=carry_max, pole_mhz=pole, power_mw=power * 1e3, cpu_s=cpu,
-                   static_cpu_s=static_cpu, toggle_cpu_s=toggle_cpu)
+                   carry_max_lsb=carry_max, pole_mhz=pole, power_mw=power * 1e3, cpu_s=cpu)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

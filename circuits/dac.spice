@@ -59,8 +59,14 @@ Cw_ref_hi ref_hi vss 40f ; rail along 21 leg switches
 Cw_ref_lo ref_lo vss 40f ; rail along 21 leg switches
 Cw_vref_hi vref_hi vss 10f ; input pin to the follower
 Cw_vref_lo vref_lo vss 10f ; input pin to the follower
-XC11 ref_hi vss cap_cmim w=102u l=102u ; rail decoupling, 15 pf
-XC21 ref_lo vss cap_cmim w=102u l=102u ; rail decoupling, 15 pf
+XC11 ref_hi vss cap_cmim w=45.6u l=45.6u ; rail decoupling, 3 pf
+XC12 hi_damp vss cap_cmim w=91.3u l=91.3u ; damping branch, 12 pf
+XR12 ref_hi hi_damp vss rppd w=4u l=9.4u b=0 ; damps the follower's inductive output, 600 ohm
+Cw_hi_damp hi_damp vss 3f ; about 30 um of metal2 to the damping capacitor
+XC21 ref_lo vss cap_cmim w=45.6u l=45.6u ; rail decoupling, 3 pf
+XC22 lo_damp vss cap_cmim w=91.3u l=91.3u ; damping branch, 12 pf
+XR22 ref_lo lo_damp vss rppd w=4u l=9.4u b=0 ; damps the follower's inductive output, 600 ohm
+Cw_lo_damp lo_damp vss 3f ; about 30 um of metal2 to the damping capacitor
 
 * thermometer decoder, two gate levels on every path
 * every segment is an a21o (a1 & a2 | b1) so that all 21 legs switch through the same cells.

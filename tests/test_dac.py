@@ -94,21 +94,76 @@ def test_pole_fails_without_a_crossing():
         dac.pole_mhz(time, flat, 50e-9, 200e-9, 0.4, 0.4)
 
 
-def test_static_table_reads_every_code():
-    codes = dac.static_codes()
-    table = dac.static_table(CASES / "dac_sweep.txt", codes)
-    assert table[512]["v(vdac)"] == pytest.approx(0.35 + 0.75 * 512 / 1024, abs=1e-9)
-    assert table[1023]["i(vsupply_dac)"] == pytest.approx(-3.0e-4 - 1.023e-6, rel=1e-6)
+def holds(levels, taus, hold=1e-6):
+    """Each code held for one hold as backward euler steps it: steps doubling from 0.1 ns to
+    100 ns, the level approached from the previous one with time constant tau."""
+    offsets = [0.1e-9 * 2 ** count for count in range(11)]
+    offsets = [offset for offset in offsets if offset < 100e-9]
+    offsets += list(np.arange(offsets[-1] + 100e-9, hold, 100e-9)) + [hold]
+    times, values, previous = [0.0], [levels[0]], levels[0]
+    for count, (level, tau) in enumerate(zip(levels, taus)):
+        for offset in offsets:
+            times.append(count * hold + offset)
+            values.append(level + (previous - level) * np.exp(-offset / tau))
+        previous = level
+    time, vdac = np.array(times), np.array(values)
+    return time, {"v(vdac)": vdac, "i(vsupply_dac)": -1e-4 - 1e-7 * vdac}
 
 
-def test_static_table_rejects_garbled_short_or_missing_input(tmp_path):
+def ramp_levels(codes):
+    return [0.35 + 0.75 * code / 1023 for code in codes]
+
+
+def test_static_levels_read_the_end_of_every_hold():
+    codes = dac.static_codes()
+    time, columns = holds(ramp_levels(codes), [20e-9] * len(codes))
+    table = dac.static_levels(time, columns, codes)
+    assert sorted(table) == codes
+    assert table[512]["v(vdac)"] == pytest.approx(0.35 + 0.75 * 512 / 1023, abs=1e-9)
+    assert table[0]["v(vdac)"] == pytest.approx(0.35, abs=1e-9)
+    assert table[1023]["i(vsupply_dac)"] == pytest.approx(-1e-4 - 1.1e-7, rel=1e-9)
+
+
+def test_static_levels_fail_when_any_code_has_not_settled():
+    codes = dac.static_codes()
+    for slow in (codes.index(1022), codes.index(255)):
+        taus = [20e-9] * len(codes)
+        taus[slow] = 300e-9
+        time, columns = holds(ramp_levels(codes), taus)
+        with pytest.raises(MeasureError, match="settled"):
+            dac.static_levels(time, columns, codes)
+
+
+def test_static_levels_fail_on_a_short_or_falling_run():
+    codes = dac.static_codes()
+    time, columns = holds(ramp_levels(codes), [20e-9] * len(codes))
+    keep = time < (len(codes) - 0.5) * dac.HOLD
+    with pytest.raises(MeasureError, match="hold"):
+        dac.static_levels(time[keep], {name: values[keep] for name, values in columns.items()}, codes)
+    time, columns = holds(ramp_levels(codes)[::-1], [20e-9] * len(codes))
+    with pytest.raises(MeasureError, match="rise"):
+        dac.static_levels(time, columns, codes)
+    with pytest.raises(MeasureError, match="1023"):
+        dac.static_levels(time, columns, [code for code in codes if code != 1023] + [1022])
+
+
+def test_static_table_rejects_a_garbled_or_missing_file(tmp_path):
     codes = dac.static_codes()
     with pytest.raises(MeasureError):
-        dac.static_table(CASES / "dac_sweep_garbled.txt", codes)
-    with pytest.raises(MeasureError):
-        dac.static_table(CASES / "dac_sweep.txt", codes[:-1])
+        dac.static_table(CASES / "dac_steps_garbled.txt", codes)
     with pytest.raises(MeasureError):
         dac.static_table(tmp_path / "absent.txt", codes)
+
+
+def test_runs_toggle_each_pair_and_step_the_pole_codes():
+    found = {name: (events, stop) for name, events, stop in dac.runs()}
+    assert sorted(found) == ["step", "toggle_383_384", "toggle_395_396", "toggle_511_512"]
+    events, stop = found["toggle_395_396"]
+    assert events[0] == (0.0, 395) and events[1] == (dac.START, 396)
+    assert stop == pytest.approx(dac.START + (dac.TOGGLE_COUNT + 1) * dac.CYCLE)
+    events, stop = found["step"]
+    assert events == [(0.0, dac.POLE_STEP[0]), (dac.START, dac.POLE_STEP[1])]
+    assert stop == pytest.approx(dac.START + dac.POLE_WINDOW)
 
 
 OSCILLATOR = """.subckt oscillator osc_p osc_n band0 vp vn vdac i_osc vdd vss
