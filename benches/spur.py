@@ -320,8 +320,8 @@ def lock_figures(table, plan, first, icp, kvp, vdd, base):
 
 # decks
 
-def preamble(setup, title):
-    return [title, f".include {setup.header}", f".include {setup.netlist}", ".option method=trap",
+def preamble(setup, title, solver="klu"):
+    return [title, f".include {setup.header}", f".include {setup.netlist}", f".option method=trap {solver}",
             f"vdd vdd 0 {setup.vdd}"]
 
 
@@ -386,7 +386,9 @@ def divider_stage(setup, stop):
 
 def timing_deck(setup, ref_edges, stop):
     """The pfd's clocks alone: where div rises and how late the reference reaches its flop."""
-    lines = preamble(setup, "spur timing run: pfd clocks, pump gates as their capacitance")
+    # with klu the operating point at tt is found by source stepping and leaves the flops in another
+    # state, which moves the sampler's zero by 9 ps, so this run keeps the sparse solver
+    lines = preamble(setup, "spur timing run: pfd clocks, pump gates as their capacitance", "sparse")
     lines += stimulus.reference_source(ref_edges, setup.vdd)
     lines += divider_stage(setup, stop)
     lines += ["xpfd ref_in div ref up upb dn dnb ref_missing pump_hold vdd 0 pfd",
@@ -416,6 +418,9 @@ def lock_deck(setup, ref_edges, stop, release):
               "cw_miss ref_missing 0 10f"]
     lines += oscillator_inputs()
     lines += sampler_load()
+    # gmin stepping fails at tt and costs more than the rest of the operating point, so the
+    # solver goes straight to source stepping
+    lines.append(".option gminsteps=0")
     lines.append(f".tran 5p {stop:.4g} 0 20p")
     vectors = "v(xpfd.ref_clk) v(div) v(up) v(dn) v(vp) v(vn) i(vmp) i(vmn) v(pump_hold)"
     return finish(lines, table_control("run", "lock.txt", vectors))
@@ -483,11 +488,6 @@ def oscillator_deck(setup):
               ".ic v(osc_p)=1.3 v(osc_n)=1.1",
               f".tran 2p {OSCILLATOR_SEGMENTS[-1][1]:.4g} 0 4p"]
     return finish(lines, table_control("run", "oscillator.txt", "v(osc_p) v(osc_n) v(vp) v(vn)"))
-
-
-# each segment of v(vp)-v(vn) and the time its start is left to settle
-OSCILLATOR_SEGMENTS = ((0, 3.7e-9), (3.7e-9, 4.9e-9), (4.9e-9, 6.1e-9))
-OSCILLATOR_SETTLE = (2.8e-9, 0.3e-9, 0.3e-9)
 
 
 # runs

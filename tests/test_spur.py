@@ -261,3 +261,18 @@ def test_timing_figures_sampler_zero_sign():
     table["v(dn)"] = np.zeros_like(time)
     with pytest.raises(MeasureError):
         spur.timing_figures(table, trial, VDD)
+
+
+def test_oscillator_deck_follows_the_segments():
+    setup = type("Setup", (), dict(header="header.spice", netlist="cells.spice", vdd=VDD))()
+    deck = spur.oscillator_deck(setup)
+    stop = spur.OSCILLATOR_SEGMENTS[-1][1]
+    assert f".tran 2p {stop:.4g} 0 4p" in deck
+    source = next(line for line in deck.splitlines() if line.startswith("vvp "))
+    points = source[source.index("(") + 1:source.rindex(")")].split()
+    times, levels = [float(value) for value in points[::2]], [float(value) for value in points[1::2]]
+    for (_, end), next_level, level in zip(spur.OSCILLATOR_SEGMENTS[:-1], levels[2::2], levels[1::2]):
+        assert end in times
+        assert next_level == pytest.approx(level - spur.KVP_SPLIT * (1 if level > spur.VCM else -1))
+    for (start, end), settle in zip(spur.OSCILLATOR_SEGMENTS, spur.OSCILLATOR_SETTLE):
+        assert end - start - settle >= 0.5e-9
