@@ -108,8 +108,8 @@ def frequency_error(time, terms, lock, gains, start, stop):
 def preamble(setup, title):
     # 1 Tohm from every node to ground, without which the still oscillator's vdac_low stopped the fast
     # corner with a time step too small
-    return "\n".join([title, f".include {setup.header}", f".include {setup.netlist}", ".option method=trap rshunt=1e12",
-                      f"vdd vdd 0 {setup.vdd}"])
+    return "\n".join([title, f".include {setup.header}", f".include {setup.netlist}",
+                      ".option method=trap rshunt=1e12 klu", f"vdd vdd 0 {setup.vdd}"])
 
 
 def finish(lines, control):
@@ -188,6 +188,7 @@ def loop_deck(setup, title, ref_edges, clock_stop, stop, hold, table, vectors, l
     # the band does not reach vp, vn or vdac while the tank is still
     lines += level_sources("band", BAND_START, 5, setup.vdd)
     lines += level_sources("dac", CODE, 10, setup.vdd)
+    lines.append(f".save {' '.join(vectors)}")
     control = ["set wr_singlescale", "set wr_vecnames", f"tran 10p {stop:.6e} 0 {largest_step:.3e}", "rusage all",
                f"wrdata {table} {' '.join(vectors)}"]
     return finish(lines, control)
@@ -312,7 +313,8 @@ def fit_deck(setup, band, runs, first=FIT_FIRST, cycles=FIT_CYCLES, stop=FIT_STO
               "cload_n clk_out_n 0 80f",
               f"ven en_src 0 {setup.vdd}",
               "xen_buf en en_src vdd 0 sg13g2_buf_1",
-              ".ic v(osc_p)=1.3 v(osc_n)=1.1"]
+              ".ic v(osc_p)=1.3 v(osc_n)=1.1",
+              ".save v(osc_p) v(osc_n)"]
     control = []
     for index, run in enumerate(runs):
         control += [f"alterparam vp_set={run['vp']:.6f}", f"alterparam vn_set={run['vn']:.6f}",

@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -189,3 +190,14 @@ def test_garbled_and_missing_tables_fail():
         read_table(CASES / "holdover_no_hold.txt", holdover.HOLDOVER_VECTORS)
     with pytest.raises(MeasureError):
         read_table(CASES / "holdover_absent.txt", holdover.HOLDOVER_VECTORS)
+
+
+def test_loop_deck_saves_exactly_what_it_writes():
+    setup = SimpleNamespace(header="header.spice", netlist="netlist.spice", vdd=VDD)
+    deck = holdover.loop_deck(setup, "title", np.array([1e-9, 1e-9 + T]), 20e-9, 20e-9, 0, "table.txt",
+                              ["v(div)", "v(vp)"], 1e-8)
+    lines = deck.splitlines()
+    assert ".save v(div) v(vp)" in lines
+    assert "wrdata table.txt v(div) v(vp)" in lines
+    assert "tran 10p 2.000000e-08 0 1.000e-08" in lines
+    assert sum(line.startswith(".save") for line in lines) == 1
