@@ -8,9 +8,11 @@ path into a passive filter and varactor pair A. A bang-bang sampler feeds a digi
 whose 10-bit code drives an R-2R DAC and varactor pair B as the integral path. A 5-bit bank sets
 the band.
 
-This sheet describes the first cut. Every analog block is transistors and the loop locks at the
-typical corner. Most rows of the specification are still open, and each stands in the pending list
-of the sign-off configuration with its reason.
+Every analog block is a hand-written transistor netlist. The logic calibrates the loop itself: a
+binary band search from reset, acquisition with Ki stepped down in stages, tracking, lock and
+loss-of-lock detection, and holdover when the reference stops. Rows of the specification that are
+not met yet stand in the pending list of the sign-off configuration (signoff/pending) with their
+reasons.
 
 Ports
 -----
@@ -30,7 +32,7 @@ Ports
      - 4.875 to 5.125 GHz differential CML clock into 80 fF a side
    * - out_en
      - input
-     - output enable, synchronised on the logic clock and retimed by two CML latches
+     - output enable, synchronised on the logic clock and retimed in the buffer
    * - rst_n
      - input
      - asynchronous reset of the logic, released synchronously
@@ -42,7 +44,7 @@ Ports
      - register acknowledge and read data
    * - lock, ref_lost, cal_fail
      - output
-     - status (lock and cal_fail are held low in this cut)
+     - status
    * - vdd, vss
      - supply
      - 1.2 V +-5 %
@@ -50,34 +52,133 @@ Ports
 Registers
 ---------
 
+Each access raises reg_req with reg_we, reg_addr and reg_wdata stable from one logic cycle before
+to one cycle after. The request passes a two-flop synchroniser, and reg_ack follows it.
+
 .. list-table::
    :header-rows: 1
-   :widths: 10 50 20
+   :widths: 8 16 10 10 56
 
    * - address
-     - contents
+     - name
      - access
+     - reset
+     - contents
    * - 0
-     - tracking Ki in accumulator units (1/4096 of a code) a decision, default 16
-     - read and write
+     - KI
+     - rw
+     - 23
+     - tracking Ki in 1/4096 of a code a decision
    * - 1
-     - band override: bit 7 enables, bits 4:0 give the band
-     - read and write
+     - CONTROL
+     - rw
+     - 0x00
+     - bit 7 band override, bit 6 integral freeze, bits 4:0 forced band
    * - 2
-     - band step in units of 4 codes, default 160 (not used in this cut)
-     - read and write
+     - BAND_STEP
+     - rw
+     - 160
+     - codes the code moves by when track steps the band, in units of 4 codes
    * - 3
-     - status: lock, ref_lost, cal_fail, acquiring, 0, state[2:0] from bit 7 down
-     - read
+     - PRESET_HIGH
+     - rw
+     - 128
+     - code preset bits 9:2
    * - 4
-     - band
-     - read
-   * - 5, 6
-     - code[9:2] and code[1:0]
-     - read
+     - PRESET_LOW
+     - rw
+     - 0
+     - code preset bits 1:0
+   * - 5
+     - STATUS
+     - r
+     - 0x00
+     - bit 7 lock, 6 ref_lost, 5 cal_fail, 4 acquiring, 3 searching, 2:0 state
+   * - 6
+     - BAND
+     - r
+     - 0x10
+     - bits 6:5 code[1:0], bits 4:0 band
    * - 7
-     - count of ref_tick edges
-     - read
+     - CODE
+     - r
+     - 128
+     - code[9:2]
+
+Modes
+-----
+
+In normal operation the logic waits 64 logic cycles for bias_ok, searches the band in five binary
+steps with the pump held and the code at 512, acquires from mid-scale with Ki stepped down from
+one code a decision in stages, and tracks with the KI register. Lock is declared once a running
+sum of the last 64 cycles' decisions is balanced in each half and the code is still. In track, a
+code within 32 of a rail steps the band by one and moves the code by BAND_STEP the other way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 14 14 10 38
+
+   * - state
+     - value
+     - band
+     - code
+     - pump
+     - leaves for
+   * - wait bias
+     - 0
+     - 16
+     - 512
+     - held
+     - search after 64 cycles
+   * - search
+     - 1
+     - trial band
+     - 512
+     - held
+     - acquire, or calibration failure; hold on a loss
+   * - acquire
+     - 2
+     - result
+     - Ki stages
+     - live
+     - track
+   * - track
+     - 3
+     - kept
+     - tracking Ki
+     - live
+     - locked
+   * - locked
+     - 4
+     - kept
+     - tracking Ki
+     - live
+     - track on a one-sided sum or a code near a rail
+   * - hold
+     - 5
+     - kept
+     - frozen
+     - held
+     - the state it left, after 8 quiet cycles
+   * - calibration failure
+     - 6
+     - kept
+     - live
+     - live
+     - acquire on a band override, or reset
+
+When the reference stops, the pfd's flag holds the pump within three divided periods (about
+19 ns) and the logic freezes the code. The output keeps running on the held code and the filter's
+decay. Once the reference has been back for 8 logic cycles the logic returns to the state it left,
+never to a new search after a completed one.
+
+Calibration fails (cal_fail asserted, status readable) when band 0 or 31 is reached with the code
+still at a rail, or when the search ends with a count more than 2 % from 512.
+
+Two test modes are set through CONTROL. The band override with the code preset skips or abandons
+the search and starts acquisition from the preset band and code. The integral freeze holds the
+code while the pump stays live, so the loop responds through its proportional path alone. The loop
+bench uses both.
 
 Results
 -------

@@ -46,6 +46,33 @@ dac
    * - open: bias and dac draw 0.71 mW at tt against 0.7 mW in the power budget
      - 60 uA output stages in both reference followers
      - none yet
+   * - toggling the code every 12.8 ns moved ref_hi from 1.1 V to 0.57 V and vdac by 223 LSB
+       beyond its two levels at 511/512 (dac bench, tt, first cut)
+     - each leg's 60 um PMOS and 40 um NMOS shared a gate and shorted the rails through about 80
+       ohm, and the binary major carry swapped 512 LSB against 511
+     - 15 unary legs of 40 kohm for d9..d6 through a thermometer decoder and a six-bit R-2R of
+       20 kohm units for d5..d0, so a carry swaps 64 LSB against 63; 1.15 kohm switches whose
+       shared gate swings past both rails, half-size dummies for the gate charge, 15 pF on each
+       rail and a 1.2 pF Miller capacitor in each follower
+   * - open: the excursion was 1.12 LSB at tt, 1.43 at slow and 1.06 at fast against 1 LSB
+       (own row dac_excursion)
+     - the followers' output impedance rises to hundreds of ohms from 1 to 20 MHz and rings with
+       the rail decoupling at each lsb current step
+     - ten attempts (rail decoupling 5 to 40 pF, lsb units of 20 and 40 kohm, a 20 fF delay
+       match, a 3.9 pF output), then each rail's 15 pF split into 3 pF on the rail and 12 pF behind
+       600 ohm, which damps the ringing with the same area and no current: 0.85, 1.05 and 0.72 LSB
+       at tt, slow and fast, still over 1 LSB at slow; a follower with a low-impedance output stage
+       is next
+   * - the span at slow was 0.306 to 0.970 V with varactor B's 400 kohm divider on the ladder's
+       32 kohm output
+     - the ladder's output resistance against the divider
+     - sixteen 40 kohm branches give a 2.5 kohm source, so the divider costs 0.6 % of the span:
+       0.347 to 1.094 V at tt, 0.329 to 1.040 V at slow, 0.364 to 1.148 V at fast
+   * - the dac bench's static sweep took 150 to 160 CPU seconds at slow and fast
+     - ngspice falls back to gmin stepping at nearly every code there
+     - the static levels come from one backward-Euler transient that holds each code for 1 us, within
+       0.002 LSB of the sweep; 65 to 89 CPU s a corner
+
 
 pfd and sampler
 ---------------
@@ -84,6 +111,16 @@ pfd and sampler
        about 8 ps
      - the grant inverters let both latch inputs go partly active while the arbiter is undecided
      - none yet; a filter that blocks both grants while undecided
+   * - reset pulse 155 ps at slow in lock with the pump as load, against 150 ps
+     - slow output fall of the pfd
+     - output NMOS 2 um and complement PMOS 5 um: 103 ps at tt, 139 ps at slow, 75 ps at fast
+       (spur bench)
+   * - a retimed copy of the missing-reference flag was needed for the logic
+     - the raw flag is clocked by div rising and cleared by the reference, so it can change near
+       the logic's edge
+     - the raw flag (pump_hold) holds the pump at once, and a kit flop on the falling edge of
+       div gives ref_missing to the logic
+
 
 chargepump and propfilter
 -------------------------
@@ -123,6 +160,51 @@ chargepump and propfilter
    * - the pump's gain changed by 20 % in a testbench
      - two pumps shared one set of input drivers, so the steering edges were slower
      - each pump has its own drivers, and the detector must give edges like a kit inv_4
+   * - with the path on the filter a sink differed from its source by up to 29 % (first cut, vp
+       and vn 0.29 V apart)
+     - each loop held its dummy at the filter's common mode, so the sink's drain moved by half
+       the split between states
+     - each loop holds its dummy at the node its sink draws from (loop 1 at vn, loop 2 at vp);
+       sinks 320/2 um
+   * - the sink rose 25 to 40 % during a 1 ns pulse on the filter
+     - while the path was on the filter the bleed alone charged the dummy node, and the dummy
+       diode's gate kicked it
+     - the bleed is steered to ground while its path is on the filter, and each dummy node has
+       1.2 pF; the reading moves under 0.4 % over the pulse
+   * - with vn at 0.94 V at slow the source into the dummy fell to 89 of 186 uA
+     - the loop amplifier's NMOS inputs left saturation, so the dummy rose 145 mV above vn and
+       starved the source
+     - PMOS mirror loads 10/1 um
+   * - the source's current moved 6.5 % between 0.66 and 0.94 V at tt
+     - short sources and 50 to 80 mV across the steering switch
+     - sources 1152/2 um with the master and bleed scaled, steering switches 24 um
+   * - open: with vp and vn 0.28 V apart a sink is about 3 % below its source (rows sink_excess
+       and sink_excess_nominal)
+     - the source's drain steps by the split at every steering edge; its output conductance and
+       its kick on the shared 5 pF gate line give about 3 % each
+     - attempts: bleed steered off the dummy (-7.3 %), dummy capacitors (-7.5 %), 2 um sources
+       with a 5 pF gate line (-3.5 %); 4 um sources reached -1.35 % at tt but double the area
+   * - open: the charge a cycle is 1.7 to 5.8 times Icp times the lead from 50 to 5 ps (rows
+       pump_gain_5ps to pump_gain_50ps)
+     - the steering takes about 80 ps, as long as the overlap, so a short pulse is only partly
+       steered, and the internal nodes recharge for about 2.5 ns after each pulse
+     - attempts: 60 um diodes with 2 um sinks, steering gates doubled, pfd output stages
+       doubled, pfd fall strengthened; none moved the gain into 0.8 to 1.2
+   * - the common mode sat 27 mV lower in hold than in lock and dipped 63 mV when the reference
+       stopped
+     - the half-width sense gates follow the higher node, and the amplifier's tail was 25 uA
+     - the amplifier senses vp and vn through two 200 kohm rppd with 0.15 pF across each and
+       runs a 200 uA tail; the common mode now moves 3 to 4 mV from lock to hold
+   * - holdover 320 ppm at slow with a symmetric filter
+     - the oscillator's vn sub-pair puts about 2.2 pF behind 2 kohm on vn, so vn decayed with
+       about 25 ns against vp's 11 ns
+     - the filter's own vn capacitor is removed, so vn's capacitance comes from the oscillator's
+       network (68 ppm at slow); the filter is now asymmetric
+   * - open: holdover 411 ppm at fast (row holdover)
+     - the offset between the sampler's zero and the pump's zero leaves 17.3 mV of v(vp)-v(vn)
+       in lock, 378 ppm that hold releases
+     - three filter attempts leave this term untouched; it sits in the pfd, sampler and pump
+
 
 oscillator
 ----------
@@ -160,6 +242,53 @@ oscillator
      - the coil is a DC short between the forced nodes
      - the oscillator testbench uses a 1 mA, 100 ps current kick; the loop bench still starts
        the tank by .ic, which only sets its first cycles
+   * - bands 0 to 12 did not start at slow, 1.503 V across a device at fast (first cut)
+     - one fixed 2.3 mA tail cannot give start-up margin at slow and a limited swing at fast
+     - amplitude control: two NMOS followers ac-coupled to the tank, their gates 6 % of VDD
+       below a replica follower at VDD, drive an error amplifier (10 uA) that integrates on 0.15
+       pF and opens a PMOS switch adding up to 80 uA to a 30 uA floor in the tail reference
+       (tail 60 units, 1.8 to 6.6 mA with 50 uA in); the loop settles where the tank's peak is
+       about 6 % of VDD plus the detector's own drop above VDD
+   * - first amplitude loop: limit cycle of about 9 ns, swing 0.17 to 0.39 V at tt
+     - 0.2 pF detector hold discharged at 25 uA (0.125 V/ns) behind a 55 fF integrator
+     - 80 fF hold, 10 uA error amplifier, 0.3 then 0.15 pF integrator
+   * - swing 0.26 to 0.30 V a side, 1.50 V at fast, with the detector 10 % of VDD below the
+       replica
+     - detector drop larger than estimated
+     - 6 % of VDD: settled peak 1.40 V at tt (the fast and slow figures are below)
+   * - start-up loop gain 1.99 at tt and 1.80 at slow in band 0 (64 then 96 um pair, 4 um
+       switches, 70 uA ceiling)
+     - band 0 carries every bank unit's switch loss; gm/Id of the pair low at 2.7 mA a side
+     - pair 128 um, ceiling 80 uA, bank switches 6 um (about 110 ohm): 2.07 at slow with the 4
+       um switches, 2.81 at tt in the final run
+   * - varactor B: in a run with vdac stepped, its high-code segment lagged vdac by about 2.5 ns
+     - the 400 kohm divider to vdac_low with the segment's own capacitance
+     - 85 fF across the upper 100 kohm, so the divider is compensated; its dc load on the DAC is
+       unchanged
+   * - varactor B slope fell to a third near vdac = 0.8 V
+     - no segment centred between 0.55 V and 1.0 V
+     - a fourth segment with its gates on the tank and source and drain on vdac (centre near
+       0.75 V); widths rebalanced, DAC range from 55 MHz back to about 40 MHz at 5.0 GHz; the
+       slope still spreads 32 % at tt
+   * - varactor A common-mode residue +65 MHz/V at tt and +103 MHz/V at fast (Kvp 185 and 216
+       MHz/V)
+     - the vn sub-pair sits at a lower source-bulk voltage (VDD/3 against vp) and sees the tank
+       through its coupling capacitor
+     - vn sub-pair 35 to 54 um, vp sub-pair 30 to 27.6 um; coupling capacitors 1.0 to 0.5 pF,
+       which puts the vn pole near 80 MHz so that a vn step settles within the bench's 8 ns; +12
+       MHz/V at slow and +54 MHz/V at fast at 46 um, +7 and -61 MHz/V at tt at 54 um
+   * - the tuning bench stopped with "timestep too small" 32 ns into both band sweeps at tt
+     - ngspice with KLU at a band edge (reproduced with the edge moved by 0.37 ps and with 0.1
+       ohm in the supplies)
+     - the default sparse solver, which runs through
+   * - 1024 operating points of the DAC took about 1.3 s each
+     - each op starts from nothing and goes through gmin stepping
+     - one dc sweep of a code source whose bits are decoded by behavioural levels behind kit
+       buffers
+   * - windows after multi-bit band edges drifted by up to 5.5e-3 at tt
+     - the bank units' plates recharge through 50 kohm when a bit turns them off
+     - 2 ns more settling per band bit beyond two that flips at once
+
 
 dividers
 --------
@@ -263,6 +392,26 @@ model
      - a few fF of load hold less charge than the truncation control's tolerance, so it never saw
        the edges
      - $bound_step holds the step near each edge and lets it jump between edges
+   * - the fitted Kvp differed by 30 % between the two sides of a +-112 mV step of v(vp)-v(vn)
+     - the varactor pairs' curvature
+     - Kvp is a central difference over +-56 mV, with the oscillator loaded as in the loop
+       (divider, enabled buffer, the transistor DAC into varactor B, vp and vn held by the
+       filter)
+   * - the fitted crossover swung between 1.4 and 3.65 MHz over corners and runs
+     - the pump's charge a cycle, counted over a whole cycle with its recovery current, is 1.6
+       to 4.5 times Icp times the lead, and the measure scatters
+     - none in the model (no hidden trim); the pump's small-lead gain is open (pump_gain rows)
+   * - the search never ended in one model run: every phase slip raised ref_missing
+     - the missing-reference counter's clear pulse was shorter than the model flops' clock-to-q,
+       so a clear was lost when div came just before the reference
+     - fast flops in the model's counter; the transistor pfd is not yet checked for the same
+       race (pfd-clear-race)
+   * - lock dropped 4 times in 60 us in a noiseless model run at tt
+     - with no noise, the tracking integrator's code steps make the running 64-cycle sum one-
+       sided for about 100 decisions
+     - lock and relock runs carry 0.3 ps rms of seeded reference jitter, an estimate standing
+       for the sampler's input jitter
+
 
 loop
 ----
@@ -297,4 +446,17 @@ loop
    * - the timed transistor run at slow stopped with a time step too small at 12.8 ns
      - a reference edge met the other edges of the run at a whole number of nanoseconds
      - the timed run's reference is shifted off that grid
-
+   * - the tt settling run never left acquisition in 2.2 us although the phase error was under 3
+       ps from 0.5 us on
+     - in a noiseless loop at its target the decision pairs are all split, and the integrator
+       ended a Ki stage only on reversals of one-sided pairs
+     - eight split pairs in a row also end a stage (rtl/integrator.sv)
+   * - the ten-cycle run failed its own check: the reference stopped alternating
+     - releasing the pump's hold in the run kicked v(vp)-v(vn) to -231 mV within 1.2 ns at tt
+     - the pump is live from the operating point and a 10 ns timing run places the reference;
+       the kick at hold release is open
+   * - the hybrid settling run cost 20.5 CPU minutes a simulated microsecond
+     - 87 % of the time is device evaluation of about 780 MOSFETs, most in the pfd's and
+       sampler's kit cells, at about 160 time points a reference cycle
+     - a 20 ps step bound near the model's edges and a 400 ps largest step (6 %); the steps run
+       beside the settling run instead of after it

@@ -146,3 +146,144 @@ could show it, or is recorded against the part that is not built yet.
      - the DAC sits at mid-code during the search, and the chosen band is checked against the
        open-loop frequencies
      - band search not built yet, pending
+
+Review of the first cut
+-----------------------
+
+The first cut (every block as transistors, the loop locked at the typical corner) was read block by
+block with short runs of single blocks where a reading needed a figure. R-13 to R-17 came from a
+second reading of the revised plan, R-18 from a run of the DAC with its code toggled as the logic
+toggles it, and R-19 from running the sign-off again in a clean clone. The last column names the
+test or run that now covers each case. A case that is still open names its pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R-1
+     - The lock verdict judged only the wander and the mean period of the last 64 cycles, from a
+       code preset at the fitted one, so a dead pump passed, and slow passed while still slewing.
+     - a met row that cannot fail
+     - Preset through the registers at least 100 ppm off with at least 200 ps of phase error;
+       locked only with the logic tracking and two 64-cycle windows within 20 ppm, 6 ps of mean
+       phase error, 30 ps of wander and 94 ppm of static correction.
+     - loop bench settling run at every corner; tests/test_loopmeasure.py kills the mutants that
+       drop the wander test, judge one window, double a bound or accept a stuck pump
+   * - R-2
+     - The ten-cycle run always started with the reference leading and judged the cumulative
+       filter voltage, and the fit measured the oscillator unloaded.
+     - a met row that cannot fail
+     - One run whose reference alternates lead and lag, each cycle's change of v(vp)-v(vn)
+       judged; the fit loads the oscillator with the divider, the enabled buffer and the real DAC.
+     - loop bench ten-cycle run (loop.sign_errors, loop.count_errors); the free-running error
+       against the fit is printed (loop.free_running_error_ppm); its size stays open (fit-loading)
+   * - R-3
+     - Band and code reset to 0 and stayed there through the bias wait, so the search started from
+       the wrong end.
+     - wrong search start
+     - Band 16, code 512 and the pump held from reset until the search ends.
+     - logic reset test and the logic bench's monitor on every cycle
+   * - R-4
+     - Any hold during acquisition ended it for good, which left hundreds of codes to the tracking
+       Ki.
+     - fails lock time
+     - Acquisition steps Ki down in stages as the decisions balance and resumes at its stage after
+       a hold.
+     - logic bench case with the reference lost during acquisition; lock_time rows (model bench)
+   * - R-5
+     - ref_missing could change near the logic's clock edge and split the state register.
+     - corrupts the held code
+     - The pfd retimes a copy on the falling edge of div for the logic; the raw flag holds the pump.
+     - pfd testbench; logic bench cases of loss and return at 16 phases; the flow's timing is
+       pending (flow rows)
+   * - R-6
+     - With real loads at slow, bands 0 to 12 did not start, and a device saw 1.503 V at fast.
+     - fails cover and the search
+     - Amplitude control in the oscillator; start-up gain and device voltage checked in all bands.
+     - tuning bench (make tuning; its rows are pending while it exceeds the CI budget)
+   * - R-7
+     - The DAC's span at slow was 0.306 to 0.970 V with varactor B's divider on the ladder, and two
+       bands overlapped by 16.7 %.
+     - fails band overlap
+     - A 2.5 kohm DAC output, so varactor B's divider costs 0.6 % of the span.
+     - dac bench rows dac_span_low and dac_span_high; band_overlap in the tuning bench
+   * - R-8
+     - Each sink-control loop set its sink only on the dummy, so on the filter a sink differed by up
+       to 29 % from its source.
+     - breaks sink at or above source
+     - Each loop holds its dummy at the filter node its sink draws from; longer sinks; the bleed is
+       steered away from the dummy while its path is on the filter.
+     - spur bench sink_excess rows at every corner and over 10 samples (pending at about -3 %)
+   * - R-9
+     - At slow the pump's charge a cycle was 1.40 times linear at 10 ps, and the reset pulse was
+       153 to 155 ps.
+     - gain spread beyond 20 %
+     - Reset pulse cut to 75 to 139 ps; the model fits the small-lead gain at every corner.
+     - spur bench rows reset_pulse (met) and pump_gain_5ps to pump_gain_50ps (pending at 1.7 to 5.8)
+   * - R-10
+     - After the reference stopped, the common mode dipped to 0.695 V and recovered with 40 ns,
+       about +120 ppm at 100 ns through varactor A's residue.
+     - threatens holdover
+     - A faster common-mode amplifier with a linear sense of vp and vn.
+     - holdover bench at 125 C at every corner (pending at fast)
+   * - R-11
+     - The lock offset was taken at the pfd's buffered reference output, which lags by about
+       22 ps, and the static correction that hold releases was measured nowhere.
+     - misleading row
+     - The offset is taken against the pfd's internal reference edge, and the static correction
+       in lock is printed in ppm.
+     - loop bench (loop.lock_phase_ps) and holdover bench (holdover.lock_correction_ppm)
+   * - R-12
+     - The gate bench drove the buffer with 0.45 V a side while the oscillator gives 0.16 to 0.18 V
+       at slow.
+     - fails gate pulse
+     - Retime the enable on the divided clock first and drive the bench from the oscillator's own
+       waveform.
+     - gate rows pending (the output gate is later work)
+   * - R-13
+     - Two latches at 5 GHz let the enable land on the first latch's closing edge at some
+       condition at every enable.
+     - fails gate pulse
+     - A CML flop on the divided clock, then one latch half a tank period away.
+     - gate rows pending (the output gate is later work)
+   * - R-14
+     - Two ten-cycle runs, two microseconds of settling and steps that wait for the tracking Ki
+       cost about 310 CPU minutes.
+     - CI cannot land
+     - Settling from a register preset, steps with the integral path frozen, one ten-cycle run.
+     - CPU time of every bench printed and recorded in the README; the total is still over the
+       budget (pending row ci-cpu)
+   * - R-15
+     - The closed-loop bandwidth is 1.31 to 1.42 times fc, and the pump's small-lead gain and Kvp's
+       spread widen it further.
+     - fails bandwidth
+     - fc centred at 2.1 MHz and the whole proportional gain held within 20 %.
+     - model bench bandwidth rows (pending: the pump's small-lead gain moves fc)
+   * - R-16
+     - refloss returned to track after any completed search, overriding the integrator's resume.
+     - fails lock time
+     - refloss returns to the state it left.
+     - logic bench cases with the reference lost during the search and during acquisition; the
+       fault logic_hold_returns_to_track
+   * - R-17
+     - The lock window opened as the pump was released, so pull-in spoiled two windows.
+     - fails relock time
+     - A running 64-cycle sum of decisions, judged on each half.
+     - logic bench relock at 16 phases; relock rows (model bench)
+   * - R-18
+     - Every code change kicked the DAC's reference rails by hundreds of millivolts.
+     - fails the DAC step in operation
+     - A segmented ladder with switches that cannot short the rails, decoupled rails and slower
+       followers.
+     - dac bench, own row dac_excursion (pending at 1.06 to 1.43 LSB against 1)
+   * - R-19
+     - The loop bench hit its time-out in a clean clone on a shared machine.
+     - CI cannot land
+     - Time-outs of at least twice the wall time measured under contention; CPU time of every run
+       printed.
+     - .ci/run in a clean clone; README table of CPU and wall time
