@@ -21,9 +21,9 @@ CARRIES = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (127, 1
 # oscillator fit stimulus
 DIFF_CURRENT = 5e-6
 CM_CURRENT = 2e-6
-OSC_STOP = 4.2e-9
-OSC_FIRST = 8
-OSC_CYCLES = 12
+OSC_STOP = 2.2e-9
+OSC_FIRST = 4
+OSC_CYCLES = 6
 OSC_KICK = 0.18
 
 COMPLIANCE_LIMIT = 1.5
@@ -228,28 +228,37 @@ def fit_oscillator(setup):
     those points."""
     target = setup.f_out
     (first,), cpu = measure_oscillator(setup, [dict(band=BAND_START, code=CODE_MIDDLE)], f"band{BAND_START}")
-    tried = {BAND_START: first}
-    band = next_band({BAND_START: first["f"]}, target)
+    tried = {BAND_START: first["f"]}
+    # a second band at the middle code alone fixes the bank's curve, so the full set of runs is
+    # made once at the band the curve picks
+    probe = next_band(tried, target)
+    if probe == BAND_START:
+        probe += 1 if probe < 31 else -1
+    (second,), seconds = measure_oscillator(setup, [dict(band=probe, code=CODE_MIDDLE)], f"band{probe}_probe")
+    cpu += seconds
+    tried[probe] = second["f"]
+    band, sets = next_band(tried, target), set()
     while True:
-        other = band if band != BAND_START else band + (1 if band < 31 else -1)
-        runs = [dict(band=other, code=CODE_MIDDLE), dict(band=other, code=CODES[0]), dict(band=other, code=CODES[2]),
+        other = band
+        sets.add(other)
+        runs = [dict(band=other, code=CODES[0]), dict(band=other, code=CODES[2]),
                 dict(band=other, code=CODE_MIDDLE, i_diff=DIFF_CURRENT), dict(band=other, code=CODE_MIDDLE, i_diff=-DIFF_CURRENT),
                 dict(band=other, code=CODE_MIDDLE, i_cm=CM_CURRENT)]
         measured, seconds = measure_oscillator(setup, runs, f"band{other}")
         cpu += seconds
-        tried[other] = measured[0]
-        best = next_band({one: value["f"] for one, value in tried.items()}, target)
-        if best == other or best in tried or len(tried) >= 4:
+        gains = oscillator_gains(*measured)
+        tried[other] = gains["f0"]
+        best = next_band(tried, target)
+        if best == other or best in sets or len(sets) >= 3:
             break
         band = best
     band = other
-    gains = oscillator_gains(*measured)
-    middle, low, high = measured[:3]
-    volts = np.array([low["vdac"], middle["vdac"], high["vdac"]])
+    low, high = measured[:2]
+    volts = np.array([low["vdac"], gains["vdac0"], high["vdac"]])
     lsb, zero = np.polyfit(CODES, volts, 1)
     code = code_for(gains, zero + lsb * np.arange(1024), target)
     bands = sorted(tried)
-    frequencies = [tried[one]["f"] for one in bands]
+    frequencies = [tried[one] for one in bands]
     step = float(np.mean(np.abs(np.diff(frequencies) / np.diff(bands))))
     return dict(band=band, code=code, f0=gains["f0"], vdac0=gains["vdac0"], kdac=gains["kdac"], kdac2=gains["kdac2"],
                 kvp=gains["kvp"], kcm=gains["kcm"], vcm0=gains["vcm0"], vp_slope=gains["kvp"] + gains["kcm"] / 2,
@@ -259,28 +268,31 @@ def fit_oscillator(setup):
                 tried={str(one): value for one, value in zip(bands, frequencies)}, f_target=target, cpu_s=cpu)
 
 
-def oscillator_gains(middle, low, high, up, down, common):
-    """Model gains from measured runs (each with f, vdac, diff, common): the middle code, two other
-    codes, vp - vn moved up and down by a test current, and the common mode moved."""
+def oscillator_gains(low, high, up, down, common):
+    """Model gains from five measured runs (each with f, vdac, diff, common): a low and a high code,
+    vp - vn moved up and down by a test current at the middle code, and the common mode moved at
+    the middle code. The middle code with vp = vn at the common mode of the up and down runs is
+    the reference point; the five unknowns solve the five runs exactly."""
     spread = up["diff"] - down["diff"]
-    shift = common["common"] - middle["common"]
+    vdac0 = (up["vdac"] + down["vdac"]) / 2
+    vcm0 = (up["common"] + down["common"]) / 2
+    shift = common["common"] - vcm0
     if abs(spread) < 10e-3:
         raise MeasureError(f"the test current moved vp - vn by only {spread * 1e3:.3g} mV")
     if abs(shift) < 5e-3:
         raise MeasureError(f"the test current moved the common mode by only {shift * 1e3:.3g} mV")
-    kvp = (up["f"] - down["f"]) / spread
-    kcm = (common["f"] - middle["f"] - kvp * (common["diff"] - middle["diff"])) / shift
-    codes = (low, middle, high)
-    points = np.array([run["vdac"] for run in codes]) - middle["vdac"]
-    if not np.all(np.diff(points) > 0):
-        raise MeasureError(f"vdac does not rise with the code: {points}")
-    # referred to vp = vn at the common mode of the middle run
-    referred = [run["f"] - kvp * run["diff"] - kcm * (run["common"] - middle["common"]) for run in codes]
-    kdac2, kdac, f0 = np.polyfit(points, referred, 2)
+    if not low["vdac"] < vdac0 < high["vdac"]:
+        raise MeasureError(f"vdac does not rise with the code: {low['vdac']:g}, {vdac0:g}, {high['vdac']:g} V")
+    runs = (low, high, up, down, common)
+    rows = []
+    for run in runs:
+        volts = run["vdac"] - vdac0
+        rows.append([1.0, volts, volts ** 2, run["diff"], run["common"] - vcm0])
+    f0, kdac, kdac2, kvp, kcm = np.linalg.solve(np.array(rows), np.array([run["f"] for run in runs]))
     if kvp <= 0 or kdac <= 0:
         raise MeasureError(f"an oscillator gain has the wrong sign: kvp {kvp:g}, kdac {kdac:g}")
     return dict(f0=float(f0), kdac=float(kdac), kdac2=float(kdac2), kvp=float(kvp), kcm=float(kcm),
-                vdac0=float(middle["vdac"]), vcm0=float(middle["common"]))
+                vdac0=float(vdac0), vcm0=float(vcm0))
 
 
 def code_for(gains, vdac, target):

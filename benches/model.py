@@ -32,14 +32,17 @@ DIGITAL_DELAY = 1e-12
 COUNTER_DELAY = 1e-12
 DECISION_DELAY = 60e-12
 
-# sampler input jitter until the jitter budget gives one
+# sampler input jitter until the jitter budget gives one (an estimate), one seed a run
 SAMPLER_JITTER = 0.3e-12
 JITTER_SEED = 6
+LOCK_SEED = 7
+RELOCK_SEED = 8
 KI_ZERO_SHARE = 0.1
 
 RESET_RELEASE = 20e-9
 WRITES_START = 60e-9
-LOCK_STOP = 60e-6
+LOCK_STOP = 56e-6
+LOCK_HELD = 2e-6
 COARSE_STEP = 5e-9
 STEP_EDGE = 5e-12
 FINE_STEP = 0.5e-12
@@ -47,8 +50,9 @@ FINE_STEP = 0.5e-12
 # relock: the reference is lost for LOSS, returns at 16 phases over a period, and each return is
 # watched for RELOCK_WINDOW before the next loss
 LOSS = 0.2e-6
-RELOCK_WINDOW = 4e-6
+RELOCK_WINDOW = 2.4e-6
 RETURNS = 16
+RELOCK_SETTLE = 6e-6
 SETTLE_TRACK = 8e-6
 
 # phase modulation: tones at multiples of MOD_BASE, each MOD_AMPLITUDE of reference delay
@@ -267,9 +271,11 @@ def analog_lines(setup, oscillator, blocks, params):
     ]
 
 
-def model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=STEP_EDGE, fine_from=0.0, start=0.0):
+def model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=STEP_EDGE, fine_from=0.0, start=0.0,
+               held=None):
     """The model loop with a reference from edges and register writes [(earliest time, (address,
-    data))]; save lists the vectors kept, commands follow the run."""
+    data))]; save lists the vectors kept, commands follow the run. With held, the run stops once
+    lock has been asserted for that long in all."""
     oscillator, blocks, params = fits["oscillator"], fits["blocks"], fits["model"]
     vdd = setup.vdd
     library = link_library(setup, setup.logic)
@@ -298,26 +304,42 @@ def model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=STEP_
     ]
     lines.append(f".param edge_step={edge_step} fine_from={fine_from}")
     lines += analog_lines(setup, oscillator, blocks, params)
-    lines.append(".save " + " ".join(save))
     control = ["set num_threads=1"] + [f"pre_osdi {fit.require(path)}" for path in OSDI]
+    if held is not None:
+        # locked_for counts microseconds of lock
+        lines += [f"blocked 0 locked_for i=1e-6*v(lock_a)/{vdd}", "clocked locked_for 0 1p", "rlocked locked_for 0 1e15"]
+        save = [*save, "v(locked_for)"]
+        control.append(f"stop when v(locked_for) > {held * 1e6:.6g}")
+    lines.append(".save " + " ".join(save))
     control += [f"tran {COARSE_STEP} {stop} {start} {COARSE_STEP / 10}", *commands]
     return "\n".join(lines + [".control", *control, ".endc", ".end"]) + "\n"
 
 
-def run_model(setup, fits, name, edges, writes, stop, vectors, edge_step=STEP_EDGE, fine_from=0.0, start=0.0, fine=()):
-    """Runs the model; returns the coarse table of vectors (linearised on COARSE_STEP) and, when fine
-    lists vectors, their table at every time point from start."""
-    commands = ["set wr_singlescale", "set wr_vecnames"]
+def run_model(setup, fits, name, edges, writes, stop, vectors, edge_step=STEP_EDGE, fine_from=0.0, start=0.0, fine=(),
+              held=None):
+    """Runs the model; returns the coarse table of vectors (linearised on COARSE_STEP, up to the last
+    time point the run reached) and, when fine lists vectors, their table at every time point from
+    start."""
+    commands = ["let stop_time = time[length(time) - 1]", "print stop_time", "set wr_singlescale", "set wr_vecnames"]
     if fine:
         commands += [f"wrdata {name}_fine.txt {' '.join(fine)}"]
     commands += [f"linearize {' '.join(vectors)}", f"wrdata {name}.txt {' '.join(vectors)}"]
     save = sorted(set(vectors) | set(fine))
     deck = model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=edge_step, fine_from=fine_from,
-                      start=start)
-    _, cpu = ngrun.run(deck, setup.folder, name, minutes=30)
-    coarse = read_table(setup.folder / f"{name}.txt", list(vectors))
+                      start=start, held=held)
+    text, cpu = ngrun.run(deck, setup.folder, name, minutes=30)
+    reached = ngrun.measures(text, ["stop_time"])["stop_time"]
+    # linearize fills the rest of the requested span when the run stopped early
+    coarse = reached_part(read_table(setup.folder / f"{name}.txt", list(vectors)), reached)
     detail = read_table(setup.folder / f"{name}_fine.txt", list(fine)) if fine else None
     return coarse, detail, cpu
+
+
+def reached_part(table, reached):
+    keep = table["time"] <= reached
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"the run stopped at {reached:g} s, before its table begins")
+    return {name: values[keep] for name, values in table.items()}
 
 
 def rising(time, value, vdd, after=0.0):
@@ -326,10 +348,9 @@ def rising(time, value, vdd, after=0.0):
 
 
 def preset_writes(fits, freeze=False):
-    """Register writes that preset the fitted band and code and set the tracking Ki."""
-    oscillator, params = fits["oscillator"], fits["model"]
-    writes = [(0.0, (registers.KI, params["ki"]))]
-    writes += [(0.0, write) for write in registers.preset(oscillator["code"])]
+    """Register writes that preset the fitted band and code; Ki keeps its reset value."""
+    oscillator = fits["oscillator"]
+    writes = [(0.0, write) for write in registers.preset(oscillator["code"])]
     writes.append((0.0, (registers.CONTROL, registers.control(band=oscillator["band"], freeze=freeze))))
     return writes
 
@@ -337,11 +358,12 @@ def preset_writes(fits, freeze=False):
 # lock from reset
 
 def lock_run(setup, fits):
+    """Lock from reset with no register written, the reference jittered by the sampler's input
+    jitter; the run stops once lock has been asserted for LOCK_HELD."""
     period = 1 / setup.fref
-    edges = stimulus.edge_times(period, LOCK_STOP, start=period / 2)
-    writes = [(0.0, (registers.KI, fits["model"]["ki"]))]
-    table, _, cpu = run_model(setup, fits, "lock", edges, writes, LOCK_STOP,
-                              ["v(lock_a)", "v(state2_a)", "v(state1_a)", "v(state0_a)", "v(phase)"])
+    edges = jittered(stimulus.edge_times(period, LOCK_STOP, start=period / 2), SAMPLER_JITTER, LOCK_SEED)
+    table, _, cpu = run_model(setup, fits, "lock", edges, [], LOCK_STOP,
+                              ["v(lock_a)", "v(state2_a)", "v(state1_a)", "v(state0_a)", "v(phase)"], held=LOCK_HELD)
     first, drops = lock_time(table["time"], table["v(lock_a)"], setup.vdd)
     return first, drops, cpu
 
@@ -366,10 +388,12 @@ def relock_plan(period, first_loss):
 
 
 def relock_run(setup, fits):
+    """Losses and returns of the reference from lock with the band and code preset and Ki at its
+    reset value, the reference jittered by the sampler's input jitter."""
     period = 1 / setup.fref
-    gaps = relock_plan(period, SETTLE_TRACK)
+    gaps = relock_plan(period, RELOCK_SETTLE)
     stop = gaps[-1][1] + RELOCK_WINDOW
-    edges = stimulus.edge_times(period, stop, start=period / 2, gaps=gaps)
+    edges = jittered(stimulus.edge_times(period, stop, start=period / 2, gaps=gaps), SAMPLER_JITTER, RELOCK_SEED)
     vectors = ["v(lock_a)", "v(state2_a)", "v(state1_a)", "v(state0_a)"]
     table, _, cpu = run_model(setup, fits, "relock", edges, preset_writes(fits), stop, vectors)
     returns = [on for _, on, _ in gaps]
@@ -381,20 +405,30 @@ def relock_run(setup, fits):
     return times, cpu
 
 
-def relock_times(time, lock, returns, vdd):
-    """For each return, the time from it to the next rise of lock; lock must be low at the return
-    and rise before the next loss."""
+def relock_times(time, lock, returns, vdd, window=RELOCK_WINDOW):
+    """For each return, the time from it to the next rise of lock within window, or None where lock
+    did not rise; lock must be low at the return, and the record must cover every window."""
     rises = crossings(time, lock, vdd / 2)
+    if time[-1] < returns[-1] + window * 0.99:
+        raise MeasureError(f"the record ends at {time[-1] * 1e6:.2f} us, before the last window")
     out = []
-    for index, back in enumerate(returns):
+    for back in returns:
         if float(np.interp(back, time, lock)) > vdd / 2:
             raise MeasureError(f"lock was still asserted when the reference returned at {back * 1e6:.2f} us")
-        limit = returns[index + 1] - LOSS if index + 1 < len(returns) else time[-1]
-        later = rises[(rises > back) & (rises < limit)]
-        if later.size == 0:
-            raise MeasureError(f"no lock within {(limit - back) * 1e6:.2f} us of the return at {back * 1e6:.2f} us")
-        out.append(float(later[0] - back))
+        later = rises[(rises > back) & (rises < back + window)]
+        out.append(float(later[0] - back) if later.size else None)
     return out
+
+
+def worst_relock(relocks, window=RELOCK_WINDOW):
+    """Worst and best relock time and the count of returns without lock; a return without lock
+    counts as window, so the worst is then a lower bound."""
+    if not relocks:
+        raise MeasureError("no relock times")
+    locked = [value for value in relocks if value is not None]
+    missed = len(relocks) - len(locked)
+    worst = max(locked + [window] * missed)
+    return worst, (min(locked) if locked else None), missed
 
 
 def state_codes(table, vdd):
@@ -510,18 +544,16 @@ def fit_all(setup):
 
 def figures(setup, fits, lock_us, relocks, band, cpu):
     oscillator, blocks, params = fits["oscillator"], fits["blocks"], fits["model"]
-    out = {
-        "lock_us": lock_us,
-        "relock_us": max(relocks),
-        "relock_best_us": min(relocks),
-    }
+    worst, best, missed = worst_relock(relocks, RELOCK_WINDOW * 1e6)
+    out = {"lock_us": lock_us, "relock_us": worst, "relock_unlocked": missed}
+    if best is not None:
+        out["relock_best_us"] = best
     if band is not None:
         out["bandwidth_mhz"] = band[0] * 1e-6
         out["peaking_db"] = band[1]
     out |= {
         "fref_mhz": setup.fref * 1e-6,
         "crossover_mhz": params["fc"] * 1e-6,
-        "tracking_ki": params["ki"],
         "tracking_ki_wanted": params["ki_wanted"],
         "sampler_jitter_ps": SAMPLER_JITTER * 1e12,
         "fit_band": oscillator["band"],
@@ -548,7 +580,8 @@ def figures(setup, fits, lock_us, relocks, band, cpu):
         "fit_sampler_delay_ps": blocks["bb_delay"] * 1e12,
         "fit_filter_kohm": blocks["r_filter"] * 1e-3,
         "fit_filter_pf": blocks["c_filter"] * 1e12,
-        "fit_cpu_s": oscillator["cpu_s"] + blocks["cpu_s"],
+        "fit_oscillator_cpu_s": oscillator["cpu_s"],
+        "fit_blocks_cpu_s": blocks["cpu_s"],
         "model_cpu_s": cpu,
     }
     return out
@@ -561,6 +594,7 @@ def main():
     lock_us, drops, cpu_lock = lock_run(setup, fits)
     relocks, cpu_relock = relock_run(setup, fits)
     cpu = cpu_lock + cpu_relock
+    parts = dict(lock_cpu_s=cpu_lock, relock_cpu_s=cpu_relock)
     # the bandwidth and peaking rows are judged at the nominal reference only, so a run at either
     # end of the reference range skips them
     band = None
@@ -568,11 +602,14 @@ def main():
         width, peak, response, cpu_band = bandwidth_run(setup, fits)
         band = (width, peak)
         cpu += cpu_band
+        parts["bandwidth_cpu_s"] = cpu_band
         fits["response"] = [[abs(value), float(np.angle(value))] for value in response]
-    fits["relock_us"] = [value * 1e6 for value in relocks]
+    relocks = [None if value is None else value * 1e6 for value in relocks]
+    fits["relock_us"] = relocks
     (setup.folder / "model_fits.json").write_text(json.dumps(fits, indent=1, default=float))
-    printed = figures(setup, fits, lock_us * 1e6, [value * 1e6 for value in relocks], band, cpu)
+    printed = figures(setup, fits, lock_us * 1e6, relocks, band, cpu)
     printed["lock_drops"] = drops
+    printed |= parts
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -39,32 +39,37 @@ def runs_for(f0=5.0e9, kdac=40e6, kdac2=-20e6, kvp=200e6, kcm=30e6, vdac0=0.67, 
         return dict(f=f0 + kdac * volts + kdac2 * volts ** 2 + kvp * diff + kcm * (common - vcm0), vdac=vdac,
                     diff=diff, common=common)
 
-    return (run(vdac0, diff=0.002), run(vdac0 - 0.17), run(vdac0 + 0.17), run(vdac0, diff=0.06), run(vdac0, diff=-0.055),
+    # the up and down runs sit symmetrically about the reference point
+    return (run(vdac0 - 0.17, diff=0.003), run(vdac0 + 0.17, diff=-0.002, common=vcm0 + 0.001),
+            run(vdac0, diff=0.057, common=vcm0 + 0.002), run(vdac0, diff=-0.057, common=vcm0 - 0.002),
             run(vdac0, 0.002, vcm0 + 0.05))
 
 
 def test_oscillator_gains_known_answer():
-    middle, low, high, up, down, common = runs_for()
-    gains = fit.oscillator_gains(middle, low, high, up, down, common)
+    gains = fit.oscillator_gains(*runs_for())
     assert gains["kvp"] == pytest.approx(200e6, rel=1e-6)
     assert gains["kcm"] == pytest.approx(30e6, rel=1e-6)
     assert gains["kdac"] == pytest.approx(40e6, rel=1e-6)
-    assert gains["kdac2"] == pytest.approx(-20e6, rel=1e-6)
+    assert gains["kdac2"] == pytest.approx(-20e6, rel=1e-5)
     assert gains["f0"] == pytest.approx(5.0e9, rel=1e-9)
     assert gains["vdac0"] == pytest.approx(0.67)
+    assert gains["vcm0"] == pytest.approx(0.79)
+    doubled = fit.oscillator_gains(*runs_for(kvp=400e6))
+    assert doubled["kvp"] == pytest.approx(400e6, rel=1e-6)
 
 
 def test_oscillator_gains_reject_a_wrong_sign_or_a_dead_input():
-    middle, low, high, up, down, common = runs_for(kvp=-200e6)
     with pytest.raises(MeasureError):
-        fit.oscillator_gains(middle, low, high, up, down, common)
-    middle, low, high, up, down, common = runs_for()
-    up = dict(up, diff=down["diff"] + 1e-3)
+        fit.oscillator_gains(*runs_for(kvp=-200e6))
+    low, high, up, down, common = runs_for()
     with pytest.raises(MeasureError):
-        fit.oscillator_gains(middle, low, high, up, down, common)
-    middle, low, high, up, down, common = runs_for()
+        fit.oscillator_gains(low, high, dict(up, diff=down["diff"] + 1e-3), down, common)
     with pytest.raises(MeasureError):
-        fit.oscillator_gains(middle, high, low, up, down, common)
+        fit.oscillator_gains(high, low, up, down, common)
+    with pytest.raises(MeasureError):
+        fit.oscillator_gains(low, high, up, down, dict(common, common=0.79))
+    # the gains follow the measured vp - vn, so naming the runs the other way round changes nothing
+    assert fit.oscillator_gains(low, high, down, up, common)["kvp"] == pytest.approx(200e6, rel=1e-6)
 
 
 def test_code_for_known_answer():

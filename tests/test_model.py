@@ -85,13 +85,34 @@ def test_relock_times_known_answer_and_failures():
     time = np.arange(0, 12e-6, 5e-9)
     returns = [2e-6, 7e-6]
     lock = square(time, [0.5e-6, 3.2e-6, 8.0e-6], [1.8e-6, 6.8e-6, 1])
-    assert model.relock_times(time, lock, returns, 1.2) == pytest.approx([1.2e-6, 1.0e-6], abs=6e-9)
+    assert model.relock_times(time, lock, returns, 1.2, window=2.4e-6) == pytest.approx([1.2e-6, 1.0e-6], abs=6e-9)
     lock = square(time, [0.5e-6, 3.2e-6], [1.8e-6, 1])
     with pytest.raises(MeasureError):
-        model.relock_times(time, lock, returns, 1.2)
+        model.relock_times(time, lock, returns, 1.2, window=2.4e-6)
     lock = square(time, [0.5e-6, 8.0e-6], [1.8e-6, 1])
+    assert model.relock_times(time, lock, returns, 1.2, window=2.4e-6)[0] is None
+    lock = square(time, [0.5e-6, 3.2e-6, 9.6e-6], [1.8e-6, 6.8e-6, 1])
+    assert model.relock_times(time, lock, returns, 1.2, window=2.4e-6)[1] is None
     with pytest.raises(MeasureError):
-        model.relock_times(time, lock, returns, 1.2)
+        model.relock_times(time[time < 8e-6], lock[time < 8e-6], returns, 1.2, window=2.4e-6)
+
+
+def test_worst_relock_in_both_orders_and_with_a_miss():
+    assert model.worst_relock([1.2, 1.7, 0.9], 2.4) == (1.7, 0.9, 0)
+    assert model.worst_relock([0.9, 1.7, 1.2], 2.4) == (1.7, 0.9, 0)
+    assert model.worst_relock([1.2, None, 0.9], 2.4) == (2.4, 0.9, 1)
+    assert model.worst_relock([None, None], 2.4) == (2.4, None, 2)
+    with pytest.raises(MeasureError):
+        model.worst_relock([], 2.4)
+
+
+def test_reached_part_drops_the_filled_span():
+    table = {"time": np.arange(10) * 1e-9, "v(lock_a)": np.arange(10.0)}
+    part = model.reached_part(table, 4.5e-9)
+    assert part["time"].tolist() == pytest.approx([0, 1e-9, 2e-9, 3e-9, 4e-9])
+    assert part["v(lock_a)"].tolist() == [0, 1, 2, 3, 4]
+    with pytest.raises(MeasureError):
+        model.reached_part(table, 0.5e-9)
 
 
 def fits():
@@ -110,8 +131,12 @@ def test_figures_take_the_worst_relock_in_both_orders():
     first = model.figures(Setup(), fits(), 30.0, [1.2, 1.7, 0.9], (2.9e6, 0.8), 10.0)
     second = model.figures(Setup(), fits(), 30.0, [1.7, 0.9, 1.2], (2.9e6, 0.8), 10.0)
     assert first["relock_us"] == second["relock_us"] == 1.7
+    assert first["relock_unlocked"] == 0
     assert first["bandwidth_mhz"] == pytest.approx(2.9)
     assert "bandwidth_mhz" not in model.figures(Setup(), fits(), 30.0, [1.2], None, 10.0)
+    missed = model.figures(Setup(), fits(), 30.0, [1.2, None], None, 10.0)
+    assert missed["relock_us"] == pytest.approx(model.RELOCK_WINDOW * 1e6)
+    assert missed["relock_unlocked"] == 1
 
 
 def test_tone_response_known_answer():
@@ -154,3 +179,10 @@ def test_state_codes():
     table = {"v(state2_a)": np.array([0, 1.2, 0]), "v(state1_a)": np.array([1.2, 0, 0]),
              "v(state0_a)": np.array([1.2, 1.2, 0])}
     assert model.state_codes(table, 1.2).tolist() == [3, 5, 0]
+
+
+def test_preset_leaves_ki_at_its_reset_value():
+    writes = model.preset_writes(fits())
+    addresses = [address for _, (address, _) in writes]
+    assert model.registers.KI not in addresses
+    assert model.registers.CONTROL in addresses
