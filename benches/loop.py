@@ -23,11 +23,16 @@ T_REF = 1 / F_REF
 T_LOGIC = 2 * T_REF
 F_OUT = 32 * F_REF
 
-# settling run
+# settling run: the verdict windows are the run's last two
 PRESET_PPM = 150.0
 START_ERROR = 200e-12
-SETTLE_END = 2.2e-6
+SETTLE_END = 1.95e-6
+SETTLE_STOP = SETTLE_END + T_REF
+
+# steps run
 FULL_STEP = T_REF
+STEPS_PULL_IN = 0.15e-6
+STEPS_BEFORE = 16
 
 # ten-cycle transistor run
 CYCLES = 10
@@ -38,7 +43,8 @@ OSC_SETTLED = 4e-9
 JUDGED_FROM = 6e-9
 
 # ngspice time-outs (minutes)
-SETTLE_MINUTES = 180
+SETTLE_MINUTES = 120
+STEPS_MINUTES = 120
 TRANSISTOR_MINUTES = 60
 
 
@@ -192,27 +198,9 @@ def link_library(setup, library):
 
 # settling run
 
-class Schedule:
-    """Times of the settling run: register writes, lock windows, the integral freeze and the steps."""
-
-    def __init__(self, settle_end=SETTLE_END, window=stimulus.STEP_WINDOW):
-        self.judged = settle_end
-        self.freeze = settle_end + T_LOGIC
-        # the freeze lands within four logic cycles of its request, and the 16 reference cycles
-        # after that give the baseline of the first step
-        self.landed = self.freeze + 4 * T_LOGIC
-        self.phase = self.landed + 8 * T_LOGIC
-        self.full = self.phase + window
-        self.frequency = self.full + window
-        self.stop = self.frequency + window
-
-
-def settling_deck(setup, fit, preset, delay, schedule, t_step=20e-12, max_step=400e-12):
-    lines = [preamble(setup, "settling run: behavioural oscillator and dividers, other blocks transistors")]
-    edges = stimulus.edge_times(T_REF, schedule.stop, start=delay,
-                                phase_steps=[(schedule.phase, stimulus.PHASE_STEP), (schedule.full, FULL_STEP)],
-                                frequency_step=(schedule.frequency, stimulus.FREQUENCY_STEP_PPM))
-    lines += stimulus.reference_source(edges, setup.vdd)
+def hybrid_lines(setup, fit, edges, writes, t_step):
+    """Reference, transistor blocks, behavioural oscillator and dividers, and the logic."""
+    lines = list(stimulus.reference_source(edges, setup.vdd))
     lines += loop_core()
     lines += [diode_load(pin) for pin in ("i_osc", "i_div", "i_buf")]
     lines.append("nvco vp vn vdac div clk_logic phase ferr vdd 0 vco_fit")
@@ -221,71 +209,158 @@ def settling_deck(setup, fit, preset, delay, schedule, t_step=20e-12, max_step=4
         f"kcm={fit['kcm']} vdac0={fit['vdac0']} vcm0={fit['vcm0']} f_nom={F_OUT} t_step={t_step}")
     # varactor and band inputs of the transistor oscillator, as estimated loads
     lines += ["cw_vp vp 0 40f", "cw_vn vn 0 40f", "cw_vdac vdac 0 60f", "cw_div div 0 10f", "cw_clk clk_logic 0 20f"]
-    control = registers.control(band=fit["band"])
-    writes = [(0.0, write) for write in registers.preset(preset) if write != (registers.PRESET_LOW, 0)]
-    writes += [(0.0, (registers.CONTROL, control)),
-               (schedule.freeze, (registers.CONTROL, registers.control(band=fit["band"], freeze=True)))]
     lines += logic_lines(setup, setup.logic_short, writes)
+    return lines
+
+
+def preset_writes(code, control):
+    """Writes at time 0 of a code preset and then CONTROL, which starts acquisition from it."""
+    writes = [(0.0, write) for write in registers.preset(code) if write != (registers.PRESET_LOW, 0)]
+    return writes + [(0.0, (registers.CONTROL, control))]
+
+
+def hybrid_deck(setup, fit, title, edges, writes, stop, table, t_step=20e-12, max_step=400e-12):
+    lines = [preamble(setup, title)]
+    lines += hybrid_lines(setup, fit, edges, writes, t_step)
     watched = " ".join(f"v(w_{name})" for name in WATCHED)
     vectors = f"v(xpfd.ref_clk) v(div) v(vp) v(vn) v(vdac) v(hold) {watched} " + " ".join(f"v(dac{i})" for i in range(10))
     lines.append(f".save {vectors}")
-    lines.append(f".tran {max_step} {schedule.stop} 0 {max_step}")
-    return finish(lines, table_control([], "settle.txt", vectors))
+    lines.append(f".tran {max_step} {stop} 0 {max_step}")
+    return finish(lines, table_control([], table, vectors))
+
+
+def settling_deck(setup, fit, preset, delay):
+    edges = stimulus.edge_times(T_REF, SETTLE_STOP, start=delay)
+    writes = preset_writes(preset, registers.control(band=fit["band"]))
+    return hybrid_deck(setup, fit, "settling run: behavioural oscillator and dividers, other blocks transistors",
+                       edges, writes, SETTLE_STOP, "settle.txt")
+
+
+def hybrid_table(setup, name):
+    """Edges, logic state, band, code, control voltage and hold of a hybrid run's table."""
+    names = ["v(xpfd.ref_clk)", "v(div)", "v(vp)", "v(vn)", "v(vdac)", "v(hold)"]
+    names += [f"v(w_{name})" for name in WATCHED] + [f"v(dac{index})" for index in range(10)]
+    table = lm.read_table(setup.folder / name, names)
+    time_axis, half = table["time"], setup.vdd / 2
+    released = lm.crossings(time_axis, table["v(hold)"], half, rising=False)
+    if not len(released):
+        raise lm.MeasureError(f"the logic never released the pump's hold in {name}")
+    return dict(
+        time=time_axis,
+        ref_edges=lm.crossings(time_axis, table["v(xpfd.ref_clk)"], half),
+        div_edges=lm.crossings(time_axis, table["v(div)"], half),
+        state=lm.bus_value(table, [f"v(w_{name})" for name in WATCHED[:3]], half),
+        band=lm.bus_value(table, [f"v(w_{name})" for name in WATCHED[4:]], half),
+        code=lm.bus_value(table, [f"v(dac{index})" for index in range(9, -1, -1)], half),
+        control=table["v(vp)"] - table["v(vn)"],
+        hold=table["v(hold)"],
+        release=float(released[0]),
+        half=half)
+
+
+def check_band(run, fit, stop):
+    """The logic must drive the fitted band from the release of the hold to stop."""
+    time_axis = run["time"]
+    bands = set(run["band"][(time_axis > run["release"]) & (time_axis <= stop)].tolist())
+    if bands != {fit["band"]}:
+        raise lm.MeasureError(f"the logic drove band {sorted(bands)} while the oscillator is fitted in band {fit['band']}")
 
 
 def settling_run(setup, fit, minutes):
-    """The settling run with the steps after it; the lock verdict and the hybrid's step responses."""
+    """From a preset code off frequency and a quarter period of phase error to the lock verdict over
+    the run's last two windows."""
     link_library(setup, setup.logic_short)
-    schedule = Schedule()
     preset = preset_code(fit)
     # divided edges start at whole reference periods (phi0 = 0) and the reference a quarter period
     # after them; the code 512 that the logic holds until the preset, and the preset itself, move
     # them by a few hundred picoseconds at most before the pump is released
-    delay = T_REF / 4
-    text, cpu, wall = run_deck(settling_deck(setup, fit, preset, delay, schedule), setup.folder, "settle", minutes)
-    out = settling_figures(setup, fit, schedule)
-    return out | dict(preset=preset, cpu_s=cpu, wall_s=wall, points=timepoints(text))
+    text, cpu, wall = run_deck(settling_deck(setup, fit, preset, T_REF / 4), setup.folder, "settle", minutes)
+    out = settling_figures(setup, fit)
+    return out | dict(preset=preset, cpu_s=cpu, wall_s=wall, stop=SETTLE_STOP, points=timepoints(text))
 
 
-def settling_figures(setup, fit, schedule):
-    """Lock verdict and step responses from the settling run's table."""
-    names = ["v(xpfd.ref_clk)", "v(div)", "v(vp)", "v(vn)", "v(vdac)", "v(hold)"]
-    names += [f"v(w_{name})" for name in WATCHED] + [f"v(dac{index})" for index in range(10)]
-    table = lm.read_table(setup.folder / "settle.txt", names)
-    time_axis, half = table["time"], setup.vdd / 2
-    ref_edges = lm.crossings(time_axis, table["v(xpfd.ref_clk)"], half)
-    div_edges = lm.crossings(time_axis, table["v(div)"], half)
-    state = lm.bus_value(table, [f"v(w_{name})" for name in WATCHED[:3]], half)
-    band = lm.bus_value(table, [f"v(w_{name})" for name in WATCHED[4:]], half)
-    code = lm.bus_value(table, [f"v(dac{index})" for index in range(9, -1, -1)], half)
-    control = table["v(vp)"] - table["v(vn)"]
-
-    released = lm.crossings(time_axis, table["v(hold)"], half, rising=False)
-    if not len(released):
-        raise lm.MeasureError("the logic never released the pump's hold in the settling run")
-    start_error = lm.start_error(ref_edges, div_edges, released[0])
+def settling_figures(setup, fit):
+    run = hybrid_table(setup, "settle.txt")
+    time_axis = run["time"]
+    start_error = lm.start_error(run["ref_edges"], run["div_edges"], run["release"])
     if abs(start_error) < START_ERROR:
         raise lm.MeasureError(f"the settling run started with {start_error * 1e12:.0f} ps of phase error, "
                               f"under {START_ERROR * 1e12:.0f} ps")
-    at_edges = np.minimum(np.searchsorted(time_axis, ref_edges), time_axis.size - 1)
-    verdict = lm.lock_verdict(ref_edges, div_edges, state[at_edges], time_axis, control, fit["kvp"] / F_OUT * 1e6,
-                              schedule.judged)
-    judged = time_axis <= schedule.judged
-    bands = set(band[judged & (time_axis > released[0])].tolist())
-    if bands != {fit["band"]}:
-        raise lm.MeasureError(f"the logic drove band {sorted(bands)} while the oscillator is fitted in band {fit['band']}")
-    frozen = (time_axis > schedule.landed) & (time_axis < schedule.stop)
-    codes = sorted(set(code[frozen].tolist()))
-    if len(codes) != 1:
-        raise lm.MeasureError(f"the integral freeze did not hold the code through the steps: {codes}")
-    held = lm.crossings(time_axis[frozen], table["v(hold)"][frozen], half)
+    at_edges = np.minimum(np.searchsorted(time_axis, run["ref_edges"]), time_axis.size - 1)
+    verdict = lm.lock_verdict(run["ref_edges"], run["div_edges"], run["state"][at_edges], time_axis, run["control"],
+                              fit["kvp"] / F_OUT * 1e6, SETTLE_END)
+    check_band(run, fit, SETTLE_END)
+    judged = time_axis <= SETTLE_END
+    return dict(verdict=verdict, start_error=start_error, release=run["release"],
+                track=lm.first_tracking(time_axis, run["state"], run["release"]),
+                lock_code=int(run["code"][judged][-1]))
+
+
+# steps run
+
+class Steps:
+    """Times of the steps run: the release of the hold, the phase, full-period and frequency steps
+    one STEP_WINDOW apart, and the end."""
+
+    def __init__(self, writes, window=stimulus.STEP_WINDOW):
+        timed = registers.schedule(writes, T_LOGIC, T_LOGIC)
+        # the logic releases the hold about four logic cycles after the request of its last write
+        self.release = timed[-1][0] + 4 * T_LOGIC
+        self.latest_release = self.release + 4 * T_LOGIC
+        self.phase = self.latest_release + STEPS_PULL_IN + STEPS_BEFORE * T_REF
+        self.full = self.phase + window
+        self.frequency = self.full + window
+        self.stop = self.frequency + window
+
+
+def steps_writes(fit):
+    return preset_writes(fit["code"], registers.control(band=fit["band"], freeze=True))
+
+
+def steps_delay(fit, schedule):
+    """Reference delay that puts its edges near the divided edges at the release of the hold: the
+    code 512 held until then moves the divided phase from its start at whole periods."""
+    drift = -(fitted_frequency(fit, 512) / fitted_frequency(fit, fit["code"]) - 1) * schedule.release
+    return drift % T_REF or T_REF
+
+
+def steps_deck(setup, fit, schedule):
+    edges = stimulus.edge_times(T_REF, schedule.stop, start=steps_delay(fit, schedule),
+                                phase_steps=[(schedule.phase, stimulus.PHASE_STEP), (schedule.full, FULL_STEP)],
+                                frequency_step=(schedule.frequency, stimulus.FREQUENCY_STEP_PPM))
+    return hybrid_deck(setup, fit, "steps run: behavioural oscillator and dividers, other blocks transistors, "
+                       "integral frozen", edges, steps_writes(fit), schedule.stop, "steps.txt")
+
+
+def steps_run(setup, fit, minutes):
+    """The proportional loop alone at the fitted band and code: the phase, full-period and frequency
+    steps that the model is compared on."""
+    link_library(setup, setup.logic_short)
+    schedule = Steps(steps_writes(fit))
+    text, cpu, wall = run_deck(steps_deck(setup, fit, schedule), setup.folder, "steps", minutes)
+    out = steps_figures(setup, fit, schedule)
+    return out | dict(cpu_s=cpu, wall_s=wall, stop=schedule.stop, points=timepoints(text))
+
+
+def steps_figures(setup, fit, schedule):
+    run = hybrid_table(setup, "steps.txt")
+    time_axis = run["time"]
+    if run["release"] > schedule.latest_release:
+        raise lm.MeasureError(f"the logic released the hold at {run['release'] * 1e6:.3f} us, after "
+                              f"{schedule.latest_release * 1e6:.3f} us, which leaves no settled cycles before the steps")
+    check_band(run, fit, schedule.stop)
+    live = time_axis > run["release"] + T_LOGIC
+    codes = sorted(set(run["code"][live].tolist()))
+    if codes != [fit["code"]]:
+        raise lm.MeasureError(f"the integral freeze did not hold the code at {fit['code']}: {codes}")
+    held = lm.crossings(time_axis[live], run["hold"][live], run["half"])
     if len(held):
         raise lm.MeasureError(f"the logic held the pump during the steps at {held[0] * 1e6:.3f} us")
-    steps = {}
-    for kind, at in (("phase", schedule.phase), ("full_period", schedule.full), ("frequency", schedule.frequency)):
-        steps[kind] = dict(ref_edges=ref_edges, div_edges=div_edges, step_time=at)
-    return dict(verdict=verdict, steps=steps, start_error=start_error, release=float(released[0]),
-                frozen_codes=codes, lock_code=int(code[judged][-1]), schedule=vars(schedule))
+    steps = {kind: dict(ref_edges=run["ref_edges"], div_edges=run["div_edges"], step_time=at)
+             for kind, at in (("phase", schedule.phase), ("full_period", schedule.full),
+                              ("frequency", schedule.frequency))}
+    start_error = lm.start_error(run["ref_edges"], run["div_edges"], run["release"])
+    return dict(steps=steps, start_error=start_error, release=run["release"], schedule=vars(schedule))
 
 
 # ten-cycle transistor run
@@ -419,8 +494,6 @@ def loop_main(setup):
         "kvp_mhz_per_v": fit["kvp"] * 1e-6,
         "kdac_mhz_per_v": fit["kdac"] * 1e-6,
         "vn_to_vp_slope_pct": -100 * fit["vn_slope"] / fit["vp_slope"],
-        "dac_carry_min_lsb": fit["carry_min"],
-        "dac_carry_max_lsb": fit["carry_max"],
         "fit_cpu_s": fit["cpu_s"],
         "fit_wall_s": time.monotonic() - started,
     })
@@ -435,12 +508,13 @@ def loop_main(setup):
         steps = model.step_responses(setup, fits)
         return transistor, blocks, steps, time.monotonic() - begun
 
-    # two ngspice processes at most: the settling run beside the transistor run, the block fit and
-    # the model's steps, one after another
-    with ThreadPoolExecutor(2) as pool:
+    # three ngspice processes at most: the settling run and the steps run beside the transistor
+    # runs, the block fit and the model's steps, one after another
+    with ThreadPoolExecutor(3) as pool:
         settle_job = pool.submit(settling_run, setup, fit, SETTLE_MINUTES)
+        steps_job = pool.submit(steps_run, setup, fit, STEPS_MINUTES)
         transistor_job = pool.submit(transistor_side)
-        transistor, blocks, steps, model_wall = transistor_job.result()
+        transistor, blocks, model_steps, model_wall = transistor_job.result()
         free_ppm = (transistor["timing"]["frequency"] / fitted_frequency(fit, fit["code"]) - 1) * 1e6
         print_figures({
             "count_errors": transistor["count_errors"],
@@ -454,13 +528,24 @@ def loop_main(setup):
             "block_fit_cpu_s": blocks["cpu_s"],
             "model_steps_wall_s": model_wall,
         })
+        steps = steps_job.result()
+        agreement = step_comparison(steps["steps"], model_steps)
+        print_figures({
+            "phase_step_error_pct": agreement["phase"],
+            "frequency_step_error_pct": agreement["frequency"],
+            "full_period_step_error_pct": agreement["full_period"],
+            "steps_start_error_ps": steps["start_error"] * 1e12,
+            "steps_cpu_s": steps["cpu_s"],
+            "steps_wall_s": steps["wall_s"],
+            "steps_cpu_min_per_us": steps["cpu_s"] / 60 / (steps["stop"] * 1e6),
+        })
         settle = settle_job.result()
 
     verdict = settle["verdict"]
     (setup.folder / "loop.json").write_text(json.dumps(
-        dict(fit=fit, settle={k: v for k, v in settle.items() if k != "steps"}, transistor=transistor), indent=1,
-        default=float))
-    print_figures({
+        dict(fit=fit, settle=settle, steps={k: v for k, v in steps.items() if k != "steps"}, transistor=transistor),
+        indent=1, default=float))
+    figures = {
         "locked": verdict["locked"],
         "lock_phase_ps": verdict["mean_phase"] * 1e12,
         "lock_error_ppm": verdict["worst_ppm"],
@@ -469,15 +554,16 @@ def loop_main(setup):
         "start_error_ps": settle["start_error"] * 1e12,
         "preset_code": settle["preset"],
         "lock_code": settle["lock_code"],
+        "release_us": settle["release"] * 1e6,
+    }
+    if settle["track"] is None:
+        print("the logic never entered track in the settling run", file=sys.stderr)
+    else:
+        figures["track_us"] = settle["track"] * 1e6
+    print_figures(figures | {
         "settle_cpu_s": settle["cpu_s"],
         "settle_wall_s": settle["wall_s"],
-        "settle_cpu_min_per_us": settle["cpu_s"] / 60 / (settle["schedule"]["stop"] * 1e6),
-    })
-    agreement = step_comparison(settle["steps"], steps)
-    print_figures({
-        "phase_step_error_pct": agreement["phase"],
-        "frequency_step_error_pct": agreement["frequency"],
-        "full_period_step_error_pct": agreement["full_period"],
+        "settle_cpu_min_per_us": settle["cpu_s"] / 60 / (settle["stop"] * 1e6),
         "bench_wall_s": time.monotonic() - started,
     })
     return 0

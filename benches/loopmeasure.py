@@ -66,6 +66,15 @@ def start_error(ref_edges, div_edges, release):
     return phase_errors(later[:1], div_edges)[0]
 
 
+def first_tracking(time, states, after):
+    """Time of the first sample after `after` with the logic tracking (state 3 or 4), or None."""
+    time, states = np.asarray(time, float), np.asarray(states)
+    if time.shape != states.shape or time.size == 0:
+        raise MeasureError(f"{time.size} times against {states.size} states")
+    found = np.flatnonzero((time > after) & np.isin(states, TRACKING_STATES))
+    return float(time[found[0]]) if found.size else None
+
+
 def lock_windows(ref_edges, end, window):
     """Indices of the reference edges of the two consecutive windows of `window` cycles that end
     at the last reference edge before end: [(first, last), (first, last)], earlier window first."""

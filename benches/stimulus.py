@@ -7,7 +7,7 @@ SOURCE_OHMS = 50
 # steps that the model and the hybrid loop are compared on, with the integral path frozen
 PHASE_STEP = 100e-12
 FREQUENCY_STEP_PPM = 200.0
-STEP_WINDOW = 0.5e-6
+STEP_WINDOW = 0.4e-6
 
 
 def edge_times(period, stop, start=0.0, phase_steps=(), frequency_step=None, gaps=()):

@@ -150,6 +150,16 @@ def test_start_error():
         lm.start_error(ref, ref, 20 * PERIOD)
 
 
+def test_first_tracking():
+    time = np.arange(10) * 1e-7
+    states = np.array([0, 2, 3, 2, 2, 4, 4, 3, 3, 3])
+    assert lm.first_tracking(time, states, 0.0) == pytest.approx(2e-7)
+    assert lm.first_tracking(time, states, 3.5e-7) == pytest.approx(5e-7)
+    assert lm.first_tracking(time, np.full(10, 2), 0.0) is None
+    with pytest.raises(lm.MeasureError):
+        lm.first_tracking(time, states[:-1], 0.0)
+
+
 # correction sign
 
 def pumped_run(cycles, lead, gain, stuck=0.0, tau=10e-9):
