@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ngrun  # noqa: E402
+from fit import Setup  # noqa: E402
 from tables import MeasureError, read_table  # noqa: E402
 
 CARRIES = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (127, 128), (131, 132), (255, 256),
@@ -23,18 +23,6 @@ HOLD_STEP = 100e-9
 HOLD_EDGE = 0.2e-9
 SETTLED_LSB = 0.02
 BITS = 10
-
-
-class Setup:
-    def __init__(self):
-        environment = os.environ
-        try:
-            self.folder = Path(environment["SIGNOFF_DIR"])
-            self.header = environment["SIGNOFF_HEADER"]
-            self.netlist = environment["SIGNOFF_NETLIST"]
-            self.vdd = float(environment["SIGNOFF_VDD"])
-        except KeyError as error:
-            raise ngrun.SimulationError(f"the environment lacks {error.args[0]}") from None
 
 
 def load_lines(text):

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import fit  # noqa: E402
 import ngrun  # noqa: E402
 import stimulus  # noqa: E402
 from tables import MeasureError, crossings, read_table  # noqa: E402
@@ -34,16 +35,9 @@ FIT_CYCLES = 20
 FIT_STOP = 7e-9
 
 
-class Setup:
+class Setup(fit.Setup):
     def __init__(self):
-        environment = os.environ
-        try:
-            self.folder = Path(environment["SIGNOFF_DIR"])
-            self.header = environment["SIGNOFF_HEADER"]
-            self.netlist = environment["SIGNOFF_NETLIST"]
-            self.vdd = float(environment["SIGNOFF_VDD"])
-        except (KeyError, ValueError) as error:
-            raise ngrun.SimulationError(f"the signoff environment is incomplete: {error}") from None
+        super().__init__()
         self.cpu = 0.0
 
     def run(self, text, name, minutes=20):

@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ngrun  # noqa: E402
+from fit import Setup  # noqa: E402
 import stimulus  # noqa: E402
 from tables import MeasureError, crossings, read_table  # noqa: E402
 
@@ -39,18 +39,6 @@ SINK_DOWN_AT = 1e-9 + 2 * PUMP_PULSE
 # each segment of v(vp)-v(vn) in the oscillator run and the time its start is left to settle
 OSCILLATOR_SEGMENTS = ((0, 3.7e-9), (3.7e-9, 4.9e-9), (4.9e-9, 6.1e-9))
 OSCILLATOR_SETTLE = (2.8e-9, 0.3e-9, 0.3e-9)
-
-
-class Setup:
-    def __init__(self):
-        environment = os.environ
-        try:
-            self.folder = Path(environment["SIGNOFF_DIR"])
-            self.header = environment["SIGNOFF_HEADER"]
-            self.netlist = environment["SIGNOFF_NETLIST"]
-            self.vdd = float(environment["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise ngrun.SimulationError(f"{missing} is not set: run the bench through signoff") from None
 
 
 def segments():

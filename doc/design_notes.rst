@@ -363,14 +363,42 @@ logic
      - fix
    * - the cosimulation vectors could not carry the register port
      - the library built by vlnggen shifts a 32-bit integer, so a vector holds at most 32 bits
-     - the wrapper carries the straps and leaves the register port idle; Ki is a build parameter
-       there
+     - the preset straps are dropped, so the register port fits in a 21-bit input and a 32-bit
+       output vector, and benches preset the loop through the registers
    * - vlnggen wrote a library named .so
      - it names the output after the first .v file, and the sources are .sv
      - the make rule renames it
    * - a failed vlnggen build exited 0
      - ngspice returns 0 from the script
      - the make rule tests that the library exists
+   * - a running 64-cycle sum swept through balance on its way from one side to the other and
+       declared a false lock during pull-in
+     - one sum over the whole window
+     - balance is judged on each 32-cycle half
+   * - relock took 2.14 to 2.60 us at 9 of 16 return phases in the logic bench
+     - the tracking integrator moved the code one step during pull-in, 0.5 ps of phase against
+       0.2 ps of jitter
+     - the integral path waits out the pull-in after a return from hold: 1.33 to 1.79 us
+   * - after a hold, acquisition stepped Ki down 300 codes from its target and lock took more
+       than 8 us
+     - pull-in decisions counted as the code arriving
+     - after a return, acquisition waits for a decision pair in the direction it was moving
+       before the loss
+   * - the Ki stages took 1.6 to 2.5 us
+     - four reversals a stage
+     - two reversals a stage: 0.9 to 1.5 us
+   * - the search could not judge band 0
+     - band 0 is never a trial of the binary search, and the 2 % check needs a measured count
+     - band 0 gets a window of its own
+   * - a band step moved the code by at most 255 codes while a band is about 640 codes
+     - an 8-bit BAND_STEP register counted single codes
+     - BAND_STEP counts four codes a unit, reset 160 (640 codes)
+   * - acquisition from mid-scale to code 980 took 3.93 us against the plan's 3.4 us (logic
+       bench, nominal loop)
+     - for the first 0.44 us after the pump is released the decisions point the wrong way while
+       the phase pulls in
+     - none; lock from reset stays at 40 to 44 us
+
 
 model
 -----
@@ -411,6 +439,20 @@ model
        sided for about 100 decisions
      - lock and relock runs carry 0.3 ps rms of seeded reference jitter, an estimate standing
        for the sampler's input jitter
+   * - the model bench cost about 20 CPU minutes a run
+     - seven 4.2 ns transients of the loaded transistor oscillator (about 46 ms a 2 ps step) and
+       about 150 model time points a reference cycle set by XSPICE and PWL breakpoints
+     - 2.2 ns transients, frequency from 6 cycles, five operating points of the chosen band and
+       one cheap probe band: about 13 CPU minutes a run, still over the budget
+   * - the model bench stopped at fast in the pump's compliance fit
+     - in the long one-sided pulses vp - vn reached only 0.81 V, and the up current there was
+       still 85 of 206 uA and not monotonic
+     - open: longer one-sided pulses or another compliance law
+   * - relock missed 2 us at tt, slow and tt at 152.34 MHz (one of 16 returns did not lock
+       within 2.4 us)
+     - the pump's small-lead gain of 1.6 to 4.1, and lock fell once while tracking at the reset
+       Ki
+     - open: the pump's gain (R-9) and the margin of the lock rule at Ki 23
 
 
 loop
@@ -460,3 +502,9 @@ loop
        sampler's kit cells, at about 160 time points a reference cycle
      - a 20 ps step bound near the model's edges and a 400 ps largest step (6 %); the steps run
        beside the settling run instead of after it
+   * - each loop bench corner cost about 100 CPU minutes and 95 minutes of wall time
+     - the settling run and the three steps ran one after another in one hybrid run of 3.8 us at
+       about 20 CPU minutes a simulated microsecond
+     - the settling run ends with its two verdict windows (1.95 us) and the steps run beside it
+       from the fitted band and code with the integral path frozen; each step is observed for
+       0.4 us, as the proportional responses settle within about 0.2 us
