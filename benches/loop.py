@@ -269,7 +269,6 @@ def check_band(run, fit, stop):
 def settling_run(setup, fit, minutes):
     """From a preset code off frequency and a quarter period of phase error to the lock verdict over
     the run's last two windows."""
-    link_library(setup, setup.logic_short)
     preset = preset_code(fit)
     # divided edges start at whole reference periods (phi0 = 0) and the reference a quarter period
     # after them; the code 512 that the logic holds until the preset, and the preset itself, move
@@ -335,7 +334,6 @@ def steps_deck(setup, fit, schedule):
 def steps_run(setup, fit, minutes):
     """The proportional loop alone at the fitted band and code: the phase, full-period and frequency
     steps that the model is compared on."""
-    link_library(setup, setup.logic_short)
     schedule = Steps(steps_writes(fit))
     text, cpu, wall = run_deck(steps_deck(setup, fit, schedule), setup.folder, "steps", minutes)
     out = steps_figures(setup, fit, schedule)
@@ -510,6 +508,8 @@ def loop_main(setup):
 
     # three ngspice processes at most: the settling run and the steps run beside the transistor
     # runs, the block fit and the model's steps, one after another
+    # both hybrid runs load the same library, so it is linked once before they start
+    link_library(setup, setup.logic_short)
     with ThreadPoolExecutor(3) as pool:
         settle_job = pool.submit(settling_run, setup, fit, SETTLE_MINUTES)
         steps_job = pool.submit(steps_run, setup, fit, STEPS_MINUTES)
