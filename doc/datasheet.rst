@@ -183,53 +183,50 @@ bench uses both.
 Results
 -------
 
-Figures of the loop bench come from the CI run of signoff run signoff/pacholt.toml in a fresh
-clone on 2026-12-20, which repeated the hand runs of benches/loop.py at each corner. "Schematic" means the hand-written netlists with
-estimated wire loads; nothing is extracted yet. The settling runs are noiseless, so their phase
-wander is deterministic and is not random jitter. No jitter estimate exists yet.
+"Schematic" means the hand-written netlists with estimated wire loads; nothing is extracted yet.
+"Model" means the behavioural loop fitted to the schematic at that corner. Each figure names its
+run. No jitter estimate exists yet, and no figure here is random jitter.
 
 ::
 
-   | figure | tt | slow | fast | run | from |
-   |---|---|---|---|---|---|
-   | loop.locked | 1 | 1 | 1 | loop bench, settling run | model oscillator and dividers, other blocks schematic |
-   | phase wander over the last 64 cycles (ps) | 3.0 | 16.6 | 1.3 | settling run | as above |
-   | mean divided period against the reference (ppm) | 10.4 | 49.0 | 2.3 | settling run | as above |
-   | mean phase error at lock, t_div - t_ref (ps) | -17.1 | -26.7 | -9.0 | settling run; own row lock_phase_offset, unmet | as above |
-   | loop.count_errors (of 10 cycles) | 0 | 0 | 0 | ten cycles on transistors | schematic |
-   | loop.sign_errors (of 10 cycles) | 0 | 0 | 0 | ten cycles on transistors | schematic |
-   | loop.power_mw, analog blocks | 15.3 | 14.6 | 16.4 | ten cycles on transistors | schematic |
-   | band and code for 5.0 GHz | 19, 395 | 25, 803 | 12, 322 | fit | schematic |
-   | Kvp on v(vp)-v(vn) (MHz/V) | 208 | 156 | 254 | fit | schematic |
-   | vp and vn slopes (MHz/V) | 196, -220 | 132, -180 | 269, -239 | fit | schematic |
-   | Kdac (MHz/V) | 44.7 | 43.1 | 43.8 | fit | schematic |
-   | DAC carry steps (LSB) | 0.963 to 1.044 | 0.888 to 1.134 | 0.980 to 1.033 | fit | schematic |
-
-   Power excludes the logic, which runs in cosimulation. The transistor run holds the output buffer
-   enabled into 80 fF a side.
-
-   Figures of the block testbenches (schematic, hand runs outside sign-off) that no sign-off row
-   holds yet:
-
-   | figure | tt | slow | fast | testbench |
-   |---|---|---|---|---|
-   | pump source and sink current (uA) | 212.9, 216.5 | 181.9, 185.0 | 250.4, 254.7 | benches/chargepump_tb.sp |
-   | sink excess (%) | 1.69 | 1.68 | 1.71 | benches/chargepump_tb.sp |
-   | bank coverage of the bands run (GHz) | 4.630 to 5.373 | 4.810 to 5.212 | 4.804 to 5.160 | benches/oscillator_tb.sp |
-   | smallest DAC step in the covering bands (kHz) | 27.0 | 24.6 (misses 25) | 24.0 (misses 25) | benches/oscillator_tb.sp |
-   | smallest band overlap (%) | 35.4 | 26.2 | 40.2 | benches/oscillator_tb.sp |
-   | largest device voltage (V) | 1.464 | 1.353 | 1.503 (misses 1.5) | benches/oscillator_tb.sp |
-   | output duty (%) | 50.42 | 49.62 | 50.45 | benches/gate_tb.sp |
-   | output duty, 20 mismatch samples (%) | 48.63 to 51.54 | | | benches/gate_tb.sp |
-   | narrowest pulse while the gate switches (% of a period) | 28.8 (misses 40) | | | benches/gate_tb.sp |
-   | first TSPC toggle rate (GHz) | 6.0 or more | 4.4 | 6.0 or more | benches/dividers_tb.sp |
-
+   | row or figure | limit | tt | slow | fast | run | from |
+   |---|---|---|---|---|---|---|
+   | cover_low (GHz) | at most 4.875 | 4.656 | 4.517 | 4.792 | tuning sweep, band sweeps (make tuning, outside CI) | schematic |
+   | cover_high (GHz) | at least 5.125 | 5.402 | 5.274 | 5.511 | as above | schematic |
+   | band_overlap (%) | at least 20 | 41.8 | 32.1 | 48.4 | as above | schematic |
+   | dac_step_min, dac_step_max (kHz) | 25 to 50 | 27.5, 66.7 | not run | not run | tuning sweep, earlier version at tt | schematic |
+   | oscillator start-up loop gain, least of 32 bands | at least 2 (own) | 2.81 | 2.16 | 3.29 | tuning sweep | schematic |
+   | largest device voltage, settled (V) | at most 1.5 (own) | 1.400 | 1.339 | 1.461 | tuning sweep | schematic |
+   | bandwidth (MHz) | 2 to 4 | 2.44 | 2.69 | no figure | model bench, `signoff sim` | model |
+   | peaking (dB) | at most 1.5 | 0.00 | 1.14 | no figure | model bench | model |
+   | lock time from reset (us) | at most 50 | 40.4 | 39.0 | no figure | model bench | model |
+   | lock time at 152.34 MHz (us) | at most 50 | 41.3 | not run | no figure | model bench | model |
+   | relock time (us) | at most 2 | over 2.4 at 1 of 16 returns | over 2.4 at 1 of 16 | no figure | model bench | model |
+   | reference spur (dBc) | at most -42 | -64.7 | -64.9 | -64.1 | spur bench, `signoff sim` | schematic |
+   | reference spur, 10 samples, worst (dBc) | at most -42 | -57.0 | | | spur bench | schematic |
+   | sink excess, least (%) | at least 0 | -2.84 | -3.79 | -3.10 | spur bench (10 samples: -3.32) | schematic |
+   | pump charge against Icp times lead at 5, 10, 30, 50 ps | 0.8 to 1.2 (own) | 5.5, 4.5, 2.6, 1.9 | 5.8, 4.4, 2.8, 2.1 | 5.0, 4.2, 2.4, 1.7 | spur bench | schematic |
+   | pfd reset pulse (ps) | at most 150 (own) | 103 | 139 | 75 | spur bench | schematic |
+   | pump offset against the sampler's zero (ps) | -6 to 6 (own) | 1.35 | 1.92 | 1.64 | spur bench | schematic |
+   | holdover, 100 ns to 2 us at 125 °C (ppm) | at most 300 | 35.2 | 68.6 | 412.4 | holdover bench, `signoff sim` | schematic |
+   | static correction released by hold (ppm) | | -17.0 | +48.8 | +378.9 | holdover bench | schematic |
+   | DAC excursion while the code toggles (LSB) | at most 1 (own) | 0.85 | 1.05 | 0.72 | dac bench, `signoff sim` | schematic |
+   | DAC span (V) | 0.32 to 0.38, 1.02 to 1.18 (own) | 0.347 to 1.094 | 0.329 to 1.040 | 0.364 to 1.148 | dac bench | schematic |
+   | DAC carry steps (LSB) | 0.5 to 1.5 (own) | 0.94 to 1.07 | 0.58 to 1.22 | 0.99 to 1.22 | dac bench | schematic |
+   | DAC pole (MHz) | at least 10 (own) | 12.8 | 10.2 | 16.0 | dac bench | schematic |
+   | logic bench failures, cases | 0, at least 5 | 0, 17 | | | logic bench | RTL |
+   | logic outputs unknown after reset | 0 | 0 | | | Icarus reset test | RTL |
+   | loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 (earlier bench) | 0, 0 (earlier bench) | loop bench, ten-cycle transistor run, `signoff sim` at tt | schematic |
+   | loop.power_mw, all analog blocks | at most 36 | 15.87 | | | loop bench, ten-cycle run | schematic |
+   | varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.5 | 123.9 | 127.2 | loop bench, fit | schematic |
+   | loop.locked | 1 | no figure from the final bench yet | | | loop bench, settling run | model oscillator and dividers, other blocks schematic |
+   | phase and frequency step agreement (%) | at most 20 | 16.9, 20.05 (earlier single run) | not run | not run | loop bench against the model bench | hybrid against model |
 
 Power by block
 --------------
 
 Supply current of each block from its own testbench (schematic, tt), in mW at 1.2 V. The
-transistor loop run gives 15.3 mW for all analog blocks together at tt.
+loop bench's ten-cycle transistor run gives 15.87 mW for all analog blocks together at tt.
 
 .. list-table::
    :header-rows: 1
@@ -239,17 +236,17 @@ transistor loop run gives 15.3 mW for all analog blocks together at tt.
      - mW
      - testbench
    * - oscillator
-     - 3.15
-     - benches/oscillator_tb.sp
+     - 3.2 to 3.8 settled
+     - tuning sweep (make tuning)
    * - cml_div2, cml2cmos, five tspc
      - 2.1
      - benches/dividers_tb.sp (0.2 V tank)
    * - chargepump, propfilter
-     - 0.8
-     - benches/chargepump_tb.sp
+     - 0.99
+     - spur bench (pump 571 uA) and holdover bench (filter about 250 uA)
    * - dac, bias
-     - 0.71
-     - benches/dac_tb.sp, benches/bias_tb.sp
+     - 0.79
+     - dac bench
    * - outbuf
      - 8.6
      - benches/gate_tb.sp
@@ -261,5 +258,5 @@ Both varactor pairs are sg13_lv_nmos devices with source and drain tied and rfmo
 accumulation-mode varicap (sg13_hv_svaricap) stops a transient above 50 C, so it is not used.
 
 The reference's own phase noise is not part of the IP and is left out of every jitter estimate.
-No jitter figure is given in this cut, because the jitter bench is not built yet. Area is not
+No jitter figure is given yet, because the jitter bench is not built yet. Area is not
 reported yet, because no block is drawn.

@@ -7,13 +7,13 @@ PFD drives a differential charge pump whose sources and sinks stay on while only
 paths are steered, with a diode-connected device in each path that keeps the filter from
 discharging into the sinks in hold, and two sink-control loops that hold each sink slightly above
 its source. The integral path is digital: a bang-bang sampler feeds an accumulator in the logic,
-whose 10-bit code drives an R-2R DAC and a second varactor pair. A 5-bit bank sets the band of a
-cross-coupled LC oscillator.
+whose 10-bit code drives a segmented R-2R DAC and a second varactor pair. A 5-bit bank sets the
+band of a cross-coupled LC oscillator, chosen by a binary search after reset.
 
 ```
 ref_in ─► pfd ──up/dn──────────► chargepump ─► propfilter ──vp,vn──► varactors A ┐
-           │  └─ref_missing──────────▲──┐  ▲ hold                                 │
-           ▼                             ▼  │                                      ▼
+           │  └─pump_hold────────────▲  ▲ hold                                    │
+           │  └─ref_missing (div falling)─┐                                       ▼
         sampler ──bb pair, ref_tick──► logic ──band[4:0]───────────────────► oscillator ─► outbuf ─► clk_out
            ▲                           (78.125 MHz) ──dac[9:0]──► dac ──vdac──► varactors B ┘    ▲ out_en
            └──── div 156.25 MHz ◄── tspc ×4 ◄── cml2cmos ◄── cml_div2 ◄──────────────────┘
@@ -21,68 +21,62 @@ ref_in ─► pfd ──up/dn──────────► chargepump ─►
 bias: constant-gm currents, references and bias_ok to every analog block
 ```
 
-This is a first cut: every analog block exists as transistors and the loop locks at the typical
-corner, while most rows of the specification still wait for their benches. Every row that is not
-met, and every part not yet built, stands in [signoff/pending](signoff/pending).
+Every analog block is a hand-written transistor netlist, and the logic calibrates the loop itself.
+Rows of the specification that are not met yet, and parts that are not built yet, stand in
+[signoff/pending](signoff/pending) with their reasons; the sign-off therefore ends in
+`SIGNOFF OPEN`.
 
 ## Results
 
-Figures of the loop bench come from the CI run of `signoff run signoff/pacholt.toml` in a fresh
-clone on 2026-12-20, which repeated the hand runs of benches/loop.py at each corner. "Schematic" means the hand-written netlists with
-estimated wire loads; nothing is extracted yet. The settling runs are noiseless, so their phase
-wander is deterministic and is not random jitter. No jitter estimate exists yet.
+"Schematic" means the hand-written netlists with junction areas and estimated wire loads; nothing
+is extracted yet. "Model" means the behavioural loop fitted to the schematic at that corner. Each
+figure names the run that made it. Runs named `signoff sim` were made on the committed netlists on
+2026-12-20 and 2026-12-21, one bench at a time, while other benches shared the machine. No jitter
+estimate exists yet, and no figure here is random jitter.
 
-| figure | tt | slow | fast | run | from |
-|---|---|---|---|---|---|
-| loop.locked | 1 | 1 | 1 | loop bench, settling run | model oscillator and dividers, other blocks schematic |
-| phase wander over the last 64 cycles (ps) | 3.0 | 16.6 | 1.3 | settling run | as above |
-| mean divided period against the reference (ppm) | 10.4 | 49.0 | 2.3 | settling run | as above |
-| mean phase error at lock, t_div - t_ref (ps) | -17.1 | -26.7 | -9.0 | settling run; own row lock_phase_offset, unmet | as above |
-| loop.count_errors (of 10 cycles) | 0 | 0 | 0 | ten cycles on transistors | schematic |
-| loop.sign_errors (of 10 cycles) | 0 | 0 | 0 | ten cycles on transistors | schematic |
-| loop.power_mw, analog blocks | 15.3 | 14.6 | 16.4 | ten cycles on transistors | schematic |
-| band and code for 5.0 GHz | 19, 395 | 25, 803 | 12, 322 | fit | schematic |
-| Kvp on v(vp)-v(vn) (MHz/V) | 208 | 156 | 254 | fit | schematic |
-| vp and vn slopes (MHz/V) | 196, -220 | 132, -180 | 269, -239 | fit | schematic |
-| Kdac (MHz/V) | 44.7 | 43.1 | 43.8 | fit | schematic |
-| DAC carry steps (LSB) | 0.963 to 1.044 | 0.888 to 1.134 | 0.980 to 1.033 | fit | schematic |
-
-Power excludes the logic, which runs in cosimulation. The transistor run holds the output buffer
-enabled into 80 fF a side.
-
-Figures of the block testbenches (schematic, hand runs outside sign-off) that no sign-off row
-holds yet:
-
-| figure | tt | slow | fast | testbench |
-|---|---|---|---|---|
-| pump source and sink current (uA) | 212.9, 216.5 | 181.9, 185.0 | 250.4, 254.7 | benches/chargepump_tb.sp |
-| sink excess (%) | 1.69 | 1.68 | 1.71 | benches/chargepump_tb.sp |
-| bank coverage of the bands run (GHz) | 4.630 to 5.373 | 4.810 to 5.212 | 4.804 to 5.160 | benches/oscillator_tb.sp |
-| smallest DAC step in the covering bands (kHz) | 27.0 | 24.6 (misses 25) | 24.0 (misses 25) | benches/oscillator_tb.sp |
-| smallest band overlap (%) | 35.4 | 26.2 | 40.2 | benches/oscillator_tb.sp |
-| largest device voltage (V) | 1.464 | 1.353 | 1.503 (misses 1.5) | benches/oscillator_tb.sp |
-| output duty (%) | 50.42 | 49.62 | 50.45 | benches/gate_tb.sp |
-| output duty, 20 mismatch samples (%) | 48.63 to 51.54 | | | benches/gate_tb.sp |
-| narrowest pulse while the gate switches (% of a period) | 28.8 (misses 40) | | | benches/gate_tb.sp |
-| first TSPC toggle rate (GHz) | 6.0 or more | 4.4 | 6.0 or more | benches/dividers_tb.sp |
-
-![Settling run at tt](doc/lock_transient_tt.png)
-
-The plot shows t_div - t_ref of each reference cycle, v(vp)-v(vn) and vdac in the settling run at tt
-(model oscillator and dividers, every other block schematic). tools/plots.py makes it and
-doc/tuning_tt.png (the oscillator testbench's bands at the DAC's two ends, schematic, tt) from the
-runs' tables.
+| row or figure | limit | tt | slow | fast | run | from |
+|---|---|---|---|---|---|---|
+| cover_low (GHz) | at most 4.875 | 4.656 | 4.517 | 4.792 | tuning sweep, band sweeps (make tuning, outside CI) | schematic |
+| cover_high (GHz) | at least 5.125 | 5.402 | 5.274 | 5.511 | as above | schematic |
+| band_overlap (%) | at least 20 | 41.8 | 32.1 | 48.4 | as above | schematic |
+| dac_step_min, dac_step_max (kHz) | 25 to 50 | 27.5, 66.7 | not run | not run | tuning sweep, earlier version at tt | schematic |
+| oscillator start-up loop gain, least of 32 bands | at least 2 (own) | 2.81 | 2.16 | 3.29 | tuning sweep | schematic |
+| largest device voltage, settled (V) | at most 1.5 (own) | 1.400 | 1.339 | 1.461 | tuning sweep | schematic |
+| bandwidth (MHz) | 2 to 4 | 2.44 | 2.69 | no figure | model bench, `signoff sim` | model |
+| peaking (dB) | at most 1.5 | 0.00 | 1.14 | no figure | model bench | model |
+| lock time from reset (us) | at most 50 | 40.4 | 39.0 | no figure | model bench | model |
+| lock time at 152.34 MHz (us) | at most 50 | 41.3 | not run | no figure | model bench | model |
+| relock time (us) | at most 2 | over 2.4 at 1 of 16 returns | over 2.4 at 1 of 16 | no figure | model bench | model |
+| reference spur (dBc) | at most -42 | -64.7 | -64.9 | -64.1 | spur bench, `signoff sim` | schematic |
+| reference spur, 10 samples, worst (dBc) | at most -42 | -57.0 | | | spur bench | schematic |
+| sink excess, least (%) | at least 0 | -2.84 | -3.79 | -3.10 | spur bench (10 samples: -3.32) | schematic |
+| pump charge against Icp times lead at 5, 10, 30, 50 ps | 0.8 to 1.2 (own) | 5.5, 4.5, 2.6, 1.9 | 5.8, 4.4, 2.8, 2.1 | 5.0, 4.2, 2.4, 1.7 | spur bench | schematic |
+| pfd reset pulse (ps) | at most 150 (own) | 103 | 139 | 75 | spur bench | schematic |
+| pump offset against the sampler's zero (ps) | -6 to 6 (own) | 1.35 | 1.92 | 1.64 | spur bench | schematic |
+| holdover, 100 ns to 2 us at 125 °C (ppm) | at most 300 | 35.2 | 68.6 | 412.4 | holdover bench, `signoff sim` | schematic |
+| static correction released by hold (ppm) | | -17.0 | +48.8 | +378.9 | holdover bench | schematic |
+| DAC excursion while the code toggles (LSB) | at most 1 (own) | 0.85 | 1.05 | 0.72 | dac bench, `signoff sim` | schematic |
+| DAC span (V) | 0.32 to 0.38, 1.02 to 1.18 (own) | 0.347 to 1.094 | 0.329 to 1.040 | 0.364 to 1.148 | dac bench | schematic |
+| DAC carry steps (LSB) | 0.5 to 1.5 (own) | 0.94 to 1.07 | 0.58 to 1.22 | 0.99 to 1.22 | dac bench | schematic |
+| DAC pole (MHz) | at least 10 (own) | 12.8 | 10.2 | 16.0 | dac bench | schematic |
+| logic bench failures, cases | 0, at least 5 | 0, 17 | | | logic bench | RTL |
+| logic outputs unknown after reset | 0 | 0 | | | Icarus reset test | RTL |
+| loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 (earlier bench) | 0, 0 (earlier bench) | loop bench, ten-cycle transistor run, `signoff sim` at tt | schematic |
+| loop.power_mw, all analog blocks | at most 36 | 15.87 | | | loop bench, ten-cycle run | schematic |
+| varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.5 | 123.9 | 127.2 | loop bench, fit | schematic |
+| loop.locked | 1 | no figure from the final bench yet | | | loop bench, settling run | model oscillator and dividers, other blocks schematic |
+| phase and frequency step agreement (%) | at most 20 | 16.9, 20.05 (earlier single run) | not run | not run | loop bench against the model bench | hybrid against model |
 
 ## Blocks
 
 | cell | file | function |
 |---|---|---|
 | bias | circuits/bias.spice | constant-gm core with start-up, five 50 uA outputs, bias_ok, vcm, vref_lo and vref_hi |
-| pfd | circuits/pfd.spice | reference receiver, two kit flip-flops with a delayed reset, ref_missing counter |
-| chargepump | circuits/chargepump.spice | differential steering pump with diodes and sink-control loops, Icp 210 uA |
-| propfilter | circuits/propfilter.spice | 5.6 kohm and 1.8 pF a side, common-mode feedback to vcm |
-| oscillator | circuits/oscillator.spice | NMOS cross-coupled LC oscillator, 5-bit bank, varactor pairs A and B |
-| dac | circuits/dac.spice | 10-bit R-2R of rppd with buffered references and an RC filter |
+| pfd | circuits/pfd.spice | reference receiver, two kit flip-flops with a delayed reset, missing-reference counter with a raw flag for the pump and a copy retimed on the falling edge of div for the logic |
+| chargepump | circuits/chargepump.spice | differential steering pump with diodes, sink-control loops that hold each dummy at its sink's filter node, Icp 216 uA at tt |
+| propfilter | circuits/propfilter.spice | 5.76 kohm from vp and vn to a midpoint driven to vcm, 1.8 pF on vp (vn's capacitance is the oscillator's vn network) |
+| oscillator | circuits/oscillator.spice | NMOS cross-coupled LC oscillator with amplitude control, 5-bit bank, varactor pairs A and B |
+| dac | circuits/dac.spice | 10-bit segmented ladder (15 unary legs and a six-bit R-2R) of rppd with buffered, damped references, 2.5 kohm output and 3.9 pF |
 | cml_div2 | circuits/cml_div2.spice | CML master-slave divide-by-2 from the tank |
 | cml2cmos | circuits/cml2cmos.spice | CML to rail-to-rail converter |
 | tspc | circuits/tspc.spice | TSPC divide-by-2, five in a row (div and clk_logic) |
@@ -92,68 +86,61 @@ runs' tables.
 Both varactor pairs are sg13_lv_nmos devices with source and drain tied and rfmode=1, because the
 kit's accumulation-mode varicap (sg13_hv_svaricap) stops a transient above 50 °C.
 
-The logic is SystemVerilog under rtl/. In this cut it holds the integrator, a sequencer that loads
-a preset band and code, reference-loss handling, the output-enable synchroniser and a register
-block. The band search and lock detection are not built yet.
+The logic is SystemVerilog under rtl/: sequencer, band_search, integrator, lock_detect, refloss,
+regs and synchronisers, with pacholt_cosim as its cosimulation wrapper. Its registers and states
+are in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Use
 
 The tools on the path are ngspice 45, OpenVAF, Verilator, Icarus Verilog and `signoff`, the
 project's sign-off command. `signoff` is a tool this project needs but does not contain. Only a
-run whose last line reads `SIGNOFF PASS` is signed off; this cut ends in `SIGNOFF OPEN`, because
-the rows in signoff/pending are still open.
+run whose last line reads `SIGNOFF PASS` is signed off.
 
 | command | what it does |
 |---|---|
-| `make test` | builds the Verilog-A model and the logic's cosimulation library, runs the Icarus reset test and the Python tests |
-| `make loop` | runs the loop bench at the typical corner (`signoff sim signoff/pacholt.toml loop --corner tt`) |
+| `make test` | builds the Verilog-A models and the logic's cosimulation libraries, runs the Icarus reset test and the Python tests |
 | `make signoff` | runs `signoff run signoff/pacholt.toml`, every row at every corner |
-| `bash .ci/run` | what CI runs: installs, builds, tests, prints the pending list and runs `signoff run` |
+| `make loop CORNER=tt` | runs the loop bench at one corner |
+| `make tuning CORNER=tt` | runs the tuning sweep at one corner (sweeps/pacholt_sweeps.toml), outside CI |
+| `bash .ci/run` | what CI runs: installs, builds, tests, prints the pending list and runs `signoff run` on every configuration in signoff/ |
 
-## The loop bench
+## Benches
 
-The loop bench (benches/loop.py, bench loop of signoff/pacholt.toml) runs at each corner in four
-steps, all in ngspice with one thread, and prints its figures as `loop.NAME`.
+| bench | what it runs | rows |
+|---|---|---|
+| loop | fit of the transistor oscillator loaded as in the loop, then side by side: the settling run (model oscillator and dividers, every other block schematic, logic through d_cosim) preset through the registers at least 100 ppm and 200 ps off, judged over its last two 64-cycle windows; the steps run (same hybrid, integral path frozen through the registers) with a 100 ps phase step, a full-period step and a 200 ppm frequency step, compared with the model; ten reference cycles on transistors whose reference alternates lead and lag | lock, count, sign, power, agreement, lock offset, varactor A sense |
+| model | block fits (oscillator, pfd, sampler, pump, filter, DAC) and the behavioural loop: lock from reset with the band search, relock after 16 reference losses at 16 return phases, bandwidth and peaking from eight 1 ps tones | lock and relock time, bandwidth, peaking |
+| dac | transistor DAC with the bias block and varactor B's network as load: static levels of the carries, the code toggled every 12.8 ns across 511/512, 395/396 and 383/384, a 448 to 576 step | own rows: excursion, carries, span, pole |
+| spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp, the pfd's timing, and 15 reference cycles of pfd, pump and filter in lock | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain and offset |
+| holdover | pfd, sampler, pump, filter and DAC with the bias block at 125 °C: a search for the sampler's zero, lock there, then the reference stops; the oscillator's gains from the loaded transistor oscillator | holdover, own rows of the lock it starts from |
+| logic | Icarus reset test and a self-checking bench closed around a nominal loop model (17 cases) | logic |
+| tuning (make target) | oscillator, dac, bias, filter, divider and enabled buffer: 32 bands at codes 0 and 1023, slopes in the covering bands, start-up gain, amplitude and device voltage | cover, overlap, DAC step, own rows of start-up and stress |
 
-1. Fit. The transistor DAC with the bias block gives vdac at five codes and at twelve carries. The
-   transistor oscillator, loaded by the transistor divider and output buffer, is measured at
-   mid-code in up to five bands to find the band nearest 5.0 GHz, then at two more codes, with
-   v(vp)-v(vn) at +-80 mV and with the common mode raised 50 mV. This gives the band and code for
-   5.0 GHz and the gains of the behavioural oscillator (f0, kdac, kdac2, kvp, kcm).
-2. Settling run. Bias, PFD, charge pump, filter, DAC and sampler are transistors, the oscillator
-   and dividers are the phase-domain Verilog-A model (model/vco_phase.va) with the fitted gains,
-   and the logic runs through d_cosim (Verilator). The reference starts 200 ps ahead of the divided
-   clock. While the logic waits for bias with its code at 0, the divided clock falls further
-   behind, so the phase error is about 0.7 ns at tt when the logic loads the fitted band and code
-   and releases the pump's hold at about 0.1 us.
-   The run lasts 0.9 us. The loop is taken as locked (`loop.locked` = 1) when, over the last 64
-   reference cycles, no phase error lies more than 50 ps from their mean and the mean divided
-   period lies within 50 ppm of the reference period.
-3. Timed transistor run. Every analog block is transistors for 20 ns. Its CPU time gives
-   `loop.transistor_cpu_min_per_us`, and its divided edges place the reference of the next run.
-4. Ten cycles on transistors. The same deck starts again with the reference 150 ps ahead of the
-   divided edges, and the bench releases the pump's hold 1 ns before a reference edge. The logic
-   is not in this run, because its bias wait alone would take most of it, so the band and code
-   are static levels behind kit buffers. Over the ten reference cycles after the release,
-   `loop.count_errors` counts cycles whose oscillator count is not 32, `loop.sign_errors` counts
-   cycles whose correction has the wrong sign (the correction is the mean of v(vp)-v(vn) over the
-   cycle less its held value, and a reference that leads needs it positive), and
-   `loop.power_mw` is the supply power of all analog blocks.
+The model contains the phase-domain oscillator and dividers (model/vco_band.va, OpenVAF), whose
+frequency is f = 1/sqrt(1/f0² + s·(band − band_fit)) + kdac·Δvdac + kdac2·Δvdac² + kvp·(vp − vn) +
+kcm·Δvcm, with the excess phase integrated and divided by 32 and 64 for div and clk_logic; the pump
+(model/pump.va) as switched currents with a logistic compliance and a small-lead gain fitted at the
+corner; the pfd and sampler as XSPICE flops with delays from their fits; the filter and DAC as the
+schematic's R and C; and the logic through d_cosim, built by Verilator as the product is. Lock,
+relock and bandwidth runs carry 0.3 ps rms of seeded Gaussian jitter on every reference edge, an
+estimate that stands for the sampler's input jitter until the jitter budget gives one.
 
-The logic in the settling run is built with a bias wait of 2 cycles instead of 64
-(build/logic/pacholt_cosim_short_wait.so), which saves 0.8 us of simulated time and changes nothing
-else. The band search is not in this cut. The reference is a pulse source with 50 ps edges behind
-50 ohm, and every logic output that drives a block passes through a kit buffer.
+## CPU time
 
-CPU time in the CI run of 2026-12-20, one thread for each ngspice run, with the three corners of the
-loop bench running side by side:
+CPU time of one run of each bench, one thread for each ngspice run, measured on an 8-core machine
+while other simulations shared it (load 8 to 11), which moves these figures by up to 30 %:
 
-| step | tt | slow | fast |
+| bench | runs in CI | CPU a run | source |
 |---|---|---|---|
-| settling run, 0.9 us (s) | 802 | 772 | 772 |
-| whole transistor loop, minutes a simulated microsecond (20 ns timed run) | 160 | 155 | 169 |
+| loop | 3 (tt, slow, fast) | about 145 minutes under load at tt (fit 6, settling run about 50, steps run about 50, transistor runs 33, block fit and model steps 4) | `signoff sim` of each corner, three ngspice runs side by side inside the bench |
+| model | 9 (3 corners, 3 reference frequencies) | about 13 to 14 minutes (tt, slow); about 4 minutes at fast, where it stops in the pump fit | `signoff sim` |
+| spur | 13 (3 corners, 10 samples at tt) | 165 to 200 s | `signoff sim` |
+| holdover | 3 (at 125 °C) | 724 to 797 s | `signoff sim` |
+| dac | 3 | 65 to 89 s | `signoff sim` |
+| logic | 1 | about 5 s | `signoff sim` |
+| tuning (make target, not in CI) | | about 45 minutes | band sweeps through `signoff sim` |
 
-At about 160 minutes a simulated microsecond, settling the whole transistor loop (several
-microseconds) would far exceed 30 minutes a corner, so the bench uses the two runs the
-specification allows. The whole `.ci/run` took 2042 s (34 minutes) in a fresh clone with an empty
-HOME on the same day.
+Summed, the CI run takes about 600 CPU minutes, over its budget of 200 (pending row ci-cpu),
+so it needs the 8 cores to finish within CI's 120 minutes, and a 2-core machine would not finish.
+The bench time-outs (`minutes` in signoff/pacholt.toml) are at least twice the wall time measured
+under that load.
