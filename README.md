@@ -132,7 +132,7 @@ while other simulations shared it (load 8 to 11), which moves these figures by u
 
 | bench | runs in CI | CPU a run | source |
 |---|---|---|---|
-| loop | 3 (tt, slow, fast) | about 145 minutes under load at tt (fit 6, settling run about 50, steps run about 50, transistor runs 33, block fit and model steps 4) | `signoff sim` of each corner, three ngspice runs side by side inside the bench |
+| loop | 3 (tt, slow, fast) | over 160 minutes under load at tt (fit 6, settling run and steps run over 60 each and not ended when measured, transistor runs 33, block fit and model steps 4) | `signoff sim` of each corner, three ngspice runs side by side inside the bench |
 | model | 9 (3 corners, 3 reference frequencies) | about 13 to 14 minutes (tt, slow); about 4 minutes at fast, where it stops in the pump fit | `signoff sim` |
 | spur | 13 (3 corners, 10 samples at tt) | 165 to 200 s | `signoff sim` |
 | holdover | 3 (at 125 °C) | 724 to 797 s | `signoff sim` |
