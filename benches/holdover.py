@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit  # noqa: E402
 import ngrun  # noqa: E402
 import stimulus  # noqa: E402
-from tables import MeasureError, crossings, read_table  # noqa: E402
+from tables import MeasureError, average, crossings, read_table  # noqa: E402
 
 F_REF = stimulus.F_REF
 T_REF = 1 / F_REF
@@ -47,16 +47,6 @@ class Setup(fit.Setup):
 
 
 # measurements
-
-def average(time, value, start, stop):
-    """Time average of a sampled waveform from start to stop (trapezoidal)."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if not (time[0] <= start < stop <= time[-1]):
-        raise MeasureError(f"window {start:g} to {stop:g} lies outside the run")
-    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    samples = np.interp(grid, time, value)
-    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))
-
 
 def sampler_zero(leads, decisions):
     """Lead at which the decisions change from dn first (0) to up first (1).

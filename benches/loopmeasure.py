@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from tables import MeasureError, crossings, read_table  # noqa: F401
+from tables import MeasureError, average, crossings, read_table  # noqa: F401
 
 TRACKING_STATES = (3, 4)
 LOCK_WINDOW = 64
@@ -185,13 +185,3 @@ def largest_difference(ours, theirs, step):
     if step == 0:
         raise MeasureError("a step of zero")
     return float(np.max(np.abs(ours - theirs)) / abs(step) * 100)
-
-
-def average(time, value, start, stop):
-    """Time average of a sampled waveform from start to stop (trapezoidal)."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if not (time[0] <= start < stop <= time[-1]):
-        raise MeasureError(f"window {start:g} to {stop:g} lies outside the run")
-    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    samples = np.interp(grid, time, value)
-    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))

@@ -71,3 +71,13 @@ def edges(time, value, low, high, rising=True):
                 found.append(last_middle)
             state = "high"
     return np.array(found)
+
+
+def average(time, value, start, stop):
+    """Time average of a sampled waveform from start to stop (trapezoidal)."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the run")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))
