@@ -88,9 +88,13 @@ def preamble(setup, title):
     return f"""{title}
 .include {setup.header}
 .include {setup.netlist}
-.option method=trap
+.option method=trap klu
 vdd vdd 0 {setup.vdd}
-vlevels vdd_levels 0 {setup.vdd}
+* the ten-cycle run at slow stopped with a time step too small in this supply's branch while it was a
+* bare source under the sparse solver, so it has wiring and decoupling and the runs use klu
+vlevels levels_source 0 {setup.vdd}
+rlevels levels_source vdd_levels 1
+clevels vdd_levels 0 10p
 """
 
 
