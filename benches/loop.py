@@ -26,6 +26,7 @@ F_OUT = 32 * F_REF
 # settling run: the verdict windows are the run's last two
 PRESET_PPM = 150.0
 START_ERROR = 200e-12
+START_LEAD = 300e-12
 SETTLE_END = 1.95e-6
 SETTLE_STOP = SETTLE_END + T_REF
 
@@ -274,10 +275,12 @@ def settling_run(setup, fit, minutes):
     """From a preset code off frequency and a quarter period of phase error to the lock verdict over
     the run's last two windows."""
     preset = preset_code(fit)
-    # divided edges start at whole reference periods (phi0 = 0) and the reference a quarter period
-    # after them; the code 512 that the logic holds until the preset, and the preset itself, move
-    # them by a few hundred picoseconds at most before the pump is released
-    text, cpu, wall = run_deck(settling_deck(setup, fit, preset, T_REF / 4), setup.folder, "settle", minutes)
+    # a quarter period of error at the release wound the acquisition's code 70 codes past its
+    # target and back, and the run ended before the last Ki stage, so the reference leads the
+    # divided edge by START_LEAD when the pump is released
+    schedule = Steps(preset_writes(preset, registers.control(band=fit["band"])))
+    delay = start_delay(fit, schedule, preset, START_LEAD)
+    text, cpu, wall = run_deck(settling_deck(setup, fit, preset, delay), setup.folder, "settle", minutes)
     out = settling_figures(setup, fit)
     return out | dict(preset=preset, cpu_s=cpu, wall_s=wall, stop=SETTLE_STOP, points=timepoints(text))
 
@@ -320,15 +323,15 @@ def steps_writes(fit):
     return preset_writes(fit["code"], registers.control(band=fit["band"], freeze=True))
 
 
-def steps_delay(fit, schedule):
-    """Reference delay that puts its edges near the divided edges at the release of the hold: the
-    code 512 held until then moves the divided phase from its start at whole periods."""
-    drift = -(fitted_frequency(fit, 512) / fitted_frequency(fit, fit["code"]) - 1) * schedule.release
-    return drift % T_REF or T_REF
+def start_delay(fit, schedule, code, lead=0.0):
+    """Reference delay that puts its edges lead ahead of the divided edges at the release of the
+    hold: the code 512 held until then moves the divided phase from its start at whole periods."""
+    drift = -(fitted_frequency(fit, 512) / fitted_frequency(fit, code) - 1) * schedule.release
+    return (drift - lead) % T_REF or T_REF
 
 
 def steps_deck(setup, fit, schedule):
-    edges = stimulus.edge_times(T_REF, schedule.stop, start=steps_delay(fit, schedule),
+    edges = stimulus.edge_times(T_REF, schedule.stop, start=start_delay(fit, schedule, fit["code"]),
                                 phase_steps=[(schedule.phase, stimulus.PHASE_STEP), (schedule.full, FULL_STEP)],
                                 frequency_step=(schedule.frequency, stimulus.FREQUENCY_STEP_PPM))
     return hybrid_deck(setup, fit, "steps run: behavioural oscillator and dividers, other blocks transistors, "

@@ -508,3 +508,18 @@ loop
      - the settling run ends with its two verdict windows (1.95 us) and the steps run beside it
        from the fitted band and code with the integral path frozen; each step is observed for
        0.4 us, as the proportional responses settle within about 0.2 us
+   * - the slow corner's settling run stopped at its start while the steps run started beside it
+     - both hybrid runs removed and made the same link to the logic's library at once
+     - the library is linked once before the two runs start
+   * - the ten-cycle run at slow stopped at 32 ns with a time step too small in the branch of the
+       level buffers' supply
+     - a bare voltage source fed the kit buffers that hold the band and code, under the sparse
+       solver
+     - the supply has 1 ohm of wiring and 10 pF of decoupling, and every loop deck uses klu, which
+       also cuts the CPU time of a hybrid run by about 14 %
+   * - the tt settling run of the CI run ended still in acquisition (loop.locked 0)
+     - the reference started a quarter period (1.7 ns) behind the divided edge, which wound the
+       acquisition's code from 280 down to 200 and back up to 290 before it settled at 270, so the
+       last Ki stages had not run by 1.95 us
+     - the reference leads the divided edge by 300 ps when the hold drops, placed from the fitted
+       drift of code 512 up to the release
