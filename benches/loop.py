@@ -85,14 +85,14 @@ def timepoints(text):
     return int(match.group(1)) if match else -1
 
 
-def preamble(setup, title):
+def preamble(setup, title, solver="klu"):
     return f"""{title}
 .include {setup.header}
 .include {setup.netlist}
-.option method=trap klu
+.option method=trap {solver}
 vdd vdd 0 {setup.vdd}
-* the ten-cycle run at slow stopped with a time step too small in this supply's branch while it was a
-* bare source under the sparse solver, so it has wiring and decoupling and the runs use klu
+* the ten-cycle run at slow stopped with a time step too small in this supply's branch while it was
+* a bare source, so it has wiring and decoupling
 vlevels levels_source 0 {setup.vdd}
 rlevels levels_source vdd_levels 1
 clevels vdd_levels 0 10p
@@ -373,7 +373,8 @@ def steps_figures(setup, fit, schedule):
 def transistor_deck(setup, fit, ref_edges, hold, stop, max_step=4e-12):
     """Every analog block as transistors, the band and code static behind kit buffers as the logic
     holds them, and the pump's hold asserted (hold=True) or released from the start."""
-    lines = [preamble(setup, "transistor loop: every analog block as transistors")]
+    # klu found no operating point for the whole transistor loop at tt
+    lines = [preamble(setup, "transistor loop: every analog block as transistors", "sparse")]
     # 1 Tohm from every node to ground, without which the slow corner stopped with a time step
     # too small in the bias block's resistor string
     lines.append(".option rshunt=1e12")

@@ -515,8 +515,11 @@ loop
        level buffers' supply
      - a bare voltage source fed the kit buffers that hold the band and code, under the sparse
        solver
-     - the supply has 1 ohm of wiring and 10 pF of decoupling, and every loop deck uses klu, which
-       also cuts the CPU time of a hybrid run by about 14 %
+     - the supply has 1 ohm of wiring and 10 pF of decoupling
+   * - with klu in every loop deck, the whole transistor loop found no operating point at tt
+     - klu's gmin and source stepping both failed on the bias block and the oscillator's bias
+     - the two transistor runs keep the sparse solver; the hybrid runs use klu, which cuts their
+       CPU time by about 14 %
    * - the tt settling run of the CI run ended still in acquisition (loop.locked 0)
      - the reference started a quarter period (1.7 ns) behind the divided edge, which wound the
        acquisition's code from 280 down to 200 and back up to 290 before it settled at 270, so the
