@@ -64,8 +64,8 @@ estimate exists yet, and no figure here is random jitter.
 | loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 (earlier bench) | 0, 0 (earlier bench) | loop bench, ten-cycle transistor run, `signoff sim` at tt | schematic |
 | loop.power_mw, all analog blocks | at most 36 | 15.87 | | | loop bench, ten-cycle run | schematic |
 | varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.5 | 123.9 | 127.2 | loop bench, fit | schematic |
-| loop.locked | 1 | no figure from the final bench yet | | | loop bench, settling run | model oscillator and dividers, other blocks schematic |
-| phase and frequency step agreement (%) | at most 20 | 16.9, 20.05 (earlier single run) | not run | not run | loop bench against the model bench | hybrid against model |
+| loop.locked | 1 | 0 (still in acquisition at 1.95 us, phase error -0.5 ps, 9.6 ppm) | 0 (7.5 ps, 9.3 ppm) | 0 (-4.1 ps, 12.0 ppm) | loop bench's settling run alone through `signoff sim` at each corner | model oscillator and dividers, other blocks schematic |
+| phase and frequency step agreement (%) | at most 20 | 15.4, 44.7 | no figure (the model's steps start out of lock) | no figure (the bench stops in the pump's compliance fit) | the CI run's steps run at tt against the model's steps from the same fits | hybrid against model |
 
 ## Blocks
 
@@ -132,7 +132,7 @@ while other simulations shared it (load 8 to 11), which moves these figures by u
 
 | bench | runs in CI | CPU a run | source |
 |---|---|---|---|
-| loop | 3 (tt, slow, fast) | over 160 minutes under load at tt (fit 6, settling run and steps run over 60 each and not ended when measured, transistor runs 33, block fit and model steps 4) | `signoff sim` of each corner, three ngspice runs side by side inside the bench |
+| loop | 3 (tt, slow, fast) | up to about 175 minutes under CI's load (fit 6, settling run about 70 and steps run about 62 with klu, transistor runs 29, block fit and model steps 4) | a whole .ci/run in a fresh clone and `signoff sim` of the settling run at each corner, three ngspice runs side by side inside the bench |
 | model | 9 (3 corners, 3 reference frequencies) | about 13 to 14 minutes (tt, slow); about 4 minutes at fast, where it stops in the pump fit | `signoff sim` |
 | spur | 13 (3 corners, 10 samples at tt) | 165 to 200 s | `signoff sim` |
 | holdover | 3 (at 125 °C) | 724 to 797 s | `signoff sim` |
@@ -140,7 +140,7 @@ while other simulations shared it (load 8 to 11), which moves these figures by u
 | logic | 1 | about 5 s | `signoff sim` |
 | tuning (make target, not in CI) | | about 45 minutes | band sweeps through `signoff sim` |
 
-Summed, the CI run takes about 600 CPU minutes, over its budget of 200 (pending row ci-cpu),
+Summed, a whole .ci/run in a fresh clone took 576 CPU minutes and 103 minutes of wall time, over its budget of 200 CPU minutes (pending row ci-cpu),
 so it needs the 8 cores to finish within CI's 120 minutes, and a 2-core machine would not finish.
 The bench time-outs (`minutes` in signoff/pacholt.toml) are at least twice the wall time measured
 under that load.
