@@ -525,4 +525,7 @@ loop
        acquisition's code from 280 down to 200 and back up to 290 before it settled at 270, so the
        last Ki stages had not run by 1.95 us
      - the reference leads the divided edge by 300 ps when the hold drops, placed from the fitted
-       drift of code 512 up to the release
+       drift of code 512 up to the release; open: with that start the runs at tt, slow and fast
+       were within 4 ps and 12 ppm from about 1 us on, but still in acquisition at 1.95 us,
+       because each Ki stage ends on two reversals of one-sided decision pairs and the code's limit
+       cycle takes about 0.5 us a reversal
