@@ -234,9 +234,12 @@ def hybrid_deck(setup, fit, title, edges, writes, stop, table, t_step=20e-12, ma
     return finish(lines, table_control([], table, vectors))
 
 
-def settling_deck(setup, fit, preset, delay):
+def settling_writes(fit, preset):
+    return preset_writes(preset, registers.control(band=fit["band"]))
+
+
+def settling_deck(setup, fit, writes, delay):
     edges = stimulus.edge_times(T_REF, SETTLE_STOP, start=delay)
-    writes = preset_writes(preset, registers.control(band=fit["band"]))
     return hybrid_deck(setup, fit, "settling run: behavioural oscillator and dividers, other blocks transistors",
                        edges, writes, SETTLE_STOP, "settle.txt")
 
@@ -272,15 +275,14 @@ def check_band(run, fit, stop):
 
 
 def settling_run(setup, fit, minutes):
-    """From a preset code off frequency and a quarter period of phase error to the lock verdict over
-    the run's last two windows."""
+    """From a preset code off frequency and START_LEAD of phase error to the lock verdict over the
+    run's last two windows."""
     preset = preset_code(fit)
+    writes = settling_writes(fit, preset)
     # a quarter period of error at the release wound the acquisition's code 70 codes past its
-    # target and back, and the run ended before the last Ki stage, so the reference leads the
-    # divided edge by START_LEAD when the pump is released
-    schedule = Steps(preset_writes(preset, registers.control(band=fit["band"])))
-    delay = start_delay(fit, schedule, preset, START_LEAD)
-    text, cpu, wall = run_deck(settling_deck(setup, fit, preset, delay), setup.folder, "settle", minutes)
+    # target and back
+    delay = start_delay(fit, Steps(writes), preset, START_LEAD)
+    text, cpu, wall = run_deck(settling_deck(setup, fit, writes, delay), setup.folder, "settle", minutes)
     out = settling_figures(setup, fit)
     return out | dict(preset=preset, cpu_s=cpu, wall_s=wall, stop=SETTLE_STOP, points=timepoints(text))
 
