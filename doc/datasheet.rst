@@ -219,8 +219,8 @@ run. No jitter estimate exists yet, and no figure here is random jitter.
    | loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 (earlier bench) | 0, 0 (earlier bench) | loop bench, ten-cycle transistor run, `signoff sim` at tt | schematic |
    | loop.power_mw, all analog blocks | at most 36 | 15.87 | | | loop bench, ten-cycle run | schematic |
    | varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.5 | 123.9 | 127.2 | loop bench, fit | schematic |
-   | loop.locked | 1 | no figure from the final bench yet | | | loop bench, settling run | model oscillator and dividers, other blocks schematic |
-   | phase and frequency step agreement (%) | at most 20 | 16.9, 20.05 (earlier single run) | not run | not run | loop bench against the model bench | hybrid against model |
+   | loop.locked | 1 | 0 (still in acquisition at 1.95 us, phase error -0.5 ps, 9.6 ppm) | 0 (7.5 ps, 9.3 ppm) | 0 (-4.1 ps, 12.0 ppm) | loop bench's settling run alone through `signoff sim` at each corner; tt also in the final CI run | model oscillator and dividers, other blocks schematic |
+   | phase and frequency step agreement (%) | at most 20 | 15.4, 44.7 | no figure (the model's steps start out of lock) | no figure (the bench stops in the pump's compliance fit) | loop bench in the final CI run, steps run against the model's steps from the same fits | hybrid against model |
 
 Power by block
 --------------

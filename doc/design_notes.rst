@@ -529,3 +529,15 @@ loop
        were within 4 ps and 12 ppm from about 1 us on, but still in acquisition at 1.95 us,
        because each Ki stage ends on two reversals of one-sided decision pairs and the code's limit
        cycle takes about 0.5 us a reversal
+   * - the loop bench at slow stopped in the model's step runs ("the phase step began with the
+       loop out of lock") in both whole CI runs of this step
+     - not found; the model's steps run from the fits of the same bench with the integral path
+       frozen
+     - open
+   * - the loop and model benches at fast stopped in the pump's compliance fit
+     - the filter's resistors held vp - vn at 0.81 V, where the dn current was still 0.73 of its
+       value at 0 V, and single time points of the ammeters' currents carried the trapezoidal
+       rule's point-to-point ringing
+     - open: a test current beyond the ammeters that carries vp - vn into the clamp, with the
+       currents averaged over 0.1 ns bins, lets the fit finish at every corner in runs of the model
+       bench, but moves every model row and is not yet in the tree

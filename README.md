@@ -130,17 +130,20 @@ estimate that stands for the sampler's input jitter until the jitter budget give
 CPU time of one run of each bench, one thread for each ngspice run, measured on an 8-core machine
 while other simulations shared it (load 8 to 11), which moves these figures by up to 30 %:
 
-| bench | runs in CI | CPU a run | source |
-|---|---|---|---|
-| loop | 3 (tt, slow, fast) | up to about 175 minutes under CI's load (fit 6, settling run about 70 and steps run about 62 with klu, transistor runs 29, block fit and model steps 4) | a whole .ci/run in a fresh clone and `signoff sim` of the settling run at each corner, three ngspice runs side by side inside the bench |
-| model | 9 (3 corners, 3 reference frequencies) | about 13 to 14 minutes (tt, slow); about 4 minutes at fast, where it stops in the pump fit | `signoff sim` |
-| spur | 13 (3 corners, 10 samples at tt) | 165 to 200 s | `signoff sim` |
-| holdover | 3 (at 125 °C) | 724 to 797 s | `signoff sim` |
-| dac | 3 | 65 to 89 s | `signoff sim` |
-| logic | 1 | about 5 s | `signoff sim` |
-| tuning (make target, not in CI) | | about 45 minutes | band sweeps through `signoff sim` |
+| bench | runs in CI | CPU a run | wall a run, final CI run | time-out | source of the CPU figure |
+|---|---|---|---|---|---|
+| loop | 3 (tt, slow, fast) | up to about 175 minutes under CI's load (fit 6, settling run about 70 and steps run about 62 with klu, transistor runs 29, block fit and model steps 4) | 61 to 64 minutes | 150 minutes (120 for each hybrid run) | a whole .ci/run in a fresh clone and `signoff sim` of the settling run at each corner, three ngspice runs side by side inside the bench |
+| model | 9 (3 corners, 3 reference frequencies) | about 13 to 14 minutes (tt, slow); about 4 minutes at fast, where it stops in the pump fit | 13 to 14 minutes (8 to 9 at fast) | 60 minutes | `signoff sim` |
+| spur | 13 (3 corners, 10 samples at tt) | 165 to 200 s | 3 to 4 minutes | 20 minutes | `signoff sim` |
+| holdover | 3 (at 125 °C) | 724 to 797 s | 13 to 14 minutes | 45 minutes | `signoff sim` |
+| dac | 3 | 65 to 89 s | about 1 minute | 12 minutes | `signoff sim` |
+| logic | 1 | about 5 s | under 1 minute | signoff's default | `signoff sim` |
+| tuning (make target, not in CI) | | about 45 minutes | | | band sweeps through `signoff sim` |
 
-Summed, a whole .ci/run in a fresh clone took 576 CPU minutes and 103 minutes of wall time, over its budget of 200 CPU minutes (pending row ci-cpu),
-so it needs the 8 cores to finish within CI's 120 minutes, and a 2-core machine would not finish.
-The bench time-outs (`minutes` in signoff/pacholt.toml) are at least twice the wall time measured
-under that load.
+The wall times come from the final .ci/run of commit 7077b66 in a fresh clone with an empty HOME
+(5201 s and 605 CPU minutes in all, with nothing else running on the 8 cores). An earlier whole
+run of commit 88e0b9b, which shared the cores with three more settling runs, took 576 CPU minutes
+and 103 minutes, and its loop bench took about 97 minutes of wall time at slow, so under that load
+the loop bench's time-out is less than twice its wall time. Either way the CI run is far over its
+budget of 200 CPU minutes (pending row ci-cpu), needs the 8 cores to finish within CI's 120
+minutes, and would not finish on a 2-core machine.
