@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ngrun  # noqa: E402
 import stimulus  # noqa: E402
-from tables import MeasureError, crossings, read_table  # noqa: E402
+from tables import MeasureError, average, crossings, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DIVIDE = 32
@@ -44,6 +44,9 @@ BLOCK_STEP = 50e-12
 CENTRE_CYCLES = 4
 LONE_SETTLE = 0.3e-9
 LONE_LEAST = 3e-9
+LONE_BIN = 0.1e-9
+AID_CURRENT = 60e-6
+AID_EDGE = 0.1e-9
 
 
 class Setup:
@@ -350,10 +353,11 @@ def printed(path, names):
 
 
 def compliance(volts, current):
-    """Half point and softness of the logistic fall of |current| with the voltage (volts > 0 is the
-    direction in which the path pushes), normalised to 1 at zero volts; least squares on a grid."""
-    volts, level = np.asarray(volts, float), np.abs(np.asarray(current, float))
-    level = level / abs(current_at_zero(volts, current))
+    """Half point and softness of the logistic fall of the current with the voltage (volts > 0 is the
+    direction in which the path pushes), normalised to 1 at zero volts; least squares on a grid. A
+    current that reverses counts as a negative level."""
+    volts, current = np.asarray(volts, float), np.asarray(current, float)
+    level = current / current_at_zero(volts, current)
     halves, softs = np.linspace(0.1, COMPLIANCE_LIMIT, 141), np.geomspace(0.01, 0.5, 60)
     best = None
     for soft in softs:
@@ -421,9 +425,24 @@ def centre_deck(setup, ref_edges, div_edges, stop):
     return finish(lines, control)
 
 
-def blocks_deck(setup, ref_edges, div_edges, stop):
+def aid_points(plan, period, start, current=AID_CURRENT, edge=AID_EDGE):
+    """PWL points (time, amperes into vp and out of vn) of the test current that carries vp - vn past
+    the pump's own reach: a ramp to -current over the dn cycles, back to zero, and a ramp to
+    +current over the up cycles after the first."""
+    kinds = [kind for _, kind in plan]
+    if "dn" not in kinds or "up" not in kinds or kinds.index("up") < kinds.index("dn"):
+        raise ValueError("the plan needs its dn cycles ahead of its up cycles")
+    first_dn, first_up = kinds.index("dn"), kinds.index("up")
+    times = start + period * np.arange(len(plan) + 1)
+    return [(0.0, 0.0), (times[first_dn], 0.0), (times[first_up], -current), (times[first_up] + edge, 0.0),
+            (times[first_up + 1], 0.0), (times[-1], current)]
+
+
+def blocks_deck(setup, ref_edges, div_edges, stop, aid=()):
     """Transistor pfd, sampler, pump and filter with the bias block; ammeters between the pump and
-    the filter. The reference and div come through 50 ohm with real edges, clk_logic is div halved."""
+    the filter. The reference and div come through 50 ohm with real edges, clk_logic is div halved.
+    aid lists PWL points of a test current into the filter beyond the ammeters, into vp and out of
+    vn."""
     lines = [preamble(setup, "pfd, sampler, pump and filter"), bias_block()]
     lines += [diode_load(pin) for pin in ("i_osc", "i_div", "i_buf")]
     lines += clock_sources(setup, ref_edges, div_edges)
@@ -433,6 +452,7 @@ def blocks_deck(setup, ref_edges, div_edges, stop):
         "xcp up upb dn dnb pump_hold hold vp_cp vn_cp i_cp vdd 0 chargepump",
         "vmp vp_cp vp 0", "vmn vn_cp vn 0",
         "xpf vp vn vcm i_amp vdd 0 propfilter",
+        "iaid vn vp pwl(" + " ".join(f"{time:.9e} {amperes:.6g}" for time, amperes in aid or [(0.0, 0.0)]) + ")",
         "xsmp up dn ref div clk_logic bb_even bb_odd ref_tick vdd 0 sampler",
         # the logic's inputs
         "cl_even bb_even 0 2f", "cl_odd bb_odd 0 2f", "cl_tick ref_tick 0 2f", "cl_missing ref_missing 0 2f",
@@ -555,22 +575,29 @@ def measure_blocks(table, plan, ref_edges, div_edges, vdd):
                 bb_delay=bb_delay(time, table, vdd))
 
 
-def lone_samples(time, on, other, table, differential, vdd, settle=LONE_SETTLE, least=LONE_LEAST):
-    """vp - vn and the differential current at the points where one pump input has been on alone
-    for settle, in pulses of at least least."""
+def lone_samples(time, on, other, table, differential, vdd, settle=LONE_SETTLE, least=LONE_LEAST, width=LONE_BIN):
+    """Averages of vp - vn and of the differential current over bins of width while one pump input
+    has been on alone for settle, in pulses of at least least."""
     rises = crossings(time, on, vdd / 2)
     falls = crossings(time, on, vdd / 2, rising=False)
     volts = table["v(vp)"] - table["v(vn)"]
-    keep = np.zeros(time.size, bool)
+    samples = []
     for rise in rises:
         after = falls[falls > rise]
         fall = after[0] if after.size else time[-1]
-        if fall - rise >= least:
-            keep |= (time > rise + settle) & (time < fall - 0.1e-9)
-    keep &= other < vdd / 2
-    if np.count_nonzero(keep) < 10:
+        if fall - rise < least:
+            continue
+        # the trapezoidal rule leaves the ammeters' currents ringing from one time point to the
+        # next after each edge, so the current is taken as charge over a bin of several points
+        for start in np.arange(rise + settle, fall - 0.1e-9 - width, width):
+            inside = (time >= start) & (time <= start + width)
+            if np.any(other[inside] >= vdd / 2):
+                continue
+            samples.append((average(time, volts, start, start + width),
+                            average(time, differential, start, start + width)))
+    if len(samples) < 10:
         raise MeasureError("the block run has no long pulse of one pump input")
-    return volts[keep], differential[keep]
+    return np.array([volt for volt, _ in samples]), np.array([current for _, current in samples])
 
 
 def sorted_pair(leads, values):
@@ -618,7 +645,10 @@ def fit_blocks(setup):
     plan = lead_plan(centre, period)
     ref_edges, div_edges = plan_edges(plan, period, BLOCK_START)
     stop = ref_edges[-1] + period
-    _, cpu = ngrun.run(blocks_deck(setup, ref_edges, div_edges, stop), setup.folder, "fit_blocks")
+    # the filter's resistors hold vp - vn near where the pump's current starts to fall, so a test
+    # current beyond the ammeters carries it on into the clamp during the long lone pulses
+    aid = aid_points(plan, period, BLOCK_START)
+    _, cpu = ngrun.run(blocks_deck(setup, ref_edges, div_edges, stop, aid), setup.folder, "fit_blocks")
     names = ["v(ref_in)", "v(div)", "v(up)", "v(dn)", "v(xsmp.decision)", "v(bb_even)", "v(bb_odd)", "i(vmp)",
              "i(vmn)", "v(vp)", "v(vn)"]
     table = read_table(setup.folder / "blocks.txt", names)

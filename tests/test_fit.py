@@ -179,12 +179,75 @@ def test_lone_samples_take_each_long_pulse_alone():
     time, signals = pulse_table()
     table = {"v(vp)": signals["vp"], "v(vn)": signals["vn"]}
     volts, current = fit.lone_samples(time, signals["up"], signals["dn"], table, signals["current"], 1.2)
-    assert np.all(current == 200e-6)
+    assert current == pytest.approx(np.full(current.size, 200e-6), rel=1e-9)
     assert volts.min() >= fit.LONE_SETTLE * 0.05e9 - 1e-9
     volts, current = fit.lone_samples(time, signals["dn"], signals["up"], table, signals["current"], 1.2)
-    assert np.all(current == -180e-6)
+    assert current == pytest.approx(np.full(current.size, -180e-6), rel=1e-9)
     with pytest.raises(MeasureError):
         fit.lone_samples(time, signals["up"], signals["dn"], table, signals["current"], 1.2, least=7e-9)
+
+
+def test_lone_samples_average_out_point_to_point_ringing():
+    time = np.arange(0, 40e-9, 50e-12)
+    up = np.where((time > 5e-9) & (time < 11e-9), 1.2, 0.0)
+    dn = np.zeros(time.size)
+    # trapezoidal ringing: the current alternates about its mean from one time point to the next
+    ringing = 60e-6 * (-1.0) ** np.arange(time.size)
+    current = np.where(up > 0, 200e-6 + ringing, 0.0)
+    table = {"v(vp)": 0.8 + np.clip(time - 5e-9, 0, 6e-9) * 0.05e9, "v(vn)": np.full(time.size, 0.8)}
+    volts, found = fit.lone_samples(time, up, dn, table, current, 1.2)
+    assert np.all(np.abs(found - 200e-6) < 2e-6)
+    assert volts.size == pytest.approx((6e-9 - fit.LONE_SETTLE - 0.1e-9) / fit.LONE_BIN, abs=2)
+    assert np.all(np.diff(volts) > 0)
+
+
+def test_aid_ramps_against_each_stretch():
+    period = 6.4e-9
+    plan = fit.lead_plan(60e-12, period)
+    points = fit.aid_points(plan, period, 2e-9)
+    times = np.array([time for time, _ in points])
+    amperes = np.array([value for _, value in points])
+    assert np.all(np.diff(times) >= 0)
+    kinds = [kind for _, kind in plan]
+    first_dn, first_up = kinds.index("dn"), kinds.index("up")
+
+    def at(time):
+        return float(np.interp(time, times, amperes))
+
+    # nothing during the small leads, down to -AID over the dn cycles, up to +AID at the end
+    assert at(2e-9 + (first_dn - 0.5) * period) == 0
+    assert at(2e-9 + first_up * period) == pytest.approx(-fit.AID_CURRENT)
+    assert at(2e-9 + (first_up + 0.5) * period) == 0
+    assert at(2e-9 + len(plan) * period) == pytest.approx(fit.AID_CURRENT)
+    with pytest.raises(ValueError):
+        fit.aid_points([(0.0, "settle"), (6.3e-9, "up"), (1.2e-9, "dn")], period, 2e-9)
+
+
+def test_blocks_deck_aids_into_vp(monkeypatch, tmp_path):
+    for name, value in dict(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n", SIGNOFF_VDD="1.2",
+                            SIGNOFF_TEMP="27").items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_FREF", raising=False)
+    setup = fit.Setup()
+    period = 1 / setup.fref
+    plan = fit.lead_plan(60e-12, period)
+    ref_edges, div_edges = fit.plan_edges(plan, period, fit.BLOCK_START)
+    deck = fit.blocks_deck(setup, ref_edges, div_edges, ref_edges[-1] + period,
+                           fit.aid_points(plan, period, fit.BLOCK_START))
+    line = next(line for line in deck.splitlines() if line.startswith("iaid"))
+    # a positive current leaves vn and enters vp, the way up pushes
+    assert line.split()[1:3] == ["vn", "vp"]
+    assert line.rstrip(")").split()[-1] == f"{fit.AID_CURRENT:.6g}"
+
+
+def test_compliance_reads_a_reversed_current_as_below_zero():
+    volts = np.linspace(0.0, 0.9, 400)
+    current = logistic(volts, 0.7, 0.02) - 60e-6 * (volts > 0.75)
+    half, soft = fit.compliance(volts, current)
+    assert half == pytest.approx(0.7, abs=0.005)
+    assert soft == pytest.approx(0.02, rel=0.25)
+    # a dn path's current is negative
+    assert fit.compliance(volts, -current) == pytest.approx((half, soft))
 
 
 def test_bb_delay_known_answer():
