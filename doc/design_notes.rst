@@ -531,13 +531,23 @@ loop
        cycle takes about 0.5 us a reversal
    * - the loop bench at slow stopped in the model's step runs ("the phase step began with the
        loop out of lock") in both whole CI runs of this step
-     - not found; the model's steps run from the fits of the same bench with the integral path
-       frozen
-     - open
+     - in the model at slow the loop reached lock at 6.4 us, the integral path froze at 7 us, and
+       with the code frozen the pump's static offset kept every decision on one side, so the lock
+       detector's one-sided test returned the logic to tracking at 7.8 us, before the steps at 8 us
+     - with the integral path frozen through the control register only a rail ends a lock
+       (rtl/sequencer.sv); the model's step runs at slow then start from lock
    * - the loop and model benches at fast stopped in the pump's compliance fit
      - the filter's resistors held vp - vn at 0.81 V, where the dn current was still 0.73 of its
        value at 0 V, and single time points of the ammeters' currents carried the trapezoidal
        rule's point-to-point ringing
-     - open: a test current beyond the ammeters that carries vp - vn into the clamp, with the
-       currents averaged over 0.1 ns bins, lets the fit finish at every corner in runs of the model
-       bench, but moves every model row and is not yet in the tree
+     - a test current beyond the ammeters carries vp - vn into the clamp, and the currents are
+       averaged over 0.1 ns bins
+   * - the hybrid settling runs took about 0.5 us for each reversal of the code in acquisition
+     - the sampler's decision depends on its last one: in a run of its pfd, pump and filter,
+       leads about the pfd's centre after an up decision turned to dn only below about -10 ps at
+       slow and -3 ps at tt, and after a dn decision to up only above about +1 ps at slow and
+       +3 ps at tt, a dead band of about 11 ps at slow and 6 ps at tt, so the loop's code kept
+       moving until the phase crossed the far edge of the band; the block fit's alternating leads
+       do not show it
+     - open: a clear delay of 0.35 ns instead of 0.1 ns left the band unchanged at all three
+       corners, so the memory is in the arbiter or the decision latch, not in the window

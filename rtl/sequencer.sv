@@ -174,8 +174,10 @@ module sequencer #(
             TRACK:
               if (balanced && still && !rail_high && !rail_low)
                 next_state = LOCKED;
+            // with the integral path frozen the pump's static offset leaves the
+            // decisions one-sided in lock, so only the rails end a lock then
             default:
-              if (one_sided || rail_high || rail_low)
+              if ((one_sided && !integral_freeze) || rail_high || rail_low)
                 next_state = TRACK;
           endcase
         end
