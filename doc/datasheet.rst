@@ -197,11 +197,11 @@ run. No jitter estimate exists yet, and no figure here is random jitter.
    | dac_step_min, dac_step_max (kHz) | 25 to 50 | 27.5, 66.7 | not run | not run | tuning sweep, earlier version at tt | schematic |
    | oscillator start-up loop gain, least of 32 bands | at least 2 (own) | 2.81 | 2.16 | 3.29 | tuning sweep | schematic |
    | largest device voltage, settled (V) | at most 1.5 (own) | 1.400 | 1.339 | 1.461 | tuning sweep | schematic |
-   | bandwidth (MHz) | 2 to 4 | 2.44 | 2.69 | no figure | model bench, `signoff sim` | model |
-   | peaking (dB) | at most 1.5 | 0.00 | 1.14 | no figure | model bench | model |
-   | lock time from reset (us) | at most 50 | 40.4 | 39.0 | no figure | model bench | model |
-   | lock time at 152.34 MHz (us) | at most 50 | 41.3 | not run | no figure | model bench | model |
-   | relock time (us) | at most 2 | over 2.4 at 1 of 16 returns | over 2.4 at 1 of 16 | no figure | model bench | model |
+   | bandwidth (MHz) | 2 to 4 | 2.20 | 3.43 | 1.16 | model bench, whole CI run of 6ec7192 | model |
+   | peaking (dB) | at most 1.5 | 0.00 | 0.00 | 0.03 | model bench, same run | model |
+   | lock time from reset (us) | at most 50 | 40.6 | 38.9 | 38.6 | model bench, same run | model |
+   | lock time at 152.34 and 160.16 MHz (us) | at most 50 | 41.5, 39.7 | 41.9, 39.3 | no figure (the block fit stops at 152.34 MHz), 39.1 | model bench, same run | model |
+   | worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.76, 2.14, 2.33 | 1.53, 1.47, 1.48 | 2.20, no figure, 2.08 | model bench, same run | model |
    | reference spur (dBc) | at most -42 | -64.7 | -64.9 | -64.1 | spur bench, `signoff sim` | schematic |
    | reference spur, 10 samples, worst (dBc) | at most -42 | -57.0 | | | spur bench | schematic |
    | sink excess, least (%) | at least 0 | -2.84 | -3.79 | -3.10 | spur bench (10 samples: -3.32) | schematic |
@@ -216,11 +216,11 @@ run. No jitter estimate exists yet, and no figure here is random jitter.
    | DAC pole (MHz) | at least 10 (own) | 12.8 | 10.2 | 16.0 | dac bench | schematic |
    | logic bench failures, cases | 0, at least 5 | 0, 17 | | | logic bench | RTL |
    | logic outputs unknown after reset | 0 | 0 | | | Icarus reset test | RTL |
-   | loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 (earlier bench) | 0, 0 (earlier bench) | loop bench, ten-cycle transistor run, `signoff sim` at tt | schematic |
-   | loop.power_mw, all analog blocks | at most 36 | 15.87 | | | loop bench, ten-cycle run | schematic |
+   | loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, whole CI run of 6ec7192 | schematic |
+   | loop.power_mw, all analog blocks | at most 36 | 15.87 | 14.84 | 17.19 | loop bench, ten-cycle run, same run | schematic |
    | varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.5 | 123.9 | 127.2 | loop bench, fit | schematic |
-   | loop.locked | 1 | 0 (still in acquisition at 1.95 us, phase error -0.5 ps, 9.6 ppm) | 0 (7.5 ps, 9.3 ppm) | 0 (-4.1 ps, 12.0 ppm) | loop bench's settling run alone through `signoff sim` at each corner; tt also in the final CI run | model oscillator and dividers, other blocks schematic |
-   | phase and frequency step agreement (%) | at most 20 | 15.4, 44.7 | no figure (the model's steps start out of lock) | no figure (the bench stops in the pump's compliance fit) | loop bench in the final CI run, steps run against the model's steps from the same fits | hybrid against model |
+   | loop.locked | 1 | 0 (still in acquisition at 1.95 us, phase error -0.5 ps, 9.6 ppm) | 0 (7.5 ps, 9.3 ppm) | 0 (-4.1 ps, 12.0 ppm) | loop bench's settling run, whole CI run of 6ec7192 | model oscillator and dividers, other blocks schematic |
+   | phase and frequency step agreement (%) | at most 20 | 12.6, 39.9 | 11.3, 28.3 | 15.8, 34.4 | loop bench's steps run against the model's steps from the same fits, whole CI run of 6ec7192 | hybrid against model |
 
 Power by block
 --------------

@@ -549,5 +549,9 @@ loop
        +3 ps at tt, a dead band of about 11 ps at slow and 6 ps at tt, so the loop's code kept
        moving until the phase crossed the far edge of the band; the block fit's alternating leads
        do not show it
-     - open: a clear delay of 0.35 ns instead of 0.1 ns left the band unchanged at all three
-       corners, so the memory is in the arbiter or the decision latch, not in the window
+     - at tt the arbiter granted 170 to 210 ps after the later request for leads within about
+       6 ps, while the requests were cleared about 146 ps after it, so no grant set the decision
+       latch and it kept the last decision; two clear delays of 0.35 ns failed: inside the
+       inverter chain it kept the clear on for 0.35 ns after an input rose, so no request was held
+       and every decision read up, and as a delayed copy of the idle signal gating the clear it was
+       still high from the idle time before the pulses, which left the window as it was; open: the requests held until div falls (branch sampler-window)

@@ -42,11 +42,11 @@ estimate exists yet, and no figure here is random jitter.
 | dac_step_min, dac_step_max (kHz) | 25 to 50 | 27.5, 66.7 | not run | not run | tuning sweep, earlier version at tt | schematic |
 | oscillator start-up loop gain, least of 32 bands | at least 2 (own) | 2.81 | 2.16 | 3.29 | tuning sweep | schematic |
 | largest device voltage, settled (V) | at most 1.5 (own) | 1.400 | 1.339 | 1.461 | tuning sweep | schematic |
-| bandwidth (MHz) | 2 to 4 | 2.44 | 2.69 | no figure | model bench, `signoff sim` | model |
-| peaking (dB) | at most 1.5 | 0.00 | 1.14 | no figure | model bench | model |
-| lock time from reset (us) | at most 50 | 40.4 | 39.0 | no figure | model bench | model |
-| lock time at 152.34 MHz (us) | at most 50 | 41.3 | not run | no figure | model bench | model |
-| relock time (us) | at most 2 | over 2.4 at 1 of 16 returns | over 2.4 at 1 of 16 | no figure | model bench | model |
+| bandwidth (MHz) | 2 to 4 | 2.20 | 3.43 | 1.16 | model bench, whole CI run of 6ec7192 | model |
+| peaking (dB) | at most 1.5 | 0.00 | 0.00 | 0.03 | model bench, same run | model |
+| lock time from reset (us) | at most 50 | 40.6 | 38.9 | 38.6 | model bench, same run | model |
+| lock time at 152.34 and 160.16 MHz (us) | at most 50 | 41.5, 39.7 | 41.9, 39.3 | no figure (the block fit stops at 152.34 MHz), 39.1 | model bench, same run | model |
+| worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.76, 2.14, 2.33 | 1.53, 1.47, 1.48 | 2.20, no figure, 2.08 | model bench, same run | model |
 | reference spur (dBc) | at most -42 | -64.7 | -64.9 | -64.1 | spur bench, `signoff sim` | schematic |
 | reference spur, 10 samples, worst (dBc) | at most -42 | -57.0 | | | spur bench | schematic |
 | sink excess, least (%) | at least 0 | -2.84 | -3.79 | -3.10 | spur bench (10 samples: -3.32) | schematic |
@@ -61,11 +61,11 @@ estimate exists yet, and no figure here is random jitter.
 | DAC pole (MHz) | at least 10 (own) | 12.8 | 10.2 | 16.0 | dac bench | schematic |
 | logic bench failures, cases | 0, at least 5 | 0, 17 | | | logic bench | RTL |
 | logic outputs unknown after reset | 0 | 0 | | | Icarus reset test | RTL |
-| loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 (earlier bench) | 0, 0 (earlier bench) | loop bench, ten-cycle transistor run, `signoff sim` at tt | schematic |
-| loop.power_mw, all analog blocks | at most 36 | 15.87 | | | loop bench, ten-cycle run | schematic |
+| loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, whole CI run of 6ec7192 | schematic |
+| loop.power_mw, all analog blocks | at most 36 | 15.87 | 14.84 | 17.19 | loop bench, ten-cycle run, same run | schematic |
 | varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.5 | 123.9 | 127.2 | loop bench, fit | schematic |
-| loop.locked | 1 | 0 (still in acquisition at 1.95 us, phase error -0.5 ps, 9.6 ppm) | 0 (7.5 ps, 9.3 ppm) | 0 (-4.1 ps, 12.0 ppm) | loop bench's settling run alone through `signoff sim` at each corner | model oscillator and dividers, other blocks schematic |
-| phase and frequency step agreement (%) | at most 20 | 15.4, 44.7 | no figure (the model's steps start out of lock) | no figure (the bench stops in the pump's compliance fit) | the CI run's steps run at tt against the model's steps from the same fits | hybrid against model |
+| loop.locked | 1 | 0 (still in acquisition at 1.95 us, phase error -0.5 ps, 9.6 ppm) | 0 (7.5 ps, 9.3 ppm) | 0 (-4.1 ps, 12.0 ppm) | loop bench's settling run, whole CI run of 6ec7192 | model oscillator and dividers, other blocks schematic |
+| phase and frequency step agreement (%) | at most 20 | 12.6, 39.9 | 11.3, 28.3 | 15.8, 34.4 | loop bench's steps run against the model's steps from the same fits, whole CI run of 6ec7192 | hybrid against model |
 
 ## Blocks
 
@@ -130,20 +130,21 @@ estimate that stands for the sampler's input jitter until the jitter budget give
 CPU time of one run of each bench, one thread for each ngspice run, measured on an 8-core machine
 while other simulations shared it (load 8 to 11), which moves these figures by up to 30 %:
 
-| bench | runs in CI | CPU a run | wall a run, final CI run | time-out | source of the CPU figure |
+| bench | runs in CI | CPU a run | wall a run, whole CI run of 6ec7192 | time-out | source of the CPU figure |
 |---|---|---|---|---|---|
-| loop | 3 (tt, slow, fast) | up to about 175 minutes under CI's load (fit 6, settling run about 70 and steps run about 62 with klu, transistor runs 29, block fit and model steps 4) | 61 to 64 minutes | 150 minutes (120 for each hybrid run) | a whole .ci/run in a fresh clone and `signoff sim` of the settling run at each corner, three ngspice runs side by side inside the bench |
-| model | 9 (3 corners, 3 reference frequencies) | about 13 to 14 minutes (tt, slow); about 4 minutes at fast, where it stops in the pump fit | 13 to 14 minutes (8 to 9 at fast) | 60 minutes | `signoff sim` |
+| loop | 3 (tt, slow, fast) | about 140 minutes in the whole CI run of 6ec7192 (fit 5, settling run 53 and steps run 50 with klu, transistor runs 30, block fit and model steps 3); up to about 175 under heavier load | 69 minutes | 150 minutes (120 for each hybrid run) | a whole .ci/run in a fresh clone and `signoff sim` of the settling run at each corner, three ngspice runs side by side inside the bench |
+| model | 9 (3 corners, 3 reference frequencies) | about 13 to 14 minutes (tt, slow) before the block fit's test current; not measured alone since | 18 to 21 minutes (11 at fast and 152.34 MHz, where it stops in the block fit) | 60 minutes | `signoff sim` |
 | spur | 13 (3 corners, 10 samples at tt) | 165 to 200 s | 3 to 4 minutes | 20 minutes | `signoff sim` |
-| holdover | 3 (at 125 °C) | 724 to 797 s | 13 to 14 minutes | 45 minutes | `signoff sim` |
+| holdover | 3 (at 125 °C) | 631 to 736 s | 14 to 17 minutes | 45 minutes | `signoff sim` |
 | dac | 3 | 65 to 89 s | about 1 minute | 12 minutes | `signoff sim` |
 | logic | 1 | about 5 s | under 1 minute | signoff's default | `signoff sim` |
 | tuning (make target, not in CI) | | about 45 minutes | | | band sweeps through `signoff sim` |
 
-The wall times come from the final .ci/run of commit 7077b66 in a fresh clone with an empty HOME
-(5201 s and 605 CPU minutes in all, with nothing else running on the 8 cores). An earlier whole
-run of commit 88e0b9b, which shared the cores with three more settling runs, took 576 CPU minutes
-and 103 minutes, and its loop bench took about 97 minutes of wall time at slow, so under that load
-the loop bench's time-out is less than twice its wall time. Either way the CI run is far over its
-budget of 200 CPU minutes (pending row ci-cpu), needs the 8 cores to finish within CI's 120
-minutes, and would not finish on a 2-core machine.
+The wall times come from the whole .ci/run of commit 6ec7192 in a fresh clone with an empty HOME
+(5960 s and 645 CPU minutes in all on 8 cores, shared for part of the time with one settling run
+and three short sampler runs). The run of commit 7077b66 with nothing else running took 5201 s
+and 605 CPU minutes, its loop bench 61 to 64 minutes; an earlier whole run of commit 88e0b9b,
+which shared the cores with three more settling runs, took about 97 minutes in its loop bench at
+slow, so under that load the loop bench's time-out is less than twice its wall time. Either way
+the CI run is far over its budget of 200 CPU minutes (pending row ci-cpu), needs the 8 cores to
+finish within CI's 120 minutes, and would not finish on a 2-core machine.
