@@ -177,8 +177,9 @@ still at a rail, or when the search ends with a count more than 2 % from 512.
 
 Two test modes are set through CONTROL. The band override with the code preset skips or abandons
 the search and starts acquisition from the preset band and code. The integral freeze holds the
-code while the pump stays live, so the loop responds through its proportional path alone. The loop
-bench uses both.
+code while the pump stays live, so the loop responds through its proportional path alone. While it
+is set, one-sided decisions, which the pump's static offset leaves in lock with the code held, do
+not clear lock; a rail or a loss of the reference still does. The loop bench uses both.
 
 Results
 -------
