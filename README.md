@@ -147,4 +147,7 @@ and 605 CPU minutes, its loop bench 61 to 64 minutes; an earlier whole run of co
 which shared the cores with three more settling runs, took about 97 minutes in its loop bench at
 slow, so under that load the loop bench's time-out is less than twice its wall time. Either way
 the CI run is far over its budget of 200 CPU minutes (pending row ci-cpu), needs the 8 cores to
-finish within CI's 120 minutes, and would not finish on a 2-core machine.
+finish within CI's 120 minutes, and would not finish on a 2-core machine. The final .ci/run, of
+commit 0b28180 in a fresh clone with an empty HOME and nothing else running, took 4350 s and
+525 CPU minutes; its loop bench took 51 to 53 minutes of wall time and gave the same row figures
+as the run of 6ec7192.
