@@ -528,7 +528,7 @@ loop
        drift of code 512 up to the release; open: with that start the runs at tt, slow and fast
        were within 4 ps and 12 ppm from about 1 us on, but still in acquisition at 1.95 us,
        because each Ki stage ends on two reversals of one-sided decision pairs and the code's limit
-       cycle takes about 0.5 us a reversal
+       cycle takes about 0.5 us a reversal; the reversals are that slow because of the sampler's dead band (below)
    * - the loop bench at slow stopped in the model's step runs ("the phase step began with the
        loop out of lock") in both whole CI runs of this step
      - in the model at slow the loop reached lock at 6.4 us, the integral path froze at 7 us, and
@@ -555,3 +555,10 @@ loop
        inverter chain it kept the clear on for 0.35 ns after an input rose, so no request was held
        and every decision read up, and as a delayed copy of the idle signal gating the clear it was
        still high from the idle time before the pulses, which left the window as it was; open: the requests held until div falls (branch sampler-window)
+   * - midpoint jumps at the ends of the Ki stages, tried in the Icarus logic bench, sent the code
+       far off in four of its cases
+     - a reversal during the phase pull-in at the start of acquisition was taken as the first turn
+       of the code, so the midpoint lay between that and the real turn
+     - not taken; with the jump bounded to 32 codes the Ki stages of the bench's cases took 0.59
+       to 1.44 us against 0.91 to 1.46 us before, so rtl/integrator.sv keeps its stage rule until
+       the sampler's dead band is repaired
