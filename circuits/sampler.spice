@@ -10,12 +10,13 @@ Cw_dn_b dn_b vss 1f ; about 10 um of metal2
 
 * request stretch
 * The pfd overlap is too short for the arbiter to settle at small leads, so
-* each request is held until both inputs have been low for about 100 ps.
-* Both requests drop on the same clear edge.
+* each request is held until div falls, about 3 ns. A grant that comes after
+* the clear sets nothing and the latch keeps the last decision: a clear 100 ps
+* after both inputs fell left a dead band of about 6 ps at tt and 11 ps at
+* slow. The latch keeps its decision through the clear, so the pairing flops
+* on the same edge take it. Both requests drop on the same clear edge.
 Xin idle up_b dn_b vdd vss sg13g2_nor2_1 ; both inputs low
-Xc1 idle_1 idle vdd vss sg13g2_inv_1 ; clear delay
-Xc2 idle_2 idle_1 vdd vss sg13g2_inv_1 ; clear delay
-Xc3 clear_n idle_2 vdd vss sg13g2_inv_1 ; clear delay, drives both request latches
+Xcl clear_n idle div_n vdd vss sg13g2_nand2_1 ; clear while both inputs are low and div is low, drives both request latches
 Xru req_up req_up clear_n up_b vdd vss sg13g2_a21o_1 ; set by up, held until the clear
 Xrd req_dn req_dn clear_n dn_b vdd vss sg13g2_a21o_1 ; set by dn, held until the clear
 Cw_clear_n clear_n vss 1f ; about 10 um of metal2
@@ -41,7 +42,7 @@ Xl2 decision_n reset_n decision vdd vss sg13g2_nand2_1 ; holds the decision for 
 Cw_decision decision vss 2f ; about 20 um of metal2 to both muxes
 
 * pairing flops on the falling edge of div
-Xdn div_n div vdd vss sg13g2_inv_1 ; one small gate on div
+Xdn div_n div vdd vss sg13g2_inv_1 ; one small gate on div, drives the pairing flops and the clear
 Xme even_d decision bb_even clk_logic vdd vss sg13g2_mux2_1 ; loads when clk_logic is low
 Xmo odd_d bb_odd decision clk_logic vdd vss sg13g2_mux2_1 ; loads when clk_logic is high
 Xfe bb_even bb_even_n div_n even_d vdd vdd vss sg13g2_dfrbp_1 ; even decision
