@@ -264,8 +264,8 @@ def fit_oscillator(setup):
     frequencies = [tried[one] for one in bands]
     step = float(np.mean(np.abs(np.diff(frequencies) / np.diff(bands))))
     return dict(band=band, code=code, f0=gains["f0"], vdac0=gains["vdac0"], kdac=gains["kdac"], kdac2=gains["kdac2"],
-                kvp=gains["kvp"], kcm=gains["kcm"], vcm0=gains["vcm0"], vp_slope=gains["kvp"] + gains["kcm"] / 2,
-                vn_slope=gains["kcm"] / 2 - gains["kvp"], vdac=float(zero + lsb * code), step=step,
+                kvp=gains["kvp"], kcm=gains["kcm"], vcm0=gains["vcm0"], vp_slope=side_slopes(gains)[0],
+                vn_slope=side_slopes(gains)[1], vdac=float(zero + lsb * code), step=step,
                 dac=[float(value) for value in volts], dac_zero=float(zero), dac_lsb=float(lsb), kcode=gains["kdac"] * lsb,
                 bands=[int(one) for one in bands], band_frequencies=frequencies,
                 tried={str(one): value for one, value in zip(bands, frequencies)}, f_target=target, cpu_s=cpu)
@@ -296,6 +296,26 @@ def oscillator_gains(low, high, up, down, common):
         raise MeasureError(f"an oscillator gain has the wrong sign: kvp {kvp:g}, kdac {kdac:g}")
     return dict(f0=float(f0), kdac=float(kdac), kdac2=float(kdac2), kvp=float(kvp), kcm=float(kcm),
                 vdac0=float(vdac0), vcm0=float(vcm0))
+
+
+def side_slopes(gains):
+    """Tuning slopes of vp and of vn alone (Hz/V) from the differential and common-mode gains:
+    f = kvp (vp - vn) + kcm (vp + vn) / 2."""
+    return gains["kvp"] + gains["kcm"] / 2, gains["kcm"] / 2 - gains["kvp"]
+
+
+def opposite_sense_pct(vp_slope, vn_slope):
+    """How far vn tunes against vp, as a share of the vp slope: 100 % for equal and opposite
+    slopes, below zero when vn tunes the same way as vp."""
+    try:
+        vp_slope, vn_slope = float(vp_slope), float(vn_slope)
+    except (TypeError, ValueError):
+        raise MeasureError(f"a varactor slope is missing: vp {vp_slope!r}, vn {vn_slope!r}") from None
+    if not (np.isfinite(vp_slope) and np.isfinite(vn_slope)):
+        raise MeasureError(f"a varactor slope is not a number: vp {vp_slope!r}, vn {vn_slope!r}")
+    if vp_slope <= 0:
+        raise MeasureError(f"the vp slope is {vp_slope:g} Hz/V; it must raise the frequency")
+    return float(-100 * vn_slope / vp_slope)
 
 
 def code_for(gains, vdac, target):

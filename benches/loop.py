@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loopmeasure as lm  # noqa: E402
 import ngrun  # noqa: E402
-from fit import Setup, fit_blocks, fit_oscillator  # noqa: E402
+from fit import Setup, fit_blocks, fit_oscillator, opposite_sense_pct  # noqa: E402
 import registers  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -501,7 +501,7 @@ def loop_main(setup):
         "fitted_code": fit["code"],
         "kvp_mhz_per_v": fit["kvp"] * 1e-6,
         "kdac_mhz_per_v": fit["kdac"] * 1e-6,
-        "vn_to_vp_slope_pct": -100 * fit["vn_slope"] / fit["vp_slope"],
+        "vn_to_vp_slope_pct": opposite_sense_pct(fit["vp_slope"], fit["vn_slope"]),
         "fit_cpu_s": fit["cpu_s"],
         "fit_wall_s": time.monotonic() - started,
     })

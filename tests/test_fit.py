@@ -72,6 +72,28 @@ def test_oscillator_gains_reject_a_wrong_sign_or_a_dead_input():
     assert fit.oscillator_gains(low, high, down, up, common)["kvp"] == pytest.approx(200e6, rel=1e-6)
 
 
+def test_opposite_sense_known_answer_and_a_swapped_side():
+    vp, vn = fit.side_slopes(fit.oscillator_gains(*runs_for()))
+    # kvp 200 MHz/V and kcm 30 MHz/V: vp tunes by 215 MHz/V, vn by -185 MHz/V
+    assert vp == pytest.approx(215e6, rel=1e-6)
+    assert vn == pytest.approx(-185e6, rel=1e-6)
+    assert fit.opposite_sense_pct(vp, vn) == pytest.approx(100 * 185 / 215, rel=1e-6)
+    # the sides named the other way round give another figure
+    assert fit.opposite_sense_pct(-vn, -vp) == pytest.approx(100 * 215 / 185, rel=1e-6)
+    # vn tuning with vp reads below zero, half the slope reads half
+    assert fit.opposite_sense_pct(215e6, 100e6) < 0
+    assert fit.opposite_sense_pct(200e6, -100e6) == pytest.approx(50.0)
+
+
+def test_opposite_sense_rejects_a_dead_or_missing_slope():
+    with pytest.raises(MeasureError):
+        fit.opposite_sense_pct(0.0, -185e6)
+    with pytest.raises(MeasureError):
+        fit.opposite_sense_pct(float("nan"), -185e6)
+    with pytest.raises(MeasureError):
+        fit.opposite_sense_pct(215e6, None)
+
+
 def test_code_for_known_answer():
     vdac = 0.32 + 0.00068 * np.arange(1024)
     gains = dict(f0=5.0e9, kdac=44e6, kdac2=0.0, vdac0=float(vdac[512]))

@@ -744,6 +744,7 @@ module loop_tb;
     bit reached;
     logic [7:0] value;
     logic [9:0] code_seen;
+    int tracks_before;
     start_case("register writes and reads", REFERENCE_HZ, 1'b1);
     place_target(21, 831);
     bias_ok = 1'b0;
@@ -780,7 +781,8 @@ module loop_tb;
     // integral freeze holds the code while the pump stays live
     write_register(KI, 8'd255);
     write_register(CONTROL, 8'hc0 | 8'd21);
-    check(state === LOCKED || state === TRACK, $sformatf("state %0d after the freeze", state));
+    check(state === LOCKED, $sformatf("state %0d after the freeze", state));
+    tracks_before = state_entries[TRACK];
     code_seen = dac;
     reference_hz += 55 * CODE_HZ / DIVIDE;
     repeat (400) begin
@@ -793,6 +795,10 @@ module loop_tb;
     largest_error_ps = 0.0;
     wait_us(1.0);
     check(largest_error_ps < 100.0, $sformatf("phase error %0.1f ps under the freeze", largest_error_ps));
+    // the frozen code leaves a static phase error, so the decisions are one-sided; only a rail ends
+    // the lock then
+    check(state === LOCKED && state_entries[TRACK] == tracks_before, $sformatf(
+      "lock dropped under the freeze: state %0d, %0d entries to track", state, state_entries[TRACK] - tracks_before));
     write_register(CONTROL, 8'h80 | 8'd21);
     wait_us(6.0);
     check(dac >= code_seen + 30, $sformatf("code %0d from %0d after the freeze", dac, code_seen));
