@@ -15,6 +15,9 @@ Cw_dn_b dn_b vss 1f ; about 10 um of metal2
 * after both inputs fell left a dead band of about 6 ps at tt and 11 ps at
 * slow. The latch keeps its decision through the clear, so the pairing flops
 * on the same edge take it. Both requests drop on the same clear edge.
+* The later pfd output is a pulse of about 60 ps at fast, which the request
+* latch does not hold at a 30 ps lead, so the decision does not wait for the
+* later request.
 Xin idle up_b dn_b vdd vss sg13g2_nor2_1 ; both inputs low
 Xcl clear_n idle div_n vdd vss sg13g2_nand2_1 ; clear while both inputs are low and div is low, drives both request latches
 Xru req_up req_up clear_n up_b vdd vss sg13g2_a21o_1 ; set by up, held until the clear
@@ -32,11 +35,11 @@ Cw_grant_up grant_up vss 0.5f ; about 5 um of metal1
 Cw_grant_dn grant_dn vss 0.5f ; about 5 um of metal1
 
 * decision latch
-* A grant is taken only while both requests are high. The element hands its
-* grant to the late request as soon as the early one drops, and the request
-* itself closes the gate a few gate delays before that glitch arrives.
-Xls set_n grant_up req_up req_dn vdd vss sg13g2_nand3_1 ; up grant while both requests are up
-Xlr reset_n grant_dn req_dn req_up vdd vss sg13g2_nand3_1 ; dn grant while both requests are up
+* A grant is taken only while the clear is off. The element would hand its
+* grant to the late request if the early one dropped first; the clear closes
+* the gate two gate delays before either request drops.
+Xls set_n grant_up req_up clear_n vdd vss sg13g2_nand3_1 ; up grant while its request is held
+Xlr reset_n grant_dn req_dn clear_n vdd vss sg13g2_nand3_1 ; dn grant while its request is held
 Xl1 decision set_n decision_n vdd vss sg13g2_nand2_1 ; holds the decision for the pairing flops
 Xl2 decision_n reset_n decision vdd vss sg13g2_nand2_1 ; holds the decision for the pairing flops
 Cw_decision decision vss 2f ; about 20 um of metal2 to both muxes

@@ -453,6 +453,26 @@ model
      - the pump's small-lead gain of 1.6 to 4.1, and lock fell once while tracking at the reset
        Ki
      - open: the pump's gain (R-9) and the margin of the lock rule at Ki 23
+   * - the block fit's small-lead gain, from leads that alternate in sign each cycle, left the
+       model at fast with a bandwidth of 1.16 MHz against a fitted crossover of 2.89 MHz, and in
+       the loop bench at tt the model followed a 200 ppm reference step about half as fast as the
+       hybrid
+     - the pump's charge a cycle depends on the last cycle's sign and on vp - vn: in a run of the
+       pfd, sampler, pump and filter at tt, +10 ps after -30 ps gave 1.1 fC and +10 ps held for
+       four cycles 0.7 to 11.4 fC; from held leads the hybrid's frequency step and the filter's
+       settled vp - vn give a gain of about 5 at 5 ps and 3.5 at 10 ps, against the fit's 2.7 to 3.0
+     - tried, not taken: each lead held for three cycles with the first not judged (branch
+       fit-repeated-leads); at fast the model's bandwidth rose to 3.04 MHz and relock fell to
+       1.94 us, but at tt the held cycles scattered (-1.3 and -9.5 fC at -5 ps), the gain read
+       1.67 at 5 ps below 3.42 at 10 ps, and the model never locked within 56 us; open: a fit of
+       the charge against both the lead and vp - vn
+   * - the oscillator fit reads 1.2 % below the settled frequency at tt (5.001 against 5.063 GHz
+       at band 19 and code 270, in a 12 ns run of the fit's deck)
+     - the frequency is read over cycles 4 to 10 of a 2.2 ns run while the amplitude loop (a
+       0.15 pF control node and a 5 ns detector coupling) settles over about 20 ns
+     - with the control and detector nodes started at their settled values the first window read
+       5.079 GHz and the frequency held within 0.02 % of its settled value from 4 ns on; open
+       (fit-loading): each fit would need a settled run of about 170 CPU seconds first
 
 
 loop
@@ -554,7 +574,21 @@ loop
        latch and it kept the last decision; two clear delays of 0.35 ns failed: inside the
        inverter chain it kept the clear on for 0.35 ns after an input rose, so no request was held
        and every decision read up, and as a delayed copy of the idle signal gating the clear it was
-       still high from the idle time before the pulses, which left the window as it was; open: the requests held until div falls (branch sampler-window)
+       still high from the idle time before the pulses, which left the window as it was; fix: the
+       requests are held until div falls, about 3 ns (circuits/sampler.spice); in the same runs
+       of the pfd, sampler, pump and filter the band is about 2 ps at tt, slow and fast, and the
+       loop bench's settling run alone (1.95 us, dev runs) reached tracking at 1.36, 1.60 and
+       1.55 us
+   * - with the requests held until div falls, the model bench's block fit stopped at fast at
+       all three reference frequencies: a 30 ps lead after a -50 ps lead was decided dn
+     - the later pfd output is a pulse of about 60 ps at fast; behind two inverters the a21o
+       request latch rose to 0.49 V and fell back, so only one request was high and the decision
+       latch, which takes a grant only while both requests are high, kept the last decision; with
+       the earlier clear the same pulse met the latch as its clear ended and was held
+     - the decision latch takes a grant while its own request is held and the clear is off, so
+       the later request is not needed; a request latch of two nand2 gates set from the first
+       inverter also missed the pulse at fast, and at slow it rose only to 0.76 V and fell back at
+       a 4 ps lead after a -30 ps lead, which turned those decisions dn
    * - midpoint jumps at the ends of the Ki stages, tried in the Icarus logic bench, sent the code
        far off in four of its cases
      - a reversal during the phase pull-in at the start of acquisition was taken as the first turn
@@ -562,3 +596,10 @@ loop
      - not taken; with the jump bounded to 32 codes the Ki stages of the bench's cases took 0.59
        to 1.44 us against 0.91 to 1.46 us before, so rtl/integrator.sv keeps its stage rule until
        the sampler's dead band is repaired
+   * - with the sampler repaired the settling runs still judged no lock at 1.95 us
+     - the runs reached tracking at 1.36 us (tt), 1.60 us (slow) and 1.55 us (fast), with the
+       phase error -0.4, 5.0 and -4.1 ps and the frequency within 3 ppm, but the last Ki stage,
+       at 1/64 code a decision, waits for two reversals of a code that dithers by one, so
+       tracking began after the first of the two 64-cycle verdict windows had started
+     - the settling run ends at 2.6 us, so both windows follow the latest of those starts by
+       0.18 us
