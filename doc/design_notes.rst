@@ -473,6 +473,13 @@ model
      - with the control and detector nodes started at their settled values the first window read
        5.079 GHz and the frequency held within 0.02 % of its settled value from 4 ns on; open
        (fit-loading): each fit would need a settled run of about 170 CPU seconds first
+   * - the circuit fault meant for the model, the pump's source master drawn with twice its
+       fingers, stopped the model bench at tt in its pump fit instead of moving a row (dev run
+       of the model bench on a patched copy)
+     - with half Icp the pump's current does not clamp within the fit's 0.79 V sweep (fit error
+       0.23), and a bench that stops is no catch
+     - the fault halves the filter's two resistors instead: the same dev run gave a bandwidth of
+       0.94 MHz at tt against 2.66 MHz without it; the fit's limit stays open (fit-half-pump)
 
 
 loop
@@ -602,4 +609,14 @@ loop
        at 1/64 code a decision, waits for two reversals of a code that dithers by one, so
        tracking began after the first of the two 64-cycle verdict windows had started
      - the settling run ends at 2.6 us, so both windows follow the latest of those starts by
-       0.18 us
+       0.18 us; with the decision taking its grant on its own request, `signoff sim` of
+       the loop bench on commit 9a16cde reached tracking at 1.37 (tt), 1.33 (slow) and 1.36 us
+       (fast) and judged lock at every corner, with the mean phase error -0.11, 5.26 and -4.40 ps
+   * - in the same runs the step agreement moved: the phase step from 12.6, 11.3 and 15.8 % to
+       14.5, 11.2 and 32.0 %, the frequency step from 39.9, 28.3 and 34.4 % to 51.8, 18.5 and
+       28.5 % (tt, slow, fast)
+     - the hybrid's error after a 100 ps step falls to 5 ps within 26 cycles at fast, the
+       model's to 19 ps within 40: the model's pump pulls less at small leads held on one side;
+       why the figures moved with the sampler change, which the frozen steps do not exercise,
+       was not found
+     - open (phase_step_agreement, frequency_step_agreement)

@@ -84,7 +84,7 @@ Plan review
      - At 152.34 MHz each search window lasts 6.72 us and the search alone 36 to 38 us.
      - margin only
      - Settling of 32 cycles a step, budget 43.7 us at 152.34 MHz.
-     - lock_time_ref_range row pending (model bench)
+     - lock_time_ref_range row (model bench)
 
 Second round
 ------------
@@ -109,7 +109,7 @@ could show it, or is recorded against the part that is not built yet.
      - held: the first settling run at tt locked with a mean phase error of -22 ps
      - a symmetric arbiter with matched loads in the sampler; the holdover bench starts at the
        sampler's measured zero and includes the sampler
-     - row lock_phase_offset (own); holdover row pending
+     - rows lock_phase_offset (own) and holdover
    * - 2
      - The model's pump never saturates, so the model relocks at up to 470 MHz of pull while
        the real filter clamps about 0.14 V from vcm (56 MHz), and relock misses 2 us.
@@ -230,7 +230,7 @@ test or run that now covers each case. A case that is still open names its pendi
        about +120 ppm at 100 ns through varactor A's residue.
      - threatens holdover
      - A faster common-mode amplifier with a linear sense of vp and vn.
-     - holdover bench at 125 C at every corner (pending at fast)
+     - holdover bench at 125 C at every corner
    * - R-11
      - The lock offset was taken at the pfd's buffered reference output, which lags by about
        22 ps, and the static correction that hold releases was measured nowhere.
@@ -263,7 +263,7 @@ test or run that now covers each case. A case that is still open names its pendi
        spread widen it further.
      - fails bandwidth
      - fc centred at 2.1 MHz and the whole proportional gain held within 20 %.
-     - model bench bandwidth rows (pending: the pump's small-lead gain moves fc)
+     - model bench bandwidth rows; the circuit fault circuit_filter_resistors_half
    * - R-16
      - refloss returned to track after any completed search, overriding the integrator's resume.
      - fails lock time
@@ -274,13 +274,14 @@ test or run that now covers each case. A case that is still open names its pendi
      - The lock window opened as the pump was released, so pull-in spoiled two windows.
      - fails relock time
      - A running 64-cycle sum of decisions, judged on each half.
-     - logic bench relock at 16 phases; relock rows (model bench)
+     - logic bench relock at 16 phases; relock rows (model bench, pending at fast at 2.00 to
+       2.40 us)
    * - R-18
      - Every code change kicked the DAC's reference rails by hundreds of millivolts.
      - fails the DAC step in operation
      - A segmented ladder with switches that cannot short the rails, decoupled rails and slower
        followers.
-     - dac bench, own row dac_excursion (pending at 1.06 to 1.43 LSB against 1)
+     - dac bench, own row dac_excursion (pending at 1.05 LSB against 1 at slow)
    * - R-19
      - The loop bench hit its time-out in a clean clone on a shared machine.
      - CI cannot land

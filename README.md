@@ -42,30 +42,31 @@ estimate exists yet, and no figure here is random jitter.
 | dac_step_min, dac_step_max (kHz) | 25 to 50 | 27.5, 66.7 | not run | not run | tuning sweep, earlier version at tt | schematic |
 | oscillator start-up loop gain, least of 32 bands | at least 2 (own) | 2.81 | 2.16 | 3.29 | tuning sweep | schematic |
 | largest device voltage, settled (V) | at most 1.5 (own) | 1.400 | 1.339 | 1.461 | tuning sweep | schematic |
-| bandwidth (MHz) | 2 to 4 | 2.20 | 3.43 | 1.16 | model bench, whole CI run of 6ec7192 | model |
-| peaking (dB) | at most 1.5 | 0.00 | 0.00 | 0.03 | model bench, same run | model |
-| lock time from reset (us) | at most 50 | 40.6 | 38.9 | 38.6 | model bench, same run | model |
-| lock time at 152.34 and 160.16 MHz (us) | at most 50 | 41.5, 39.7 | 41.9, 39.3 | no figure (the block fit stops at 152.34 MHz), 39.1 | model bench, same run | model |
-| worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.76, 2.14, 2.33 | 1.53, 1.47, 1.48 | 2.20, no figure, 2.08 | model bench, same run | model |
+| bandwidth (MHz) | 2 to 4 | 2.66 | 3.85 | 3.01 | model bench, `signoff sim` on commit 9a16cde | model |
+| peaking (dB) | at most 1.5 | 0.00 | 0.00 | 0.08 | model bench, same run | model |
+| lock time from reset (us) | at most 50 | 40.6 | 39.0 | 39.4 | model bench, same run | model |
+| lock time at 152.34 and 160.16 MHz (us) | at most 50 | 41.0, 37.5 | 41.7, 39.3 | 40.6, 38.5 | model bench, same run | model |
+| worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.66, 1.65, 1.74 | 1.87, 1.76, 1.62 | 2.40 (two returns not locked by 2.4 us), 2.00, 2.22 | model bench, same run | model |
 | reference spur (dBc) | at most -42 | -64.7 | -64.9 | -64.1 | spur bench, `signoff sim` | schematic |
 | reference spur, 10 samples, worst (dBc) | at most -42 | -57.0 | | | spur bench | schematic |
 | sink excess, least (%) | at least 0 | -2.84 | -3.79 | -3.10 | spur bench (10 samples: -3.32) | schematic |
 | pump charge against Icp times lead at 5, 10, 30, 50 ps | 0.8 to 1.2 (own) | 5.5, 4.5, 2.6, 1.9 | 5.8, 4.4, 2.8, 2.1 | 5.0, 4.2, 2.4, 1.7 | spur bench | schematic |
 | pfd reset pulse (ps) | at most 150 (own) | 103 | 139 | 75 | spur bench | schematic |
 | pump offset against the sampler's zero (ps) | -6 to 6 (own) | 1.35 | 1.92 | 1.64 | spur bench | schematic |
-| holdover, 100 ns to 2 us at 125 °C (ppm) | at most 300 | 35.2 | 68.6 | 412.4 | holdover bench, `signoff sim` | schematic |
-| static correction released by hold (ppm) | | -17.0 | +48.8 | +378.9 | holdover bench | schematic |
+| holdover, 100 ns to 2 us at 125 °C (ppm) | at most 300 | 78.4 | 113.5 | 90.5 | holdover bench, `signoff sim` on commit 9a16cde | schematic |
+| static correction released by hold (ppm) | -94 to 94 (own) | -62.8 | -91.3 | -80.0 | holdover bench, same run | schematic |
 | DAC excursion while the code toggles (LSB) | at most 1 (own) | 0.85 | 1.05 | 0.72 | dac bench, `signoff sim` | schematic |
 | DAC span (V) | 0.32 to 0.38, 1.02 to 1.18 (own) | 0.347 to 1.094 | 0.329 to 1.040 | 0.364 to 1.148 | dac bench | schematic |
 | DAC carry steps (LSB) | 0.5 to 1.5 (own) | 0.94 to 1.07 | 0.58 to 1.22 | 0.99 to 1.22 | dac bench | schematic |
 | DAC pole (MHz) | at least 10 (own) | 12.8 | 10.2 | 16.0 | dac bench | schematic |
 | logic bench failures, cases | 0, at least 5 | 0, 17 | | | logic bench | RTL |
 | logic outputs unknown after reset | 0 | 0 | | | Icarus reset test | RTL |
-| loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, whole CI run of 6ec7192 | schematic |
+| loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, `signoff sim` on commit 9a16cde | schematic |
 | loop.power_mw, all analog blocks | at most 36 | 15.87 | 14.84 | 17.19 | loop bench, ten-cycle run, same run | schematic |
 | varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.5 | 123.9 | 127.2 | loop bench, fit | schematic |
-| loop.locked | 1 | 0 (still in acquisition at 1.95 us, phase error -0.5 ps, 9.6 ppm) | 0 (7.5 ps, 9.3 ppm) | 0 (-4.1 ps, 12.0 ppm) | loop bench's settling run, whole CI run of 6ec7192 | model oscillator and dividers, other blocks schematic |
-| phase and frequency step agreement (%) | at most 20 | 12.6, 39.9 | 11.3, 28.3 | 15.8, 34.4 | loop bench's steps run against the model's steps from the same fits, whole CI run of 6ec7192 | hybrid against model |
+| loop.locked | 1 | 1 (tracking from 1.37 us, phase error -0.11 ps, -0.10 ppm) | 1 (1.33 us, 5.26 ps, -1.25 ppm) | 1 (1.36 us, -4.40 ps, 0.00 ppm) | loop bench's settling run to 2.6 us, same run | model oscillator and dividers, other blocks schematic |
+| lock phase offset, mean over the two verdict windows (ps) | -6 to 6 (own) | -0.11 | 5.26 | -4.40 | same settling run | model oscillator and dividers, other blocks schematic |
+| phase and frequency step agreement (%) | at most 20 | 14.5, 51.8 | 11.2, 18.5 | 32.0, 28.5 | loop bench's steps run against the model's steps from the same fits, same run | hybrid against model |
 
 ## Blocks
 
@@ -115,6 +116,14 @@ run whose last line reads `SIGNOFF PASS` is signed off.
 | holdover | pfd, sampler, pump, filter and DAC with the bias block at 125 °C: a search for the sampler's zero, lock there, then the reference stops; the oscillator's gains from the loaded transistor oscillator | holdover, own rows of the lock it starts from |
 | logic | Icarus reset test and a self-checking bench closed around a nominal loop model (17 cases) | logic |
 | tuning (make target) | oscillator, dac, bias, filter, divider and enabled buffer: 32 bands at codes 0 and 1023, slopes in the covering bands, start-up gain, amplitude and device voltage | cover, overlap, DAC step, own rows of start-up and stress |
+
+`signoff run` plants each fault below in a copy of the project and requires the row it names to
+fail there. Each patch's first lines say it is a deliberate test bug.
+
+| fault | patch in tests/faults/ | row that must fail |
+|---|---|---|
+| logic_hold_returns_to_track | a return from a reference loss goes back to track whenever the loss did not come during acquisition, so an interrupted or unstarted search is skipped | logic_bench (logic bench) |
+| circuit_filter_resistors_half | the proportional filter's two resistors drawn at half their length, halving the proportional gain | bandwidth_low (model bench at tt, slow and fast); a dev run of the model bench on a patched copy gave 0.94 MHz at tt |
 
 The model contains the phase-domain oscillator and dividers (model/vco_band.va, OpenVAF), whose
 frequency is f = 1/sqrt(1/f0² + s·(band − band_fit)) + kdac·Δvdac + kdac2·Δvdac² + kvp·(vp − vn) +
