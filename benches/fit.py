@@ -625,9 +625,15 @@ def sorted_pair(leads, values):
     return np.asarray(leads)[order], np.asarray(values)[order]
 
 
-def current_at_zero(volts, current):
-    """Current at zero volts from a line through the samples within 0.25 V of zero."""
+def current_at_zero(volts, current, nearest=5):
+    """Current at zero volts from a line through the samples within 0.25 V of zero, or through the
+    nearest samples where fewer than three lie within, as long as one does: a filter of lower
+    resistance leaves its long pulses starting further from zero."""
+    volts, current = np.asarray(volts, float), np.asarray(current, float)
     near = np.abs(volts) < 0.25
+    if 0 < np.count_nonzero(near) < 3 and volts.size >= nearest:
+        near = np.zeros(volts.size, bool)
+        near[np.argsort(np.abs(volts))[:nearest]] = True
     if np.count_nonzero(near) < 3 or np.ptp(volts[near]) < 0.02:
         raise MeasureError("too few pump samples near zero differential voltage")
     slope, intercept = np.polyfit(volts[near], current[near], 1)

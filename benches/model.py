@@ -364,16 +364,19 @@ def lock_run(setup, fits):
     edges = jittered(stimulus.edge_times(period, LOCK_STOP, start=period / 2), SAMPLER_JITTER, LOCK_SEED)
     table, _, cpu = run_model(setup, fits, "lock", edges, [], LOCK_STOP,
                               ["v(lock_a)", "v(state2_a)", "v(state1_a)", "v(state0_a)", "v(phase)"], held=LOCK_HELD)
-    first, drops = lock_time(table["time"], table["v(lock_a)"], setup.vdd)
+    first, drops = lock_time(table["time"], table["v(lock_a)"], setup.vdd, LOCK_STOP)
     return first, drops, cpu
 
 
-def lock_time(time, lock, vdd):
-    """Time from reset release to the first rise of lock, and how often lock fell after it."""
+def lock_time(time, lock, vdd, stop):
+    """Time from reset release to the first rise of lock, and how often lock fell after it; None
+    where lock never rose in a record that reaches stop."""
     rises = crossings(time, lock, vdd / 2)
     falls = crossings(time, lock, vdd / 2, rising=False)
     if rises.size == 0:
-        raise MeasureError(f"lock never rose within {time[-1] * 1e6:.1f} us")
+        if time[-1] < stop * 0.99:
+            raise MeasureError(f"the record ends at {time[-1] * 1e6:.2f} us without lock, before {stop * 1e6:.2f} us")
+        return None, 0
     return float(rises[0] - RESET_RELEASE), int(np.count_nonzero(falls > rises[0]))
 
 
@@ -460,7 +463,7 @@ def bandwidth_run(setup, fits):
     time = table["time"]
     locked = rising(time, table["v(lock_a)"], setup.vdd)
     if locked.size == 0 or locked[0] > begin or float(np.interp(begin, time, table["v(lock_a)"])) < setup.vdd / 2:
-        raise MeasureError("the loop was not locked when the modulation started")
+        return None, None, None, cpu
     # output delay: div comes later as the excess phase falls
     delay = -table["v(phase)"] / (2 * np.pi * fit.DIVIDE * setup.fref)
     span = (time >= begin) & (time < begin + window)
@@ -600,14 +603,25 @@ def main():
     band = None
     if setup.fref == stimulus.F_REF:
         width, peak, response, cpu_band = bandwidth_run(setup, fits)
-        band = (width, peak)
         cpu += cpu_band
         parts["bandwidth_cpu_s"] = cpu_band
-        fits["response"] = [[abs(value), float(np.angle(value))] for value in response]
+        # a loop not locked when the modulation starts has no bandwidth: its rows go unmeasured
+        parts["bandwidth_locked"] = int(response is not None)
+        if response is None:
+            print("bandwidth and peaking not measured: the loop was not locked when the modulation started",
+                  file=sys.stderr)
+        else:
+            band = (width, peak)
+            fits["response"] = [[abs(value), float(np.angle(value))] for value in response]
     relocks = [None if value is None else value * 1e6 for value in relocks]
     fits["relock_us"] = relocks
     (setup.folder / "model_fits.json").write_text(json.dumps(fits, indent=1, default=float))
+    # a run that never locks prints its whole length after reset release, a lower bound
+    unlocked = lock_us is None
+    if unlocked:
+        lock_us = LOCK_STOP - RESET_RELEASE
     printed = figures(setup, fits, lock_us * 1e6, relocks, band, cpu)
+    printed["lock_unlocked"] = int(unlocked)
     printed["lock_drops"] = drops
     printed |= parts
     for name, value in printed.items():

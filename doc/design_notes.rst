@@ -480,6 +480,21 @@ model
        0.23), and a bench that stops is no catch
      - the fault halves the filter's two resistors instead: the same dev run gave a bandwidth of
        0.94 MHz at tt against 2.66 MHz without it; the fit's limit stays open (fit-half-pump)
+   * - under that fault the whole CI run of fdbe974 did not count the catch: the model bench
+       stopped at slow with "lock never rose within 56.0 us", and at fast the block fit found too
+       few pump samples near zero differential voltage
+     - a loop that never locked was treated as a failed measurement; with the filter's lower
+       resistance the long one-sided pulses start 0.18 to 0.20 V from zero at fast, and the
+       current at zero was taken only from samples within 0.25 V
+     - a run without lock prints its length after reset release as the lock time with
+       lock_unlocked = 1, and the bandwidth rows go unprinted when the loop is not locked as the
+       tones start; the current at zero comes from the five samples nearest zero when fewer than
+       three but at least one lie within 0.25 V (unchanged for the design, which has three or more
+       at every corner); the fault is judged on lock_time, which a dev run at slow on the patched
+       copy gave as no lock within 56 us; at fast the bench then stopped in the pump's compliance
+       fit (the current does not clamp within the 0.79 V reached), so the fault stays in as a
+       listed miss, and a second model fault, the pump's source master with 16 fingers, raised
+       the bandwidth to 4.03 (tt), 3.30 (slow) and 4.42 MHz (fast) in dev runs on a patched copy
 
 
 loop

@@ -263,7 +263,7 @@ test or run that now covers each case. A case that is still open names its pendi
        spread widen it further.
      - fails bandwidth
      - fc centred at 2.1 MHz and the whole proportional gain held within 20 %.
-     - model bench bandwidth rows; the circuit fault circuit_filter_resistors_half
+     - model bench bandwidth rows; the circuit fault circuit_pump_master_short (bandwidth_high)
    * - R-16
      - refloss returned to track after any completed search, overriding the integrator's resume.
      - fails lock time

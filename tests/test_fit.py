@@ -185,6 +185,15 @@ def test_current_at_zero_known_answer():
     assert fit.current_at_zero(volts, 210e-6 - 30e-6 * volts) == pytest.approx(210e-6, rel=1e-6)
     with pytest.raises(MeasureError):
         fit.current_at_zero(volts + 0.7, 210e-6 - 30e-6 * volts)
+    # two samples within 0.25 V: the line runs through the five nearest, in either order
+    starting = np.array([0.18, 0.24, 0.30, 0.34, 0.37, 0.5, 0.7])
+    assert fit.current_at_zero(starting, 210e-6 - 30e-6 * starting) == pytest.approx(210e-6, rel=1e-6)
+    assert fit.current_at_zero(starting[::-1], 210e-6 - 30e-6 * starting[::-1]) == pytest.approx(210e-6, rel=1e-6)
+    assert fit.current_at_zero(-starting, -210e-6 - 30e-6 * starting) == pytest.approx(-210e-6, rel=1e-6)
+    with pytest.raises(MeasureError):
+        fit.current_at_zero(starting[:2], 210e-6 - 30e-6 * starting[:2])
+    with pytest.raises(MeasureError):
+        fit.current_at_zero(starting + 0.1, 210e-6 - 30e-6 * starting)
 
 
 def pulse_table(vdd=1.2):

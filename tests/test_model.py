@@ -70,15 +70,18 @@ def square(time, rises, falls):
 def test_lock_time_known_answer_and_failures():
     time = np.arange(0, 60e-6, 5e-9)
     lock = square(time, [30e-6], [1])
-    first, drops = model.lock_time(time, lock, 1.2)
+    first, drops = model.lock_time(time, lock, 1.2, 60e-6)
     assert first == pytest.approx(30e-6 - model.RESET_RELEASE, abs=6e-9)
     assert drops == 0
     lock = square(time, [30e-6, 40e-6], [32e-6, 45e-6])
-    first, drops = model.lock_time(time, lock, 1.2)
+    first, drops = model.lock_time(time, lock, 1.2, 60e-6)
     assert first == pytest.approx(30e-6 - model.RESET_RELEASE, abs=6e-9)
     assert drops == 2
+    assert model.lock_time(time, np.zeros(time.size), 1.2, 60e-6) == (None, 0)
     with pytest.raises(MeasureError):
-        model.lock_time(time, np.zeros(time.size), 1.2)
+        model.lock_time(time[time < 40e-6], np.zeros(np.count_nonzero(time < 40e-6)), 1.2, 60e-6)
+    with pytest.raises(MeasureError):
+        model.lock_time(time, lock[:10], 1.2, 60e-6)
 
 
 def test_relock_times_known_answer_and_failures():

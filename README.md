@@ -110,7 +110,7 @@ run whose last line reads `SIGNOFF PASS` is signed off.
 | bench | what it runs | rows |
 |---|---|---|
 | loop | fit of the transistor oscillator loaded as in the loop, then side by side: the settling run (model oscillator and dividers, every other block schematic, logic through d_cosim) preset through the registers at least 100 ppm and 200 ps off, judged over its last two 64-cycle windows; the steps run (same hybrid, integral path frozen through the registers) with a 100 ps phase step, a full-period step and a 200 ppm frequency step, compared with the model; ten reference cycles on transistors whose reference alternates lead and lag | lock, count, sign, power, agreement, lock offset, varactor A sense |
-| model | block fits (oscillator, pfd, sampler, pump, filter, DAC) and the behavioural loop: lock from reset with the band search, relock after 16 reference losses at 16 return phases, bandwidth and peaking from eight 1 ps tones | lock and relock time, bandwidth, peaking |
+| model | block fits (oscillator, pfd, sampler, pump, filter, DAC) and the behavioural loop: lock from reset with the band search, relock after 16 reference losses at 16 return phases, bandwidth and peaking from eight 1 ps tones; a run that never locks prints the run's length after reset release (55.98 us) as its lock time, a lower bound, with model.lock_unlocked = 1, and a return without lock counts as the 2.4 us window; bandwidth and peaking are not printed when the loop is not locked as the tones start | lock and relock time, bandwidth, peaking |
 | dac | transistor DAC with the bias block and varactor B's network as load: static levels of the carries, the code toggled every 12.8 ns across 511/512, 395/396 and 383/384, a 448 to 576 step | own rows: excursion, carries, span, pole |
 | spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp, the pfd's timing, and 15 reference cycles of pfd, pump and filter in lock | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain and offset |
 | holdover | pfd, sampler, pump, filter and DAC with the bias block at 125 °C: a search for the sampler's zero, lock there, then the reference stops; the oscillator's gains from the loaded transistor oscillator | holdover, own rows of the lock it starts from |
@@ -123,7 +123,8 @@ fail there. Each patch's first lines say it is a deliberate test bug.
 | fault | patch in tests/faults/ | row that must fail |
 |---|---|---|
 | logic_hold_returns_to_track | a return from a reference loss goes back to track whenever the loss did not come during acquisition, so an interrupted or unstarted search is skipped | logic_bench (logic bench) |
-| circuit_filter_resistors_half | the proportional filter's two resistors drawn at half their length, halving the proportional gain | bandwidth_low (model bench at tt, slow and fast); a dev run of the model bench on a patched copy gave 0.94 MHz at tt |
+| circuit_pump_master_short | the pump's source master drawn with 16 fingers where the sources are sized against 24, raising Icp by about half | bandwidth_high (model bench at tt, slow and fast); dev runs of the model bench on a patched copy gave 4.03 (tt), 3.30 (slow) and 4.42 MHz (fast) |
+| circuit_filter_resistors_half | the proportional filter's two resistors drawn at half their length, halving the proportional gain | lock_time (model bench at tt, slow and fast); a listed miss (signoff/pending): dev runs on a patched copy gave lock at 41.0 us at tt and no lock within 56 us at slow, but at fast the bench stops in the pump's compliance fit |
 
 The model contains the phase-domain oscillator and dividers (model/vco_band.va, OpenVAF), whose
 frequency is f = 1/sqrt(1/f0² + s·(band − band_fit)) + kdac·Δvdac + kdac2·Δvdac² + kvp·(vp − vn) +
@@ -136,27 +137,23 @@ estimate that stands for the sampler's input jitter until the jitter budget give
 
 ## CPU time
 
-CPU time of one run of each bench, one thread for each ngspice run, measured on an 8-core machine
-while other simulations shared it (load 8 to 11), which moves these figures by up to 30 %:
+CPU time of one run of each bench, one thread for each ngspice run, from the whole .ci/run of
+commit fdbe974 in a fresh clone with an empty HOME on an 8-core machine with nothing else running
+(4001 s of wall time and 408 CPU minutes in all, the faults included):
 
-| bench | runs in CI | CPU a run | wall a run, whole CI run of 6ec7192 | time-out | source of the CPU figure |
+| bench | runs in CI | CPU a run | wall a run | time-out | source |
 |---|---|---|---|---|---|
-| loop | 3 (tt, slow, fast) | about 140 minutes in the whole CI run of 6ec7192 (fit 5, settling run 53 and steps run 50 with klu, transistor runs 30, block fit and model steps 3); up to about 175 under heavier load | 69 minutes | 150 minutes (120 for each hybrid run) | a whole .ci/run in a fresh clone and `signoff sim` of the settling run at each corner, three ngspice runs side by side inside the bench |
-| model | 9 (3 corners, 3 reference frequencies) | about 13 to 14 minutes (tt, slow) before the block fit's test current; not measured alone since | 18 to 21 minutes (11 at fast and 152.34 MHz, where it stops in the block fit) | 60 minutes | `signoff sim` |
-| spur | 13 (3 corners, 10 samples at tt) | 165 to 200 s | 3 to 4 minutes | 20 minutes | `signoff sim` |
-| holdover | 3 (at 125 °C) | 631 to 736 s | 14 to 17 minutes | 45 minutes | `signoff sim` |
-| dac | 3 | 65 to 89 s | about 1 minute | 12 minutes | `signoff sim` |
-| logic | 1 | about 5 s | under 1 minute | signoff's default | `signoff sim` |
+| loop | 3 (tt, slow, fast) | 87 to 92 minutes: fit 3, settling run to 2.6 us 40 to 42, steps run 28 to 29, transistor runs 16 to 18, block fit and model steps 2 | 47 to 49 minutes, three ngspice runs side by side inside the bench | 150 minutes (135 for the settling run, 120 for each other hybrid run) | bench's printed CPU and wall figures |
+| model | 9 (3 corners, 3 reference frequencies), and 3 more under the circuit fault | 7 to 9 minutes: oscillator fit 3.5 to 4, block fit 1.1 to 1.3, model runs 2.2 to 3.9 | not timed one by one; one thread a run | 60 minutes | bench's printed CPU figures |
+| spur | 13 (3 corners, 10 samples at tt) | 97 to 149 s | not timed one by one | 20 minutes | bench's printed CPU figure |
+| holdover | 3 (at 125 °C) | 419 to 448 s | not timed one by one | 45 minutes | bench's printed CPU figure |
+| dac | 3 | 41 to 43 s | not timed one by one | 12 minutes | bench's printed CPU figure |
+| logic | 1, and 1 more under the logic fault | about 5 s | under 1 minute | signoff's default | `signoff sim` |
 | tuning (make target, not in CI) | | about 45 minutes | | | band sweeps through `signoff sim` |
 
-The wall times come from the whole .ci/run of commit 6ec7192 in a fresh clone with an empty HOME
-(5960 s and 645 CPU minutes in all on 8 cores, shared for part of the time with one settling run
-and three short sampler runs). The run of commit 7077b66 with nothing else running took 5201 s
-and 605 CPU minutes, its loop bench 61 to 64 minutes; an earlier whole run of commit 88e0b9b,
-which shared the cores with three more settling runs, took about 97 minutes in its loop bench at
-slow, so under that load the loop bench's time-out is less than twice its wall time. Either way
-the CI run is far over its budget of 200 CPU minutes (pending row ci-cpu), needs the 8 cores to
-finish within CI's 120 minutes, and would not finish on a 2-core machine. The final .ci/run, of
-commit 0b28180 in a fresh clone with an empty HOME and nothing else running, took 4350 s and
-525 CPU minutes; its loop bench took 51 to 53 minutes of wall time and gave the same row figures
-as the run of 6ec7192.
+The spec check took 3639 s of that run and the faults 317 s. `signoff sim` of the loop bench alone
+at the three corners side by side, on commit 9a16cde while one more model run shared the machine,
+took 51 to 53 minutes a corner. The CI run is twice over its budget of 200 CPU minutes and took 67 minutes
+against CI's aim of 30 (pending row ci-cpu): it needs the 8 cores to land within CI's 120 minutes,
+and would not finish there on a 2-core machine, where the three loop benches alone take about 270
+CPU minutes.
