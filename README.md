@@ -31,8 +31,10 @@ Rows of the specification that are not met yet, and parts that are not built yet
 "Schematic" means the hand-written netlists with junction areas and estimated wire loads; nothing
 is extracted yet. "Model" means the behavioural loop fitted to the schematic at that corner. Each
 figure names the run that made it. Runs named `signoff sim` were made on the committed netlists on
-2026-12-20 and 2026-12-21, one bench at a time, while other benches shared the machine. No jitter
-estimate exists yet, and no figure here is random jitter.
+2026-12-20 and 2026-12-21, one bench at a time, while other benches shared the machine. The
+whole .ci/run of commit d83feeb in a fresh clone printed the same figures as the table for every
+row of the loop, model, holdover, spur and dac benches that was compared (the rows below, at each
+corner). No jitter estimate exists yet, and no figure here is random jitter.
 
 | row or figure | limit | tt | slow | fast | run | from |
 |---|---|---|---|---|---|---|
@@ -144,16 +146,18 @@ commit fdbe974 in a fresh clone with an empty HOME on an 8-core machine with not
 | bench | runs in CI | CPU a run | wall a run | time-out | source |
 |---|---|---|---|---|---|
 | loop | 3 (tt, slow, fast) | 87 to 92 minutes: fit 3, settling run to 2.6 us 40 to 42, steps run 28 to 29, transistor runs 16 to 18, block fit and model steps 2 | 47 to 49 minutes, three ngspice runs side by side inside the bench | 150 minutes (135 for the settling run, 120 for each other hybrid run) | bench's printed CPU and wall figures |
-| model | 9 (3 corners, 3 reference frequencies), and 3 more under the circuit fault | 7 to 9 minutes: oscillator fit 3.5 to 4, block fit 1.1 to 1.3, model runs 2.2 to 3.9 | not timed one by one; one thread a run | 60 minutes | bench's printed CPU figures |
+| model | 9 (3 corners, 3 reference frequencies), and 3 more under each of the two circuit faults | 7 to 9 minutes: oscillator fit 3.5 to 4, block fit 1.1 to 1.3, model runs 2.2 to 3.9 | not timed one by one; one thread a run | 60 minutes | bench's printed CPU figures |
 | spur | 13 (3 corners, 10 samples at tt) | 97 to 149 s | not timed one by one | 20 minutes | bench's printed CPU figure |
 | holdover | 3 (at 125 °C) | 419 to 448 s | not timed one by one | 45 minutes | bench's printed CPU figure |
 | dac | 3 | 41 to 43 s | not timed one by one | 12 minutes | bench's printed CPU figure |
 | logic | 1, and 1 more under the logic fault | about 5 s | under 1 minute | signoff's default | `signoff sim` |
 | tuning (make target, not in CI) | | about 45 minutes | | | band sweeps through `signoff sim` |
 
-The spec check took 3639 s of that run and the faults 317 s. `signoff sim` of the loop bench alone
+The spec check took 3639 s of that run and the faults 317 s. The final .ci/run, of commit d83feeb
+in a fresh clone with an empty HOME and nothing else running, took 4271 s and 401 CPU minutes (the
+spec check 3407 s, the three faults 838 s) and ended in `SIGNOFF OPEN`. `signoff sim` of the loop bench alone
 at the three corners side by side, on commit 9a16cde while one more model run shared the machine,
-took 51 to 53 minutes a corner. The CI run is twice over its budget of 200 CPU minutes and took 67 minutes
+took 51 to 53 minutes a corner. The CI run is twice over its budget of 200 CPU minutes and took 67 and 71 minutes
 against CI's aim of 30 (pending row ci-cpu): it needs the 8 cores to land within CI's 120 minutes,
 and would not finish there on a 2-core machine, where the three loop benches alone take about 270
 CPU minutes.
