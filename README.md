@@ -141,16 +141,17 @@ estimate that stands for the sampler's input jitter until the jitter budget give
 
 CPU time of one run of each bench, one thread for each ngspice run, from the whole .ci/run of
 commit fdbe974 in a fresh clone with an empty HOME on an 8-core machine with nothing else running
-(4001 s of wall time and 408 CPU minutes in all, the faults included):
+(4001 s of wall time and 408 CPU minutes in all, the faults included). The model bench runs some
+of its fits side by side, so its wall time is below its CPU time:
 
 | bench | runs in CI | CPU a run | wall a run | time-out | source |
 |---|---|---|---|---|---|
 | loop | 3 (tt, slow, fast) | 87 to 92 minutes: fit 3, settling run to 2.6 us 40 to 42, steps run 28 to 29, transistor runs 16 to 18, block fit and model steps 2 | 47 to 49 minutes, three ngspice runs side by side inside the bench | 150 minutes (135 for the settling run, 120 for each other hybrid run) | bench's printed CPU and wall figures |
-| model | 9 (3 corners, 3 reference frequencies), and 3 more under each of the two circuit faults | 7 to 9 minutes: oscillator fit 3.5 to 4, block fit 1.1 to 1.3, model runs 2.2 to 3.9 | not timed one by one; one thread a run | 60 minutes | bench's printed CPU figures |
-| spur | 13 (3 corners, 10 samples at tt) | 97 to 149 s | not timed one by one | 20 minutes | bench's printed CPU figure |
-| holdover | 3 (at 125 °C) | 419 to 448 s | not timed one by one | 45 minutes | bench's printed CPU figure |
-| dac | 3 | 41 to 43 s | not timed one by one | 12 minutes | bench's printed CPU figure |
-| logic | 1, and 1 more under the logic fault | about 5 s | under 1 minute | signoff's default | `signoff sim` |
+| model | 9 (3 corners, 3 reference frequencies), and 3 more under each of the two circuit faults | 7 to 9 minutes: oscillator fit 3.5 to 4, block fit 1.1 to 1.3, model runs 2.2 to 3.9 | 6 to 7 minutes (5 to 8 under the faults), from the run folders' times in the whole CI run of d83feeb | 60 minutes | bench's printed CPU figures |
+| spur | 13 (3 corners, 10 samples at tt) | 97 to 149 s | 74 to 89 s, same source | 20 minutes | bench's printed CPU figure |
+| holdover | 3 (at 125 °C) | 419 to 448 s | 9 to 10 minutes, same source | 45 minutes | bench's printed CPU figure |
+| dac | 3 | 41 to 43 s | 30 to 35 s, same source | 12 minutes | bench's printed CPU figure |
+| logic | 1, and 1 more under the logic fault | about 5 s | 3 to 5 s, same source | signoff's default | `signoff sim` |
 | tuning (make target, not in CI) | | about 45 minutes | | | band sweeps through `signoff sim` |
 
 The spec check took 3639 s of that run and the faults 317 s. The final .ci/run, of commit d83feeb
