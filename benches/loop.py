@@ -43,6 +43,11 @@ TIMING_STOP = 10e-9
 OSC_SETTLED = 4e-9
 JUDGED_FROM = 6e-9
 
+# truncation error tolerance of the hybrid runs. ngspice drops trtol from 7 to 1 for the whole
+# circuit once an XSPICE device is in it; 3 kept a 100 ps step response within 1.2 ps of trtol 1
+# with 0.7 of its time points, while 7 moved it by 10 ps
+TRTOL = 3
+
 # ngspice time-outs (minutes)
 SETTLE_MINUTES = 135
 STEPS_MINUTES = 120
@@ -80,6 +85,12 @@ def run_deck(text, folder, name, minutes):
     return text, cpu, wall
 
 
+def check_trtol(text, name):
+    """A hybrid run must report the truncation error tolerance it was given for its XSPICE devices."""
+    if f"override trtol to {TRTOL} " not in text.lower():
+        raise ngrun.SimulationError(f"{name}: ngspice did not report trtol {TRTOL} for the XSPICE devices")
+
+
 def timepoints(text):
     match = re.search(r"(?im)^\s*transient timepoints\s*=\s*(\d+)", text)
     return int(match.group(1)) if match else -1
@@ -114,9 +125,9 @@ def finish(lines, control):
     return "\n".join([*lines, ".control", *control, ".endc", ".end"]) + "\n"
 
 
-def table_control(commands, table, vectors):
+def table_control(settings, table, vectors):
     """Control lines of a run whose vectors are written as one table with a single time column."""
-    return ["set wr_singlescale", "set wr_vecnames", "run", "rusage all", *commands, f"wrdata {table} {vectors}"]
+    return [*settings, "set wr_singlescale", "set wr_vecnames", "run", "rusage all", f"wrdata {table} {vectors}"]
 
 
 def bias_block():
@@ -231,7 +242,7 @@ def hybrid_deck(setup, fit, title, edges, writes, stop, table, t_step=20e-12, ma
     vectors = f"v(xpfd.ref_clk) v(div) v(vp) v(vn) v(vdac) v(hold) {watched} " + " ".join(f"v(dac{i})" for i in range(10))
     lines.append(f".save {vectors}")
     lines.append(f".tran {max_step} {stop} 0 {max_step}")
-    return finish(lines, table_control([], table, vectors))
+    return finish(lines, table_control([f"set xtrtol={TRTOL}"], table, vectors))
 
 
 def settling_writes(fit, preset):
@@ -283,6 +294,7 @@ def settling_run(setup, fit, minutes):
     # target and back
     delay = start_delay(fit, Steps(writes), preset, START_LEAD)
     text, cpu, wall = run_deck(settling_deck(setup, fit, writes, delay), setup.folder, "settle", minutes)
+    check_trtol(text, "settle")
     out = settling_figures(setup, fit)
     return out | dict(preset=preset, cpu_s=cpu, wall_s=wall, stop=SETTLE_STOP, points=timepoints(text))
 
@@ -345,6 +357,7 @@ def steps_run(setup, fit, minutes):
     steps that the model is compared on."""
     schedule = Steps(steps_writes(fit))
     text, cpu, wall = run_deck(steps_deck(setup, fit, schedule), setup.folder, "steps", minutes)
+    check_trtol(text, "steps")
     out = steps_figures(setup, fit, schedule)
     return out | dict(cpu_s=cpu, wall_s=wall, stop=schedule.stop, points=timepoints(text))
 

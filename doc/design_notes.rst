@@ -635,3 +635,32 @@ loop
        why the figures moved with the sampler change, which the frozen steps do not exercise,
        was not found
      - open (phase_step_agreement, frequency_step_agreement)
+   * - the loop bench cost 87 to 92 CPU minutes a corner against 45; a 0.5 us cut of the
+       settling run at tt took 549 CPU seconds, 18 CPU minutes a simulated microsecond (dev run)
+     - 165 accepted time points a reference cycle with the pump live and 178 while it is held,
+       26 % of all points rejected, 5.2 Newton iterations an accepted point and 92 % of the time
+       in device evaluation; most points fall in the 1.1 ns after each reference rise and the
+       1 ns after the reference and divided falls, at 5 to 20 ps steps set by the truncation error
+       of the pfd, sampler and pump, because ngspice drops trtol from 7 to 1 for the whole circuit
+       once an XSPICE device is in it
+     - the hybrid runs set trtol 3 (ngspice's xtrtol, below)
+   * - a step bound of 40 ps near the model's edges and a largest step of 1 ns saved 2 % of the
+       time points of the same cut
+     - the truncation error, not the model's bound, sets the steps; the coarser bound moved the
+       release of the hold by 5 ps through the logic's input bridges
+     - not taken
+   * - trtol 7 in the hybrid runs halved their time points (0.56 of the accepted points, 0.59 of
+       the iterations) but moved the loop
+     - in a 0.68 us cut of the steps run with a 100 ps phase step at tt (dev runs), the response
+       differed from the trtol-1 run by up to 10.5 ps over 30 cycles and the phase error before
+       the step by 4.9 ps on average, and the pfd's internal reference edge came 1.9 ps later
+     - not taken; trtol 3 gave 0.70 of the accepted points and 0.71 of the iterations, with the
+       step response within 1.2 ps of the trtol-1 run, the phase error before it within 0.05 ps
+       on average, the control voltage 1 ns ahead of each edge within 1.5 mV and the internal
+       reference edge 1.0 ps later; the block fit and the spur bench, which have no XSPICE
+       device, run at trtol 7 (loop-trtol)
+   * - the settling run's end at 2.6 us and the steps run's three 0.4 us windows were kept
+     - tracking began at 1.33 to 1.37 us in the last whole runs but at up to 1.60 us in earlier
+       dev runs, and a code reversal in acquisition takes about 0.5 us, so an earlier end would
+       risk a verdict read before lock; the step comparison reads the 61 cycles of each window
+     - none
