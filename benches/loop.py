@@ -44,9 +44,11 @@ OSC_SETTLED = 4e-9
 JUDGED_FROM = 6e-9
 
 # truncation error tolerance of the hybrid runs. ngspice drops trtol from 7 to 1 for the whole
-# circuit once an XSPICE device is in it; 3 kept a 100 ps step response within 1.2 ps of trtol 1
-# with 0.7 of its time points, while 7 moved it by 10 ps
-TRTOL = 3
+# circuit once an XSPICE device is in it. At 3 the settled phase error moved by 0.05 ps with 0.7
+# of the time points, but the control voltage by 1.5 mV a cycle, which the frequency step's
+# cycle-by-cycle comparison reads, so the steps run keeps 1
+SETTLE_TRTOL = 3
+STEPS_TRTOL = 1
 
 # ngspice time-outs (minutes)
 SETTLE_MINUTES = 135
@@ -85,10 +87,10 @@ def run_deck(text, folder, name, minutes):
     return text, cpu, wall
 
 
-def check_trtol(text, name):
+def check_trtol(text, name, trtol):
     """A hybrid run must report the truncation error tolerance it was given for its XSPICE devices."""
-    if f"override trtol to {TRTOL} " not in text.lower():
-        raise ngrun.SimulationError(f"{name}: ngspice did not report trtol {TRTOL} for the XSPICE devices")
+    if f"override trtol to {trtol} " not in text.lower():
+        raise ngrun.SimulationError(f"{name}: ngspice did not report trtol {trtol} for the XSPICE devices")
 
 
 def timepoints(text):
@@ -235,14 +237,14 @@ def preset_writes(code, control):
     return writes + [(0.0, (registers.CONTROL, control))]
 
 
-def hybrid_deck(setup, fit, title, edges, writes, stop, table, t_step=20e-12, max_step=400e-12):
+def hybrid_deck(setup, fit, title, edges, writes, stop, table, trtol, t_step=20e-12, max_step=400e-12):
     lines = [preamble(setup, title)]
     lines += hybrid_lines(setup, fit, edges, writes, t_step)
     watched = " ".join(f"v(w_{name})" for name in WATCHED)
     vectors = f"v(xpfd.ref_clk) v(div) v(vp) v(vn) v(vdac) v(hold) {watched} " + " ".join(f"v(dac{i})" for i in range(10))
     lines.append(f".save {vectors}")
     lines.append(f".tran {max_step} {stop} 0 {max_step}")
-    return finish(lines, table_control([f"set xtrtol={TRTOL}"], table, vectors))
+    return finish(lines, table_control([f"set xtrtol={trtol}"], table, vectors))
 
 
 def settling_writes(fit, preset):
@@ -252,7 +254,7 @@ def settling_writes(fit, preset):
 def settling_deck(setup, fit, writes, delay):
     edges = stimulus.edge_times(T_REF, SETTLE_STOP, start=delay)
     return hybrid_deck(setup, fit, "settling run: behavioural oscillator and dividers, other blocks transistors",
-                       edges, writes, SETTLE_STOP, "settle.txt")
+                       edges, writes, SETTLE_STOP, "settle.txt", SETTLE_TRTOL)
 
 
 def hybrid_table(setup, name):
@@ -294,7 +296,7 @@ def settling_run(setup, fit, minutes):
     # target and back
     delay = start_delay(fit, Steps(writes), preset, START_LEAD)
     text, cpu, wall = run_deck(settling_deck(setup, fit, writes, delay), setup.folder, "settle", minutes)
-    check_trtol(text, "settle")
+    check_trtol(text, "settle", SETTLE_TRTOL)
     out = settling_figures(setup, fit)
     return out | dict(preset=preset, cpu_s=cpu, wall_s=wall, stop=SETTLE_STOP, points=timepoints(text))
 
@@ -349,7 +351,7 @@ def steps_deck(setup, fit, schedule):
                                 phase_steps=[(schedule.phase, stimulus.PHASE_STEP), (schedule.full, FULL_STEP)],
                                 frequency_step=(schedule.frequency, stimulus.FREQUENCY_STEP_PPM))
     return hybrid_deck(setup, fit, "steps run: behavioural oscillator and dividers, other blocks transistors, "
-                       "integral frozen", edges, steps_writes(fit), schedule.stop, "steps.txt")
+                       "integral frozen", edges, steps_writes(fit), schedule.stop, "steps.txt", STEPS_TRTOL)
 
 
 def steps_run(setup, fit, minutes):
@@ -357,7 +359,7 @@ def steps_run(setup, fit, minutes):
     steps that the model is compared on."""
     schedule = Steps(steps_writes(fit))
     text, cpu, wall = run_deck(steps_deck(setup, fit, schedule), setup.folder, "steps", minutes)
-    check_trtol(text, "steps")
+    check_trtol(text, "steps", STEPS_TRTOL)
     out = steps_figures(setup, fit, schedule)
     return out | dict(cpu_s=cpu, wall_s=wall, stop=schedule.stop, points=timepoints(text))
 

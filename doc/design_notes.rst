@@ -643,7 +643,7 @@ loop
        1 ns after the reference and divided falls, at 5 to 20 ps steps set by the truncation error
        of the pfd, sampler and pump, because ngspice drops trtol from 7 to 1 for the whole circuit
        once an XSPICE device is in it
-     - the hybrid runs set trtol 3 (ngspice's xtrtol, below)
+     - the settling run sets trtol 3 through ngspice's xtrtol, and the steps run keeps 1 (below)
    * - a step bound of 40 ps near the model's edges and a largest step of 1 ns saved 2 % of the
        time points of the same cut
      - the truncation error, not the model's bound, sets the steps; the coarser bound moved the
@@ -657,8 +657,19 @@ loop
      - not taken; trtol 3 gave 0.70 of the accepted points and 0.71 of the iterations, with the
        step response within 1.2 ps of the trtol-1 run, the phase error before it within 0.05 ps
        on average, the control voltage 1 ns ahead of each edge within 1.5 mV and the internal
-       reference edge 1.0 ps later; the block fit and the spur bench, which have no XSPICE
-       device, run at trtol 7 (loop-trtol)
+       reference edge 1.0 ps later; against a run at trtol 0.3 the step responses at trtol 1, 3
+       and 7 lay 1.0, 1.3 and 10.8 ps off; the block fit and the spur bench, which have no
+       XSPICE device, run at trtol 7 (loop-trtol)
+   * - with trtol 3 in both hybrid runs, `signoff sim` of the loop bench at tt on commit 868ff6d
+       gave a frequency step agreement of 71.7 % against 51.8 % at trtol 1 (the phase step 14.1
+       against 14.5 %)
+     - the comparison reads each divided period, where 1 ps is 156 ppm of the 200 ppm step, and
+       trtol 3 moved the control voltage by up to 1.5 mV a cycle in the dev runs, about 26 ppm
+     - the steps run keeps trtol 1; the settling run, judged on 64-cycle means, keeps 3: in the
+       same run it locked with tracking from 1.41 us, a mean phase error of -0.19 ps and
+       -0.00003 ppm (-0.11 ps and -0.10 ppm at trtol 1), and took 253,571 iterations and 62,745
+       time points, about 0.7 of a run at trtol 1 by the dev runs' rate, for 37.2 CPU minutes at
+       a machine load of 8 against 40 to 42 in the whole CI run of fdbe974
    * - the settling run's end at 2.6 us and the steps run's three 0.4 us windows were kept
      - tracking began at 1.33 to 1.37 us in the last whole runs but at up to 1.60 us in earlier
        dev runs, and a code reversal in acquisition takes about 0.5 us, so an earlier end would
