@@ -1,6 +1,8 @@
 module integrator #(
   parameter int REVERSALS = 2,
-  parameter int BALANCED_PAIRS = 8
+  parameter int BALANCED_PAIRS = 8,
+  parameter int PUSH_CODES = 256,
+  parameter int RESUME_KI = 256
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -10,6 +12,9 @@ module integrator #(
   input  logic       bb_even,
   input  logic       bb_odd,
   input  logic [7:0] ki_track,
+  input  logic       push,
+  input  logic       push_up,
+  input  logic       catch_up,
   output logic [9:0] code,
   output logic       acquiring,
   output logic       direction,
@@ -38,11 +43,15 @@ module integrator #(
   logic stage_done;
   logic [BALANCED_WIDTH-1:0] balanced;
   logic settled;
+  logic pushing;
+  logic [WIDTH-1:0] saved;
+  logic [WIDTH:0] pushed_up;
+  logic [WIDTH:0] pushed_down;
 
   // acquisition stages: 1, 1/4, 1/16 and 1/64 code a decision
   assign stage_ki = (FRACTION+1)'(1 << FRACTION) >> {stage, 1'b0};
   assign next_stage_ki = stage_ki >> 2;
-  assign ki = acquiring ? stage_ki : (FRACTION+1)'(ki_track);
+  assign ki = acquiring ? stage_ki : catch_up ? (FRACTION+1)'(RESUME_KI) : (FRACTION+1)'(ki_track);
   assign step = {ki, 1'b0};
 
   // saturating sum of the decision pair
@@ -51,6 +60,11 @@ module integrator #(
   assign ceiling = raised[WIDTH] ? '1 : raised[WIDTH-1:0];
   assign floor = lowered[WIDTH] ? '0 : lowered[WIDTH-1:0];
   assign one_sided = bb_even == bb_odd;
+
+  // a push moves the code by PUSH_CODES while the sequencer asks for it and
+  // then puts back the accumulator it saved, so it leaves no residue
+  assign pushed_up = {1'b0, accumulator} + (WIDTH+1)'(PUSH_CODES << FRACTION);
+  assign pushed_down = {1'b0, accumulator} - (WIDTH+1)'(PUSH_CODES << FRACTION);
 
   always_comb begin
     case ({bb_even, bb_odd})
@@ -77,6 +91,8 @@ module integrator #(
       balanced <= '0;
       direction <= 1'b0;
       direction_known <= 1'b0;
+      pushing <= 1'b0;
+      saved <= '0;
     end else if (load) begin
       accumulator <= {code_init, {FRACTION{1'b0}}};
       acquiring <= 1'b1;
@@ -84,7 +100,19 @@ module integrator #(
       reversals <= '0;
       balanced <= '0;
       direction_known <= 1'b0;
-    end else if (!freeze) begin
+      pushing <= 1'b0;
+    end else if (push != pushing) begin
+      pushing <= push;
+      if (push) begin
+        saved <= accumulator;
+        if (push_up)
+          accumulator <= pushed_up[WIDTH] ? '1 : pushed_up[WIDTH-1:0];
+        else
+          accumulator <= pushed_down[WIDTH] ? '0 : pushed_down[WIDTH-1:0];
+      end else begin
+        accumulator <= saved;
+      end
+    end else if (!freeze && !pushing) begin
       accumulator <= next_accumulator;
       if (one_sided || stage_done)
         balanced <= '0;

@@ -40,6 +40,9 @@ module pacholt_logic #(
   logic load;
   logic [9:0] load_code;
   logic freeze;
+  logic push;
+  logic push_up;
+  logic catch_up;
   logic acquiring;
   logic direction;
   logic direction_known;
@@ -150,6 +153,9 @@ module pacholt_logic #(
     .load(load),
     .load_code(load_code),
     .freeze(freeze),
+    .push(push),
+    .push_up(push_up),
+    .catch_up(catch_up),
     .search_start(search_start),
     .search_run(search_run),
     .searching(searching),
@@ -166,6 +172,9 @@ module pacholt_logic #(
     .bb_even(bb_even),
     .bb_odd(bb_odd),
     .ki_track(ki_track),
+    .push(push),
+    .push_up(push_up),
+    .catch_up(catch_up),
     .code(dac),
     .acquiring(acquiring),
     .direction(direction),

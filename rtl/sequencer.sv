@@ -1,6 +1,7 @@
 module sequencer #(
   parameter int BIAS_WAIT_CYCLES = 64,
-  parameter int PULL_IN_CYCLES = 96
+  parameter int PULL_IN_CYCLES = 96,
+  parameter int TURN_CYCLES = 8
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -33,6 +34,9 @@ module sequencer #(
   output logic       load,
   output logic [9:0] load_code,
   output logic       freeze,
+  output logic       push,
+  output logic       push_up,
+  output logic       catch_up,
   output logic       search_start,
   output logic       search_run,
   output logic       searching,
@@ -51,6 +55,7 @@ module sequencer #(
 
   localparam int WAIT_WIDTH = $clog2(BIAS_WAIT_CYCLES + 1);
   localparam int PULL_IN_WIDTH = $clog2(PULL_IN_CYCLES + 1);
+  localparam int TURN_WIDTH = $clog2(TURN_CYCLES + 1);
 
   logic [2:0] next_state;
   logic [2:0] resume;
@@ -70,6 +75,13 @@ module sequencer #(
   logic pull_in_direction;
   logic pull_in_seen;
   logic pull_in_done;
+  logic pull_in_track;
+  logic split;
+  logic reversal;
+  logic pushed;
+  logic turned;
+  logic pull_in_over;
+  logic [TURN_WIDTH-1:0] turn_cycles;
   logic [10:0] step_down;
   logic [10:0] step_up;
   logic [9:0] stepped_down;
@@ -83,7 +95,7 @@ module sequencer #(
 
   assign bias_settled = bias_cycles == WAIT_WIDTH'(BIAS_WAIT_CYCLES);
   assign absent = ref_missing || ref_lost;
-  assign at_rail = (rail_high || rail_low) && !band_override && !integral_freeze;
+  assign at_rail = (rail_high || rail_low) && !band_override && !integral_freeze && !pull_in;
   assign searching = state == SEARCH || (state == HOLD && resume == SEARCH);
 
   // bias wait
@@ -172,7 +184,7 @@ module sequencer #(
               if (!acquiring)
                 next_state = TRACK;
             TRACK:
-              if (balanced && still && !rail_high && !rail_low)
+              if (balanced && still && !pull_in && !rail_high && !rail_low)
                 next_state = LOCKED;
             // with the integral path frozen the pump's static offset leaves the
             // decisions one-sided in lock, so only the rails end a lock then
@@ -218,33 +230,71 @@ module sequencer #(
     || pull_in;
 
   // after a return from a hold the integral path waits out the pull-in,
-  // whose decisions measure the phase step and not the frequency. in track
-  // it ends at a split pair or a reversal, in acquisition at the first pair
-  // along the direction held before the loss (so a pull-in never counts as
-  // the code's arrival), and always after PULL_IN_CYCLES
-  assign pull_in_done = bb_even != bb_odd || (pull_in_seen && bb_even != pull_in_direction)
-    || pull_in_cycles == PULL_IN_WIDTH'(PULL_IN_CYCLES);
+  // whose decisions measure the phase step and not the frequency. in
+  // acquisition it ends at the first pair along the direction held before the
+  // loss (so a pull-in never counts as the code's arrival), in track at the
+  // first split pair after the pairs have turned or TURN_CYCLES after the
+  // turn, and always after PULL_IN_CYCLES
+  assign split = bb_even != bb_odd;
+  assign reversal = pull_in_seen && !split && bb_even != pull_in_direction;
+  assign pull_in_over = pull_in_cycles == PULL_IN_WIDTH'(PULL_IN_CYCLES);
+  assign pull_in_done = pull_in_track ? (turned && (split || turn_cycles == TURN_WIDTH'(TURN_CYCLES))) || pull_in_over
+    : split || (pull_in_seen && bb_even != pull_in_direction) || pull_in_over;
+
+  // in track the code is pushed the way the first pairs point until a pair
+  // splits or turns, because where the pump's gain is low the pull-in's tail
+  // is slow; the integrator then puts the code back as it was, and the
+  // overshoot that the push leaves is waited out with the rest of the pull-in
+  assign push = pull_in && pull_in_track && pull_in_seen && !pushed && !split && !reversal && !pull_in_over
+    && state == TRACK && !absent && !integral_freeze;
+  assign push_up = pull_in_direction;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       pull_in <= 1'b0;
+      pull_in_track <= 1'b0;
       pull_in_cycles <= '0;
       pull_in_direction <= 1'b0;
       pull_in_seen <= 1'b0;
+      pushed <= 1'b0;
+      turned <= 1'b0;
+      turn_cycles <= '0;
     end else if (state == HOLD && !take_override && (next_state == TRACK || next_state == ACQUIRE)) begin
       pull_in <= 1'b1;
+      pull_in_track <= next_state == TRACK;
       pull_in_cycles <= '0;
       pull_in_seen <= next_state == ACQUIRE && direction_known;
       pull_in_direction <= !direction;
+      pushed <= 1'b0;
+      turned <= 1'b0;
+      turn_cycles <= '0;
     end else if (!(state == TRACK || state == ACQUIRE) || absent || pull_in_done) begin
       pull_in <= 1'b0;
     end else begin
       pull_in_cycles <= pull_in_cycles + 1'b1;
+      if (split || reversal)
+        pushed <= 1'b1;
+      if (reversal)
+        turned <= 1'b1;
+      if (turned)
+        turn_cycles <= turn_cycles + 1'b1;
       if (!pull_in_seen) begin
         pull_in_seen <= 1'b1;
         pull_in_direction <= bb_even;
       end
     end
+  end
+
+  // once a pull-in in track is over, tracking runs at RESUME_KI until lock,
+  // so the residue of the frozen code is taken up quickly; a hold, a load or
+  // any other state ends it
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      catch_up <= 1'b0;
+    else if (state != TRACK || absent || load)
+      catch_up <= 1'b0;
+    else if (pull_in && pull_in_track && pull_in_done)
+      catch_up <= 1'b1;
   end
 
   // hold and band are flops so that the pump and the bank never see a

@@ -681,6 +681,43 @@ module loop_tb;
     expect_locked(1.0, "after the last return");
   endtask
 
+  // The target moves by one code while the reference is away, so the held code
+  // returns one code off, at 15/16 of a period, the slowest return of the
+  // 16-phase case. Lock must wait for the code to reach the new target.
+  task automatic residue_at_worst_phase();
+    bit reached;
+    real returned;
+    real us;
+    int target;
+    start_case("return in track with a one-code residue at the worst return phase", REFERENCE_HZ, 1'b1);
+    place_target(21, 700);
+    preset(21, 700);
+    wait_state(LOCKED, 10.0, "lock", reached);
+    target = 700;
+    for (int side = 0; side < 2; side++) begin
+      wait_us(1.0);
+      check(state === LOCKED, $sformatf("residue %0d: not locked before the loss", side == 0 ? 1 : -1));
+      reference_stop();
+      wait_us(0.4);
+      reference_hz += (side == 0 ? 1.0 : -1.0) * CODE_HZ / DIVIDE;
+      target += side == 0 ? 1 : -1;
+      check(state === HOLD && dac !== 10'(target), $sformatf("residue %0d: state %0d code %0d in hold",
+        side == 0 ? 1 : -1, state, dac));
+      reference_start(70.0 + 15.0 / 16.0);
+      returned = $realtime;
+      wait_state(TRACK, 1.0, "return", reached);
+      wait_state(LOCKED, 2.0 * RELOCK_US, "relock", reached);
+      us = (state_since[LOCKED] - returned) / 1000.0;
+      check(us <= RELOCK_US, $sformatf("residue %0d: relock after %0.2f us", side == 0 ? 1 : -1, us));
+      check(dac + 2 >= target && dac <= target + 2, $sformatf("residue %0d: code %0d at lock, target %0d",
+        side == 0 ? 1 : -1, dac, target));
+      $display("%s: residue %0d code, relock %0.2f us, code %0d at lock", case_name, side == 0 ? 1 : -1, us, dac);
+      expect_locked(1.0, "after the return");
+    end
+    check(state_entries[SEARCH] == 0 && band_steps == 0 && state_entries[ACQUIRE] == 1,
+      "search, band step or acquisition after a return in track");
+  endtask
+
   // a phase step without a loss: pull-in, then the integral path's recovery
   task automatic phase_step_in_lock();
     bit reached;
@@ -910,6 +947,7 @@ module loop_tb;
     reference_lost_in_search();
     reference_lost_in_acquisition();
     loss_in_track();
+    residue_at_worst_phase();
     phase_step_in_lock();
     band_step_in_track();
     registers();
