@@ -1,7 +1,7 @@
 module sequencer #(
   parameter int BIAS_WAIT_CYCLES = 64,
   parameter int PULL_IN_CYCLES = 96,
-  parameter int TURN_CYCLES = 8
+  parameter int TURN_CYCLES = 24
 ) (
   input  logic       clk,
   input  logic       rst_n,
