@@ -145,7 +145,7 @@ code within 32 of a rail steps the band by one and moves the code by BAND_STEP t
    * - track
      - 3
      - kept
-     - tracking Ki
+     - tracking Ki, 1/16 code a decision after a return until lock
      - live
      - locked
    * - locked
@@ -171,6 +171,15 @@ When the reference stops, the pfd's flag holds the pump within three divided per
 19 ns) and the logic freezes the code. The output keeps running on the held code and the filter's
 decay. Once the reference has been back for 8 logic cycles the logic returns to the state it left,
 never to a new search after a completed one.
+
+On a return to track the code is frozen while the phase pulls in. For as long as the first decision
+pairs point one way, the code is pushed 256 codes that way (at most to the end of its range), which
+speeds up the pull-in's tail where the pump's gain is low, and it is put back exactly as it was held
+once a pair splits or turns. A code pushed near a rail steps no band. The code stays frozen until a
+split pair after the turn, or 8 cycles after it, while the overshoot settles. Tracking then runs at
+1/16 code a decision, so the held code's residue is taken up within a few pairs, and returns to the
+KI register once lock is declared. Lock itself is declared as from reset, by the running 64-cycle
+sum and the still code, and never during the pull-in.
 
 Calibration fails (cal_fail asserted, status readable) when band 0 or 31 is reached with the code
 still at a rail, or when the search ends with a count more than 2 % from 512.

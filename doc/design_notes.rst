@@ -398,6 +398,35 @@ logic
      - for the first 0.44 us after the pump is released the decisions point the wrong way while
        the phase pulls in
      - none; lock from reset stays at 40 to 44 us
+   * - relock took 2.40 us at fast with two of 16 returns not locked within 2.4 us, and 2.00 and
+       2.22 us at 152.34 and 160.16 MHz (model bench, commit 9a16cde); the third recorded attempt
+       at relock, after the wait for the pull-in (above) and the pump's gain (model)
+     - the pull-in's tail is slow where the pump's charge a cycle is near Icp times the lead
+       (large leads) instead of about 5 times it (small leads): in a dev run of the model's relock
+       run on the fits of the fast corner, v(vp)-v(vn) relaxed from about -250 mV to its locked
+       +25 mV with a time constant of about 0.25 us after every return; the wait then ended at the
+       first split pair while the tail was still one-sided, so the code left the boundary it had
+       dithered on and at 23/4096 code a decision took 0.3 to 0.9 us to come back; the logic
+       bench's new case, the target moved by one code during the loss and a return at 15/16 of a
+       period, relocked in 2.75 and 2.37 us
+     - in track the code is pushed 256 codes the way the first pairs point until a pair splits or
+       turns, and then put back exactly as held; the integral path stays frozen until a split pair
+       after the turn, or 24 cycles after it, while the push's overshoot settles, and then tracks at
+       1/16 code a decision until lock and at the KI register after it (rtl/sequencer.sv,
+       rtl/integrator.sv); lock detection is unchanged; `signoff sim` of the model bench on commit
+       21996c2 gave a worst relock of 1.45 us (tt), 1.31 us (slow) and 1.49 us (fast) at 156.25 MHz
+       and 1.44 and 1.58 us at fast at 152.34 and 160.16 MHz, every return locked, with lock from
+       reset at 40.6, 39.0 and 39.4 us, bandwidth at 2.66, 3.85 and 3.01 MHz and peaking at 0, 0 and
+       0.08 dB as before; tt and slow at the two reference ends were not run; logic bench: the
+       16-phase case 1.23 to 1.73 us (1.31 to 1.77 us before), the residue case 1.81 and 1.59 us;
+       tried in dev runs of the model's relock run on the bench's fits and not taken: the wait
+       ending at the turn with tracking at 23/4096 (2.38 us at fast where the held code was one
+       off), a wait of 8 cycles after the turn with 1/16 code a decision until lock (1.44 us at
+       fast, but at slow the overshoot's pairs moved the code by 3 codes and one return did not lock
+       within 2.4 us), 1/16 code a decision only until the running sum first balanced (one return at
+       fast stayed a code off and did not lock), the acquisition's stage rule from 1/16 code down
+       (six returns at fast did not lock), and 1/16 code for 32 cycles then 1/64 (three did not lock
+       at fast)
 
 
 model
