@@ -415,18 +415,19 @@ logic
        1/16 code a decision until lock and at the KI register after it (rtl/sequencer.sv,
        rtl/integrator.sv); lock detection is unchanged; `signoff sim` of the model bench on commit
        21996c2 gave a worst relock of 1.45 us (tt), 1.31 us (slow) and 1.49 us (fast) at 156.25 MHz
-       and 1.44 and 1.58 us at fast at 152.34 and 160.16 MHz and 1.28 us at slow at 152.34 MHz,
-       every return locked, with lock from reset at 40.6, 39.0 and 39.4 us, bandwidth at 2.66, 3.85
-       and 3.01 MHz and peaking at 0, 0 and 0.08 dB as before (lock 41.7 us at slow at 152.34 MHz);
-       tt at both reference ends and slow at 160.16 MHz were not run; logic bench: the 16-phase case
-       1.23 to 1.73 us (1.31 to 1.77 us before), the residue case 1.81 and 1.59 us; tried in dev
-       runs of the model's relock run on the bench's fits and not taken: the wait ending at the turn
-       with tracking at 23/4096 (2.38 us at fast where the held code was one off), a wait of 8
-       cycles after the turn with 1/16 code a decision until lock (1.44 us at fast, but at slow the
-       overshoot's pairs moved the code by 3 codes and one return did not lock within 2.4 us), 1/16
-       code a decision only until the running sum first balanced (one return at fast stayed a code
-       off and did not lock), the acquisition's stage rule from 1/16 code down (six returns at fast
-       did not lock), and 1/16 code for 32 cycles then 1/64 (three did not lock at fast)
+       and 1.44 and 1.58 us at fast at 152.34 and 160.16 MHz 1.28 us at slow at 152.34 MHz and 1.45
+       us at tt at 160.16 MHz, every return locked, with lock from reset at 40.6, 39.0 and 39.4 us,
+       bandwidth at 2.66, 3.85 and 3.01 MHz and peaking at 0, 0 and 0.08 dB as before (lock 41.7 and
+       37.5 us in the last two); tt at 152.34 MHz and slow at 160.16 MHz were not run; logic bench:
+       the 16-phase case 1.23 to 1.73 us (1.31 to 1.77 us before), the residue case 1.81 and 1.59
+       us; tried in dev runs of the model's relock run on the bench's fits and not taken: the wait
+       ending at the turn with tracking at 23/4096 (2.38 us at fast where the held code was one
+       off), a wait of 8 cycles after the turn with 1/16 code a decision until lock (1.44 us at
+       fast, but at slow the overshoot's pairs moved the code by 3 codes and one return did not lock
+       within 2.4 us), 1/16 code a decision only until the running sum first balanced (one return at
+       fast stayed a code off and did not lock), the acquisition's stage rule from 1/16 code down
+       (six returns at fast did not lock), and 1/16 code for 32 cycles then 1/64 (three did not lock
+       at fast)
 
 
 model
