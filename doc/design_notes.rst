@@ -415,7 +415,7 @@ logic
        1/16 code a decision until lock and at the KI register after it (rtl/sequencer.sv,
        rtl/integrator.sv); lock detection is unchanged; `signoff sim` of the model bench on commit
        21996c2 gave a worst relock of 1.45 us (tt), 1.31 us (slow) and 1.49 us (fast) at 156.25 MHz
-       and 1.44 and 1.58 us at fast at 152.34 and 160.16 MHz 1.28 us at slow at 152.34 MHz and 1.45
+       and 1.44 and 1.58 us at fast at 152.34 and 160.16 MHz, 1.28 us at slow at 152.34 MHz and 1.45
        us at tt at 160.16 MHz, every return locked, with lock from reset at 40.6, 39.0 and 39.4 us,
        bandwidth at 2.66, 3.85 and 3.01 MHz and peaking at 0, 0 and 0.08 dB as before (lock 41.7 and
        37.5 us in the last two); tt at 152.34 MHz and slow at 160.16 MHz were not run; logic bench:
