@@ -34,6 +34,7 @@ SETTLE_STOP = SETTLE_END + T_REF
 FULL_STEP = T_REF
 STEPS_PULL_IN = 0.15e-6
 STEPS_BEFORE = 16
+STEP_SETTLED = 2e-12
 
 # ten-cycle transistor run
 CYCLES = 10
@@ -332,10 +333,27 @@ def start_delay(fit, schedule, code, lead=0.0):
     return (drift - lead) % T_REF or T_REF
 
 
+def steps_edges(fit, schedule, frequency_step=True):
+    return stimulus.edge_times(T_REF, schedule.stop, start=start_delay(fit, schedule, fit["code"]),
+                               phase_steps=[(schedule.phase, stimulus.PHASE_STEP), (schedule.full, FULL_STEP)],
+                               frequency_step=(schedule.frequency, stimulus.FREQUENCY_STEP_PPM) if frequency_step
+                               else None)
+
+
+def frequency_step_edge(fit, schedule):
+    """Half a period ahead of the reference edge that starts the first short period. edge_times
+    adds the phase and full-period steps after it has placed the frequency step, so that edge comes
+    a period and a phase step later than schedule.frequency would say."""
+    edges, plain = steps_edges(fit, schedule), steps_edges(fit, schedule, frequency_step=False)
+    count = min(edges.size, plain.size)
+    changed = np.flatnonzero(np.abs(np.diff(edges[:count]) - np.diff(plain[:count])) > 1e-15)
+    if not changed.size:
+        raise lm.MeasureError("the steps run's reference has no frequency step")
+    return float(edges[changed[0]] - T_REF / 2)
+
+
 def steps_deck(setup, fit, schedule):
-    edges = stimulus.edge_times(T_REF, schedule.stop, start=start_delay(fit, schedule, fit["code"]),
-                                phase_steps=[(schedule.phase, stimulus.PHASE_STEP), (schedule.full, FULL_STEP)],
-                                frequency_step=(schedule.frequency, stimulus.FREQUENCY_STEP_PPM))
+    edges = steps_edges(fit, schedule)
     return hybrid_deck(setup, fit, "steps run: behavioural oscillator and dividers, other blocks transistors, "
                        "integral frozen", edges, steps_writes(fit), schedule.stop, "steps.txt")
 
@@ -365,7 +383,7 @@ def steps_figures(setup, fit, schedule):
         raise lm.MeasureError(f"the logic held the pump during the steps at {held[0] * 1e6:.3f} us")
     steps = {kind: dict(ref_edges=run["ref_edges"], div_edges=run["div_edges"], step_time=at)
              for kind, at in (("phase", schedule.phase), ("full_period", schedule.full),
-                              ("frequency", schedule.frequency))}
+                              ("frequency", frequency_step_edge(fit, schedule)))}
     start_error = lm.start_error(run["ref_edges"], run["div_edges"], run["release"])
     return dict(steps=steps, start_error=start_error, release=run["release"], schedule=vars(schedule))
 
@@ -471,8 +489,15 @@ def transistor_run(setup, fit, timing, minutes):
 # model comparison
 
 def step_comparison(hybrid, model):
-    """Largest differences of the model's step responses from the hybrid's, in % of each step."""
+    """Largest differences of the model's step responses from the hybrid's, in % of each step; each
+    run must have held its phase error within STEP_SETTLED of its mean ahead of the step."""
     cycles = int(stimulus.STEP_WINDOW * F_REF) - 1
+    for source, responses in (("hybrid", hybrid), ("model", model)):
+        for kind, response in responses.items():
+            wander = lm.step_wander(**response)
+            if wander > STEP_SETTLED:
+                raise lm.MeasureError(f"the {source}'s phase error moved {wander * 1e12:.2f} ps ahead of its "
+                                      f"{kind} step, more than {STEP_SETTLED * 1e12:g} ps")
     out = {}
     for kind, size in (("phase", stimulus.PHASE_STEP), ("full_period", FULL_STEP)):
         ours = lm.step_errors(**hybrid[kind], cycles=cycles)

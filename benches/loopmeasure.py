@@ -162,6 +162,20 @@ def step_errors(ref_edges, div_edges, step_time, cycles, before=16):
     return errors[before:before + cycles] - np.mean(errors[:before])
 
 
+def step_wander(ref_edges, div_edges, step_time, before=16):
+    """Largest departure of the phase error t_div - t_ref from its mean over the `before` reference
+    cycles ahead of the first reference edge at or after step_time."""
+    ref_edges = np.asarray(ref_edges, float)
+    at = int(np.searchsorted(ref_edges, step_time))
+    if at < before:
+        raise MeasureError(f"only {at} reference cycles precede the step, {before} needed")
+    ref, div = counted_pairs(ref_edges, div_edges, at - before)
+    if ref.size < before:
+        raise MeasureError(f"{ref.size} divided cycles precede the step, {before} needed")
+    errors = div[:before] - ref[:before]
+    return float(np.max(np.abs(errors - np.mean(errors))))
+
+
 def step_frequency(ref_edges, div_edges, step_time, cycles, before=16):
     """Frequency deviation (ppm) of each divided cycle from the step on, against the mean
     reference period of the `before` cycles ahead of the step."""

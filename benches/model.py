@@ -54,6 +54,9 @@ RELOCK_WINDOW = 2.4e-6
 RETURNS = 16
 RELOCK_SETTLE = 6e-6
 SETTLE_TRACK = 8e-6
+# the frozen loop's steps, well after the bias wait, the preset and the proportional pull-in
+STEPS_BEGIN = 3e-6
+ACQUIRE = 2
 
 # phase modulation: tones at multiples of MOD_BASE, each MOD_AMPLITUDE of reference delay
 MOD_BASE = 0.3e6
@@ -512,28 +515,28 @@ def peaking(response):
 # step responses for the loop bench
 
 def step_responses(setup, fits):
-    """Phase, frequency and full-period steps of the reference, each applied from lock with the band
-    and code preset and the integral path frozen, observed for the step window."""
+    """Phase, frequency and full-period steps of the reference applied to the proportional loop
+    alone: the band and code preset with the integral path frozen from the preset on, as in the
+    loop bench's hybrid steps run, and each step observed for the step window."""
     period = 1 / setup.fref
-    begin = SETTLE_TRACK
+    begin = STEPS_BEGIN
     stop = begin + stimulus.STEP_WINDOW
     cases = {
         "phase": dict(phase_steps=[(begin, stimulus.PHASE_STEP)]),
         "frequency": dict(frequency_step=(begin, stimulus.FREQUENCY_STEP_PPM)),
         "full_period": dict(phase_steps=[(begin, period)]),
     }
-    freeze_at = begin - 1e-6
     out = {}
     for name, change in cases.items():
         edges = stimulus.edge_times(period, stop, start=period / 2, **change)
-        writes = preset_writes(fits) + [(freeze_at, (registers.CONTROL, registers.control(
-            band=fits["oscillator"]["band"], freeze=True)))]
-        vectors = ["v(lock_a)", "v(phase)"]
-        coarse, detail, _ = run_model(setup, fits, f"step_{name}", edges, writes, stop, vectors,
-                                      start=begin - 0.1e-6, fine=["v(ref_in)", "v(div)"])
+        vectors = ["v(state2_a)", "v(state1_a)", "v(state0_a)"]
+        coarse, detail, _ = run_model(setup, fits, f"step_{name}", edges, preset_writes(fits, freeze=True), stop,
+                                      vectors, start=begin - 0.1e-6, fine=["v(ref_in)", "v(div)"])
+        states = set(state_codes(coarse, setup.vdd).tolist())
+        if states != {ACQUIRE}:
+            raise MeasureError(f"the {name} step ran in logic states {sorted(states)}, not acquisition with the "
+                               "integral path frozen")
         time = detail["time"]
-        if coarse["v(lock_a)"][0] < setup.vdd / 2:
-            raise MeasureError(f"the {name} step began with the loop out of lock")
         out[name] = dict(ref_edges=rising(time, detail["v(ref_in)"], setup.vdd),
                          div_edges=rising(time, detail["v(div)"], setup.vdd), step_time=float(begin))
     return out

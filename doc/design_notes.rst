@@ -635,3 +635,20 @@ loop
        why the figures moved with the sampler change, which the frozen steps do not exercise,
        was not found
      - open (phase_step_agreement, frequency_step_agreement)
+   * - the model froze its steps at its own tracking code, the hybrid at the preset code (second
+       recorded attempt at the agreement rows)
+     - the model's steps ran from lock with the integral path frozen 1 us before the step, the
+       hybrid's from the fitted code with the integral path frozen from the preset on
+     - taken: the model's step runs are preset and frozen by the same register writes as the
+       hybrid's, and both runs must hold their phase within 2 ps of its mean over the 16 cycles
+       before each step; against one steps run of the hybrid at tt (dev run of the loop bench's
+       oscillator fit and steps run alone, schematic, 34 CPU minutes) the model gave 15.0 % (phase)
+       and 44.2 % (frequency) where its earlier step runs gave 11.6 and 42.8 %, so the figures did
+       not fall
+   * - the frequency step was compared one cycle out of step
+     - stimulus.edge_times places the frequency step on the edges before it adds the phase and
+       full-period steps, so in the steps run the first short period began one edge after the one
+       the comparison took as the step; the model's frequency step runs alone
+     - the steps run's frequency step is read from half a period before the edge whose period first
+       differs from the same reference without the step (loop.frequency_step_edge); against the same
+       hybrid run the model's earlier step runs then gave 47.9 % and the preset ones 48.2 %

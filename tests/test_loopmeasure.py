@@ -255,6 +255,26 @@ def test_steps_need_cycles_before_and_after():
         lm.step_frequency(ref, div, 100 * PERIOD, 40)
 
 
+def test_step_wander_known_answer_and_both_signs():
+    ref, div = stepped(50.5 * PERIOD, lambda k: -100e-12 * np.exp(-k / 10.0))
+    assert lm.step_wander(ref, div + 3e-12, 50.5 * PERIOD) == pytest.approx(0.0, abs=1e-18)
+    ripple = 1e-12 * np.where(np.arange(ref.size) % 2, 1.0, -1.0)
+    assert lm.step_wander(ref, div + ripple, 50.5 * PERIOD) == pytest.approx(1e-12, rel=1e-6)
+    drift = ref.copy()
+    drift[:51] += np.linspace(0, 4e-12, 51)
+    # the last 16 cycles ahead of the step span 1.2 ps of the drift, half of it each side
+    assert lm.step_wander(ref, drift, 50.5 * PERIOD) == pytest.approx(0.6e-12, rel=1e-3)
+    assert lm.step_wander(ref, 2 * ref - drift, 50.5 * PERIOD) == pytest.approx(0.6e-12, rel=1e-3)
+
+
+def test_step_wander_needs_cycles_before():
+    ref, div = stepped(5 * PERIOD, lambda k: 0 * k)
+    with pytest.raises(lm.MeasureError):
+        lm.step_wander(ref, div, 5 * PERIOD)
+    with pytest.raises(lm.MeasureError):
+        lm.step_wander(ref, div[:0], 50 * PERIOD)
+
+
 def test_largest_difference_both_orders():
     ours = np.array([-100e-12, -60e-12, -30e-12])
     theirs = np.array([-100e-12, -50e-12, -35e-12])
