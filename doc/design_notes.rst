@@ -652,3 +652,29 @@ loop
      - the steps run's frequency step is read from half a period before the edge whose period first
        differs from the same reference without the step (loop.frequency_step_edge); against the same
        hybrid run the model's earlier step runs then gave 47.9 % and the preset ones 48.2 %
+   * - the model's pump forgot within a cycle and was fitted from alternating leads, while a
+       frequency step holds the lead on one side (third recorded attempt at the agreement rows)
+     - in a run of the pfd, sampler, pump and filter at tt (dev run), each lead held for eight
+       cycles on each side gave a charge a cycle that alternates between even and odd cycles by up to
+       11 fC (the sampler's pairing), +20 ps for instance 14.9, 3.8, 14.4 and 3.1 fC, and that
+       settles after about two cycles; the block fit's held runs below, over an even count of
+       cycles, gave a gain of 7.4 at 5 ps, 5.0 at 10 ps, 3.5 at 30 ps and 2.7 at 50 ps against 1.9,
+       3.1, 3.0 and 2.8 from alternating leads. The model's paths also
+       carried their unequal lone-pulse currents (175 and 118 uA at tt) through the whole overlap of
+       about 110 ps, so in lock it sat on a dn pulse of about 20 ps, where the gain curve is flat, and
+       its skew buffers delayed the falling edges too, which left a lone tail of the other sense at
+       every reset
+     - taken: the block fit holds each gain lead six cycles on each side and judges the last four
+       (the held gains); a lone pulse takes the held gain curve unless the lone pulse before it had
+       the other sense, when it takes the alternating one (model/pump.va); with both outputs on the
+       paths carry their mean current, and their difference grows in as a lone pulse lasts; the
+       skew delays rising edges only. Against the same hybrid run at tt the model gave 14.8 % (phase)
+       and 11.0 % (frequency). Steps on the way, against the same run: the held curve only after a
+       pulse of the same sense, with the paths' difference through the overlap, 15.1 and 51.0 %;
+       with mean currents in the overlap 20.9 and 33.7 %; with the skew on rising edges 18.2 and
+       32.7 % (the model's cycle-to-cycle frequency spread fell from 24 to 7 ppm); with the
+       difference growing in 22.1 and 19.7 %; with the held curve unless the pulse before had the
+       other sense, the form taken, 14.8 and 11.0 %. The block fit costs 226 CPU seconds at tt
+       against 83. `signoff sim` of the model bench at tt with it gave lock at 41.06 us (40.6
+       before), relock 1.89 us (1.66), bandwidth 4.13 MHz (2.66) and peaking 0 dB, and at 152.34
+       and 160.16 MHz lock at 41.21 and 37.98 us and relock 1.63 and 2.15 us (1.65 and 1.74)
