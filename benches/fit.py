@@ -37,10 +37,6 @@ FILTER_AC = 16e6
 GAIN_LEADS = (5e-12, 10e-12, 30e-12, 50e-12)
 ZERO_LEADS = (4e-12, -4e-12, 1.5e-12, -1.5e-12)
 SETTLE_CYCLES = 2
-# each lead held for HELD_CYCLES on each side, the first HELD_SKIP not judged; the sampler's pairing
-# makes even and odd cycles differ by up to 11 fC at tt, so an even count is judged
-HELD_CYCLES = 6
-HELD_SKIP = 2
 FULL_CYCLES = 3
 FULL_GAP = 1.2e-9
 BLOCK_START = 2e-9
@@ -401,14 +397,11 @@ def lead_plan(centre, period):
     """Cycles of the block run as (lead, kind); a positive lead has the reference ahead. Small
     leads sit about centre, the lead at which the pfd's outputs rise together. In the dn cycles div
     comes FULL_GAP after the reference and dn stays on until the next reference edge; in the up
-    cycles div comes FULL_GAP before the next reference edge. The gain cycles alternate the sign of
-    the lead each cycle, the held cycles keep it for HELD_CYCLES."""
+    cycles div comes FULL_GAP before the next reference edge."""
     plan = [(centre, "settle")] * SETTLE_CYCLES
     for lead in GAIN_LEADS[::-1]:
         plan += [(centre + lead, "gain"), (centre - lead, "gain")]
     plan += [(centre + lead, "zero") for lead in ZERO_LEADS]
-    for lead in GAIN_LEADS:
-        plan += [(centre + lead, "held")] * HELD_CYCLES + [(centre - lead, "held")] * HELD_CYCLES
     plan += [(FULL_GAP, "dn")] * FULL_CYCLES + [(period - FULL_GAP, "up")] * (FULL_CYCLES + 1)
     return plan
 
@@ -551,7 +544,7 @@ def measure_blocks(table, plan, ref_edges, div_edges, vdd):
     ref_edges and div_edges the edges the run was given."""
     time, half = table["time"], vdd / 2
     period = float(np.median(np.diff(ref_edges)))
-    small = [index for index, (_, kind) in enumerate(plan) if kind in ("settle", "gain", "zero", "held")]
+    small = [index for index, (_, kind) in enumerate(plan) if kind in ("settle", "gain", "zero")]
     ref_in = nearest_after(crossings(time, table["v(ref_in)"], half), ref_edges[small], 0.2e-9)
     div = nearest_after(crossings(time, table["v(div)"], half), div_edges[small], 0.2e-9)
     up_rise, up_fall = crossings(time, table["v(up)"], half), crossings(time, table["v(up)"], half, rising=False)
@@ -560,9 +553,7 @@ def measure_blocks(table, plan, ref_edges, div_edges, vdd):
     decision = table["v(xsmp.decision)"]
 
     leads, charges, decisions, up_delay, dn_delay, widths = [], [], [], [], [], []
-    kinds = np.array([plan[index][1] for index in small])
-    judged = np.isin(kinds, ("gain", "zero"))
-    alternating = kinds != "held"
+    judged = np.array([plan[index][1] != "settle" for index in small])
     for t_ref, t_div in zip(ref_in, div):
         t_up = nearest_after(up_rise, [t_ref], 2e-9)[0]
         t_dn = nearest_after(dn_rise, [t_div], 2e-9)[0]
@@ -587,13 +578,12 @@ def measure_blocks(table, plan, ref_edges, div_edges, vdd):
     clamp_dn, soft_dn = compliance(-dn_volts, dn_current)
     icp = (icp_up + icp_dn) / 2
 
-    zero = zero_crossing(leads[alternating], charges[alternating], float(np.median(leads[kinds == "settle"])))
+    zero = zero_crossing(leads, charges, float(np.median(leads[~judged])))
     gains = {}
     for lead in GAIN_LEADS:
-        ahead = float(np.interp(zero + lead, *sorted_pair(leads[alternating], charges[alternating])))
-        behind = float(np.interp(zero - lead, *sorted_pair(leads[alternating], charges[alternating])))
+        ahead = float(np.interp(zero + lead, *sorted_pair(leads, charges)))
+        behind = float(np.interp(zero - lead, *sorted_pair(leads, charges)))
         gains[lead] = (ahead - behind) / (2 * icp * lead)
-    same = held_gains(leads[~alternating], charges[~alternating], icp)
     # the first cycles after start-up leave the decision latch in its power-up state
     sampler_zero, resolution = decision_zero(leads[judged], np.array(decisions)[judged])
 
@@ -601,27 +591,8 @@ def measure_blocks(table, plan, ref_edges, div_edges, vdd):
                 icp_up=icp_up, icp_dn=icp_dn, icp=icp, clamp_up=clamp_up, soft_up=soft_up, clamp_dn=clamp_dn,
                 soft_dn=soft_dn, pump_zero=zero, sampler_zero=sampler_zero, sampler_resolution=resolution,
                 offset=sampler_zero - zero, gains={f"{lead * 1e12:g}": value for lead, value in gains.items()},
-                held_gains={f"{lead * 1e12:g}": value for lead, value in same.items()},
                 leads=leads.tolist(), charges=charges.tolist(), decisions=[bool(one) for one in decisions],
                 bb_delay=bb_delay(time, table, vdd))
-
-
-def held_gains(leads, charges, icp, lengths=GAIN_LEADS, cycles=HELD_CYCLES, skip=HELD_SKIP):
-    """Charge gain at each lead held on one side, from the held cycles in plan order (each lead
-    cycles times ahead, then cycles times behind): the difference of the mean charges of the
-    judged cycles of the two sides over icp times the difference of their mean leads."""
-    leads, charges = np.asarray(leads, float), np.asarray(charges, float)
-    if leads.size != 2 * cycles * len(lengths) or charges.size != leads.size:
-        raise MeasureError(f"{leads.size} held cycles, {2 * cycles * len(lengths)} planned")
-    out = {}
-    for index, length in enumerate(lengths):
-        first = 2 * cycles * index
-        ahead, behind = slice(first + skip, first + cycles), slice(first + cycles + skip, first + 2 * cycles)
-        spread = np.mean(leads[ahead]) - np.mean(leads[behind])
-        if spread <= length:
-            raise MeasureError(f"the leads held at {length * 1e12:g} ps lie only {spread * 1e12:.2f} ps apart")
-        out[length] = float((np.mean(charges[ahead]) - np.mean(charges[behind])) / (icp * spread))
-    return out
 
 
 def lone_samples(time, on, other, table, differential, vdd, settle=LONE_SETTLE, least=LONE_LEAST, width=LONE_BIN):

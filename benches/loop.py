@@ -319,7 +319,9 @@ class Steps:
         self.phase = self.latest_release + STEPS_PULL_IN + STEPS_BEFORE * T_REF
         self.full = self.phase + window
         self.frequency = self.full + window
-        self.stop = self.frequency + window
+        # the frequency step's first short period comes a period and a phase step late
+        # (frequency_step_edge)
+        self.stop = self.frequency + window + FULL_STEP + stimulus.PHASE_STEP
 
 
 def steps_writes(fit):

@@ -20,8 +20,6 @@ OSDI = [ROOT / "build/model/vco_band.osdi", ROOT / "build/model/pump.osdi"]
 DAC_RESISTANCE = 32e3
 DAC_CAPACITANCE = 125e-15
 FILTER_NOMINAL = 5.6e3
-# a lone pulse sets the pump's memory of its sense within a few ps
-PUMP_SIGN_TIME = 2e-12
 
 # reference receiver input, logic outputs and divider loads
 REF_LOAD = 5e-15
@@ -69,8 +67,7 @@ MOD_PERIODS = 2
 
 def derive(setup, oscillator, blocks):
     """Model parameters from the fits: pfd and sampler delays, the pump's skew that puts its zero
-    where the transistors have it, the small-lead gain curves after a lone pulse of the other sign
-    (alternating leads) and of the same sign (held leads), the bank's slope and the loop gain."""
+    where the transistors have it, the small-lead gain curve, the bank's slope and the loop gain."""
     period = 1 / setup.fref
     up_delay, dn_delay = blocks["up_delay"], blocks["dn_delay"]
     fixed = 2 * DIGITAL_DELAY + BRIDGE_EDGE / 2
@@ -78,11 +75,10 @@ def derive(setup, oscillator, blocks):
         raise MeasureError(f"pfd delays {up_delay:g}, {dn_delay:g} s or reset {blocks['reset_width']:g} s too short")
     i_up, i_dn = blocks["icp_up"], blocks["icp_dn"]
     icp = (i_up + i_dn) / 2
-    # the model's paths carry their mean while both are on, so only the pfd's delays move its zero
-    pump_skew = blocks["pump_zero"] - (up_delay - dn_delay)
+    lone_zero = -(i_up - i_dn) * blocks["reset_width"] / icp
+    pump_skew = blocks["pump_zero"] - (up_delay - dn_delay) - lone_zero
     sampler_skew = blocks["sampler_zero"] - (up_delay - dn_delay)
     gain_small, t_small = small_gain_fit(blocks["gains"])
-    gain_same, t_same = small_gain_fit(blocks["held_gains"])
     gain_10 = blocks["gains"]["10"]
     r_filter, c_filter = blocks["r_filter"], blocks["c_filter"]
     kp = icp * gain_10 * 2 * r_filter * oscillator["kvp"] / (2 * np.pi)
@@ -96,8 +92,7 @@ def derive(setup, oscillator, blocks):
     return dict(period=period, up_clock=up_delay - fixed, dn_clock=dn_delay - fixed,
                 bb_clock=max(blocks["bb_delay"] - 2 * DIGITAL_DELAY, DIGITAL_DELAY),
                 reset_delay=blocks["reset_width"] - DIGITAL_DELAY, pump_skew=float(pump_skew),
-                sampler_skew=float(sampler_skew), gain_small=gain_small, t_small=t_small, gain_same=gain_same,
-                t_same=t_same, i_up=i_up, i_dn=i_dn,
+                sampler_skew=float(sampler_skew), gain_small=gain_small, t_small=t_small, i_up=i_up, i_dn=i_dn,
                 icp=icp, kp=float(kp), fc=float(fc), band_slope=band_slope, ki=ki, ki_wanted=ki_wanted,
                 dac_resistance=DAC_RESISTANCE * r_filter / FILTER_NOMINAL, dac_capacitance=DAC_CAPACITANCE)
 
@@ -176,8 +171,8 @@ def digital_models(vdd, params):
         return (f".model {name} d_dff clk_delay={clock:.6e} set_delay={DIGITAL_DELAY} reset_delay={reset:.6e} ic=0 "
                 f"rise_delay={DIGITAL_DELAY} fall_delay={DIGITAL_DELAY}")
 
-    def gate(name, kind, delay=DIGITAL_DELAY, fall=None):
-        return f".model {name} {kind} rise_delay={delay:.6e} fall_delay={delay if fall is None else fall:.6e}"
+    def gate(name, kind, delay=DIGITAL_DELAY):
+        return f".model {name} {kind} rise_delay={delay:.6e} fall_delay={delay:.6e}"
 
     pump_up, pump_dn = max(params["pump_skew"], 0) + DIGITAL_DELAY, max(-params["pump_skew"], 0) + DIGITAL_DELAY
     sampler_up = max(params["sampler_skew"], 0) + DIGITAL_DELAY
@@ -195,9 +190,7 @@ def digital_models(vdd, params):
         flop("flop_tick", COUNTER_DELAY, DIGITAL_DELAY),
         gate("gate_and", "d_and"), gate("gate_or", "d_or"), gate("gate_nand", "d_nand"), gate("gate_nor", "d_nor"),
         gate("gate_not", "d_inverter"),
-        # the pump's skew delays the rising edges alone, so that the reset ends both outputs together
-        # and leaves no lone tail
-        gate("skew_pump_up", "d_buffer", pump_up, DIGITAL_DELAY), gate("skew_pump_dn", "d_buffer", pump_dn, DIGITAL_DELAY),
+        gate("skew_pump_up", "d_buffer", pump_up), gate("skew_pump_dn", "d_buffer", pump_dn),
         gate("skew_sampler_up", "d_buffer", sampler_up), gate("skew_sampler_dn", "d_buffer", sampler_dn),
     ]
 
@@ -266,7 +259,6 @@ def analog_lines(setup, oscillator, blocks, params):
            f"t_step_early={STEP_EDGE} t_early={{fine_from}} t_step={{edge_step}}")
     pump = (f".model pump_fit pump i_up={params['i_up']:.6e} i_dn={params['i_dn']:.6e} "
             f"gain_small={params['gain_small']:.6f} t_small={params['t_small']:.6e} "
-            f"gain_same={params['gain_same']:.6f} t_same={params['t_same']:.6e} t_sign={PUMP_SIGN_TIME} "
             f"clamp_up={blocks['clamp_up']:.6f} soft_up={blocks['soft_up']:.6f} "
             f"clamp_dn={blocks['clamp_dn']:.6f} soft_dn={blocks['soft_dn']:.6f}")
     return [
@@ -583,10 +575,6 @@ def figures(setup, fits, lock_us, relocks, band, cpu):
         "fit_pump_gain_10ps": blocks["gains"]["10"],
         "fit_pump_gain_30ps": blocks["gains"]["30"],
         "fit_pump_gain_50ps": blocks["gains"]["50"],
-        "fit_pump_held_gain_5ps": blocks["held_gains"]["5"],
-        "fit_pump_held_gain_10ps": blocks["held_gains"]["10"],
-        "fit_pump_held_gain_30ps": blocks["held_gains"]["30"],
-        "fit_pump_held_gain_50ps": blocks["held_gains"]["50"],
         "fit_pump_zero_ps": blocks["pump_zero"] * 1e12,
         "fit_sampler_zero_ps": blocks["sampler_zero"] * 1e12,
         "fit_sampler_to_pump_ps": blocks["offset"] * 1e12,

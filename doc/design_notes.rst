@@ -651,7 +651,11 @@ loop
        the comparison took as the step; the model's frequency step runs alone
      - the steps run's frequency step is read from half a period before the edge whose period first
        differs from the same reference without the step (loop.frequency_step_edge); against the same
-       hybrid run the model's earlier step runs then gave 47.9 % and the preset ones 48.2 %
+       hybrid run the model's earlier step runs then gave 47.9 % and the preset ones 48.2 %; at
+       fast, against one steps run of the hybrid (dev run, 33 CPU minutes), the preset ones gave
+       49.0 % (phase) and 65.2 % (frequency) and the earlier ones 32.0 and 36.2 %, over 60 cycles
+       because that run ended a period early for the shifted step; the steps run now ends a period
+       and a phase step later
    * - the model's pump forgot within a cycle and was fitted from alternating leads, while a
        frequency step holds the lead on one side (third recorded attempt at the agreement rows)
      - in a run of the pfd, sampler, pump and filter at tt (dev run), each lead held for eight
@@ -664,11 +668,12 @@ loop
        about 110 ps, so in lock it sat on a dn pulse of about 20 ps, where the gain curve is flat, and
        its skew buffers delayed the falling edges too, which left a lone tail of the other sense at
        every reset
-     - taken: the block fit holds each gain lead six cycles on each side and judges the last four
-       (the held gains); a lone pulse takes the held gain curve unless the lone pulse before it had
-       the other sense, when it takes the alternating one (model/pump.va); with both outputs on the
-       paths carry their mean current, and their difference grows in as a lone pulse lasts; the
-       skew delays rising edges only. Against the same hybrid run at tt the model gave 14.8 % (phase)
+     - tried, not taken (commit a4f08a2, reverted): the block fit held each gain lead six cycles
+       on each side and judged the last four
+       (the held gains); a lone pulse took the held gain curve unless the lone pulse before it had
+       the other sense, when it took the alternating one; with both outputs on the paths carried
+       their mean current, and their difference grew in as a lone pulse lasted; the skew delayed
+       rising edges only. Against the same hybrid run at tt the model gave 14.8 % (phase)
        and 11.0 % (frequency). Steps on the way, against the same run: the held curve only after a
        pulse of the same sense, with the paths' difference through the overlap, 15.1 and 51.0 %;
        with mean currents in the overlap 20.9 and 33.7 %; with the skew on rising edges 18.2 and
@@ -677,4 +682,12 @@ loop
        other sense, the form taken, 14.8 and 11.0 %. The block fit costs 226 CPU seconds at tt
        against 83. `signoff sim` of the model bench at tt with it gave lock at 41.06 us (40.6
        before), relock 1.89 us (1.66), bandwidth 4.13 MHz (2.66) and peaking 0 dB, and at 152.34
-       and 160.16 MHz lock at 41.21 and 37.98 us and relock 1.63 and 2.15 us (1.65 and 1.74)
+       and 160.16 MHz lock at 41.21 and 37.98 us and relock 1.63 and 2.15 us (1.65 and 1.74).
+       Against one steps run of the hybrid at fast (dev run as at tt, 33 CPU minutes) it gave 4.4 %
+       and 33.8 %, where the model frozen at the preset code without it gave 49.0 and 65.2 % and
+       the earlier step runs 32.0 and 36.2 % (60 cycles compared, as that run ends one period
+       early for the shifted frequency step). Not taken because the bandwidth row fails with it:
+       in lock the pump sits about 2.5 ps from its zero (the sampler's zero against the pump's),
+       below the held fit's shortest lead of 5 ps, where the held curve is extrapolated to a gain
+       of 9, while the eight-cycle run at leads of -4.5 and -0.5 ps from the pump's zero gave
+       about 0.17 fC a ps, a gain near 1; open: held leads under 5 ps about the pump's zero

@@ -149,48 +149,6 @@ def test_plan_edges_drop_one_reference_and_one_divided_edge():
     assert np.all(np.diff(div_edges) > period / 2)
 
 
-def test_lead_plan_holds_each_gain_lead_on_both_sides():
-    plan = fit.lead_plan(60e-12, 6.4e-9)
-    held = [lead for lead, kind in plan if kind == "held"]
-    assert len(held) == 2 * fit.HELD_CYCLES * len(fit.GAIN_LEADS)
-    first = held[:2 * fit.HELD_CYCLES]
-    assert first[:fit.HELD_CYCLES] == [60e-12 + fit.GAIN_LEADS[0]] * fit.HELD_CYCLES
-    assert first[fit.HELD_CYCLES:] == [60e-12 - fit.GAIN_LEADS[0]] * fit.HELD_CYCLES
-    kinds = [kind for _, kind in plan]
-    assert kinds.index("dn") > max(index for index, kind in enumerate(kinds) if kind == "held")
-
-
-def held_run(gains, icp, offset=-1e-15, ripple=3e-15):
-    """Held cycles of the plan with charges icp * gain * lead + offset, and a ripple that alternates
-    between even and odd cycles and starts in the first judged cycle of each side."""
-    leads, charges = [], []
-    for lead in fit.GAIN_LEADS:
-        for sense in (1, -1):
-            for index in range(fit.HELD_CYCLES):
-                leads.append(sense * lead)
-                charges.append(icp * gains[lead] * sense * lead + offset + ripple * (-1) ** index
-                               + (5e-15 if index < fit.HELD_SKIP else 0))
-    return np.array(leads), np.array(charges)
-
-
-def test_held_gains_known_answer():
-    gains = {5e-12: 7.4, 10e-12: 5.0, 30e-12: 3.5, 50e-12: 2.7}
-    leads, charges = held_run(gains, 150e-6)
-    found = fit.held_gains(leads, charges, 150e-6)
-    for lead, gain in gains.items():
-        assert found[lead] == pytest.approx(gain, rel=1e-9)
-    # a larger icp reads a smaller gain
-    assert fit.held_gains(leads, charges, 300e-6)[5e-12] == pytest.approx(3.7, rel=1e-9)
-
-
-def test_held_gains_reject_a_short_or_swapped_run():
-    leads, charges = held_run({lead: 3.0 for lead in fit.GAIN_LEADS}, 150e-6)
-    with pytest.raises(MeasureError):
-        fit.held_gains(leads[:-1], charges[:-1], 150e-6)
-    with pytest.raises(MeasureError):
-        fit.held_gains(-leads, charges, 150e-6)
-
-
 def test_cycle_charge_known_answer():
     time = np.linspace(0, 10e-9, 1001)
     current = np.where((time > 2e-9) & (time < 2.05e-9), 200e-6, 0.0)

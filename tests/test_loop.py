@@ -28,6 +28,9 @@ def test_frequency_step_edge_starts_the_first_short_period():
         assert periods[at - 1] == pytest.approx(PERIOD, rel=1e-9)
     # the phase and full-period steps put it a period and a phase step past schedule.frequency
     assert edges[at] > schedule.frequency + FULL_STEP_AND_PHASE - PERIOD
+    # and the run still holds the compared cycles after it
+    cycles = int(stimulus.STEP_WINDOW * loop.F_REF) - 1
+    assert np.count_nonzero(edges > loop.frequency_step_edge(FIT, schedule)) >= cycles + 1
 
 
 FULL_STEP_AND_PHASE = loop.FULL_STEP + stimulus.PHASE_STEP

@@ -121,7 +121,7 @@ def test_reached_part_drops_the_filled_span():
 def fits():
     oscillator = dict(band=19, code=700, f0=5e9, kvp=210e6, kdac=44e6, kcode=30e3, step=22e6, cpu_s=100.0)
     blocks = dict(icp_up=200e-6, icp_dn=190e-6, gains={"5": 1.1, "10": 1.05, "30": 1.02, "50": 1.01},
-                  held_gains={"5": 7.4, "10": 5.0, "30": 3.5, "50": 2.7}, pump_zero=80e-12, sampler_zero=70e-12, offset=-10e-12, clamp_up=0.6, clamp_dn=0.65,
+                  pump_zero=80e-12, sampler_zero=70e-12, offset=-10e-12, clamp_up=0.6, clamp_dn=0.65,
                   up_delay=530e-12, dn_delay=465e-12, reset_width=200e-12, bb_delay=150e-12, r_filter=5.6e3,
                   c_filter=1.8e-12, cpu_s=50.0)
     return dict(oscillator=oscillator, blocks=blocks, model=dict(fc=2.1e6, ki=24, ki_wanted=24.3))

@@ -55,29 +55,10 @@ def test_pump_currents_hold_and_charge(built, tmp_path):
     assert -held["i(vpc)"] == pytest.approx(180e-6 * logistic(0.5, 0.5, 0.08), rel=1e-6)
     clamped = printed(tmp_path / "pump_op1.txt")
     assert clamped["i(vpa)"] == pytest.approx(200e-6 * logistic(0.6, 0.6, 0.05), rel=1e-6)
-
-
-def lone_charge(current, mismatch, gain, tau, lead):
-    """Charge of a lone pulse whose paths' mean current plus mismatch times the lone state s, with
-    s = 1 - exp(-t / tau), is raised by 1 + (gain - 1) (1 - s)."""
-    fall, square = 1 - np.exp(-lead / tau), 1 - np.exp(-2 * lead / tau)
-    return ((current + mismatch) * (lead + (gain - 1) * tau * fall) - mismatch * tau * fall
-            - mismatch * (gain - 1) * tau / 2 * square)
-
-
-def test_pump_gain_follows_the_sense_of_the_pulse_before(built, tmp_path):
-    log = simulate(tmp_path, "pump_tb.sp", "pump.osdi")
-    # the pulses' 1 ps edges add about 1 ps to each
-    short, long = 11e-12, 61e-12
-    # the first pulse has none before it and the second one of the same sense: the held law
-    assert value(log, "q10") == pytest.approx(lone_charge(190e-6, 10e-6, 4, 8e-12, short), rel=0.05)
-    assert value(log, "q60") - value(log, "q10") == pytest.approx(lone_charge(190e-6, 10e-6, 4, 8e-12, long),
-                                                                  rel=0.05)
-    # an up pulse after a dn pulse: the alternating law
-    assert -value(log, "qdn") == pytest.approx(lone_charge(190e-6, -10e-6, 4, 8e-12, short), rel=0.05)
-    assert value(log, "qother") - value(log, "qdn") == pytest.approx(
-        lone_charge(190e-6, 10e-6, 1.5, 20e-12, short), rel=0.05)
-    assert lone_charge(190e-6, 10e-6, 4, 8e-12, short) > 1.5 * lone_charge(190e-6, 10e-6, 1.5, 20e-12, short)
+    for lead, name in ((10e-12, "q10"), (60e-12, "q60")):
+        charge = 200e-6 * (lead + 0.5 * 20e-12 * (1 - np.exp(-lead / 20e-12)))
+        measured = value(log, name) - (value(log, "q10") if name == "q60" else 0)
+        assert measured == pytest.approx(charge, rel=0.05), name
 
 
 def test_vco_band_follows_the_bank(built, tmp_path):

@@ -1,9 +1,8 @@
 pump model: held currents against vp - vn, hold, and the charge of short lone pulses
 
-.param i_up=200u i_dn=180u gain_small=1.5 t_small=20p gain_same=4 t_same=8p clamp_up=0.6 soft_up=0.05
-+ clamp_dn=0.5 soft_dn=0.08
-.model pmodel pump i_up={i_up} i_dn={i_dn} gain_small={gain_small} t_small={t_small} gain_same={gain_same}
-+ t_same={t_same} clamp_up={clamp_up} soft_up={soft_up} clamp_dn={clamp_dn} soft_dn={soft_dn}
+.param i_up=200u i_dn=180u gain_small=1.5 t_small=20p clamp_up=0.6 soft_up=0.05 clamp_dn=0.5 soft_dn=0.08
+.model pmodel pump i_up={i_up} i_dn={i_dn} gain_small={gain_small} t_small={t_small} clamp_up={clamp_up}
++ soft_up={soft_up} clamp_dn={clamp_dn} soft_dn={soft_dn}
 vdd vdd 0 1.2
 
 * a: up held on, vd swept by alter
@@ -30,21 +29,13 @@ vpc vpc 0 0.55
 vnc vnc 0 1.05
 nc upc dnc offc vpc vnc vdd 0 pmodel
 
-* d: up pulses of 10 ps and 60 ps, 1 ps edges, 5 ns apart, the second after one of the same sense
+* d: up pulses of 10 ps and 60 ps, 1 ps edges, 5 ns apart
 vupd upd 0 pwl(0 0 1n 0 1.001n 1.2 1.011n 1.2 1.012n 0 6n 0 6.001n 1.2 6.061n 1.2 6.062n 0)
 vdnd dnd 0 0
 voffd offd 0 0
 vpd vpd 0 0.8
 vnd vnd 0 0.8
 nd upd dnd offd vpd vnd vdd 0 pmodel
-
-* e: a dn pulse of 10 ps, then an up pulse of 10 ps after it
-vupe upe 0 pwl(0 0 6n 0 6.001n 1.2 6.011n 1.2 6.012n 0)
-vdne dne 0 pwl(0 0 1n 0 1.001n 1.2 1.011n 1.2 1.012n 0)
-voffe offe 0 0
-vpe vpe 0 0.8
-vne vne 0 0.8
-ne upe dne offe vpe vne vdd 0 pmodel
 
 .option method=trap
 
@@ -61,9 +52,6 @@ tran 0.5p 11n 0 0.5p
 let charge = integ(i(vpd))
 meas tran q10 find charge at=5n
 meas tran q60 find charge at=10.9n
-let other = integ(i(vpe))
-meas tran qdn find other at=5n
-meas tran qother find other at=10.9n
 .endc
 
 .end
