@@ -14,7 +14,7 @@ all: build
 
 build: model-osdi logic-cosim
 
-test: build logic-reset
+test: build logic-reset logic-cosim-check
 	$(PYTHON) -m pytest -q tests
 
 loop: build

@@ -371,6 +371,13 @@ logic
    * - a failed vlnggen build exited 0
      - ngspice returns 0 from the script
      - the make rule tests that the library exists
+   * - the cosimulation check failed 9 of its checks on the current logic
+     - its scenario predated the staged acquisition, lock on the running sum and the return to
+       track: split pairs after the override ended the Ki stages before its up and down runs, the
+       code then stood still long enough for lock, and a locked loop returns from a hold to track
+     - the scenario moves the code at the first stage right after the override, expects track
+       after the stages, lock once the code has been still 64 cycles, a return to track and
+       1/16 code a decision after the pull-in, and fails a check whose reading is missing
    * - a running 64-cycle sum swept through balance on its way from one side to the other and
        declared a false lock during pull-in
      - one sum over the whole window

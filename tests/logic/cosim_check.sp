@@ -11,15 +11,19 @@ ven out_en 0 pwl(0 0 {20.5*t} 0 {20.5*t+100p} {vdd})
 vtick ref_tick 0 pulse(0 {vdd} {3.5*t} 100p 100p {4*t-100p} {8*t})
 
 * decisions change on falling edges of clk_logic
-* 170..190 up, 190..210 even only, 210..230 down, 230..278 odd only,
+* 148..168 up, 168..172 even only, 172..192 down, 192..280 odd only,
 * 280..292 down across the reference loss, 292..320 odd only,
-* 320..340 up under the integral freeze, 340..370 even only, 370..380 down
-veven bb_even 0 pwl(0 {vdd} {210.5*t} {vdd} {210.5*t+100p} 0
+* 320..340 up, 340..342 even only, 342..360 up under the integral freeze,
+* 360..370 even only, 370..380 down
+* eight split pairs in a row end a Ki stage, so the up and down runs at one code
+* a decision follow the override at once with fewer split pairs between them
+veven bb_even 0 pwl(0 {vdd} {172.5*t} {vdd} {172.5*t+100p} 0
 + {320.5*t} 0 {320.5*t+100p} {vdd} {370.5*t} {vdd} {370.5*t+100p} 0
 + {380.5*t} 0 {380.5*t+100p} {vdd})
-vodd bb_odd 0 pwl(0 0 {170.5*t} 0 {170.5*t+100p} {vdd} {190.5*t} {vdd} {190.5*t+100p} 0
-+ {230.5*t} 0 {230.5*t+100p} {vdd} {280.5*t} {vdd} {280.5*t+100p} 0
-+ {292.5*t} 0 {292.5*t+100p} {vdd} {340.5*t} {vdd} {340.5*t+100p} 0)
+vodd bb_odd 0 pwl(0 0 {148.5*t} 0 {148.5*t+100p} {vdd} {168.5*t} {vdd} {168.5*t+100p} 0
++ {192.5*t} 0 {192.5*t+100p} {vdd} {280.5*t} {vdd} {280.5*t+100p} 0
++ {292.5*t} 0 {292.5*t+100p} {vdd} {340.5*t} {vdd} {340.5*t+100p} 0
++ {342.5*t} 0 {342.5*t+100p} {vdd} {360.5*t} {vdd} {360.5*t+100p} 0)
 
 * reference missing for 5 cycles
 vmiss ref_missing 0 pwl(0 0 {280.5*t} 0 {280.5*t+100p} {vdd} {285.5*t} {vdd} {285.5*t+100p} 0)
@@ -32,7 +36,7 @@ vmiss ref_missing 0 pwl(0 0 {280.5*t} 0 {280.5*t+100p} {vdd} {285.5*t} {vdd} {28
 *   251.5  read BAND
 *   263.5  read CODE
 *   309.5  write CONTROL 0xd1 (integral freeze)
-*   345.5  write CONTROL 0x91
+*   361.5  write CONTROL 0x91
 vreg_we reg_we 0 pwl(0 0 {119.5*t} 0 {119.5*t+100p} {vdd} {239.5*t} {vdd} {239.5*t+100p} 0
 + {309.5*t} 0 {309.5*t+100p} {vdd})
 vreg_addr2 reg_addr2 0 pwl(0 0 {131.5*t} 0 {131.5*t+100p} {vdd} {143.5*t} {vdd} {143.5*t+100p} 0
@@ -43,7 +47,7 @@ vreg_addr0 reg_addr0 0 pwl(0 0 {119.5*t} 0 {119.5*t+100p} {vdd} {131.5*t} {vdd} 
 + {143.5*t} 0 {143.5*t+100p} {vdd} {251.5*t} {vdd} {251.5*t+100p} 0 {263.5*t} 0 {263.5*t+100p} {vdd})
 vreg_wdata7 reg_wdata7 0 pwl(0 0 {119.5*t} 0 {119.5*t+100p} {vdd} {131.5*t} {vdd} {131.5*t+100p} 0
 + {143.5*t} 0 {143.5*t+100p} {vdd} {239.5*t} {vdd} {239.5*t+100p} 0 {309.5*t} 0 {309.5*t+100p} {vdd})
-vreg_wdata6 reg_wdata6 0 pwl(0 0 {309.5*t} 0 {309.5*t+100p} {vdd} {345.5*t} {vdd} {345.5*t+100p} 0)
+vreg_wdata6 reg_wdata6 0 pwl(0 0 {309.5*t} 0 {309.5*t+100p} {vdd} {361.5*t} {vdd} {361.5*t+100p} 0)
 vreg_wdata5 reg_wdata5 0 0
 vreg_wdata4 reg_wdata4 0 pwl(0 0 {119.5*t} 0 {119.5*t+100p} {vdd} {131.5*t} {vdd} {131.5*t+100p} 0
 + {143.5*t} 0 {143.5*t+100p} {vdd} {239.5*t} {vdd} {239.5*t+100p} 0 {309.5*t} 0 {309.5*t+100p} {vdd})
@@ -59,7 +63,7 @@ vreg_req reg_req 0 pwl(0 0 {120.5*t} 0 {120.5*t+100p} {vdd} {126.5*t} {vdd} {126
 + {252.5*t} 0 {252.5*t+100p} {vdd} {258.5*t} {vdd} {258.5*t+100p} 0
 + {264.5*t} 0 {264.5*t+100p} {vdd} {270.5*t} {vdd} {270.5*t+100p} 0
 + {310.5*t} 0 {310.5*t+100p} {vdd} {316.5*t} {vdd} {316.5*t+100p} 0
-+ {346.5*t} 0 {346.5*t+100p} {vdd} {352.5*t} {vdd} {352.5*t+100p} 0)
++ {362.5*t} 0 {362.5*t+100p} {vdd} {368.5*t} {vdd} {368.5*t+100p} 0)
 
 .model to_digital adc_bridge in_low=0.4 in_high=0.8 rise_delay=20p fall_delay=20p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
@@ -102,6 +106,17 @@ brdata rdata 0 v=(128*v(rdata7)+64*v(rdata6)+32*v(rdata5)+16*v(rdata4)+8*v(rdata
 set num_threads=1
 run
 
+* a failed meas leaves its vector unset, so each starts out of range
+set measured = ( band_reset code_reset hold_reset state_reset state_wait band_wait code_wait hold_wait )
+set measured = ( $measured state_search band_search code_search hold_search state_preset band_preset code_preset )
+set measured = ( $measured hold_preset code_up code_down state_acquired ack_before ack_during read_status read_band )
+set measured = ( $measured read_code lock_before state_locked lock_locked state_lost lock_lost hold_lost lost_lost )
+set measured = ( $measured lost_last lost_clear hold_last hold_clear state_back code_back code_frozen code_released )
+set measured = ( $measured enable_before enable_after lock_pull_in cal_fail_low )
+foreach name $measured
+  let $name = 1e6
+end
+
 * times in multiples of t, clear of the clock edges
 meas tran band_reset find v(band) at=19.2n
 meas tran code_reset find v(code) at=19.2n
@@ -115,18 +130,23 @@ meas tran state_search find v(state) at=1286.4n
 meas tran band_search find v(band) at=1286.4n
 meas tran code_search find v(code) at=1286.4n
 meas tran hold_search find v(hold) at=1286.4n
-meas tran state_preset find v(state) at=2054.4n
-meas tran band_preset find v(band) at=2054.4n
-meas tran code_preset find v(code) at=2054.4n
-meas tran hold_preset find v(hold) at=2054.4n
-meas tran code_up find v(code) at=2566.4n
-meas tran code_down find v(code) at=3014.4n
+meas tran state_preset find v(state) at=1900.8n
+meas tran band_preset find v(band) at=1900.8n
+meas tran code_preset find v(code) at=1900.8n
+meas tran hold_preset find v(hold) at=1900.8n
+meas tran code_up find v(code) at=2182.4n
+meas tran code_down find v(code) at=2515.2n
+meas tran state_acquired find v(state) at=2918.4n
 meas tran ack_before find v(reg_ack) at=3052.8n
 meas tran ack_during find v(reg_ack) at=3142.4n
 meas tran read_status find v(rdata) at=3206.4n
 meas tran read_band find v(rdata) at=3360n
 meas tran read_code find v(rdata) at=3513.6n
+meas tran lock_before find v(lock) at=3206.4n
+meas tran state_locked find v(state) at=3526.4n
+meas tran lock_locked find v(lock) at=3526.4n
 meas tran state_lost find v(state) at=3628.8n
+meas tran lock_lost find v(lock) at=3628.8n
 meas tran hold_lost find v(hold) at=3628.8n
 meas tran lost_lost find v(ref_lost) at=3628.8n
 meas tran lost_last find v(ref_lost) at=3744n
@@ -135,14 +155,20 @@ meas tran hold_last find v(hold) at=3756.8n
 meas tran hold_clear find v(hold) at=3769.6n
 meas tran state_back find v(state) at=3846.4n
 meas tran code_back find v(code) at=3846.4n
-meas tran code_frozen find v(code) at=4384n
+meas tran code_frozen find v(code) at=4614.4n
 meas tran code_released find v(code) at=4934.4n
 meas tran enable_before find v(out_en_sync) at=275.2n
 meas tran enable_after find v(out_en_sync) at=390.4n
-meas tran lock_low max v(lock)
+meas tran lock_pull_in max v(lock) from=3763.2n to=4934.4n
 meas tran cal_fail_low max v(cal_fail)
 
 let failures = 0
+foreach name $measured
+  if $name > 1e5
+    let failures = failures + 1
+    echo FAIL no reading $name
+  end
+end
 if abs(band_reset - 16) > 0.01
   let failures = failures + 1
   echo FAIL band in reset $&band_reset expected 16
@@ -223,9 +249,25 @@ if ack_during < 1.1
   let failures = failures + 1
   echo FAIL reg_ack low during a read
 end
-if abs(read_status - 18) > 0.01
+if abs(state_acquired - 3) > 0.01
   let failures = failures + 1
-  echo FAIL STATUS read $&read_status expected 18
+  echo FAIL state after the last acquisition stage $&state_acquired expected 3
+end
+if abs(read_status - 3) > 0.01
+  let failures = failures + 1
+  echo FAIL STATUS read $&read_status expected 3
+end
+if lock_before > 0.1
+  let failures = failures + 1
+  echo FAIL lock high before the code has been still 64 cycles
+end
+if abs(state_locked - 4) > 0.01
+  let failures = failures + 1
+  echo FAIL state after lock $&state_locked expected 4
+end
+if lock_locked < 1.1
+  let failures = failures + 1
+  echo FAIL lock low with a balanced sum and a still code
 end
 if abs(read_band - 49) > 0.01
   let failures = failures + 1
@@ -238,6 +280,10 @@ end
 if abs(state_lost - 5) > 0.01
   let failures = failures + 1
   echo FAIL state in reference loss $&state_lost expected 5
+end
+if lock_lost > 0.1
+  let failures = failures + 1
+  echo FAIL lock high in reference loss
 end
 if hold_lost < 1.1
   let failures = failures + 1
@@ -263,9 +309,9 @@ if hold_clear > 0.1
   let failures = failures + 1
   echo FAIL hold not released a cycle after ref_lost
 end
-if abs(state_back - 2) > 0.01
+if abs(state_back - 3) > 0.01
   let failures = failures + 1
-  echo FAIL state after reference return $&state_back expected 2
+  echo FAIL state after reference return $&state_back expected 3
 end
 if abs(code_back - 601) > 0.01
   let failures = failures + 1
@@ -275,9 +321,9 @@ if abs(code_frozen - 601) > 0.01
   let failures = failures + 1
   echo FAIL code moved under the integral freeze $&code_frozen expected 601
 end
-if abs(code_released - 581) > 0.01
+if abs(code_released - 599) > 0.01
   let failures = failures + 1
-  echo FAIL code after 10 cycles down $&code_released expected 581
+  echo FAIL code after 10 cycles down at 1/16 code a decision $&code_released expected 599
 end
 if enable_before > 0.1
   let failures = failures + 1
@@ -287,9 +333,9 @@ if enable_after < 1.1
   let failures = failures + 1
   echo FAIL out_en_sync low after out_en
 end
-if lock_low > 0.1
+if lock_pull_in > 0.1
   let failures = failures + 1
-  echo FAIL lock asserted
+  echo FAIL lock asserted during the pull-in
 end
 if cal_fail_low > 0.1
   let failures = failures + 1

@@ -101,7 +101,7 @@ run whose last line reads `SIGNOFF PASS` is signed off.
 
 | command | what it does |
 |---|---|
-| `make test` | builds the Verilog-A models and the logic's cosimulation libraries, runs the Icarus reset test and the Python tests |
+| `make test` | builds the Verilog-A models and the logic's cosimulation libraries, runs the Icarus reset test, the logic's cosimulation check and the Python tests |
 | `make signoff` | runs `signoff run signoff/pacholt.toml`, every row at every corner |
 | `make loop CORNER=tt` | runs the loop bench at one corner |
 | `make tuning CORNER=tt` | runs the tuning sweep at one corner (sweeps/pacholt_sweeps.toml), outside CI |
