@@ -20,7 +20,7 @@ test: build logic-reset
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-# the tuning sweep costs about 45 CPU minutes a corner, so it runs outside CI
+# the tuning bench of CI with the oscillator's gains on vp and vn added
 tuning: build
 	$(SIGNOFF) sim $(SWEEPS) tuning --corner $(CORNER)
 

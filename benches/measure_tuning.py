@@ -164,43 +164,129 @@ def covering_bands(ranges, low=LOW, high=HIGH):
     return [band for band in sorted(ranges) if ranges[band][1] >= low and ranges[band][0] <= high]
 
 
-def local_slope(points, volts):
-    """Slope of frequency against vdac at volts, from the parabola through the three measured
-    points centred nearest to it; points are (vdac, frequency) pairs."""
-    points = sorted(points)
-    if len(points) < 3:
-        raise TuningError("a local slope needs three points")
-    x = np.array([point[0] for point in points])
-    y = np.array([point[1] for point in points])
-    if np.any(np.diff(x) <= 0):
-        raise TuningError("two slope points share a dac voltage")
-    centre = int(np.clip(np.argmin(np.abs(x - volts)), 1, len(x) - 2))
-    a, b, _ = np.polyfit(x[centre - 1:centre + 2], y[centre - 1:centre + 2], 2)
-    return 2 * a * volts + b
+def gray_order(bits, last):
+    """Every band of a bits-wide word once, in reflected Gray order turned round so that it ends
+    at last; each step flips one bit."""
+    count = 1 << bits
+    if not 0 <= last < count:
+        raise TuningError(f"band {last} is not a {bits}-bit word")
+    codes = [index ^ (index >> 1) for index in range(count)]
+    shift = codes.index(last) + 1
+    return codes[shift:] + codes[:shift]
 
 
-def carry_steps(vdac, points):
-    """Frequency step of every adjacent-code change: the vdac step times the local slope."""
+def flipped_bit(before, after):
+    """Index of the one bit in which two band words differ."""
+    difference = before ^ after
+    if difference == 0 or difference & (difference - 1):
+        raise TuningError(f"bands {before} and {after} differ in {bin(difference).count('1')} bits, not one")
+    return difference.bit_length() - 1
+
+
+def settled_frequency(time, difference, start, width, bound):
+    """Frequency over the window start + width .. start + 2 width, and the relative change from the
+    window before it; a change beyond bound means the reading is not settled and fails."""
+    first, _ = frequency_between(time, difference, start, start + width)
+    second, _ = frequency_between(time, difference, start + width, start + 2 * width)
+    change = (second - first) / second
+    if not abs(change) <= bound:
+        raise TuningError(f"the frequency moves by {change:.2e} between the windows from {start * 1e9:.2f} ns, "
+                          f"more than {bound:.0e}: not settled")
+    return second, change
+
+
+def frequency_between(time, difference, start, stop):
+    """frequency() over the samples from start to stop."""
+    time, difference = np.asarray(time, float), np.asarray(difference, float)
+    if time.size == 0 or time[0] > start or time[-1] < stop:
+        raise TuningError(f"the run does not hold the window {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    keep = (time >= start) & (time <= stop)
+    return frequency(time[keep], difference[keep], start)
+
+
+def ramp_pairs(time, difference, vdac, start, stop, width):
+    """Mean vdac and mean frequency over consecutive windows of a staircase from start to stop;
+    vdac is averaged over the same whole cycles as the frequency."""
+    time, difference, vdac = (np.asarray(values, float) for values in (time, difference, vdac))
+    pairs = []
+    at = start
+    while at + width <= stop + 1e-15:
+        keep = (time >= at) & (time <= at + width)
+        edges = crossings(time[keep], difference[keep], 0.0)
+        if edges.size < MIN_CYCLES + 1:
+            raise TuningError(f"{edges.size} rising crossings after {at:.3g} s, fewer than {MIN_CYCLES + 1}")
+        inside = (time >= edges[0]) & (time <= edges[-1])
+        level = np.trapezoid(vdac[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        pairs.append((float(level), (edges.size - 1) / (edges[-1] - edges[0])))
+        at += width
+    if len(pairs) < 3:
+        raise TuningError(f"a staircase of {len(pairs)} windows, fewer than three")
+    return pairs
+
+
+def slope_curve(pairs):
+    """Slope of frequency against vdac at the midpoints of a monotonic staircase of (vdac, frequency)
+    pairs, from each pair of neighbours; the result runs in rising vdac."""
+    pairs = np.asarray(pairs, float)
+    if pairs.ndim != 2 or pairs.shape[1] != 2 or pairs.shape[0] < 3:
+        raise TuningError("a slope needs three or more (vdac, frequency) pairs")
+    if pairs[-1, 0] < pairs[0, 0]:
+        pairs = pairs[::-1]
+    volts, hertz = pairs.T
+    steps = np.diff(volts)
+    if np.any(steps <= 0):
+        raise TuningError("the staircase's vdac does not move one way")
+    return 0.5 * (volts[1:] + volts[:-1]), np.diff(hertz) / steps
+
+
+def shape_difference(first, second, points=32):
+    """Largest difference between two slope curves (volts, slopes), each divided by its own mean
+    slope over the span they share, as a share; the curves are read at points even steps."""
+    (volts_a, slope_a), (volts_b, slope_b) = first, second
+    low = max(volts_a[0], volts_b[0])
+    high = min(volts_a[-1], volts_b[-1])
+    if not high > low:
+        raise TuningError("the two staircases share no span of vdac")
+    grid = np.linspace(low, high, points)
+    a = np.interp(grid, volts_a, slope_a)
+    b = np.interp(grid, volts_b, slope_b)
+    if np.mean(a) <= 0 or np.mean(b) <= 0:
+        raise TuningError("a staircase's frequency does not rise with vdac")
+    return float(np.max(np.abs(a / np.mean(a) - b / np.mean(b)))), (low, high)
+
+
+def mean_curve(first, second):
+    """One curve over the span of both: at every point of either, the mean of the two where both
+    reach, and the one that reaches elsewhere."""
+    volts = np.union1d(first[0], second[0])
+    values = []
+    for volt in volts:
+        inside = [np.interp(volt, curve_volts, curve_values) for curve_volts, curve_values in (first, second)
+                  if curve_volts[0] <= volt <= curve_volts[-1]]
+        values.append(np.mean(inside))
+    return volts, np.array(values)
+
+
+def code_steps(vdac, volts, slopes, reach=0.02):
+    """Frequency step of every adjacent-code change: the dc transfer's vdac step times the slope
+    at its midpoint; a midpoint more than reach volts outside the slope curve fails."""
     vdac = np.asarray(vdac, float)
     if vdac.ndim != 1 or vdac.size < 2:
         raise TuningError("the dac table needs two or more codes")
-    steps = np.diff(vdac)
     middles = 0.5 * (vdac[1:] + vdac[:-1])
-    return np.array([step * local_slope(points, middle) for step, middle in zip(steps, middles)])
+    if middles.min() < volts[0] - reach or middles.max() > volts[-1] + reach:
+        raise TuningError(f"the slope runs over {volts[0]:.3f} to {volts[-1]:.3f} V, the codes over "
+                          f"{middles.min():.3f} to {middles.max():.3f} V")
+    return np.diff(vdac) * np.interp(middles, volts, slopes)
 
 
-def slope_spread(points):
-    """Largest departure of a segment's slope from the mean slope over the points, as a share."""
-    points = sorted(points)
-    x = np.array([point[0] for point in points])
-    y = np.array([point[1] for point in points])
-    if x.size < 3 or np.any(np.diff(x) <= 0):
-        raise TuningError("a slope spread needs three or more distinct points")
-    segments = np.diff(y) / np.diff(x)
-    mean = (y[-1] - y[0]) / (x[-1] - x[0])
+def slope_spread(volts, slopes):
+    """Largest departure of the slope from its mean over the curve, as a share."""
+    slopes = np.asarray(slopes, float)
+    mean = float(np.trapezoid(slopes, volts) / (volts[-1] - volts[0]))
     if mean <= 0:
         raise TuningError("the frequency does not rise with vdac")
-    return float(np.max(np.abs(segments / mean - 1)))
+    return float(np.max(np.abs(slopes / mean - 1)))
 
 
 def gains(runs):

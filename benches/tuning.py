@@ -3,6 +3,7 @@ import os
 import re
 import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,19 +18,27 @@ import tables  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 BANDS = 32
 CODES = 1024
-SLOPE_CODES = (512,)
 GAIN_STEP = 0.04
 GAIN_SETTINGS = ((0, 0), (1, -1), (1, 1))
-GAIN_SEGMENT = 8e-9
+GAIN_SEGMENT = 14e-9
 STEP = 4e-12
-START = 16e-9
-SEGMENT = 2e-9
-WINDOW = 1.2e-9
-CODE_SETTLE = 20e-9
-# the bank units' plates recharge through 50 kohm when a bit turns them off
-BAND_SETTLE = 2e-9
+# the amplitude loop rings slowly for about 30 ns after the start; after a band change it settles
+# in a few ns, longer the more bank units the change switches (the flipped bit)
+START = 30e-9
+SETTLE = (3.5e-9, 5e-9, 7e-9, 12e-9, 16e-9)
+WIDTH = 1.2e-9
+SETTLED = 5e-5
+LEVELS = 32
+LEVEL = 1e-9
+HOLD = 8e-9
+SHAPE_BOUND = 0.1
+# the staircases run in the covering bands whose centres lie nearest 30 MHz inside the span's ends;
+# the settled swing's frequency lies about 1 % above the small-signal resonance at rest
+RESONANCE_RATIO = 1.01
+STAIR_INSET = 30e6
+SPACING = 0.015
 EDGE = 50e-12
-PROCESSES = int(os.environ.get("TUNING_PROCESSES", "2"))
+PROCESSES = int(os.environ.get("TUNING_PROCESSES", "3"))
 SOURCE_OHMS = "w=2u l=7.7u"
 BUFFER_NETS = dict(osc_p="osc_p", osc_n="osc_n", d2_p="d2_p", d2_n="d2_n", out_en_sync="out_en",
                    clk_out_p="clk_out_p", clk_out_n="clk_out_n", i_buf="i_buf", vdd="vdd", vss="0")
@@ -146,41 +155,6 @@ def stress_nets(devices):
     return kept, nets
 
 
-def schedule(count, first=START, segment=SEGMENT, window=WINDOW, settle_at=(), flips=None):
-    """Start times of count segments and the window of each; a segment listed in settle_at
-    gets CODE_SETTLE more time first, and one entered by more than two band bits at once gets
-    BAND_SETTLE for each further bit."""
-    starts, windows, time = [], [], 0.0
-    flips = flips or [0] * count
-    for index in range(count):
-        length = first if index == 0 else segment + (CODE_SETTLE if index in settle_at else 0.0)
-        if index:
-            length += BAND_SETTLE * max(0, flips[index] - 2)
-        starts.append(time)
-        windows.append((time + length - window, time + length))
-        time += length
-    return starts, windows, time
-
-
-def sweep_deck(setup, segments, table, gains=None, settle_at=()):
-    """One transient through (band, code) segments; writes the tank, vdac, vp, vn and every
-    net the stress needs."""
-    segment = SEGMENT if gains is None else GAIN_SEGMENT
-    flips = [0] + [bin(band ^ before).count("1") for (band, _), (before, _) in zip(segments[1:], segments)]
-    starts, windows, stop = schedule(len(segments), segment=segment, settle_at=settle_at, flips=flips)
-    lines = common_lines(setup, "tuning sweep")
-    lines += word_sources("band", [band for band, _ in segments], starts, 5, setup.vdd)
-    lines += word_sources("code", [code for _, code in segments], starts, 10, setup.vdd)
-    lines += filter_lines(setup, gains, starts)
-    lines = loads(lines) + kick(setup)
-    _, nets = stress_nets(oscillator_devices())
-    wanted = ["osc_p", "osc_n", "vdac", "vp", "vn"]
-    vectors = " ".join(f"v({net})" for net in wanted + [net for net in nets if net not in wanted])
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop:.6e} 0 {STEP}",
-               "let supply = -i(vosc)", f"wrdata {table} {vectors} supply"]
-    return finish(lines, control), windows
-
-
 def finish(lines, control):
     return "\n".join([*lines, ".control", "set noaskquit", *control, ".endc", ".end"]) + "\n"
 
@@ -205,7 +179,7 @@ def dac_deck(setup):
     return finish(lines, control)
 
 
-def startup_deck(setup, code=512):
+def startup_deck(setup, bands, code=512):
     """Per band: operating point at rest, the pair's gm and gds, and the tank's differential
     admittance from an ac probe."""
     lines = common_lines(setup, "tuning start-up")
@@ -220,7 +194,7 @@ def startup_deck(setup, code=512):
     lines.append("iprobe osc_n osc_p dc 0 ac 1")
     control = ["set wr_singlescale", "set wr_vecnames"]
     device = "@n.xosc.x{}.nsg13_lv_nmos[{}]"
-    for band in range(BANDS):
+    for band in bands:
         control += [f"alter vband{index} dc = {setup.vdd * ((band >> index) & 1):g}" for index in range(5)]
         control += ["ac lin 36 3.5g 7g",
                     f"let gm = ({device.format('m1', 'gm')} + {device.format('m2', 'gm')}) / 2",
@@ -231,160 +205,303 @@ def startup_deck(setup, code=512):
     return finish(lines, control)
 
 
+
+def chain_plan(half, code, last=None, ramp_to=None):
+    """Readings of the 16 bands whose top bit is half, at one code, in Gray order ending at last;
+    then, with ramp_to, a staircase of the code to ramp_to in the last band."""
+    order = [band | (half << 4) for band in mt.gray_order(4, (last if last is not None else half << 4 | 8) & 15)]
+    readings, time = [], 0.0
+    for index, band in enumerate(order):
+        settle = START if index == 0 else SETTLE[mt.flipped_bit(order[index - 1], band)]
+        readings.append(dict(band=band, code=code, change=time, window=time + settle))
+        time += settle + 2 * WIDTH
+    ramp = None
+    if ramp_to is not None:
+        codes = [round(code + (ramp_to - code) * level / LEVELS) for level in range(1, LEVELS + 1)]
+        times = [time + LEVEL * level for level in range(LEVELS)]
+        ramp = dict(band=order[-1], codes=codes, times=times, start=time, stop=time + LEVELS * LEVEL + HOLD)
+        time = ramp["stop"]
+    return dict(name=f"chain_{half}_{code}", half=half, code=code, readings=readings, ramp=ramp, stop=time)
+
+
+def chain_deck(setup, plan, nets):
+    lines = common_lines(setup, f"tuning {plan['name']}")
+    bands = [reading["band"] for reading in plan["readings"]]
+    lines += word_sources("band", bands, [reading["change"] for reading in plan["readings"]], 5, setup.vdd)
+    codes, times = [plan["code"]], [0.0]
+    if plan["ramp"]:
+        codes += plan["ramp"]["codes"]
+        times += plan["ramp"]["times"]
+    lines += word_sources("code", codes, times, 10, setup.vdd)
+    lines += filter_lines(setup)
+    lines = loads(lines) + kick(setup)
+    wanted = ["osc_p", "osc_n", "vdac"]
+    vectors = " ".join(f"v({net})" for net in wanted + [net for net in nets if net not in wanted])
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP} {plan['stop']:.6e} 0 {STEP}",
+               "let supply = -i(vosc)", f"wrdata {plan['name']}.txt {vectors} supply"]
+    return finish(lines, control)
+
+
+def gain_deck(setup, band, nets):
+    """vp and vn stepped about vcm at code 512 in one band, for Kvp and the common-mode slope."""
+    steps = [(GAIN_STEP * p, GAIN_STEP * n) for p, n in GAIN_SETTINGS]
+    starts = [0.0] + [START + GAIN_SEGMENT * index for index in range(len(steps) - 1)]
+    windows = [(START - 2 * WIDTH, START - WIDTH)] + [
+        (start + GAIN_SEGMENT - 2 * WIDTH, start + GAIN_SEGMENT - WIDTH) for start in starts[1:]]
+    stop = starts[-1] + GAIN_SEGMENT
+    lines = common_lines(setup, "tuning gain")
+    lines += word_sources("band", [band], [0.0], 5, setup.vdd)
+    lines += word_sources("code", [CODES // 2], [0.0], 10, setup.vdd)
+    lines += filter_lines(setup, steps, starts)
+    lines = loads(lines) + kick(setup)
+    vectors = " ".join(f"v({net})" for net in ["osc_p", "osc_n", "vp", "vn"])
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP} {stop:.6e} 0 {STEP}",
+               f"wrdata gain.txt {vectors}"]
+    return finish(lines, control), windows
+
+
+def gain_results(folder, windows):
+    """Kvp and the common-mode slope from the gain run's settled windows."""
+    data = tables.read_table(folder / "gain.txt")
+    difference = data["v(osc_p)"] - data["v(osc_n)"]
+    rows = []
+    for start, stop in windows:
+        f, _ = mt.settled_frequency(data["time"], difference, start, WIDTH, SETTLED)
+        keep = (data["time"] >= start + WIDTH) & (data["time"] <= stop + WIDTH)
+        rows.append((float(np.mean(data["v(vp)"][keep])), float(np.mean(data["v(vn)"][keep])), f))
+    return mt.gains(rows)
+
+
 def run_deck(job):
     setup, text, name = job
-    return ngrun.run(text, setup.folder, name, minutes=60)
+    started = time.time()
+    _, cpu = ngrun.run(text, setup.folder, name, minutes=60)
+    return name, cpu, time.time() - started
 
 
-def segments_result(table_path, windows, segments, devices):
-    data = tables.read_table(table_path)
-    time = data["time"]
-    results = []
-    for (band, code), (start, stop) in zip(segments, windows):
-        keep = (time >= start) & (time <= stop)
-        piece = {name: values[keep] for name, values in data.items()}
-        difference = piece["v(osc_p)"] - piece["v(osc_n)"]
-        f, drift = mt.frequency(piece["time"], difference, start)
-        results.append(dict(
-            band=band, code=code, frequency=f, drift=drift,
-            amplitude=mt.amplitude(piece["time"], piece["v(osc_p)"], piece["v(osc_n)"], start),
-            stress=mt.stress(piece, devices), vdac=float(np.mean(piece["v(vdac)"])),
-            vp=float(np.mean(piece["v(vp)"])), vn=float(np.mean(piece["v(vn)"])),
-            supply=float(np.mean(piece["supply"]))))
-    return results, mt.stress(data, devices), float(data["supply"][0])
+def run_all(setup, jobs):
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        done = list(pool.map(run_deck, [(setup, text, name) for name, text in jobs]))
+    for name, cpu, wall in done:
+        print(f"tuning: run {name} {cpu:.0f} CPU s, {wall:.0f} s of wall time")
+    return done
 
 
-def startup_gains(folder):
-    text = (folder / "startup.log").read_text()
-    pairs = re.findall(r"^pair (\d+) (\S+) (\S+)\s*$", text, re.M)
+def startup_results(folder, names):
+    """Start-up loop gain and small-signal resonance of every band from the ac runs' logs."""
+    pairs = []
+    for name in names:
+        pairs += re.findall(r"^pair (\d+) (\S+) (\S+)\s*$", (folder / f"{name}.log").read_text(), re.M)
     if sorted(int(band) for band, _, _ in pairs) != list(range(BANDS)):
         raise mt.TuningError(f"start-up operating points for {len(pairs)} bands, expected {BANDS}")
-    gains = {}
+    gains, resonances = {}, {}
     for band, gm, gds in pairs:
         data = mt.read_columns(folder / f"startup_{band}.txt")
         if not {"frequency", "real_part", "imaginary_part"} <= set(data):
             raise mt.TuningError(f"startup_{band}.txt lacks a column")
-        gains[int(band)] = mt.loop_gain(data["frequency"], data["real_part"] + 1j * data["imaginary_part"],
-                                        float(gm), float(gds))[0]
-    return gains
+        gains[int(band)], resonances[int(band)] = mt.loop_gain(
+            data["frequency"], data["real_part"] + 1j * data["imaginary_part"], float(gm), float(gds))
+    return gains, resonances
+
+
+def chain_results(folder, plan, devices):
+    data = tables.read_table(folder / f"{plan['name']}.txt")
+    time_axis = data["time"]
+    difference = data["v(osc_p)"] - data["v(osc_n)"]
+    readings = []
+    for reading in plan["readings"]:
+        start = reading["window"]
+        first, _ = mt.frequency_between(time_axis, difference, start, start + WIDTH)
+        second, _ = mt.frequency_between(time_axis, difference, start + WIDTH, start + 2 * WIDTH)
+        keep = (time_axis >= start + WIDTH) & (time_axis <= start + 2 * WIDTH)
+        piece = {name: values[keep] for name, values in data.items()}
+        readings.append(dict(
+            band=reading["band"], code=reading["code"], frequency=second, change=(second - first) / second,
+            settle=reading["window"] - reading["change"],
+            amplitude=mt.amplitude(piece["time"], piece["v(osc_p)"], piece["v(osc_n)"], start + WIDTH),
+            stress=mt.stress(piece, devices), vdac=float(np.mean(piece["v(vdac)"])),
+            supply=float(np.mean(piece["supply"]))))
+    pairs = None
+    if plan["ramp"]:
+        ramp = plan["ramp"]
+        pairs = mt.ramp_pairs(time_axis, difference, data["v(vdac)"], ramp["start"], ramp["stop"], WIDTH)
+    return readings, pairs, mt.stress(data, devices), float(data["supply"][0])
+
+
+def thinned(pairs, spacing=SPACING):
+    """Pairs of a staircase kept at least spacing volts apart, so that the slow end of the dac's
+    settling does not divide small frequency differences by tiny vdac steps."""
+    kept = [pairs[0]]
+    for pair in pairs[1:]:
+        if abs(pair[0] - kept[-1][0]) >= spacing:
+            kept.append(pair)
+    return kept
+
+
+def cpu_since(before, before_self):
+    total = 0.0
+    for who, start in ((resource.RUSAGE_CHILDREN, before), (resource.RUSAGE_SELF, before_self)):
+        now = resource.getrusage(who)
+        total += now.ru_utime - start.ru_utime + now.ru_stime - start.ru_stime
+    return total
 
 
 def write_table(path, rows):
     with open(path, "w") as handle:
-        handle.write("band,code,frequency_hz,amplitude_v,stress_v,vdac_v,vp_v,vn_v\n")
+        handle.write("band,code,frequency_hz,amplitude_v,stress_v,vdac_v,change\n")
         for row in rows:
             handle.write(f"{row['band']},{row['code']},{row['frequency']:.9g},{row['amplitude']:.4g},"
-                         f"{row['stress']:.4g},{row['vdac']:.5g},{row['vp']:.5g},{row['vn']:.5g}\n")
+                         f"{row['stress']:.4g},{row['vdac']:.5g},{row['change']:.3g}\n")
 
 
-def main():
+def main(argv):
+    full = argv[1:] == ["full"]
+    if argv[1:] not in ([], ["full"]):
+        raise ngrun.SimulationError(f"unknown arguments {argv[1:]}; the only one is 'full'")
     setup = Setup()
+    started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     before_self = resource.getrusage(resource.RUSAGE_SELF)
-    devices, _ = stress_nets(oscillator_devices())
+    devices, nets = stress_nets(oscillator_devices())
 
-    low = [(band, 0) for band in range(BANDS)]
-    high = [(band, CODES - 1) for band in range(BANDS)]
-    low_text, low_windows = sweep_deck(setup, low, "sweep_low.txt")
-    high_text, high_windows = sweep_deck(setup, high, "sweep_high.txt")
-    jobs = [(setup, low_text, "sweep_low"), (setup, high_text, "sweep_high")]
-    with ThreadPoolExecutor(PROCESSES) as pool:
-        list(pool.map(run_deck, jobs))
+    # start-up gains; their resonances choose the staircase bands
+    halves = [list(range(16)), list(range(16, BANDS))]
+    names = ["startup_lower", "startup_upper"]
+    run_all(setup, [(name, startup_deck(setup, bands)) for name, bands in zip(names, halves)])
+    startup, resonances = startup_results(setup.folder, names)
+    centres = {band: RESONANCE_RATIO * resonances[band] for band in resonances}
+    stair_low = min(centres, key=lambda band: abs(centres[band] - mt.LOW - STAIR_INSET))
+    stair_high = min(centres, key=lambda band: abs(centres[band] - mt.HIGH + STAIR_INSET))
+    if not stair_low < stair_high:
+        raise mt.TuningError(f"the staircase bands {stair_low} and {stair_high} do not rise with the span")
 
-    low_results, low_whole, rest_current = segments_result(setup.folder / "sweep_low.txt", low_windows, low, devices)
-    high_results, high_whole, _ = segments_result(setup.folder / "sweep_high.txt", high_windows, high, devices)
-    ranges = mt.band_ranges({row["band"]: row["frequency"] for row in low_results},
-                            {row["band"]: row["frequency"] for row in high_results})
+    # both dac ends of every band, a staircase up in the upper band and down in the lower one
+    plans = [chain_plan(stair_high >> 4, 0, stair_high, CODES - 1),
+             chain_plan(stair_low >> 4, CODES - 1, stair_low, 0),
+             chain_plan(1 - (stair_high >> 4), 0), chain_plan(1 - (stair_low >> 4), CODES - 1)]
+    jobs = [(plan["name"], chain_deck(setup, plan, nets)) for plan in plans]
+    jobs.append(("dac", dac_deck(setup)))
+    if full:
+        gain_text, gain_windows = gain_deck(setup, stair_low + (stair_high - stair_low) // 2, nets)
+        jobs.append(("gain", gain_text))
+    run_all(setup, jobs)
+
+    vdac = mt.read_dac_table(setup.folder / "dac_table.txt", CODES)
+    readings, staircases, whole, rest_current = [], {}, [], None
+    for plan in plans:
+        rows, pairs, stress, current = chain_results(setup.folder, plan, devices)
+        readings += rows
+        whole.append(stress)
+        if plan["code"] == 0 and plan["half"] == 0:
+            rest_current = current
+        if pairs:
+            staircases[plan["ramp"]["band"]] = pairs
+    write_table(setup.folder / "tuning_table.csv", readings)
+    for row in readings:
+        print(f"tuning: band {row['band']} code {row['code']} {row['frequency'] / 1e9:.6f} GHz after "
+              f"{row['settle'] * 1e9:.0f} ns, change {row['change']:+.1e}, amplitude {row['amplitude']:.3f} V, "
+              f"device {row['stress']:.3f} V")
+    unsettled = [row for row in readings if not abs(row["change"]) <= SETTLED]
+    if unsettled:
+        raise mt.TuningError("not settled: " + ", ".join(
+            f"band {row['band']} code {row['code']} ({row['change']:+.1e})" for row in unsettled))
+
+    low = {row["band"]: row["frequency"] for row in readings if row["code"] == 0}
+    high = {row["band"]: row["frequency"] for row in readings if row["code"] == CODES - 1}
+    ranges = mt.band_ranges(low, high)
     cover_low, cover_high, low_band, high_band = mt.cover(ranges)
     overlap = mt.overlaps(ranges)
     covering = mt.covering_bands(ranges)
 
-    slope_segments = [(band, code) for code in SLOPE_CODES for band in covering]
-    settle_at = [len(covering) * index for index in range(1, len(SLOPE_CODES))]
-    slope_text, slope_windows = sweep_deck(setup, slope_segments, "sweep_slope.txt", settle_at=settle_at)
-    targets = [min(ranges, key=lambda b: abs(sum(ranges[b]) / 2 - mt.TARGET))]
-    gain_segments = [(band, CODES // 2) for band in targets for _ in GAIN_SETTINGS]
-    gain_steps = [(GAIN_STEP * p, GAIN_STEP * n) for _ in targets for p, n in GAIN_SETTINGS]
-    gain_text, gain_windows = sweep_deck(setup, gain_segments, "sweep_gain.txt", gains=gain_steps)
-    jobs = [(setup, slope_text, "sweep_slope"), (setup, gain_text, "sweep_gain"),
-            (setup, startup_deck(setup), "startup"), (setup, dac_deck(setup), "dac")]
-    with ThreadPoolExecutor(PROCESSES) as pool:
-        list(pool.map(run_deck, jobs))
-    vdac = mt.read_dac_table(setup.folder / "dac_table.txt", CODES)
-    startup = startup_gains(setup.folder)
-    slope_results, slope_whole, _ = segments_result(setup.folder / "sweep_slope.txt", slope_windows, slope_segments, devices)
-    gain_results, gain_whole, _ = segments_result(setup.folder / "sweep_gain.txt", gain_windows, gain_segments, devices)
-    cpu = 0.0
-    for who, start in ((resource.RUSAGE_CHILDREN, before), (resource.RUSAGE_SELF, before_self)):
-        now = resource.getrusage(who)
-        cpu += now.ru_utime - start.ru_utime + now.ru_stime - start.ru_stime
-    sweeps = low_results + high_results + slope_results
-    write_table(setup.folder / "tuning_table.csv", sweeps)
+    # slope of each staircase band as a share of its own dac range; every covering band takes the
+    # mean of the two times its own range, and the steps count only where the two agree
+    span = vdac[-1] - vdac[0]
+    kdac = {band: (ranges[band][1] - ranges[band][0]) / span for band in ranges}
+    curves = {}
+    for band, pairs in staircases.items():
+        volts, slopes = mt.slope_curve(thinned(pairs))
+        curves[band] = (volts, slopes / kdac[band])
+    shape, shared = mt.shape_difference(curves[stair_low], curves[stair_high])
+    volts, shares = mt.mean_curve(curves[stair_low], curves[stair_high])
+    steps = {band: mt.code_steps(vdac, volts, shares * kdac[band]) for band in covering}
+    smallest = min(covering, key=lambda band: steps[band].min())
+    largest = max(covering, key=lambda band: steps[band].max())
+    spread = mt.slope_spread(volts, shares)
+    inside = {stair_low, stair_high} <= set(covering)
+    followed = inside and shape <= SHAPE_BOUND
 
-    steps, spreads, kdac = [], [], {}
-    for band in covering:
-        points = [(row["vdac"], row["frequency"]) for row in sweeps if row["band"] == band]
-        steps += list(mt.carry_steps(vdac, points))
-        spreads.append(mt.slope_spread(points))
-        kdac[band] = (ranges[band][1] - ranges[band][0]) / (vdac[-1] - vdac[0])
-    kvp, kcm = {}, {}
-    for band in targets:
-        rows = [(row["vp"], row["vn"], row["frequency"]) for row in gain_results if row["band"] == band]
-        kvp[band], kcm[band] = mt.gains(rows)
-    drift = max(abs(row["drift"]) for row in sweeps + gain_results)
-    if drift > mt.SETTLED:
-        raise mt.TuningError(f"a frequency window drifts by {drift:.2e}, more than {mt.SETTLED:.0e}")
-    main_rows = low_results + high_results
+    kvp, kcm = gain_results(setup.folder, gain_windows) if full else (None, None)
+
     centres = {band: sum(ranges[band]) / 2 for band in ranges}
-    step_band = min(ranges, key=lambda b: abs(centres[b] - mt.TARGET))
-    band_step = (centres[min(step_band + 1, BANDS - 1)] - centres[max(step_band - 1, 0)]) / (
-        min(step_band + 1, BANDS - 1) - max(step_band - 1, 0))
-    power = [row["supply"] * setup.vdd for row in main_rows]
-
+    middle = min(ranges, key=lambda b: abs(centres[b] - mt.TARGET))
+    band_step = (centres[min(middle + 1, BANDS - 1)] - centres[max(middle - 1, 0)]) / (
+        min(middle + 1, BANDS - 1) - max(middle - 1, 0))
+    power = [row["supply"] * setup.vdd for row in readings]
+    worst_stress = max(readings, key=lambda row: row["stress"])
+    smallest_swing = min(readings, key=lambda row: row["amplitude"])
     figures = [
         ("tuning.cover_low_ghz", cover_low / 1e9, ".5f"),
         ("tuning.cover_high_ghz", cover_high / 1e9, ".5f"),
         ("tuning.band_overlap_pct", min(overlap.values()), ".2f"),
-        ("tuning.dac_step_min_khz", min(steps) / 1e3, ".2f"),
-        ("tuning.dac_step_max_khz", max(steps) / 1e3, ".2f"),
         ("tuning.startup_gain_min", min(startup.values()), ".3f"),
-        ("tuning.device_voltage_max_v", max(row["stress"] for row in sweeps + gain_results), ".4f"),
-        ("tuning.amplitude_min_v", min(row["amplitude"] for row in main_rows), ".4f"),
-        ("tuning.amplitude_max_v", max(row["amplitude"] for row in main_rows), ".4f"),
-        ("tuning.device_voltage_startup_v", max(low_whole, high_whole, slope_whole, gain_whole), ".4f"),
+        ("tuning.device_voltage_max_v", worst_stress["stress"], ".4f"),
+        ("tuning.amplitude_min_v", smallest_swing["amplitude"], ".4f"),
+        ("tuning.amplitude_max_v", max(row["amplitude"] for row in readings), ".4f"),
+        ("tuning.device_voltage_startup_v", max(whole), ".4f"),
         ("tuning.span_low_ghz", ranges[0][0] / 1e9, ".5f"),
         ("tuning.span_high_ghz", ranges[BANDS - 1][1] / 1e9, ".5f"),
         ("tuning.band_step_mhz", band_step / 1e6, ".3f"),
         ("tuning.dac_range_min_mhz", min(ranges[b][1] - ranges[b][0] for b in covering) / 1e6, ".3f"),
         ("tuning.dac_range_max_mhz", max(ranges[b][1] - ranges[b][0] for b in covering) / 1e6, ".3f"),
-        ("tuning.varactor_b_spread_pct", 100 * max(spreads), ".2f"),
-        ("tuning.kvp_min_mhz_per_v", min(kvp.values()) / 1e6, ".2f"),
-        ("tuning.kvp_max_mhz_per_v", max(kvp.values()) / 1e6, ".2f"),
-        ("tuning.kcm_largest_mhz_per_v", max(kcm.values(), key=abs) / 1e6, ".2f"),
+        ("tuning.varactor_b_spread_pct", 100 * spread, ".2f"),
+        ("tuning.staircase_shape_pct", 100 * shape, ".2f"),
+        ("tuning.settle_change_max_ppm", 1e6 * max(abs(row["change"]) for row in readings), ".2f"),
         ("tuning.vdac_low_v", vdac[0], ".4f"),
         ("tuning.vdac_high_v", vdac[-1], ".4f"),
         ("tuning.start_current_ma", 1e3 * rest_current, ".3f"),
         ("tuning.oscillator_power_min_mw", 1e3 * min(power), ".3f"),
         ("tuning.oscillator_power_max_mw", 1e3 * max(power), ".3f"),
-        ("tuning.frequency_drift_max_ppm", 1e6 * drift, ".1f"),
-        ("tuning.cpu_s", cpu, ".1f"),
     ]
+    if followed:
+        figures[3:3] = [("tuning.dac_step_min_khz", steps[smallest].min() / 1e3, ".2f"),
+                        ("tuning.dac_step_max_khz", steps[largest].max() / 1e3, ".2f")]
+    if full:
+        figures += [("tuning.kvp_mhz_per_v", kvp / 1e6, ".2f"), ("tuning.kcm_mhz_per_v", kcm / 1e6, ".2f")]
+    figures += [("tuning.cpu_s", cpu_since(before, before_self), ".1f"),
+                ("tuning.wall_s", time.time() - started, ".1f")]
     for name, value, form in figures:
         print(f"{name} = {value:{form}}")
+    overlap_band = min(overlap, key=overlap.get)
     print(f"tuning: cover bands {low_band} to {high_band}, covering {covering[0]} to {covering[-1]}, "
-          f"smallest overlap bands {min(overlap, key=overlap.get)} and {min(overlap, key=overlap.get) + 1}")
-    for band in targets:
-        print(f"tuning: band {band} kvp {kvp[band] / 1e6:.2f} MHz/V kcm {kcm[band] / 1e6:.2f} MHz/V")
+          f"smallest overlap bands {overlap_band} and {overlap_band + 1}")
+    print(f"tuning: staircases up in band {stair_high} and down in band {stair_low} "
+          f"({len(staircases[stair_high])} and {len(staircases[stair_low])} windows); smallest step in band "
+          f"{smallest}, largest in band {largest}")
+    print(f"tuning: largest settled device voltage in band {worst_stress['band']} code {worst_stress['code']}, "
+          f"smallest swing in band {smallest_swing['band']} code {smallest_swing['code']}")
+    if not inside:
+        print(f"tuning: dac steps not read: the staircase bands {stair_low} and {stair_high} are not both among "
+              f"the covering bands")
+    elif not followed:
+        print(f"tuning: dac steps not read: the staircases up in band {stair_high} and down in band {stair_low} "
+              f"differ in shape by {100 * shape:.1f} % over {shared[0]:.3f} to {shared[1]:.3f} V, more than "
+              f"{100 * SHAPE_BOUND:.0f} %, so the tank does not follow vdac on the staircase; their mean would give "
+              f"{steps[smallest].min() / 1e3:.2f} to {steps[largest].max() / 1e3:.2f} kHz")
     for band in covering:
         print(f"tuning: band {band} f {ranges[band][0] / 1e9:.5f} to {ranges[band][1] / 1e9:.5f} GHz, "
-              f"kdac {kdac[band] / 1e6:.2f} MHz/V")
+              f"kdac {kdac[band] / 1e6:.2f} MHz/V, steps {steps[band].min() / 1e3:.2f} to "
+              f"{steps[band].max() / 1e3:.2f} kHz")
+    for band in sorted(curves):
+        volts, shares = curves[band]
+        print(f"tuning: staircase band {band} slope " + " ".join(
+            f"{v:.3f}:{share * kdac[band] / 1e6:.1f}" for v, share in zip(volts, shares)) + " (V:MHz/V)")
     print("tuning: start-up gain " + " ".join(f"{band}:{gain:.2f}" for band, gain in sorted(startup.items())))
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv))
     except (ngrun.SimulationError, tables.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -103,40 +103,146 @@ def test_missing_band_end_fails():
         mt.band_ranges({0: 5.0e9, 1: 5.02e9}, {0: 5.03e9})
 
 
-def test_carry_steps_known_answer():
+def test_gray_order_flips_one_bit_and_ends_at_last():
+    for last in (0, 5, 15):
+        order = mt.gray_order(4, last)
+        assert sorted(order) == list(range(16))
+        assert order[-1] == last
+        assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
+
+
+def test_gray_order_outside_word_fails():
+    with pytest.raises(mt.TuningError):
+        mt.gray_order(4, 16)
+
+
+def test_flipped_bit_known_answer_and_two_bits_fail():
+    assert mt.flipped_bit(12, 4) == 3
+    assert mt.flipped_bit(4, 12) == 3
+    assert mt.flipped_bit(0, 1) == 0
+    with pytest.raises(mt.TuningError):
+        mt.flipped_bit(1, 2)
+    with pytest.raises(mt.TuningError):
+        mt.flipped_bit(3, 3)
+
+
+def settling(final=5.0e9, offset=-3.9e6, tau=4e-9, stop=20e-9, step=2e-12):
+    """A tank whose frequency approaches final from final + offset with time constant tau."""
+    time = np.arange(0, stop, step)
+    rate = final + offset * np.exp(-time / tau)
+    return time, np.sin(2 * np.pi * np.cumsum(rate) * step)
+
+
+def test_settled_frequency_known_answer():
+    time, wave = settling()
+    f, change = mt.settled_frequency(time, wave, 15e-9, 1.2e-9, 5e-5)
+    assert f == pytest.approx(5.0e9 - 3.9e6 * np.exp(-16.8e-9 / 4e-9), abs=30e3)
+    assert change > 0
+
+
+@pytest.mark.parametrize("error", [-3.9e6, 3.9e6, -1.4e6])
+def test_settled_frequency_early_window_fails(error):
+    # the old bench's window 0.8 to 2 ns after a band change, which read 1.4 to 3.9 MHz off at
+    # about 1.4 ns, with the amplitude loop's 4 ns
+    time, wave = settling(offset=error * np.exp(1.4 / 4))
+    with pytest.raises(mt.TuningError):
+        mt.settled_frequency(time, wave, 0.8e-9, 1.2e-9, tuning.SETTLED)
+    f, _ = mt.settled_frequency(time, wave, 14e-9, 1.2e-9, tuning.SETTLED)
+    assert f == pytest.approx(5.0e9, abs=0.15e6)
+
+
+def test_frequency_between_outside_run_fails():
+    time, wave = settling(stop=4e-9)
+    with pytest.raises(mt.TuningError):
+        mt.frequency_between(time, wave, 3e-9, 5e-9)
+
+
+def ramp(direction=1, stop=40e-9, step=2e-12, curve=lambda v: 4.9e9 + 50e6 * (v - 0.35) + 20e6 * (v - 0.35) ** 2):
+    time = np.arange(0, stop, step)
+    vdac = 0.35 + 0.75 * time / stop if direction > 0 else 1.1 - 0.75 * time / stop
+    rate = curve(vdac)
+    return time, np.sin(2 * np.pi * np.cumsum(rate) * step), vdac
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_staircase_slope_known_answer_either_way(direction):
+    time, wave, vdac = ramp(direction)
+    pairs = mt.ramp_pairs(time, wave, vdac, 0.0, 39e-9, 1.2e-9)
+    volts, slopes = mt.slope_curve(pairs)
+    assert np.all(np.diff(volts) > 0)
+    assert np.allclose(slopes, 50e6 + 40e6 * (volts - 0.35), rtol=5e-3)
+
+
+def test_slope_curve_not_monotonic_fails():
+    with pytest.raises(mt.TuningError):
+        mt.slope_curve([(0.4, 4.9e9), (0.5, 4.905e9), (0.45, 4.91e9), (0.6, 4.92e9)])
+
+
+def test_ramp_pairs_too_short_fails():
+    time, wave, vdac = ramp()
+    with pytest.raises(mt.TuningError):
+        mt.ramp_pairs(time, wave, vdac, 0.0, 2e-9, 1.2e-9)
+
+
+def test_shape_difference_known_answer_and_order():
+    volts = np.linspace(0.35, 1.1, 40)
+    flat = (volts, np.full(40, 50e6))
+    bump = (volts, 50e6 * (1 + 0.2 * np.exp(-((volts - 0.7) / 0.05) ** 2)))
+    scaled = (volts, np.full(40, 60e6))
+    assert mt.shape_difference(flat, scaled)[0] == pytest.approx(0.0, abs=1e-12)
+    forward, _ = mt.shape_difference(flat, bump, points=301)
+    backward, _ = mt.shape_difference(bump, flat, points=301)
+    assert forward == pytest.approx(backward)
+    assert 0.15 < forward < 0.2
+
+
+def test_shape_difference_without_shared_span_fails():
+    low = (np.linspace(0.35, 0.6, 5), np.ones(5))
+    high = (np.linspace(0.7, 1.1, 5), np.ones(5))
+    with pytest.raises(mt.TuningError):
+        mt.shape_difference(low, high)
+
+
+def test_mean_curve_averages_where_both_reach():
+    first = (np.array([0.3, 0.5, 0.7]), np.array([1.0, 2.0, 3.0]))
+    second = (np.array([0.5, 0.9]), np.array([4.0, 4.0]))
+    volts, values = mt.mean_curve(first, second)
+    assert list(volts) == [0.3, 0.5, 0.7, 0.9]
+    assert list(values) == [1.0, 3.0, 3.5, 4.0]
+    assert list(mt.mean_curve(second, first)[1]) == [1.0, 3.0, 3.5, 4.0]
+
+
+def test_code_steps_known_answer():
     vdac = 0.35 + 0.75 * np.arange(1024) / 1023
-    points = [(v, 4.9e9 + 40e6 * (v - 0.35) / 0.75) for v in (0.35, 0.6, 0.85, 1.1)]
-    steps = mt.carry_steps(vdac, points)
+    volts = np.linspace(0.34, 1.11, 30)
+    steps = mt.code_steps(vdac, volts, 50e6 + 40e6 * (volts - 0.35))
     assert steps.size == 1023
-    assert np.allclose(steps, 40e6 / 1023, rtol=1e-6)
+    assert steps[0] == pytest.approx(0.75 / 1023 * (50e6 + 40e6 * 0.75 / 2046), rel=1e-6)
+    assert steps[-1] == pytest.approx(0.75 / 1023 * (50e6 + 40e6 * (0.75 - 0.75 / 2046)), rel=1e-6)
 
 
-@pytest.mark.parametrize("bend", [1, -1])
-def test_carry_steps_follow_local_slope(bend):
-    vdac = 0.35 + 0.75 * np.arange(1024) / 1023
-    curve = lambda v: 4.9e9 + 40e6 * (v - 0.35) / 0.75 + bend * 8e6 * (v - 0.35) ** 2
-    points = [(v, curve(v)) for v in (0.35, 0.6, 0.85, 1.1)]
-    steps = mt.carry_steps(vdac, points)
-    first, last = steps[0], steps[-1]
-    assert (last > first) == (bend > 0)
-    slope = 40e6 / 0.75 + 2 * bend * 8e6 * (1.1 - 0.35)
-    assert last == pytest.approx(slope * 0.75 / 1023, rel=0.01)
-
-
-def test_carry_step_takes_the_dac_step():
+def test_code_step_takes_the_dac_step():
     vdac = 0.35 + 0.75 * np.arange(1024) / 1023
     vdac[512:] += 2 * 0.75 / 1023
-    points = [(v, 4.9e9 + 40e6 * (v - 0.35) / 0.75) for v in (0.35, 0.6, 0.85, 1.12)]
-    steps = mt.carry_steps(vdac, points)
-    assert steps[511] == pytest.approx(3 * 40e6 / 1023, rel=1e-3)
-    assert steps[510] == pytest.approx(40e6 / 1023, rel=1e-3)
+    volts = np.linspace(0.34, 1.12, 30)
+    steps = mt.code_steps(vdac, volts, np.full(30, 50e6))
+    assert steps[511] == pytest.approx(3 * steps[510], rel=1e-9)
 
 
-def test_slope_spread_known_answer():
-    points = [(0.35, 0.0), (0.6, 10.0), (0.85, 25.0), (1.1, 30.0)]
-    mean = 30.0 / 0.75
-    assert mt.slope_spread(points) == pytest.approx((15 / 0.25) / mean - 1)
-    assert mt.slope_spread(list(reversed(points))) == pytest.approx((15 / 0.25) / mean - 1)
+def test_code_steps_beyond_the_curve_fail():
+    vdac = 0.35 + 0.75 * np.arange(1024) / 1023
+    volts = np.linspace(0.5, 1.1, 30)
+    with pytest.raises(mt.TuningError):
+        mt.code_steps(vdac, volts, np.full(30, 50e6))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_slope_spread_either_side(sign):
+    volts = np.linspace(0.35, 1.1, 301)
+    slopes = 50e6 * (1 + sign * 0.3 * np.exp(-((volts - 0.7) / 0.03) ** 2))
+    mean = np.trapezoid(slopes, volts) / 0.75
+    assert mt.slope_spread(volts, slopes) == pytest.approx(abs(slopes[np.argmax(abs(slopes - mean))] / mean - 1))
+    assert 0.25 < mt.slope_spread(volts, slopes) < 0.32
 
 
 def test_gains_known_answer_and_sign():
@@ -216,3 +322,44 @@ def test_dac_table_case_file():
     path = os.path.join(CASES, "tuning_dac_garbled.txt")
     with pytest.raises(mt.MeasureError):
         mt.read_dac_table(path, 4)
+
+
+import tuning  # noqa: E402
+
+
+def test_thinned_keeps_spacing():
+    pairs = [(0.35, 1.0), (0.36, 2.0), (0.37, 3.0), (0.40, 4.0), (0.401, 5.0), (0.45, 6.0)]
+    assert tuning.thinned(pairs, 0.015) == [(0.35, 1.0), (0.37, 3.0), (0.40, 4.0), (0.45, 6.0)]
+    falling = [(1.1, 1.0), (1.09, 2.0), (1.08, 3.0)]
+    assert tuning.thinned(falling, 0.015) == [(1.1, 1.0), (1.08, 3.0)]
+
+
+def test_chain_plan_settles_by_flipped_bit():
+    plan = tuning.chain_plan(1, 0, 21, 1023)
+    bands = [reading["band"] for reading in plan["readings"]]
+    assert sorted(bands) == list(range(16, 32)) and bands[-1] == 21
+    first = plan["readings"][0]
+    assert first["window"] - first["change"] == pytest.approx(tuning.START)
+    for before, reading in zip(plan["readings"], plan["readings"][1:]):
+        bit = (before["band"] ^ reading["band"]).bit_length() - 1
+        assert reading["window"] - reading["change"] == pytest.approx(tuning.SETTLE[bit])
+        assert reading["change"] == pytest.approx(before["window"] + 2 * tuning.WIDTH)
+    ramp = plan["ramp"]
+    assert ramp["band"] == 21 and ramp["codes"][-1] == 1023 and len(ramp["codes"]) == tuning.LEVELS
+    assert ramp["codes"] == sorted(ramp["codes"])
+    down = tuning.chain_plan(0, 1023, 9, 0)["ramp"]
+    assert down["codes"][-1] == 0 and down["codes"] == sorted(down["codes"], reverse=True)
+
+
+def test_chain_table_garbled_fails(tmp_path):
+    plan = tuning.chain_plan(0, 0)
+    (tmp_path / f"{plan['name']}.txt").write_text("time v(osc_p) v(osc_n)\n0 1.2 1.2\n1e-12 1.3 abc\n")
+    with pytest.raises(mt.MeasureError):
+        tuning.chain_results(tmp_path, plan, [("osc_p", "osc_n", "0", "0")])
+
+
+def test_startup_results_missing_band_fails(tmp_path):
+    (tmp_path / "startup_lower.log").write_text("pair 0 0.05 0.001\n")
+    (tmp_path / "startup_upper.log").write_text("")
+    with pytest.raises(mt.TuningError):
+        tuning.startup_results(tmp_path, ["startup_lower", "startup_upper"])
