@@ -32,6 +32,8 @@ LEVELS = 32
 LEVEL = 1e-9
 HOLD = 8e-9
 SHAPE_BOUND = 0.1
+UNREAD = {"tuning.startup_gain_min", "tuning.device_voltage_startup_v", "tuning.settle_change_max_ppm",
+          "tuning.vdac_low_v", "tuning.vdac_high_v", "tuning.start_current_ma", "tuning.cpu_s", "tuning.wall_s"}
 # the staircases run in the covering bands whose centres lie nearest 30 MHz inside the span's ends;
 # the settled swing's frequency lies about 1 % above the small-signal resonance at rest
 RESONANCE_RATIO = 1.01
@@ -242,7 +244,7 @@ def chain_deck(setup, plan, nets):
     return finish(lines, control)
 
 
-def gain_deck(setup, band, nets):
+def gain_deck(setup, band):
     """vp and vn stepped about vcm at code 512 in one band, for Kvp and the common-mode slope."""
     steps = [(GAIN_STEP * p, GAIN_STEP * n) for p, n in GAIN_SETTINGS]
     starts = [0.0] + [START + GAIN_SEGMENT * index for index in range(len(steps) - 1)]
@@ -275,15 +277,16 @@ def gain_results(folder, windows):
 def run_deck(job):
     setup, text, name = job
     started = time.time()
-    _, cpu = ngrun.run(text, setup.folder, name, minutes=60)
-    return name, cpu, time.time() - started
+    ngrun.run(text, setup.folder, name, minutes=60)
+    return name, time.time() - started
 
 
 def run_all(setup, jobs):
+    # runs side by side share the children's CPU count, so only their wall times are told apart
     with ThreadPoolExecutor(PROCESSES) as pool:
         done = list(pool.map(run_deck, [(setup, text, name) for name, text in jobs]))
-    for name, cpu, wall in done:
-        print(f"tuning: run {name} {cpu:.0f} CPU s, {wall:.0f} s of wall time")
+    for name, wall in done:
+        print(f"tuning: run {name} took {wall:.0f} s of wall time")
     return done
 
 
@@ -291,7 +294,11 @@ def startup_results(folder, names):
     """Start-up loop gain and small-signal resonance of every band from the ac runs' logs."""
     pairs = []
     for name in names:
-        pairs += re.findall(r"^pair (\d+) (\S+) (\S+)\s*$", (folder / f"{name}.log").read_text(), re.M)
+        try:
+            text = (folder / f"{name}.log").read_text()
+        except OSError as error:
+            raise mt.TuningError(f"cannot read the start-up log: {error}") from None
+        pairs += re.findall(r"^pair (\d+) (\S+) (\S+)\s*$", text, re.M)
     if sorted(int(band) for band, _, _ in pairs) != list(range(BANDS)):
         raise mt.TuningError(f"start-up operating points for {len(pairs)} bands, expected {BANDS}")
     gains, resonances = {}, {}
@@ -382,7 +389,7 @@ def main(argv):
     jobs = [(plan["name"], chain_deck(setup, plan, nets)) for plan in plans]
     jobs.append(("dac", dac_deck(setup)))
     if full:
-        gain_text, gain_windows = gain_deck(setup, stair_low + (stair_high - stair_low) // 2, nets)
+        gain_text, gain_windows = gain_deck(setup, stair_low + (stair_high - stair_low) // 2)
         jobs.append(("gain", gain_text))
     run_all(setup, jobs)
 
@@ -402,9 +409,6 @@ def main(argv):
               f"{row['settle'] * 1e9:.0f} ns, change {row['change']:+.1e}, amplitude {row['amplitude']:.3f} V, "
               f"device {row['stress']:.3f} V")
     unsettled = [row for row in readings if not abs(row["change"]) <= SETTLED]
-    if unsettled:
-        raise mt.TuningError("not settled: " + ", ".join(
-            f"band {row['band']} code {row['code']} ({row['change']:+.1e})" for row in unsettled))
 
     low = {row["band"]: row["frequency"] for row in readings if row["code"] == 0}
     high = {row["band"]: row["frequency"] for row in readings if row["code"] == CODES - 1}
@@ -469,8 +473,17 @@ def main(argv):
         figures += [("tuning.kvp_mhz_per_v", kvp / 1e6, ".2f"), ("tuning.kcm_mhz_per_v", kcm / 1e6, ".2f")]
     figures += [("tuning.cpu_s", cpu_since(before, before_self), ".1f"),
                 ("tuning.wall_s", time.time() - started, ".1f")]
+    # a figure read from the band readings is withheld, and its row fails, while any reading moves
+    # by more than SETTLED between its two windows
     for name, value, form in figures:
-        print(f"{name} = {value:{form}}")
+        if unsettled and name not in UNREAD:
+            print(f"tuning: not settled, not judged: {name} {value:{form}}")
+        else:
+            print(f"{name} = {value:{form}}")
+    if unsettled:
+        print(f"tuning: {len(unsettled)} of {len(readings)} readings move by more than {SETTLED:.0e} between their "
+              f"windows: " + ", ".join(f"band {row['band']} code {row['code']} {row['change']:+.1e}"
+                                       for row in unsettled))
     overlap_band = min(overlap, key=overlap.get)
     print(f"tuning: cover bands {low_band} to {high_band}, covering {covering[0]} to {covering[-1]}, "
           f"smallest overlap bands {overlap_band} and {overlap_band + 1}")

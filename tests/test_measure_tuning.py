@@ -363,3 +363,5 @@ def test_startup_results_missing_band_fails(tmp_path):
     (tmp_path / "startup_upper.log").write_text("")
     with pytest.raises(mt.TuningError):
         tuning.startup_results(tmp_path, ["startup_lower", "startup_upper"])
+    with pytest.raises(mt.TuningError):
+        tuning.startup_results(tmp_path, ["startup_lower", "startup_absent"])
