@@ -288,6 +288,41 @@ oscillator
    * - windows after multi-bit band edges drifted by up to 5.5e-3 at tt
      - the bank units' plates recharge through 50 kohm when a bit turns them off
      - 2 ns more settling per band bit beyond two that flips at once
+   * - the tuning sweep read each band 0.8 to 2 ns after a band change, 1.4 to 3.9 MHz low at tt,
+       and its drift check within one window could not see it
+     - the amplitude loop rings for about 30 ns after the start (about 16 ns a period) and settles
+       over 3 to 12 ns after a band change, the longer the more bank units switch: in a dev run of
+       the new bench at tt, two 1.2 ns windows still differed by 2000 ppm 6 ns after the start, by
+       6000 ppm 2 ns after a change of four units and by 7600 ppm 2 ns after a change of eight
+     - the bands read in Gray order within each half of the band word, so that each change flips
+       one bit, 30 ns after the start and 3.5, 5, 7 and 12 ns after a change of bit 0, 1, 2 and 3;
+       each reading may move by at most 5e-5 between two 1.2 ns windows, which the old window
+       fails; open: in the runs of commit 5ff89e9 11 (tt), 8 (slow) and 19 (fast) of 64 readings
+       still moved by up to 104, 260 and 172 ppm, so the figures read from them are withheld
+   * - the slope against vdac from a staircase of the code rising in band 24 and from one falling
+       in band 12 differed in shape by 27 % at tt (dev run, schematic)
+     - varactor B's high-code segment sits on vdac_low, whose 100 and 300 kohm divider is not
+       compensated for the segment's capacitance: with vdac moving 20 mV/ns, vdac_low lagged
+       0.75 vdac by 80 mV, about 5 ns
+     - open: the bench prints the DAC steps only where the two staircases agree within 10 %; a
+       staircase slow enough to follow (about 0.5 mV/ns) would take over a microsecond a band, and
+       a stepped staircase settles with the DAC's own 12 ns
+   * - the staircase bands chosen from the small-signal resonance at rest fell partly above the
+       covering bands (band 24 at tt)
+     - the settled swing runs about 1 % above the resonance at rest
+     - the resonance taken 1 % higher and the bands chosen 30 MHz inside the covered span
+   * - the test of the staircase's pairs read the slope up to 8 % off at the ends
+     - vdac was averaged over the whole window, the frequency over its whole cycles
+     - vdac averaged over the same cycles
+   * - the tuning bench cost 70 CPU minutes at tt (run of commit 5ff89e9) against 20
+     - the DAC (122 transistors and 56 kit cells) takes about 69 % of each time point's CPU (4 ns
+       dev runs at tt: 27.4 s with it, 8.4 s with vdac from a source), and 64 settled readings with
+       their start-ups need about 570 ns of transient at 4 ps
+     - open (tuning-cpu)
+   * - the tuning bench's dc sweep of the DAC code stopped at code 27 at slow with "timestep too
+       small" after gmin and source stepping failed (run of commit 5ff89e9)
+     - not found
+     - open (dac-sweep-slow)
 
 
 dividers

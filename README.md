@@ -38,12 +38,14 @@ corner). No jitter estimate exists yet, and no figure here is random jitter.
 
 | row or figure | limit | tt | slow | fast | run | from |
 |---|---|---|---|---|---|---|
-| cover_low (GHz) | at most 4.875 | 4.656 | 4.517 | 4.792 | tuning sweep, band sweeps (make tuning, outside CI) | schematic |
-| cover_high (GHz) | at least 5.125 | 5.402 | 5.274 | 5.511 | as above | schematic |
-| band_overlap (%) | at least 20 | 41.8 | 32.1 | 48.4 | as above | schematic |
-| dac_step_min, dac_step_max (kHz) | 25 to 50 | 27.5, 66.7 | not run | not run | tuning sweep, earlier version at tt | schematic |
-| oscillator start-up loop gain, least of 32 bands | at least 2 (own) | 2.81 | 2.16 | 3.29 | tuning sweep | schematic |
-| largest device voltage, settled (V) | at most 1.5 (own) | 1.400 | 1.339 | 1.461 | tuning sweep | schematic |
+| cover_low (GHz) | at most 4.875 | 4.656 | 4.516 | 4.796 | tuning bench, `signoff sim` on commit 5ff89e9; its readings do not all settle, so the bench withholds these, read here from its run folders | schematic |
+| cover_high (GHz) | at least 5.125 | 5.404 | 5.277 | 5.512 | as above | schematic |
+| band_overlap (%) | at least 20 | 39.1 | 14.5 (band 16 not settled) | 50.5 | as above | schematic |
+| dac_step_min, dac_step_max (kHz) | 25 to 50 | not read (13.4, 46.1 from the mean of two staircases that differ by 25.8 %) | not read (DAC dc sweep stopped) | not read (staircases differ by 44.5 %) | tuning bench, same run | schematic |
+| oscillator start-up loop gain, least of 32 bands | at least 2 (own) | 2.81 | 2.16 (bench stopped later in the DAC's dc sweep) | 3.29 | tuning bench, same run | schematic |
+| largest device voltage in the reading windows (V) | at most 1.5 (own) | 1.410 | 1.337 | 1.457 | as cover_low | schematic |
+| smallest settled swing a side (V) | at least 0.15 (own) | 0.208 | 0.202 | 0.214 | as cover_low | schematic |
+| largest device voltage over the whole run, start-up included (V) | printed | 1.637 | 1.525 | 1.716 | tuning bench, same run | schematic |
 | bandwidth (MHz) | 2 to 4 | 2.66 | 3.85 | 3.01 | model bench, `signoff sim` on commit 9a16cde | model |
 | peaking (dB) | at most 1.5 | 0.00 | 0.00 | 0.08 | model bench, same run | model |
 | lock time from reset (us) | at most 50 | 40.6 | 39.0 | 39.4 | model bench, same run | model |
@@ -104,7 +106,7 @@ run whose last line reads `SIGNOFF PASS` is signed off.
 | `make test` | builds the Verilog-A models and the logic's cosimulation libraries, runs the Icarus reset test and the Python tests |
 | `make signoff` | runs `signoff run signoff/pacholt.toml`, every row at every corner |
 | `make loop CORNER=tt` | runs the loop bench at one corner |
-| `make tuning CORNER=tt` | runs the tuning sweep at one corner (sweeps/pacholt_sweeps.toml), outside CI |
+| `make tuning CORNER=tt` | runs the tuning bench at one corner with a run of vp and vn steps added for Kvp and the common-mode slope (sweeps/pacholt_sweeps.toml) |
 | `bash .ci/run` | what CI runs: installs, builds, tests, prints the pending list and runs `signoff run` on every configuration in signoff/ |
 
 ## Benches
@@ -117,7 +119,7 @@ run whose last line reads `SIGNOFF PASS` is signed off.
 | spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp, the pfd's timing, and 15 reference cycles of pfd, pump and filter in lock | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain and offset |
 | holdover | pfd, sampler, pump, filter and DAC with the bias block at 125 °C: a search for the sampler's zero, lock there, then the reference stops; the oscillator's gains from the loaded transistor oscillator | holdover, own rows of the lock it starts from |
 | logic | Icarus reset test and a self-checking bench closed around a nominal loop model (17 cases) | logic |
-| tuning (make target) | oscillator, dac, bias, filter, divider and enabled buffer: 32 bands at codes 0 and 1023, slopes in the covering bands, start-up gain, amplitude and device voltage | cover, overlap, DAC step, own rows of start-up and stress |
+| tuning | oscillator with divider, enabled buffer and filter, driven by the DAC with the bias block: ac at rest for the start-up gain of every band; both DAC ends of every band in four runs side by side (each half of the band word at one DAC end, in Gray order), each reading checked between two 1.2 ns windows; a staircase of the code rising in one covering band and falling in another; the DAC's dc transfer with varactor B as load | cover, overlap, DAC step, own rows of start-up gain, settled swing and device voltage |
 
 `signoff run` plants each fault below in a copy of the project and requires the row it names to
 fail there. Each patch's first lines say it is a deliberate test bug.
@@ -152,7 +154,7 @@ of its fits side by side, so its wall time is below its CPU time:
 | holdover | 3 (at 125 °C) | 419 to 448 s | 9 to 10 minutes, same source | 45 minutes | bench's printed CPU figure |
 | dac | 3 | 41 to 43 s | 30 to 35 s, same source | 12 minutes | bench's printed CPU figure |
 | logic | 1, and 1 more under the logic fault | about 5 s | 3 to 5 s, same source | signoff's default | `signoff sim` |
-| tuning (make target, not in CI) | | about 45 minutes | | | band sweeps through `signoff sim` |
+| tuning | 3 (tt, slow, fast) | 70 minutes at tt: ac 2.5, band runs 64, DAC sweep 3.7 | 71 minutes at tt with one ngspice run at a time (three corners side by side); with its three runs side by side not measured | 100 minutes | run folders of `signoff sim` on commit 5ff89e9 |
 
 The spec check took 3639 s of that run and the faults 317 s. The final .ci/run, of commit d83feeb
 in a fresh clone with an empty HOME and nothing else running, took 4271 s and 401 CPU minutes (the
