@@ -319,8 +319,8 @@ oscillator
        dev runs at tt: 27.4 s with it, 8.4 s with vdac from a source), and 64 settled readings with
        their start-ups need about 570 ns of transient at 4 ps
      - open (tuning-cpu)
-   * - the tuning bench's dc sweep of the DAC code stopped at code 27 at slow with "timestep too
-       small" after gmin and source stepping failed (run of commit 5ff89e9)
+   * - the tuning bench's dc sweep of the DAC code stopped with "timestep too small" at code 27 at
+       slow and at code 51 at fast (runs of commit 5ff89e9)
      - not found
      - open (dac-sweep-slow)
 

@@ -41,8 +41,8 @@ corner). No jitter estimate exists yet, and no figure here is random jitter.
 | cover_low (GHz) | at most 4.875 | 4.656 | 4.516 | 4.796 | tuning bench, `signoff sim` on commit 5ff89e9; its readings do not all settle, so the bench withholds these, read here from its run folders | schematic |
 | cover_high (GHz) | at least 5.125 | 5.404 | 5.277 | 5.512 | as above | schematic |
 | band_overlap (%) | at least 20 | 39.1 | 14.5 (band 16 not settled) | 50.5 | as above | schematic |
-| dac_step_min, dac_step_max (kHz) | 25 to 50 | not read (13.4, 46.1 from the mean of two staircases that differ by 25.8 %) | not read (DAC dc sweep stopped) | not read (staircases differ by 44.5 %) | tuning bench, same run | schematic |
-| oscillator start-up loop gain, least of 32 bands | at least 2 (own) | 2.81 | 2.16 (bench stopped later in the DAC's dc sweep) | 3.29 | tuning bench, same run | schematic |
+| dac_step_min, dac_step_max (kHz) | 25 to 50 | not read (13.4, 46.1 from the mean of two staircases that differ by 25.8 %) | not read (DAC dc sweep stopped) | not read (DAC dc sweep stopped; staircases differ by 44.5 %) | tuning bench, same run | schematic |
+| oscillator start-up loop gain, least of 32 bands | at least 2 (own) | 2.81 | 2.16 | 3.29 | tuning bench, same run; at slow and fast the bench stopped later in the DAC's dc sweep | schematic |
 | largest device voltage in the reading windows (V) | at most 1.5 (own) | 1.410 | 1.337 | 1.457 | as cover_low | schematic |
 | smallest settled swing a side (V) | at least 0.15 (own) | 0.208 | 0.202 | 0.214 | as cover_low | schematic |
 | largest device voltage over the whole run, start-up included (V) | printed | 1.637 | 1.525 | 1.716 | tuning bench, same run | schematic |
