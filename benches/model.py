@@ -1,4 +1,5 @@
 import json
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -161,6 +162,8 @@ def link_library(setup, library):
     # ngspice may lower the case of a model path, so the library is reached through a link here
     fit.require(library)
     place = setup.folder / library.name
+    if place.is_symlink() and place.readlink() == library:
+        return place.name
     place.unlink(missing_ok=True)
     place.symlink_to(library)
     return place.name
@@ -543,8 +546,10 @@ def step_responses(setup, fits):
 
 
 def fit_all(setup):
-    oscillator = fit.fit_oscillator(setup)
-    blocks = fit.fit_blocks(setup)
+    with ThreadPoolExecutor(2) as pool:
+        oscillator_job = pool.submit(fit.fit_oscillator, setup)
+        blocks = fit.fit_blocks(setup)
+        oscillator = oscillator_job.result()
     return dict(oscillator=oscillator, blocks=blocks, model=derive(setup, oscillator, blocks))
 
 
@@ -597,15 +602,22 @@ def main():
     setup = fit.Setup()
     fits = fit_all(setup)
     (setup.folder / "model_fits.json").write_text(json.dumps(fits, indent=1, default=float))
-    lock_us, drops, cpu_lock = lock_run(setup, fits)
-    relocks, cpu_relock = relock_run(setup, fits)
+    # the lock, relock and bandwidth runs side by side, the logic's library linked once before them
+    link_library(setup, setup.logic)
+    with ThreadPoolExecutor(3) as pool:
+        lock_job = pool.submit(lock_run, setup, fits)
+        relock_job = pool.submit(relock_run, setup, fits)
+        # the bandwidth and peaking rows are judged at the nominal reference only, so a run at
+        # either end of the reference range skips them
+        band_job = pool.submit(bandwidth_run, setup, fits) if setup.fref == stimulus.F_REF else None
+        lock_us, drops, cpu_lock = lock_job.result()
+        relocks, cpu_relock = relock_job.result()
+        band_result = band_job.result() if band_job else None
     cpu = cpu_lock + cpu_relock
     parts = dict(lock_cpu_s=cpu_lock, relock_cpu_s=cpu_relock)
-    # the bandwidth and peaking rows are judged at the nominal reference only, so a run at either
-    # end of the reference range skips them
     band = None
-    if setup.fref == stimulus.F_REF:
-        width, peak, response, cpu_band = bandwidth_run(setup, fits)
+    if band_result is not None:
+        width, peak, response, cpu_band = band_result
         cpu += cpu_band
         parts["bandwidth_cpu_s"] = cpu_band
         # a loop not locked when the modulation starts has no bandwidth: its rows go unmeasured
