@@ -176,7 +176,7 @@ On a return to track the code is frozen while the phase pulls in. For as long as
 pairs point one way, the code is pushed 256 codes that way (at most to the end of its range), which
 speeds up the pull-in's tail where the pump's gain is low, and it is put back exactly as it was held
 once a pair splits or turns. A code pushed near a rail steps no band. The code stays frozen until a
-split pair after the turn, or 8 cycles after it, while the overshoot settles. Tracking then runs at
+split pair after the turn, or 24 cycles after it, while the overshoot settles. Tracking then runs at
 1/16 code a decision, so the held code's residue is taken up within a few pairs, and returns to the
 KI register once lock is declared. Lock itself is declared as from reset, by the running 64-cycle
 sum and the still code, and never during the pull-in.

@@ -318,7 +318,9 @@ oscillator
      - the DAC (122 transistors and 56 kit cells) takes about 69 % of each time point's CPU (4 ns
        dev runs at tt: 27.4 s with it, 8.4 s with vdac from a source), and 64 settled readings with
        their start-ups need about 570 ns of transient at 4 ps
-     - open (tuning-cpu)
+     - open (tuning-cpu); three such corners would add about 210 CPU minutes to a CI run already
+       near its 60 minutes of wall time, so the bench stays outside CI as make tuning, with its own
+       rows in sweeps/pacholt_sweeps.toml
    * - the tuning bench's dc sweep of the DAC code stopped with "timestep too small" at code 27 at
        slow and at code 51 at fast (runs of commit 5ff89e9)
      - not found

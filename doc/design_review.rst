@@ -205,7 +205,9 @@ test or run that now covers each case. A case that is still open names its pendi
      - With real loads at slow, bands 0 to 12 did not start, and a device saw 1.503 V at fast.
      - fails cover and the search
      - Amplitude control in the oscillator; start-up gain and device voltage checked in all bands.
-     - tuning bench (make tuning; its rows are pending while it exceeds the CI budget)
+     - tuning bench (make tuning), start-up gain from its ac runs and the device voltage in
+       settled reading windows; outside CI at 70 CPU minutes a corner, with readings that do
+       not all settle (pending rows cover_low, tuning-own-rows, tuning-cpu)
    * - R-7
      - The DAC's span at slow was 0.306 to 0.970 V with varactor B's divider on the ladder, and two
        bands overlapped by 16.7 %.
@@ -256,8 +258,8 @@ test or run that now covers each case. A case that is still open names its pendi
        cost about 310 CPU minutes.
      - CI cannot land
      - Settling from a register preset, steps with the integral path frozen, one ten-cycle run.
-     - CPU time of every bench printed and recorded in the README; the total is still over the
-       budget (pending row ci-cpu)
+     - CPU time of every bench printed and recorded in the README; the settling run at trtol 3
+       (loop-trtol); the total is still over the budget (pending row ci-cpu)
    * - R-15
      - The closed-loop bandwidth is 1.31 to 1.42 times fc, and the pump's small-lead gain and Kvp's
        spread widen it further.
@@ -274,8 +276,8 @@ test or run that now covers each case. A case that is still open names its pendi
      - The lock window opened as the pump was released, so pull-in spoiled two windows.
      - fails relock time
      - A running 64-cycle sum of decisions, judged on each half.
-     - logic bench relock at 16 phases; relock rows (model bench, pending at fast at 2.00 to
-       2.40 us)
+     - logic bench relock at 16 phases and with a one-code residue at the worst return phase;
+       relock rows (model bench at every corner and both reference ends)
    * - R-18
      - Every code change kicked the DAC's reference rails by hundreds of millivolts.
      - fails the DAC step in operation

@@ -38,7 +38,7 @@ corner). No jitter estimate exists yet, and no figure here is random jitter.
 
 | row or figure | limit | tt | slow | fast | run | from |
 |---|---|---|---|---|---|---|
-| cover_low (GHz) | at most 4.875 | 4.656 | 4.516 | 4.796 | tuning bench, `signoff sim` on commit 5ff89e9; its readings do not all settle, so the bench withholds these, read here from its run folders | schematic |
+| cover_low (GHz) | at most 4.875 | 4.656 | 4.516 | 4.796 | tuning bench (make tuning, outside CI), `signoff sim` on commit 5ff89e9; its readings do not all settle, so the bench withholds these, read here from its run folders | schematic |
 | cover_high (GHz) | at least 5.125 | 5.404 | 5.277 | 5.512 | as above | schematic |
 | band_overlap (%) | at least 20 | 39.1 | 14.5 (band 16 not settled) | 50.5 | as above | schematic |
 | dac_step_min, dac_step_max (kHz) | 25 to 50 | not read (13.4, 46.1 from the mean of two staircases that differ by 25.8 %) | not read (DAC dc sweep stopped) | not read (DAC dc sweep stopped; staircases differ by 44.5 %) | tuning bench, same run | schematic |
@@ -50,7 +50,7 @@ corner). No jitter estimate exists yet, and no figure here is random jitter.
 | peaking (dB) | at most 1.5 | 0.00 | 0.00 | 0.08 | model bench, same run | model |
 | lock time from reset (us) | at most 50 | 40.6 | 39.0 | 39.4 | model bench, same run | model |
 | lock time at 152.34 and 160.16 MHz (us) | at most 50 | 41.0, 37.5 | 41.7, 39.3 | 40.6, 38.5 | model bench, same run | model |
-| worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.66, 1.65, 1.74 | 1.87, 1.76, 1.62 | 2.40 (two returns not locked by 2.4 us), 2.00, 2.22 | model bench, same run | model |
+| worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.45, 1.38, 1.45 | 1.31, 1.28, 1.52 | 1.49, 1.44, 1.58 | model bench, `signoff sim` on commit 21996c2 (the relock logic), one reference frequency a run; 1.38 (tt, 152.34 MHz) and 1.52 (slow, 160.16 MHz) on the next commit, whose model bench runs its fits side by side | model |
 | reference spur (dBc) | at most -42 | -64.7 | -64.9 | -64.1 | spur bench, `signoff sim` | schematic |
 | reference spur, 10 samples, worst (dBc) | at most -42 | -57.0 | | | spur bench | schematic |
 | sink excess, least (%) | at least 0 | -2.84 | -3.79 | -3.10 | spur bench (10 samples: -3.32) | schematic |
@@ -63,14 +63,14 @@ corner). No jitter estimate exists yet, and no figure here is random jitter.
 | DAC span (V) | 0.32 to 0.38, 1.02 to 1.18 (own) | 0.347 to 1.094 | 0.329 to 1.040 | 0.364 to 1.148 | dac bench | schematic |
 | DAC carry steps (LSB) | 0.5 to 1.5 (own) | 0.94 to 1.07 | 0.58 to 1.22 | 0.99 to 1.22 | dac bench | schematic |
 | DAC pole (MHz) | at least 10 (own) | 12.8 | 10.2 | 16.0 | dac bench | schematic |
-| logic bench failures, cases | 0, at least 5 | 0, 17 | | | logic bench | RTL |
+| logic bench failures, cases | 0, at least 5 | 0, 18 | | | logic bench | RTL |
 | logic outputs unknown after reset | 0 | 0 | | | Icarus reset test | RTL |
 | loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, `signoff sim` on commit 9a16cde | schematic |
 | loop.power_mw, all analog blocks | at most 36 | 15.87 | 14.84 | 17.19 | loop bench, ten-cycle run, same run | schematic |
 | varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.5 | 123.9 | 127.2 | loop bench, fit | schematic |
 | loop.locked | 1 | 1 (tracking from 1.37 us, phase error -0.11 ps, -0.10 ppm) | 1 (1.33 us, 5.26 ps, -1.25 ppm) | 1 (1.36 us, -4.40 ps, 0.00 ppm) | loop bench's settling run to 2.6 us, same run | model oscillator and dividers, other blocks schematic |
 | lock phase offset, mean over the two verdict windows (ps) | -6 to 6 (own) | -0.11 | 5.26 | -4.40 | same settling run | model oscillator and dividers, other blocks schematic |
-| phase and frequency step agreement (%) | at most 20 | 14.5, 51.8 | 11.2, 18.5 | 32.0, 28.5 | loop bench's steps run against the model's steps from the same fits, same run | hybrid against model |
+| phase and frequency step agreement (%) | at most 20 | 15.0, 48.2 | not rerun (11.2, 18.5 on 9a16cde by the earlier comparison) | 49.0, 65.2 (60 cycles) | dev runs of the loop bench's oscillator fit and steps run alone on commit 942acbb, against the model's steps frozen at the same preset code | hybrid against model |
 
 ## Blocks
 
@@ -106,7 +106,7 @@ run whose last line reads `SIGNOFF PASS` is signed off.
 | `make test` | builds the Verilog-A models and the logic's cosimulation libraries, runs the Icarus reset test, the logic's cosimulation check and the Python tests |
 | `make signoff` | runs `signoff run signoff/pacholt.toml`, every row at every corner |
 | `make loop CORNER=tt` | runs the loop bench at one corner |
-| `make tuning CORNER=tt` | runs the tuning bench at one corner with a run of vp and vn steps added for Kvp and the common-mode slope (sweeps/pacholt_sweeps.toml) |
+| `make tuning CORNER=tt` | runs the tuning bench at one corner with a run of vp and vn steps added for Kvp and the common-mode slope (sweeps/pacholt_sweeps.toml), outside CI |
 | `bash .ci/run` | what CI runs: installs, builds, tests, prints the pending list and runs `signoff run` on every configuration in signoff/ |
 
 ## Benches
@@ -118,8 +118,8 @@ run whose last line reads `SIGNOFF PASS` is signed off.
 | dac | transistor DAC with the bias block and varactor B's network as load: static levels of the carries, the code toggled every 12.8 ns across 511/512, 395/396 and 383/384, a 448 to 576 step | own rows: excursion, carries, span, pole |
 | spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp, the pfd's timing, and 15 reference cycles of pfd, pump and filter in lock | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain and offset |
 | holdover | pfd, sampler, pump, filter and DAC with the bias block at 125 °C: a search for the sampler's zero, lock there, then the reference stops; the oscillator's gains from the loaded transistor oscillator | holdover, own rows of the lock it starts from |
-| logic | Icarus reset test and a self-checking bench closed around a nominal loop model (17 cases) | logic |
-| tuning | oscillator with divider, enabled buffer and filter, driven by the DAC with the bias block: ac at rest for the start-up gain of every band; both DAC ends of every band in four runs side by side (each half of the band word at one DAC end, in Gray order), each reading checked between two 1.2 ns windows; a staircase of the code rising in one covering band and falling in another; the DAC's dc transfer with varactor B as load | cover, overlap, DAC step, own rows of start-up gain, settled swing and device voltage |
+| logic | Icarus reset test and a self-checking bench closed around a nominal loop model (18 cases) | logic |
+| tuning (make target, outside CI) | oscillator with divider, enabled buffer and filter, driven by the DAC with the bias block: ac at rest for the start-up gain of every band; both DAC ends of every band in four runs side by side (each half of the band word at one DAC end, in Gray order), each reading checked between two 1.2 ns windows; a staircase of the code rising in one covering band and falling in another; the DAC's dc transfer with varactor B as load | cover, overlap, DAC step, own rows of start-up gain, settled swing and device voltage |
 
 `signoff run` plants each fault below in a copy of the project and requires the row it names to
 fail there. Each patch's first lines say it is a deliberate test bug.
@@ -154,7 +154,7 @@ of its fits side by side, so its wall time is below its CPU time:
 | holdover | 3 (at 125 °C) | 419 to 448 s | 9 to 10 minutes, same source | 45 minutes | bench's printed CPU figure |
 | dac | 3 | 41 to 43 s | 30 to 35 s, same source | 12 minutes | bench's printed CPU figure |
 | logic | 1, and 1 more under the logic fault | about 5 s | 3 to 5 s, same source | signoff's default | `signoff sim` |
-| tuning | 3 (tt, slow, fast) | 70 minutes at tt: ac 2.5, band runs 64, DAC sweep 3.7 | 71 minutes at tt with one ngspice run at a time (three corners side by side); with its three runs side by side not measured | 100 minutes | run folders of `signoff sim` on commit 5ff89e9 |
+| tuning (make target, not in CI) | | 70 minutes at tt: ac 2.5, band runs 64, DAC sweep 3.7 | 71 minutes at tt with one ngspice run at a time (three corners side by side) | 150 minutes | run folders of `signoff sim` on commit 5ff89e9 |
 
 The spec check took 3639 s of that run and the faults 317 s. The final .ci/run, of commit d83feeb
 in a fresh clone with an empty HOME and nothing else running, took 4271 s and 401 CPU minutes (the
