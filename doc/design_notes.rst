@@ -805,3 +805,9 @@ loop
        below the held fit's shortest lead of 5 ps, where the held curve is extrapolated to a gain
        of 9, while the eight-cycle run at leads of -4.5 and -0.5 ps from the pump's zero gave
        about 0.17 fC a ps, a gain near 1; open: held leads under 5 ps about the pump's zero
+   * - the whole CI run of commit a2a40ba read the frequency step agreement at tt as 72.1 %, where
+       the dev runs of the same comparison on commit 942acbb, with the steps run alone, gave
+       48.2 % (fast gave 65.2 % in both)
+     - not found; the steps run is at trtol 1 in both (its log says so), and the settling run's
+       trtol 3 does not reach it
+     - open (frequency_step_agreement)

@@ -30,11 +30,10 @@ Rows of the specification that are not met yet, and parts that are not built yet
 
 "Schematic" means the hand-written netlists with junction areas and estimated wire loads; nothing
 is extracted yet. "Model" means the behavioural loop fitted to the schematic at that corner. Each
-figure names the run that made it. Runs named `signoff sim` were made on the committed netlists on
-2026-12-20 and 2026-12-21, one bench at a time, while other benches shared the machine. The
-whole .ci/run of commit d83feeb in a fresh clone printed the same figures as the table for every
-row of the loop, model, holdover, spur and dac benches that was compared (the rows below, at each
-corner). No jitter estimate exists yet, and no figure here is random jitter.
+figure names the run that made it. "CI run a2a40ba" is the whole .ci/run of commit a2a40ba in a
+fresh clone with an empty HOME on 2026-12-22, with nothing else running on the machine. Runs named
+`signoff sim` were made one bench at a time while other benches shared the machine. No jitter
+estimate exists yet, and no figure here is random jitter.
 
 | row or figure | limit | tt | slow | fast | run | from |
 |---|---|---|---|---|---|---|
@@ -46,31 +45,31 @@ corner). No jitter estimate exists yet, and no figure here is random jitter.
 | largest device voltage in the reading windows (V) | at most 1.5 (own) | 1.410 | 1.337 | 1.457 | as cover_low | schematic |
 | smallest settled swing a side (V) | at least 0.15 (own) | 0.208 | 0.202 | 0.214 | as cover_low | schematic |
 | largest device voltage over the whole run, start-up included (V) | printed | 1.637 | 1.525 | 1.716 | tuning bench, same run | schematic |
-| bandwidth (MHz) | 2 to 4 | 2.66 | 3.85 | 3.01 | model bench, `signoff sim` on commit 9a16cde | model |
+| bandwidth (MHz) | 2 to 4 | 2.66 | 3.85 | 3.01 | model bench, CI run a2a40ba | model |
 | peaking (dB) | at most 1.5 | 0.00 | 0.00 | 0.08 | model bench, same run | model |
 | lock time from reset (us) | at most 50 | 40.6 | 39.0 | 39.4 | model bench, same run | model |
 | lock time at 152.34 and 160.16 MHz (us) | at most 50 | 41.0, 37.5 | 41.7, 39.3 | 40.6, 38.5 | model bench, same run | model |
-| worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.45, 1.38, 1.45 | 1.31, 1.28, 1.52 | 1.49, 1.44, 1.58 | model bench, `signoff sim` on commit 21996c2 (the relock logic), one reference frequency a run; 1.38 (tt, 152.34 MHz) and 1.52 (slow, 160.16 MHz) on the next commit, whose model bench runs its fits side by side | model |
-| reference spur (dBc) | at most -42 | -64.7 | -64.9 | -64.1 | spur bench, `signoff sim` | schematic |
-| reference spur, 10 samples, worst (dBc) | at most -42 | -57.0 | | | spur bench | schematic |
-| sink excess, least (%) | at least 0 | -2.84 | -3.79 | -3.10 | spur bench (10 samples: -3.32) | schematic |
-| pump charge against Icp times lead at 5, 10, 30, 50 ps | 0.8 to 1.2 (own) | 5.5, 4.5, 2.6, 1.9 | 5.8, 4.4, 2.8, 2.1 | 5.0, 4.2, 2.4, 1.7 | spur bench | schematic |
-| pfd reset pulse (ps) | at most 150 (own) | 103 | 139 | 75 | spur bench | schematic |
-| pump offset against the sampler's zero (ps) | -6 to 6 (own) | 1.35 | 1.92 | 1.64 | spur bench | schematic |
-| holdover, 100 ns to 2 us at 125 °C (ppm) | at most 300 | 78.4 | 113.5 | 90.5 | holdover bench, `signoff sim` on commit 9a16cde | schematic |
+| worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.45, 1.38, 1.45 | 1.31, 1.28, 1.52 | 1.49, 1.44, 1.58 | model bench, same run | model |
+| reference spur (dBc) | at most -42 | -64.7 | -64.9 | -64.2 | spur bench, CI run a2a40ba | schematic |
+| reference spur, 10 samples, worst (dBc) | at most -42 | -56.8 | | | spur bench, same run | schematic |
+| sink excess, least (%) | at least 0 | -2.84 | -3.79 | -3.10 | spur bench, same run (10 samples: -3.32) | schematic |
+| pump charge against Icp times lead at 5, 10, 30, 50 ps | 0.8 to 1.2 (own) | 5.5, 4.5, 2.6, 1.9 | 5.8, 4.3, 2.8, 2.1 | 5.0, 4.2, 2.4, 1.7 | spur bench, same run | schematic |
+| pfd reset pulse (ps) | at most 150 (own) | 103 | 139 | 75 | spur bench, same run | schematic |
+| pump offset against the sampler's zero (ps) | -6 to 6 (own) | 1.35 | 1.92 | 1.64 | spur bench, same run | schematic |
+| holdover, 100 ns to 2 us at 125 °C (ppm) | at most 300 | 78.4 | 113.5 | 90.5 | holdover bench, CI run a2a40ba | schematic |
 | static correction released by hold (ppm) | -94 to 94 (own) | -62.8 | -91.3 | -80.0 | holdover bench, same run | schematic |
-| DAC excursion while the code toggles (LSB) | at most 1 (own) | 0.85 | 1.05 | 0.72 | dac bench, `signoff sim` | schematic |
-| DAC span (V) | 0.32 to 0.38, 1.02 to 1.18 (own) | 0.347 to 1.094 | 0.329 to 1.040 | 0.364 to 1.148 | dac bench | schematic |
-| DAC carry steps (LSB) | 0.5 to 1.5 (own) | 0.94 to 1.07 | 0.58 to 1.22 | 0.99 to 1.22 | dac bench | schematic |
-| DAC pole (MHz) | at least 10 (own) | 12.8 | 10.2 | 16.0 | dac bench | schematic |
-| logic bench failures, cases | 0, at least 5 | 0, 18 | | | logic bench | RTL |
-| logic outputs unknown after reset | 0 | 0 | | | Icarus reset test | RTL |
-| loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, `signoff sim` on commit 9a16cde | schematic |
+| DAC excursion while the code toggles (LSB) | at most 1 (own) | 0.85 | 1.05 | 0.72 | dac bench, CI run a2a40ba | schematic |
+| DAC span (V) | 0.32 to 0.38, 1.02 to 1.18 (own) | 0.347 to 1.094 | 0.329 to 1.040 | 0.364 to 1.148 | dac bench, same run | schematic |
+| DAC carry steps (LSB) | 0.5 to 1.5 (own) | 0.94 to 1.07 | 0.58 to 1.22 | 0.99 to 1.22 | dac bench, same run | schematic |
+| DAC pole (MHz) | at least 10 (own) | 12.8 | 10.2 | 16.0 | dac bench, same run | schematic |
+| logic bench failures, cases | 0, at least 5 | 0, 18 | | | logic bench, CI run a2a40ba | RTL |
+| logic outputs unknown after reset | 0 | 0 | | | Icarus reset test, same run | RTL |
+| loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, CI run a2a40ba | schematic |
 | loop.power_mw, all analog blocks | at most 36 | 15.87 | 14.84 | 17.19 | loop bench, ten-cycle run, same run | schematic |
-| varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.5 | 123.9 | 127.2 | loop bench, fit | schematic |
-| loop.locked | 1 | 1 (tracking from 1.37 us, phase error -0.11 ps, -0.10 ppm) | 1 (1.33 us, 5.26 ps, -1.25 ppm) | 1 (1.36 us, -4.40 ps, 0.00 ppm) | loop bench's settling run to 2.6 us, same run | model oscillator and dividers, other blocks schematic |
-| lock phase offset, mean over the two verdict windows (ps) | -6 to 6 (own) | -0.11 | 5.26 | -4.40 | same settling run | model oscillator and dividers, other blocks schematic |
-| phase and frequency step agreement (%) | at most 20 | 15.0, 48.2 | not rerun (11.2, 18.5 on 9a16cde by the earlier comparison) | 49.0, 65.2 (60 cycles) | dev runs of the loop bench's oscillator fit and steps run alone on commit 942acbb, against the model's steps frozen at the same preset code | hybrid against model |
+| varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.5 | 123.9 | 127.2 | loop bench, fit, same run | schematic |
+| loop.locked | 1 | 1 (tracking from 1.41 us, phase error -0.19 ps, 0.00 ppm) | 1 (1.31 us, 3.82 ps, 0.27 ppm) | 1 (1.43 us, -4.23 ps, 0.00 ppm) | loop bench's settling run to 2.6 us at trtol 3, same run | model oscillator and dividers, other blocks schematic |
+| lock phase offset, mean over the two verdict windows (ps) | -6 to 6 (own) | -0.19 | 3.82 | -4.23 | same settling run | model oscillator and dividers, other blocks schematic |
+| phase and frequency step agreement (%) | at most 20 | 15.7, 72.1 | 9.7, 48.0 | 49.0, 65.2 | loop bench's steps run at trtol 1 against the model's steps frozen at the same preset code, same run | hybrid against model |
 
 ## Blocks
 
@@ -113,7 +112,7 @@ run whose last line reads `SIGNOFF PASS` is signed off.
 
 | bench | what it runs | rows |
 |---|---|---|
-| loop | fit of the transistor oscillator loaded as in the loop, then side by side: the settling run (model oscillator and dividers, every other block schematic, logic through d_cosim) preset through the registers at least 100 ppm and 200 ps off, judged over its last two 64-cycle windows; the steps run (same hybrid, integral path frozen through the registers) with a 100 ps phase step, a full-period step and a 200 ppm frequency step, compared with the model; ten reference cycles on transistors whose reference alternates lead and lag | lock, count, sign, power, agreement, lock offset, varactor A sense |
+| loop | fit of the transistor oscillator loaded as in the loop, then side by side: the settling run at trtol 3 (model oscillator and dividers, every other block schematic, logic through d_cosim) preset through the registers at least 100 ppm and 200 ps off, judged over its last two 64-cycle windows; the steps run (same hybrid, integral path frozen through the registers) with a 100 ps phase step, a full-period step and a 200 ppm frequency step, compared with the model; ten reference cycles on transistors whose reference alternates lead and lag | lock, count, sign, power, agreement, lock offset, varactor A sense |
 | model | block fits (oscillator, pfd, sampler, pump, filter, DAC) and the behavioural loop: lock from reset with the band search, relock after 16 reference losses at 16 return phases, bandwidth and peaking from eight 1 ps tones; a run that never locks prints the run's length after reset release (55.98 us) as its lock time, a lower bound, with model.lock_unlocked = 1, and a return without lock counts as the 2.4 us window; bandwidth and peaking are not printed when the loop is not locked as the tones start | lock and relock time, bandwidth, peaking |
 | dac | transistor DAC with the bias block and varactor B's network as load: static levels of the carries, the code toggled every 12.8 ns across 511/512, 395/396 and 383/384, a 448 to 576 step | own rows: excursion, carries, span, pole |
 | spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp, the pfd's timing, and 15 reference cycles of pfd, pump and filter in lock | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain and offset |
@@ -127,8 +126,8 @@ fail there. Each patch's first lines say it is a deliberate test bug.
 | fault | patch in tests/faults/ | row that must fail |
 |---|---|---|
 | logic_hold_returns_to_track | a return from a reference loss goes back to track whenever the loss did not come during acquisition, so an interrupted or unstarted search is skipped | logic_bench (logic bench) |
-| circuit_pump_master_short | the pump's source master drawn with 16 fingers where the sources are sized against 24, raising Icp by about half | bandwidth_high (model bench at tt, slow and fast); dev runs of the model bench on a patched copy gave 4.03 (tt), 3.30 (slow) and 4.42 MHz (fast) |
-| circuit_filter_resistors_half | the proportional filter's two resistors drawn at half their length, halving the proportional gain | lock_time (model bench at tt, slow and fast); a listed miss (signoff/pending): dev runs on a patched copy gave lock at 41.0 us at tt and no lock within 56 us at slow, but at fast the bench stops in the pump's compliance fit |
+| circuit_pump_master_short | the pump's source master drawn with 16 fingers where the sources are sized against 24, raising Icp by about half | bandwidth_high (model bench at tt, slow and fast); under it CI run a2a40ba gave 4.03 (tt), 3.30 (slow) and 4.42 MHz (fast), caught |
+| circuit_filter_resistors_half | the proportional filter's two resistors drawn at half their length, halving the proportional gain | lock_time (model bench at tt, slow and fast); a listed miss (signoff/pending): under it CI run a2a40ba gave lock at 41.0 us at tt and no lock within 56 us at slow, but at fast the bench stops in the pump's compliance fit |
 
 The model contains the phase-domain oscillator and dividers (model/vco_band.va, OpenVAF), whose
 frequency is f = 1/sqrt(1/f0² + s·(band − band_fit)) + kdac·Δvdac + kdac2·Δvdac² + kvp·(vp − vn) +
@@ -141,26 +140,24 @@ estimate that stands for the sampler's input jitter until the jitter budget give
 
 ## CPU time
 
-CPU time of one run of each bench, one thread for each ngspice run, from the whole .ci/run of
-commit fdbe974 in a fresh clone with an empty HOME on an 8-core machine with nothing else running
-(4001 s of wall time and 408 CPU minutes in all, the faults included). The model bench runs some
-of its fits side by side, so its wall time is below its CPU time:
+CPU time of one run of each bench, one thread for each ngspice run, from CI run a2a40ba (the whole
+.ci/run of commit a2a40ba in a fresh clone with an empty HOME on an 8-core machine with nothing else
+running). The loop bench runs three ngspice runs side by side, and the model bench two fits and
+then its lock, relock and bandwidth runs side by side, so their wall time is below their CPU time.
+CPU time per run rises when more processes than cores share the machine, as they do in CI:
 
 | bench | runs in CI | CPU a run | wall a run | time-out | source |
 |---|---|---|---|---|---|
-| loop | 3 (tt, slow, fast) | 87 to 92 minutes: fit 3, settling run to 2.6 us 40 to 42, steps run 28 to 29, transistor runs 16 to 18, block fit and model steps 2 | 47 to 49 minutes, three ngspice runs side by side inside the bench | 150 minutes (135 for the settling run, 120 for each other hybrid run) | bench's printed CPU and wall figures |
-| model | 9 (3 corners, 3 reference frequencies), and 3 more under each of the two circuit faults | 7 to 9 minutes: oscillator fit 3.5 to 4, block fit 1.1 to 1.3, model runs 2.2 to 3.9 | 6 to 7 minutes (5 to 8 under the faults), from the run folders' times in the whole CI run of d83feeb | 60 minutes | bench's printed CPU figures |
-| spur | 13 (3 corners, 10 samples at tt) | 97 to 149 s | 74 to 89 s, same source | 20 minutes | bench's printed CPU figure |
-| holdover | 3 (at 125 °C) | 419 to 448 s | 9 to 10 minutes, same source | 45 minutes | bench's printed CPU figure |
-| dac | 3 | 41 to 43 s | 30 to 35 s, same source | 12 minutes | bench's printed CPU figure |
-| logic | 1, and 1 more under the logic fault | about 5 s | 3 to 5 s, same source | signoff's default | `signoff sim` |
+| loop | 3 (tt, slow, fast) | 90 to 93 minutes: fit 3.1 to 3.3, settling run to 2.6 us at trtol 3 34 to 36, steps run at trtol 1 32 to 33, transistor runs 18 to 20, block fit and model steps 1.3 to 1.5 | 42 to 44 minutes | 150 minutes (135 for the settling run, 120 for each other hybrid run) | bench's printed CPU and wall figures |
+| model | 9 (3 corners, 3 reference frequencies), and 3 more under each of the two circuit faults | 12 to 14 minutes: oscillator fit 5.3 to 5.7, block fit 2.6 to 3.0, model runs 3.8 to 5.1 | 6 to 9 minutes, from the run folders' times | 60 minutes | bench's printed CPU figures |
+| spur | 13 (3 corners, 10 samples at tt) | 99 to 109 s at the corners | 101 to 114 s, same source | 20 minutes | bench's printed CPU figure |
+| holdover | 3 (at 125 °C) | 445 to 523 s | 9 to 11 minutes, same source | 45 minutes | bench's printed CPU figure |
+| dac | 3 | 34 to 43 s | 36 to 43 s, same source | 12 minutes | bench's printed CPU figure |
+| logic | 1, and 1 more under the logic fault | about 5 s | 5 s, same source | signoff's default | run folder |
 | tuning (make target, not in CI) | | 70 minutes at tt: ac 2.5, band runs 64, DAC sweep 3.7 | 71 minutes at tt with one ngspice run at a time (three corners side by side) | 150 minutes | run folders of `signoff sim` on commit 5ff89e9 |
 
-The spec check took 3639 s of that run and the faults 317 s. The final .ci/run, of commit d83feeb
-in a fresh clone with an empty HOME and nothing else running, took 4271 s and 401 CPU minutes (the
-spec check 3407 s, the three faults 838 s) and ended in `SIGNOFF OPEN`. `signoff sim` of the loop bench alone
-at the three corners side by side, on commit 9a16cde while one more model run shared the machine,
-took 51 to 53 minutes a corner. The CI run is twice over its budget of 200 CPU minutes and took 67 and 71 minutes
-against CI's aim of 30 (pending row ci-cpu): it needs the 8 cores to land within CI's 120 minutes,
-and would not finish there on a 2-core machine, where the three loop benches alone take about 270
-CPU minutes.
+CI run a2a40ba took 4006 s of wall time and 448 CPU minutes, of which the spec check took 3374 s
+and the three faults 594 s, and ended in `SIGNOFF OPEN`. It is over CI's 60 minutes of wall time on
+8 cores and more than twice over its budget of 200 CPU minutes (pending row ci-cpu): it needs the 8
+cores to land within CI's 120 minutes, and would not finish there on a 2-core machine, where the
+three loop benches alone take about 280 CPU minutes.
