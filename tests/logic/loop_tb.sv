@@ -647,9 +647,17 @@ module loop_tb;
     expect_locked(2.0, "after lock");
   endtask
 
+  // the return to track, then lock within RELOCK_US of the reference's return
+  task automatic relock_after(input real returned, input string label, output real us);
+    bit reached;
+    wait_state(TRACK, 1.0, $sformatf("%s return", label), reached);
+    wait_state(LOCKED, 2.0 * RELOCK_US, $sformatf("%s relock", label), reached);
+    us = (state_since[LOCKED] - returned) / 1000.0;
+    check(us <= RELOCK_US, $sformatf("%s relock after %0.2f us", label, us));
+  endtask
+
   task automatic loss_in_track();
     bit reached;
-    real returned;
     real worst;
     real us;
     start_case("loss and return in track at 16 phases", REFERENCE_HZ, 1'b1);
@@ -665,11 +673,7 @@ module loop_tb;
       check(state === HOLD && hold === 1'b1 && ref_lost === 1'b1, $sformatf("phase %0d/16: state %0d",
         phase, state));
       reference_start(70.0 + phase / 16.0);
-      returned = $realtime;
-      wait_state(TRACK, 1.0, $sformatf("phase %0d/16 return", phase), reached);
-      wait_state(LOCKED, 2.0 * RELOCK_US, $sformatf("phase %0d/16 relock", phase), reached);
-      us = (state_since[LOCKED] - returned) / 1000.0;
-      check(us <= RELOCK_US, $sformatf("phase %0d/16 relock after %0.2f us", phase, us));
+      relock_after($realtime, $sformatf("phase %0d/16", phase), us);
       $display("%s: phase %0d/16 relock %0.2f us", case_name, phase, us);
       if (us > worst)
         worst = us;
@@ -686,7 +690,6 @@ module loop_tb;
   // 16-phase case. Lock must wait for the code to reach the new target.
   task automatic residue_at_worst_phase();
     bit reached;
-    real returned;
     real us;
     int target;
     start_case("return in track with a one-code residue at the worst return phase", REFERENCE_HZ, 1'b1);
@@ -704,11 +707,7 @@ module loop_tb;
       check(state === HOLD && dac !== 10'(target), $sformatf("residue %0d: state %0d code %0d in hold",
         side == 0 ? 1 : -1, state, dac));
       reference_start(70.0 + 15.0 / 16.0);
-      returned = $realtime;
-      wait_state(TRACK, 1.0, "return", reached);
-      wait_state(LOCKED, 2.0 * RELOCK_US, "relock", reached);
-      us = (state_since[LOCKED] - returned) / 1000.0;
-      check(us <= RELOCK_US, $sformatf("residue %0d: relock after %0.2f us", side == 0 ? 1 : -1, us));
+      relock_after($realtime, $sformatf("residue %0d:", side == 0 ? 1 : -1), us);
       check(dac + 2 >= target && dac <= target + 2, $sformatf("residue %0d: code %0d at lock, target %0d",
         side == 0 ? 1 : -1, dac, target));
       $display("%s: residue %0d code, relock %0.2f us, code %0d at lock", case_name, side == 0 ? 1 : -1, us, dac);
