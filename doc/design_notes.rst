@@ -811,3 +811,9 @@ loop
      - not found; the steps run is at trtol 1 in both (its log says so), and the settling run's
        trtol 3 does not reach it
      - open (frequency_step_agreement)
+   * - the whole CI run of commit a2a40ba took 4006 s and 448 CPU minutes against 60 minutes and
+       an aim of 200
+     - the three loop benches take 90 to 93 CPU minutes each, and in the spec check the 9 model
+       runs, 13 spur runs and 3 holdover runs share the 8 cores with their 9 ngspice runs, so the
+       settling runs (34 to 36 CPU minutes at trtol 3) took 38 to 40 minutes of wall time
+     - the model bench's runs side by side cut the faults from 838 to 594 s; open (ci-cpu)

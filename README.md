@@ -71,6 +71,14 @@ estimate exists yet, and no figure here is random jitter.
 | lock phase offset, mean over the two verdict windows (ps) | -6 to 6 (own) | -0.19 | 3.82 | -4.23 | same settling run | model oscillator and dividers, other blocks schematic |
 | phase and frequency step agreement (%) | at most 20 | 15.7, 72.1 | 9.7, 48.0 | 49.0, 65.2 | loop bench's steps run at trtol 1 against the model's steps frozen at the same preset code, same run | hybrid against model |
 
+## Plots
+
+| file | generator | run | from |
+|---|---|---|---|
+| doc/lock_transient_tt.png | tools/plots.py lock | settling run at tt of CI run a2a40ba (phase error, vp - vn, vdac and the logic's state) | model oscillator and dividers, other blocks schematic |
+| doc/tuning_tt.png | tools/tuning_plot.py | tuning bench at tt, `signoff sim` on commit 5ff89e9, band readings not all settled (pending row cover_low) | schematic |
+| doc/tuning_slow.png, doc/tuning_fast.png | tools/tuning_plot.py | the earlier tuning sweep of commit 848342b, which read bands before they settled; the tuning bench of 5ff89e9 stopped at slow and fast before writing its table (dac-sweep-slow) | schematic |
+
 ## Blocks
 
 | cell | file | function |
