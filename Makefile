@@ -5,7 +5,7 @@ CONFIG := signoff/pacholt.toml
 SWEEPS := sweeps/pacholt_sweeps.toml
 CORNER ?= tt
 
-.PHONY: all build test loop tuning signoff clean
+.PHONY: all build test loop full-period tuning signoff clean
 
 all: build
 
@@ -19,6 +19,10 @@ test: build logic-reset logic-cosim-check
 
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# the loop bench's full-period step against the model's, outside CI
+full-period: build
+	$(SIGNOFF) sim $(SWEEPS) full_period --corner $(CORNER)
 
 # the tuning bench of CI with the oscillator's gains on vp and vn added
 tuning: build

@@ -27,11 +27,16 @@ F_OUT = 32 * F_REF
 PRESET_PPM = 150.0
 START_ERROR = 200e-12
 START_LEAD = 300e-12
-SETTLE_END = 2.6e-6
+# 2.6 us until the presets took two fewer logic cycles a register write, which brought the
+# release 51 ns earlier
+SETTLE_END = 2.55e-6
 SETTLE_STOP = SETTLE_END + T_REF
 
-# steps run
+# steps run: the phase and frequency steps that the agreement rows compare, and the full-period
+# step of the make target
 FULL_STEP = T_REF
+PHASE_LIKE = dict(phase=stimulus.PHASE_STEP, full_period=FULL_STEP)
+AGREEMENT_STEPS = ("phase", "frequency")
 STEPS_PULL_IN = 0.15e-6
 STEPS_BEFORE = 16
 STEP_SETTLED = 2e-12
@@ -322,20 +327,23 @@ def settling_figures(setup, fit):
 # steps run
 
 class Steps:
-    """Times of the steps run: the release of the hold, the phase, full-period and frequency steps
-    one STEP_WINDOW apart, and the end."""
+    """Times of a steps run: the release of the hold, each of the given steps one STEP_WINDOW after
+    the one before, and the end."""
 
-    def __init__(self, writes, window=stimulus.STEP_WINDOW):
+    def __init__(self, writes, kinds=AGREEMENT_STEPS, window=stimulus.STEP_WINDOW):
+        unknown = set(kinds) - set(PHASE_LIKE) - {"frequency"}
+        if unknown or not kinds:
+            raise lm.MeasureError(f"no steps run has the steps {sorted(unknown) or 'none'}")
         timed = registers.schedule(writes, T_LOGIC, T_LOGIC)
         # the logic releases the hold about four logic cycles after the request of its last write
         self.release = timed[-1][0] + 4 * T_LOGIC
         self.latest_release = self.release + 4 * T_LOGIC
-        self.phase = self.latest_release + STEPS_PULL_IN + STEPS_BEFORE * T_REF
-        self.full = self.phase + window
-        self.frequency = self.full + window
-        # the frequency step's first short period comes a period and a phase step late
-        # (frequency_step_edge)
-        self.stop = self.frequency + window + FULL_STEP + stimulus.PHASE_STEP
+        first = self.latest_release + STEPS_PULL_IN + STEPS_BEFORE * T_REF
+        self.kinds = list(kinds)
+        self.at = {kind: first + index * window for index, kind in enumerate(kinds)}
+        # the phase-like steps delay every later edge, the frequency step's first short period
+        # among them (frequency_step_edge)
+        self.stop = first + len(kinds) * window + sum(PHASE_LIKE.get(kind, 0.0) for kind in kinds)
 
 
 def steps_writes(fit):
@@ -350,16 +358,18 @@ def start_delay(fit, schedule, code, lead=0.0):
 
 
 def steps_edges(fit, schedule, frequency_step=True):
+    phase_steps = [(schedule.at[kind], PHASE_LIKE[kind]) for kind in schedule.kinds if kind in PHASE_LIKE]
+    frequency = None
+    if frequency_step and "frequency" in schedule.at:
+        frequency = (schedule.at["frequency"], stimulus.FREQUENCY_STEP_PPM)
     return stimulus.edge_times(T_REF, schedule.stop, start=start_delay(fit, schedule, fit["code"]),
-                               phase_steps=[(schedule.phase, stimulus.PHASE_STEP), (schedule.full, FULL_STEP)],
-                               frequency_step=(schedule.frequency, stimulus.FREQUENCY_STEP_PPM) if frequency_step
-                               else None)
+                               phase_steps=phase_steps, frequency_step=frequency)
 
 
 def frequency_step_edge(fit, schedule):
     """Half a period ahead of the reference edge that starts the first short period. edge_times
-    adds the phase and full-period steps after it has placed the frequency step, so that edge comes
-    a period and a phase step later than schedule.frequency would say."""
+    adds the phase-like steps after it has placed the frequency step, so that edge comes as much
+    later than the schedule's frequency step as the phase-like steps ahead of it."""
     edges, plain = steps_edges(fit, schedule), steps_edges(fit, schedule, frequency_step=False)
     count = min(edges.size, plain.size)
     changed = np.flatnonzero(np.abs(np.diff(edges[:count]) - np.diff(plain[:count])) > 1e-15)
@@ -368,24 +378,24 @@ def frequency_step_edge(fit, schedule):
     return float(edges[changed[0]] - T_REF / 2)
 
 
-def steps_deck(setup, fit, schedule):
+def steps_deck(setup, fit, schedule, name="steps"):
     edges = steps_edges(fit, schedule)
     return hybrid_deck(setup, fit, "steps run: behavioural oscillator and dividers, other blocks transistors, "
-                       "integral frozen", edges, steps_writes(fit), schedule.stop, "steps.txt", STEPS_TRTOL)
+                       "integral frozen", edges, steps_writes(fit), schedule.stop, f"{name}.txt", STEPS_TRTOL)
 
 
-def steps_run(setup, fit, minutes):
-    """The proportional loop alone at the fitted band and code: the phase, full-period and frequency
-    steps that the model is compared on."""
-    schedule = Steps(steps_writes(fit))
-    text, cpu, wall = run_deck(steps_deck(setup, fit, schedule), setup.folder, "steps", minutes)
-    check_trtol(text, "steps", STEPS_TRTOL)
-    out = steps_figures(setup, fit, schedule)
+def steps_run(setup, fit, minutes, kinds=AGREEMENT_STEPS, name="steps"):
+    """The proportional loop alone at the fitted band and code: the steps that the model is
+    compared on."""
+    schedule = Steps(steps_writes(fit), kinds)
+    text, cpu, wall = run_deck(steps_deck(setup, fit, schedule, name), setup.folder, name, minutes)
+    check_trtol(text, name, STEPS_TRTOL)
+    out = steps_figures(setup, fit, schedule, name)
     return out | dict(cpu_s=cpu, wall_s=wall, stop=schedule.stop, points=timepoints(text))
 
 
-def steps_figures(setup, fit, schedule):
-    run = hybrid_table(setup, "steps.txt")
+def steps_figures(setup, fit, schedule, name="steps"):
+    run = hybrid_table(setup, f"{name}.txt")
     time_axis = run["time"]
     if run["release"] > schedule.latest_release:
         raise lm.MeasureError(f"the logic released the hold at {run['release'] * 1e6:.3f} us, after "
@@ -398,9 +408,11 @@ def steps_figures(setup, fit, schedule):
     held = lm.crossings(time_axis[live], run["hold"][live], run["half"])
     if len(held):
         raise lm.MeasureError(f"the logic held the pump during the steps at {held[0] * 1e6:.3f} us")
+    times = dict(schedule.at)
+    if "frequency" in times:
+        times["frequency"] = frequency_step_edge(fit, schedule)
     steps = {kind: dict(ref_edges=run["ref_edges"], div_edges=run["div_edges"], step_time=at)
-             for kind, at in (("phase", schedule.phase), ("full_period", schedule.full),
-                              ("frequency", frequency_step_edge(fit, schedule)))}
+             for kind, at in times.items()}
     start_error = lm.start_error(run["ref_edges"], run["div_edges"], run["release"])
     return dict(steps=steps, start_error=start_error, release=run["release"], schedule=vars(schedule))
 
@@ -506,23 +518,29 @@ def transistor_run(setup, fit, timing, minutes):
 # model comparison
 
 def step_comparison(hybrid, model):
-    """Largest differences of the model's step responses from the hybrid's, in % of each step; each
-    run must have held its phase error within STEP_SETTLED of its mean ahead of the step."""
+    """Largest differences of the model's step responses from the hybrid's, in % of each step, for
+    every step of the hybrid's run; both runs must have held their phase error within STEP_SETTLED
+    of its mean ahead of each compared step."""
     cycles = int(stimulus.STEP_WINDOW * F_REF) - 1
+    missing = set(hybrid) - set(model)
+    if missing or not hybrid:
+        raise lm.MeasureError(f"the model has no {sorted(missing) or 'steps'} step to compare")
     for source, responses in (("hybrid", hybrid), ("model", model)):
-        for kind, response in responses.items():
-            wander = lm.step_wander(**response)
+        for kind in hybrid:
+            wander = lm.step_wander(**responses[kind])
             if wander > STEP_SETTLED:
                 raise lm.MeasureError(f"the {source}'s phase error moved {wander * 1e12:.2f} ps ahead of its "
                                       f"{kind} step, more than {STEP_SETTLED * 1e12:g} ps")
     out = {}
-    for kind, size in (("phase", stimulus.PHASE_STEP), ("full_period", FULL_STEP)):
-        ours = lm.step_errors(**hybrid[kind], cycles=cycles)
-        theirs = lm.step_errors(**model[kind], cycles=cycles)
-        out[kind] = lm.largest_difference(ours, theirs, size)
-    ours = lm.step_frequency(**hybrid["frequency"], cycles=cycles)
-    theirs = lm.step_frequency(**model["frequency"], cycles=cycles)
-    out["frequency"] = lm.largest_difference(ours, theirs, stimulus.FREQUENCY_STEP_PPM)
+    for kind in hybrid:
+        if kind == "frequency":
+            ours = lm.step_frequency(**hybrid[kind], cycles=cycles)
+            theirs = lm.step_frequency(**model[kind], cycles=cycles)
+            out[kind] = lm.largest_difference(ours, theirs, stimulus.FREQUENCY_STEP_PPM)
+        else:
+            ours = lm.step_errors(**hybrid[kind], cycles=cycles)
+            theirs = lm.step_errors(**model[kind], cycles=cycles)
+            out[kind] = lm.largest_difference(ours, theirs, PHASE_LIKE[kind])
     return out
 
 
@@ -585,7 +603,6 @@ def loop_main(setup):
         print_figures({
             "phase_step_error_pct": agreement["phase"],
             "frequency_step_error_pct": agreement["frequency"],
-            "full_period_step_error_pct": agreement["full_period"],
             "steps_start_error_ps": steps["start_error"] * 1e12,
             "steps_cpu_s": steps["cpu_s"],
             "steps_wall_s": steps["wall_s"],
@@ -621,13 +638,48 @@ def loop_main(setup):
     return 0
 
 
+def full_period_main(setup):
+    """The full-period step of the steps run against the model's, outside CI."""
+    if abs(setup.fref / F_REF - 1) > 1e-9:
+        raise lm.MeasureError(f"the loop bench runs at {F_REF:g} Hz, not {setup.fref:g} Hz")
+    import model
+
+    started = time.monotonic()
+    fit = fit_oscillator(setup)
+    print_figures({"preset_band": fit["band"], "fitted_code": fit["code"], "fit_cpu_s": fit["cpu_s"]})
+
+    def model_side():
+        blocks = fit_blocks(setup)
+        fits = dict(oscillator=fit, blocks=blocks, model=model.derive(setup, fit, blocks))
+        return blocks, model.step_responses(setup, fits)
+
+    link_library(setup, setup.logic_short)
+    with ThreadPoolExecutor(2) as pool:
+        steps_job = pool.submit(steps_run, setup, fit, STEPS_MINUTES, ("full_period",), "full_period")
+        blocks, model_steps = pool.submit(model_side).result()
+        steps = steps_job.result()
+    agreement = step_comparison(steps["steps"], model_steps)
+    print_figures({
+        "full_period_step_error_pct": agreement["full_period"],
+        "steps_start_error_ps": steps["start_error"] * 1e12,
+        "block_fit_cpu_s": blocks["cpu_s"],
+        "steps_cpu_s": steps["cpu_s"],
+        "steps_wall_s": steps["wall_s"],
+        "steps_cpu_min_per_us": steps["cpu_s"] / 60 / (steps["stop"] * 1e6),
+        "bench_wall_s": time.monotonic() - started,
+    })
+    return 0
+
+
 def main(argv):
     if argv[1:] == ["model"]:
         import model
         return model.main()
     if argv[1:] == ["loop"]:
         return loop_main(Setup())
-    print("usage: loop.py model | loop", file=sys.stderr)
+    if argv[1:] == ["full-period"]:
+        return full_period_main(Setup())
+    print("usage: loop.py model | loop | full-period", file=sys.stderr)
     return 2
 
 

@@ -10,9 +10,9 @@ CODE = 7
 BAND_OVERRIDE = 0x80
 INTEGRAL_FREEZE = 0x40
 
-# a request is held this many logic cycles, then released as long, which covers the
-# two-flop synchroniser and the acknowledge on both edges
-HALF_CYCLES = 6
+# a request is held this many logic cycles, then released as long. The two-flop synchroniser
+# and the acknowledge take at most three on each edge, so one is to spare.
+HALF_CYCLES = 4
 
 
 def control(band=None, freeze=False):

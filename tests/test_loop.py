@@ -45,8 +45,10 @@ STEPS_FIT = dict(band=19, code=270, f0=5.0086e9, kdac=46.8e6, kdac2=-11.4e6, vda
 PERIOD = loop.T_REF
 
 
-def test_frequency_step_edge_starts_the_first_short_period():
-    schedule = loop.Steps(loop.steps_writes(STEPS_FIT))
+@pytest.mark.parametrize("kinds, late", [(("phase", "frequency"), stimulus.PHASE_STEP),
+                                         (("phase", "full_period", "frequency"), stimulus.PHASE_STEP + PERIOD)])
+def test_frequency_step_edge_starts_the_first_short_period(kinds, late):
+    schedule = loop.Steps(loop.steps_writes(STEPS_FIT), kinds)
     edges = loop.steps_edges(STEPS_FIT, schedule)
     periods = np.diff(edges)
     short = PERIOD / (1 + stimulus.FREQUENCY_STEP_PPM * 1e-6)
@@ -55,14 +57,36 @@ def test_frequency_step_edge_starts_the_first_short_period():
         at = int(np.searchsorted(edges + delay, loop.frequency_step_edge(STEPS_FIT, schedule)))
         assert periods[at] == pytest.approx(short, rel=1e-9)
         assert periods[at - 1] == pytest.approx(PERIOD, rel=1e-9)
-    # the phase and full-period steps put it a period and a phase step past schedule.frequency
-    assert edges[at] > schedule.frequency + FULL_STEP_AND_PHASE - PERIOD
+    # the phase-like steps ahead of it put it that much past the schedule's frequency step
+    assert schedule.at["frequency"] + late <= edges[at] < schedule.at["frequency"] + late + PERIOD
     # and the run still holds the compared cycles after it
     cycles = int(stimulus.STEP_WINDOW * loop.F_REF) - 1
     assert np.count_nonzero(edges > loop.frequency_step_edge(STEPS_FIT, schedule)) >= cycles + 1
 
 
-FULL_STEP_AND_PHASE = loop.FULL_STEP + stimulus.PHASE_STEP
+def test_steps_run_of_ci_has_no_full_period_step():
+    schedule = loop.Steps(loop.steps_writes(STEPS_FIT))
+    periods = np.diff(loop.steps_edges(STEPS_FIT, schedule, frequency_step=False))
+    longer = periods[periods > PERIOD * (1 + 1e-9)]
+    assert longer == pytest.approx([PERIOD + stimulus.PHASE_STEP], rel=1e-9)
+    assert list(schedule.at) == ["phase", "frequency"]
+    assert schedule.at["frequency"] - schedule.at["phase"] == pytest.approx(stimulus.STEP_WINDOW)
+
+
+def test_full_period_run_has_its_step_alone():
+    schedule = loop.Steps(loop.steps_writes(STEPS_FIT), ("full_period",))
+    edges = loop.steps_edges(STEPS_FIT, schedule)
+    periods = np.diff(edges)
+    longer = np.flatnonzero(periods > PERIOD * (1 + 1e-9))
+    assert periods[longer] == pytest.approx([2 * PERIOD], rel=1e-9)
+    assert edges[longer[0] + 1] >= schedule.at["full_period"]
+    assert schedule.stop == pytest.approx(schedule.at["full_period"] + stimulus.STEP_WINDOW + PERIOD)
+
+
+def test_steps_run_needs_known_steps():
+    for kinds in ((), ("phase", "ramp")):
+        with pytest.raises(lm.MeasureError):
+            loop.Steps(loop.steps_writes(STEPS_FIT), kinds)
 
 
 def test_frequency_step_edge_needs_a_step(monkeypatch):
@@ -95,6 +119,21 @@ def test_step_comparison_known_answer():
     assert found["phase"] == pytest.approx(10.0, rel=1e-6)
     assert found["frequency"] == pytest.approx(0.0, abs=1e-6)
     assert loop.step_comparison(model, hybrid)["phase"] == pytest.approx(10.0, rel=1e-6)
+    # the full-period step is judged against a period
+    assert found["full_period"] == pytest.approx(10e-12 / PERIOD * 100, rel=1e-6)
+
+
+def test_step_comparison_reads_the_hybrid_steps_alone():
+    model = steps()
+    hybrid = {kind: model[kind] for kind in ("phase", "frequency")}
+    assert set(loop.step_comparison(hybrid, model)) == {"phase", "frequency"}
+    # an unsettled model step that the hybrid run does not carry is not judged
+    model["full_period"] = response(wander=3 * loop.STEP_SETTLED)
+    assert set(loop.step_comparison(hybrid, model)) == {"phase", "frequency"}
+    with pytest.raises(lm.MeasureError):
+        loop.step_comparison(steps(), {kind: model[kind] for kind in ("phase", "frequency")})
+    with pytest.raises(lm.MeasureError):
+        loop.step_comparison({}, model)
 
 
 def test_step_comparison_needs_settled_runs_in_both_orders():
