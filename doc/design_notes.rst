@@ -817,3 +817,24 @@ loop
        runs, 13 spur runs and 3 holdover runs share the 8 cores with their 9 ngspice runs, so the
        settling runs (34 to 36 CPU minutes at trtol 3) took 38 to 40 minutes of wall time
      - the model bench's runs side by side cut the faults from 838 to 594 s; open (ci-cpu)
+   * - the loop bench cost 90 to 93 CPU minutes a corner in CI run a2a40ba against 45
+     - a 0.8 us cut of the settling run at tt (dev run) took 628 CPU seconds with 14,762 accepted
+       and 3,868 rejected time points and 75,326 iterations, 91 % of it in device evaluation; in
+       lock each reference cycle had about 119 points, most within 1.8 ns after each of its two
+       edges, where the reference source's corners cut the step to a tenth and the pfd, sampler
+       and pump switch
+     - the full-period step left the steps run for the make target full-period, and register
+       writes take four logic cycles high and four low instead of six; `signoff sim` of the loop
+       bench at tt on commit abfd21d took 62 CPU minutes and 29 minutes of wall time (settling run
+       2.56 us 1,575 s, steps run 1.37 us 1,099 s, transistor runs 844 s, fit 154 s); it locked
+       with a mean phase error of -0.19 ps from tracking at 1.37 us, and the phase and frequency
+       step agreements read 15.0 and 56.7 % (15.7 and 72.1 % in CI run a2a40ba); open (ci-cpu)
+   * - a step bound of the model oscillator near its rising divided edges alone, within 40 ps
+     - in the same 0.8 us cut it saved 9 % of the accepted points but 3 % of the iterations and no
+       CPU time (625 against 628 s), and moved the phase error at each reference edge by up to
+       1.4 ps and the control voltage by up to 2.6 mV
+     - not taken
+   * - a reference source without breakpoints, as a pwl or a sum of tanh edges of the same 40 ps
+     - the cuts stopped with a time step too small at 0.115 us (pwl, at the pfd's input) and at
+       0.191 us (tanh edges, at i_cp)
+     - not taken
