@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import dac as dac_bench  # noqa: E402
 import measure_tuning as mt  # noqa: E402
 import ngrun  # noqa: E402
 import tables  # noqa: E402
@@ -22,17 +23,19 @@ GAIN_STEP = 0.04
 GAIN_SETTINGS = ((0, 0), (1, -1), (1, 1))
 GAIN_SEGMENT = 14e-9
 STEP = 4e-12
-# the amplitude loop rings slowly for about 30 ns after the start; after a band change it settles
-# in a few ns, longer the more bank units the change switches (the flipped bit)
-START = 30e-9
-SETTLE = (3.5e-9, 5e-9, 7e-9, 12e-9, 16e-9)
+# the amplitude loop rings for about 20 ns after the start; after a band change the frequency
+# settles over a tail of about 10 ns that is longer the more bank units the change switches (the
+# flipped bit), and that the two windows' check alone does not see
+START = 26e-9
+SETTLE = (4e-9, 7e-9, 10e-9)
+GROUP = 8
 WIDTH = 1.2e-9
 SETTLED = 5e-5
 LEVELS = 32
 LEVEL = 1e-9
 HOLD = 8e-9
 SHAPE_BOUND = 0.1
-UNREAD = {"tuning.startup_gain_min", "tuning.device_voltage_startup_v", "tuning.settle_change_max_ppm",
+UNREAD = {"tuning.startup_gain_min", "tuning.device_voltage_max_v", "tuning.settle_change_max_ppm",
           "tuning.vdac_low_v", "tuning.vdac_high_v", "tuning.start_current_ma", "tuning.cpu_s", "tuning.wall_s"}
 # the staircases run in the covering bands whose centres lie nearest 30 MHz inside the span's ends;
 # the settled swing's frequency lies about 1 % above the small-signal resonance at rest
@@ -162,20 +165,23 @@ def finish(lines, control):
 
 
 def dac_deck(setup):
-    """The dac at every code with the oscillator as its load, as one dc sweep of the code so
+    """The dac at every code with varactor b's network as its load, as one dc sweep of the code so
     that each point starts from the last; the bits are static levels behind kit buffers."""
-    lines = common_lines(setup, "tuning dac transfer")
+    try:
+        netlist = Path(setup.netlist).read_text()
+    except OSError as error:
+        raise ngrun.SimulationError(f"cannot read {setup.netlist}: {error}") from None
+    lines = common_lines(setup, "tuning dac transfer") + dac_bench.load_lines(netlist)
+    lines += [f"x{pin}_load {pin} {pin} 0 0 {DIODE}" for pin in ("i_osc", "i_div", "i_buf", "i_amp")]
+    lines.append("xvcm_load 0 vcm 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u")
     lines.append("vcode code 0 0")
     for index in range(10):
         lines.append(f"bcode{index} code{index}_src 0 v={setup.vdd}*(floor((v(code)+0.5)/{2 ** index})"
                      f"-2*floor((v(code)+0.5)/{2 ** (index + 1)}))")
         lines.append(f"xcode{index}_buf code{index} code{index}_src vdd 0 sg13g2_buf_1")
-    lines += [f"vband{index} band{index}_src 0 {setup.vdd}" for index in range(5)]
-    lines += [f"xband{index}_buf band{index} band{index}_src vdd 0 sg13g2_buf_1" for index in range(5)]
-    lines += ["xfilter vp vn vcm i_amp vdd 0 propfilter",
-              "xosc osc_p osc_n band4 band3 band2 band1 band0 vp vn vdac i_osc vdd_osc 0 oscillator",
-              "xdac " + " ".join(f"code{index}" for index in reversed(range(10))) + " vref_lo vref_hi vdac vdd 0 dac",
-              f"xi_div_load i_div i_div 0 0 {DIODE}", f"xi_buf_load i_buf i_buf 0 0 {DIODE}"]
+    # at dc the coil holds both tank nodes at the supply
+    lines += ["xdac " + " ".join(f"code{index}" for index in reversed(range(10))) + " vref_lo vref_hi vdac vdd 0 dac",
+              "xload vdac vdd vdd vdd 0 varactor_b"]
     control = ["set wr_singlescale", "set wr_vecnames", f"dc vcode 0 {CODES - 1} 1",
                "wrdata dac_table.txt v(vdac) v(code0) v(code9)"]
     return finish(lines, control)
@@ -208,10 +214,11 @@ def startup_deck(setup, bands, code=512):
 
 
 
-def chain_plan(half, code, last=None, ramp_to=None):
-    """Readings of the 16 bands whose top bit is half, at one code, in Gray order ending at last;
-    then, with ramp_to, a staircase of the code to ramp_to in the last band."""
-    order = [band | (half << 4) for band in mt.gray_order(4, (last if last is not None else half << 4 | 8) & 15)]
+def chain_plan(group, code, last=None, ramp_to=None):
+    """Readings of the 8 bands whose two top bits are group, at one code, in Gray order ending at
+    last; then, with ramp_to, a staircase of the code to ramp_to in the last band."""
+    base = group * GROUP
+    order = [base | band for band in mt.gray_order(3, (last if last is not None else base | 4) % GROUP)]
     readings, time = [], 0.0
     for index, band in enumerate(order):
         settle = START if index == 0 else SETTLE[mt.flipped_bit(order[index - 1], band)]
@@ -223,7 +230,7 @@ def chain_plan(half, code, last=None, ramp_to=None):
         times = [time + LEVEL * level for level in range(LEVELS)]
         ramp = dict(band=order[-1], codes=codes, times=times, start=time, stop=time + LEVELS * LEVEL + HOLD)
         time = ramp["stop"]
-    return dict(name=f"chain_{half}_{code}", half=half, code=code, readings=readings, ramp=ramp, stop=time)
+    return dict(name=f"chain_{group}_{code}", group=group, code=code, readings=readings, ramp=ramp, stop=time)
 
 
 def chain_deck(setup, plan, nets):
@@ -383,11 +390,12 @@ def main(argv):
         raise mt.TuningError(f"the staircase bands {stair_low} and {stair_high} do not rise with the span")
 
     # both dac ends of every band, a staircase up in the upper band and down in the lower one
-    plans = [chain_plan(stair_high >> 4, 0, stair_high, CODES - 1),
-             chain_plan(stair_low >> 4, CODES - 1, stair_low, 0),
-             chain_plan(1 - (stair_high >> 4), 0), chain_plan(1 - (stair_low >> 4), CODES - 1)]
+    plans = [chain_plan(stair_high // GROUP, 0, stair_high, CODES - 1),
+             chain_plan(stair_low // GROUP, CODES - 1, stair_low, 0)]
+    plans += [chain_plan(group, code) for code in (0, CODES - 1) for group in range(BANDS // GROUP)
+              if (group, code) not in ((stair_high // GROUP, 0), (stair_low // GROUP, CODES - 1))]
     jobs = [(plan["name"], chain_deck(setup, plan, nets)) for plan in plans]
-    jobs.append(("dac", dac_deck(setup)))
+    jobs.insert(2, ("dac", dac_deck(setup)))
     if full:
         gain_text, gain_windows = gain_deck(setup, stair_low + (stair_high - stair_low) // 2)
         jobs.append(("gain", gain_text))
@@ -399,7 +407,7 @@ def main(argv):
         rows, pairs, stress, current = chain_results(setup.folder, plan, devices)
         readings += rows
         whole.append(stress)
-        if plan["code"] == 0 and plan["half"] == 0:
+        if plan["code"] == 0 and plan["group"] == 0:
             rest_current = current
         if pairs:
             staircases[plan["ramp"]["band"]] = pairs
@@ -448,10 +456,10 @@ def main(argv):
         ("tuning.cover_high_ghz", cover_high / 1e9, ".5f"),
         ("tuning.band_overlap_pct", min(overlap.values()), ".2f"),
         ("tuning.startup_gain_min", min(startup.values()), ".3f"),
-        ("tuning.device_voltage_max_v", worst_stress["stress"], ".4f"),
+        ("tuning.device_voltage_max_v", max(whole), ".4f"),
         ("tuning.amplitude_min_v", smallest_swing["amplitude"], ".4f"),
         ("tuning.amplitude_max_v", max(row["amplitude"] for row in readings), ".4f"),
-        ("tuning.device_voltage_startup_v", max(whole), ".4f"),
+        ("tuning.device_voltage_settled_v", worst_stress["stress"], ".4f"),
         ("tuning.span_low_ghz", ranges[0][0] / 1e9, ".5f"),
         ("tuning.span_high_ghz", ranges[BANDS - 1][1] / 1e9, ".5f"),
         ("tuning.band_step_mhz", band_step / 1e6, ".3f"),

@@ -123,7 +123,7 @@ XCd1 bias100 vss cap_cmim w=20u l=20u ; 0.6 pF decoupling
 XCd2 bias70 vss cap_cmim w=20u l=20u ; 0.6 pF decoupling
 XRs1 vdac vdac_low vss rppd w=0.5u l=196u b=0 ; 100k, vdac_low = 0.75 vdac, 400k load on vdac
 XRs2 vdac_low vss vss rppd w=0.5u l=590u b=0 ; 300k
-XCs1 vdac vdac_low cap_cmim w=7.4u l=7.4u ; 85 fF, about 3x the segment's own, so vdac_low follows vdac at once
+XCs1 vdac vdac_low cap_cmim w=13.6u l=13.6u ; 285 fF, 3x the segment's 81 to 109 fF over vdac 0.95 to 1.1 V, so vdac_low follows vdac at once
 Cw_gate70_p gate70_p vss 1f ; 10 um
 Cw_gate70_n gate70_n vss 1f ; 10 um
 Cw_gate100_p gate100_p vss 1f ; 10 um
