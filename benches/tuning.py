@@ -218,6 +218,8 @@ def chain_plan(group, code, last=None, ramp_to=None):
     """Readings of the 8 bands whose two top bits are group, at one code, in Gray order ending at
     last; then, with ramp_to, a staircase of the code to ramp_to in the last band."""
     base = group * GROUP
+    if last is not None and last // GROUP != group:
+        raise mt.TuningError(f"band {last} is not in group {group}")
     order = [base | band for band in mt.gray_order(3, (last if last is not None else base | 4) % GROUP)]
     readings, time = [], 0.0
     for index, band in enumerate(order):
@@ -487,7 +489,7 @@ def main(argv):
         if unsettled and name not in UNREAD:
             print(f"tuning: not settled, not judged: {name} {value:{form}}")
         else:
-            print(f"{name} = {value:{form}}")
+            print(f"{name.removeprefix('tuning.')} = {value:{form}}")
     if unsettled:
         print(f"tuning: {len(unsettled)} of {len(readings)} readings move by more than {SETTLED:.0e} between their "
               f"windows: " + ", ".join(f"band {row['band']} code {row['code']} {row['change']:+.1e}"

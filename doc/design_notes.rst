@@ -325,6 +325,47 @@ oscillator
        slow and at code 51 at fast (runs of commit 5ff89e9)
      - not found
      - open (dac-sweep-slow)
+   * - the readings passed the check between their two 1.2 ns windows 1 to 2.5 ns after a change
+       of one band bit, yet still moved towards their final value by up to 146 ppm (bit 2), 61 ppm
+       (bit 1) and 68 ppm (bit 0); dev run at tt of eight band changes of one chain with the DAC,
+       16 ns after each change (schematic)
+     - a tail of about 10 ns after each change, a few ppm a window, which two adjacent windows do
+       not see
+     - settle times taken from that run: 26 ns after the start and 4, 7 and 10 ns after a change
+       of bit 0, 1 and 2, where the run had every reading within 17, 48 and 37 ppm of its value
+       16 ns after the change; the bands read in chains of eight (bits 3 and 4 held), so no change
+       flips bit 3 or 4, and the start-up costs eight 26 ns starts
+   * - attempt at a faster amplitude loop: 20 kohm and 40 kohm in series with its 0.15 pF
+     - dev runs at tt with vdac from a source, same eight changes: the check passed 14 and 13.5
+       ns after the start against 20 ns, but the readings came within 2e-5 of their final value
+       only 26 and 27 ns after the start against 23 ns, and the tails after band changes stayed
+       (bit 2: 141 and 139 ppm 1 ns after the change against 146)
+     - not taken; the tail is not the amplitude loop's ringing
+   * - varactor B's vdac_low followed vdac at 0.39 (vdac 0.35 V) to 0.52 (1.1 V) above 30 MHz
+       against 0.75 at dc, with a corner near 10 MHz; ac dev runs at tt with the tank at rest
+     - the high-code segment with its junctions is 81 to 134 fF, against the 28 fF that the 85 fF
+       across the upper 100 kohm was sized for
+     - 285 fF across the upper 100 kohm, three times the segment's 81 to 109 fF over vdac 0.95 to
+       1.1 V where its slope lies; the ac runs then give 0.68 to 0.78 above 30 MHz, and vdac
+       carries about 26 fF more
+   * - a dc sweep of the DAC code with varactor B's network as its load (the dac bench's load)
+       went through gmin stepping at most codes at slow and stopped at code 27 like the sweep with
+       the whole oscillator; so did a sweep whose code steps flip one bit each (Gray order); dev
+       runs stopped by hand after 12 and 1 minutes
+     - not found; singular matrix warnings in the bias block's rppd string come first
+     - open (dac-sweep-slow)
+   * - profile of a 4 ns chain run at tt (ngspice rusage, three runs side by side): device load
+       80 % of the transient time, factoring 12 %, solving 2.5 %; 1095 time points at the 4 ps
+       ceiling and 3.3 Newton iterations a point; 26.3 s with the DAC and 9.1 s with vdac from a
+       source
+     - every time point evaluates the DAC's 122 transistors, 56 kit cells and rppd ladder, static
+       as they are at codes 0 and 1023
+     - a ceiling of 8 ps halved the time points but raised the iterations to 5.6 a point (25.9 s
+       against 31.1 s for the whole run) and would read every band 0.5 % (25 MHz) low against
+       0.13 %, a bias that cover_low and cover_high take whole, so the ceiling stays 4 ps; gear
+       (order 2) at 4 ps took 1320 points and 30.6 s; reltol 2e-3 took 25.2 s and KLU 22.7 s, but
+       no run compared their readings with the default, and KLU stopped an earlier bench at a band
+       edge, so neither is taken
 
 
 dividers

@@ -335,9 +335,9 @@ def test_thinned_keeps_spacing():
 
 
 def test_chain_plan_settles_by_flipped_bit():
-    plan = tuning.chain_plan(1, 0, 21, 1023)
+    plan = tuning.chain_plan(2, 0, 21, 1023)
     bands = [reading["band"] for reading in plan["readings"]]
-    assert sorted(bands) == list(range(16, 32)) and bands[-1] == 21
+    assert sorted(bands) == list(range(16, 24)) and bands[-1] == 21
     first = plan["readings"][0]
     assert first["window"] - first["change"] == pytest.approx(tuning.START)
     for before, reading in zip(plan["readings"], plan["readings"][1:]):
@@ -347,8 +347,13 @@ def test_chain_plan_settles_by_flipped_bit():
     ramp = plan["ramp"]
     assert ramp["band"] == 21 and ramp["codes"][-1] == 1023 and len(ramp["codes"]) == tuning.LEVELS
     assert ramp["codes"] == sorted(ramp["codes"])
-    down = tuning.chain_plan(0, 1023, 9, 0)["ramp"]
+    down = tuning.chain_plan(1, 1023, 9, 0)["ramp"]
     assert down["codes"][-1] == 0 and down["codes"] == sorted(down["codes"], reverse=True)
+
+
+def test_chain_plan_outside_group_fails():
+    with pytest.raises(mt.TuningError):
+        tuning.chain_plan(1, 0, 3, 1023)
 
 
 def test_chain_table_garbled_fails(tmp_path):
