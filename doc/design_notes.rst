@@ -304,9 +304,10 @@ oscillator
      - varactor B's high-code segment sits on vdac_low, whose 100 and 300 kohm divider is not
        compensated for the segment's capacitance: with vdac moving 20 mV/ns, vdac_low lagged
        0.75 vdac by 80 mV, about 5 ns
-     - open: the bench prints the DAC steps only where the two staircases agree within 10 %; a
-       staircase slow enough to follow (about 0.5 mV/ns) would take over a microsecond a band, and
-       a stepped staircase settles with the DAC's own 12 ns
+     - the divider compensated (285 fF, see below): the staircases up in band 20 and down in band
+       12 agree within 6.2 % at tt (tuning bench, signoff sim on commit 4b2677a), and the
+       bench prints the DAC steps, 22.98 to 52.14 kHz, against 25 to 50 (open, dac_step_min and
+       dac_step_max); slow and fast not run
    * - the staircase bands chosen from the small-signal resonance at rest fell partly above the
        covering bands (band 24 at tt)
      - the settled swing runs about 1 % above the resonance at rest
@@ -318,9 +319,10 @@ oscillator
      - the DAC (122 transistors and 56 kit cells) takes about 69 % of each time point's CPU (4 ns
        dev runs at tt: 27.4 s with it, 8.4 s with vdac from a source), and 64 settled readings with
        their start-ups need about 570 ns of transient at 4 ps
-     - open (tuning-cpu); three such corners would add about 210 CPU minutes to a CI run already
-       near its 60 minutes of wall time, so the bench stays outside CI as make tuning, with its own
-       rows in sweeps/pacholt_sweeps.toml
+     - open (tuning-cpu); the bench now runs in signoff with chains of eight bands, three runs
+       side by side: 62 CPU minutes and 23 minutes of wall time at tt (signoff sim on branch
+       tuning-signoff), 772 ns of transient; the profile below leaves no option that was shown to
+       keep the readings
    * - the tuning bench's dc sweep of the DAC code stopped with "timestep too small" at code 27 at
        slow and at code 51 at fast (runs of commit 5ff89e9)
      - not found
@@ -349,9 +351,9 @@ oscillator
        1.1 V where its slope lies; the ac runs then give 0.68 to 0.78 above 30 MHz, and vdac
        carries about 26 fF more
    * - a dc sweep of the DAC code with varactor B's network as its load (the dac bench's load)
-       went through gmin stepping at most codes at slow and stopped at code 27 like the sweep with
-       the whole oscillator; so did a sweep whose code steps flip one bit each (Gray order); dev
-       runs stopped by hand after 12 and 1 minutes
+       went through gmin stepping at most codes in a dev run at slow, stopped by hand after 12
+       minutes, and a sweep whose code steps flip one bit each (Gray order) did the same in a dev
+       run stopped after 1 minute; at tt the sweep ran through in 135 s of wall time
      - not found; singular matrix warnings in the bias block's rppd string come first
      - open (dac-sweep-slow)
    * - profile of a 4 ns chain run at tt (ngspice rusage, three runs side by side): device load

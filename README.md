@@ -126,7 +126,7 @@ run whose last line reads `SIGNOFF PASS` is signed off.
 | spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp, the pfd's timing, and 15 reference cycles of pfd, pump and filter in lock | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain and offset |
 | holdover | pfd, sampler, pump, filter and DAC with the bias block at 125 °C: a search for the sampler's zero, lock there, then the reference stops; the oscillator's gains from the loaded transistor oscillator | holdover, own rows of the lock it starts from |
 | logic | Icarus reset test and a self-checking bench closed around a nominal loop model (18 cases) | logic |
-| tuning (make target, outside CI) | oscillator with divider, enabled buffer and filter, driven by the DAC with the bias block: ac at rest for the start-up gain of every band; both DAC ends of every band in four runs side by side (each half of the band word at one DAC end, in Gray order), each reading checked between two 1.2 ns windows; a staircase of the code rising in one covering band and falling in another; the DAC's dc transfer with varactor B as load | cover, overlap, DAC step, own rows of start-up gain, settled swing and device voltage |
+| tuning | oscillator with divider, enabled buffer and filter, driven by the DAC with the bias block: ac at rest for the start-up gain of every band; both DAC ends of every band in eight runs, three side by side (eight bands a run in Gray order, 26 ns after the start and 4, 7 and 10 ns after a change of band bit 0, 1 and 2), each reading checked between two 1.2 ns windows; a staircase of the code rising in one covering band and falling in another; the DAC's dc transfer with varactor B's network as load; make tuning adds the vp and vn steps | cover, overlap, DAC step, own rows of start-up gain, settled swing and device voltage over the whole run |
 
 `signoff run` plants each fault below in a copy of the project and requires the row it names to
 fail there. Each patch's first lines say it is a deliberate test bug.
@@ -162,7 +162,7 @@ CPU time per run rises when more processes than cores share the machine, as they
 | holdover | 3 (at 125 °C) | 445 to 523 s | 9 to 11 minutes, same source | 45 minutes | bench's printed CPU figure |
 | dac | 3 | 34 to 43 s | 36 to 43 s, same source | 12 minutes | bench's printed CPU figure |
 | logic | 1, and 1 more under the logic fault | about 5 s | 5 s, same source | signoff's default | run folder |
-| tuning (make target, not in CI) | | 70 minutes at tt: ac 2.5, band runs 64, DAC sweep 3.7 | 71 minutes at tt with one ngspice run at a time (three corners side by side) | 150 minutes | run folders of `signoff sim` on commit 5ff89e9 |
+| tuning | 3 | 47 and 62 minutes at tt in two runs (slow and fast not run) | 18 and 23 minutes at tt, three ngspice runs side by side | 90 minutes | bench's printed CPU and wall figures, signoff sim on commit 4b2677a and the one before it |
 
 CI run a2a40ba took 4006 s of wall time and 448 CPU minutes, of which the spec check took 3374 s
 and the three faults 594 s, and ended in `SIGNOFF OPEN`. It is over CI's 60 minutes of wall time on
