@@ -881,3 +881,9 @@ loop
      - the cuts stopped with a time step too small at 0.115 us (pwl, at the pfd's input) and at
        0.191 us (tanh edges, at i_cp)
      - not taken
+   * - the oscillator fit read once the amplitude loop has settled (33 ns at a 4 ps step, then
+       three six-cycle windows 3 ns apart at 2 ps within 5e-5), branch model-cost, commit 503894e
+     - at tt, band 19, code 270 the former reading sat 13,260 ppm low (5.0014 against 5.0686 GHz);
+       with the settled fit the model bench at tt gave Kvp 219.7 against 88.2 MHz/V, a bandwidth of
+       7.08 MHz against at most 4 and 26 CPU minutes a run against 8.3 (signoff sim at tt, model)
+     - not merged; the loop's proportional gain must be set again from the settled Kvp (fit-loading)
