@@ -35,8 +35,8 @@ LEVELS = 32
 LEVEL = 1e-9
 HOLD = 8e-9
 SHAPE_BOUND = 0.1
-UNREAD = {"tuning.startup_gain_min", "tuning.device_voltage_max_v", "tuning.settle_change_max_ppm",
-          "tuning.vdac_low_v", "tuning.vdac_high_v", "tuning.start_current_ma", "tuning.cpu_s", "tuning.wall_s"}
+UNREAD = {"startup_gain_min", "device_voltage_max_v", "settle_change_max_ppm",
+          "vdac_low_v", "vdac_high_v", "start_current_ma", "cpu_s", "wall_s"}
 # the staircases run in the covering bands whose centres lie nearest 30 MHz inside the span's ends;
 # the settled swing's frequency lies about 1 % above the small-signal resonance at rest
 RESONANCE_RATIO = 1.01
@@ -165,25 +165,17 @@ def finish(lines, control):
 
 
 def dac_deck(setup):
-    """The dac at every code with varactor b's network as its load, as one dc sweep of the code so
-    that each point starts from the last; the bits are static levels behind kit buffers."""
-    try:
-        netlist = Path(setup.netlist).read_text()
-    except OSError as error:
-        raise ngrun.SimulationError(f"cannot read {setup.netlist}: {error}") from None
-    lines = common_lines(setup, "tuning dac transfer") + dac_bench.load_lines(netlist)
-    lines += [f"x{pin}_load {pin} {pin} 0 0 {DIODE}" for pin in ("i_osc", "i_div", "i_buf", "i_amp")]
-    lines.append("xvcm_load 0 vcm 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u")
+    """The dac at every code with varactor b's network as its load, as in the dac bench, as one dc
+    sweep of the code so that each point starts from the last; the bits are static levels behind
+    kit buffers."""
+    lines = dac_bench.preamble(setup, "tuning dac transfer")
     lines.append("vcode code 0 0")
     for index in range(10):
         lines.append(f"bcode{index} code{index}_src 0 v={setup.vdd}*(floor((v(code)+0.5)/{2 ** index})"
                      f"-2*floor((v(code)+0.5)/{2 ** (index + 1)}))")
-        lines.append(f"xcode{index}_buf code{index} code{index}_src vdd 0 sg13g2_buf_1")
-    # at dc the coil holds both tank nodes at the supply
-    lines += ["xdac " + " ".join(f"code{index}" for index in reversed(range(10))) + " vref_lo vref_hi vdac vdd 0 dac",
-              "xload vdac vdd vdd vdd 0 varactor_b"]
+        lines.append(f"xcode{index}_buf d{index} code{index}_src vdd_levels 0 sg13g2_buf_1")
     control = ["set wr_singlescale", "set wr_vecnames", f"dc vcode 0 {CODES - 1} 1",
-               "wrdata dac_table.txt v(vdac) v(code0) v(code9)"]
+               "wrdata dac_table.txt v(vdac) v(d0) v(d9)"]
     return finish(lines, control)
 
 
@@ -454,42 +446,42 @@ def main(argv):
     worst_stress = max(readings, key=lambda row: row["stress"])
     smallest_swing = min(readings, key=lambda row: row["amplitude"])
     figures = [
-        ("tuning.cover_low_ghz", cover_low / 1e9, ".5f"),
-        ("tuning.cover_high_ghz", cover_high / 1e9, ".5f"),
-        ("tuning.band_overlap_pct", min(overlap.values()), ".2f"),
-        ("tuning.startup_gain_min", min(startup.values()), ".3f"),
-        ("tuning.device_voltage_max_v", max(whole), ".4f"),
-        ("tuning.amplitude_min_v", smallest_swing["amplitude"], ".4f"),
-        ("tuning.amplitude_max_v", max(row["amplitude"] for row in readings), ".4f"),
-        ("tuning.device_voltage_settled_v", worst_stress["stress"], ".4f"),
-        ("tuning.span_low_ghz", ranges[0][0] / 1e9, ".5f"),
-        ("tuning.span_high_ghz", ranges[BANDS - 1][1] / 1e9, ".5f"),
-        ("tuning.band_step_mhz", band_step / 1e6, ".3f"),
-        ("tuning.dac_range_min_mhz", min(ranges[b][1] - ranges[b][0] for b in covering) / 1e6, ".3f"),
-        ("tuning.dac_range_max_mhz", max(ranges[b][1] - ranges[b][0] for b in covering) / 1e6, ".3f"),
-        ("tuning.varactor_b_spread_pct", 100 * spread, ".2f"),
-        ("tuning.staircase_shape_pct", 100 * shape, ".2f"),
-        ("tuning.settle_change_max_ppm", 1e6 * max(abs(row["change"]) for row in readings), ".2f"),
-        ("tuning.vdac_low_v", vdac[0], ".4f"),
-        ("tuning.vdac_high_v", vdac[-1], ".4f"),
-        ("tuning.start_current_ma", 1e3 * rest_current, ".3f"),
-        ("tuning.oscillator_power_min_mw", 1e3 * min(power), ".3f"),
-        ("tuning.oscillator_power_max_mw", 1e3 * max(power), ".3f"),
+        ("cover_low_ghz", cover_low / 1e9, ".5f"),
+        ("cover_high_ghz", cover_high / 1e9, ".5f"),
+        ("band_overlap_pct", min(overlap.values()), ".2f"),
+        ("startup_gain_min", min(startup.values()), ".3f"),
+        ("device_voltage_max_v", max(whole), ".4f"),
+        ("amplitude_min_v", smallest_swing["amplitude"], ".4f"),
+        ("amplitude_max_v", max(row["amplitude"] for row in readings), ".4f"),
+        ("device_voltage_settled_v", worst_stress["stress"], ".4f"),
+        ("span_low_ghz", ranges[0][0] / 1e9, ".5f"),
+        ("span_high_ghz", ranges[BANDS - 1][1] / 1e9, ".5f"),
+        ("band_step_mhz", band_step / 1e6, ".3f"),
+        ("dac_range_min_mhz", min(ranges[b][1] - ranges[b][0] for b in covering) / 1e6, ".3f"),
+        ("dac_range_max_mhz", max(ranges[b][1] - ranges[b][0] for b in covering) / 1e6, ".3f"),
+        ("varactor_b_spread_pct", 100 * spread, ".2f"),
+        ("staircase_shape_pct", 100 * shape, ".2f"),
+        ("settle_change_max_ppm", 1e6 * max(abs(row["change"]) for row in readings), ".2f"),
+        ("vdac_low_v", vdac[0], ".4f"),
+        ("vdac_high_v", vdac[-1], ".4f"),
+        ("start_current_ma", 1e3 * rest_current, ".3f"),
+        ("oscillator_power_min_mw", 1e3 * min(power), ".3f"),
+        ("oscillator_power_max_mw", 1e3 * max(power), ".3f"),
     ]
     if followed:
-        figures[3:3] = [("tuning.dac_step_min_khz", steps[smallest].min() / 1e3, ".2f"),
-                        ("tuning.dac_step_max_khz", steps[largest].max() / 1e3, ".2f")]
+        figures[3:3] = [("dac_step_min_khz", steps[smallest].min() / 1e3, ".2f"),
+                        ("dac_step_max_khz", steps[largest].max() / 1e3, ".2f")]
     if full:
-        figures += [("tuning.kvp_mhz_per_v", kvp / 1e6, ".2f"), ("tuning.kcm_mhz_per_v", kcm / 1e6, ".2f")]
-    figures += [("tuning.cpu_s", cpu_since(before, before_self), ".1f"),
-                ("tuning.wall_s", time.time() - started, ".1f")]
+        figures += [("kvp_mhz_per_v", kvp / 1e6, ".2f"), ("kcm_mhz_per_v", kcm / 1e6, ".2f")]
+    figures += [("cpu_s", cpu_since(before, before_self), ".1f"),
+                ("wall_s", time.time() - started, ".1f")]
     # a figure read from the band readings is withheld, and its row fails, while any reading moves
     # by more than SETTLED between its two windows
     for name, value, form in figures:
         if unsettled and name not in UNREAD:
             print(f"tuning: not settled, not judged: {name} {value:{form}}")
         else:
-            print(f"{name.removeprefix('tuning.')} = {value:{form}}")
+            print(f"{name} = {value:{form}}")
     if unsettled:
         print(f"tuning: {len(unsettled)} of {len(readings)} readings move by more than {SETTLED:.0e} between their "
               f"windows: " + ", ".join(f"band {row['band']} code {row['code']} {row['change']:+.1e}"
