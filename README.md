@@ -113,6 +113,7 @@ run whose last line reads `SIGNOFF PASS` is signed off.
 | `make test` | builds the Verilog-A models and the logic's cosimulation libraries, runs the Icarus reset test, the logic's cosimulation check and the Python tests |
 | `make signoff` | runs `signoff run signoff/pacholt.toml`, every row at every corner |
 | `make loop CORNER=tt` | runs the loop bench at one corner |
+| `make full-period CORNER=tt` | runs the loop bench's steps run with the full-period step alone and compares it with the model's (sweeps/pacholt_sweeps.toml), outside CI |
 | `make tuning CORNER=tt` | runs the tuning bench at one corner with a run of vp and vn steps added for Kvp and the common-mode slope (sweeps/pacholt_sweeps.toml), outside CI |
 | `bash .ci/run` | what CI runs: installs, builds, tests, prints the pending list and runs `signoff run` on every configuration in signoff/ |
 
@@ -120,7 +121,7 @@ run whose last line reads `SIGNOFF PASS` is signed off.
 
 | bench | what it runs | rows |
 |---|---|---|
-| loop | fit of the transistor oscillator loaded as in the loop, then side by side: the settling run at trtol 3 (model oscillator and dividers, every other block schematic, logic through d_cosim) preset through the registers at least 100 ppm and 200 ps off, judged over its last two 64-cycle windows; the steps run (same hybrid, integral path frozen through the registers) with a 100 ps phase step, a full-period step and a 200 ppm frequency step, compared with the model; ten reference cycles on transistors whose reference alternates lead and lag | lock, count, sign, power, agreement, lock offset, varactor A sense |
+| loop | fit of the transistor oscillator loaded as in the loop, then side by side: the settling run at trtol 3 (model oscillator and dividers, every other block schematic, logic through d_cosim) preset through the registers at least 100 ppm and 200 ps off, judged over its last two 64-cycle windows; the steps run (same hybrid, integral path frozen through the registers) with a 100 ps phase step and a 200 ppm frequency step, compared with the model (the full-period step runs in make full-period); ten reference cycles on transistors whose reference alternates lead and lag | lock, count, sign, power, agreement, lock offset, varactor A sense |
 | model | block fits (oscillator, pfd, sampler, pump, filter, DAC) and the behavioural loop: lock from reset with the band search, relock after 16 reference losses at 16 return phases, bandwidth and peaking from eight 1 ps tones; a run that never locks prints the run's length after reset release (55.98 us) as its lock time, a lower bound, with model.lock_unlocked = 1, and a return without lock counts as the 2.4 us window; bandwidth and peaking are not printed when the loop is not locked as the tones start | lock and relock time, bandwidth, peaking |
 | dac | transistor DAC with the bias block and varactor B's network as load: static levels of the carries, the code toggled every 12.8 ns across 511/512, 395/396 and 383/384, a 448 to 576 step | own rows: excursion, carries, span, pole |
 | spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp, the pfd's timing, and 15 reference cycles of pfd, pump and filter in lock | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain and offset |
