@@ -1,6 +1,7 @@
 import json
 from concurrent.futures import ThreadPoolExecutor
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -594,13 +595,17 @@ def figures(setup, fits, lock_us, relocks, band, cpu):
         "fit_oscillator_cpu_s": oscillator["cpu_s"],
         "fit_blocks_cpu_s": blocks["cpu_s"],
         "model_cpu_s": cpu,
+        "bench_cpu_s": oscillator["cpu_s"] + blocks["cpu_s"] + cpu,
     }
     return out
 
 
 def main():
     setup = fit.Setup()
+    (setup.folder / ngrun.TIMES).unlink(missing_ok=True)
+    start = time.monotonic()
     fits = fit_all(setup)
+    fit_wall = time.monotonic() - start
     (setup.folder / "model_fits.json").write_text(json.dumps(fits, indent=1, default=float))
     # the lock, relock and bandwidth runs side by side, the logic's library linked once before them
     link_library(setup, setup.logic)
@@ -614,7 +619,8 @@ def main():
         relocks, cpu_relock = relock_job.result()
         band_result = band_job.result() if band_job else None
     cpu = cpu_lock + cpu_relock
-    parts = dict(lock_cpu_s=cpu_lock, relock_cpu_s=cpu_relock)
+    parts = dict(lock_cpu_s=cpu_lock, relock_cpu_s=cpu_relock, fit_wall_s=fit_wall,
+                 model_wall_s=time.monotonic() - start - fit_wall)
     band = None
     if band_result is not None:
         width, peak, response, cpu_band = band_result
