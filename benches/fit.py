@@ -120,7 +120,9 @@ def oscillator_deck(setup, runs):
     tank, the transistor DAC with the bias block's references into varactor B, and vp and vn held by
     the filter at the bias block's vcm. A test current into the filter sets vp - vn and one into vcm
     moves the common mode. One transient per run."""
-    lines = [preamble(setup, "oscillator fit"), bias_block(), diode_load("i_cp")]
+    # KLU read every figure of a five-run set at band 19 (tt) the same to seven digits as the
+    # default solver, with 15 % less CPU
+    lines = [preamble(setup, "oscillator fit"), ".option klu", bias_block(), diode_load("i_cp")]
     lines += param_levels("band", 5, setup.vdd)
     lines.append(".param code=512 i_diff=0 i_cm=0 " + " ".join(f"band{index}=0" for index in range(5)))
     lines.append("vcode code 0 {code}")

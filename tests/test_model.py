@@ -189,3 +189,35 @@ def test_preset_leaves_ki_at_its_reset_value():
     addresses = [address for _, (address, _) in writes]
     assert model.registers.KI not in addresses
     assert model.registers.CONTROL in addresses
+
+
+def test_check_ended_passes_a_whole_or_held_run_and_fails_a_paused_one():
+    model.check_ended("run", 56e-6, 56e-6)
+    model.check_ended("run", 42.6e-6, 56e-6, held=2e-6, held_us=2.000001)
+    for reached, held, held_us in ((40e-6, None, None), (40e-6, 2e-6, 1.5), (40e-6, None, 3.0)):
+        with pytest.raises(model.ngrun.SimulationError):
+            model.check_ended("run", reached, 56e-6, held, held_us)
+
+
+def test_chunked_reference_follows_its_pwl(tmp_path):
+    # a reference of 400 jittered edges through 50 ohm into 5 fF, paused every 300 points; at every
+    # time point the source must hold the value of its PWL, as a cut one segment late or early
+    # would not
+    period = 6.4e-9
+    edges = model.jittered(period / 2 + period * np.arange(400), 2e-12, 3)
+    stop = float(edges[-1] + period)
+    high = 0.5 * period - 50e-12
+    deck = ["chunked reference", f"vref ref_src 0 pwl({model.reference_pwl(edges, 1.2, high)})",
+            "rref ref_src ref_in 50", "cref ref_in 0 5f", ".save v(ref_src) v(ref_in)", ".control",
+            *[f"stop after {300 * count}" for count in range(1, 100)], f"tran 0.5n {stop} 0 0.2n",
+            *model.chunk_loop(stop, chunks=100), "let stop_time = time[length(time) - 1]", "print stop_time",
+            "print chunk", "let remaining = length(@vref[pwl])", "print remaining", "set numdgt=15", "set wr_singlescale", "set wr_vecnames", "wrdata ref.txt v(ref_src)", ".endc", ".end"]
+    text, _ = model.ngrun.run("\n".join(deck) + "\n", tmp_path, "chunked")
+    assert model.ngrun.measures(text, ["stop_time"])["stop_time"] == pytest.approx(stop)
+    assert model.ngrun.measures(text, ["chunk"])["chunk"] >= 5
+    numbers = np.array(model.reference_pwl(edges, 1.2, high).split(), float)
+    # the source was cut to the segments after the last pause
+    assert model.ngrun.measures(text, ["remaining"])["remaining"] < numbers.size / 4
+    table = model.read_table(tmp_path / "ref.txt", ["v(ref_src)"])
+    wanted = np.interp(table["time"], numbers[0::2], numbers[1::2])
+    assert np.max(np.abs(table["v(ref_src)"] - wanted)) < 1e-6
