@@ -150,9 +150,12 @@ def oscillator_deck(setup, runs):
     ]
     control = []
     for index, run in enumerate(runs):
-        control += [f"alterparam band{bit}={(run['band'] >> bit) & 1}" for bit in range(5)]
-        control += [f"alterparam code={run['code']}", f"alterparam i_diff={run.get('i_diff', 0)}",
-                    f"alterparam i_cm={run.get('i_cm', 0)}", "reset"]
+        # the sources are altered in place, as a reset reloads the whole netlist (1.2 s each);
+        # each tran still solves its own operating point, and the figures read the same to seven
+        # digits
+        control += [f"alter @vband{bit}[dc] = {((run['band'] >> bit) & 1) * setup.vdd}" for bit in range(5)]
+        control += [f"alter @vcode[dc] = {run['code']}", f"alter @idiff[dc] = {run.get('i_diff', 0)}",
+                    f"alter @icm[dc] = {run.get('i_cm', 0)}"]
         first, last = OSC_FIRST, OSC_FIRST + OSC_CYCLES
         control += [
             f"tran 2p {OSC_STOP} 0 2p", "let osc = v(osc_p) - v(osc_n)", "let diff = v(vp) - v(vn)",

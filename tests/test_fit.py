@@ -313,3 +313,19 @@ def test_setup_reads_the_reference(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_FREF", "1.5234e9")
     with pytest.raises(fit.ngrun.SimulationError):
         fit.Setup()
+
+
+def test_oscillator_deck_sets_each_run_by_its_sources():
+    from types import SimpleNamespace
+    setup = SimpleNamespace(header="header.spice", netlist="netlist.spice", vdd=1.2)
+    runs = [dict(band=19, code=256), dict(band=6, code=512, i_diff=-5e-6, i_cm=2e-6)]
+    control = fit.oscillator_deck(setup, runs).split(".control")[1].splitlines()
+    assert "reset" not in control and not any(line.startswith("alterparam") for line in control)
+    trans = [index for index, line in enumerate(control) if line.startswith("tran ")]
+    assert len(trans) == 2
+    first, second = control[:trans[0]], control[trans[0]:trans[1]]
+    # band 19 is 10011, band 6 is 00110, bit 0 first
+    assert [line.split("= ")[1] for line in first if line.startswith("alter @vband")] == ["1.2", "1.2", "0.0", "0.0", "1.2"]
+    assert [line.split("= ")[1] for line in second if line.startswith("alter @vband")] == ["0.0", "1.2", "1.2", "0.0", "0.0"]
+    assert "alter @vcode[dc] = 256" in first and "alter @idiff[dc] = 0" in first
+    assert "alter @idiff[dc] = -5e-06" in second and "alter @icm[dc] = 2e-06" in second
