@@ -52,9 +52,11 @@ FINE_STEP = 0.5e-12
 # ngspice finds a PWL source's segment by a scan from its first point at every load, so a run
 # pauses every CHUNK_POINTS accepted points and the reference source is cut to start at its
 # segment there; CHUNKS pauses cover 5 million points, and a run that uses them all goes on
-# to its end uncut
+# to its end uncut. A pause moves the time points after it, so runs shorter than CHUNKED_FROM,
+# such as the loop bench's steps, where the scan costs little, run without pauses.
 CHUNK_POINTS = 50000
 CHUNKS = 100
+CHUNKED_FROM = 10e-6
 
 # relock: the reference is lost for LOSS, returns at 16 phases over a period, and each return is
 # watched for RELOCK_WINDOW before the next loss
@@ -325,11 +327,16 @@ def model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=STEP_
         save = [*save, "v(locked_for)"]
         control.append(f"stop when v(locked_for) > {held * 1e6:.6g}")
     lines.append(".save " + " ".join(save))
-    control += [f"stop after {CHUNK_POINTS * count}" for count in range(1, CHUNKS + 1)]
-    control += [f"tran {COARSE_STEP} {stop} {start} {COARSE_STEP / 10}"]
-    control += chunk_loop(stop, held)
-    control += commands
+    control += tran_lines(stop, start, held) + commands
     return "\n".join(lines + [".control", *control, ".endc", ".end"]) + "\n"
+
+
+def tran_lines(stop, start=0.0, held=None):
+    """The transient, paused and resumed by chunk_loop when it runs to CHUNKED_FROM or beyond."""
+    tran = f"tran {COARSE_STEP} {stop} {start} {COARSE_STEP / 10}"
+    if stop < CHUNKED_FROM:
+        return [tran]
+    return [*(f"stop after {CHUNK_POINTS * count}" for count in range(1, CHUNKS + 1)), tran, *chunk_loop(stop, held)]
 
 
 def chunk_loop(stop, held=None, chunks=CHUNKS):

@@ -887,3 +887,78 @@ loop
        with the settled fit the model bench at tt gave Kvp 219.7 against 88.2 MHz/V, a bandwidth of
        7.08 MHz against at most 4 and 26 CPU minutes a run against 8.3 (signoff sim at tt, model)
      - not merged; the loop's proportional gain must be set again from the settled Kvp (fit-loading)
+
+
+model bench cost
+----------------
+
+The runs below are `signoff sim` of the model bench at tt with the nominal reference
+(`--at fref=156.25e6`, schematic) unless a row names hand runs. Hand runs are single ngspice decks
+taken from those runs' folders, two at a time, and their CPU times are compared only between runs
+made side by side, because other work on the machine moved the CPU time of a deck by up to 30 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the model bench's CPU figures (oscillator fit 5.3 to 5.7, block fit 2.6 to 3.0 and model
+       runs 3.8 to 5.1 minutes in CI run a2a40ba) counted the CPU of other runs
+     - each run's CPU was a difference of getrusage(RUSAGE_CHILDREN) taken while other ngspice runs
+       of the same process ran beside it
+     - each run's CPU comes from wait4 on its own child, and every run's CPU and wall seconds go to
+       ngspice_times.txt in the run folder; on commit 4a79739, with its lock, relock and bandwidth
+       runs two at a time (a local change, committed in 6029f5c), the bench took 369 CPU seconds
+       and 238 s of wall time: oscillator fit 141 s (band 16 20.5 s, probe at band 18 20.5 s, five
+       runs at band 19 99.7 s), block fit 53 s (centre 3.4 s, blocks 49.5 s, filter 0.3 s), lock
+       run 70.2 s, relock run 78.6 s, bandwidth run 26.1 s
+   * - the model runs' CPU for each Newton iteration grew with simulated time, 13.5 us at 7 us and
+       26.6 us at 42.6 us (hand runs of the lock deck)
+     - ngspice finds a PWL source's segment by a scan from its first point at every load, and the
+       reference PWL holds six points an edge; a second copy of it raised a 15 us cut of the lock
+       deck from 16.3 to 20.6 CPU seconds with the same time points
+     - each run pauses every 50,000 accepted points (stop after, which unlike stop when time adds
+       no time point) and the
+       reference source is cut with alter to begin at the segment that holds the present time, then
+       resumes; a run left paused fails the bench; on commit 6029f5c the lock run took 39.5 s, the
+       relock run 39.2 s and the bandwidth run 17.9 s. Runs shorter than 10 us, the loop bench's
+       model steps among them, run without pauses and so with their former time points
+   * - the paused runs' figures differ from the unpaused ones: lock 40.52 against 40.59 us, relock
+       1.418 against 1.398 us, bandwidth 2.910 against 2.903 MHz and peaking 0 against 0.60 dB
+       (the first tone's gain -0.17 against +0.60 dB)
+     - a resume changes the time points from one step on: a 15 us cut of the lock deck paused
+       without any alter agreed with the unpaused run to 7.955 us and then took another step, and
+       pauses every 40,000 or 60,000 points gave the same bandwidth figures as 50,000; so the
+       figures come from another numerical solution with the same tolerances, and the peaking row reads
+       within about 0.8 dB of such differences
+     - none; both solutions are kept here, and the peaking figure is known to move by that much
+       with the model's time points
+   * - the oscillator fit took 141 of the bench's 369 CPU seconds
+     - seven transients of the loaded transistor oscillator at a 2 ps step, about 1,130 time points
+       each, on Sparse 1.3, ngspice's default solver
+     - the oscillator deck uses KLU: its five runs at band 19 took 87.4 s against 102.2 s (hand
+       runs side by side), with all 25 measures the same to seven digits; taken. The block deck
+       with KLU took 47.7 s against 53.8 s, but moved the pfd's delays by 0.25 ps, its reset by
+       0.45 ps, the sampler's delay by 2.4 ps (0.8 %) and the pump's gain at 10 ps by 0.57 %;
+       not taken
+   * - each run of the oscillator fit reloaded the netlist
+     - alterparam needs a reset, and a reset expands and parses the whole netlist again, 1.2 s
+       each (hand run of five resets alone)
+     - the band bits, code and test currents are sources altered in place and each tran solves its
+       own operating point; the five runs took 82.2 s against 86.7 s side by side, all figures the
+       same to seven digits; on commit 6107b2f the bench took 266 CPU seconds and 170 s of wall
+       time (fit 108 s, model runs 61 s): oscillator fit 108.1 s (17.0, 15.2 and 76.0 s), block fit
+       54.2 s (3.9, 50.1 and 0.25 s), lock 41.3 s, relock 43.5 s, bandwidth 19.1 s; every fit
+       figure printed the same as on 4a79739, and the model figures the same as on 6029f5c
+   * - further cuts tried in hand runs, none taken
+     - pauses every 10,000 points: 37.9 against 36.8 s for the lock run side by side. KLU in the
+       model deck of about 100 equations: 42.5 against 39.7 s. noopiter in the oscillator deck:
+       15 fewer iterations of 21,688. Saving only the five vectors the oscillator's measures read:
+       no change. The oscillator runs stopped at 2.0 instead of 2.2 ns read the same, but the
+       first band's runs may be far below the target, where the tenth rise comes later
+     - open: the bench stays at about 4.4 CPU minutes a run at tt against the aim of 4. The
+       oscillator deck's operating points take about 800 iterations of dynamic gmin stepping each
+       (about 3 of every 15 s), and the model runs spend about 12 % in system time, mostly futex
+       calls from OpenMP parallel regions inside ngspice (1.6 million in a 6 us cut under strace)

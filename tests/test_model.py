@@ -221,3 +221,14 @@ def test_chunked_reference_follows_its_pwl(tmp_path):
     table = model.read_table(tmp_path / "ref.txt", ["v(ref_src)"])
     wanted = np.interp(table["time"], numbers[0::2], numbers[1::2])
     assert np.max(np.abs(table["v(ref_src)"] - wanted)) < 1e-6
+
+
+def test_only_long_runs_pause():
+    short = model.tran_lines(3.4e-6, 2.9e-6)
+    assert short == [f"tran {model.COARSE_STEP} 3.4e-06 2.9e-06 {model.COARSE_STEP / 10}"]
+    long = model.tran_lines(47.6e-6, held=2e-6)
+    stops = [line for line in long if line.startswith("stop after")]
+    assert len(stops) == model.CHUNKS and stops[0] == f"stop after {model.CHUNK_POINTS}"
+    assert long.index(stops[-1]) < [line.startswith("tran ") for line in long].index(True)
+    assert "  alter @vref[pwl] = rest" in long and any("locked_for" in line for line in long)
+    assert not any("locked_for" in line for line in model.tran_lines(47.6e-6))
