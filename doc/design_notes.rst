@@ -931,10 +931,23 @@ made side by side, because other work on the machine moved the CPU time of a dec
      - a resume changes the time points from one step on: a 15 us cut of the lock deck paused
        without any alter agreed with the unpaused run to 7.955 us and then took another step, and
        pauses every 40,000 or 60,000 points gave the same bandwidth figures as 50,000; so the
-       figures come from another numerical solution with the same tolerances, and the peaking row reads
-       within about 0.8 dB of such differences
+       figures come from another numerical solution with the same tolerances, and the peaking row
+       reads within about 0.8 dB of such differences
      - none; both solutions are kept here, and the peaking figure is known to move by that much
        with the model's time points
+   * - at slow the paused runs read a bandwidth of 1.50 MHz, below the specification's 2 MHz,
+       where the unpaused ones read 3.40 MHz (`signoff sim` at slow on commit 6107b2f against
+       4a79739 with its model runs two at a time; every fit figure the same in both)
+     - the bandwidth is the first crossing of -3 dB over the eight tones, and the response is not
+       monotonic: the third tone (1.5 MHz) read -2.72 dB unpaused and -3.02 dB paused, while the
+       fourth (2.1 MHz) read -0.50 and -0.75 dB and the first 0.09 and -0.99 dB; a tone's gain
+       moves by up to about 1 dB with the model's time points, more than the row's margin at slow
+     - open (bandwidth-scatter): the reading needs a bound on its own scatter, such as more
+       modulation periods or a fit of the response to the loop's form, before either figure can
+       judge the row; lock 41.01 against 40.37 us, relock 1.373 against 1.338 us and peaking
+       0.21 against 0.09 dB in the same two runs. The bench took 307 CPU seconds at slow against
+       415 s (fit 123 against 153 s, blocks 63 against 72 s, model runs 121 against 190 s) with
+       the machine loaded more than at tt
    * - the oscillator fit took 141 of the bench's 369 CPU seconds
      - seven transients of the loaded transistor oscillator at a 2 ps step, about 1,130 time points
        each, on Sparse 1.3, ngspice's default solver
@@ -951,14 +964,15 @@ made side by side, because other work on the machine moved the CPU time of a dec
        same to seven digits; on commit 6107b2f the bench took 266 CPU seconds and 170 s of wall
        time (fit 108 s, model runs 61 s): oscillator fit 108.1 s (17.0, 15.2 and 76.0 s), block fit
        54.2 s (3.9, 50.1 and 0.25 s), lock 41.3 s, relock 43.5 s, bandwidth 19.1 s; every fit
-       figure printed the same as on 4a79739, and the model figures the same as on 6029f5c
+       figure printed the same as on 4a79739, and the model figures the same as on 6029f5c; on
+       commit 676a488 the same figures again in 274 CPU seconds and 179 s of wall time
    * - further cuts tried in hand runs, none taken
      - pauses every 10,000 points: 37.9 against 36.8 s for the lock run side by side. KLU in the
        model deck of about 100 equations: 42.5 against 39.7 s. noopiter in the oscillator deck:
        15 fewer iterations of 21,688. Saving only the five vectors the oscillator's measures read:
        no change. The oscillator runs stopped at 2.0 instead of 2.2 ns read the same, but the
        first band's runs may be far below the target, where the tenth rise comes later
-     - open: the bench stays at about 4.4 CPU minutes a run at tt against the aim of 4. The
+     - open: the bench stays at 4.4 to 4.6 CPU minutes a run at tt against the aim of 4. The
        oscillator deck's operating points take about 800 iterations of dynamic gmin stepping each
        (about 3 of every 15 s), and the model runs spend about 12 % in system time, mostly futex
        calls from OpenMP parallel regions inside ngspice (1.6 million in a 6 us cut under strace)
