@@ -49,15 +49,6 @@ COARSE_STEP = 5e-9
 STEP_EDGE = 5e-12
 FINE_STEP = 0.5e-12
 
-# ngspice finds a PWL source's segment by a scan from its first point at every load, so a run
-# pauses every CHUNK_POINTS accepted points and the reference source is cut to start at its
-# segment there; CHUNKS pauses cover 5 million points, and a run that uses them all goes on
-# to its end uncut. A pause moves the time points after it, so runs shorter than CHUNKED_FROM,
-# such as the loop bench's steps, where the scan costs little, run without pauses.
-CHUNK_POINTS = 50000
-CHUNKS = 100
-CHUNKED_FROM = 10e-6
-
 # relock: the reference is lost for LOSS, returns at 16 phases over a period, and each return is
 # watched for RELOCK_WINDOW before the next loss
 LOSS = 0.2e-6
@@ -327,37 +318,8 @@ def model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=STEP_
         save = [*save, "v(locked_for)"]
         control.append(f"stop when v(locked_for) > {held * 1e6:.6g}")
     lines.append(".save " + " ".join(save))
-    control += tran_lines(stop, start, held) + commands
+    control += [f"tran {COARSE_STEP} {stop} {start} {COARSE_STEP / 10}", *commands]
     return "\n".join(lines + [".control", *control, ".endc", ".end"]) + "\n"
-
-
-def tran_lines(stop, start=0.0, held=None):
-    """The transient, paused and resumed by chunk_loop when it runs to CHUNKED_FROM or beyond."""
-    tran = f"tran {COARSE_STEP} {stop} {start} {COARSE_STEP / 10}"
-    if stop < CHUNKED_FROM:
-        return [tran]
-    return [*(f"stop after {CHUNK_POINTS * count}" for count in range(1, CHUNKS + 1)), tran, *chunk_loop(stop, held)]
-
-
-def chunk_loop(stop, held=None, chunks=CHUNKS):
-    """Control lines that, at each pause of the run, cut the reference source to begin at the
-    segment that holds the present time, and resume until the run reaches stop or, with held,
-    has held lock that long."""
-    running = f"now < {stop * (1 - 1e-9):.12e}"
-    if held is not None:
-        running += f" and v(locked_for)[length(time) - 1] <= {held * 1e6:.6g}"
-    return [
-        "let points = @vref[pwl]", "let last = length(points) - 1", "let first = 0", "let chunk = 0",
-        "let now = time[length(time) - 1]",
-        f"while chunk <= {chunks} and {running}",
-        # the index test sits apart from the bound, so that no point past the last is read
-        *[line for stride in (24, 2) for line in (
-            f"  while first + {stride} < last", f"    if points[first + {stride}] gt now", "      break", "    end",
-            f"    let first = first + {stride}", "  end")],
-        "  let rest = points[first, last]", "  alter @vref[pwl] = rest", "  let chunk = chunk + 1", "  resume",
-        "  let now = time[length(time) - 1]",
-        "end",
-    ]
 
 
 def run_model(setup, fits, name, edges, writes, stop, vectors, edge_step=STEP_EDGE, fine_from=0.0, start=0.0, fine=(),
@@ -366,8 +328,6 @@ def run_model(setup, fits, name, edges, writes, stop, vectors, edge_step=STEP_ED
     time point the run reached) and, when fine lists vectors, their table at every time point from
     start."""
     commands = ["let stop_time = time[length(time) - 1]", "print stop_time", "set wr_singlescale", "set wr_vecnames"]
-    if held is not None:
-        commands[2:2] = ["let held_us = v(locked_for)[length(time) - 1]", "print held_us"]
     if fine:
         commands += [f"wrdata {name}_fine.txt {' '.join(fine)}"]
     commands += [f"linearize {' '.join(vectors)}", f"wrdata {name}.txt {' '.join(vectors)}"]
@@ -376,22 +336,10 @@ def run_model(setup, fits, name, edges, writes, stop, vectors, edge_step=STEP_ED
                       start=start, held=held)
     text, cpu = ngrun.run(deck, setup.folder, name, minutes=30)
     reached = ngrun.measures(text, ["stop_time"])["stop_time"]
-    held_us = ngrun.measures(text, ["held_us"])["held_us"] if held is not None else None
-    check_ended(name, reached, stop, held, held_us)
     # linearize fills the rest of the requested span when the run stopped early
     coarse = reached_part(read_table(setup.folder / f"{name}.txt", list(vectors)), reached)
     detail = read_table(setup.folder / f"{name}_fine.txt", list(fine)) if fine else None
     return coarse, detail, cpu
-
-
-def check_ended(name, reached, stop, held=None, held_us=None):
-    """A run must reach stop or, with held, have held lock for held (held_us in microseconds);
-    a run left paused raises."""
-    if reached >= stop * (1 - 1e-9):
-        return
-    if held is not None and held_us is not None and held_us > held * 1e6:
-        return
-    raise ngrun.SimulationError(f"{name}: the run paused at {reached * 1e6:.3f} us, before {stop * 1e6:.3f} us")
 
 
 def reached_part(table, reached):

@@ -924,7 +924,8 @@ made side by side, because other work on the machine moved the CPU time of a dec
        reference source is cut with alter to begin at the segment that holds the present time, then
        resumes; a run left paused fails the bench; on commit 6029f5c the lock run took 39.5 s, the
        relock run 39.2 s and the bandwidth run 17.9 s. Runs shorter than 10 us, the loop bench's
-       model steps among them, run without pauses and so with their former time points
+       model steps among them, run without pauses and so with their former time points. Taken back
+       (see the last row)
    * - the paused runs' figures differ from the unpaused ones: lock 40.52 against 40.59 us, relock
        1.418 against 1.398 us, bandwidth 2.910 against 2.903 MHz and peaking 0 against 0.60 dB
        (the first tone's gain -0.17 against +0.60 dB)
@@ -976,3 +977,10 @@ made side by side, because other work on the machine moved the CPU time of a dec
        oscillator deck's operating points take about 800 iterations of dynamic gmin stepping each
        (about 3 of every 15 s), and the model runs spend about 12 % in system time, mostly futex
        calls from OpenMP parallel regions inside ngspice (1.6 million in a 6 us cut under strace)
+   * - the pauses moved the model's time points, and with them the bandwidth reading across its
+       limit at slow (1.50 against 3.40 MHz, above)
+     - a tone's gain moves by up to about 1 dB with the time points, and the bench has no bound on
+       that scatter
+     - the pauses, the cut of the reference PWL and the check of a run left paused are taken back,
+       so every model run goes through without pauses as on 4a79739. The PWL's scan cost stays
+       open. The bandwidth reading's scatter with the time points stays open as bandwidth-scatter
