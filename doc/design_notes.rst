@@ -983,4 +983,13 @@ made side by side, because other work on the machine moved the CPU time of a dec
        that scatter
      - the pauses, the cut of the reference PWL and the check of a run left paused are taken back,
        so every model run goes through without pauses as on 4a79739. The PWL's scan cost stays
-       open. The bandwidth reading's scatter with the time points stays open as bandwidth-scatter
+       open. The bandwidth reading's scatter with the time points stays open as bandwidth-scatter.
+       On commit d865663 `signoff sim` of the model bench at slow, then at tt, both at the nominal
+       reference, read the unpaused figures of 4a79739 again. At slow lock 40.37 us, relock
+       1.338 us, bandwidth 3.403 MHz and peaking 0.09 dB, in 317 CPU seconds and 197 s of wall time
+       (oscillator fit 100.4 s, block fit 46.3 s, lock 71.1 s, relock 73.9 s, bandwidth 24.9 s).
+       At tt lock 40.59 us, relock 1.398 us, bandwidth 2.903 MHz and peaking 0.60 dB, in 360 CPU
+       seconds and 229 s of wall time (oscillator fit 132.8 s, block fit 55.9 s, lock 75.7 s,
+       relock 73.3 s, bandwidth 22.4 s). The fit's five runs at band 19 took 100.2 s there against
+       76.0 s on 6107b2f, with other runs on the machine. The bench stays open at 5.3 to 6.0 CPU
+       minutes a run against the aim of 4
