@@ -120,7 +120,9 @@ def oscillator_deck(setup, runs):
     tank, the transistor DAC with the bias block's references into varactor B, and vp and vn held by
     the filter at the bias block's vcm. A test current into the filter sets vp - vn and one into vcm
     moves the common mode. One transient per run."""
-    lines = [preamble(setup, "oscillator fit"), bias_block(), diode_load("i_cp")]
+    # KLU read every figure of a five-run set at band 19 (tt) the same to seven digits as the
+    # default solver, with 15 % less CPU
+    lines = [preamble(setup, "oscillator fit"), ".option klu", bias_block(), diode_load("i_cp")]
     lines += param_levels("band", 5, setup.vdd)
     lines.append(".param code=512 i_diff=0 i_cm=0 " + " ".join(f"band{index}=0" for index in range(5)))
     lines.append("vcode code 0 {code}")
@@ -148,9 +150,12 @@ def oscillator_deck(setup, runs):
     ]
     control = []
     for index, run in enumerate(runs):
-        control += [f"alterparam band{bit}={(run['band'] >> bit) & 1}" for bit in range(5)]
-        control += [f"alterparam code={run['code']}", f"alterparam i_diff={run.get('i_diff', 0)}",
-                    f"alterparam i_cm={run.get('i_cm', 0)}", "reset"]
+        # the sources are altered in place, as a reset reloads the whole netlist (1.2 s each);
+        # each tran still solves its own operating point, and the figures read the same to seven
+        # digits
+        control += [f"alter @vband{bit}[dc] = {((run['band'] >> bit) & 1) * setup.vdd}" for bit in range(5)]
+        control += [f"alter @vcode[dc] = {run['code']}", f"alter @idiff[dc] = {run.get('i_diff', 0)}",
+                    f"alter @icm[dc] = {run.get('i_cm', 0)}"]
         first, last = OSC_FIRST, OSC_FIRST + OSC_CYCLES
         control += [
             f"tran 2p {OSC_STOP} 0 2p", "let osc = v(osc_p) - v(osc_n)", "let diff = v(vp) - v(vn)",
