@@ -27,10 +27,13 @@ F_OUT = 32 * F_REF
 PRESET_PPM = 150.0
 START_ERROR = 200e-12
 START_LEAD = 300e-12
-# 2.6 us until the presets took two fewer logic cycles a register write, which brought the
-# release 51 ns earlier
-SETTLE_END = 2.55e-6
-SETTLE_STOP = SETTLE_END + T_REF
+# the run stops SETTLE_MARGIN reference cycles and both verdict windows after the logic first
+# tracks, and its verdict is read one period before that; a loop that tracks late or never runs
+# on to SETTLE_LONGEST, where the windows then hold cycles without tracking
+SETTLE_MARGIN = 16
+SETTLE_LONGEST = 3.0e-6
+SETTLE_STOP = SETTLE_LONGEST + T_REF
+SETTLE_AFTER_TRACK = (2 * lm.LOCK_WINDOW + SETTLE_MARGIN + 1) * T_REF
 
 # steps run: the phase and frequency steps that the agreement rows compare, and the full-period
 # step of the make target
@@ -243,14 +246,37 @@ def preset_writes(code, control):
     return writes + [(0.0, (registers.CONTROL, control))]
 
 
-def hybrid_deck(setup, fit, title, edges, writes, stop, table, trtol, t_step=20e-12, max_step=400e-12):
+def hybrid_deck(setup, fit, title, edges, writes, stop, table, trtol, t_step=20e-12, max_step=400e-12, until=()):
     lines = [preamble(setup, title)]
     lines += hybrid_lines(setup, fit, edges, writes, t_step)
     watched = " ".join(f"v(w_{name})" for name in WATCHED)
     vectors = f"v(xpfd.ref_clk) v(div) v(vp) v(vn) v(vdac) v(hold) {watched} " + " ".join(f"v(dac{i})" for i in range(10))
     lines.append(f".save {vectors}")
     lines.append(f".tran {max_step} {stop} 0 {max_step}")
-    return finish(lines, table_control([f"set xtrtol={trtol}"], table, vectors))
+    control = table_control([f"set xtrtol={trtol}"], table, vectors)
+    if until:
+        at = control.index("run") + 1
+        control = control[:control.index("run")] + list(until) + control[at:]
+    return finish(lines, control)
+
+
+def tracking_stop(vdd, stop, after):
+    """Control lines that run the transient until the logic first tracks (TRACK 011 or LOCKED 100)
+    and then for `after` more, or to stop. The levels keep clear of the bridges' undefined vdd/2."""
+    high, low = 0.75 * vdd, 0.25 * vdd
+    return [
+        f"stop when v(w_state1) > {high:g} when v(w_state0) > {high:g}",
+        f"stop when v(w_state2) > {high:g} when v(w_state1) < {low:g} when v(w_state0) < {low:g}",
+        "run",
+        "let last = length(time) - 1",
+        # a resume after the whole span would start the run again
+        f"if time[last] < {stop - T_REF / 2:.6e}",
+        f"let settle_end = time[last] + {after:.6e}",
+        "delete all",
+        "stop when time > $&settle_end",
+        "resume",
+        "end",
+    ]
 
 
 def settling_writes(fit, preset):
@@ -260,7 +286,8 @@ def settling_writes(fit, preset):
 def settling_deck(setup, fit, writes, delay):
     edges = stimulus.edge_times(T_REF, SETTLE_STOP, start=delay)
     return hybrid_deck(setup, fit, "settling run: behavioural oscillator and dividers, other blocks transistors",
-                       edges, writes, SETTLE_STOP, "settle.txt", SETTLE_TRTOL)
+                       edges, writes, SETTLE_STOP, "settle.txt", SETTLE_TRTOL,
+                       until=tracking_stop(setup.vdd, SETTLE_STOP, SETTLE_AFTER_TRACK))
 
 
 def hybrid_table(setup, name):
@@ -304,24 +331,34 @@ def settling_run(setup, fit, minutes):
     text, cpu, wall = run_deck(settling_deck(setup, fit, writes, delay), setup.folder, "settle", minutes)
     check_trtol(text, "settle", SETTLE_TRTOL)
     out = settling_figures(setup, fit)
-    return out | dict(preset=preset, cpu_s=cpu, wall_s=wall, stop=SETTLE_STOP, points=timepoints(text))
+    return out | dict(preset=preset, cpu_s=cpu, wall_s=wall, points=timepoints(text))
+
+
+def settling_end(time_axis):
+    """End of the verdict windows: one period before the run's last time point, which is the
+    tracking stop or SETTLE_STOP."""
+    stop = float(time_axis[-1])
+    if stop > SETTLE_STOP + T_REF or stop < SETTLE_AFTER_TRACK:
+        raise lm.MeasureError(f"the settling run ended at {stop * 1e6:.3f} us")
+    return stop - T_REF
 
 
 def settling_figures(setup, fit):
     run = hybrid_table(setup, "settle.txt")
     time_axis = run["time"]
+    end = settling_end(time_axis)
     start_error = lm.start_error(run["ref_edges"], run["div_edges"], run["release"])
     if abs(start_error) < START_ERROR:
         raise lm.MeasureError(f"the settling run started with {start_error * 1e12:.0f} ps of phase error, "
                               f"under {START_ERROR * 1e12:.0f} ps")
     at_edges = np.minimum(np.searchsorted(time_axis, run["ref_edges"]), time_axis.size - 1)
     verdict = lm.lock_verdict(run["ref_edges"], run["div_edges"], run["state"][at_edges], time_axis, run["control"],
-                              fit["kvp"] / F_OUT * 1e6, SETTLE_END)
-    check_band(run, fit, SETTLE_END)
-    judged = time_axis <= SETTLE_END
+                              fit["kvp"] / F_OUT * 1e6, end)
+    check_band(run, fit, end)
+    judged = time_axis <= end
     return dict(verdict=verdict, start_error=start_error, release=run["release"],
                 track=lm.first_tracking(time_axis, run["state"], run["release"]),
-                lock_code=int(run["code"][judged][-1]))
+                lock_code=int(run["code"][judged][-1]), end=end, stop=float(time_axis[-1]))
 
 
 # steps run
@@ -555,7 +592,11 @@ def loop_main(setup):
     import model
 
     started = time.monotonic()
-    fit = fit_oscillator(setup)
+    # the block fit needs no oscillator fit, so it runs beside it
+    with ThreadPoolExecutor(1) as pool:
+        blocks_job = pool.submit(fit_blocks, setup)
+        fit = fit_oscillator(setup)
+        blocks = blocks_job.result()
     print_figures({
         "preset_band": fit["band"],
         "fitted_code": fit["code"],
@@ -570,14 +611,13 @@ def loop_main(setup):
         timing = transistor_timing(setup, fit, minutes=TRANSISTOR_MINUTES)
         transistor = transistor_run(setup, fit, timing, minutes=TRANSISTOR_MINUTES)
         transistor["timing"] = timing
-        blocks = fit_blocks(setup)
         fits = dict(oscillator=fit, blocks=blocks, model=model.derive(setup, fit, blocks))
         begun = time.monotonic()
         steps = model.step_responses(setup, fits)
         return transistor, blocks, steps, time.monotonic() - begun
 
     # three ngspice processes at most: the settling run and the steps run beside the transistor
-    # runs, the block fit and the model's steps, one after another
+    # runs and the model's steps, one after another
     # both hybrid runs load the same library, so it is linked once before they start
     link_library(setup, setup.logic_short)
     with ThreadPoolExecutor(3) as pool:
@@ -624,6 +664,7 @@ def loop_main(setup):
         "preset_code": settle["preset"],
         "lock_code": settle["lock_code"],
         "release_us": settle["release"] * 1e6,
+        "settle_end_us": settle["end"] * 1e6,
     }
     if settle["track"] is None:
         print("the logic never entered track in the settling run", file=sys.stderr)

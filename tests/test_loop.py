@@ -143,3 +143,25 @@ def test_step_comparison_needs_settled_runs_in_both_orders():
     with pytest.raises(lm.MeasureError):
         loop.step_comparison(drifting, settled)
     assert loop.step_comparison(settled, steps(wander=0.5 * loop.STEP_SETTLED))["phase"] < 1
+
+
+def test_settling_run_stops_after_tracking_and_the_verdict_windows():
+    lines = control(loop.settling_deck(SETUP, FIT, loop.settling_writes(FIT, 300), 1e-9))
+    run = lines.index("run")
+    stops = [line for line in lines[:run] if line.startswith("stop when")]
+    assert stops == ["stop when v(w_state1) > 0.9 when v(w_state0) > 0.9",
+                     "stop when v(w_state2) > 0.9 when v(w_state1) < 0.3 when v(w_state0) < 0.3"]
+    guard = lines.index(next(line for line in lines if line.startswith("if time[last] <")))
+    assert run < guard < lines.index("resume") < lines.index("end") < lines.index("rusage all")
+    assert float(lines[guard].split("<")[1]) == pytest.approx(loop.SETTLE_STOP - loop.T_REF / 2)
+    after = float(lines[guard + 1].split("+")[1])
+    assert after == pytest.approx((2 * lm.LOCK_WINDOW + loop.SETTLE_MARGIN + 1) * loop.T_REF)
+
+
+def test_settling_end_is_one_period_before_the_stop():
+    stop = 2.3e-6
+    assert loop.settling_end(np.linspace(0, stop, 50)) == pytest.approx(stop - loop.T_REF)
+    assert loop.settling_end(np.linspace(0, loop.SETTLE_STOP, 50)) == pytest.approx(loop.SETTLE_LONGEST)
+    for stop in (0.5e-6, loop.SETTLE_STOP + 2 * loop.T_REF):
+        with pytest.raises(lm.MeasureError):
+            loop.settling_end(np.linspace(0, stop, 50))
