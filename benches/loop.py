@@ -4,7 +4,7 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,7 +30,7 @@ START_LEAD = 300e-12
 # the run stops SETTLE_MARGIN reference cycles and both verdict windows after the logic first
 # tracks, and its verdict is read one period before that; a loop that tracks late or never runs
 # on to SETTLE_LONGEST, where the windows then hold cycles without tracking
-SETTLE_MARGIN = 16
+SETTLE_MARGIN = 4
 SETTLE_LONGEST = 3.0e-6
 SETTLE_STOP = SETTLE_LONGEST + T_REF
 SETTLE_AFTER_TRACK = (2 * lm.LOCK_WINDOW + SETTLE_MARGIN + 1) * T_REF
@@ -108,10 +108,12 @@ def timepoints(text):
 
 
 def preamble(setup, title, solver="klu"):
+    # both gmin steppings failed on every loop deck at tt before source stepping found the operating
+    # point, which it then finds alone within 1.2 uV, in a quarter to a third of the time
     return f"""{title}
 .include {setup.header}
 .include {setup.netlist}
-.option method=trap {solver}
+.option method=trap {solver} gminsteps=0
 vdd vdd 0 {setup.vdd}
 * the ten-cycle run at slow stopped with a time step too small in this supply's branch while it was
 * a bare source, so it has wiring and decoupling
@@ -592,8 +594,9 @@ def loop_main(setup):
     import model
 
     started = time.monotonic()
-    # the block fit needs no oscillator fit, so it runs beside it
-    with ThreadPoolExecutor(1) as pool:
+    # the block fit needs no oscillator fit, so it runs beside it, in a process of its own because
+    # both fits take their CPU time from the children their process has reaped
+    with ProcessPoolExecutor(1) as pool:
         blocks_job = pool.submit(fit_blocks, setup)
         fit = fit_oscillator(setup)
         blocks = blocks_job.result()
