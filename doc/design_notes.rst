@@ -887,3 +887,78 @@ loop
        with the settled fit the model bench at tt gave Kvp 219.7 against 88.2 MHz/V, a bandwidth of
        7.08 MHz against at most 4 and 26 CPU minutes a run against 8.3 (signoff sim at tt, model)
      - not merged; the loop's proportional gain must be set again from the settled Kvp (fit-loading)
+
+
+loop bench cost
+---------------
+
+The figures below come from the schematic. Runs named by commit are `signoff sim` of the loop bench
+at tt on a machine that other sessions shared (load of 4 to 7 on 8 cores), and dev runs were made by
+hand from the decks of those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the loop bench cost 62 CPU minutes and 29 minutes of wall time at tt (abfd21d) against 40
+       and 20
+     - the settling run ran to 2.55 us whenever the logic began to track, and the fit (about
+       150 s) and the settling run follow each other, so they set the wall time
+     - first recorded attempt, taken: the settling run stops when the logic first tracks plus 16
+       cycles and both 64-cycle verdict windows, and the verdict ends one period before the stop;
+       a loop that tracks late runs on to 3.0 us, where the windows then hold cycles that are not
+       tracking and fail the verdict. The block fit runs beside the oscillator fit. On 4d25b64 the
+       bench took 51.8 CPU minutes and 22.0 minutes of wall time: fit 145 s of wall time, tracking
+       from 1.139 us, the settling run stopped at 2.067 us after 1,173 CPU seconds (38,056
+       accepted time points, 200,996 iterations), the steps run 985 s, the ten-cycle run 595 s and
+       its timing run 144 s. It locked with a mean phase error of -0.203 ps, -0.003 ppm, a wander
+       of 0.024 ps and a static correction of -44.8 ppm; the phase and frequency step agreements
+       read 15.74 and 56.26 %, count and sign errors 0 and the power 15.87 mW
+   * - the settling run still spends 0.4 us between the code's arrival and the start of tracking
+     - in the same run the code reached 268 at 0.74 us and kept it, and the phase error over 16
+       cycles wandered by less than 0.03 ps from 0.89 us on, but the last Ki stage (1/64 code a
+       decision) ends only on its reversals or on eight split decision pairs in a row
+     - none in the bench; the verdict windows still follow tracking, and the logic's stage rule is
+       unchanged
+   * - the steps run at trtol 1 costs 985 CPU seconds, against 717 at trtol 3
+     - second recorded attempt, not taken: the steps deck of 4d25b64 run alone with xtrtol 3 (dev
+       run) had 24,544 accepted time points and 122,261 iterations against 33,813 and 167,169; the
+       agreements read 15.38 % (phase) and 59.97 % (frequency) against 15.74 and 56.26 % at
+       trtol 1 with the same model steps; the phase response lay within 0.86 ps of the trtol-1 run
+       and the settled phase error before the step within 0.2 ps, but the frequency after its step
+       alternated by about 20 ppm between even and odd cycles where the trtol-1 run rose smoothly,
+       lay up to 67 ppm (34 % of the step) and 20 ppm rms from it over the 61 compared cycles, and
+       spread 3.9 ppm over the last 21 cycles against 1.1
+     - the steps run keeps trtol 1, because the frequency step's cycle-by-cycle comparison reads
+       the tolerance's own scatter at trtol 3
+   * - every loop deck at tt spent 15 to 40 s in its operating point
+     - ngspice tried dynamic and then true gmin stepping, both failed, and source stepping found the
+       point
+     - the loop decks set gminsteps=0, so source stepping runs first. For the timing run's deck the
+       operating point alone took 9.3 against 32.1 CPU seconds and agreed within 1.2 uV over 1,149
+       nodes; for the settling run's deck 4.5 against 19.2 s, with every node the same; the tt
+       decks with the slow and fast model sections, temperature and supply converged the same way
+       in 5 to 10 s (dev runs)
+   * - with the block fit beside the oscillator fit in one process, the fit printed 200 CPU seconds
+       and the block fit 98 (4d25b64)
+     - ngrun takes a run's CPU time from the children its process has reaped, so each fit counted
+       the runs of the other that ended meanwhile
+     - the block fit runs in a process of its own: 147 and 57 s on 406c4aa
+   * - the bench missed 40 CPU minutes and 20 minutes of wall time after three recorded attempts
+     - third recorded attempt, taken (406c4aa): the verdict follows tracking by 4 cycles instead of
+       16, gminsteps=0, and the block fit in its own process. The bench took 56.2 CPU minutes and
+       23.5 minutes of wall time, on a machine about 14 % slower than for 4d25b64 (the same steps
+       run, with the same 167,169 iterations, took 1,127 against 985 CPU seconds); the settling run
+       stopped at 1.990 us with 36,634 accepted points and 193,302 iterations in 1,258 s, the timing
+       and ten-cycle runs took 109 and 658 s with 31 and 25 s less in their operating points, and
+       every judged figure was that of 4d25b64 within 0.05 ppm and 0.001 ps. What remains is the
+       fit (about 145 s of wall time), the settling run of about 2 us (0.17 us of register writes,
+       about 1 us of acquisition, 0.85 us from tracking to the stop) at about 10 CPU minutes a
+       simulated microsecond, the steps run of 1.37 us at trtol 1, and the ten transistor cycles at
+       the 4 ps step that frequency needs, about 50 CPU minutes and 21 minutes of wall time at the
+       machine's speed during 4d25b64 (estimate from the iterations of 406c4aa)
+     - open (loop-cpu); the model's step runs in this bench also run the full-period step, which
+       the bench does not compare
