@@ -961,4 +961,8 @@ hand from the decks of those runs.
        the 4 ps step that frequency needs, about 50 CPU minutes and 21 minutes of wall time at the
        machine's speed during 4d25b64 (estimate from the iterations of 406c4aa)
      - open (loop-cpu); the model's step runs in this bench also run the full-period step, which
-       the bench does not compare
+       the bench does not compare. At slow the same commit took 45.8 CPU minutes and 19.2 minutes
+       of wall time (fit 144 s, settling run 1,007 s to 1.991 us with tracking from 1.140 us,
+       steps run 918 s, ten-cycle run 516 s, timing run 95 s); it locked with a mean phase error
+       of 3.06 ps, 0.54 ppm, a wander of 0.33 ps and a static correction of -57.8 ppm, from a
+       start error of 209.8 ps, and the phase and frequency step agreements read 9.87 and 46.07 %
