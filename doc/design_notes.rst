@@ -965,4 +965,7 @@ hand from the decks of those runs.
        of wall time (fit 144 s, settling run 1,007 s to 1.991 us with tracking from 1.140 us,
        steps run 918 s, ten-cycle run 516 s, timing run 95 s); it locked with a mean phase error
        of 3.06 ps, 0.54 ppm, a wander of 0.33 ps and a static correction of -57.8 ppm, from a
-       start error of 209.8 ps, and the phase and frequency step agreements read 9.87 and 46.07 %
+       start error of 209.8 ps, and the phase and frequency step agreements read 9.87 and 46.07 %.
+       At tt again on 305182d, whose bench is that of 406c4aa, it took 49.7 CPU minutes and
+       20.9 minutes of wall time (fit 144 s, settling run 1,106 s, steps run 959 s, ten-cycle run
+       594 s, timing run 115 s, block fit 51 s), with every figure as on 406c4aa
