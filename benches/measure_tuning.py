@@ -195,6 +195,19 @@ def settled_frequency(time, difference, start, width, bound):
     return second, change
 
 
+def tail_reading(time, difference, start, width, gap, tail):
+    """Frequency over start .. start + width, and the share by which it has yet to move, estimated
+    from the window gap earlier as the rest of a first-order tail of time constant tail.
+
+    A tail of that time constant moves by (exp(gap / tail) - 1) times what it has left over gap,
+    so a reading taken early, while the tail still moves, gives a large estimate."""
+    if not (gap > 0 and width > 0 and tail > 0):
+        raise TuningError("a tail check needs a positive gap, width and tail")
+    reading, _ = frequency_between(time, difference, start, start + width)
+    earlier, _ = frequency_between(time, difference, start - gap, start - gap + width)
+    return reading, (reading - earlier) / reading / np.expm1(gap / tail)
+
+
 def frequency_between(time, difference, start, stop):
     """frequency() over the samples from start to stop."""
     time, difference = np.asarray(time, float), np.asarray(difference, float)
@@ -348,13 +361,37 @@ def read_columns(path):
     return {name.lower(): data[:, index] for index, name in enumerate(header)}
 
 
-def read_dac_table(path, codes):
-    """vdac at every code from the dc sweep's table; the sweep must run 0, 1, ... codes - 1."""
+def held_levels(time, vdac, codes, hold, bound):
+    """vdac at the end of each of codes holds of length hold, after checking that each has settled:
+    its end may differ from its value halfway through the hold by at most bound LSB of the span.
+
+    For a first-order settling whose time constant is under 0.7 of half the hold, the change over
+    the second half is at least the error left at the end, so an early reading fails."""
+    time, vdac = np.asarray(time, float), np.asarray(vdac, float)
+    if time.size < 2 or time[0] > 0 or time[-1] < codes * hold * (1 - 1e-9):
+        raise TuningError(f"the dac run does not hold {codes} codes of {hold:.3g} s")
+    if np.any(np.diff(time) < 0):
+        raise TuningError("the dac run's time does not rise")
+    ends = (np.arange(codes) + 1) * hold
+    for count, end in enumerate(ends):
+        inside = np.count_nonzero((time > end - hold) & (time <= end * (1 + 1e-9)))
+        if inside < 3:
+            raise TuningError(f"the dac run holds {inside} points at code {count}, fewer than three")
+    levels = np.interp(ends, time, vdac)
+    middles = np.interp(ends - hold / 2, time, vdac)
+    lsb = (levels[-1] - levels[0]) / (codes - 1)
+    if not lsb > 0:
+        raise TuningError("vdac does not rise from the first code to the last")
+    moving = np.nonzero(np.abs(levels - middles) > bound * lsb)[0]
+    if moving.size:
+        raise TuningError(f"vdac moves by more than {bound} LSB over the second half of the hold at "
+                          f"{moving.size} codes, the first {moving[0]} by {abs(levels - middles)[moving[0]] / lsb:.3f} LSB")
+    return levels
+
+
+def read_dac_table(path, codes, hold, bound):
+    """vdac at every code from the held transient's table, codes 0 to codes - 1 in order."""
     data = read_columns(path)
-    names = list(data)
-    if len(names) < 2 or "v(vdac)" not in data:
-        raise TuningError(f"{path} lacks v(vdac)")
-    sweep = data[names[0]]
-    if sweep.size != codes or np.any(np.abs(sweep - np.arange(codes)) > 1e-6):
-        raise TuningError(f"{path} does not hold codes 0 to {codes - 1} in order")
-    return data["v(vdac)"]
+    if "time" not in data or "v(vdac)" not in data:
+        raise TuningError(f"{path} lacks time or v(vdac)")
+    return held_levels(data["time"], data["v(vdac)"], codes, hold, bound)

@@ -31,11 +31,18 @@ SETTLE = (4e-9, 7e-9, 10e-9)
 GROUP = 8
 WIDTH = 1.2e-9
 SETTLED = 5e-5
+# the reading's window is compared with one TAIL_GAP earlier, as the rest of a tail of time constant TAIL
+TAIL_GAP = 3e-9
+TAIL = 10e-9
 LEVELS = 32
 LEVEL = 1e-9
 HOLD = 8e-9
 SHAPE_BOUND = 0.1
-UNREAD = {"startup_gain_min", "device_voltage_max_v", "settle_change_max_ppm",
+DAC_HOLD = 1e-6
+DAC_EDGE = 0.2e-9
+DAC_STEP = 100e-9
+DAC_SETTLED_LSB = 0.02
+UNREAD = {"startup_gain_min", "device_voltage_max_v", "settle_change_max_ppm", "settle_remaining_max_ppm",
           "vdac_low_v", "vdac_high_v", "start_current_ma", "cpu_s", "wall_s"}
 # the staircases run in the covering bands whose centres lie nearest 30 MHz inside the span's ends;
 # the settled swing's frequency lies about 1 % above the small-signal resonance at rest
@@ -70,12 +77,12 @@ def ports(cell):
     return match.group(1).split()
 
 
-def level_pwl(values, times, vdd):
+def level_pwl(values, times, vdd, edge=EDGE):
     """PWL text of a logic level that takes values[k] (0 or 1) from times[k]."""
     points = [f"0 {vdd * values[0]:g}"]
     for value, before, at in zip(values[1:], values, times[1:]):
         if value != before:
-            points += [f"{at:.6e} {vdd * before:g}", f"{at + EDGE:.6e} {vdd * value:g}"]
+            points += [f"{at:.9e} {vdd * before:g}", f"{at + edge:.9e} {vdd * value:g}"]
     return " ".join(points)
 
 
@@ -165,17 +172,21 @@ def finish(lines, control):
 
 
 def dac_deck(setup):
-    """The dac at every code with varactor b's network as its load, as in the dac bench, as one dc
-    sweep of the code so that each point starts from the last; the bits are static levels behind
-    kit buffers."""
+    """The dac at every code with varactor b's network as its load, as in the dac bench: one
+    backward-Euler transient that holds each code in turn, rising one code a hold."""
+    # a dc sweep of the code stops with a time step too small at slow and fast after gmin and
+    # source stepping, where the held transient goes through
+    times = [code * DAC_HOLD for code in range(CODES)]
     lines = dac_bench.preamble(setup, "tuning dac transfer")
-    lines.append("vcode code 0 0")
     for index in range(10):
-        lines.append(f"bcode{index} code{index}_src 0 v={setup.vdd}*(floor((v(code)+0.5)/{2 ** index})"
-                     f"-2*floor((v(code)+0.5)/{2 ** (index + 1)}))")
-        lines.append(f"xcode{index}_buf d{index} code{index}_src vdd_levels 0 sg13g2_buf_1")
-    control = ["set wr_singlescale", "set wr_vecnames", f"dc vcode 0 {CODES - 1} 1",
-               "wrdata dac_table.txt v(vdac) v(d0) v(d9)"]
+        bits = [(code >> index) & 1 for code in range(CODES)]
+        lines += [f"vcode{index} code{index}_src 0 pwl({level_pwl(bits, times, setup.vdd, DAC_EDGE)})",
+                  f"rcode{index} code{index}_src code{index} 50",
+                  f"xcode{index}_buf d{index} code{index} vdd_levels 0 sg13g2_buf_1"]
+    lines.append(".option noopiter")
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
+               "option reltol=1e-4 maxord=1 trtol=1e6",
+               f"tran 0.1n {CODES * DAC_HOLD:.6e} 0 {DAC_STEP:.6e}", "wrdata dac_table.txt v(vdac)"]
     return finish(lines, control)
 
 
@@ -320,11 +331,12 @@ def chain_results(folder, plan, devices):
     for reading in plan["readings"]:
         start = reading["window"]
         first, _ = mt.frequency_between(time_axis, difference, start, start + WIDTH)
-        second, _ = mt.frequency_between(time_axis, difference, start + WIDTH, start + 2 * WIDTH)
+        second, remaining = mt.tail_reading(time_axis, difference, start + WIDTH, WIDTH, TAIL_GAP, TAIL)
         keep = (time_axis >= start + WIDTH) & (time_axis <= start + 2 * WIDTH)
         piece = {name: values[keep] for name, values in data.items()}
         readings.append(dict(
             band=reading["band"], code=reading["code"], frequency=second, change=(second - first) / second,
+            remaining=remaining,
             settle=reading["window"] - reading["change"],
             amplitude=mt.amplitude(piece["time"], piece["v(osc_p)"], piece["v(osc_n)"], start + WIDTH),
             stress=mt.stress(piece, devices), vdac=float(np.mean(piece["v(vdac)"])),
@@ -356,10 +368,10 @@ def cpu_since(before, before_self):
 
 def write_table(path, rows):
     with open(path, "w") as handle:
-        handle.write("band,code,frequency_hz,amplitude_v,stress_v,vdac_v,change\n")
+        handle.write("band,code,frequency_hz,amplitude_v,stress_v,vdac_v,change,remaining\n")
         for row in rows:
             handle.write(f"{row['band']},{row['code']},{row['frequency']:.9g},{row['amplitude']:.4g},"
-                         f"{row['stress']:.4g},{row['vdac']:.5g},{row['change']:.3g}\n")
+                         f"{row['stress']:.4g},{row['vdac']:.5g},{row['change']:.3g},{row['remaining']:.3g}\n")
 
 
 def main(argv):
@@ -395,7 +407,7 @@ def main(argv):
         jobs.append(("gain", gain_text))
     run_all(setup, jobs)
 
-    vdac = mt.read_dac_table(setup.folder / "dac_table.txt", CODES)
+    vdac = mt.read_dac_table(setup.folder / "dac_table.txt", CODES, DAC_HOLD, DAC_SETTLED_LSB)
     readings, staircases, whole, rest_current = [], {}, [], None
     for plan in plans:
         rows, pairs, stress, current = chain_results(setup.folder, plan, devices)
@@ -408,9 +420,9 @@ def main(argv):
     write_table(setup.folder / "tuning_table.csv", readings)
     for row in readings:
         print(f"tuning: band {row['band']} code {row['code']} {row['frequency'] / 1e9:.6f} GHz after "
-              f"{row['settle'] * 1e9:.0f} ns, change {row['change']:+.1e}, amplitude {row['amplitude']:.3f} V, "
+              f"{row['settle'] * 1e9:.0f} ns, change {row['change']:+.1e}, to settle {row['remaining']:+.1e}, amplitude {row['amplitude']:.3f} V, "
               f"device {row['stress']:.3f} V")
-    unsettled = [row for row in readings if not abs(row["change"]) <= SETTLED]
+    unsettled = [row for row in readings if not (abs(row["change"]) <= SETTLED and abs(row["remaining"]) <= SETTLED)]
 
     low = {row["band"]: row["frequency"] for row in readings if row["code"] == 0}
     high = {row["band"]: row["frequency"] for row in readings if row["code"] == CODES - 1}
@@ -462,6 +474,7 @@ def main(argv):
         ("varactor_b_spread_pct", 100 * spread, ".2f"),
         ("staircase_shape_pct", 100 * shape, ".2f"),
         ("settle_change_max_ppm", 1e6 * max(abs(row["change"]) for row in readings), ".2f"),
+        ("settle_remaining_max_ppm", 1e6 * max(abs(row["remaining"]) for row in readings), ".2f"),
         ("vdac_low_v", vdac[0], ".4f"),
         ("vdac_high_v", vdac[-1], ".4f"),
         ("start_current_ma", 1e3 * rest_current, ".3f"),
@@ -476,7 +489,7 @@ def main(argv):
     figures += [("cpu_s", cpu_since(before, before_self), ".1f"),
                 ("wall_s", time.time() - started, ".1f")]
     # a figure read from the band readings is withheld, and its row fails, while any reading moves
-    # by more than SETTLED between its two windows
+    # by more than SETTLED between its two windows, or has more than SETTLED left to settle
     for name, value, form in figures:
         if unsettled and name not in UNREAD:
             print(f"tuning: not settled, not judged: {name} {value:{form}}")
@@ -484,8 +497,9 @@ def main(argv):
             print(f"{name} = {value:{form}}")
     if unsettled:
         print(f"tuning: {len(unsettled)} of {len(readings)} readings move by more than {SETTLED:.0e} between their "
-              f"windows: " + ", ".join(f"band {row['band']} code {row['code']} {row['change']:+.1e}"
-                                       for row in unsettled))
+              f"windows or have more than that to settle: " + ", ".join(
+                  f"band {row['band']} code {row['code']} {row['change']:+.1e} {row['remaining']:+.1e}"
+                  for row in unsettled))
     overlap_band = min(overlap, key=overlap.get)
     print(f"tuning: cover bands {low_band} to {high_band}, covering {covering[0]} to {covering[-1]}, "
           f"smallest overlap bands {overlap_band} and {overlap_band + 1}")

@@ -151,6 +151,52 @@ def test_settled_frequency_early_window_fails(error):
     assert f == pytest.approx(5.0e9, abs=0.15e6)
 
 
+def tail(final=5.0e9, fast=-4e-3, slow=-227e-6, fast_tau=0.2e-9, slow_tau=9.5e-9, change=5e-9, stop=35e-9,
+         step=2e-12):
+    """A tank 8000 ppm low until a band change, then a fast settling and a slow tail, each a share of final."""
+    time = np.arange(0, stop, step)
+    after = np.maximum(time - change, 0)
+    rate = final * (1 + fast * np.exp(-after / fast_tau) + slow * np.exp(-after / slow_tau))
+    rate[time < change] = final * (1 - 8e-3)
+    return time, np.sin(2 * np.pi * np.cumsum(rate) * step)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tail_reading_known_answer(sign):
+    time, wave = tail(slow=sign * 227e-6)
+    f, remaining = mt.tail_reading(time, wave, 15e-9, 1.2e-9, 3e-9, 9.5e-9)
+    left = sign * 227e-6 * np.exp(-10.6e-9 / 9.5e-9)
+    assert f == pytest.approx(5.0e9 * (1 + left), abs=20e3)
+    assert remaining == pytest.approx(-left, rel=0.15)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tail_check_fails_an_early_reading(sign):
+    # readings 1 to 2.5 ns after a change passed the two windows' check while 146 ppm short; the
+    # tail check fails them, and passes the reading once the tail is within the bound
+    time, wave = tail(slow=sign * 227e-6)
+    bound, width, gap = tuning.SETTLED, tuning.WIDTH, tuning.TAIL_GAP
+    for start in (7.2e-9, 8.7e-9):
+        first, _ = mt.frequency_between(time, wave, start - width, start)
+        reading, remaining = mt.tail_reading(time, wave, start, width, gap, tuning.TAIL)
+        assert abs(reading - first) / reading <= bound
+        assert abs(reading / 5.0e9 - 1) > 1e-4
+        assert abs(remaining) > bound
+    reading, remaining = mt.tail_reading(time, wave, 25e-9, width, gap, tuning.TAIL)
+    assert abs(remaining) <= bound
+    assert abs(reading / 5.0e9 - 1) <= abs(remaining)
+
+
+def test_tail_reading_outside_run_or_without_gap_fails():
+    time, wave = tail(stop=15e-9)
+    with pytest.raises(mt.TuningError):
+        mt.tail_reading(time, wave, 14e-9, 1.2e-9, 3e-9, 10e-9)
+    with pytest.raises(mt.TuningError):
+        mt.tail_reading(time, wave, 2e-9, 1.2e-9, 3e-9, 10e-9)
+    with pytest.raises(mt.TuningError):
+        mt.tail_reading(time, wave, 6e-9, 1.2e-9, 0.0, 10e-9)
+
+
 def test_frequency_between_outside_run_fails():
     time, wave = settling(stop=4e-9)
     with pytest.raises(mt.TuningError):
@@ -298,30 +344,70 @@ def test_device_terminals_missing_cell_fails():
         mt.device_terminals(NETLIST, "other", "x", {})
 
 
+def held(taus, hold=1e-6, lsb=0.75e-3, step=20e-9, start=0.35):
+    """A dac run rising one code a hold, each code settling first-order with its time constant."""
+    time = np.arange(0, len(taus) * hold + step / 2, step)
+    vdac = np.full(time.size, start)
+    for code, tau in enumerate(taus[1:], 1):
+        after = time > code * hold
+        vdac[after] += lsb * (1 - np.exp(-(time[after] - code * hold) / tau))
+    return time, vdac
+
+
+def test_held_levels_known_answer():
+    time, vdac = held([50e-9] * 8)
+    levels = mt.held_levels(time, vdac, 8, 1e-6, 0.02)
+    assert np.allclose(levels, 0.35 + 0.75e-3 * np.arange(8), atol=1e-8)
+
+
+@pytest.mark.parametrize("slow", [1, 6])
+def test_held_levels_early_reading_fails(slow):
+    # a code 0.1 LSB short of its level at the end of its hold
+    taus = [50e-9] * 8
+    taus[slow] = 1e-6 / np.log(10)
+    with pytest.raises(mt.TuningError, match=f"the first {slow} "):
+        mt.held_levels(*held(taus), 8, 1e-6, 0.02)
+    with pytest.raises(mt.TuningError):
+        mt.held_levels(*held([250e-9] * 8), 8, 1e-6, 0.02)
+
+
+def test_held_levels_short_or_falling_run_fails():
+    time, vdac = held([50e-9] * 8)
+    with pytest.raises(mt.TuningError):
+        mt.held_levels(time[:-10], vdac[:-10], 8, 1e-6, 0.02)
+    with pytest.raises(mt.TuningError):
+        mt.held_levels(time, vdac[::-1], 8, 1e-6, 0.02)
+    with pytest.raises(mt.TuningError):
+        mt.held_levels(time[::50], vdac[::50], 8, 1e-6, 0.02)
+
+
 def test_dac_table_read(tmp_path):
+    time, vdac = held([50e-9] * 8)
     path = tmp_path / "dac_table.txt"
-    rows = "\n".join(f"{code} {0.35 + code * 1e-3} 0" for code in range(8))
-    path.write_text("v-sweep v(vdac) v(code0)\n" + rows + "\n")
-    vdac = mt.read_dac_table(path, 8)
-    assert vdac[7] == pytest.approx(0.357)
+    path.write_text("time v(vdac)\n" + "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, vdac)) + "\n")
+    levels = mt.read_dac_table(path, 8, 1e-6, 0.02)
+    assert levels[7] == pytest.approx(0.35 + 7 * 0.75e-3, abs=1e-8)
 
 
 def test_dac_table_garbled_and_short_fail(tmp_path):
     path = tmp_path / "dac_table.txt"
-    path.write_text("v-sweep v(vdac)\n0 0.35\n1 abc\n")
+    path.write_text("time v(vdac)\n0 0.35\n1e-6 abc\n")
     with pytest.raises(mt.MeasureError):
-        mt.read_dac_table(path, 2)
-    path.write_text("v-sweep v(vdac)\n0 0.35\n1 0.351\n")
+        mt.read_dac_table(path, 2, 1e-6, 0.02)
+    path.write_text("time v(vdac)\n0 0.35\n1e-6 0.351\n")
     with pytest.raises(mt.TuningError):
-        mt.read_dac_table(path, 4)
+        mt.read_dac_table(path, 4, 1e-6, 0.02)
+    path.write_text("time v(other)\n0 0.35\n1e-6 0.351\n")
+    with pytest.raises(mt.TuningError):
+        mt.read_dac_table(path, 1, 1e-6, 0.02)
     with pytest.raises(mt.MeasureError):
-        mt.read_dac_table(tmp_path / "absent.txt", 4)
+        mt.read_dac_table(tmp_path / "absent.txt", 4, 1e-6, 0.02)
 
 
 def test_dac_table_case_file():
     path = os.path.join(CASES, "tuning_dac_garbled.txt")
     with pytest.raises(mt.MeasureError):
-        mt.read_dac_table(path, 4)
+        mt.read_dac_table(path, 4, 1e-6, 0.02)
 
 
 import tuning  # noqa: E402
