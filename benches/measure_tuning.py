@@ -195,17 +195,19 @@ def settled_frequency(time, difference, start, width, bound):
     return second, change
 
 
-def tail_reading(time, difference, start, width, gap, tail):
-    """Frequency over start .. start + width, and the share by which it has yet to move, estimated
-    from the window gap earlier as the rest of a first-order tail of time constant tail.
+def lookback_reading(time, difference, start, width, count):
+    """Frequency over start .. start + width, and the largest share by which any of the count windows
+    of the same width just before it, back to back, differs from it.
 
-    A tail of that time constant moves by (exp(gap / tail) - 1) times what it has left over gap,
-    so a reading taken early, while the tail still moves, gives a large estimate."""
-    if not (gap > 0 and width > 0 and tail > 0):
-        raise TuningError("a tail check needs a positive gap, width and tail")
+    A first-order tail whose time constant is under 1.4 times the look-back moves over it by more
+    than it has left, and a ringing of a period under twice the look-back shows its swing, so a
+    reading taken while either still moves gives a large share."""
+    if not (width > 0 and count >= 1):
+        raise TuningError("a look-back needs a positive width and at least one window")
     reading, _ = frequency_between(time, difference, start, start + width)
-    earlier, _ = frequency_between(time, difference, start - gap, start - gap + width)
-    return reading, (reading - earlier) / reading / np.expm1(gap / tail)
+    moves = [(reading - frequency_between(time, difference, start - k * width, start - (k - 1) * width)[0]) / reading
+             for k in range(1, count + 1)]
+    return reading, max(moves, key=abs)
 
 
 def frequency_between(time, difference, start, stop):
@@ -363,10 +365,10 @@ def read_columns(path):
 
 def held_levels(time, vdac, codes, hold, bound):
     """vdac at the end of each of codes holds of length hold, after checking that each has settled:
-    its end may differ from its value halfway through the hold by at most bound LSB of the span.
+    its end may differ from its value a quarter of the hold earlier by at most bound LSB of the span.
 
-    For a first-order settling whose time constant is under 0.7 of half the hold, the change over
-    the second half is at least the error left at the end, so an early reading fails."""
+    For a first-order settling whose time constant is under 0.36 of the hold, the change over the
+    last quarter is at least the error left at the end, so an early reading fails."""
     time, vdac = np.asarray(time, float), np.asarray(vdac, float)
     if time.size < 2 or time[0] > 0 or time[-1] < codes * hold * (1 - 1e-9):
         raise TuningError(f"the dac run does not hold {codes} codes of {hold:.3g} s")
@@ -378,14 +380,14 @@ def held_levels(time, vdac, codes, hold, bound):
         if inside < 3:
             raise TuningError(f"the dac run holds {inside} points at code {count}, fewer than three")
     levels = np.interp(ends, time, vdac)
-    middles = np.interp(ends - hold / 2, time, vdac)
+    earlier = np.interp(ends - hold / 4, time, vdac)
     lsb = (levels[-1] - levels[0]) / (codes - 1)
     if not lsb > 0:
         raise TuningError("vdac does not rise from the first code to the last")
-    moving = np.nonzero(np.abs(levels - middles) > bound * lsb)[0]
+    moving = np.nonzero(np.abs(levels - earlier) > bound * lsb)[0]
     if moving.size:
-        raise TuningError(f"vdac moves by more than {bound} LSB over the second half of the hold at "
-                          f"{moving.size} codes, the first {moving[0]} by {abs(levels - middles)[moving[0]] / lsb:.3f} LSB")
+        raise TuningError(f"vdac moves by more than {bound} LSB over the last quarter of the hold at "
+                          f"{moving.size} codes, the first {moving[0]} by {abs(levels - earlier)[moving[0]] / lsb:.3f} LSB")
     return levels
 
 

@@ -23,17 +23,19 @@ GAIN_STEP = 0.04
 GAIN_SETTINGS = ((0, 0), (1, -1), (1, 1))
 GAIN_SEGMENT = 14e-9
 STEP = 4e-12
-# the amplitude loop rings for about 20 ns after the start; after a band change the frequency
-# settles over a tail of about 10 ns that is longer the more bank units the change switches (the
-# flipped bit), and that the two windows' check alone does not see
-START = 26e-9
-SETTLE = (4e-9, 7e-9, 10e-9)
+# the amplitude loop rings after the start and after every band change with a period of about 13 ns
+# and a decay of about 9 ns, longest at fast and where a change turns bank units off; settling times
+# by flipped bit, for a change that turns its units on and one that turns them off
+START = 38e-9
+SETTLE_ON = (11e-9, 20e-9, 24e-9)
+SETTLE_OFF = (19e-9, 24e-9, 24e-9)
 GROUP = 8
 WIDTH = 1.2e-9
 SETTLED = 5e-5
-# the reading's window is compared with one TAIL_GAP earlier, as the rest of a tail of time constant TAIL
-TAIL_GAP = 3e-9
-TAIL = 10e-9
+# each reading is compared with the LOOKBACK windows before it, which must start LEAD or more after
+# the change, past the fast part of its settling
+LOOKBACK = 7
+LEAD = 2e-9
 LEVELS = 32
 LEVEL = 1e-9
 HOLD = 8e-9
@@ -42,7 +44,7 @@ DAC_HOLD = 1e-6
 DAC_EDGE = 0.2e-9
 DAC_STEP = 100e-9
 DAC_SETTLED_LSB = 0.02
-UNREAD = {"startup_gain_min", "device_voltage_max_v", "settle_change_max_ppm", "settle_remaining_max_ppm",
+UNREAD = {"startup_gain_min", "device_voltage_max_v", "settle_change_max_ppm", "settle_moved_max_ppm",
           "vdac_low_v", "vdac_high_v", "start_current_ma", "cpu_s", "wall_s"}
 # the staircases run in the covering bands whose centres lie nearest 30 MHz inside the span's ends;
 # the settled swing's frequency lies about 1 % above the small-signal resonance at rest
@@ -226,7 +228,13 @@ def chain_plan(group, code, last=None, ramp_to=None):
     order = [base | band for band in mt.gray_order(3, (last if last is not None else base | 4) % GROUP)]
     readings, time = [], 0.0
     for index, band in enumerate(order):
-        settle = START if index == 0 else SETTLE[mt.flipped_bit(order[index - 1], band)]
+        settle = START
+        if index:
+            bit = mt.flipped_bit(order[index - 1], band)
+            settle = (SETTLE_ON if band >> bit & 1 else SETTLE_OFF)[bit]
+        if settle - (LOOKBACK - 1) * WIDTH < LEAD:
+            raise mt.TuningError(f"a settling time of {settle * 1e9:.1f} ns leaves the look-back less than "
+                                 f"{LEAD * 1e9:.1f} ns after the change")
         readings.append(dict(band=band, code=code, change=time, window=time + settle))
         time += settle + 2 * WIDTH
     ramp = None
@@ -331,12 +339,12 @@ def chain_results(folder, plan, devices):
     for reading in plan["readings"]:
         start = reading["window"]
         first, _ = mt.frequency_between(time_axis, difference, start, start + WIDTH)
-        second, remaining = mt.tail_reading(time_axis, difference, start + WIDTH, WIDTH, TAIL_GAP, TAIL)
+        second, moved = mt.lookback_reading(time_axis, difference, start + WIDTH, WIDTH, LOOKBACK)
         keep = (time_axis >= start + WIDTH) & (time_axis <= start + 2 * WIDTH)
         piece = {name: values[keep] for name, values in data.items()}
         readings.append(dict(
             band=reading["band"], code=reading["code"], frequency=second, change=(second - first) / second,
-            remaining=remaining,
+            moved=moved,
             settle=reading["window"] - reading["change"],
             amplitude=mt.amplitude(piece["time"], piece["v(osc_p)"], piece["v(osc_n)"], start + WIDTH),
             stress=mt.stress(piece, devices), vdac=float(np.mean(piece["v(vdac)"])),
@@ -368,10 +376,10 @@ def cpu_since(before, before_self):
 
 def write_table(path, rows):
     with open(path, "w") as handle:
-        handle.write("band,code,frequency_hz,amplitude_v,stress_v,vdac_v,change,remaining\n")
+        handle.write("band,code,frequency_hz,amplitude_v,stress_v,vdac_v,change,moved\n")
         for row in rows:
             handle.write(f"{row['band']},{row['code']},{row['frequency']:.9g},{row['amplitude']:.4g},"
-                         f"{row['stress']:.4g},{row['vdac']:.5g},{row['change']:.3g},{row['remaining']:.3g}\n")
+                         f"{row['stress']:.4g},{row['vdac']:.5g},{row['change']:.3g},{row['moved']:.3g}\n")
 
 
 def main(argv):
@@ -420,9 +428,9 @@ def main(argv):
     write_table(setup.folder / "tuning_table.csv", readings)
     for row in readings:
         print(f"tuning: band {row['band']} code {row['code']} {row['frequency'] / 1e9:.6f} GHz after "
-              f"{row['settle'] * 1e9:.0f} ns, change {row['change']:+.1e}, to settle {row['remaining']:+.1e}, amplitude {row['amplitude']:.3f} V, "
+              f"{row['settle'] * 1e9:.0f} ns, change {row['change']:+.1e}, moved {row['moved']:+.1e}, amplitude {row['amplitude']:.3f} V, "
               f"device {row['stress']:.3f} V")
-    unsettled = [row for row in readings if not (abs(row["change"]) <= SETTLED and abs(row["remaining"]) <= SETTLED)]
+    unsettled = [row for row in readings if not (abs(row["change"]) <= SETTLED and abs(row["moved"]) <= SETTLED)]
 
     low = {row["band"]: row["frequency"] for row in readings if row["code"] == 0}
     high = {row["band"]: row["frequency"] for row in readings if row["code"] == CODES - 1}
@@ -474,7 +482,7 @@ def main(argv):
         ("varactor_b_spread_pct", 100 * spread, ".2f"),
         ("staircase_shape_pct", 100 * shape, ".2f"),
         ("settle_change_max_ppm", 1e6 * max(abs(row["change"]) for row in readings), ".2f"),
-        ("settle_remaining_max_ppm", 1e6 * max(abs(row["remaining"]) for row in readings), ".2f"),
+        ("settle_moved_max_ppm", 1e6 * max(abs(row["moved"]) for row in readings), ".2f"),
         ("vdac_low_v", vdac[0], ".4f"),
         ("vdac_high_v", vdac[-1], ".4f"),
         ("start_current_ma", 1e3 * rest_current, ".3f"),
@@ -489,7 +497,7 @@ def main(argv):
     figures += [("cpu_s", cpu_since(before, before_self), ".1f"),
                 ("wall_s", time.time() - started, ".1f")]
     # a figure read from the band readings is withheld, and its row fails, while any reading moves
-    # by more than SETTLED between its two windows, or has more than SETTLED left to settle
+    # by more than SETTLED from any of the windows over its look-back
     for name, value, form in figures:
         if unsettled and name not in UNREAD:
             print(f"tuning: not settled, not judged: {name} {value:{form}}")
@@ -497,8 +505,8 @@ def main(argv):
             print(f"{name} = {value:{form}}")
     if unsettled:
         print(f"tuning: {len(unsettled)} of {len(readings)} readings move by more than {SETTLED:.0e} between their "
-              f"windows or have more than that to settle: " + ", ".join(
-                  f"band {row['band']} code {row['code']} {row['change']:+.1e} {row['remaining']:+.1e}"
+              f"look-back windows: " + ", ".join(
+                  f"band {row['band']} code {row['code']} {row['change']:+.1e} {row['moved']:+.1e}"
                   for row in unsettled))
     overlap_band = min(overlap, key=overlap.get)
     print(f"tuning: cover bands {low_band} to {high_band}, covering {covering[0]} to {covering[-1]}, "

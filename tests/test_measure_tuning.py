@@ -151,50 +151,53 @@ def test_settled_frequency_early_window_fails(error):
     assert f == pytest.approx(5.0e9, abs=0.15e6)
 
 
-def tail(final=5.0e9, fast=-4e-3, slow=-227e-6, fast_tau=0.2e-9, slow_tau=9.5e-9, change=5e-9, stop=35e-9,
-         step=2e-12):
-    """A tank 8000 ppm low until a band change, then a fast settling and a slow tail, each a share of final."""
+def tail(final=5.0e9, fast=-4e-3, slow=-227e-6, fast_tau=0.2e-9, slow_tau=9.5e-9, period=None, change=5e-9,
+         stop=45e-9, step=2e-12):
+    """A tank 8000 ppm low until a band change, then a fast settling and a slow tail, each a share of
+    final; with a period, the slow tail rings."""
     time = np.arange(0, stop, step)
     after = np.maximum(time - change, 0)
-    rate = final * (1 + fast * np.exp(-after / fast_tau) + slow * np.exp(-after / slow_tau))
+    ring = np.cos(2 * np.pi * after / period) if period else 1.0
+    rate = final * (1 + fast * np.exp(-after / fast_tau) + slow * np.exp(-after / slow_tau) * ring)
     rate[time < change] = final * (1 - 8e-3)
     return time, np.sin(2 * np.pi * np.cumsum(rate) * step)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_tail_reading_known_answer(sign):
+def test_lookback_reading_known_answer(sign):
     time, wave = tail(slow=sign * 227e-6)
-    f, remaining = mt.tail_reading(time, wave, 15e-9, 1.2e-9, 3e-9, 9.5e-9)
+    f, moved = mt.lookback_reading(time, wave, 15e-9, 1.2e-9, 3)
     left = sign * 227e-6 * np.exp(-10.6e-9 / 9.5e-9)
     assert f == pytest.approx(5.0e9 * (1 + left), abs=20e3)
-    assert remaining == pytest.approx(-left, rel=0.15)
+    assert moved == pytest.approx(-left * (np.exp(3.6 / 9.5) - 1), rel=0.1)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_tail_check_fails_an_early_reading(sign):
-    # readings 1 to 2.5 ns after a change passed the two windows' check while 146 ppm short; the
-    # tail check fails them, and passes the reading once the tail is within the bound
-    time, wave = tail(slow=sign * 227e-6)
-    bound, width, gap = tuning.SETTLED, tuning.WIDTH, tuning.TAIL_GAP
-    for start in (7.2e-9, 8.7e-9):
-        first, _ = mt.frequency_between(time, wave, start - width, start)
-        reading, remaining = mt.tail_reading(time, wave, start, width, gap, tuning.TAIL)
-        assert abs(reading - first) / reading <= bound
-        assert abs(reading / 5.0e9 - 1) > 1e-4
-        assert abs(remaining) > bound
-    reading, remaining = mt.tail_reading(time, wave, 25e-9, width, gap, tuning.TAIL)
-    assert abs(remaining) <= bound
-    assert abs(reading / 5.0e9 - 1) <= abs(remaining)
+@pytest.mark.parametrize("period", [None, 13e-9])
+def test_lookback_fails_an_early_reading(sign, period):
+    # a reading 10 ns after the change, 74 ppm short on the tail or 28 ppm off at a turn of the
+    # ringing, passes the two windows' check but not the look-back; 30 ns after the change it passes
+    time, wave = tail(slow=sign * 227e-6, period=period)
+    bound, width, count = tuning.SETTLED, tuning.WIDTH, tuning.LOOKBACK
+    start = 5e-9 + 10e-9
+    first, _ = mt.frequency_between(time, wave, start - width, start)
+    reading, moved = mt.lookback_reading(time, wave, start, width, count)
+    assert abs(reading - first) / reading <= bound
+    assert abs(reading / 5.0e9 - 1) > 2.5e-5
+    assert abs(moved) > bound
+    reading, moved = mt.lookback_reading(time, wave, 5e-9 + 30e-9, width, count)
+    assert abs(moved) <= bound
+    assert abs(reading / 5.0e9 - 1) <= bound
 
 
-def test_tail_reading_outside_run_or_without_gap_fails():
+def test_lookback_reading_outside_run_or_without_windows_fails():
     time, wave = tail(stop=15e-9)
     with pytest.raises(mt.TuningError):
-        mt.tail_reading(time, wave, 14e-9, 1.2e-9, 3e-9, 10e-9)
+        mt.lookback_reading(time, wave, 14e-9, 1.2e-9, 3)
     with pytest.raises(mt.TuningError):
-        mt.tail_reading(time, wave, 2e-9, 1.2e-9, 3e-9, 10e-9)
+        mt.lookback_reading(time, wave, 2e-9, 1.2e-9, 3)
     with pytest.raises(mt.TuningError):
-        mt.tail_reading(time, wave, 6e-9, 1.2e-9, 0.0, 10e-9)
+        mt.lookback_reading(time, wave, 8e-9, 1.2e-9, 0)
 
 
 def test_frequency_between_outside_run_fails():
@@ -428,7 +431,8 @@ def test_chain_plan_settles_by_flipped_bit():
     assert first["window"] - first["change"] == pytest.approx(tuning.START)
     for before, reading in zip(plan["readings"], plan["readings"][1:]):
         bit = (before["band"] ^ reading["band"]).bit_length() - 1
-        assert reading["window"] - reading["change"] == pytest.approx(tuning.SETTLE[bit])
+        settle = (tuning.SETTLE_ON if reading["band"] >> bit & 1 else tuning.SETTLE_OFF)[bit]
+        assert reading["window"] - reading["change"] == pytest.approx(settle)
         assert reading["change"] == pytest.approx(before["window"] + 2 * tuning.WIDTH)
     ramp = plan["ramp"]
     assert ramp["band"] == 21 and ramp["codes"][-1] == 1023 and len(ramp["codes"]) == tuning.LEVELS
@@ -456,3 +460,9 @@ def test_startup_results_missing_band_fails(tmp_path):
         tuning.startup_results(tmp_path, ["startup_lower", "startup_upper"])
     with pytest.raises(mt.TuningError):
         tuning.startup_results(tmp_path, ["startup_lower", "startup_absent"])
+
+
+def test_chain_plan_fails_a_settling_shorter_than_the_look_back(monkeypatch):
+    monkeypatch.setattr(tuning, "SETTLE_ON", (4e-9, 20e-9, 24e-9))
+    with pytest.raises(mt.TuningError):
+        tuning.chain_plan(0, 0)
