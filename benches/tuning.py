@@ -27,8 +27,8 @@ STEP = 4e-12
 # and a decay of about 9 ns, longest at fast and where a change turns bank units off; settling times
 # by flipped bit, for a change that turns its units on and one that turns them off
 START = 38e-9
-SETTLE_ON = (11e-9, 20e-9, 24e-9)
-SETTLE_OFF = (19e-9, 24e-9, 24e-9)
+SETTLE_ON = (12e-9, 20e-9, 25e-9)
+SETTLE_OFF = (19e-9, 24e-9, 28e-9)
 GROUP = 8
 WIDTH = 1.2e-9
 SETTLED = 5e-5
