@@ -887,3 +887,54 @@ loop
        with the settled fit the model bench at tt gave Kvp 219.7 against 88.2 MHz/V, a bandwidth of
        7.08 MHz against at most 4 and 26 CPU minutes a run against 8.3 (signoff sim at tt, model)
      - not merged; the loop's proportional gain must be set again from the settled Kvp (fit-loading)
+
+tuning bench at the corners
+---------------------------
+
+The figures below come from the schematic. Dev runs used `signoff sim` of a bench that ran one
+deck of the tuning bench alone (its DAC transfer, or one chain with longer settling times) on
+commit 43b9912; the scripts were not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the dc sweep of the DAC code stopped with "timestep too small" at slow (code 27) and fast
+       (code 51), so the bench printed nothing there
+     - not found; the dc sweep falls back to gmin and source stepping at slow and fast, as the dac
+       bench's static sweep did
+     - the dac bench's method: one backward-Euler transient with trtol 1e6 that holds each code for
+       1 us at a 100 ns step ceiling, rising one code a hold; a code fails when vdac moved by more
+       than 0.02 LSB over the last quarter of its hold, which an exponential settling of more than
+       0.36 of the hold fails. In dev runs at tt the held levels lay within 1.1e-5 LSB of the dc
+       sweep's and every code step within 2.1e-5 LSB (101 CPU s for the sweep, about 240 for the
+       transient); at slow and fast the transient went through, with at most 0.011 and 0.0001 LSB
+       over a last quarter, spans of 0.3286 to 1.0397 V and 0.3642 to 1.1480 V, 292 CPU s at fast
+   * - the first held transient put codes 1000 and 1016 2.4 LSB away from their hold
+     - its PWL times had seven digits, so above 1 ms the 0.2 ns edge vanished and the next code
+       began at the hold's last time point; the settled check failed both codes
+     - times written with nine digits
+   * - a check over the second half of each hold failed 717 codes at slow by up to 0.12 LSB
+     - vdac rings for about 0.6 us after a code change at slow (0.023 LSB 0.53 us after it at code 1)
+     - the check over the last quarter, as above
+   * - the two windows' check passed readings while the tank's frequency still rang after a band
+       change: at tt a reading 7 ns after a change of bit 1 that turns units off (band 23 to 21) lay
+       78 ppm above the value 40 ns on, with 26 ppm between its windows
+     - dev runs at tt, slow and fast of one chain (bands 16 to 20 in Gray order at code 0, 16 ns after
+       each change) and of four changes with 40 ns each (23, 21, 20, 22 and 16, 20, 16, 18): the
+       amplitude loop rings after every change with a period of about 13 ns and a decay of about
+       9 ns, more at fast and where a change turns units off, and a change of bit 2 adds a slower
+       drift (16 to 20 at tt: 98 ppm low 9 ns after the change, 15 ppm at 25 ns)
+     - each reading is compared with the seven 1.2 ns windows over the 8.4 ns before it and fails
+       when any differs by more than 5e-5, which a first-order tail of up to 12 ns and a ringing of
+       up to 16.8 ns a period cannot pass while they still move by that much; the settling times are
+       where every reading of those runs passed, plus about 2 ns: 38 ns after the start (31.5 to
+       32.5 ns at tt, 24.5 at slow, 34 to 35 at fast), 12, 20 and 25 ns after a change of bit 0, 1 and
+       2 that turns units on, 19, 24 and 28 ns after one that turns them off (the slowest were 16.7,
+       21.7 and 25.2 ns, bit 1 off at tt and bit 2 off at fast). The check alone still passed the
+       change of 16 to 20 at tt from 9 to 13 ns while 83 to 98 ppm off, so the settling time guards
+       that drift; the look-back must start 2 ns or more after the change, which the chain plan
+       checks
