@@ -24,11 +24,11 @@ GAIN_SETTINGS = ((0, 0), (1, -1), (1, 1))
 GAIN_SEGMENT = 14e-9
 STEP = 4e-12
 # the amplitude loop rings after the start and after every band change with a period of about 13 ns
-# and a decay of about 9 ns, longest at fast and where a change turns bank units off; settling times
-# by flipped bit, for a change that turns its units on and one that turns them off
+# and a decay of about 9 ns, longest at fast and where a cleared bit brings its bank units into the
+# tank; settling times by flipped bit, for a change that sets the bit and one that clears it
 START = 38e-9
-SETTLE_ON = (12e-9, 20e-9, 25e-9)
-SETTLE_OFF = (19e-9, 24e-9, 28e-9)
+SETTLE_SET = (12e-9, 20e-9, 25e-9)
+SETTLE_CLEAR = (19e-9, 24e-9, 28e-9)
 GROUP = 8
 WIDTH = 1.2e-9
 SETTLED = 5e-5
@@ -231,7 +231,7 @@ def chain_plan(group, code, last=None, ramp_to=None):
         settle = START
         if index:
             bit = mt.flipped_bit(order[index - 1], band)
-            settle = (SETTLE_ON if band >> bit & 1 else SETTLE_OFF)[bit]
+            settle = (SETTLE_SET if band >> bit & 1 else SETTLE_CLEAR)[bit]
         if settle - (LOOKBACK - 1) * WIDTH < LEAD:
             raise mt.TuningError(f"a settling time of {settle * 1e9:.1f} ns leaves the look-back less than "
                                  f"{LEAD * 1e9:.1f} ns after the change")

@@ -431,7 +431,7 @@ def test_chain_plan_settles_by_flipped_bit():
     assert first["window"] - first["change"] == pytest.approx(tuning.START)
     for before, reading in zip(plan["readings"], plan["readings"][1:]):
         bit = (before["band"] ^ reading["band"]).bit_length() - 1
-        settle = (tuning.SETTLE_ON if reading["band"] >> bit & 1 else tuning.SETTLE_OFF)[bit]
+        settle = (tuning.SETTLE_SET if reading["band"] >> bit & 1 else tuning.SETTLE_CLEAR)[bit]
         assert reading["window"] - reading["change"] == pytest.approx(settle)
         assert reading["change"] == pytest.approx(before["window"] + 2 * tuning.WIDTH)
     ramp = plan["ramp"]
@@ -463,6 +463,6 @@ def test_startup_results_missing_band_fails(tmp_path):
 
 
 def test_chain_plan_fails_a_settling_shorter_than_the_look_back(monkeypatch):
-    monkeypatch.setattr(tuning, "SETTLE_ON", (4e-9, 20e-9, 24e-9))
+    monkeypatch.setattr(tuning, "SETTLE_SET", (4e-9, 20e-9, 24e-9))
     with pytest.raises(mt.TuningError):
         tuning.chain_plan(0, 0)
