@@ -892,8 +892,8 @@ tuning bench at the corners
 ---------------------------
 
 The figures below come from the schematic. Dev runs used `signoff sim` of a bench that ran one
-deck of the tuning bench alone (its DAC transfer, or one chain with longer settling times) on
-commit 43b9912; the scripts were not committed.
+deck of the tuning bench alone (its DAC transfer, or one chain with longer settling times), built
+as in commit 55d52d8; those scripts were not committed.
 
 .. list-table::
    :header-rows: 1
@@ -908,11 +908,13 @@ commit 43b9912; the scripts were not committed.
        bench's static sweep did
      - the dac bench's method: one backward-Euler transient with trtol 1e6 that holds each code for
        1 us at a 100 ns step ceiling, rising one code a hold; a code fails when vdac moved by more
-       than 0.02 LSB over the last quarter of its hold, which an exponential settling of more than
-       0.36 of the hold fails. In dev runs at tt the held levels lay within 1.1e-5 LSB of the dc
-       sweep's and every code step within 2.1e-5 LSB (101 CPU s for the sweep, about 240 for the
-       transient); at slow and fast the transient went through, with at most 0.011 and 0.0001 LSB
-       over a last quarter, spans of 0.3286 to 1.0397 V and 0.3642 to 1.1480 V, 292 CPU s at fast
+       than 0.02 LSB over the last quarter of its hold, which bounds the error left at the end by the
+       same 0.02 LSB for a first-order settling of up to 0.36 of the hold. In the bench at tt on
+       commit 580850c (stopped once its DAC transfer had run) the held levels lay within 3.6e-6 LSB
+       of a dc sweep's at tt (dev run, 101 CPU s) and every code step within 6.7e-6 LSB, with at most
+       0.0001 LSB over a last quarter; in dev runs at slow and fast the transient went through, with
+       at most 0.011 and 0.0001 LSB over a last quarter, spans of 0.3286 to 1.0397 V and 0.3642 to
+       1.1480 V, 292 CPU s at fast
    * - the first held transient put codes 1000 and 1016 2.4 LSB away from their hold
      - its PWL times had seven digits, so above 1 ms the 0.2 ns edge vanished and the next code
        began at the hold's last time point; the settled check failed both codes
@@ -921,20 +923,41 @@ commit 43b9912; the scripts were not committed.
      - vdac rings for about 0.6 us after a code change at slow (0.023 LSB 0.53 us after it at code 1)
      - the check over the last quarter, as above
    * - the two windows' check passed readings while the tank's frequency still rang after a band
-       change: at tt a reading 7 ns after a change of bit 1 that turns units off (band 23 to 21) lay
-       78 ppm above the value 40 ns on, with 26 ppm between its windows
-     - dev runs at tt, slow and fast of one chain (bands 16 to 20 in Gray order at code 0, 16 ns after
-       each change) and of four changes with 40 ns each (23, 21, 20, 22 and 16, 20, 16, 18): the
-       amplitude loop rings after every change with a period of about 13 ns and a decay of about
-       9 ns, more at fast and where a change turns units off, and a change of bit 2 adds a slower
-       drift (16 to 20 at tt: 98 ppm low 9 ns after the change, 15 ppm at 25 ns)
+       change: at tt a reading 7 ns after a change that clears bit 1 (band 23 to 21) lay 78 ppm
+       above the value 40 ns on, with 26 ppm between its windows
+     - dev runs at tt, slow and fast of one chain (bands 16 to 23 in Gray order from 16 to 20 at
+       code 0, 16 ns after each change) and of four bands with 40 ns each (23, 21, 20, 22 and 16, 20,
+       16, 18, the second not at slow): the amplitude loop rings after every change with a period of
+       about 13 ns and a decay of about 9 ns, more at fast and where a cleared bit brings its units
+       into the tank, and a change of bit 2 adds a slower drift (16 to 20 at tt: 98 ppm low 9 ns
+       after the change, 15 ppm at 25 ns)
      - each reading is compared with the seven 1.2 ns windows over the 8.4 ns before it and fails
        when any differs by more than 5e-5, which a first-order tail of up to 12 ns and a ringing of
        up to 16.8 ns a period cannot pass while they still move by that much; the settling times are
        where every reading of those runs passed, plus about 2 ns: 38 ns after the start (31.5 to
-       32.5 ns at tt, 24.5 at slow, 34 to 35 at fast), 12, 20 and 25 ns after a change of bit 0, 1 and
-       2 that turns units on, 19, 24 and 28 ns after one that turns them off (the slowest were 16.7,
-       21.7 and 25.2 ns, bit 1 off at tt and bit 2 off at fast). The check alone still passed the
-       change of 16 to 20 at tt from 9 to 13 ns while 83 to 98 ppm off, so the settling time guards
-       that drift; the look-back must start 2 ns or more after the change, which the chain plan
-       checks
+       32.5 ns at tt, 24.5 at slow, 34 to 35 at fast), 12, 20 and 25 ns after a change that sets bit
+       0, 1 and 2 (slowest 9.7, 17.7 and 22.2 ns), 19, 24 and 28 ns after one that clears it
+       (slowest 16.7, 21.7 and 25.2 ns). The check alone still passed the change of 16 to 20 at tt
+       from 9 to 13 ns while 83 to 98 ppm off, so the settling time guards that drift; the look-back
+       must start 2 ns or more after the change, which the chain plan checks
+   * - at slow one reading of 64 failed the look-back, band 24 at code 0 28 ns after band 28
+       cleared bit 2, moving 68 ppm (signoff sim of the bench at slow on commit 580850c), so the bench
+       withheld every figure read from the bands
+     - a slow monotone tail after bit 2 is cleared at slow: 226 ppm above the reading 10 ns after the
+       change, 66 ppm at 21 ns, 18 ppm at 25.8 ns and still about 8 ppm a window at the reading; no
+       dev run had cleared bit 2 at slow
+     - open: about 38 ns after bit 2 is cleared, not yet run
+   * - the bench's cost against 20 CPU minutes a corner (tuning-cpu)
+     - the settled readings need 1586 ns of transient with the staircase bands of tt (772 ns before),
+       at 3.3 to 3.8 CPU s a simulated ns in the dev runs, about two thirds of it in the static DAC;
+       the DAC transfer takes about 320 s against 101 s for the dc sweep at tt
+     - three attempts, none taken: the bench's ten code and five band kit buffers replaced by their
+       sources through 50 ohm gave 39.2 against 42.9 CPU s for 10 ns of one chain at tt, run side by
+       side (9 %), but the DAC's inputs then see a 50 ohm source in place of a kit cell's output
+       stage; KLU gave 38.2 CPU s in a run that was not side by side with the default solver (42.9
+       and 51.6 s in two runs at other loads), its readings were not compared, and KLU stopped an
+       earlier version of this bench at a band edge; four chains of 16 bands (analysis, not run)
+       save four starts of 38 ns and add four changes of bit 3, whose settling was not measured, for
+       about 3 % of the transient and twice the wall time a chain. The bench took 102.1 CPU minutes
+       and 38.1 minutes of wall time at slow (signoff sim on commit 580850c); 20 is out of reach
+       while every reading must pass the look-back
