@@ -959,5 +959,13 @@ as in commit 55d52d8; those scripts were not committed.
        earlier version of this bench at a band edge; four chains of 16 bands (analysis, not run)
        save four starts of 38 ns and add four changes of bit 3, whose settling was not measured, for
        about 3 % of the transient and twice the wall time a chain. The bench took 102.1 CPU minutes
-       and 38.1 minutes of wall time at slow (signoff sim on commit 580850c); 20 is out of reach
-       while every reading must pass the look-back
+       and 38.1 minutes of wall time at slow (signoff sim on commit 580850c) and 105.5 and 39.4 at
+       fast (signoff sim on commit 92e43e4, the same decks); 20 is out of reach while every reading
+       must pass the look-back
+   * - at fast every reading passed (at most 43.6 ppm over a look-back) and the bench printed cover
+       4.7966 to 5.5132 GHz, overlap 50.86 % (bands 7 and 8), start-up gain 3.287, amplitude 0.2146 V
+       and device voltage 1.7272 V over the whole run (1.4564 V settled), but no DAC steps (signoff
+       sim on commit 92e43e4)
+     - the staircases up in band 16 and down in band 6 differ in shape by 12.3 % against the bench's
+       10 %; their mean would give 21.96 to 61.40 kHz
+     - open (dac_step_min, dac_step_max)
