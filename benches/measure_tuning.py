@@ -195,6 +195,21 @@ def settled_frequency(time, difference, start, width, bound):
     return second, change
 
 
+def lookback_reading(time, difference, start, width, count):
+    """Frequency over start .. start + width, and the largest share by which any of the count windows
+    of the same width just before it, back to back, differs from it.
+
+    A first-order tail whose time constant is under 1.4 times the look-back moves over it by more
+    than it has left, and a ringing of a period under twice the look-back shows its swing, so a
+    reading taken while either still moves gives a large share."""
+    if not (width > 0 and count >= 1):
+        raise TuningError("a look-back needs a positive width and at least one window")
+    reading, _ = frequency_between(time, difference, start, start + width)
+    moves = [(reading - frequency_between(time, difference, start - k * width, start - (k - 1) * width)[0]) / reading
+             for k in range(1, count + 1)]
+    return reading, max(moves, key=abs)
+
+
 def frequency_between(time, difference, start, stop):
     """frequency() over the samples from start to stop."""
     time, difference = np.asarray(time, float), np.asarray(difference, float)
@@ -348,13 +363,37 @@ def read_columns(path):
     return {name.lower(): data[:, index] for index, name in enumerate(header)}
 
 
-def read_dac_table(path, codes):
-    """vdac at every code from the dc sweep's table; the sweep must run 0, 1, ... codes - 1."""
+def held_levels(time, vdac, codes, hold, bound):
+    """vdac at the end of each of codes holds of length hold, after checking that each has settled:
+    its end may differ from its value a quarter of the hold earlier by at most bound LSB of the span.
+
+    For a first-order settling whose time constant is under 0.36 of the hold, the change over the
+    last quarter is at least the error left at the end, so an early reading fails."""
+    time, vdac = np.asarray(time, float), np.asarray(vdac, float)
+    if time.size < 2 or time[0] > 0 or time[-1] < codes * hold * (1 - 1e-9):
+        raise TuningError(f"the dac run does not hold {codes} codes of {hold:.3g} s")
+    if np.any(np.diff(time) < 0):
+        raise TuningError("the dac run's time does not rise")
+    ends = (np.arange(codes) + 1) * hold
+    for count, end in enumerate(ends):
+        inside = np.count_nonzero((time > end - hold) & (time <= end * (1 + 1e-9)))
+        if inside < 3:
+            raise TuningError(f"the dac run holds {inside} points at code {count}, fewer than three")
+    levels = np.interp(ends, time, vdac)
+    earlier = np.interp(ends - hold / 4, time, vdac)
+    lsb = (levels[-1] - levels[0]) / (codes - 1)
+    if not lsb > 0:
+        raise TuningError("vdac does not rise from the first code to the last")
+    moving = np.nonzero(np.abs(levels - earlier) > bound * lsb)[0]
+    if moving.size:
+        raise TuningError(f"vdac moves by more than {bound} LSB over the last quarter of the hold at "
+                          f"{moving.size} codes, the first {moving[0]} by {abs(levels - earlier)[moving[0]] / lsb:.3f} LSB")
+    return levels
+
+
+def read_dac_table(path, codes, hold, bound):
+    """vdac at every code from the held transient's table, codes 0 to codes - 1 in order."""
     data = read_columns(path)
-    names = list(data)
-    if len(names) < 2 or "v(vdac)" not in data:
-        raise TuningError(f"{path} lacks v(vdac)")
-    sweep = data[names[0]]
-    if sweep.size != codes or np.any(np.abs(sweep - np.arange(codes)) > 1e-6):
-        raise TuningError(f"{path} does not hold codes 0 to {codes - 1} in order")
-    return data["v(vdac)"]
+    if "time" not in data or "v(vdac)" not in data:
+        raise TuningError(f"{path} lacks time or v(vdac)")
+    return held_levels(data["time"], data["v(vdac)"], codes, hold, bound)

@@ -23,19 +23,29 @@ GAIN_STEP = 0.04
 GAIN_SETTINGS = ((0, 0), (1, -1), (1, 1))
 GAIN_SEGMENT = 14e-9
 STEP = 4e-12
-# the amplitude loop rings for about 20 ns after the start; after a band change the frequency
-# settles over a tail of about 10 ns that is longer the more bank units the change switches (the
-# flipped bit), and that the two windows' check alone does not see
-START = 26e-9
-SETTLE = (4e-9, 7e-9, 10e-9)
+# the amplitude loop rings after the start and after every band change with a period of about 13 ns
+# and a decay of about 9 ns, longest at fast and where a cleared bit brings its bank units into the
+# tank; settling times by flipped bit, for a change that sets the bit and one that clears it. a
+# cleared bit 2 at slow leaves a monotone tail still 8 ppm a window at 28 ns
+START = 38e-9
+SETTLE_SET = (12e-9, 20e-9, 25e-9)
+SETTLE_CLEAR = (19e-9, 24e-9, 38e-9)
 GROUP = 8
 WIDTH = 1.2e-9
 SETTLED = 5e-5
+# each reading is compared with the LOOKBACK windows before it, which must start LEAD or more after
+# the change, past the fast part of its settling
+LOOKBACK = 7
+LEAD = 2e-9
 LEVELS = 32
 LEVEL = 1e-9
 HOLD = 8e-9
 SHAPE_BOUND = 0.1
-UNREAD = {"startup_gain_min", "device_voltage_max_v", "settle_change_max_ppm",
+DAC_HOLD = 1e-6
+DAC_EDGE = 0.2e-9
+DAC_STEP = 100e-9
+DAC_SETTLED_LSB = 0.02
+UNREAD = {"startup_gain_min", "device_voltage_max_v", "settle_change_max_ppm", "settle_moved_max_ppm",
           "vdac_low_v", "vdac_high_v", "start_current_ma", "cpu_s", "wall_s"}
 # the staircases run in the covering bands whose centres lie nearest 30 MHz inside the span's ends;
 # the settled swing's frequency lies about 1 % above the small-signal resonance at rest
@@ -43,7 +53,7 @@ RESONANCE_RATIO = 1.01
 STAIR_INSET = 30e6
 SPACING = 0.015
 EDGE = 50e-12
-PROCESSES = int(os.environ.get("TUNING_PROCESSES", "3"))
+PROCESSES = int(os.environ.get("TUNING_PROCESSES", "4"))
 SOURCE_OHMS = "w=2u l=7.7u"
 BUFFER_NETS = dict(osc_p="osc_p", osc_n="osc_n", d2_p="d2_p", d2_n="d2_n", out_en_sync="out_en",
                    clk_out_p="clk_out_p", clk_out_n="clk_out_n", i_buf="i_buf", vdd="vdd", vss="0")
@@ -70,12 +80,12 @@ def ports(cell):
     return match.group(1).split()
 
 
-def level_pwl(values, times, vdd):
+def level_pwl(values, times, vdd, edge=EDGE):
     """PWL text of a logic level that takes values[k] (0 or 1) from times[k]."""
     points = [f"0 {vdd * values[0]:g}"]
     for value, before, at in zip(values[1:], values, times[1:]):
         if value != before:
-            points += [f"{at:.6e} {vdd * before:g}", f"{at + EDGE:.6e} {vdd * value:g}"]
+            points += [f"{at:.9e} {vdd * before:g}", f"{at + edge:.9e} {vdd * value:g}"]
     return " ".join(points)
 
 
@@ -165,17 +175,21 @@ def finish(lines, control):
 
 
 def dac_deck(setup):
-    """The dac at every code with varactor b's network as its load, as in the dac bench, as one dc
-    sweep of the code so that each point starts from the last; the bits are static levels behind
-    kit buffers."""
+    """The dac at every code with varactor b's network as its load, as in the dac bench: one
+    backward-Euler transient that holds each code in turn, rising one code a hold."""
+    # a dc sweep of the code stops with a time step too small at slow and fast after gmin and
+    # source stepping, where the held transient goes through
+    times = [code * DAC_HOLD for code in range(CODES)]
     lines = dac_bench.preamble(setup, "tuning dac transfer")
-    lines.append("vcode code 0 0")
     for index in range(10):
-        lines.append(f"bcode{index} code{index}_src 0 v={setup.vdd}*(floor((v(code)+0.5)/{2 ** index})"
-                     f"-2*floor((v(code)+0.5)/{2 ** (index + 1)}))")
-        lines.append(f"xcode{index}_buf d{index} code{index}_src vdd_levels 0 sg13g2_buf_1")
-    control = ["set wr_singlescale", "set wr_vecnames", f"dc vcode 0 {CODES - 1} 1",
-               "wrdata dac_table.txt v(vdac) v(d0) v(d9)"]
+        bits = [(code >> index) & 1 for code in range(CODES)]
+        lines += [f"vcode{index} code{index}_src 0 pwl({level_pwl(bits, times, setup.vdd, DAC_EDGE)})",
+                  f"rcode{index} code{index}_src code{index} 50",
+                  f"xcode{index}_buf d{index} code{index} vdd_levels 0 sg13g2_buf_1"]
+    lines.append(".option noopiter")
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
+               "option reltol=1e-4 maxord=1 trtol=1e6",
+               f"tran 0.1n {CODES * DAC_HOLD:.6e} 0 {DAC_STEP:.6e}", "wrdata dac_table.txt v(vdac)"]
     return finish(lines, control)
 
 
@@ -215,7 +229,13 @@ def chain_plan(group, code, last=None, ramp_to=None):
     order = [base | band for band in mt.gray_order(3, (last if last is not None else base | 4) % GROUP)]
     readings, time = [], 0.0
     for index, band in enumerate(order):
-        settle = START if index == 0 else SETTLE[mt.flipped_bit(order[index - 1], band)]
+        settle = START
+        if index:
+            bit = mt.flipped_bit(order[index - 1], band)
+            settle = (SETTLE_SET if band >> bit & 1 else SETTLE_CLEAR)[bit]
+        if settle - (LOOKBACK - 1) * WIDTH < LEAD:
+            raise mt.TuningError(f"a settling time of {settle * 1e9:.1f} ns leaves the look-back less than "
+                                 f"{LEAD * 1e9:.1f} ns after the change")
         readings.append(dict(band=band, code=code, change=time, window=time + settle))
         time += settle + 2 * WIDTH
     ramp = None
@@ -320,11 +340,12 @@ def chain_results(folder, plan, devices):
     for reading in plan["readings"]:
         start = reading["window"]
         first, _ = mt.frequency_between(time_axis, difference, start, start + WIDTH)
-        second, _ = mt.frequency_between(time_axis, difference, start + WIDTH, start + 2 * WIDTH)
+        second, moved = mt.lookback_reading(time_axis, difference, start + WIDTH, WIDTH, LOOKBACK)
         keep = (time_axis >= start + WIDTH) & (time_axis <= start + 2 * WIDTH)
         piece = {name: values[keep] for name, values in data.items()}
         readings.append(dict(
             band=reading["band"], code=reading["code"], frequency=second, change=(second - first) / second,
+            moved=moved,
             settle=reading["window"] - reading["change"],
             amplitude=mt.amplitude(piece["time"], piece["v(osc_p)"], piece["v(osc_n)"], start + WIDTH),
             stress=mt.stress(piece, devices), vdac=float(np.mean(piece["v(vdac)"])),
@@ -356,10 +377,10 @@ def cpu_since(before, before_self):
 
 def write_table(path, rows):
     with open(path, "w") as handle:
-        handle.write("band,code,frequency_hz,amplitude_v,stress_v,vdac_v,change\n")
+        handle.write("band,code,frequency_hz,amplitude_v,stress_v,vdac_v,change,moved\n")
         for row in rows:
             handle.write(f"{row['band']},{row['code']},{row['frequency']:.9g},{row['amplitude']:.4g},"
-                         f"{row['stress']:.4g},{row['vdac']:.5g},{row['change']:.3g}\n")
+                         f"{row['stress']:.4g},{row['vdac']:.5g},{row['change']:.3g},{row['moved']:.3g}\n")
 
 
 def main(argv):
@@ -395,7 +416,7 @@ def main(argv):
         jobs.append(("gain", gain_text))
     run_all(setup, jobs)
 
-    vdac = mt.read_dac_table(setup.folder / "dac_table.txt", CODES)
+    vdac = mt.read_dac_table(setup.folder / "dac_table.txt", CODES, DAC_HOLD, DAC_SETTLED_LSB)
     readings, staircases, whole, rest_current = [], {}, [], None
     for plan in plans:
         rows, pairs, stress, current = chain_results(setup.folder, plan, devices)
@@ -408,9 +429,9 @@ def main(argv):
     write_table(setup.folder / "tuning_table.csv", readings)
     for row in readings:
         print(f"tuning: band {row['band']} code {row['code']} {row['frequency'] / 1e9:.6f} GHz after "
-              f"{row['settle'] * 1e9:.0f} ns, change {row['change']:+.1e}, amplitude {row['amplitude']:.3f} V, "
+              f"{row['settle'] * 1e9:.0f} ns, change {row['change']:+.1e}, moved {row['moved']:+.1e}, amplitude {row['amplitude']:.3f} V, "
               f"device {row['stress']:.3f} V")
-    unsettled = [row for row in readings if not abs(row["change"]) <= SETTLED]
+    unsettled = [row for row in readings if not (abs(row["change"]) <= SETTLED and abs(row["moved"]) <= SETTLED)]
 
     low = {row["band"]: row["frequency"] for row in readings if row["code"] == 0}
     high = {row["band"]: row["frequency"] for row in readings if row["code"] == CODES - 1}
@@ -462,6 +483,7 @@ def main(argv):
         ("varactor_b_spread_pct", 100 * spread, ".2f"),
         ("staircase_shape_pct", 100 * shape, ".2f"),
         ("settle_change_max_ppm", 1e6 * max(abs(row["change"]) for row in readings), ".2f"),
+        ("settle_moved_max_ppm", 1e6 * max(abs(row["moved"]) for row in readings), ".2f"),
         ("vdac_low_v", vdac[0], ".4f"),
         ("vdac_high_v", vdac[-1], ".4f"),
         ("start_current_ma", 1e3 * rest_current, ".3f"),
@@ -476,7 +498,7 @@ def main(argv):
     figures += [("cpu_s", cpu_since(before, before_self), ".1f"),
                 ("wall_s", time.time() - started, ".1f")]
     # a figure read from the band readings is withheld, and its row fails, while any reading moves
-    # by more than SETTLED between its two windows
+    # by more than SETTLED from any of the windows over its look-back
     for name, value, form in figures:
         if unsettled and name not in UNREAD:
             print(f"tuning: not settled, not judged: {name} {value:{form}}")
@@ -484,8 +506,9 @@ def main(argv):
             print(f"{name} = {value:{form}}")
     if unsettled:
         print(f"tuning: {len(unsettled)} of {len(readings)} readings move by more than {SETTLED:.0e} between their "
-              f"windows: " + ", ".join(f"band {row['band']} code {row['code']} {row['change']:+.1e}"
-                                       for row in unsettled))
+              f"look-back windows: " + ", ".join(
+                  f"band {row['band']} code {row['code']} {row['change']:+.1e} {row['moved']:+.1e}"
+                  for row in unsettled))
     overlap_band = min(overlap, key=overlap.get)
     print(f"tuning: cover bands {low_band} to {high_band}, covering {covering[0]} to {covering[-1]}, "
           f"smallest overlap bands {overlap_band} and {overlap_band + 1}")

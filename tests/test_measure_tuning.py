@@ -151,6 +151,55 @@ def test_settled_frequency_early_window_fails(error):
     assert f == pytest.approx(5.0e9, abs=0.15e6)
 
 
+def tail(final=5.0e9, fast=-4e-3, slow=-227e-6, fast_tau=0.2e-9, slow_tau=9.5e-9, period=None, change=5e-9,
+         stop=45e-9, step=2e-12):
+    """A tank 8000 ppm low until a band change, then a fast settling and a slow tail, each a share of
+    final; with a period, the slow tail rings."""
+    time = np.arange(0, stop, step)
+    after = np.maximum(time - change, 0)
+    ring = np.cos(2 * np.pi * after / period) if period else 1.0
+    rate = final * (1 + fast * np.exp(-after / fast_tau) + slow * np.exp(-after / slow_tau) * ring)
+    rate[time < change] = final * (1 - 8e-3)
+    return time, np.sin(2 * np.pi * np.cumsum(rate) * step)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lookback_reading_known_answer(sign):
+    time, wave = tail(slow=sign * 227e-6)
+    f, moved = mt.lookback_reading(time, wave, 15e-9, 1.2e-9, 3)
+    left = sign * 227e-6 * np.exp(-10.6e-9 / 9.5e-9)
+    assert f == pytest.approx(5.0e9 * (1 + left), abs=20e3)
+    assert moved == pytest.approx(-left * (np.exp(3.6 / 9.5) - 1), rel=0.1)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("period", [None, 13e-9])
+def test_lookback_fails_an_early_reading(sign, period):
+    # a reading 10 ns after the change, 74 ppm short on the tail or 28 ppm off at a turn of the
+    # ringing, passes the two windows' check but not the look-back; 30 ns after the change it passes
+    time, wave = tail(slow=sign * 227e-6, period=period)
+    bound, width, count = tuning.SETTLED, tuning.WIDTH, tuning.LOOKBACK
+    start = 5e-9 + 10e-9
+    first, _ = mt.frequency_between(time, wave, start - width, start)
+    reading, moved = mt.lookback_reading(time, wave, start, width, count)
+    assert abs(reading - first) / reading <= bound
+    assert abs(reading / 5.0e9 - 1) > 2.5e-5
+    assert abs(moved) > bound
+    reading, moved = mt.lookback_reading(time, wave, 5e-9 + 30e-9, width, count)
+    assert abs(moved) <= bound
+    assert abs(reading / 5.0e9 - 1) <= bound
+
+
+def test_lookback_reading_outside_run_or_without_windows_fails():
+    time, wave = tail(stop=15e-9)
+    with pytest.raises(mt.TuningError):
+        mt.lookback_reading(time, wave, 14e-9, 1.2e-9, 3)
+    with pytest.raises(mt.TuningError):
+        mt.lookback_reading(time, wave, 2e-9, 1.2e-9, 3)
+    with pytest.raises(mt.TuningError):
+        mt.lookback_reading(time, wave, 8e-9, 1.2e-9, 0)
+
+
 def test_frequency_between_outside_run_fails():
     time, wave = settling(stop=4e-9)
     with pytest.raises(mt.TuningError):
@@ -298,30 +347,70 @@ def test_device_terminals_missing_cell_fails():
         mt.device_terminals(NETLIST, "other", "x", {})
 
 
+def held(taus, hold=1e-6, lsb=0.75e-3, step=20e-9, start=0.35):
+    """A dac run rising one code a hold, each code settling first-order with its time constant."""
+    time = np.arange(0, len(taus) * hold + step / 2, step)
+    vdac = np.full(time.size, start)
+    for code, tau in enumerate(taus[1:], 1):
+        after = time > code * hold
+        vdac[after] += lsb * (1 - np.exp(-(time[after] - code * hold) / tau))
+    return time, vdac
+
+
+def test_held_levels_known_answer():
+    time, vdac = held([50e-9] * 8)
+    levels = mt.held_levels(time, vdac, 8, 1e-6, 0.02)
+    assert np.allclose(levels, 0.35 + 0.75e-3 * np.arange(8), atol=1e-8)
+
+
+@pytest.mark.parametrize("slow", [1, 6])
+def test_held_levels_early_reading_fails(slow):
+    # a code 0.1 LSB short of its level at the end of its hold
+    taus = [50e-9] * 8
+    taus[slow] = 1e-6 / np.log(10)
+    with pytest.raises(mt.TuningError, match=f"the first {slow} "):
+        mt.held_levels(*held(taus), 8, 1e-6, 0.02)
+    with pytest.raises(mt.TuningError):
+        mt.held_levels(*held([250e-9] * 8), 8, 1e-6, 0.02)
+
+
+def test_held_levels_short_or_falling_run_fails():
+    time, vdac = held([50e-9] * 8)
+    with pytest.raises(mt.TuningError):
+        mt.held_levels(time[:-10], vdac[:-10], 8, 1e-6, 0.02)
+    with pytest.raises(mt.TuningError):
+        mt.held_levels(time, vdac[::-1], 8, 1e-6, 0.02)
+    with pytest.raises(mt.TuningError):
+        mt.held_levels(time[::50], vdac[::50], 8, 1e-6, 0.02)
+
+
 def test_dac_table_read(tmp_path):
+    time, vdac = held([50e-9] * 8)
     path = tmp_path / "dac_table.txt"
-    rows = "\n".join(f"{code} {0.35 + code * 1e-3} 0" for code in range(8))
-    path.write_text("v-sweep v(vdac) v(code0)\n" + rows + "\n")
-    vdac = mt.read_dac_table(path, 8)
-    assert vdac[7] == pytest.approx(0.357)
+    path.write_text("time v(vdac)\n" + "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, vdac)) + "\n")
+    levels = mt.read_dac_table(path, 8, 1e-6, 0.02)
+    assert levels[7] == pytest.approx(0.35 + 7 * 0.75e-3, abs=1e-8)
 
 
 def test_dac_table_garbled_and_short_fail(tmp_path):
     path = tmp_path / "dac_table.txt"
-    path.write_text("v-sweep v(vdac)\n0 0.35\n1 abc\n")
+    path.write_text("time v(vdac)\n0 0.35\n1e-6 abc\n")
     with pytest.raises(mt.MeasureError):
-        mt.read_dac_table(path, 2)
-    path.write_text("v-sweep v(vdac)\n0 0.35\n1 0.351\n")
+        mt.read_dac_table(path, 2, 1e-6, 0.02)
+    path.write_text("time v(vdac)\n0 0.35\n1e-6 0.351\n")
     with pytest.raises(mt.TuningError):
-        mt.read_dac_table(path, 4)
+        mt.read_dac_table(path, 4, 1e-6, 0.02)
+    path.write_text("time v(other)\n0 0.35\n1e-6 0.351\n")
+    with pytest.raises(mt.TuningError):
+        mt.read_dac_table(path, 1, 1e-6, 0.02)
     with pytest.raises(mt.MeasureError):
-        mt.read_dac_table(tmp_path / "absent.txt", 4)
+        mt.read_dac_table(tmp_path / "absent.txt", 4, 1e-6, 0.02)
 
 
 def test_dac_table_case_file():
     path = os.path.join(CASES, "tuning_dac_garbled.txt")
     with pytest.raises(mt.MeasureError):
-        mt.read_dac_table(path, 4)
+        mt.read_dac_table(path, 4, 1e-6, 0.02)
 
 
 import tuning  # noqa: E402
@@ -342,7 +431,8 @@ def test_chain_plan_settles_by_flipped_bit():
     assert first["window"] - first["change"] == pytest.approx(tuning.START)
     for before, reading in zip(plan["readings"], plan["readings"][1:]):
         bit = (before["band"] ^ reading["band"]).bit_length() - 1
-        assert reading["window"] - reading["change"] == pytest.approx(tuning.SETTLE[bit])
+        settle = (tuning.SETTLE_SET if reading["band"] >> bit & 1 else tuning.SETTLE_CLEAR)[bit]
+        assert reading["window"] - reading["change"] == pytest.approx(settle)
         assert reading["change"] == pytest.approx(before["window"] + 2 * tuning.WIDTH)
     ramp = plan["ramp"]
     assert ramp["band"] == 21 and ramp["codes"][-1] == 1023 and len(ramp["codes"]) == tuning.LEVELS
@@ -370,3 +460,9 @@ def test_startup_results_missing_band_fails(tmp_path):
         tuning.startup_results(tmp_path, ["startup_lower", "startup_upper"])
     with pytest.raises(mt.TuningError):
         tuning.startup_results(tmp_path, ["startup_lower", "startup_absent"])
+
+
+def test_chain_plan_fails_a_settling_shorter_than_the_look_back(monkeypatch):
+    monkeypatch.setattr(tuning, "SETTLE_SET", (4e-9, 20e-9, 24e-9))
+    with pytest.raises(mt.TuningError):
+        tuning.chain_plan(0, 0)
