@@ -205,15 +205,17 @@ test or run that now covers each case. A case that is still open names its pendi
      - With real loads at slow, bands 0 to 12 did not start, and a device saw 1.503 V at fast.
      - fails cover and the search
      - Amplitude control in the oscillator; start-up gain and device voltage checked in all bands.
-     - tuning bench (make tuning), start-up gain from its ac runs and the device voltage in
-       settled reading windows; outside CI at 70 CPU minutes a corner, with readings that do
-       not all settle (pending rows cover_low, tuning-own-rows, tuning-cpu)
+     - tuning bench in CI at every corner: own rows oscillator_startup_gain (ac at rest in every
+       band), oscillator_amplitude and oscillator_device_voltage (whole run, start-up included,
+       pending); every band reading judged against a look-back of seven windows (pending rows
+       tuning-settle-check and tuning-cpu)
    * - R-7
      - The DAC's span at slow was 0.306 to 0.970 V with varactor B's divider on the ladder, and two
        bands overlapped by 16.7 %.
      - fails band overlap
      - A 2.5 kohm DAC output, so varactor B's divider costs 0.6 % of the span.
-     - dac bench rows dac_span_low and dac_span_high; band_overlap in the tuning bench
+     - dac bench rows dac_span_low and dac_span_high; band_overlap in the tuning bench in CI at
+       every corner
    * - R-8
      - Each sink-control loop set its sink only on the dummy, so on the filter a sink differed by up
        to 29 % from its source.

@@ -121,13 +121,13 @@ run whose last line reads `SIGNOFF PASS` is signed off.
 
 | bench | what it runs | rows |
 |---|---|---|
-| loop | fit of the transistor oscillator loaded as in the loop, then side by side: the settling run at trtol 3 (model oscillator and dividers, every other block schematic, logic through d_cosim) preset through the registers at least 100 ppm and 200 ps off, judged over its last two 64-cycle windows; the steps run (same hybrid, integral path frozen through the registers) with a 100 ps phase step and a 200 ppm frequency step, compared with the model (the full-period step runs in make full-period); ten reference cycles on transistors whose reference alternates lead and lag | lock, count, sign, power, agreement, lock offset, varactor A sense |
+| loop | fit of the transistor oscillator loaded as in the loop, then side by side: the settling run at trtol 3 (model oscillator and dividers, every other block schematic, logic through d_cosim) preset through the registers at least 100 ppm and 200 ps off, stopped two 64-cycle windows and 4 cycles after the logic first tracks (3.0 us at most) and judged over those two windows; the steps run (same hybrid, integral path frozen through the registers) with a 100 ps phase step and a 200 ppm frequency step, compared with the model (the full-period step runs in make full-period); ten reference cycles on transistors whose reference alternates lead and lag | lock, count, sign, power, agreement, lock offset, varactor A sense |
 | model | block fits (oscillator, pfd, sampler, pump, filter, DAC) and the behavioural loop: lock from reset with the band search, relock after 16 reference losses at 16 return phases, bandwidth and peaking from eight 1 ps tones; a run that never locks prints the run's length after reset release (55.98 us) as its lock time, a lower bound, with model.lock_unlocked = 1, and a return without lock counts as the 2.4 us window; bandwidth and peaking are not printed when the loop is not locked as the tones start | lock and relock time, bandwidth, peaking |
 | dac | transistor DAC with the bias block and varactor B's network as load: static levels of the carries, the code toggled every 12.8 ns across 511/512, 395/396 and 383/384, a 448 to 576 step | own rows: excursion, carries, span, pole |
 | spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp, the pfd's timing, and 15 reference cycles of pfd, pump and filter in lock | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain and offset |
 | holdover | pfd, sampler, pump, filter and DAC with the bias block at 125 °C: a search for the sampler's zero, lock there, then the reference stops; the oscillator's gains from the loaded transistor oscillator | holdover, own rows of the lock it starts from |
 | logic | Icarus reset test and a self-checking bench closed around a nominal loop model (18 cases) | logic |
-| tuning | oscillator with divider, enabled buffer and filter, driven by the DAC with the bias block: ac at rest for the start-up gain of every band; both DAC ends of every band in eight runs, three side by side (eight bands a run in Gray order, 26 ns after the start and 4, 7 and 10 ns after a change of band bit 0, 1 and 2), each reading checked between two 1.2 ns windows; a staircase of the code rising in one covering band and falling in another; the DAC's dc transfer with varactor B's network as load; make tuning adds the vp and vn steps | cover, overlap, DAC step, own rows of start-up gain, settled swing and device voltage over the whole run |
+| tuning | oscillator with divider, enabled buffer and filter, driven by the DAC with the bias block: ac at rest for the start-up gain of every band; both DAC ends of every band in eight runs, four side by side (eight bands a run in Gray order, read 38 ns after the start, 12, 20 and 25 ns after a change that sets band bit 0, 1 and 2 and 19, 24 and 38 ns after one that clears it), each reading judged against the seven 1.2 ns windows over the 8.4 ns before it within 5e-5; a staircase of the code rising in one covering band and falling in another; the DAC's transfer with varactor B's network as load, every code held 1 us in a backward-Euler transient and checked over the last quarter of its hold within 0.02 LSB; make tuning adds the vp and vn steps | cover, overlap, DAC step, own rows of start-up gain, settled swing and device voltage over the whole run |
 
 `signoff run` plants each fault below in a copy of the project and requires the row it names to
 fail there. Each patch's first lines say it is a deliberate test bug.
