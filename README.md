@@ -30,46 +30,47 @@ Rows of the specification that are not met yet, and parts that are not built yet
 
 "Schematic" means the hand-written netlists with junction areas and estimated wire loads; nothing
 is extracted yet. "Model" means the behavioural loop fitted to the schematic at that corner. Each
-figure names the run that made it. "CI run a2a40ba" is the whole .ci/run of commit a2a40ba in a
-fresh clone with an empty HOME on 2026-12-22, with nothing else running on the machine. Runs named
-`signoff sim` were made one bench at a time while other benches shared the machine. No jitter
+figure names the run that made it. "CI run 70c652d" is the whole .ci/run of commit 70c652d in a
+fresh clone with an empty HOME on 2026-12-22, with nothing else running on the machine; it ended in
+`SIGNOFF FAIL`, because five pending rows had become met (removed since) and the model bench at fast
+printed no bandwidth or peaking (pending rows bandwidth_low, bandwidth_high and peaking). No jitter
 estimate exists yet, and no figure here is random jitter.
 
 | row or figure | limit | tt | slow | fast | run | from |
 |---|---|---|---|---|---|---|
-| cover_low (GHz) | at most 4.875 | 4.656 | 4.516 | 4.796 | tuning bench (make tuning, outside CI), `signoff sim` on commit 5ff89e9; its readings do not all settle, so the bench withholds these, read here from its run folders | schematic |
-| cover_high (GHz) | at least 5.125 | 5.404 | 5.277 | 5.512 | as above | schematic |
-| band_overlap (%) | at least 20 | 39.1 | 14.5 (band 16 not settled) | 50.5 | as above | schematic |
-| dac_step_min, dac_step_max (kHz) | 25 to 50 | not read (13.4, 46.1 from the mean of two staircases that differ by 25.8 %) | not read (DAC dc sweep stopped) | not read (DAC dc sweep stopped; staircases differ by 44.5 %) | tuning bench, same run | schematic |
-| oscillator start-up loop gain, least of 32 bands | at least 2 (own) | 2.81 | 2.16 | 3.29 | tuning bench, same run; at slow and fast the bench stopped later in the DAC's dc sweep | schematic |
-| largest device voltage in the reading windows (V) | at most 1.5 (own) | 1.410 | 1.337 | 1.457 | as cover_low | schematic |
-| smallest settled swing a side (V) | at least 0.15 (own) | 0.208 | 0.202 | 0.214 | as cover_low | schematic |
-| largest device voltage over the whole run, start-up included (V) | printed | 1.637 | 1.525 | 1.716 | tuning bench, same run | schematic |
-| bandwidth (MHz) | 2 to 4 | 2.66 | 3.85 | 3.01 | model bench, CI run a2a40ba | model |
-| peaking (dB) | at most 1.5 | 0.00 | 0.00 | 0.08 | model bench, same run | model |
-| lock time from reset (us) | at most 50 | 40.6 | 39.0 | 39.4 | model bench, same run | model |
-| lock time at 152.34 and 160.16 MHz (us) | at most 50 | 41.0, 37.5 | 41.7, 39.3 | 40.6, 38.5 | model bench, same run | model |
-| worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.45, 1.38, 1.45 | 1.31, 1.28, 1.52 | 1.49, 1.44, 1.58 | model bench, same run | model |
-| reference spur (dBc) | at most -42 | -64.7 | -64.9 | -64.2 | spur bench, CI run a2a40ba | schematic |
+| cover_low (GHz) | at most 4.875 | 4.656 | 4.516 | 4.797 | tuning bench, CI run 70c652d | schematic |
+| cover_high (GHz) | at least 5.125 | 5.405 | 5.278 | 5.513 | tuning bench, same run | schematic |
+| band_overlap (%) | at least 20 | 42.7 | 32.0 | 50.9 | tuning bench, same run | schematic |
+| dac_step_min, dac_step_max (kHz) | 25 to 50 | 23.57 to 50.73 | 15.81 to 47.01 | not read (the staircases differ in shape by 13.4 % against 10 %) | tuning bench, same run | schematic |
+| oscillator start-up loop gain, least of 32 bands | at least 2 (own) | 2.81 | 2.16 | 3.29 | tuning bench, same run | schematic |
+| smallest settled swing a side (V) | at least 0.15 (own) | 0.208 | 0.202 | 0.215 | tuning bench, same run | schematic |
+| largest device voltage over the whole run, start-up included (V) | at most 1.5 (own) | 1.636 | 1.526 | 1.727 | tuning bench, same run | schematic |
+| largest device voltage in the reading windows (V) | printed | 1.397 | 1.336 | 1.456 | tuning bench, same run | schematic |
+| bandwidth (MHz) | 2 to 4 | 2.90 | 3.40 | not read (the lock flag fell at 7.745 us, before the tones began at 8 us) | model bench, CI run 70c652d | model |
+| peaking (dB) | at most 1.5 | 0.60 | 0.09 | not read | model bench, same run | model |
+| lock time from reset (us) | at most 50 | 40.6 | 40.4 | 38.9 | model bench, same run | model |
+| lock time at 152.34 and 160.16 MHz (us) | at most 50 | 40.8, 37.3 | 42.6, 39.8 | 40.0, 39.7 | model bench, same run | model |
+| worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.40, 1.42, 1.44 | 1.34, 1.40, 1.51 | 1.58, 1.31, 1.47 | model bench, same run | model |
+| reference spur (dBc) | at most -42 | -64.7 | -64.9 | -64.2 | spur bench, CI run 70c652d | schematic |
 | reference spur, 10 samples, worst (dBc) | at most -42 | -56.8 | | | spur bench, same run | schematic |
 | sink excess, least (%) | at least 0 | -2.84 | -3.79 | -3.10 | spur bench, same run (10 samples: -3.32) | schematic |
 | pump charge against Icp times lead at 5, 10, 30, 50 ps | 0.8 to 1.2 (own) | 5.5, 4.5, 2.6, 1.9 | 5.8, 4.3, 2.8, 2.1 | 5.0, 4.2, 2.4, 1.7 | spur bench, same run | schematic |
 | pfd reset pulse (ps) | at most 150 (own) | 103 | 139 | 75 | spur bench, same run | schematic |
 | pump offset against the sampler's zero (ps) | -6 to 6 (own) | 1.35 | 1.92 | 1.64 | spur bench, same run | schematic |
-| holdover, 100 ns to 2 us at 125 °C (ppm) | at most 300 | 78.4 | 113.5 | 90.5 | holdover bench, CI run a2a40ba | schematic |
-| static correction released by hold (ppm) | -94 to 94 (own) | -62.8 | -91.3 | -80.0 | holdover bench, same run | schematic |
-| DAC excursion while the code toggles (LSB) | at most 1 (own) | 0.85 | 1.05 | 0.72 | dac bench, CI run a2a40ba | schematic |
+| holdover, 100 ns to 2 us at 125 °C (ppm) | at most 300 | 78.3 | 113.5 | 90.4 | holdover bench, CI run 70c652d | schematic |
+| static correction released by hold (ppm) | -94 to 94 (own) | -62.7 | -91.1 | -79.9 | holdover bench, same run | schematic |
+| DAC excursion while the code toggles (LSB) | at most 1 (own) | 0.84 | 1.04 | 0.71 | dac bench, CI run 70c652d | schematic |
 | DAC span (V) | 0.32 to 0.38, 1.02 to 1.18 (own) | 0.347 to 1.094 | 0.329 to 1.040 | 0.364 to 1.148 | dac bench, same run | schematic |
 | DAC carry steps (LSB) | 0.5 to 1.5 (own) | 0.94 to 1.07 | 0.58 to 1.22 | 0.99 to 1.22 | dac bench, same run | schematic |
-| DAC pole (MHz) | at least 10 (own) | 12.8 | 10.2 | 16.0 | dac bench, same run | schematic |
-| logic bench failures, cases | 0, at least 5 | 0, 18 | | | logic bench, CI run a2a40ba | RTL |
+| DAC pole (MHz) | at least 10 (own) | 12.7 | 10.2 | 15.9 | dac bench, same run | schematic |
+| logic bench failures, cases | 0, at least 5 | 0, 18 | | | logic bench, CI run 70c652d | RTL |
 | logic outputs unknown after reset | 0 | 0 | | | Icarus reset test, same run | RTL |
-| loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, CI run a2a40ba | schematic |
-| loop.power_mw, all analog blocks | at most 36 | 15.87 | 14.84 | 17.19 | loop bench, ten-cycle run, same run | schematic |
-| varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.5 | 123.9 | 127.2 | loop bench, fit, same run | schematic |
-| loop.locked | 1 | 1 (tracking from 1.41 us, phase error -0.19 ps, 0.00 ppm) | 1 (1.31 us, 3.82 ps, 0.27 ppm) | 1 (1.43 us, -4.23 ps, 0.00 ppm) | loop bench's settling run to 2.6 us at trtol 3, same run | model oscillator and dividers, other blocks schematic |
-| lock phase offset, mean over the two verdict windows (ps) | -6 to 6 (own) | -0.19 | 3.82 | -4.23 | same settling run | model oscillator and dividers, other blocks schematic |
-| phase and frequency step agreement (%) | at most 20 | 15.7, 72.1 | 9.7, 48.0 | 49.0, 65.2 | loop bench's steps run at trtol 1 against the model's steps frozen at the same preset code, same run | hybrid against model |
+| loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, CI run 70c652d | schematic |
+| loop.power_mw, all analog blocks | at most 36 | 15.87 | 14.83 | 17.18 | loop bench, ten-cycle run, same run | schematic |
+| varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.9 | 124.2 | 127.8 | loop bench, fit, same run | schematic |
+| loop.locked | 1 | 1 (tracking from 1.14 us, -0.20 ps, -0.05 ppm) | 1 (tracking from 1.14 us, 3.06 ps, 0.54 ppm) | 1 (tracking from 1.27 us, -4.06 ps, -0.01 ppm) | loop bench's settling run at trtol 3, stopped two verdict windows after tracking, same run | model oscillator and dividers, other blocks schematic |
+| lock phase offset, mean over the two verdict windows (ps) | -6 to 6 (own) | -0.20 | 3.06 | -4.06 | same settling run | model oscillator and dividers, other blocks schematic |
+| phase and frequency step agreement (%) | at most 20 | 15.7, 56.3 | 9.9, 46.1 | 48.8, 75.2 | loop bench's steps run at trtol 1 against the model's steps frozen at the same preset code, same run | hybrid against model |
 
 ## Plots
 
