@@ -1158,3 +1158,33 @@ as in commit 55d52d8; those scripts were not committed.
      - the staircases up in band 16 and down in band 6 differ in shape by 12.3 % against the bench's
        10 %; their mean would give 21.96 to 61.40 kHz
      - open (dac_step_min, dac_step_max)
+
+
+whole CI run 70c652d
+--------------------
+
+The figures below come from the whole .ci/run of commit 70c652d in a fresh clone with an empty
+HOME, with nothing else running on the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the sign-off failed on five pending rows under which nothing failed (cover_low, cover_high,
+       band_overlap, oscillator_startup_gain, oscillator_amplitude)
+     - the tuning bench's settled readings met those rows at every corner, and the rows were still
+       listed from the runs before
+     - rows removed after the run; not checked by a second whole run
+   * - the model bench at fast printed no bandwidth or peaking
+     - in its bandwidth run the lock flag rose at 3.56 us, fell at 7.745 us and rose again at
+       8.515 us, so the tones that begin at 8 us started out of lock; the model's excess phase
+       drifted by 0.06 rad between 6 and 7.5 us and came back; CI run a2a40ba, before the register
+       writes took four logic cycles a half, gave 3.01 MHz there
+     - open (pending rows bandwidth_low, bandwidth_high and peaking)
+   * - the whole run took far over 60 minutes of wall time
+     - the tuning bench's settled readings cost 134 to 147 CPU minutes a corner under contention,
+       with about 21 processes on 8 cores for most of the spec check
+     - open (ci-cpu, tuning-cpu); the time-outs were raised to twice the wall time seen there

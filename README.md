@@ -33,7 +33,8 @@ is extracted yet. "Model" means the behavioural loop fitted to the schematic at 
 figure names the run that made it. "CI run 70c652d" is the whole .ci/run of commit 70c652d in a
 fresh clone with an empty HOME on 2026-12-22, with nothing else running on the machine; it ended in
 `SIGNOFF FAIL`, because five pending rows had become met (removed since) and the model bench at fast
-printed no bandwidth or peaking (pending rows bandwidth_low, bandwidth_high and peaking). No jitter
+printed no bandwidth or peaking (pending rows bandwidth_low, bandwidth_high and peaking), so the
+fault circuit_pump_master_short could catch nothing there. No jitter
 estimate exists yet, and no figure here is random jitter.
 
 | row or figure | limit | tt | slow | fast | run | from |
@@ -136,8 +137,8 @@ fail there. Each patch's first lines say it is a deliberate test bug.
 | fault | patch in tests/faults/ | row that must fail |
 |---|---|---|
 | logic_hold_returns_to_track | a return from a reference loss goes back to track whenever the loss did not come during acquisition, so an interrupted or unstarted search is skipped | logic_bench (logic bench) |
-| circuit_pump_master_short | the pump's source master drawn with 16 fingers where the sources are sized against 24, raising Icp by about half | bandwidth_high (model bench at tt, slow and fast); under it CI run a2a40ba gave 4.03 (tt), 3.30 (slow) and 4.42 MHz (fast), caught |
-| circuit_filter_resistors_half | the proportional filter's two resistors drawn at half their length, halving the proportional gain | lock_time (model bench at tt, slow and fast); a listed miss (signoff/pending): under it CI run a2a40ba gave lock at 41.0 us at tt and no lock within 56 us at slow, but at fast the bench stops in the pump's compliance fit |
+| circuit_pump_master_short | the pump's source master drawn with 16 fingers where the sources are sized against 24, raising Icp by about half | bandwidth_high (model bench at tt, slow and fast); under it CI run 70c652d gave 3.86 (tt), 3.03 (slow) and 4.64 MHz (fast), but without it fast gave no bandwidth, so the fault stands pending |
+| circuit_filter_resistors_half | the proportional filter's two resistors drawn at half their length, halving the proportional gain | lock_time (model bench at tt, slow and fast); a listed miss (signoff/pending): under it CI run 70c652d gave lock at 40.8 us at tt and no lock within 56 us at slow, and at fast the bench stopped in the pump's compliance fit |
 
 The model contains the phase-domain oscillator and dividers (model/vco_band.va, OpenVAF), whose
 frequency is f = 1/sqrt(1/f0² + s·(band − band_fit)) + kdac·Δvdac + kdac2·Δvdac² + kvp·(vp − vn) +
@@ -150,24 +151,23 @@ estimate that stands for the sampler's input jitter until the jitter budget give
 
 ## CPU time
 
-CPU time of one run of each bench, one thread for each ngspice run, from CI run a2a40ba (the whole
-.ci/run of commit a2a40ba in a fresh clone with an empty HOME on an 8-core machine with nothing else
-running). The loop bench runs three ngspice runs side by side, and the model bench two fits and
-then its lock, relock and bandwidth runs side by side, so their wall time is below their CPU time.
-CPU time per run rises when more processes than cores share the machine, as they do in CI:
+CPU time of one run of each bench, one thread for each ngspice run, from CI run 70c652d. Each
+ngspice run's own CPU is read with wait4 on that child, so runs side by side in one bench are not
+counted twice. In that run the spec check kept about 21 processes busy on 8 cores for most of its
+length, so every figure below is higher than the same bench alone gives (the loop bench at tt took
+49.7 CPU minutes and 20.9 minutes of wall time alone, `signoff sim` on commit 305182d):
 
 | bench | runs in CI | CPU a run | wall a run | time-out | source |
 |---|---|---|---|---|---|
-| loop | 3 (tt, slow, fast) | 90 to 93 minutes: fit 3.1 to 3.3, settling run to 2.6 us at trtol 3 34 to 36, steps run at trtol 1 32 to 33, transistor runs 18 to 20, block fit and model steps 1.3 to 1.5 | 42 to 44 minutes | 150 minutes (135 for the settling run, 120 for each other hybrid run) | bench's printed CPU and wall figures |
-| model | 9 (3 corners, 3 reference frequencies), and 3 more under each of the two circuit faults | 12 to 14 minutes: oscillator fit 5.3 to 5.7, block fit 2.6 to 3.0, model runs 3.8 to 5.1 | 6 to 9 minutes, from the run folders' times | 60 minutes | bench's printed CPU figures |
-| spur | 13 (3 corners, 10 samples at tt) | 99 to 109 s at the corners | 101 to 114 s, same source | 20 minutes | bench's printed CPU figure |
-| holdover | 3 (at 125 °C) | 445 to 523 s | 9 to 11 minutes, same source | 45 minutes | bench's printed CPU figure |
-| dac | 3 | 34 to 43 s | 36 to 43 s, same source | 12 minutes | bench's printed CPU figure |
-| logic | 1, and 1 more under the logic fault | about 5 s | 5 s, same source | signoff's default | run folder |
-| tuning | 3 | 47 and 62 minutes at tt in two runs (slow and fast not run) | 18 and 23 minutes at tt, three ngspice runs side by side | 90 minutes | bench's printed CPU and wall figures, signoff sim on commit 4b2677a and the one before it |
+| loop | 3 (tt, slow, fast) | 60.7 to 62.6 minutes: settling run 22.4 to 23.6, steps run 17.6 to 20.4, ten-cycle and timing runs 14.1 to 15.3, fits 3.8 to 4.4 | 52 to 61 minutes | 130 minutes | bench's printed CPU and wall figures |
+| model | 9 (3 corners, 3 reference frequencies), and 3 more under each of the two circuit faults | 5.8 to 7.5 minutes | 4 to 9 minutes | 60 minutes | bench's printed CPU figures |
+| spur | 13 (3 corners, 10 samples at tt) | 86 to 109 s | about the same | 20 minutes | bench's printed CPU figure |
+| holdover | 3 (at 125 °C) | 433 to 487 s | about the same | 45 minutes | bench's printed CPU figure |
+| dac | 3 | 36 to 44 s | about the same | 12 minutes | bench's printed CPU figure |
+| logic | 1, and 1 more under the logic fault | about 5 s | 5 s | signoff's default | run folder |
+| tuning | 3 | 134 to 147 minutes | 87 to 90 minutes, four ngspice runs side by side | 180 minutes | bench's printed CPU and wall figures |
 
-CI run a2a40ba took 4006 s of wall time and 448 CPU minutes, of which the spec check took 3374 s
-and the three faults 594 s, and ended in `SIGNOFF OPEN`. It is over CI's 60 minutes of wall time on
-8 cores and more than twice over its budget of 200 CPU minutes (pending row ci-cpu): it needs the 8
-cores to land within CI's 120 minutes, and would not finish there on a 2-core machine, where the
-three loop benches alone take about 280 CPU minutes.
+CI run 70c652d took 6268 s of wall time and 751 CPU minutes, of which the spec check took 5653 s
+and the three faults 578 s, and ended in `SIGNOFF FAIL`. It is over CI's 60 minutes of wall time on
+8 cores and almost four times its aim of 200 CPU minutes (pending rows ci-cpu and tuning-cpu), and
+its tuning and loop benches alone would take about 600 CPU minutes on a 2-core machine.
