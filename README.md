@@ -77,9 +77,8 @@ estimate exists yet, and no figure here is random jitter.
 
 | file | generator | run | from |
 |---|---|---|---|
-| doc/lock_transient_tt.png | tools/plots.py lock | settling run at tt of CI run a2a40ba (phase error, vp - vn, vdac and the logic's state) | model oscillator and dividers, other blocks schematic |
-| doc/tuning_tt.png | tools/tuning_plot.py | tuning bench at tt, `signoff sim` on commit 5ff89e9, band readings not all settled (pending row cover_low) | schematic |
-| doc/tuning_slow.png, doc/tuning_fast.png | tools/tuning_plot.py | the earlier tuning sweep of commit 848342b, which read bands before they settled; the tuning bench of 5ff89e9 stopped at slow and fast before writing its table (dac-sweep-slow) | schematic |
+| doc/lock_transient_tt.png | tools/plots.py lock | settling run at tt of CI run 70c652d (phase error, vp - vn, vdac and the logic's state) | model oscillator and dividers, other blocks schematic |
+| doc/tuning_tt.png, doc/tuning_slow.png, doc/tuning_fast.png | tools/tuning_plot.py | tuning bench of CI run 70c652d, every band reading settled by its look-back | schematic |
 
 ## Blocks
 
