@@ -1,10 +1,8 @@
 import json
-import os
 import re
-import subprocess
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -66,34 +64,10 @@ TRANSISTOR_MINUTES = 60
 
 
 def run_deck(text, folder, name, minutes):
-    """One ngspice run in batch mode; (log text, CPU seconds, wall seconds) of that process alone,
-    so that runs side by side do not share their times."""
-    folder = Path(folder)
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    deck.write_text(text)
+    """One ngspice run through ngrun; (log text, CPU seconds of that process alone, wall seconds)."""
     start = time.monotonic()
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                   env=os.environ | {"OMP_NUM_THREADS": "1"})
-        while True:
-            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if pid:
-                break
-            if time.monotonic() - start > minutes * 60:
-                process.kill()
-                os.wait4(process.pid, 0)
-                raise ngrun.SimulationError(f"{name}: ngspice ran past {minutes} minutes")
-            time.sleep(0.5)
-    wall = time.monotonic() - start
-    cpu = usage.ru_utime + usage.ru_stime
-    text = log.read_text(errors="replace")
-    code = os.waitstatus_to_exitcode(status)
-    if code != 0:
-        raise ngrun.SimulationError(f"{name}: ngspice exited with {code}; see {log}")
-    bad = [match.group(0).strip() for match in ngrun.ERROR.finditer(text)]
-    if bad:
-        raise ngrun.SimulationError(f"{name}: ngspice reported '{bad[0]}'; see {log}")
-    return text, cpu, wall
+    text, cpu = ngrun.run(text, folder, name, minutes)
+    return text, cpu, time.monotonic() - start
 
 
 def check_trtol(text, name, trtol):
@@ -594,12 +568,8 @@ def loop_main(setup):
     import model
 
     started = time.monotonic()
-    # the block fit needs no oscillator fit, so it runs beside it, in a process of its own because
-    # both fits take their CPU time from the children their process has reaped
-    with ProcessPoolExecutor(1) as pool:
-        blocks_job = pool.submit(fit_blocks, setup)
-        fit = fit_oscillator(setup)
-        blocks = blocks_job.result()
+    fits = model.fit_all(setup)
+    fit, blocks = fits["oscillator"], fits["blocks"]
     print_figures({
         "preset_band": fit["band"],
         "fitted_code": fit["code"],
@@ -614,7 +584,6 @@ def loop_main(setup):
         timing = transistor_timing(setup, fit, minutes=TRANSISTOR_MINUTES)
         transistor = transistor_run(setup, fit, timing, minutes=TRANSISTOR_MINUTES)
         transistor["timing"] = timing
-        fits = dict(oscillator=fit, blocks=blocks, model=model.derive(setup, fit, blocks))
         begun = time.monotonic()
         steps = model.step_responses(setup, fits)
         return transistor, blocks, steps, time.monotonic() - begun
