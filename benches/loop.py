@@ -60,7 +60,7 @@ STEPS_TRTOL = 1
 # ngspice time-outs (minutes)
 SETTLE_MINUTES = 135
 STEPS_MINUTES = 120
-TRANSISTOR_MINUTES = 60
+TRANSISTOR_MINUTES = 70
 
 
 def run_deck(text, folder, name, minutes):

@@ -54,6 +54,8 @@ STAIR_INSET = 30e6
 SPACING = 0.015
 EDGE = 50e-12
 PROCESSES = int(os.environ.get("TUNING_PROCESSES", "4"))
+# a chain took up to 54 minutes of wall time in a whole CI run
+RUN_MINUTES = 110
 SOURCE_OHMS = "w=2u l=7.7u"
 BUFFER_NETS = dict(osc_p="osc_p", osc_n="osc_n", d2_p="d2_p", d2_n="d2_n", out_en_sync="out_en",
                    clk_out_p="clk_out_p", clk_out_n="clk_out_n", i_buf="i_buf", vdd="vdd", vss="0")
@@ -298,7 +300,7 @@ def gain_results(folder, windows):
 def run_deck(job):
     setup, text, name = job
     started = time.time()
-    ngrun.run(text, setup.folder, name, minutes=60)
+    ngrun.run(text, setup.folder, name, minutes=RUN_MINUTES)
     return name, time.time() - started
 
 
