@@ -1188,3 +1188,11 @@ HOME, with nothing else running on the machine.
      - the tuning bench's settled readings cost 134 to 147 CPU minutes a corner under contention,
        with about 21 processes on 8 cores for most of the spec check
      - open (ci-cpu, tuning-cpu); the time-outs were raised to twice the wall time seen there
+   * - at slow one tuning reading of 64 failed its look-back 28 ns after bit 2 was cleared
+     - a slow monotone tail at slow (see the tuning bench's section above)
+     - 38 ns after bit 2 is cleared; in CI run 70c652d every reading at slow passed, the largest
+       move over a look-back 38.6 ppm (49.9 at tt, 43.6 at fast)
+   * - in CI run 70c652d a tuning chain took 54 minutes of wall time against its run's 60-minute
+       time-out, and the loop bench's transistor run 33 minutes against 60
+     - the run time-outs were set from runs on a less loaded machine
+     - 110 and 70 minutes, twice the wall time of that run; not yet run in a whole CI
