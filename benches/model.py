@@ -260,7 +260,7 @@ def analog_lines(setup, oscillator, blocks, params):
            f"kdac2={oscillator['kdac2']:.6e} kvp={oscillator['kvp']:.6e} kcm={oscillator['kcm']:.6e} "
            f"vdac0={oscillator['vdac0']:.6f} vcm0={oscillator['vcm0']:.6f} f_nom={fit.DIVIDE * setup.fref:.9e} "
            f"band_fit={oscillator['band']} band_slope={params['band_slope']:.6e} t_edge={DIV_EDGE} "
-           f"t_step_early={STEP_EDGE} t_early={{fine_from}} t_step={{edge_step}}")
+           f"t_step={{edge_step}}")
     pump = (f".model pump_fit pump i_up={params['i_up']:.6e} i_dn={params['i_dn']:.6e} "
             f"gain_small={params['gain_small']:.6f} t_small={params['t_small']:.6e} "
             f"clamp_up={blocks['clamp_up']:.6f} soft_up={blocks['soft_up']:.6f} "
@@ -278,8 +278,7 @@ def analog_lines(setup, oscillator, blocks, params):
     ]
 
 
-def model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=STEP_EDGE, fine_from=0.0, start=0.0,
-               held=None):
+def model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=STEP_EDGE, start=0.0, held=None):
     """The model loop with a reference from edges and register writes [(earliest time, (address,
     data))]; save lists the vectors kept, commands follow the run. With held, the run stops once
     lock has been asserted for that long in all."""
@@ -309,7 +308,7 @@ def model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=STEP_
         "ahold [pump_hold hold_l] off_d gate_or",
         "apump [up_p dn_p off_d] [up_a dn_a off_a] to_analog",
     ]
-    lines.append(f".param edge_step={edge_step} fine_from={fine_from}")
+    lines.append(f".param edge_step={edge_step}")
     lines += analog_lines(setup, oscillator, blocks, params)
     control = ["set num_threads=1"] + [f"pre_osdi {fit.require(path)}" for path in OSDI]
     if held is not None:
@@ -322,8 +321,7 @@ def model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=STEP_
     return "\n".join(lines + [".control", *control, ".endc", ".end"]) + "\n"
 
 
-def run_model(setup, fits, name, edges, writes, stop, vectors, edge_step=STEP_EDGE, fine_from=0.0, start=0.0, fine=(),
-              held=None):
+def run_model(setup, fits, name, edges, writes, stop, vectors, edge_step=STEP_EDGE, start=0.0, fine=(), held=None):
     """Runs the model; returns the coarse table of vectors (linearised on COARSE_STEP, up to the last
     time point the run reached) and, when fine lists vectors, their table at every time point from
     start."""
@@ -332,8 +330,7 @@ def run_model(setup, fits, name, edges, writes, stop, vectors, edge_step=STEP_ED
         commands += [f"wrdata {name}_fine.txt {' '.join(fine)}"]
     commands += [f"linearize {' '.join(vectors)}", f"wrdata {name}.txt {' '.join(vectors)}"]
     save = sorted(set(vectors) | set(fine))
-    deck = model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=edge_step, fine_from=fine_from,
-                      start=start, held=held)
+    deck = model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=edge_step, start=start, held=held)
     text, cpu = ngrun.run(deck, setup.folder, name, minutes=30)
     reached = ngrun.measures(text, ["stop_time"])["stop_time"]
     # linearize fills the rest of the requested span when the run stopped early
@@ -465,8 +462,9 @@ def bandwidth_run(setup, fits):
     moved = edges + np.where(edges > begin, modulation(edges - begin), 0.0)
     noisy = jittered(moved, SAMPLER_JITTER, JITTER_SEED)
     vectors = ["v(lock_a)", "v(phase)"]
-    table, _, cpu = run_model(setup, fits, "bandwidth", noisy, preset_writes(fits), stop, vectors, edge_step=FINE_STEP,
-                              fine_from=begin - 0.1e-6)
+    # the bridges see div's edges only to the time step, so the fine step holds from the start: at
+    # STEP_EDGE, 17 times the jitter, the phase drifted at a still code and lock fell in track at fast
+    table, _, cpu = run_model(setup, fits, "bandwidth", noisy, preset_writes(fits), stop, vectors, edge_step=FINE_STEP)
     time = table["time"]
     locked = rising(time, table["v(lock_a)"], setup.vdd)
     if locked.size == 0 or locked[0] > begin or float(np.interp(begin, time, table["v(lock_a)"])) < setup.vdd / 2:

@@ -189,3 +189,50 @@ def test_preset_leaves_ki_at_its_reset_value():
     addresses = [address for _, (address, _) in writes]
     assert model.registers.KI not in addresses
     assert model.registers.CONTROL in addresses
+
+
+def bandwidth_table(lock_times, pole=3e6):
+    """Coarse table of a bandwidth run whose output follows the reference's tones through a
+    one-pole response, with lock high between each (rise, fall) pair."""
+    class Setup:
+        fref = 156.25e6
+        vdd = 1.2
+
+    time = np.arange(0, model.SETTLE_TRACK + model.MOD_PERIODS / model.MOD_BASE + 0.2e-6, 5e-9)
+    lock = np.zeros_like(time)
+    for rise, fall in lock_times:
+        lock[(time >= rise) & (time < fall)] = Setup.vdd
+    phases = np.random.default_rng(model.JITTER_SEED + 1).uniform(0, 2 * np.pi, len(model.MOD_HARMONICS))
+    since = np.clip(time - model.SETTLE_TRACK, 0, None)
+    delay = np.zeros_like(time)
+    for number, phase in zip(model.MOD_HARMONICS, phases):
+        transfer = 1 / (1 + 1j * model.MOD_BASE * number / pole)
+        omega = 2 * np.pi * model.MOD_BASE * number
+        delay += model.MOD_AMPLITUDE * abs(transfer) * np.sin(omega * since + phase + np.angle(transfer))
+    delay[time <= model.SETTLE_TRACK] = 0.0
+    phase = -delay * 2 * np.pi * model.fit.DIVIDE * Setup.fref
+    return Setup(), {"time": time, "v(lock_a)": lock, "v(phase)": phase}
+
+
+def test_bandwidth_run_known_answer_and_fine_step_from_the_start(monkeypatch):
+    calls = []
+
+    def run(setup, fits, name, edges, writes, stop, vectors, **options):
+        calls.append(options)
+        return table, None, 12.0
+
+    monkeypatch.setattr(model, "run_model", run)
+    setup, table = bandwidth_table([(3e-6, 1.0)])
+    width, peak, response, cpu = model.bandwidth_run(setup, fits())
+    assert width == pytest.approx(3e6, rel=0.1)
+    assert peak == pytest.approx(0.0, abs=0.05)
+    assert cpu == 12.0
+    # the divider's edges are resolved to the fine step over the whole run, lock and track included
+    assert calls == [{"edge_step": model.FINE_STEP}]
+
+
+def test_bandwidth_run_unmeasured_when_lock_is_low_at_the_tones(monkeypatch):
+    for lock_times in ([(3e-6, 7.7e-6), (8.5e-6, 1.0)], [(8.2e-6, 1.0)], []):
+        setup, table = bandwidth_table(lock_times)
+        monkeypatch.setattr(model, "run_model", lambda *args, **options: (table, None, 12.0))
+        assert model.bandwidth_run(setup, fits()) == (None, None, None, 12.0)
