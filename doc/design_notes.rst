@@ -1196,3 +1196,40 @@ HOME, with nothing else running on the machine.
        time-out, and the loop bench's transistor run 33 minutes against 60
      - the run time-outs were set from runs on a less loaded machine
      - 110 and 70 minutes, twice the wall time of that run; not yet run in a whole CI
+
+
+model bench's bandwidth run at fast
+-----------------------------------
+
+The figures below come from the model fitted to the schematic at fast. The bench run on commit
+5e3b3e0 is the model bench with the nominal reference, run by hand with the environment that
+`signoff sim` gives it (460 CPU s, 276 s of wall time). Dev runs are its bandwidth deck alone with
+that run's fits and more vectors saved, one at a time or two side by side; those scripts were not
+committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - in the bandwidth run at fast the lock flag rose at 3.5625 us, fell at 7.7475 us and rose
+       again at 8.5175 us (the bench on commit 5e3b3e0, as in CI run 70c652d), so the tones that
+       begin at 8 us started out of lock and no bandwidth or peaking was printed
+     - the bridges see div's edges only at the model's time points, and the run bounded the step
+       near those edges to 5 ps until 7.9 us and to 0.5 ps after, so in track the sampler and the
+       pump saw the phase in steps of up to 17 times the 0.3 ps jitter that should dither the
+       sampler. The same deck with the code, band, state, vp - vn, vdac and excess phase saved ran
+       through the same time points (the same lock times): the band stayed at 13 and the code at
+       554 from 2.7 to 7.5 us, vdac and the common mode did not move, and the excess phase rose from
+       300.381 to 300.439 rad between 5.7 and 7.2 us at that still code, about 1.9 ps at the
+       divider. At 7.7 us the code stepped to 553 and the state went from locked to track, which
+       only a one-sided 64-cycle sum does there. The other candidates were ruled out in that run: the
+       band override keeps the band step off, the code stayed about 520 codes from either rail,
+       and the last register write ends at 0.37 us
+     - the bandwidth run bounds the step near div's edges to 0.5 ps from the start (commit
+       841096e). A dev run of the same fits and jitter seed kept the excess phase, in 0.25 us means,
+       within 300.368 to 300.381 rad from 2.7 us to the tones while the code moved between 553 and
+       554 (300.375 to 300.439 rad with the 5 ps step), held lock from 2.68 us on, and gave
+       3.07 MHz and 0.39 dB for 35 CPU s against 29 s with the 5 ps step
