@@ -1226,10 +1226,68 @@ committed.
        300.381 to 300.439 rad between 5.7 and 7.2 us at that still code, about 1.9 ps at the
        divider. At 7.7 us the code stepped to 553 and the state went from locked to track, which
        only a one-sided 64-cycle sum does there. The other candidates were ruled out in that run: the
-       band override keeps the band step off, the code stayed about 520 codes from either rail,
-       and the last register write ends at 0.37 us
+       band override keeps the band step off, the code stayed at least 437 codes inside the rails'
+       margins, and the last register write ends at 0.37 us
      - the bandwidth run bounds the step near div's edges to 0.5 ps from the start (commit
        841096e). A dev run of the same fits and jitter seed kept the excess phase, in 0.25 us means,
        within 300.368 to 300.381 rad from 2.7 us to the tones while the code moved between 553 and
        554 (300.375 to 300.439 rad with the 5 ps step), held lock from 2.68 us on, and gave
        3.07 MHz and 0.39 dB for 35 CPU s against 29 s with the 5 ps step
+   * - with the 5 ps step the loss came at one jitter seed of nine
+     - dev runs of the bandwidth deck with jitter seeds 1 to 9 and the same fits: only seed 6 lost
+       lock, and the other eight locked at 2.70 to 4.34 us, held it through the tones and gave 2.97
+       to 3.21 MHz and 0.25 to 1.08 dB. A drift that only sometimes reaches the lock rule fits the
+       cause above
+     - with the 0.5 ps step from the start all nine seeds locked at 2.68 to 4.65 us, held it, and
+       gave 2.99 to 3.15 MHz and 0.00 to 0.68 dB at 35 to 43 CPU s a run. Nine seeds bound no rate
+       of loss, and the spread between seeds is the scatter that the bandwidth rows still carry
+   * - the lock and relock runs keep the 5 ps step over their whole length
+     - their lock detector sees the same steps of phase; in the bench at fast below lock did not
+       fall after it first rose (lock_drops 0), and no failure was traced to the step there
+     - open; not run with the fine step
+
+The bench on commit 841096e, by `signoff sim -j 1` of the model bench at fast and then at tt (the
+three reference frequencies one after another), printed the figures below next to those of CI run
+70c652d. Only the bandwidth run changed, so the lock and relock figures are those of that run. Each
+corner took about 11 minutes of wall time and 18 CPU minutes for its three runs, 390 CPU s at the
+nominal reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - fast
+     - fast, CI run 70c652d
+     - tt
+     - tt, CI run 70c652d
+   * - bandwidth (MHz)
+     - 3.07
+     - not read
+     - 3.07
+     - 2.90
+   * - peaking (dB)
+     - 0.39
+     - not read
+     - 0
+     - 0.60
+   * - lock time (us)
+     - 38.91
+     - 38.9
+     - 40.59
+     - 40.6
+   * - lock time at 152.34 and 160.16 MHz (us)
+     - 39.96, 39.66
+     - 40.0, 39.7
+     - 40.82, 37.29
+     - 40.8, 37.3
+   * - worst relock at 156.25, 152.34 and 160.16 MHz (us)
+     - 1.58, 1.31, 1.47
+     - 1.58, 1.31, 1.47
+     - 1.40, 1.42, 1.44
+     - 1.40, 1.42, 1.44
+
+At tt the tones read -1.03, -0.35, -1.52, -2.82, -2.74, -7.38, -9.52 and -13.45 dB from 0.3 to
+9.9 MHz, so the 2.1 MHz tone lies 0.18 dB above the -3 dB line and the reading rests on the
+scatter of a tone (bandwidth-scatter). The change of peaking at tt from 0.60 to 0 dB was not traced
+further; with the 5 ps step the detector's steps also changed 0.1 us before the tones.
