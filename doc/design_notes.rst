@@ -1290,4 +1290,4 @@ nominal reference.
 At tt the tones read -1.03, -0.35, -1.52, -2.82, -2.74, -7.38, -9.52 and -13.45 dB from 0.3 to
 9.9 MHz, so the 2.1 MHz tone lies 0.18 dB above the -3 dB line and the reading rests on the
 scatter of a tone (bandwidth-scatter). The change of peaking at tt from 0.60 to 0 dB was not traced
-further; with the 5 ps step the detector's steps also changed 0.1 us before the tones.
+further. Before the fix the step itself changed from 5 to 0.5 ps 0.1 us before the tones.
