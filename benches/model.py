@@ -465,9 +465,11 @@ def bandwidth_run(setup, fits):
     # the bridges see div's edges only to the time step, so the fine step holds from the start: at
     # STEP_EDGE, 17 times the jitter, the phase drifted at a still code and lock fell in track at fast
     table, _, cpu = run_model(setup, fits, "bandwidth", noisy, preset_writes(fits), stop, vectors, edge_step=FINE_STEP)
-    time = table["time"]
-    locked = rising(time, table["v(lock_a)"], setup.vdd)
-    if locked.size == 0 or locked[0] > begin or float(np.interp(begin, time, table["v(lock_a)"])) < setup.vdd / 2:
+    time, lock = table["time"], table["v(lock_a)"]
+    locked = rising(time, lock, setup.vdd)
+    lost = crossings(time, lock, setup.vdd / 2, rising=False)
+    lost = lost[(lost >= begin) & (lost < begin + window)]
+    if locked.size == 0 or locked[0] > begin or float(np.interp(begin, time, lock)) < setup.vdd / 2 or lost.size:
         return None, None, None, cpu
     # output delay: div comes later as the excess phase falls
     delay = -table["v(phase)"] / (2 * np.pi * fit.DIVIDE * setup.fref)
@@ -625,11 +627,11 @@ def main():
         width, peak, response, cpu_band = band_result
         cpu += cpu_band
         parts["bandwidth_cpu_s"] = cpu_band
-        # a loop not locked when the modulation starts has no bandwidth: its rows go unmeasured
+        # a loop not locked over the whole modulation has no bandwidth: its rows go unmeasured
         parts["bandwidth_locked"] = int(response is not None)
         if response is None:
-            print("bandwidth and peaking not measured: the loop was not locked when the modulation started",
-                  file=sys.stderr)
+            print("bandwidth and peaking not measured: the loop was not locked from the start of the modulation "
+                  "to its end", file=sys.stderr)
         else:
             band = (width, peak)
             fits["response"] = [[abs(value), float(np.angle(value))] for value in response]

@@ -231,8 +231,9 @@ def test_bandwidth_run_known_answer_and_fine_step_from_the_start(monkeypatch):
     assert calls == [{"edge_step": model.FINE_STEP}]
 
 
-def test_bandwidth_run_unmeasured_when_lock_is_low_at_the_tones(monkeypatch):
-    for lock_times in ([(3e-6, 7.7e-6), (8.5e-6, 1.0)], [(8.2e-6, 1.0)], []):
+def test_bandwidth_run_unmeasured_when_lock_is_low_during_the_tones(monkeypatch):
+    for lock_times in ([(3e-6, 7.7e-6), (8.5e-6, 1.0)], [(8.2e-6, 1.0)], [], [(3e-6, 8.527e-6), (9e-6, 1.0)],
+                       [(3e-6, 14.6e-6)]):
         setup, table = bandwidth_table(lock_times)
         monkeypatch.setattr(model, "run_model", lambda *args, **options: (table, None, 12.0))
         assert model.bandwidth_run(setup, fits()) == (None, None, None, 12.0)
