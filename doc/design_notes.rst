@@ -1241,6 +1241,17 @@ committed.
      - with the 0.5 ps step from the start all nine seeds locked at 2.68 to 4.65 us, held it, and
        gave 2.99 to 3.15 MHz and 0.00 to 0.68 dB at 35 to 43 CPU s a run. Nine seeds bound no rate
        of loss, and the spread between seeds is the scatter that the bandwidth rows still carry
+   * - at slow the bench on commit 841096e read 4.09 MHz against the limit of 4 MHz, where CI run
+       70c652d had read 3.40 MHz (`signoff sim` at slow with the nominal reference, 381 CPU s)
+     - dev runs of the bandwidth deck with that run's fits: with the step of commit 5e3b3e0, jitter
+       seeds 1 to 6 each lost lock at 8.5 to 8.7 us, 0.6 to 0.8 us after the step fell to 0.5 ps
+       and inside the tone window, and read 3.11 to 3.60 MHz (3.40 MHz and 0.09 dB at seed 6), which
+       the bench printed because it checked lock only as the tones began. With the fine step from
+       the start all six held lock and read 3.70 to 4.44 MHz and 0 to 0.47 dB. The fit's crossover
+       at slow is 2.95 MHz, and 1.3 to 1.4 times it gives 3.8 to 4.1 MHz
+     - bandwidth and peaking are read only when lock holds from the start of the tones to their
+       end (commit 7301101), which withholds the old reading. The bandwidth at slow rests on the
+       loop's gain there and stays open (bandwidth_high); no circuit was changed here
    * - the lock and relock runs keep the 5 ps step over their whole length
      - their lock detector sees the same steps of phase; in the bench at fast below lock did not
        fall after it first rose (lock_drops 0), and no failure was traced to the step there
