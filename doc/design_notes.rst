@@ -1302,3 +1302,9 @@ At tt the tones read -1.03, -0.35, -1.52, -2.82, -2.74, -7.38, -9.52 and -13.45 
 9.9 MHz, so the 2.1 MHz tone lies 0.18 dB above the -3 dB line and the reading rests on the
 scatter of a tone (bandwidth-scatter). The change of peaking at tt from 0.60 to 0 dB was not traced
 further. Before the fix the step itself changed from 5 to 0.5 ps 0.1 us before the tones.
+
+The bench on commit 7301101, by `signoff sim` of the model bench at fast, tt and slow with the
+nominal reference one after another, read 3.07 MHz and 0.39 dB at fast, 3.07 MHz and 0 dB at tt
+and 4.09 MHz and 0 dB at slow, so bandwidth_high missed at slow. Lock took 38.91, 40.59 and
+40.37 us and the worst relock 1.58, 1.40 and 1.34 us. The bench took 408, 339 and 360 CPU s and
+256, 217 and 225 s of wall time, the bandwidth run 34, 30 and 37 CPU s of it.
