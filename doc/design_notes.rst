@@ -1203,7 +1203,7 @@ model bench's bandwidth run at fast
 
 The figures below come from the model fitted to the schematic at fast. The bench run on commit
 5e3b3e0 is the model bench with the nominal reference, run by hand with the environment that
-`signoff sim` gives it (460 CPU s, 276 s of wall time). Dev runs are its bandwidth deck alone with
+`signoff sim` gives it (456 CPU s, 276 s of wall time). Dev runs are its bandwidth deck alone with
 that run's fits and more vectors saved, one at a time or two side by side; those scripts were not
 committed.
 
