@@ -1196,3 +1196,115 @@ HOME, with nothing else running on the machine.
        time-out, and the loop bench's transistor run 33 minutes against 60
      - the run time-outs were set from runs on a less loaded machine
      - 110 and 70 minutes, twice the wall time of that run; not yet run in a whole CI
+
+
+model bench's bandwidth run at fast
+-----------------------------------
+
+The figures below come from the model fitted to the schematic at fast. The bench run on commit
+5e3b3e0 is the model bench with the nominal reference, run by hand with the environment that
+`signoff sim` gives it (456 CPU s, 276 s of wall time). Dev runs are its bandwidth deck alone with
+that run's fits and more vectors saved, one at a time or two side by side; those scripts were not
+committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - in the bandwidth run at fast the lock flag rose at 3.5625 us, fell at 7.7475 us and rose
+       again at 8.5175 us (the bench on commit 5e3b3e0, as in CI run 70c652d), so the tones that
+       begin at 8 us started out of lock and no bandwidth or peaking was printed
+     - the bridges see div's edges only at the model's time points, and the run bounded the step
+       near those edges to 5 ps until 7.9 us and to 0.5 ps after, so in track the sampler and the
+       pump saw the phase in steps of up to 17 times the 0.3 ps jitter that should dither the
+       sampler. The same deck with the code, band, state, vp - vn, vdac and excess phase saved ran
+       through the same time points (the same lock times): the band stayed at 13 and the code at
+       554 from 2.7 to 7.5 us, vdac and the common mode did not move, and the excess phase rose from
+       300.381 to 300.439 rad between 5.7 and 7.2 us at that still code, about 1.9 ps at the
+       divider. At 7.7 us the code stepped to 553 and the state went from locked to track, which
+       only a one-sided 64-cycle sum does there. The other candidates were ruled out in that run: the
+       band override keeps the band step off, the code stayed at least 437 codes inside the rails'
+       margins, and the last register write ends at 0.37 us
+     - the bandwidth run bounds the step near div's edges to 0.5 ps from the start (commit
+       841096e). A dev run of the same fits and jitter seed kept the excess phase, in 0.25 us means,
+       within 300.368 to 300.381 rad from 2.7 us to the tones while the code moved between 553 and
+       554 (300.375 to 300.439 rad with the 5 ps step), held lock from 2.68 us on, and gave
+       3.07 MHz and 0.39 dB for 35 CPU s against 29 s with the 5 ps step
+   * - with the 5 ps step the loss came at one jitter seed of nine
+     - dev runs of the bandwidth deck with jitter seeds 1 to 9 and the same fits: only seed 6 lost
+       lock, and the other eight locked at 2.70 to 4.34 us, held it through the tones and gave 2.97
+       to 3.21 MHz and 0.25 to 1.08 dB. A drift that only sometimes reaches the lock rule fits the
+       cause above
+     - with the 0.5 ps step from the start all nine seeds locked at 2.68 to 4.65 us, held it, and
+       gave 2.99 to 3.15 MHz and 0.00 to 0.68 dB at 35 to 43 CPU s a run. Nine seeds bound no rate
+       of loss, and the spread between seeds is the scatter that the bandwidth rows still carry
+   * - at slow the bench on commit 841096e read 4.09 MHz against the limit of 4 MHz, where CI run
+       70c652d had read 3.40 MHz (`signoff sim` at slow with the nominal reference, 381 CPU s)
+     - dev runs of the bandwidth deck with that run's fits: with the step of commit 5e3b3e0, jitter
+       seeds 1 to 6 each lost lock at 8.5 to 8.7 us, 0.6 to 0.8 us after the step fell to 0.5 ps
+       and inside the tone window, and read 3.11 to 3.60 MHz (3.40 MHz and 0.09 dB at seed 6), which
+       the bench printed because it checked lock only as the tones began. With the fine step from
+       the start all six held lock and read 3.70 to 4.44 MHz and 0 to 0.47 dB. The fit's crossover
+       at slow is 2.95 MHz, and 1.3 to 1.4 times it gives 3.8 to 4.1 MHz
+     - bandwidth and peaking are read only when lock holds from the start of the tones to their
+       end (commit 7301101), which withholds the old reading. The bandwidth at slow rests on the
+       loop's gain there and stays open (bandwidth_high); no circuit was changed here
+   * - the lock and relock runs keep the 5 ps step over their whole length
+     - their lock detector sees the same steps of phase; in the bench at fast below lock did not
+       fall after it first rose (lock_drops 0), and no failure was traced to the step there
+     - open; not run with the fine step
+
+The bench on commit 841096e, by `signoff sim -j 1` of the model bench at fast and then at tt (the
+three reference frequencies one after another), printed the figures below next to those of CI run
+70c652d. Only the bandwidth run changed, so the lock and relock figures are those of that run. Each
+corner took about 11 minutes of wall time and 18 CPU minutes for its three runs, 390 CPU s at the
+nominal reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure
+     - fast
+     - fast, CI run 70c652d
+     - tt
+     - tt, CI run 70c652d
+   * - bandwidth (MHz)
+     - 3.07
+     - not read
+     - 3.07
+     - 2.90
+   * - peaking (dB)
+     - 0.39
+     - not read
+     - 0
+     - 0.60
+   * - lock time (us)
+     - 38.91
+     - 38.9
+     - 40.59
+     - 40.6
+   * - lock time at 152.34 and 160.16 MHz (us)
+     - 39.96, 39.66
+     - 40.0, 39.7
+     - 40.82, 37.29
+     - 40.8, 37.3
+   * - worst relock at 156.25, 152.34 and 160.16 MHz (us)
+     - 1.58, 1.31, 1.47
+     - 1.58, 1.31, 1.47
+     - 1.40, 1.42, 1.44
+     - 1.40, 1.42, 1.44
+
+At tt the tones read -1.03, -0.35, -1.52, -2.82, -2.74, -7.38, -9.52 and -13.45 dB from 0.3 to
+9.9 MHz, so the 2.1 MHz tone lies 0.18 dB above the -3 dB line and the reading rests on the
+scatter of a tone (bandwidth-scatter). The change of peaking at tt from 0.60 to 0 dB was not traced
+further. Before the fix the step itself changed from 5 to 0.5 ps 0.1 us before the tones.
+
+The bench on commit 7301101, by `signoff sim` of the model bench at fast, tt and slow with the
+nominal reference one after another, read 3.07 MHz and 0.39 dB at fast, 3.07 MHz and 0 dB at tt
+and 4.09 MHz and 0 dB at slow, so bandwidth_high missed at slow. Lock took 38.91, 40.59 and
+40.37 us and the worst relock 1.58, 1.40 and 1.34 us. The bench took 408, 339 and 360 CPU s and
+256, 217 and 225 s of wall time, the bandwidth run 34, 30 and 37 CPU s of it.
