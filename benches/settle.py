@@ -23,7 +23,8 @@ SCAN = 0.2e-9
 # a reading is compared with the segment's last window only while it ends this long before it
 REFERENCE = 8e-9
 NETS = ("xosc.amplitude_control", "xosc.tail_ref", "xosc.detect", "xosc.fixed", "xosc.bias70",
-        "xosc.bias100", "xosc.vdac_low", "vdac", "vp", "vn")
+        "xosc.bias100", "xosc.vdac_low", "vdac", "vp", "vn", "xosc.bias2", "xosc.xu2_0.plate_p", "xosc.xu2_0.plate_n",
+        "xosc.detect_gate_p", "xosc.detect_bias")
 
 
 def plan(name, segment=SEGMENT):

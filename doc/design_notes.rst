@@ -1196,3 +1196,78 @@ HOME, with nothing else running on the machine.
        time-out, and the loop bench's transistor run 33 minutes against 60
      - the run time-outs were set from runs on a less loaded machine
      - 110 and 70 minutes, twice the wall time of that run; not yet run in a whole CI
+
+
+oscillator settling after a start and a band change
+---------------------------------------------------
+
+The figures below come from the schematic. The settling deck (benches/settle.py) is one chain deck
+of the tuning bench with its loads, through a start and every set and clear of bits 0 to 2 with
+40 ns each: plan upper at code 0 (bands 28, 24, 25, 27, 26, 24, 28), plan lower at code 1023
+(bands 20, 16, 17, 19, 18, 16, 20) and plan bit2 (bands 28, 24, 28 at code 0). For each change it
+prints the shortest settling time from which every later reading passes the bench's look-back
+(seven 1.2 ns windows, 5e-5), and the shortest from which every later reading lies within 5e-5 of
+the segment's last window; both start at 9.2 ns, the earliest the look-back allows. It ran through
+`signoff sim` with configurations that list it as benches upper, lower and bit2 with the tuning
+bench's cells; those configurations were not committed. A plan of seven changes took 960 to 1,180
+CPU seconds, one ngspice process a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the tuning bench waited 38 ns after the start and 12 to 38 ns after a band change, about
+       1,600 ns of transient and 134 to 147 CPU minutes a corner in CI run 70c652d
+     - the settling deck on the oscillator of main (runs of the deck as in commit d7cc099, whose
+       segment end was fixed after these runs and read again from their tables) gave, as look-back
+       and end figures: at tt (upper) start 33.2 and 24.4 ns, clear bit 2 24.8 and 16.2, set bit 2
+       24.8 and 18.2, clear bit 1 21.0 and 12.6, clear bit 0 12.0 and 9.2, set bits 0 and 1 9.2;
+       at slow (upper) start 34.2 and 26.6, clear bit 2 31.0 and 23.2, set bit 2 10.6 and 19.2;
+       at slow (lower) start 24.4 and 15.2, clear bit 2 27.4 and 20.0, set bit 2 17.0 and 18.0;
+       at fast (upper) start 36.0 and 27.2, clear bit 2 25.6 and 17.0, set bit 2 22.6 and 15.2,
+       set bit 1 18.2, clear bits 0 and 1 17.0 and 18.8; largest device voltage over the run 1.6365
+       (tt), 1.5308 and 1.5188 (slow), 1.7365 V (fast). After 28 to 24 at slow tail_ref rose by
+       7.8 mV at 12 ns and fell with a time constant of about 6 ns, and the frequency moved about 32
+       to 35 ppm per mV of tail_ref. From 1 ns after a band change, in 1.2 ns means against the
+       segment's end, tail_ref moved by up to 9.8 mV and the detector's output by up to 17.4 mV,
+       but fixed by at most 1.0 mV, vp and vn 0.64, vdac_low 0.53, bias70 0.23 and bias100 0.10 mV,
+       each a share of Kvp or of varactor B's slope of a few tens of ppm a mV at most (estimate).
+       The amplitude loop is slow, its integrator 0.15 pF on the error amplifier's 10 uA, and at
+       fast it rings
+     - the three attempts below; the third is taken
+   * - attempt 1: 15k in series with the 0.15 pF (upper, tt): start 29.4 and 21.6 ns, clear bit 2
+       21.6 and 15.8, set bit 2 18.6 and 15.6, clear bit 1 14.6 and 9.2, device voltage 1.6221 V
+     - the ringing went, but a first-order tail of about 6 ns (tail_ref 5.0 mV at 8 ns, 2.5 mV at
+       12 ns after clear bit 2) was left: a zero at 2.25 ns with a proportional gain below one
+     - a smaller integrator with a larger resistor; a linear estimate of the loop (integrator, zero,
+       the tail mirror's pole near 7e8 rad/s and two faster poles, all estimates) chose three pairs
+   * - attempt 2 (plan bit2): 30k with 50 fF gave start 25.6 and 19.0 ns, clear bit 2 17.8 and
+       10.0, set bit 2 19.6 and 16.0 at tt and 23.4 and 14.2, 25.4 and 19.4, 22.8 and 17.4 at slow;
+       35k with 60 fF gave 22.8 and 15.8, 17.8 and 10.0, 19.8 and 15.8 at tt and 17.6 and 17.2,
+       26.2 and 20.2, 21.4 and 18.0 at slow; 40k with 50 fF gave 23.0 and 16.0, 17.2 and 9.2, 19.8
+       and 15.8 at tt; device voltage 1.615 V at tt and 1.513 V at slow for each
+     - after set bit 2 at slow (35k, 60 fF) tail_ref, the detector and every bias node lay within
+       0.3 mV of their end from 8 ns, but the frequency was 114 ppm off at 10 ns and 41 ppm at 20 ns;
+       after clear bit 2 tail_ref drifted from 8.4 to 1.6 mV between 10 and 20 ns with the detector
+       within 2.3 mV. The plates of bit 2's units charge through their divider, 25k with eight plates
+       of about 33 fF and 50k each (about 7.5 ns, estimate), which moves the off units' junction
+       capacitance and, for a clear, the on resistance of switches whose plates still sit above
+       ground
+     - attempt 3
+   * - attempt 3 (taken, commit 8c0ce2d): 35k with 60 fF, and 264 and 132 fF across the upper
+       resistor of the dividers of bits 2 and 1 (a compensated divider, so the bias steps with the
+       bit). Upper at tt, slow and fast, lower at slow and fast: every change within 5e-5 of its
+       end from 9.2 ns; look-back from start 22.8, 17.6, 22.8 (upper) and 17.0, 22.0 ns (lower);
+       set bit 0 9.2 everywhere; set bit 1 at most 13.4 (fast upper); set bit 2 at most 15.0 (fast
+       upper); clear bit 0 at most 14.4 (tt upper); clear bit 1 at most 13.4 (tt upper); clear bit 2
+       at most 15.8 (slow upper); device voltage 1.6151 (tt), 1.5131 and 1.5041 (slow), 1.7136 and
+       1.6960 V (fast)
+     - the look-back compares a reading with windows back to 7.2 ns before it, so it passes about
+       7 ns after the fast part of a change has settled; 20 to 35 ppm remain 10 ns after a change
+       of bit 2 and decay over about 15 ns
+     - the tuning bench waits 25 ns after the start, 11.5, 15.5 and 17 ns after a set of bit 0, 1
+       and 2, and 16.5, 15.5 and 18 ns after a clear (commit e44610d), each the slowest look-back
+       above plus about 2 ns
