@@ -1267,7 +1267,14 @@ CPU seconds, one ngspice process a run.
        1.6960 V (fast)
      - the look-back compares a reading with windows back to 7.2 ns before it, so it passes about
        7 ns after the fast part of a change has settled; 20 to 35 ppm remain 10 ns after a change
-       of bit 2 and decay over about 15 ns
+       of bit 2 and decay over about 15 ns. Plan bit2 at slow on commit fb2acb7 (the same circuit,
+       479 CPU s, with bias2 and a plate recorded) gave start 17.6 and 17.2 ns, clear bit 2 15.8
+       and 9.2, set bit 2 13.0 and 9.2; bias2 went 60 mV past its end 1 ns after clear bit 2, then
+       78 mV short at 6 ns, and the plates 72 mV short at 10 ns, falling with a time constant of
+       about 12 ns (67 and 56 mV short at 4 and 10 ns after set bit 2). The plates' charge reaches
+       bias2 through their 50k each after XCa2 has stepped it, and the step that remains is about
+       0.37 of hi2's swing against the divider's 0.45, so the load on bias2 is about 450 fF, near
+       55 fF a plate, not 33, and XCa2 is about a quarter too small
      - the tuning bench waits 25 ns after the start, 11.5, 15.5 and 17 ns after a set of bit 0, 1
        and 2, and 16.5, 15.5 and 18 ns after a clear (commit e44610d), each the slowest look-back
        above plus about 2 ns

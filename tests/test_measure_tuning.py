@@ -1,5 +1,7 @@
 import os
+import re
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -466,3 +468,14 @@ def test_chain_plan_fails_a_settling_shorter_than_the_look_back(monkeypatch):
     monkeypatch.setattr(tuning, "SETTLE_SET", (4e-9, 20e-9, 24e-9))
     with pytest.raises(mt.TuningError):
         tuning.chain_plan(0, 0)
+
+
+@pytest.mark.parametrize("group, code", [(0, 0), (3, 1023)])
+def test_chain_deck_runs_past_its_last_window(group, code):
+    plan = tuning.chain_plan(group, code)
+    setup = types.SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=1.2)
+    text = tuning.chain_deck(setup, plan, [])
+    stop = float(re.search(r"^tran \S+ (\S+) ", text, re.M).group(1))
+    # the last reading's window ends where chain_results computes it
+    last = plan["readings"][-1]["window"] + tuning.WIDTH + tuning.WIDTH
+    assert last <= stop < plan["stop"] + 2 * tuning.STEP
