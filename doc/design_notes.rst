@@ -1271,10 +1271,18 @@ CPU seconds, one ngspice process a run.
        479 CPU s, with bias2 and a plate recorded) gave start 17.6 and 17.2 ns, clear bit 2 15.8
        and 9.2, set bit 2 13.0 and 9.2; bias2 went 60 mV past its end 1 ns after clear bit 2, then
        78 mV short at 6 ns, and the plates 72 mV short at 10 ns, falling with a time constant of
-       about 12 ns (67 and 56 mV short at 4 and 10 ns after set bit 2). The plates' charge reaches
+       about 12 ns (bias2 67 and 56 mV short at 4 and 10 ns after set bit 2). The plates' charge reaches
        bias2 through their 50k each after XCa2 has stepped it, and the step that remains is about
        0.37 of hi2's swing against the divider's 0.45, so the load on bias2 is about 450 fF, near
        55 fF a plate, not 33, and XCa2 is about a quarter too small
      - the tuning bench waits 25 ns after the start, 11.5, 15.5 and 17 ns after a set of bit 0, 1
        and 2, and 16.5, 15.5 and 18 ns after a clear (commit e44610d), each the slowest look-back
        above plus about 2 ns
+   * - attempt 4, not taken: XCa2 370 fF and XCa1 185 fF (plan bit2 at slow only, 439 CPU s,
+       the circuit of commit 8c0ce2d with those two sizes changed, not committed). Set bit 2 came within
+       1.6 ppm of its end from 10 ns (19 ppm before) and clear bit 2 within 27 ppm at 10 ns and
+       10.5 ppm at 20 ns (44 and 19 before), with bias2 17 mV and the plate 20 mV short at 10 ns
+       after the clear
+     - the look-back passed from 14.8 and 13.4 ns against 15.8 and 13.0: the plates' first 4 ns
+       through their own 50k and the amplitude loop's first swing set it
+     - tt and fast were not run, so the bench's times stay those of attempt 3; the next step
