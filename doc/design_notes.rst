@@ -1286,3 +1286,16 @@ CPU seconds, one ngspice process a run.
      - the look-back passed from 14.8 and 13.4 ns against 15.8 and 13.0: the plates' first 4 ns
        through their own 50k and the amplitude loop's first swing set it
      - tt and fast were not run, so the bench's times stay those of attempt 3; the next step
+   * - the tuning bench at slow on commit c358a35 (signoff sim, four runs side by side): every one
+       of 64 readings passed its look-back (at most 36.69 ppm, 6.41 ppm between the last two
+       windows); cover 4.5161 to 5.2783 GHz, overlap 31.52 %, DAC step 15.59 to 47.15 kHz,
+       start-up gain 2.159, amplitude 0.2023 to 0.2135 V, device voltage 1.5115 V over the whole
+       run (1.3357 V settled), 4,714.9 CPU s and 1,313.4 s of wall time. CI run 70c652d gave at
+       slow cover 4.516 to 5.278 GHz, overlap 32.0 %, DAC step 15.81 to 47.01 kHz, start-up gain
+       2.16, amplitude 0.202 V and device voltage 1.526 V, at 134 to 147 CPU minutes a corner
+     - 1,271 ns of transient against 1,622 ns, 79 CPU minutes against 102 for the same bench at
+       slow on commit 580850c (signoff sim, three runs side by side); the transient is still
+       mostly the chains' 148 to 191 ns at the 4 ps ceiling
+     - open (tuning-cpu): 20 CPU minutes a corner needs settling times of about half these or
+       fewer readings; the device voltage still misses 1.5 V at the start-up overshoot, which the
+       soft start is to remove
