@@ -1293,7 +1293,7 @@ CPU seconds, one ngspice process a run.
        run (1.3357 V settled), 4,714.9 CPU s and 1,313.4 s of wall time. CI run 70c652d gave at
        slow cover 4.516 to 5.278 GHz, overlap 32.0 %, DAC step 15.81 to 47.01 kHz, start-up gain
        2.16, amplitude 0.202 V and device voltage 1.526 V, at 134 to 147 CPU minutes a corner
-     - 1,271 ns of transient against 1,622 ns, 79 CPU minutes against 102 for the same bench at
+     - 1,271 ns of transient against 1,622 ns with the former times (from the chain plans), 79 CPU minutes against 102 for the same bench at
        slow on commit 580850c (signoff sim, three runs side by side); the transient is still
        mostly the chains' 148 to 191 ns at the 4 ps ceiling
      - open (tuning-cpu): 20 CPU minutes a corner needs settling times of about half these or
