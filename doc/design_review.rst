@@ -267,7 +267,9 @@ test or run that now covers each case. A case that is still open names its pendi
        spread widen it further.
      - fails bandwidth
      - fc centred at 2.1 MHz and the whole proportional gain held within 20 %.
-     - model bench bandwidth rows; the circuit fault circuit_pump_master_short (bandwidth_high)
+     - model bench bandwidth and peaking rows at every corner, read only while lock holds through
+       the tones (bandwidth_high pending at slow); the circuit fault circuit_pump_master_short
+       (bandwidth_high, pending while slow misses without it)
    * - R-16
      - refloss returned to track after any completed search, overriding the integrator's resume.
      - fails lock time
