@@ -23,12 +23,13 @@ GAIN_STEP = 0.04
 GAIN_SETTINGS = ((0, 0), (1, -1), (1, 1))
 GAIN_SEGMENT = 14e-9
 STEP = 4e-12
-# settling times by flipped bit, for a change that sets the bit and one that clears it: where every
-# reading of the settling deck (benches/settle.py) passed its look-back at tt, slow and fast, plus
-# about 2 ns
-START = 25e-9
-SETTLE_SET = (11.5e-9, 15.5e-9, 17e-9)
-SETTLE_CLEAR = (16.5e-9, 15.5e-9, 18e-9)
+# the amplitude loop rings after the start and after every band change with a period of about 13 ns
+# and a decay of about 9 ns, longest at fast and where a cleared bit brings its bank units into the
+# tank; settling times by flipped bit, for a change that sets the bit and one that clears it. a
+# cleared bit 2 at slow leaves a monotone tail still 8 ppm a window at 28 ns
+START = 38e-9
+SETTLE_SET = (12e-9, 20e-9, 25e-9)
+SETTLE_CLEAR = (19e-9, 24e-9, 38e-9)
 GROUP = 8
 WIDTH = 1.2e-9
 SETTLED = 5e-5

@@ -1411,3 +1411,19 @@ CPU seconds, one ngspice process a run.
      - open (tuning-cpu): 20 CPU minutes a corner needs settling times of about half these or
        fewer readings; the device voltage still misses 1.5 V at the start-up overshoot, which the
        soft start is to remove
+   * - in CI run ab5284f (a fresh clone with an empty HOME, nothing else running), which held
+       attempt 3 and the tuning bench's new times, the loop bench stopped at fast: in its ten-cycle
+       transistor run the reference, placed on the divided edges predicted from the timing run's
+       free-running frequency, drifted by about 8.5 ps a cycle (-54.8, 41.0, -69.7, 21.4, -88.8,
+       3.6, -104.6, -10.4, -115.1 and -18.4 ps), so the sign test found no alternation and five
+       loop rows gave no value at fast. The same run's tuning bench read every band settled at
+       every corner in 93 to 104 CPU minutes and 62 to 66 minutes of wall time a corner (134 to
+       147 and 87 to 90 in CI run 70c652d), and the whole CI took 4946 s and 580 CPU minutes
+     - not traced. The fits at fast gave band 12, code 631 and Kvp 99.0 MHz/V against band 13,
+       code 620 and 91.6 MHz/V in CI run 70c652d, where the same errors stayed within -52.3 to
+       64.6 ps without a drift; the oscillator fits read the oscillator before its amplitude loop
+       settles (fit-loading), so they move with the loop's compensation
+     - attempt 3 was taken back on main (oscillator and the bench's settling times), and stays on
+       branch osc-settle until the fits read the settled oscillator (pending rows
+       oscillator-settle-loop and tuning-cpu); the settling deck and the bench's stop one step past
+       its plan stay

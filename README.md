@@ -128,7 +128,7 @@ run whose last line reads `SIGNOFF PASS` is signed off.
 | spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp, the pfd's timing, and 15 reference cycles of pfd, pump and filter in lock | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain and offset |
 | holdover | pfd, sampler, pump, filter and DAC with the bias block at 125 °C: a search for the sampler's zero, lock there, then the reference stops; the oscillator's gains from the loaded transistor oscillator | holdover, own rows of the lock it starts from |
 | logic | Icarus reset test and a self-checking bench closed around a nominal loop model (18 cases) | logic |
-| tuning | oscillator with divider, enabled buffer and filter, driven by the DAC with the bias block: ac at rest for the start-up gain of every band; both DAC ends of every band in eight runs, four side by side (eight bands a run in Gray order, read 25 ns after the start, 11.5, 15.5 and 17 ns after a change that sets band bit 0, 1 and 2 and 16.5, 15.5 and 18 ns after one that clears it), each reading judged against the seven 1.2 ns windows over the 8.4 ns before it within 5e-5; a staircase of the code rising in one covering band and falling in another; the DAC's transfer with varactor B's network as load, every code held 1 us in a backward-Euler transient and checked over the last quarter of its hold within 0.02 LSB; make tuning adds the vp and vn steps | cover, overlap, DAC step, own rows of start-up gain, settled swing and device voltage over the whole run |
+| tuning | oscillator with divider, enabled buffer and filter, driven by the DAC with the bias block: ac at rest for the start-up gain of every band; both DAC ends of every band in eight runs, four side by side (eight bands a run in Gray order, read 38 ns after the start, 12, 20 and 25 ns after a change that sets band bit 0, 1 and 2 and 19, 24 and 38 ns after one that clears it), each reading judged against the seven 1.2 ns windows over the 8.4 ns before it within 5e-5; a staircase of the code rising in one covering band and falling in another; the DAC's transfer with varactor B's network as load, every code held 1 us in a backward-Euler transient and checked over the last quarter of its hold within 0.02 LSB; make tuning adds the vp and vn steps | cover, overlap, DAC step, own rows of start-up gain, settled swing and device voltage over the whole run |
 
 `signoff run` plants each fault below in a copy of the project and requires the row it names to
 fail there. Each patch's first lines say it is a deliberate test bug.
