@@ -211,9 +211,9 @@ jitter.
    | smallest settled swing a side (V) | at least 0.15 (own) | 0.208 | 0.202 | 0.215 | tuning bench, same run | schematic |
    | largest device voltage over the whole run, start-up included (V) | at most 1.5 (own) | 1.636 | 1.526 | 1.727 | tuning bench, same run | schematic |
    | largest device voltage in the reading windows (V) | printed | 1.397 | 1.336 | 1.456 | tuning bench, same run | schematic |
-   | bandwidth (MHz) | 2 to 4 | 2.90 | 3.40 | not read (the lock flag fell at 7.745 us, before the tones began at 8 us) | model bench, CI run 70c652d | model |
-   | peaking (dB) | at most 1.5 | 0.60 | 0.09 | not read | model bench, same run | model |
-   | lock time from reset (us) | at most 50 | 40.6 | 40.4 | 38.9 | model bench, same run | model |
+   | bandwidth (MHz) | 2 to 4 | 3.07 | 4.09 (missed) | 3.07 | model bench by `signoff sim` at each corner, nominal reference, commit 7301101 (the netlists of CI run 70c652d) | model |
+   | peaking (dB) | at most 1.5 | 0 | 0 | 0.39 | model bench, same runs as bandwidth | model |
+   | lock time from reset (us) | at most 50 | 40.6 | 40.4 | 38.9 | model bench, CI run 70c652d | model |
    | lock time at 152.34 and 160.16 MHz (us) | at most 50 | 40.8, 37.3 | 42.6, 39.8 | 40.0, 39.7 | model bench, same run | model |
    | worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.40, 1.42, 1.44 | 1.34, 1.40, 1.51 | 1.58, 1.31, 1.47 | model bench, same run | model |
    | reference spur (dBc) | at most -42 | -64.7 | -64.9 | -64.2 | spur bench, CI run 70c652d | schematic |

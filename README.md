@@ -32,9 +32,14 @@ Rows of the specification that are not met yet, and parts that are not built yet
 is extracted yet. "Model" means the behavioural loop fitted to the schematic at that corner. Each
 figure names the run that made it. "CI run 70c652d" is the whole .ci/run of commit 70c652d in a
 fresh clone with an empty HOME on 2026-12-22, with nothing else running on the machine; it ended in
-`SIGNOFF FAIL`, because five pending rows had become met (removed since) and the model bench at fast
-printed no bandwidth or peaking (pending rows bandwidth_low, bandwidth_high and peaking), so the
-fault circuit_pump_master_short could catch nothing there. No jitter
+`SIGNOFF FAIL`, because five pending rows had become met (removed since) and the model bench's
+bandwidth run at fast lost lock before its tones. That run's bandwidth deck let the divider's edges
+fall up to 5 ps apart until just before the tones; it now keeps the 0.5 ps step from the start and
+reads bandwidth and peaking only when lock holds through the tones, so those two rows come from
+`signoff sim` of the model bench on commit 7301101, whose netlists are those of CI run 70c652d. CI
+run ab5284f held a damped amplitude loop in the oscillator that was taken back after its loop bench
+stopped at fast (design notes, oscillator settling); its figures are not those of the landed
+netlists and are not given here. No whole CI run of the landed commit has been made. No jitter
 estimate exists yet, and no figure here is random jitter.
 
 | row or figure | limit | tt | slow | fast | run | from |
@@ -47,9 +52,9 @@ estimate exists yet, and no figure here is random jitter.
 | smallest settled swing a side (V) | at least 0.15 (own) | 0.208 | 0.202 | 0.215 | tuning bench, same run | schematic |
 | largest device voltage over the whole run, start-up included (V) | at most 1.5 (own) | 1.636 | 1.526 | 1.727 | tuning bench, same run | schematic |
 | largest device voltage in the reading windows (V) | printed | 1.397 | 1.336 | 1.456 | tuning bench, same run | schematic |
-| bandwidth (MHz) | 2 to 4 | 2.90 | 3.40 | not read (the lock flag fell at 7.745 us, before the tones began at 8 us) | model bench, CI run 70c652d | model |
-| peaking (dB) | at most 1.5 | 0.60 | 0.09 | not read | model bench, same run | model |
-| lock time from reset (us) | at most 50 | 40.6 | 40.4 | 38.9 | model bench, same run | model |
+| bandwidth (MHz) | 2 to 4 | 3.07 | 4.09 (missed) | 3.07 | model bench by `signoff sim` at each corner, nominal reference, commit 7301101 (the netlists of CI run 70c652d) | model |
+| peaking (dB) | at most 1.5 | 0 | 0 | 0.39 | model bench, same runs as bandwidth | model |
+| lock time from reset (us) | at most 50 | 40.6 | 40.4 | 38.9 | model bench, CI run 70c652d | model |
 | lock time at 152.34 and 160.16 MHz (us) | at most 50 | 40.8, 37.3 | 42.6, 39.8 | 40.0, 39.7 | model bench, same run | model |
 | worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.40, 1.42, 1.44 | 1.34, 1.40, 1.51 | 1.58, 1.31, 1.47 | model bench, same run | model |
 | reference spur (dBc) | at most -42 | -64.7 | -64.9 | -64.2 | spur bench, CI run 70c652d | schematic |
@@ -136,7 +141,7 @@ fail there. Each patch's first lines say it is a deliberate test bug.
 | fault | patch in tests/faults/ | row that must fail |
 |---|---|---|
 | logic_hold_returns_to_track | a return from a reference loss goes back to track whenever the loss did not come during acquisition, so an interrupted or unstarted search is skipped | logic_bench (logic bench) |
-| circuit_pump_master_short | the pump's source master drawn with 16 fingers where the sources are sized against 24, raising Icp by about half | bandwidth_high (model bench at tt, slow and fast); under it CI run 70c652d gave 3.86 (tt), 3.03 (slow) and 4.64 MHz (fast), but without it fast gave no bandwidth, so the fault stands pending |
+| circuit_pump_master_short | the pump's source master drawn with 16 fingers where the sources are sized against 24, raising Icp by about half | bandwidth_high (model bench at tt, slow and fast); under it CI run 70c652d gave 3.86 (tt), 3.03 (slow) and 4.64 MHz (fast), from the coarse edge step; without it slow now reads 4.09 MHz, above the limit, so the fault stands pending |
 | circuit_filter_resistors_half | the proportional filter's two resistors drawn at half their length, halving the proportional gain | lock_time (model bench at tt, slow and fast); a listed miss (signoff/pending): under it CI run 70c652d gave lock at 40.8 us at tt and no lock within 56 us at slow, and at fast the bench stopped in the pump's compliance fit |
 
 The model contains the phase-domain oscillator and dividers (model/vco_band.va, OpenVAF), whose
@@ -170,3 +175,8 @@ CI run 70c652d took 6268 s of wall time and 751 CPU minutes, of which the spec c
 and the three faults 578 s, and ended in `SIGNOFF FAIL`. It is over CI's 60 minutes of wall time on
 8 cores and almost four times its aim of 200 CPU minutes (pending rows ci-cpu and tuning-cpu), and
 its tuning and loop benches alone would take about 600 CPU minutes on a 2-core machine.
+
+Since that run the model bench's bandwidth run keeps its fine step from the start, which took 34 to
+37 CPU s against 29 to 32 s in `signoff sim` runs on commit 7301101. CI run ab5284f, with the damped
+amplitude loop that was then taken back, took 4946 s of wall time and 580 CPU minutes, its tuning
+bench 93 to 104 CPU minutes and 62 to 66 minutes of wall time a corner.
