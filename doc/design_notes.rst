@@ -1419,9 +1419,12 @@ CPU seconds, one ngspice process a run.
        loop rows gave no value at fast. The same run's tuning bench read every band settled at
        every corner in 93 to 104 CPU minutes and 62 to 66 minutes of wall time a corner (134 to
        147 and 87 to 90 in CI run 70c652d), and the whole CI took 4946 s and 580 CPU minutes
-     - not traced. The fits at fast gave band 12, code 631 and Kvp 99.0 MHz/V against band 13,
-       code 620 and 91.6 MHz/V in CI run 70c652d, where the same errors stayed within -52.3 to
-       64.6 ps without a drift; the oscillator fits read the oscillator before its amplitude loop
+     - the oscillator change: the loop bench at fast on commit 8f66bfd, with the same loop code and
+       the oscillator taken back (`signoff sim`, alone, 1426 s of wall time), gave band 13, code 620
+       and Kvp 91.56 MHz/V as in CI run 70c652d, no count or sign error, lock offset -4.06 ps and
+       every row of CI run 70c652d; with the change the fits gave band 12, code 631 and Kvp
+       99.0 MHz/V. How the change moves the ten-cycle run's oscillator away from the timing run's
+       frequency was not traced; the oscillator fits read the oscillator before its amplitude loop
        settles (fit-loading), so they move with the loop's compensation
      - attempt 3 was taken back on main (oscillator and the bench's settling times), and stays on
        branch osc-settle until the fits read the settled oscillator (pending rows
