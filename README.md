@@ -159,7 +159,8 @@ CPU time of one run of each bench, one thread for each ngspice run, from CI run 
 ngspice run's own CPU is read with wait4 on that child, so runs side by side in one bench are not
 counted twice. In that run the spec check kept about 21 processes busy on 8 cores for most of its
 length, so every figure below is higher than the same bench alone gives (the loop bench at tt took
-49.7 CPU minutes and 20.9 minutes of wall time alone, `signoff sim` on commit 305182d):
+49.7 CPU minutes and 20.9 minutes of wall time alone, `signoff sim` on commit 305182d, and at fast
+23.8 minutes of wall time alone on commit 8f66bfd):
 
 | bench | runs in CI | CPU a run | wall a run | time-out | source |
 |---|---|---|---|---|---|
