@@ -29,10 +29,8 @@ electrical theta;
 (* type="instance" *) parameter real r_out = 200 from (0:inf);
 (* type="instance" *) parameter real c_out = 2e-15 from (0:inf);
 
-// time step on output edges (t_step_early before t_early), scale of the phase integrator
+// time step on output edges, scale of the phase integrator
 (* type="instance" *) parameter real t_step = 4e-12 from (0:inf);
-(* type="instance" *) parameter real t_step_early = 4e-12 from (0:inf);
-(* type="instance" *) parameter real t_early = 0 from [0:inf);
 (* type="instance" *) parameter real c_theta = 1e-9 from (0:inf);
 
 real step, band, threshold, f_bank, vd, vc, f_osc, f_div, f_logic, cycles, psi_div, psi_logic, offset;
@@ -86,7 +84,7 @@ analog begin
     // the loads on div and clk_logic hold too little charge for the truncation error control
     // to see their edges. The step is held to t_step within two edge times of every edge,
     // and elsewhere it may reach the next such window less 10 % in case the frequency rises.
-    step = ($abstime < t_early) ? t_step_early : t_step;
+    step = t_step;
     window = 2*t_edge;
     half = 16/f_osc;
     cycles = psi_div/`M_PI;
