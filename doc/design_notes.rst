@@ -1430,3 +1430,21 @@ CPU seconds, one ngspice process a run.
        branch osc-settle until the fits read the settled oscillator (pending rows
        oscillator-settle-loop and tuning-cpu); the settling deck and the bench's stop one step past
        its plan stay
+
+
+pending list after CI run 70c652d
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the project's CI on commit af07771 stopped after 33 s with SIGNOFF ERROR
+     - two pending rows gave "as bandwidth_low" as their reason, and signoff reads a reason of
+       fewer than three words as none
+     - both rows given their reason in full (commit 5e3b3e0); every later change to the list was
+       read by `signoff run signoff/pacholt.toml --only lock`, which reads the pending list and
+       runs no bench
