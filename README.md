@@ -110,9 +110,19 @@ are in [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Use
 
-The tools on the path are ngspice 45, OpenVAF, Verilator, Icarus Verilog and `signoff`, the
-project's sign-off command. `signoff` is a tool this project needs but does not contain. Only a
-run whose last line reads `SIGNOFF PASS` is signed off.
+On a fresh machine of this kind (ngspice 45, OpenVAF, Verilator, Icarus Verilog and `signoff` on
+the path, root or sudo for apt), each of these two commands installs the Debian packages and Python
+packages it uses and then runs:
+
+```
+bash tools/setup.sh signoff    # the sign-off, every row at every corner
+bash tools/setup.sh test       # the build and every test
+```
+
+`tools/setup.sh` installs make, rsync and patch from Debian's packages and requirements.txt from
+PyPI, checks that the five tools above are on the path, and hands its arguments to make. `signoff`
+is a tool this project needs but does not contain. Only a run whose last line reads
+`SIGNOFF PASS` is signed off.
 
 | command | what it does |
 |---|---|
