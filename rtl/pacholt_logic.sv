@@ -33,6 +33,7 @@ module pacholt_logic #(
   logic tick;
   logic search_start;
   logic search_run;
+  logic search_take;
   logic search_done;
   logic search_fail;
   logic searching;
@@ -113,6 +114,7 @@ module pacholt_logic #(
     .rst_n(reset_n),
     .start(search_start),
     .run(search_run),
+    .take(search_take),
     .tick(tick),
     .band(search_band),
     .done(search_done),
@@ -158,6 +160,7 @@ module pacholt_logic #(
     .catch_up(catch_up),
     .search_start(search_start),
     .search_run(search_run),
+    .search_take(search_take),
     .searching(searching),
     .lock(lock),
     .cal_fail(cal_fail)

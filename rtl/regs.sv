@@ -1,6 +1,7 @@
 module regs #(
   parameter logic [7:0] KI_TRACK = 8'd23,
-  parameter logic [7:0] BAND_STEP = 8'd160
+  parameter logic [7:0] BAND_STEP = 8'd160,
+  parameter int RAIL_MARGIN = 32
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -36,6 +37,11 @@ module regs #(
   localparam logic [2:0] BAND = 3'd6;
   localparam logic [2:0] CODE = 3'd7;
 
+  // a band step leaves the rail it starts from and stops short of the other
+  // one, from any code within RAIL_MARGIN of a rail, in units of four codes
+  localparam logic [7:0] STEP_LOW = 8'(RAIL_MARGIN / 4);
+  localparam logic [7:0] STEP_HIGH = 8'((1024 - 2 * RAIL_MARGIN) / 4);
+
   logic request;
   logic access;
   logic [7:0] read_value;
@@ -43,6 +49,7 @@ module regs #(
   logic [7:0] preset_low;
   logic [7:0] band_code;
   logic [7:0] code_high;
+  logic [7:0] step_written;
 
   synchroniser request_sync (
     .clk(clk),
@@ -55,6 +62,7 @@ module regs #(
   assign preset_low = {6'b000000, code_preset[1:0]};
   assign band_code = {1'b0, code[1:0], band};
   assign code_high = code[9:2];
+  assign step_written = reg_wdata < STEP_LOW ? STEP_LOW : reg_wdata > STEP_HIGH ? STEP_HIGH : reg_wdata;
 
   always_comb begin
     case (reg_addr)
@@ -100,7 +108,7 @@ module regs #(
               // setting the override, or a new band under it, loads the preset
               override_load <= reg_wdata[7] && (!band_override || reg_wdata[4:0] != band_forced);
             end
-            STEP: band_step <= reg_wdata;
+            STEP: band_step <= step_written;
             PRESET_HIGH: code_preset[9:2] <= reg_wdata;
             PRESET_LOW: code_preset[1:0] <= reg_wdata[1:0];
             default: ;

@@ -39,6 +39,7 @@ module sequencer #(
   output logic       catch_up,
   output logic       search_start,
   output logic       search_run,
+  output logic       search_take,
   output logic       searching,
   output logic       lock,
   output logic       cal_fail
@@ -117,6 +118,7 @@ module sequencer #(
     load = 1'b0;
     load_code = code;
     search_start = 1'b0;
+    search_take = 1'b0;
     set_fail = 1'b0;
     clear_fail = 1'b0;
     take_override = 1'b0;
@@ -145,6 +147,7 @@ module sequencer #(
         end else if (override_pending || override_load) begin
           take_override = 1'b1;
         end else if (search_done) begin
+          search_take = 1'b1;
           next_band = search_band;
           load = 1'b1;
           load_code = 10'd512;
@@ -183,13 +186,14 @@ module sequencer #(
             ACQUIRE:
               if (!acquiring)
                 next_state = TRACK;
-            TRACK:
-              if (balanced && still && !pull_in && !rail_high && !rail_low)
-                next_state = LOCKED;
             // with the integral path frozen the pump's static offset leaves the
-            // decisions one-sided in lock, so only the rails end a lock then
+            // decisions one-sided in lock and a frozen code never reaches a
+            // rail, so nothing could end a lock, and none is reported then
+            TRACK:
+              if (balanced && still && !pull_in && !rail_high && !rail_low && !integral_freeze)
+                next_state = LOCKED;
             default:
-              if ((one_sided && !integral_freeze) || rail_high || rail_low)
+              if (one_sided || rail_high || rail_low || integral_freeze)
                 next_state = TRACK;
           endcase
         end

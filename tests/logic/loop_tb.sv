@@ -83,6 +83,7 @@ module loop_tb;
   real period_ns = 6.4;
   int missing_count = 0;
   bit missing_raw = 1'b0;
+  bit missing_forced = 1'b0;
   bit decided = 1'b0;
   bit decision = 1'b0;
   int reference_edges = 0;
@@ -104,6 +105,7 @@ module loop_tb;
   logic [4:0] held_band = 5'd16;
   bit override_written = 1'b0;
   real state_since [7];
+  int state_edge [7];
   int state_entries [7];
   int band_steps = 0;
   logic [4:0] last_band = 5'd16;
@@ -239,7 +241,7 @@ module loop_tb;
       bb_odd = value;
     else
       bb_even = value;
-    ref_missing = missing_raw;
+    ref_missing = missing_raw || missing_forced;
   endtask
 
   initial begin : model
@@ -283,6 +285,24 @@ module loop_tb;
     while (reference_next < $realtime + 10.0)
       reference_next += 1.0e9 / reference_hz;
     reference_on = 1'b1;
+  endtask
+
+  // a loss that the logic first takes at a chosen clk_logic edge, counted from the reset release:
+  // the flag is forced from the fall before that edge and the reference stops with it. the count
+  // is read on negative edges only, because its own process races the waits on positive ones
+  int release_edges = 0;
+
+  always @(posedge clk_logic)
+    release_edges++;
+
+  task automatic loss_at_edge(input int edge_index, input int cycles);
+    while (release_edges < edge_index - 1)
+      @(negedge clk_logic);
+    missing_forced = 1'b1;
+    reference_stop();
+    repeat (cycles) @(negedge clk_logic);
+    missing_forced = 1'b0;
+    reference_start(0.0);
   endtask
 
   // the code must not move at the edge that first takes ref_missing
@@ -346,6 +366,7 @@ module loop_tb;
           override_written = 1'b0;
         state_since[state] = $realtime;
         state_entries[state]++;
+        state_edge[state] = release_edges;
         entry_code[state] = dac;
         entry_band[state] = band;
         last_state = state;
@@ -490,6 +511,7 @@ module loop_tb;
     held_code = 10'd512;
     held_band = 5'd16;
     watching = 1'b1;
+    release_edges = 0;
     rst_n = 1'b1;
     repeat (4) @(negedge clk_logic);
     check(band === 5'd16 && dac === 10'd512 && hold === 1'b1 && state === WAIT_BIAS,
@@ -740,18 +762,20 @@ module loop_tb;
       "hold, search or band step after a phase step");
   endtask
 
-  task automatic band_step_in_track();
+  // BAND_STEP counts four codes a unit, and a write outside 8 to 240 reads back as the bound the
+  // logic uses
+  task automatic band_step_in_track(input logic [7:0] written, input logic [7:0] used);
     bit reached;
     logic [9:0] code_before;
-    start_case("band step in track", REFERENCE_HZ, 1'b1);
+    start_case($sformatf("band step in track, BAND_STEP written %0d", written), REFERENCE_HZ, 1'b1);
     place_target(21, 831);
     preset(21, 831);
     wait_state(LOCKED, 10.0, "lock", reached);
     write_register(CONTROL, 8'd21);
     write_register(KI, 8'd255);
-    write_register(BAND_STEP, 8'd159);
+    write_register(BAND_STEP, written);
     expect_register(KI, 8'd255, 8'hff);
-    expect_register(BAND_STEP, 8'd159, 8'hff);
+    expect_register(BAND_STEP, used, 8'hff);
     check(state === LOCKED && band === 5'd21, "clearing the override moved the loop");
 
     // the reference moves the target to code 1100 of band 21
@@ -764,7 +788,7 @@ module loop_tb;
     end
     check(band === 5'd22, $sformatf("band %0d after the code reached the rail", band));
     check(code_before >= 10'd992, $sformatf("band stepped at code %0d", code_before));
-    check(dac === code_before - 10'd636, $sformatf("code %0d after the band step from %0d", dac,
+    check(dac === code_before - 10'(4 * used), $sformatf("code %0d after the band step from %0d", dac,
       code_before));
     $display("%s: band %0d to %0d at code %0d, code then %0d", case_name, 21, band, code_before, dac);
     check(state === ACQUIRE, $sformatf("state %0d after the band step", state));
@@ -780,7 +804,6 @@ module loop_tb;
     bit reached;
     logic [7:0] value;
     logic [9:0] code_seen;
-    int tracks_before;
     start_case("register writes and reads", REFERENCE_HZ, 1'b1);
     place_target(21, 831);
     bias_ok = 1'b0;
@@ -814,11 +837,10 @@ module loop_tb;
     read_register(BAND, value);
     check(value[4:0] === 5'd21, $sformatf("BAND read %0h", value));
 
-    // integral freeze holds the code while the pump stays live
+    // integral freeze holds the code while the pump stays live, and ends the lock
     write_register(KI, 8'd255);
     write_register(CONTROL, 8'hc0 | 8'd21);
-    check(state === LOCKED, $sformatf("state %0d after the freeze", state));
-    tracks_before = state_entries[TRACK];
+    check(state === TRACK && lock === 1'b0, $sformatf("state %0d lock %b after the freeze", state, lock));
     code_seen = dac;
     reference_hz += 55 * CODE_HZ / DIVIDE;
     repeat (400) begin
@@ -831,10 +853,8 @@ module loop_tb;
     largest_error_ps = 0.0;
     wait_us(1.0);
     check(largest_error_ps < 100.0, $sformatf("phase error %0.1f ps under the freeze", largest_error_ps));
-    // the frozen code leaves a static phase error, so the decisions are one-sided; only a rail ends
-    // the lock then
-    check(state === LOCKED && state_entries[TRACK] == tracks_before, $sformatf(
-      "lock dropped under the freeze: state %0d, %0d entries to track", state, state_entries[TRACK] - tracks_before));
+    check(state === TRACK && state_entries[LOCKED] == 1, $sformatf(
+      "under the freeze state %0d, %0d entries to lock", state, state_entries[LOCKED]));
     write_register(CONTROL, 8'h80 | 8'd21);
     wait_us(6.0);
     check(dac >= code_seen + 30, $sformatf("code %0d from %0d after the freeze", dac, code_seen));
@@ -929,14 +949,142 @@ module loop_tb;
     expect_locked(2.0, "after lock");
   endtask
 
+
+  // a search from reset that starts at the same phase of clk_logic, so that its end falls on the
+  // same edge in every run
+  task automatic start_search_case(input string name);
+    reference_hz = REFERENCE_HZ;
+    place_target(21, 831);
+    @(negedge clk_logic);
+    start_case(name, REFERENCE_HZ, 1'b1);
+    seed = 17;
+  endtask
+
+  // the edge at which the sequencer takes the search's result without a loss
+  task automatic search_end_edge(output int edge_index);
+    bit reached;
+    start_search_case("search without a loss, for the edge of its end");
+    wait_state(ACQUIRE, LOCK_US, "search", reached);
+    edge_index = state_edge[ACQUIRE];
+    check(band === 5'(expected_band()), $sformatf("search found band %0d, expected %0d", band,
+      expected_band()));
+    $display("%s: search left at edge %0d", case_name, edge_index);
+  endtask
+
+  // a loss first taken at each edge from 8 before to 8 after the one that takes the search's result:
+  // the search ends in its own band, or repeats its last step, and the loop locks
+  task automatic loss_around_search_end(input int end_edge, input int offset, input int cycles);
+    bit reached;
+    real returned;
+    real us;
+    start_search_case($sformatf("loss of %0d cycles taken %0d edges from the search's end", cycles, offset));
+    wait_state(SEARCH, 3.0, "bias wait", reached);
+    loss_at_edge(end_edge + offset, cycles);
+    returned = $realtime;
+    check(state_entries[HOLD] == 1 && state_edge[HOLD] == end_edge + offset, $sformatf(
+      "loss taken at edge %0d in %0d holds, expected one at edge %0d", state_edge[HOLD], state_entries[HOLD],
+      end_edge + offset));
+    if (offset > 0)
+      check(state_entries[ACQUIRE] >= 1 && state_edge[ACQUIRE] == end_edge, $sformatf(
+        "search left at edge %0d, expected %0d", state_edge[ACQUIRE], end_edge));
+    wait_state(LOCKED, LOCK_US, "lock after the loss", reached);
+    if (!reached)
+      return;
+    us = (state_since[LOCKED] - returned) / 1000.0;
+    check(band === 5'(expected_band()) && dac > 823 && dac < 839, $sformatf(
+      "locked in band %0d at code %0d, expected %0d and 831", band, dac, expected_band()));
+    check(cal_fail === 1'b0 && state_entries[CAL_FAIL] == 0, "calibration failure after the loss");
+    $display("%s: lock %0.2f us after the return", case_name, us);
+    expect_locked(0.5, "after lock");
+  endtask
+
+  // a loss in every window keeps the search from ending, which thirteen windows of ticks
+  // (five steps and eight more) turn into a calibration failure
+  int search_ticks = 0;
+
+  always @(posedge clk_logic)
+    if (!rst_n)
+      search_ticks = 0;
+    else if (state === SEARCH && dut.search_run === 1'b1 && dut.tick === 1'b1)
+      search_ticks++;
+
+  task automatic search_cut_in_every_window();
+    bit reached;
+    real deadline;
+    real began;
+    start_case("reference lost in every search window", REFERENCE_HZ, 1'b1);
+    place_target(21, 831);
+    wait_state(SEARCH, 3.0, "bias wait", reached);
+    began = $realtime;
+    deadline = $realtime + 200000.0;
+    while ((state === SEARCH || state === HOLD) && $realtime < deadline) begin
+      repeat (390) begin
+        @(negedge clk_logic);
+        if (state !== SEARCH && state !== HOLD)
+          break;
+      end
+      if (state === SEARCH || state === HOLD) begin
+        reference_stop();
+        wait_us(0.5);
+        reference_start(0.0);
+      end
+    end
+    check(state === CAL_FAIL && cal_fail === 1'b1, $sformatf("state %0d cal_fail %b after %0d search ticks",
+      state, cal_fail, search_ticks));
+    if (state !== CAL_FAIL)
+      return;
+    check(search_ticks >= 13 * 64 && search_ticks <= 13 * 64 + 2, $sformatf(
+      "calibration failure after %0d search ticks, expected %0d", search_ticks, 13 * 64));
+    check(state_entries[ACQUIRE] == 0 && state_entries[LOCKED] == 0, "acquired or locked");
+    $display("%s: calibration failure after %0d search ticks, %0d losses, %0.2f us", case_name, search_ticks,
+      state_entries[HOLD], (state_since[CAL_FAIL] - began) / 1000.0);
+  endtask
+
+  // lock is never reported while the integral path is frozen, whether or not the reference stays
+  task automatic frozen_lock();
+    bit reached;
+    bit lock_seen;
+    logic [7:0] value;
+    start_case("integral path frozen in lock, reference moved by 2500 codes", REFERENCE_HZ, 1'b1);
+    place_target(21, 300);
+    preset(21, 300);
+    wait_state(LOCKED, 10.0, "lock", reached);
+    wait_us(1.0);
+    write_register(CONTROL, 8'h40 | 8'd21);
+    lock_seen = 1'b0;
+    repeat (160) begin
+      @(negedge clk_logic);
+      lock_seen |= lock === 1'b1;
+    end
+    check(!lock_seen, "lock reported with the reference in place under the freeze");
+    expect_register(STATUS, {1'b0, 1'b0, 1'b0, 1'b0, 1'b0, TRACK}, 8'hff);
+
+    reference_hz += 2500 * CODE_HZ / DIVIDE;
+    lock_seen = 1'b0;
+    repeat (780) begin
+      @(negedge clk_logic);
+      lock_seen |= lock === 1'b1;
+    end
+    read_register(STATUS, value);
+    check(!lock_seen && value[7] === 1'b0, $sformatf("lock reported with the reference moved, STATUS %b", value));
+    check(dac === 10'd300 && hold === 1'b0, $sformatf("under the freeze code %0d, hold %b", dac, hold));
+
+    reference_hz -= 2500 * CODE_HZ / DIVIDE;
+    write_register(CONTROL, 8'd21);
+    wait_state(LOCKED, 10.0, "lock after the freeze", reached);
+    check(dac > 292 && dac < 308, $sformatf("code %0d in lock, target 300", dac));
+    expect_locked(1.0, "after the freeze");
+  endtask
+
   // watchdog
   initial begin
-    #(2.0e6);
+    #(4.0e6);
     $display("loop_tb: time-out at %0.1f us", $realtime / 1000.0);
     $fatal(1);
   end
 
   initial begin
+    int end_edge;
     repeat (10) @(negedge clk_logic);
     lock_from_reset(REFERENCE_HZ, 21, 831, JITTER_FS);
     lock_from_reset(LOWEST_REFERENCE_HZ, 12, 700, JITTER_FS);
@@ -948,13 +1096,21 @@ module loop_tb;
     loss_in_track();
     residue_at_worst_phase();
     phase_step_in_lock();
-    band_step_in_track();
+    band_step_in_track(8'd159, 8'd159);
     registers();
     calibration_fails_in_search();
     calibration_fails_at_rail();
     bottom_band(5.0e6, 1'b0);
     bottom_band(150.0e6, 1'b1);
     acquisition_budget();
+    search_end_edge(end_edge);
+    for (int cycles = 4; cycles <= 40; cycles += 36)
+      for (int offset = -8; offset <= 8; offset++)
+        loss_around_search_end(end_edge, offset, cycles);
+    search_cut_in_every_window();
+    frozen_lock();
+    band_step_in_track(8'd0, 8'd8);
+    band_step_in_track(8'd255, 8'd240);
     $display("simulated %0.1f us", $realtime / 1000.0);
     $display("bench_failures = %0d", failures);
     $display("bench_cases = %0d", cases);
