@@ -1448,3 +1448,58 @@ pending list after CI run 70c652d
      - both rows given their reason in full (commit 5e3b3e0); every later change to the list was
        read by `signoff run signoff/pacholt.toml --only lock`, which reads the pending list and
        runs no bench
+
+
+logic repairs of the third review
+---------------------------------
+
+The figures in this section come from the Icarus logic bench (`make -s logic-bench`), which closes
+the RTL around the bench's nominal loop model. The failures were read with the bench of commit
+2b7f367 run on a copy of the RTL of commit 5fdacb9, and the fixes with the same bench on commit
+2b7f367 (57 cases, no failure, `signoff sim signoff/pacholt.toml logic`). The 18 cases that the
+bench had before print the same search, lock and relock times on both RTLs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - a reference loss first taken at the clk_logic edge that takes the search's result left the
+       logic in search 50 us after the return, for a loss of 4 and of 40 cycles; losses taken at
+       the 16 other edges from 8 before to 8 after it all locked (S-7, T-8)
+     - band_search raised done for one cycle and went idle, and the sequencer tests the loss
+       before done, so the result was dropped and nothing restarted the search
+     - band_search holds its band and done until the sequencer takes them (a take strobe from the
+       sequencer); all 34 losses now lock in band 21, 4.1 to 4.6 us after the return, or 11.1 to
+       11.3 us when the loss cuts the last window and the step is repeated
+   * - with the reference lost for 0.5 us after every 5 us of search, no window ever completed and
+       the logic was still searching after 1,761 ticks (200 us) without a calibration failure
+     - no limit on the search's length
+     - a search that has counted 13 windows of ref_tick periods with the reference present (its
+       five steps and eight more, 832 ticks) ends failed; the case now reads cal_fail after 832
+       ticks, 16 losses and 95 us
+   * - BAND_STEP written 0 stepped the band every logic cycle from 21 to 31 (10 steps) and raised
+       cal_fail; written 255 it sent the code from 992 to 0 and the band toggled 784 times in 10 us
+       (T-7)
+     - the register had no range check, so a step could leave the code at its rail or carry it to
+       the other one
+     - the register stores and reads back a write clamped to 8 to 240 (32 to 960 codes), the range
+       that from any code within the rail margin of 32 lands clear of both rails; written 0 and 255
+       the band steps once, the code goes from 992 to 960 and to 32, and the loop locks in band 22
+       at code 461
+   * - with the integral path frozen in lock, STATUS read 84h (lock, state locked) for 10 us with
+       the reference moved by 2,500 codes' worth while the loop slipped cycles (T-6)
+     - under the freeze the locked state ignored one-sided decisions, and a frozen code never
+       reaches a rail, so nothing could end the lock
+     - no lock while the path is frozen: the freeze sends the locked state to track and keeps it
+       there, and lock returns by the normal rule once the freeze is cleared. A count of clk_logic
+       cycles over eight ref_tick periods was not used, because by the bench's own loop constants
+       the pump's 60 MHz reach leaves a slip of about 30 MHz from that move, 0.4 of a count a
+       window, inside the count's tolerance of one (a calculation, not a run)
+   * - the first bench case placed each loss one edge later than asked
+     - the process that counts clk_logic edges and the wait on the same positive edge ran in an
+       unspecified order
+     - the count is read on negative edges only; each case now checks the edge at which its hold
+       was taken, and, for a loss after the search's end, the edge at which the search ended
