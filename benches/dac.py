@@ -5,9 +5,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import fit  # noqa: E402
+import model  # noqa: E402
 import ngrun  # noqa: E402
 from fit import Setup  # noqa: E402
-from tables import MeasureError, read_table  # noqa: E402
+from tables import MeasureError, crossings, read_table  # noqa: E402
 
 CARRIES = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (127, 128), (131, 132), (255, 256),
            (511, 512), (1022, 1023))
@@ -23,6 +25,17 @@ HOLD_STEP = 100e-9
 HOLD_EDGE = 0.2e-9
 SETTLED_LSB = 0.02
 BITS = 10
+
+# the logic's push after a return in track (PUSH_CODES in the integrator): the code jumps 256 codes
+# at a clk_logic edge and jumps back to the held code, here after the shortest and the longest push
+# of the logic bench's 16 return phases on its nominal loop. 700 is the code that bench holds, and
+# a push from it crosses the major carry both ways
+PUSH_HELD = 700
+PUSH_CODES = 256
+PUSH_CYCLES = (7, 40)
+PUSH_SETTLE = 480e-9
+PUSH_SETTLED_LSB = 0.25
+PUSH_STEP = 1e-9
 
 
 def load_lines(text):
@@ -100,7 +113,7 @@ def finish(lines, control):
 
 
 def static_codes():
-    codes = {0, 1023, POLE_STEP[0], POLE_STEP[1]}
+    codes = {0, 1023, POLE_STEP[0], POLE_STEP[1], PUSH_HELD, PUSH_HELD - PUSH_CODES}
     for pair in (*CARRIES, *TOGGLES):
         codes.update(pair)
     return sorted(codes)
@@ -124,7 +137,18 @@ def runs():
         found.append((f"toggle_{low}_{high}", events, stop))
     before, after = POLE_STEP
     found.append(("step", [(0.0, before), (START, after)], START + POLE_WINDOW))
+    events, stop = push_events()
+    found.append(("push", events, stop))
     return found
+
+
+def push_events():
+    """Code changes of the push run as (time, code), each push followed by PUSH_SETTLE, and its stop."""
+    events, at = [(0.0, PUSH_HELD)], START
+    for cycles in PUSH_CYCLES:
+        events += [(at, PUSH_HELD - PUSH_CODES), (at + cycles * CYCLE, PUSH_HELD)]
+        at += cycles * CYCLE + PUSH_SETTLE
+    return events, at
 
 
 def deck(setup):
@@ -146,7 +170,11 @@ def deck(setup):
     for name, events, stop in runs():
         for index in range(BITS):
             control.append(f"alter @vcode{index}[pwl] = [ {bit_pwl(events, index, setup.vdd)} ]")
-        control += [f"tran 0.4n {stop + 1e-9:.6e} 0 0.4n", f"wrdata {name}.txt {probes}"]
+        written, ceiling = probes, "0.4n"
+        if name == "push":
+            # the push is read on the dac's own pole, so its run takes longer steps between the edges
+            written, ceiling = probes + "".join(f" v(d{index})" for index in range(BITS)), f"{PUSH_STEP:.6e}"
+        control += [f"tran 0.4n {stop + 1e-9:.6e} 0 {ceiling}", f"wrdata {name}.txt {written}"]
     return finish(lines, control)
 
 
@@ -247,6 +275,82 @@ def pole_mhz(time, value, step_time, stop, before, after):
     return 1e-6 / (2 * np.pi * (crossing - step_time))
 
 
+def code_times(time, bits, events, vdd, window=1e-9):
+    """Time at which each code change after the first event reaches the dac: the mean of the
+    mid-supply crossings of the bits it changes, at the buffers' outputs (bits keyed by index)."""
+    times = []
+    for (at, code), (_, previous) in zip(events[1:], events[:-1]):
+        changed = [index for index in range(BITS) if (code ^ previous) >> index & 1]
+        if not changed:
+            raise MeasureError(f"the code change at {at:.4g} s changes no bit")
+        found = []
+        for index in changed:
+            if index not in bits:
+                raise MeasureError(f"the push run lacks bit {index}")
+            edges = crossings(time, bits[index], vdd / 2, rising=bool(code >> index & 1))
+            edges = edges[(edges >= at) & (edges <= at + window)]
+            if edges.size != 1:
+                raise MeasureError(f"bit {index} crosses mid-supply {edges.size} times within {window:.3g} s of "
+                                   f"{at:.4g} s")
+            found.append(edges[0])
+        times.append(float(np.mean(found)))
+    return times
+
+
+def model_response(time, start_level, steps, tau):
+    """First-order response with time constant tau to steps given as (time, change in volts)."""
+    time = np.asarray(time, float)
+    if tau <= 0:
+        raise MeasureError("the model's time constant must be positive")
+    value = np.full(time.shape, float(start_level))
+    for at, change in steps:
+        late = time > at
+        value[late] += change * -np.expm1(-(time[late] - at) / tau)
+    return value
+
+
+def push_difference(time, vdac, levels, events, times, tau, lsb, stop):
+    """Largest difference of vdac from the model's response over the push in LSB, the largest lag
+    of its running integral in logic cycles of the whole push, and the largest difference from the
+    held level at the end of each settling wait in LSB.
+
+    The model steps between the settled levels of the codes at the times the codes reach the dac.
+    vdac must sit within PUSH_SETTLED_LSB of the held level before the first change and at the end
+    of every wait, or the reading is refused."""
+    time, vdac = np.asarray(time, float), np.asarray(vdac, float)
+    if lsb <= 0:
+        raise MeasureError("the LSB must be positive")
+    if time.shape != vdac.shape or time.size < 10 or not np.all(np.isfinite(vdac)):
+        raise MeasureError("the push run's vdac is short or not a number")
+    if len(times) != len(events) - 1:
+        raise MeasureError("the push run needs one time for each code change")
+    if time[0] > 0 or time[-1] < stop:
+        raise MeasureError(f"the push run does not cover 0 to {stop:.4g} s")
+    codes = [code for _, code in events]
+    missing = sorted(set(codes) - set(levels))
+    if missing:
+        raise MeasureError(f"no settled level for codes {missing}")
+    steps = [(at, levels[code] - levels[previous]) for at, code, previous in zip(times, codes[1:], codes[:-1])]
+    model = model_response(time, levels[codes[0]], steps, tau)
+    held = [index for index, code in enumerate(codes) if code == codes[0]]
+    # the held level before the first change, before each later push and at the stop
+    checks = [times[index] for index in held if index < len(times)] + [stop]
+    residues = []
+    for at in checks:
+        before = np.nonzero(time <= at)[0]
+        if before.size == 0:
+            raise MeasureError(f"the push run has no point before {at:.4g} s")
+        residues.append((vdac[before[-1]] - levels[codes[0]]) / lsb)
+    worst = max(residues, key=abs)
+    if abs(worst) > PUSH_SETTLED_LSB:
+        raise MeasureError(f"vdac is {worst:.3g} LSB from the held code's level where it must have settled")
+    window = (time >= times[0]) & (time <= stop)
+    difference = (vdac[window] - model[window]) / lsb
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time[window]) * (difference[1:] + difference[:-1]) / 2)])
+    lag = np.max(np.abs(area)) / (PUSH_CODES * CYCLE)
+    return float(np.max(np.abs(difference))), float(lag), float(abs(worst))
+
+
 def main():
     setup = Setup()
     _, cpu = ngrun.run(deck(setup), setup.folder, "dac")
@@ -265,11 +369,24 @@ def main():
     wave = read_table(setup.folder / "step.txt", ["v(vdac)"])
     pole = pole_mhz(wave["time"], wave["v(vdac)"], START, START + POLE_WINDOW, vdac[before], vdac[after])
 
+    events, stop = push_events()
+    names = ["v(vdac)"] + [f"v(d{index})" for index in range(BITS)]
+    wave = read_table(setup.folder / "push.txt", names)
+    bits = {index: wave[f"v(d{index})"] for index in range(BITS)}
+    times = code_times(wave["time"], bits, events, setup.vdd)
+    filter_fit = fit.fit_filter(setup)
+    output = model.dac_output(filter_fit["r_filter"])
+    tau = output["dac_resistance"] * output["dac_capacitance"]
+    push, lag, residue = push_difference(wave["time"], wave["v(vdac)"], vdac, events, times, tau, lsb, stop)
+
     figures = {"excursion_lsb": max(excursions.values())}
     for (low, high), value in excursions.items():
         figures[f"excursion_{low}_{high}_lsb"] = value
     figures.update(span_low_v=vdac[0], span_high_v=vdac[1023], lsb_mv=lsb * 1e3, carry_min_lsb=carry_min,
-                   carry_max_lsb=carry_max, pole_mhz=pole, power_mw=power * 1e3, cpu_s=cpu)
+                   carry_max_lsb=carry_max, pole_mhz=pole, push_difference_lsb=push, push_lag_cycles=lag,
+                   push_residue_lsb=residue,
+                   push_model_pole_mhz=1e-6 / (2 * np.pi * tau), power_mw=power * 1e3,
+                   cpu_s=cpu + filter_fit["filter_cpu_s"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -96,7 +96,13 @@ def derive(setup, oscillator, blocks):
                 reset_delay=blocks["reset_width"] - DIGITAL_DELAY, pump_skew=float(pump_skew),
                 sampler_skew=float(sampler_skew), gain_small=gain_small, t_small=t_small, i_up=i_up, i_dn=i_dn,
                 icp=icp, kp=float(kp), fc=float(fc), band_slope=band_slope, ki=ki, ki_wanted=ki_wanted,
-                dac_resistance=DAC_RESISTANCE * r_filter / FILTER_NOMINAL, dac_capacitance=DAC_CAPACITANCE)
+                **dac_output(r_filter))
+
+
+def dac_output(r_filter):
+    """The dac's output resistance and capacitance in the model, the resistance following the filter's
+    sheet resistance at the corner."""
+    return dict(dac_resistance=DAC_RESISTANCE * r_filter / FILTER_NOMINAL, dac_capacitance=DAC_CAPACITANCE)
 
 
 def small_gain_fit(gains):

@@ -157,13 +157,14 @@ def test_static_table_rejects_a_garbled_or_missing_file(tmp_path):
 
 def test_runs_toggle_each_pair_and_step_the_pole_codes():
     found = {name: (events, stop) for name, events, stop in dac.runs()}
-    assert sorted(found) == ["step", "toggle_383_384", "toggle_395_396", "toggle_511_512"]
+    assert sorted(found) == ["push", "step", "toggle_383_384", "toggle_395_396", "toggle_511_512"]
     events, stop = found["toggle_395_396"]
     assert events[0] == (0.0, 395) and events[1] == (dac.START, 396)
     assert stop == pytest.approx(dac.START + (dac.TOGGLE_COUNT + 1) * dac.CYCLE)
     events, stop = found["step"]
     assert events == [(0.0, dac.POLE_STEP[0]), (dac.START, dac.POLE_STEP[1])]
     assert stop == pytest.approx(dac.START + dac.POLE_WINDOW)
+    assert found["push"] == dac.push_events()
 
 
 OSCILLATOR = """.subckt oscillator osc_p osc_n band0 vp vn vdac i_osc vdd vss
@@ -208,3 +209,129 @@ def test_code_sources_follow_the_schedule():
     assert levels[4] == 0 and times[3] == pytest.approx(start + dac.CYCLE)
     points = dac.bit_pwl(events, 0, 1.2).split()
     assert [float(value) for value in points[1::2]][:3] == [1.2, 1.2, 0]
+
+
+def push_wave(tau, height=0.1, step=0.05e-9):
+    """vdac of a first-order dac with time constant tau through the push run's code changes, with
+    levels 0.5 V held and 0.5 V - height pushed, and the change times at the events."""
+    events, stop = dac.push_events()
+    levels = {dac.PUSH_HELD: 0.5, dac.PUSH_HELD - dac.PUSH_CODES: 0.5 - height}
+    times = [at for at, _ in events[1:]]
+    steps = [(at, levels[code] - levels[previous]) for (at, code), (_, previous) in zip(events[1:], events[:-1])]
+    time = np.arange(0, stop + 1e-9, step)
+    return time, dac.model_response(time, 0.5, steps, tau), levels, events, times, stop
+
+
+def peak(tau_slow, tau_fast):
+    """Largest of exp(-t / tau_slow) - exp(-t / tau_fast)."""
+    at = np.log(tau_slow / tau_fast) / (1 / tau_fast - 1 / tau_slow)
+    return np.exp(-at / tau_slow) - np.exp(-at / tau_fast)
+
+
+def test_push_follows_the_logic_timing():
+    events, stop = dac.push_events()
+    codes = [code for _, code in events]
+    assert codes == [700, 444, 700, 444, 700]
+    assert events[2][0] - events[1][0] == pytest.approx(7 * 12.8e-9)
+    assert events[4][0] - events[3][0] == pytest.approx(40 * 12.8e-9)
+    assert events[3][0] - events[2][0] == pytest.approx(dac.PUSH_SETTLE)
+    assert stop - events[4][0] == pytest.approx(dac.PUSH_SETTLE)
+    assert {700, 444} <= set(dac.static_codes())
+
+
+def test_push_difference_of_a_known_slower_dac():
+    tau_model = 4e-9
+    time, vdac, levels, events, times, stop = push_wave(3 * tau_model)
+    lsb = 0.1 / 256
+    push, lag, residue = dac.push_difference(time, vdac, levels, events, times, tau_model, lsb, stop)
+    assert push == pytest.approx(256 * peak(3 * tau_model, tau_model), rel=2e-3)
+    # a first-order lag of 2 tau_model builds 256 * 2 tau_model LSB s before the return
+    assert lag == pytest.approx(2 * tau_model / dac.CYCLE, rel=2e-3)
+    assert residue < 1e-3
+    same = dac.push_difference(time, vdac, levels, events, times, 3 * tau_model, lsb, stop)
+    assert same[0] < 1e-6 and same[1] < 1e-6
+
+
+def test_push_difference_scales_with_the_push_and_the_lsb():
+    tau_model = 4e-9
+    time, vdac, levels, events, times, stop = push_wave(8e-9)
+    single, lag, _ = dac.push_difference(time, vdac, levels, events, times, tau_model, 0.1 / 256, stop)
+    doubled, lag_doubled, _ = dac.push_difference(time, vdac, levels, events, times, tau_model, 0.05 / 256, stop)
+    assert doubled == pytest.approx(2 * single, rel=1e-9)
+    assert lag_doubled == pytest.approx(2 * lag, rel=1e-9)
+    time, vdac, levels, events, times, stop = push_wave(8e-9, height=0.2)
+    assert dac.push_difference(time, vdac, levels, events, times, tau_model, 0.1 / 256, stop)[0] == pytest.approx(
+        2 * single, rel=1e-6)
+
+
+def test_push_difference_takes_either_sign_in_both_orders():
+    tau = 4e-9
+    time, vdac, levels, events, times, stop = push_wave(tau)
+    lsb = 0.1 / 256
+    for first, second in ((3.0, -5.0), (-5.0, 3.0), (5.0, -3.0)):
+        spiked = vdac.copy()
+        spiked[np.searchsorted(time, times[0] + 2e-9)] += first * lsb
+        spiked[np.searchsorted(time, times[3] + 2e-9)] += second * lsb
+        push, _, _ = dac.push_difference(time, spiked, levels, events, times, tau, lsb, stop)
+        assert push == pytest.approx(5.0, rel=1e-6)
+
+
+def test_push_difference_refuses_an_unsettled_or_garbled_run():
+    tau = 4e-9
+    time, vdac, levels, events, times, stop = push_wave(tau)
+    lsb = 0.1 / 256
+    # a dac too slow to return within the wait is a reading taken too early
+    slow = push_wave(80e-9)
+    with pytest.raises(MeasureError, match="settled"):
+        dac.push_difference(slow[0], slow[1], levels, events, times, tau, lsb, stop)
+    offset = vdac + 0.5 * lsb * (time > times[-1] + 100e-9)
+    with pytest.raises(MeasureError, match="settled"):
+        dac.push_difference(time, offset, levels, events, times, tau, lsb, stop)
+    garbled = vdac.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        dac.push_difference(time, garbled, levels, events, times, tau, lsb, stop)
+    with pytest.raises(MeasureError):
+        dac.push_difference(time[:-200], vdac[:-200], levels, events, times, tau, lsb, stop)
+    with pytest.raises(MeasureError):
+        dac.push_difference(time, vdac, {700: 0.5}, events, times, tau, lsb, stop)
+    with pytest.raises(MeasureError):
+        dac.push_difference(time, vdac, levels, events, times[:-1], tau, lsb, stop)
+    with pytest.raises(MeasureError):
+        dac.push_difference(time, vdac, levels, events, times, tau, 0, stop)
+    with pytest.raises(MeasureError):
+        dac.push_difference(time, vdac, levels, events, times, 0, lsb, stop)
+
+
+def bit_waves(events, delay, vdd=1.2, edge=50e-12, step=5e-12):
+    _, stop = dac.push_events()
+    time = np.arange(0, stop, step)
+    bits = {}
+    for index in range(dac.BITS):
+        points = np.array([float(x) for x in dac.bit_pwl(events, index, vdd, edge).split()]).reshape(-1, 2)
+        bits[index] = np.interp(time - delay, points[:, 0], points[:, 1])
+    return time, bits
+
+
+def test_code_times_at_the_buffers():
+    events, _ = dac.push_events()
+    time, bits = bit_waves(events, 30e-12)
+    found = dac.code_times(time, bits, events, 1.2)
+    assert found == pytest.approx([at + 30e-12 + 25e-12 for at, _ in events[1:]], abs=1e-13)
+
+
+def test_code_times_refuse_a_missing_or_glitching_bit():
+    events, _ = dac.push_events()
+    time, bits = bit_waves(events, 30e-12)
+    del bits[9]
+    with pytest.raises(MeasureError):
+        dac.code_times(time, bits, events, 1.2)
+    time, bits = bit_waves(events, 30e-12)
+    at = events[1][0]
+    bits[8] = bits[8].copy()
+    bits[8][(time > at + 0.3e-9) & (time < at + 0.4e-9)] = 0.0
+    with pytest.raises(MeasureError):
+        dac.code_times(time, bits, events, 1.2)
+    time, bits = bit_waves(events, 2e-9)
+    with pytest.raises(MeasureError):
+        dac.code_times(time, bits, events, 1.2)
