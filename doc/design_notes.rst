@@ -1457,7 +1457,10 @@ The figures in this section come from the Icarus logic bench (`make -s logic-ben
 the RTL around the bench's nominal loop model. The failures were read with the bench of commit
 2b7f367 run on a copy of the RTL of commit 5fdacb9, and the fixes with the same bench on commit
 2b7f367 (57 cases, no failure, `signoff sim signoff/pacholt.toml logic`). The 18 cases that the
-bench had before print the same search, lock and relock times on both RTLs.
+bench had before print the same search, lock and relock times on both RTLs. The model bench at tt
+on the logic of commit 2b7f367 (`signoff sim signoff/pacholt.toml model --corner tt -j 1`, 16 CPU
+minutes, model) gave lock 40.59, 40.82 and 37.29 us and relock 1.40, 1.42 and 1.44 us at 156.25,
+152.34 and 160.16 MHz, the figures of CI run 70c652d.
 
 .. list-table::
    :header-rows: 1
@@ -1503,3 +1506,30 @@ bench had before print the same search, lock and relock times on both RTLs.
        unspecified order
      - the count is read on negative edges only; each case now checks the edge at which its hold
        was taken, and, for a loss after the search's end, the edge at which the search ended
+
+The logic's push after a return in track was run on the transistor DAC with the bias block and
+varactor B's network in the dac bench of commit 89605cd (`signoff sim signoff/pacholt.toml dac`,
+one corner at a time, schematic). The code goes from 700 to 444 at a clk_logic edge and back after
+7 and after 40 cycles, the shortest and longest push over the 16 return phases of the logic bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - a settling wait of 160 ns after each return left vdac 0.18 LSB from the held code's level
+       at tt, and one of 320 ns left 0.245 LSB at slow, against the run's check of 0.25 LSB
+     - after the return vdac overshoots by about 4.6 LSB some 80 ns later, and at slow this tail
+       decays with about 77 ns, much slower than the DAC's 12.5 ns pole; the pushed level itself is
+       within 0.02 LSB after 240 ns
+     - a wait of 480 ns, which leaves 0.017 LSB at slow and under 0.001 LSB at tt and fast
+   * - vdac differs from the model's DAC by 95.5 LSB at fast, 106.6 at tt and 117.3 at slow over
+       the push, and its running integral lags the model's by 0.49, 0.67 and 0.94 logic cycles of
+       the whole push
+     - the model's DAC output (32 kohm scaled with the filter's sheet resistance, and 125 fF with an
+       estimated 30 fF of varactor B) puts its pole at 44.7, 39.9 and 35.6 MHz, while the transistor
+       DAC into varactor B's network reads 15.9, 12.7 and 10.2 MHz
+     - none in the DAC; the row dac_push_model bounds the difference at 128 LSB, about what a lag
+       of one logic cycle gives, and the model's capacitance is left open for the model bench
