@@ -949,7 +949,6 @@ module loop_tb;
     expect_locked(2.0, "after lock");
   endtask
 
-
   // a search from reset that starts at the same phase of clk_logic, so that its end falls on the
   // same edge in every run
   task automatic start_search_case(input string name);
