@@ -26,10 +26,9 @@ HOLD_EDGE = 0.2e-9
 SETTLED_LSB = 0.02
 BITS = 10
 
-# the logic's push after a return in track (PUSH_CODES in the integrator): the code jumps 256 codes
-# at a clk_logic edge and jumps back to the held code, here after the shortest and the longest push
-# of the logic bench's 16 return phases on its nominal loop. 700 is the code that bench holds, and
-# a push from it crosses the major carry both ways
+# the logic's push after a return in track jumps the code by PUSH_CODES at a clk_logic edge and back,
+# here after the shortest and longest push of the logic bench's 16 return phases. from its held code
+# of 700 the push crosses the major carry both ways
 PUSH_HELD = 700
 PUSH_CODES = 256
 PUSH_CYCLES = (7, 40)
@@ -152,8 +151,8 @@ def push_events():
 
 
 def deck(setup):
-    """One session: the static codes held in turn, then each toggling run and the step from their own
-    operating points."""
+    """One session: the static codes held in turn, then each toggling run, the step and the push from
+    their own operating points."""
     codes = static_codes()
     events = [(count * HOLD, code) for count, code in enumerate(codes)]
     lines = preamble(setup, "dac operating points and code steps") + code_lines(setup, events, HOLD_EDGE)
