@@ -1448,3 +1448,88 @@ pending list after CI run 70c652d
      - both rows given their reason in full (commit 5e3b3e0); every later change to the list was
        read by `signoff run signoff/pacholt.toml --only lock`, which reads the pending list and
        runs no bench
+
+
+logic repairs of the third review
+---------------------------------
+
+The figures in this section come from the Icarus logic bench (`make -s logic-bench`), which closes
+the RTL around the bench's nominal loop model. The failures were read with the bench of commit
+2b7f367 run on a copy of the RTL of commit 5fdacb9, and the fixes with the same bench on commit
+2b7f367 (57 cases, no failure, `signoff sim signoff/pacholt.toml logic`). The 18 cases that the
+bench had before print the same search, lock and relock times on both RTLs. The model bench at tt
+on the logic of commit 2b7f367 (`signoff sim signoff/pacholt.toml model --corner tt -j 1`, 16 CPU
+minutes, model) gave lock 40.59, 40.82 and 37.29 us and relock 1.40, 1.42 and 1.44 us at 156.25,
+152.34 and 160.16 MHz, the figures of CI run 70c652d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - a reference loss first taken at the clk_logic edge that takes the search's result left the
+       logic in search 50 us after the return, for a loss of 4 and of 40 cycles; losses taken at
+       the 16 other edges from 8 before to 8 after it all locked (S-7, T-8)
+     - band_search raised done for one cycle and went idle, and the sequencer tests the loss
+       before done, so the result was dropped and nothing restarted the search
+     - band_search holds its band and done until the sequencer takes them (a take strobe from the
+       sequencer); all 34 losses now lock in band 21, 4.1 to 4.6 us after the return, or 11.1 to
+       11.3 us when the loss cuts the last window and the step is repeated
+   * - with the reference lost for 0.5 us after every 5 us of search, no window ever completed and
+       the logic was still searching after 1,761 ticks (200 us) without a calibration failure
+     - no limit on the search's length
+     - a search that has counted 13 windows of ref_tick periods with the reference present (its
+       five steps and eight more, 832 ticks) ends failed; the case now reads cal_fail after 832
+       ticks, 16 losses and 95 us
+   * - BAND_STEP written 0 stepped the band every logic cycle from 21 to 31 (10 steps) and raised
+       cal_fail; written 255 it sent the code from 992 to 0 and the band toggled 784 times in 10 us
+       (T-7)
+     - the register had no range check, so a step could leave the code at its rail or carry it to
+       the other one
+     - the register stores and reads back a write clamped to 8 to 240 (32 to 960 codes), the range
+       that from any code within the rail margin of 32 lands clear of both rails; written 0 and 255
+       the band steps once, the code goes from 992 to 960 and to 32, and the loop locks in band 22
+       at code 461
+   * - with the integral path frozen in lock, STATUS read 84h (lock, state locked) for 10 us with
+       the reference moved by 2,500 codes' worth while the loop slipped cycles (T-6)
+     - under the freeze the locked state ignored one-sided decisions, and a frozen code never
+       reaches a rail, so nothing could end the lock
+     - no lock while the path is frozen: the freeze sends the locked state to track and keeps it
+       there, and lock returns by the normal rule once the freeze is cleared. A count of clk_logic
+       cycles over eight ref_tick periods was not used: in this case the pump's 60 MHz reach leaves
+       a slip of about 30 MHz, and such a count, taken by a monitor on a copy of the bench, read 63
+       or 64 in all 12 windows of the 10 us, inside its tolerance of 64 ± 1
+   * - the first bench case placed each loss one edge later than asked
+     - the process that counts clk_logic edges and the wait on the same positive edge ran in an
+       unspecified order
+     - the count is read on negative edges only; each case now checks the edge at which its hold
+       was taken, and, for a loss after the search's end, the edge at which the search ended
+
+The logic's push after a return in track was run on the transistor DAC with the bias block and
+varactor B's network in the dac bench of commit 89605cd (`signoff sim signoff/pacholt.toml dac`,
+one corner at a time, schematic). The code goes from 700 to 444 at a clk_logic edge and back after
+7 and after 40 cycles, the shortest and longest push over the 16 return phases of the logic bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - a settling wait of 160 ns after each return left vdac 0.18 LSB from the held code's level
+       at tt, and one of 320 ns left 0.245 LSB at slow, against the run's check of 0.25 LSB
+     - after the return vdac overshoots by about 4.6 LSB some 80 ns later, and at slow this tail
+       decays with about 77 ns, much slower than the DAC's 12.5 ns pole; the pushed level itself is
+       within 0.02 LSB after 240 ns
+     - a wait of 480 ns, which leaves 0.017 LSB at slow and under 0.001 LSB at tt and fast
+   * - vdac differs from the model's DAC by 95.5 LSB at fast, 106.6 at tt and 117.3 at slow over
+       the push, and its running integral lags the model's by 0.49, 0.67 and 0.94 logic cycles of
+       the whole push
+     - the model's DAC output (32 kohm scaled with the filter's sheet resistance, and 125 fF with an
+       estimated 30 fF of varactor B) puts its pole at 44.7, 39.9 and 35.6 MHz, while the transistor
+       DAC into varactor B's network reads 15.9, 12.7 and 10.2 MHz
+     - none in the DAC; the row dac_push_model bounds the difference at 128 LSB, about what a lag
+       of one logic cycle gives, and the model's capacitance is left open for the model bench
