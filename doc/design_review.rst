@@ -294,3 +294,75 @@ test or run that now covers each case. A case that is still open names its pendi
      - Time-outs of at least twice the wall time measured under contention; CPU time of every run
        printed.
      - .ci/run in a clean clone; README table of CPU and wall time
+
+Third review
+------------
+
+The project after the calibration and corner work was read where it had changed: the logic's
+pull-in and registers, the model bench's lock, relock and bandwidth readings, the tuning bench's
+DAC-step figures and the cost of CI. Short Icarus runs of the logic alone, synthetic signals through
+the benches' own measurement functions and a whole .ci/run in a clean clone backed each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T-1
+     - CI took 6,268 s and 751 CPU minutes against its 7,200 s, the tuning bench alone 134 to 147
+       CPU minutes and 87 to 90 minutes of wall time a corner.
+     - CI cannot land the rest
+     - A damped amplitude loop so that the tank settles sooner, tuning chains read against a
+       check that bounds the remaining tail, the bench's bit lines driven through a resistor from
+       their sources, and the heavy benches started first.
+     - TUNING_T1
+   * - T-2
+     - The bandwidth tones switched on at the start of their own fit window, so a true 4.07 MHz
+       read 3.97 MHz.
+     - bandwidth rows can pass a failing loop
+     - Tones running at least 2 us before two read windows whose difference is bounded.
+     - READINGS_T2
+   * - T-3
+     - Each relock return was placed in absolute time, so every return after the first landed at
+       one phase of the grid it lost and the worst phase was never run.
+     - relock rows can miss their worst case
+     - Each return's phase set against the last reference edge before its loss.
+     - READINGS_T3
+   * - T-4
+     - Lock and relock times took the first rise of the lock flag, so a flag that flickers read
+       early.
+     - lock rows can pass a loop that has not locked
+     - The rise after which lock holds to the next loss or the end of the run, a drop before then
+       failing the run, with returns spaced for 0.5 us of held lock after the worst relock.
+     - READINGS_T4
+   * - T-5
+     - The DAC steps came from a staircase up in one band and down in another and one mean shape
+       applied to every covering band, so a band with its own slope read wrong.
+     - DAC-step rows can pass a wrong step
+     - Both directions in each staircase band, and each covering band's slope interpolated in
+       frequency between staircase bands that share varactor B's network and bias.
+     - TUNING_T5
+   * - T-6
+     - With the integral path frozen a locked loop that slipped cycles kept lock, because only the
+       rails ended it.
+     - false lock on the pin and in STATUS
+     - Lock is never reported while the path is frozen; the freeze sends the locked state to track.
+     - logic bench case "integral path frozen in lock, reference moved by 2500 codes"
+   * - T-7
+     - BAND_STEP had no range check, so 255 toggled the band every logic cycle and 0 to 7 ran the
+       band to its end with a false cal_fail.
+     - a register value hangs the IP
+     - BAND_STEP is stored clamped to 8 to 240 (32 to 960 codes) and reads back as stored.
+     - logic bench cases "band step in track, BAND_STEP written 0" and "written 255"
+   * - T-8
+     - A reference loss in the cycle of the search's done pulse dropped the result, and the logic
+       stayed in SEARCH (S-7).
+     - hangs the IP
+     - band_search holds its result and done until the sequencer takes them, and a search past
+       thirteen windows raises cal_fail.
+     - logic bench cases of a loss of 4 and 40 cycles at each edge from 8 before to 8 after the
+       search's end, and a loss in every search window
