@@ -45,14 +45,18 @@ RESET_RELEASE = 20e-9
 WRITES_START = 60e-9
 LOCK_STOP = 56e-6
 LOCK_HELD = 2e-6
+# share of LOCK_HELD that the run's stop may fall short by
+HELD_TOLERANCE = 0.01
 COARSE_STEP = 5e-9
 STEP_EDGE = 5e-12
 FINE_STEP = 0.5e-12
 
-# relock: the reference is lost for LOSS, returns at 16 phases over a period, and each return is
-# watched for RELOCK_WINDOW before the next loss
+# relock: the reference is lost for LOSS and returns at 16 phases over a period of the grid it
+# lost; each return is watched for RELOCK_WINDOW before the next loss, the 2 us limit and
+# RELOCK_HOLD of held lock
 LOSS = 0.2e-6
-RELOCK_WINDOW = 2.4e-6
+RELOCK_WINDOW = 2.5e-6
+RELOCK_HOLD = 0.5e-6
 RETURNS = 16
 RELOCK_SETTLE = 6e-6
 SETTLE_TRACK = 8e-6
@@ -60,11 +64,14 @@ SETTLE_TRACK = 8e-6
 STEPS_BEGIN = 3e-6
 ACQUIRE = 2
 
-# phase modulation: tones at multiples of MOD_BASE, each MOD_AMPLITUDE of reference delay
+# phase modulation: tones at multiples of MOD_BASE, each MOD_AMPLITUDE of reference delay, running
+# MOD_LEAD before the first of MOD_WINDOWS windows of one base period
 MOD_BASE = 0.3e6
 MOD_HARMONICS = (1, 3, 5, 7, 10, 15, 20, 33)
 MOD_AMPLITUDE = 1e-12
-MOD_PERIODS = 2
+MOD_LEAD = 2e-6
+MOD_WINDOWS = 2
+MOD_SPREAD_DB = 0.3
 
 
 def derive(setup, oscillator, blocks):
@@ -281,7 +288,7 @@ def analog_lines(setup, oscillator, blocks, params):
 def model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=STEP_EDGE, start=0.0, held=None):
     """The model loop with a reference from edges and register writes [(earliest time, (address,
     data))]; save lists the vectors kept, commands follow the run. With held, the run stops once
-    lock has been asserted for that long in all."""
+    lock has been asserted for that long without a drop."""
     oscillator, blocks, params = fits["oscillator"], fits["blocks"], fits["model"]
     vdd = setup.vdd
     library = link_library(setup, setup.logic)
@@ -312,8 +319,10 @@ def model_deck(setup, fits, edges, writes, stop, save, commands, edge_step=STEP_
     lines += analog_lines(setup, oscillator, blocks, params)
     control = ["set num_threads=1"] + [f"pre_osdi {fit.require(path)}" for path in OSDI]
     if held is not None:
-        # locked_for counts microseconds of lock
-        lines += [f"blocked 0 locked_for i=1e-6*v(lock_a)/{vdd}", "clocked locked_for 0 1p", "rlocked locked_for 0 1e15"]
+        # locked_for counts microseconds of lock since its last rise and empties within a few ns
+        # of a drop
+        lines += [f"blocked 0 locked_for i=1e-6*v(lock_a)/{vdd}-1e-3*v(locked_for)*(1-v(lock_a)/{vdd})",
+                  "clocked locked_for 0 1p", "rlocked locked_for 0 1e15"]
         save = [*save, "v(locked_for)"]
         control.append(f"stop when v(locked_for) > {held * 1e6:.6g}")
     lines.append(".save " + " ".join(save))
@@ -363,7 +372,7 @@ def preset_writes(fits, freeze=False):
 
 def lock_run(setup, fits):
     """Lock from reset with no register written, the reference jittered by the sampler's input
-    jitter; the run stops once lock has been asserted for LOCK_HELD."""
+    jitter; the run stops once lock has held for LOCK_HELD."""
     period = 1 / setup.fref
     edges = jittered(stimulus.edge_times(period, LOCK_STOP, start=period / 2), SAMPLER_JITTER, LOCK_SEED)
     table, _, cpu = run_model(setup, fits, "lock", edges, [], LOCK_STOP,
@@ -372,21 +381,31 @@ def lock_run(setup, fits):
     return first, drops, cpu
 
 
-def lock_time(time, lock, vdd, stop):
-    """Time from reset release to the first rise of lock, and how often lock fell after it; None
-    where lock never rose in a record that reaches stop."""
+def lock_time(time, lock, vdd, stop, held=LOCK_HELD):
+    """Time from reset release to the rise of lock after which it holds to the end of the record,
+    at least held, and how often lock fell before that rise. None where no such rise comes in a
+    record that reaches stop; a record that ends sooner must end in held lock."""
+    time, lock = np.asarray(time, float), np.asarray(lock, float)
+    if time.size < 2 or time.shape != lock.shape:
+        raise MeasureError(f"a lock record of {time.size} times and {lock.size} values")
     rises = crossings(time, lock, vdd / 2)
     falls = crossings(time, lock, vdd / 2, rising=False)
-    if rises.size == 0:
+    last = rises[-1] if rises.size else None
+    holds = (last is not None and lock[-1] > vdd / 2 and not np.any(falls > last)
+             and time[-1] - last >= held * (1 - HELD_TOLERANCE))
+    if not holds:
         if time[-1] < stop * 0.99:
-            raise MeasureError(f"the record ends at {time[-1] * 1e6:.2f} us without lock, before {stop * 1e6:.2f} us")
-        return None, 0
-    return float(rises[0] - RESET_RELEASE), int(np.count_nonzero(falls > rises[0]))
+            raise MeasureError(f"the record ends at {time[-1] * 1e6:.2f} us without held lock, before "
+                               f"{stop * 1e6:.2f} us")
+        return None, int(falls.size)
+    return float(last - RESET_RELEASE), int(np.count_nonzero(falls < last))
 
 
 # relock at 16 phases
 
-def relock_plan(period, first_loss):
+def relock_plan(first_loss):
+    """(loss, return, phase) of each return, its phase a fraction of a period against the grid
+    that the loss leaves."""
     gaps = []
     for index in range(RETURNS):
         off = first_loss + index * (LOSS + RELOCK_WINDOW)
@@ -394,17 +413,24 @@ def relock_plan(period, first_loss):
     return gaps
 
 
+def relock_edges(period):
+    """The relock run's reference edges before jitter, its plan and its stop."""
+    gaps = relock_plan(RELOCK_SETTLE)
+    stop = gaps[-1][1] + RELOCK_WINDOW
+    return stimulus.edge_times(period, stop, start=period / 2, gaps=gaps), gaps, stop
+
+
 def relock_run(setup, fits):
     """Losses and returns of the reference from lock with the band and code preset and Ki at its
     reset value, the reference jittered by the sampler's input jitter."""
     period = 1 / setup.fref
-    gaps = relock_plan(period, RELOCK_SETTLE)
-    stop = gaps[-1][1] + RELOCK_WINDOW
-    edges = jittered(stimulus.edge_times(period, stop, start=period / 2, gaps=gaps), SAMPLER_JITTER, RELOCK_SEED)
+    edges, gaps, stop = relock_edges(period)
+    edges = jittered(edges, SAMPLER_JITTER, RELOCK_SEED)
     vectors = ["v(lock_a)", "v(state2_a)", "v(state1_a)", "v(state0_a)"]
     table, _, cpu = run_model(setup, fits, "relock", edges, preset_writes(fits), stop, vectors)
     returns = [on for _, on, _ in gaps]
-    times = relock_times(table["time"], table["v(lock_a)"], returns, setup.vdd)
+    ends = [off for off, _, _ in gaps[1:]] + [stop]
+    times = relock_times(table["time"], table["v(lock_a)"], returns, ends, setup.vdd)
     state = state_codes(table, setup.vdd)
     searching = table["time"][(state == 1) & (table["time"] > gaps[0][0])]
     if searching.size:
@@ -412,30 +438,42 @@ def relock_run(setup, fits):
     return times, cpu
 
 
-def relock_times(time, lock, returns, vdd, window=RELOCK_WINDOW):
-    """For each return, the time from it to the next rise of lock within window, or None where lock
-    did not rise; lock must be low at the return, and the record must cover every window."""
-    rises = crossings(time, lock, vdd / 2)
-    if time[-1] < returns[-1] + window * 0.99:
+def relock_times(time, lock, returns, ends, vdd, hold=RELOCK_HOLD):
+    """For each return, the time from it to the rise of lock after which lock holds to the return's
+    end (the next loss or the end of the run) and for at least hold, or None where no rise does.
+    Lock must be low at each return, and the record must reach the last end."""
+    time, lock = np.asarray(time, float), np.asarray(lock, float)
+    if time.size < 2 or time.shape != lock.shape:
+        raise MeasureError(f"a lock record of {time.size} times and {lock.size} values")
+    if len(returns) != len(ends) or not returns:
+        raise MeasureError(f"{len(returns)} returns against {len(ends)} ends")
+    if time[-1] < ends[-1] * (1 - 1e-6):
         raise MeasureError(f"the record ends at {time[-1] * 1e6:.2f} us, before the last window")
+    rises = crossings(time, lock, vdd / 2)
+    falls = crossings(time, lock, vdd / 2, rising=False)
     out = []
-    for back in returns:
+    for back, end in zip(returns, ends):
+        if end <= back:
+            raise MeasureError(f"a return at {back * 1e6:.2f} us ends at {end * 1e6:.2f} us")
         if float(np.interp(back, time, lock)) > vdd / 2:
             raise MeasureError(f"lock was still asserted when the reference returned at {back * 1e6:.2f} us")
-        later = rises[(rises > back) & (rises < back + window)]
-        out.append(float(later[0] - back) if later.size else None)
+        later = rises[(rises > back) & (rises < end)]
+        held = (later.size and float(np.interp(end, time, lock)) > vdd / 2
+                and not np.any((falls > later[-1]) & (falls < end)) and end - later[-1] >= hold)
+        out.append(float(later[-1] - back) if held else None)
     return out
 
 
 def worst_relock(relocks, window=RELOCK_WINDOW):
-    """Worst and best relock time and the count of returns without lock; a return without lock
-    counts as window, so the worst is then a lower bound."""
+    """Worst and best relock time, the count of returns without held lock and the index of the
+    worst return; a return without held lock counts as window, so the worst is then a lower
+    bound."""
     if not relocks:
         raise MeasureError("no relock times")
+    counted = [window if value is None else value for value in relocks]
     locked = [value for value in relocks if value is not None]
-    missed = len(relocks) - len(locked)
-    worst = max(locked + [window] * missed)
-    return worst, (min(locked) if locked else None), missed
+    worst = int(np.argmax(counted))
+    return counted[worst], (min(locked) if locked else None), len(relocks) - len(locked), worst
 
 
 def state_codes(table, vdd):
@@ -454,12 +492,15 @@ def modulation(times, harmonics=MOD_HARMONICS, base=MOD_BASE, amplitude=MOD_AMPL
 
 
 def bandwidth_run(setup, fits):
+    """The tones from SETTLE_TRACK on and their reading; the reading is None where lock was not
+    held from the tones' start to the end of the last window."""
     period = 1 / setup.fref
-    window = MOD_PERIODS / MOD_BASE
-    begin = SETTLE_TRACK
-    stop = begin + window + 0.2e-6
+    tones = SETTLE_TRACK
+    begin = tones + MOD_LEAD
+    end = begin + MOD_WINDOWS / MOD_BASE
+    stop = end + 0.2e-6
     edges = stimulus.edge_times(period, stop, start=period / 2)
-    moved = edges + np.where(edges > begin, modulation(edges - begin), 0.0)
+    moved = edges + np.where(edges > tones, modulation(edges - tones), 0.0)
     noisy = jittered(moved, SAMPLER_JITTER, JITTER_SEED)
     vectors = ["v(lock_a)", "v(phase)"]
     # the bridges see div's edges only to the time step, so the fine step holds from the start: at
@@ -468,15 +509,44 @@ def bandwidth_run(setup, fits):
     time, lock = table["time"], table["v(lock_a)"]
     locked = rising(time, lock, setup.vdd)
     lost = crossings(time, lock, setup.vdd / 2, rising=False)
-    lost = lost[(lost >= begin) & (lost < begin + window)]
-    if locked.size == 0 or locked[0] > begin or float(np.interp(begin, time, lock)) < setup.vdd / 2 or lost.size:
-        return None, None, None, cpu
+    lost = lost[(lost >= tones) & (lost < end)]
+    if locked.size == 0 or locked[0] > tones or float(np.interp(tones, time, lock)) < setup.vdd / 2 or lost.size:
+        return None, cpu
     # output delay: div comes later as the excess phase falls
     delay = -table["v(phase)"] / (2 * np.pi * fit.DIVIDE * setup.fref)
-    span = (time >= begin) & (time < begin + window)
-    response = tone_response(time[span] - begin, delay[span], MOD_HARMONICS, MOD_BASE, MOD_AMPLITUDE, JITTER_SEED)
+    return band_reading(time, delay, tones, begin), cpu
+
+
+def band_reading(time, delay, tones, begin, windows=MOD_WINDOWS, limit=MOD_SPREAD_DB):
+    """Tone response of each of `windows` windows of one base period from begin, the tones having
+    started at tones, and the bandwidth and peaking of their mean. The reading counts as settled
+    when no tone differs between two windows by more than limit (dB)."""
+    time, delay = np.asarray(time, float), np.asarray(delay, float)
+    span = 1 / MOD_BASE
+    if begin < tones or time.size == 0 or time[0] > begin or time[-1] < begin + windows * span * (1 - 1e-6):
+        raise MeasureError(f"the record does not hold {windows} tone windows from {begin * 1e6:.2f} us")
+    responses = []
+    for index in range(windows):
+        start = begin + index * span
+        part = (time >= start) & (time < start + span)
+        responses.append(tone_response(time[part] - tones, delay[part], MOD_HARMONICS, MOD_BASE, MOD_AMPLITUDE,
+                                       JITTER_SEED))
+    spread = window_spread(responses)
+    response = np.mean(responses, axis=0)
     frequencies = MOD_BASE * np.array(MOD_HARMONICS)
-    return bandwidth(frequencies, response), peaking(response), response, cpu
+    return dict(bandwidth=bandwidth(frequencies, response), peaking=peaking(response), response=response,
+                spread_db=spread, settled=bool(spread <= limit), windows=responses)
+
+
+def window_spread(responses):
+    """Largest difference of a tone's gain between any two windows, in dB."""
+    if len(responses) < 2:
+        raise MeasureError("a settling check needs two windows")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        levels = 20 * np.log10(np.abs(np.asarray(responses)))
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("a tone with no response")
+    return float(np.max(np.max(levels, axis=0) - np.min(levels, axis=0)))
 
 
 def tone_response(time, delay, harmonics, base, amplitude, seed):
@@ -546,6 +616,20 @@ def step_responses(setup, fits):
     return out
 
 
+def window_figures(responses):
+    """Bandwidth (MHz) and peaking of each tone window, for the record; a window whose response
+    does not cross -3 dB gives none."""
+    frequencies = MOD_BASE * np.array(MOD_HARMONICS)
+    out = {}
+    for index, response in enumerate(responses, 1):
+        try:
+            out[f"bandwidth_window{index}_mhz"] = bandwidth(frequencies, response) * 1e-6
+        except MeasureError:
+            pass
+        out[f"peaking_window{index}_db"] = peaking(response)
+    return out
+
+
 def fit_all(setup):
     with ThreadPoolExecutor(2) as pool:
         oscillator_job = pool.submit(fit.fit_oscillator, setup)
@@ -556,13 +640,13 @@ def fit_all(setup):
 
 def figures(setup, fits, lock_us, relocks, band, cpu):
     oscillator, blocks, params = fits["oscillator"], fits["blocks"], fits["model"]
-    worst, best, missed = worst_relock(relocks, RELOCK_WINDOW * 1e6)
-    out = {"lock_us": lock_us, "relock_us": worst, "relock_unlocked": missed}
+    worst, best, missed, index = worst_relock(relocks, RELOCK_WINDOW * 1e6)
+    out = {"lock_us": lock_us, "relock_us": worst, "relock_unlocked": missed, "relock_worst_phase": index / RETURNS}
     if best is not None:
         out["relock_best_us"] = best
     if band is not None:
-        out["bandwidth_mhz"] = band[0] * 1e-6
-        out["peaking_db"] = band[1]
+        out["bandwidth_mhz"] = band["bandwidth"] * 1e-6
+        out["peaking_db"] = band["peaking"]
     out |= {
         "fref_mhz": setup.fref * 1e-6,
         "crossover_mhz": params["fc"] * 1e-6,
@@ -624,17 +708,27 @@ def main():
                  model_wall_s=time.monotonic() - start - fit_wall)
     band = None
     if band_result is not None:
-        width, peak, response, cpu_band = band_result
+        reading, cpu_band = band_result
         cpu += cpu_band
         parts["bandwidth_cpu_s"] = cpu_band
-        # a loop not locked over the whole modulation has no bandwidth: its rows go unmeasured
-        parts["bandwidth_locked"] = int(response is not None)
-        if response is None:
+        # a loop not locked over the whole modulation, or a reading that has not settled, has no
+        # bandwidth: its rows go unmeasured
+        parts["bandwidth_locked"] = int(reading is not None)
+        if reading is None:
             print("bandwidth and peaking not measured: the loop was not locked from the start of the modulation "
                   "to its end", file=sys.stderr)
         else:
-            band = (width, peak)
-            fits["response"] = [[abs(value), float(np.angle(value))] for value in response]
+            parts["bandwidth_spread_db"] = reading["spread_db"]
+            parts["bandwidth_settled"] = int(reading["settled"])
+            parts |= window_figures(reading["windows"])
+            fits["response"] = [[[abs(value), float(np.angle(value))] for value in one] for one in reading["windows"]]
+            if reading["settled"]:
+                band = reading
+            else:
+                parts["bandwidth_unsettled_mhz"] = reading["bandwidth"] * 1e-6
+                parts["peaking_unsettled_db"] = reading["peaking"]
+                print(f"bandwidth and peaking not measured: a tone's gain differs by {reading['spread_db']:.3f} dB "
+                      f"between the tone windows, more than {MOD_SPREAD_DB} dB", file=sys.stderr)
     relocks = [None if value is None else value * 1e6 for value in relocks]
     fits["relock_us"] = relocks
     (setup.folder / "model_fits.json").write_text(json.dumps(fits, indent=1, default=float))

@@ -15,8 +15,8 @@ def edge_times(period, stop, start=0.0, phase_steps=(), frequency_step=None, gap
 
     phase_steps: (time, delay) pairs; every edge after time comes delay later (positive: the
     reference lags). frequency_step: (time, ppm); after time the period is period / (1 + ppm * 1e-6).
-    gaps: (off, on, phase) triples; no edge from off to on, and from on the edges resume at the
-    given fraction of a period after on."""
+    gaps: (off, on, phase) triples; no edge from off to on, and from on the edges resume on the
+    grid of the last edge before off, shifted by the given fraction of a period."""
     if period <= 0 or stop <= start:
         raise ValueError("the period and the span must be positive")
     edges, time = [], start
@@ -32,9 +32,15 @@ def edge_times(period, stop, start=0.0, phase_steps=(), frequency_step=None, gap
     for off, on, phase in gaps:
         if on <= off:
             raise ValueError(f"a gap from {off} to {on} ends before it starts")
-        later = edges[edges >= on]
-        shift = on + phase * period - later[0] if later.size else 0.0
-        edges = np.concatenate([edges[edges < off], later + shift])
+        before, later = edges[edges < off], edges[edges >= on]
+        if not before.size:
+            raise ValueError(f"a gap from {off} has no edge before it to set its return against")
+        shift = 0.0
+        if later.size:
+            # the first edge on or after on that lies on the lost grid shifted by phase
+            cycles = np.ceil((on - before[-1]) / period - phase - 1e-9)
+            shift = before[-1] + (cycles + phase) * period - later[0]
+        edges = np.concatenate([before, later + shift])
     return edges[edges < stop]
 
 

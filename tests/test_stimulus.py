@@ -34,6 +34,20 @@ def test_gap_removes_edges_and_resumes_at_the_phase():
     assert np.diff(resumed) == pytest.approx([T] * (len(resumed) - 1))
 
 
+def test_gap_resumes_against_the_lost_grid_not_absolute_time():
+    edges = stimulus.edge_times(T, 40 * T, start=0.3 * T, gaps=[(10.2 * T, 20.0 * T, 0.25)])
+    assert edges[edges < 10.2 * T][-1] == pytest.approx(9.3 * T)
+    resumed = edges[edges >= 20 * T]
+    assert resumed[0] == pytest.approx(20.55 * T)
+    assert np.diff(resumed) == pytest.approx([T] * (len(resumed) - 1))
+    # two gaps: the second return is set against the grid that the first return left
+    edges = stimulus.edge_times(T, 60 * T, start=0.3 * T, gaps=[(10.2 * T, 20.0 * T, 0.25), (30.0 * T, 40.0 * T, 0.5)])
+    assert edges[edges < 30 * T][-1] == pytest.approx(29.55 * T)
+    assert edges[edges >= 40 * T][0] == pytest.approx(40.05 * T)
+    with pytest.raises(ValueError):
+        stimulus.edge_times(T, 40 * T, start=5 * T, gaps=[(2 * T, 8 * T, 0.5)])
+
+
 def test_pwl_levels_and_bad_input():
     text = stimulus.pwl([1e-9, 1e-9 + T], 1.2, T / 2 - 50e-12)
     words = text.split()
