@@ -167,6 +167,30 @@ def test_relock_returns_cover_the_lost_grid():
     assert model.RELOCK_WINDOW - model.RELOCK_HOLD >= 2e-6
 
 
+def test_relock_run_reads_every_return_at_the_fine_step(monkeypatch):
+    class Setup:
+        fref = 156.25e6
+        vdd = 1.2
+
+    calls = []
+    _, gaps, stop = model.relock_edges(1 / Setup.fref)
+    time = np.arange(0, stop + 5e-9, 5e-9)
+    rises = [0.5e-6] + [on + (1.0e-6 if index % 2 else 1.3e-6) for index, (_, on, _) in enumerate(gaps)]
+    falls = [off + 0.1e-6 for off, _, _ in gaps] + [1.0]
+    table = {"time": time, "v(lock_a)": square(time, rises, falls), "v(state2_a)": np.full(time.size, 1.2),
+             "v(state1_a)": np.zeros(time.size), "v(state0_a)": np.zeros(time.size)}
+
+    def run(setup, fits, name, edges, writes, stop, vectors, **options):
+        calls.append(options)
+        return table, None, 30.0
+
+    monkeypatch.setattr(model, "run_model", run)
+    times, cpu = model.relock_run(Setup(), fits())
+    assert times == pytest.approx([1.3e-6 if index % 2 == 0 else 1.0e-6 for index in range(model.RETURNS)], abs=6e-9)
+    assert cpu == 30.0
+    assert calls == [{"edge_step": model.FINE_STEP}]
+
+
 def test_worst_relock_in_both_orders_and_with_a_miss():
     assert model.worst_relock([1.2, 1.7, 0.9], 2.5) == (1.7, 0.9, 0, 1)
     assert model.worst_relock([0.9, 1.2, 1.7], 2.5) == (1.7, 0.9, 0, 2)
