@@ -427,9 +427,7 @@ def relock_run(setup, fits):
     edges, gaps, stop = relock_edges(period)
     edges = jittered(edges, SAMPLER_JITTER, RELOCK_SEED)
     vectors = ["v(lock_a)", "v(state2_a)", "v(state1_a)", "v(state0_a)"]
-    # at STEP_EDGE lock fell again after a relock at two returns at fast and at slow and 152.34 MHz,
-    # and held at the fine step, so the fine step holds here too
-    table, _, cpu = run_model(setup, fits, "relock", edges, preset_writes(fits), stop, vectors, edge_step=FINE_STEP)
+    table, _, cpu = run_model(setup, fits, "relock", edges, preset_writes(fits), stop, vectors)
     returns = [on for _, on, _ in gaps]
     ends = [off for off, _, _ in gaps[1:]] + [stop]
     times = relock_times(table["time"], table["v(lock_a)"], returns, ends, setup.vdd)

@@ -167,7 +167,7 @@ def test_relock_returns_cover_the_lost_grid():
     assert model.RELOCK_WINDOW - model.RELOCK_HOLD >= 2e-6
 
 
-def test_relock_run_reads_every_return_at_the_fine_step(monkeypatch):
+def test_relock_run_reads_every_return(monkeypatch):
     class Setup:
         fref = 156.25e6
         vdd = 1.2
@@ -181,14 +181,20 @@ def test_relock_run_reads_every_return_at_the_fine_step(monkeypatch):
              "v(state1_a)": np.zeros(time.size), "v(state0_a)": np.zeros(time.size)}
 
     def run(setup, fits, name, edges, writes, stop, vectors, **options):
-        calls.append(options)
+        calls.append(stop)
         return table, None, 30.0
 
     monkeypatch.setattr(model, "run_model", run)
     times, cpu = model.relock_run(Setup(), fits())
     assert times == pytest.approx([1.3e-6 if index % 2 == 0 else 1.0e-6 for index in range(model.RETURNS)], abs=6e-9)
     assert cpu == 30.0
-    assert calls == [{"edge_step": model.FINE_STEP}]
+    assert calls == [pytest.approx(stop)]
+
+    # a search that runs again after the first loss fails the run
+    table["v(state0_a)"] = np.where(time > gaps[3][1], 1.2, 0.0)
+    table["v(state2_a)"] = np.where(time > gaps[3][1], 0.0, 1.2)
+    with pytest.raises(MeasureError):
+        model.relock_run(Setup(), fits())
 
 
 def test_worst_relock_in_both_orders_and_with_a_miss():
