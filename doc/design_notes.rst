@@ -1448,3 +1448,111 @@ pending list after CI run 70c652d
      - both rows given their reason in full (commit 5e3b3e0); every later change to the list was
        read by `signoff run signoff/pacholt.toml --only lock`, which reads the pending list and
        runs no bench
+
+
+model bench readings: settled tones, returns on the lost grid, held lock
+------------------------------------------------------------------------
+
+The model bench on commit 809ed92 reads bandwidth and peaking from two tone windows of one base
+period (3.33 us) that begin 2 us after the tones start, and prints them only when no tone's gain
+differs between the windows by more than 0.3 dB. Each return of the reference is placed against
+the last reference edge before its loss, and the returns are 2.5 us apart, the 2 us limit and
+0.5 us of held lock. Lock and relock time are read at the rise after which lock holds until the
+next loss or the end of the run, and the lock run stops once lock has held for 2 us without a
+drop. A linear type-II loop (zero at a tenth of the crossover, crossover 1.5 to 4 MHz) through the
+bench's own reading gave a window spread of at most 0.002 dB and the true bandwidth within 1.2 %
+with the tones started 2 us ahead, and a spread of 0.63 to 1.17 dB with the tones started at the
+window (tests of the model bench).
+
+All figures in this section come from the model fitted to the schematic. The bench runs are
+`signoff sim signoff/pacholt.toml model --corner C -j 1` on commit 809ed92 (the bench code of
+commit 6a0027b), one corner at a time with the three reference frequencies one after another, on
+a machine shared with other runs. Dev runs are the bandwidth or relock deck alone with the fits of
+those runs, two side by side; their scripts were not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - tone window spread (dB)
+     - 2.07
+     - 0.66
+     - 0.88
+   * - bandwidth of window 1, window 2 and their mean (MHz), not printed as a figure
+     - 3.10, 2.37, 2.46
+     - 4.64, 4.31, 4.53
+     - 2.98, 3.03, 3.01
+   * - peaking of the mean (dB), not printed as a figure
+     - 0.11
+     - 0
+     - 0.80
+   * - lock time at 156.25, 152.34 and 160.16 MHz (us)
+     - 40.53, 40.95, 37.31
+     - 40.09, 43.29, 39.43
+     - 38.94, 39.83, 38.69
+   * - worst relock at 156.25 MHz (us) and its return phase
+     - 1.67 at 0.875
+     - 1.58 at 0.875
+     - 2.5, two returns without held lock
+   * - worst relock at 152.34 MHz (us) and its return phase
+     - 1.79 at 0.875
+     - 2.5, two returns without held lock
+     - 1.75 at 0.9375
+   * - worst relock at 160.16 MHz (us) and its return phase
+     - 1.72 at 0.8125
+     - 1.69 at 0.8125
+     - 1.65 at 0.6875
+   * - CPU and wall time of the three runs (s)
+     - 989, 614
+     - 1059, 658
+     - 1441, 890
+
+Over the 16 phases relock grows with the phase, from 1.0 to 1.3 us near 0 to 1.6 to 1.8 us at 0.8
+to 0.94 of a period, against 1.31 to 1.58 us in CI run 70c652d, where every return after the
+first came back at the same phase. The bandwidth run took 42 CPU s at tt and slow and 62 at fast,
+the relock run 67 to 123 CPU s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the bandwidth and peaking rows went unmeasured at tt, slow and fast, because the two tone
+       windows differed by 2.07, 0.66 and 0.88 dB at one tone against the 0.3 dB bound
+     - the model's own phase wander. In dev runs at tt with six one-period windows the window
+       bandwidths went 3.10, 2.37, 2.62, 2.50, 2.56 and 2.03 MHz at jitter seed 6 and 2.54,
+       2.46, 2.00, 2.69, 2.24 and 2.05 MHz at seed 3, with no trend over 20 us, and the delay left
+       after the tone fit wandered by up to 0.37 ps in 0.5 us means against tones of 1 ps. Pairs of
+       two-period windows differed by 1.91 and 0.87 dB, and pairs of three-period windows by 1.16
+       and 1.03 dB, so longer windows bring little
+     - open (bandwidth-scatter). Tried, not taken: the six-window run (89 CPU s against 42), and
+       tones of 3 ps (dev runs at tt, seeds 6 and 3), which gave spreads of 1.07 and 0.76 dB and
+       readings of 2.51 and 2.09 MHz. The bound stays, because the linear loop read with its tones
+       started at the window is off by up to 0.55 dB a tone
+   * - the relock rows passed without their worst return phase (T-3)
+     - every return was placed against absolute time, so at 156.25 MHz all returns after the first
+       came back 0.3125 of a period from the grid they lost
+     - each return is set against the last reference edge before its loss (commit 809ed92); the
+       worst relock moved from 1.40 to 1.67 us at tt, at a phase of 0.875
+   * - at fast and 156.25 MHz, and at slow and 152.34 MHz, two of 16 returns each had no held
+       lock, so relock printed its 2.5 us window as a lower bound (relock_time at fast and
+       relock_time_ref_range at slow missed)
+     - lock rose and fell to track again before the next loss. At fast the returns at 0.25 and
+       0.8125 of a period locked at 1.35 and 1.63 us and dropped at 2.27 and 2.48 us, and at slow
+       those at 0.5 and 0.75 locked at 1.53 and 1.60 us and dropped at 2.28 and 2.40 us. The first
+       rise, which the bench read before, would have given 1.75 us at both. Why the lock rule lets
+       go 0.75 to 0.93 us after it rose was not traced
+     - open; the loop's circuits and gains were not changed here. Tried, not taken: the relock run
+       with the 0.5 ps step near div's edges (commit dc6bf42, taken back in commit 6a0027b). Dev
+       runs with the same fits held lock at all 16 returns at fast and 156.25 MHz (worst 1.80 us
+       at 0.9375) and at slow and 152.34 MHz (1.61 us at 0.5625), but the bench on dc6bf42 at fast
+       then lost held lock at 160.16 MHz at the return at 0.6875 (rise at 1.59 us, drop at
+       2.35 us), where the 5 ps step had held. At slow on dc6bf42 all 48 returns held, the worst
+       1.82 us at 0.875 (156.25 MHz). The fine step roughly doubled the relock run, to 176 to
+       232 CPU s, and the corner's three runs to 1598 CPU s at slow and 1717 at fast
