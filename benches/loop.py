@@ -42,13 +42,22 @@ STEPS_PULL_IN = 0.15e-6
 STEPS_BEFORE = 16
 STEP_SETTLED = 2e-12
 
-# ten-cycle transistor run
+# ten-cycle transistor run. Over the first 20 ns the oscillator's frequency rises by about 0.1 % while
+# its amplitude loop settles and vp - vn recovers from the start, and the supply current by about
+# 1.5 %. The timing run therefore lasts until its last two windows of FREQUENCY_CYCLES agree within
+# FREQUENCY_SETTLED, the reference keeps to the timing run's own divided edges and then to its settled
+# period, and the judged cycles begin at JUDGED_FROM
 CYCLES = 10
 LEAD = 50e-12
 WARM_EDGE = 5.5e-9
-TIMING_STOP = 10e-9
-OSC_SETTLED = 4e-9
-JUDGED_FROM = 6e-9
+TIMING_STOP = 30e-9
+FREQUENCY_CYCLES = 16
+FREQUENCY_SETTLED = 100.0
+JUDGED_FROM = 18e-9
+# the reference's mean lead may move by LEAD_DRIFT over the judged cycles, and the supply current of
+# their first two cycles may differ from that of their last two by POWER_SETTLED
+LEAD_DRIFT = LEAD / 2
+POWER_SETTLED = 0.5e-2
 
 # truncation error tolerance of the hybrid runs. ngspice drops trtol from 7 to 1 for the whole
 # circuit once an XSPICE device is in it. At 3 the settled phase error moved by 0.05 ps with 0.7
@@ -470,36 +479,60 @@ def transistor_deck(setup, fit, ref_edges, hold, stop, max_step=4e-12):
 
 def transistor_timing(setup, fit, minutes):
     """The loop with the pump held and one reference edge: the divided edges that the reference is
-    placed against, the delay from the reference source to the pfd's internal edge, and the
+    placed on, the delay from the reference source to the pfd's internal edge, and the settled
     free-running frequency of the transistor oscillator at the fitted code."""
     text, cpu, wall = run_deck(transistor_deck(setup, fit, [WARM_EDGE], True, TIMING_STOP), setup.folder,
                                "transistor_timing", minutes)
     table = lm.read_table(setup.folder / "transistor.txt", ["v(xpfd.ref_clk)", "v(div)", "v(osc_p)", "v(osc_n)"])
     time_axis, half = table["time"], setup.vdd / 2
     osc_edges = lm.crossings(time_axis, table["v(osc_p)"] - table["v(osc_n)"], 0.0)
-    osc_edges = osc_edges[osc_edges > OSC_SETTLED]
     div_edges = lm.crossings(time_axis, table["v(div)"], half)
     clock = lm.crossings(time_axis, table["v(xpfd.ref_clk)"], half)
-    if len(osc_edges) < 20 or not len(div_edges) or len(clock) != 1:
-        raise lm.MeasureError(f"the timing run gave {len(osc_edges)} settled oscillator cycles, {len(div_edges)} "
-                              f"divided edges and {len(clock)} reference edges")
-    frequency = (len(osc_edges) - 1) / (osc_edges[-1] - osc_edges[0])
-    return dict(frequency=float(frequency), div_edge=float(div_edges[-1]), offset=float(clock[0] - WARM_EDGE),
-                cpu_s=cpu, wall_s=wall, stop=TIMING_STOP, points=timepoints(text))
+    if not len(div_edges) or len(clock) != 1:
+        raise lm.MeasureError(f"the timing run gave {len(div_edges)} divided edges and {len(clock)} reference edges")
+    frequency, departure = lm.settled_frequency(osc_edges, FREQUENCY_CYCLES, FREQUENCY_SETTLED)
+    return dict(frequency=frequency, departure_ppm=departure, div_edges=div_edges.tolist(),
+                offset=float(clock[0] - WARM_EDGE), cpu_s=cpu, wall_s=wall, stop=TIMING_STOP, points=timepoints(text))
 
 
-def transistor_run(setup, fit, timing, minutes):
-    """Ten judged cycles with the pump live from the start and every reference edge placed on a
-    predicted divided edge, alternately LEAD ahead and behind: count, correction sign and power."""
+def settled_power(time_axis, current, divided, vdd, bound=POWER_SETTLED):
+    """Mean supply power over the judged cycles; the mean current of their first two cycles must lie
+    within bound of that of their last two."""
+    if len(divided) < 5:
+        raise lm.MeasureError(f"{len(divided) - 1} judged cycles are too few for a settled power")
+    early = lm.average(time_axis, current, divided[0], divided[2])
+    late = lm.average(time_axis, current, divided[-3], divided[-1])
+    moved = early / late - 1
+    if not abs(moved) <= bound:
+        raise lm.MeasureError(f"the supply current moved {moved * 100:.2f} % over the judged cycles, more than "
+                              f"{bound * 100:g} %")
+    return -lm.average(time_axis, current, divided[0], divided[-1]) * vdd, moved
+
+
+def reference_plan(timing):
+    """Predicted divided edges (the timing run's own, then its settled period on), the reference
+    source's edges alternately LEAD ahead and behind them, the index of the first judged edge and
+    the run's stop."""
     period = 32 / timing["frequency"]
-    steps = np.arange(-int(timing["div_edge"] / period), CYCLES + 4)
-    predicted = timing["div_edge"] + steps * period
+    predicted = lm.placed_edges(timing["div_edges"], period, CYCLES + 4)
     predicted = predicted[predicted > 1e-9]
     sense = np.where(np.arange(predicted.size) % 2 == 0, 1.0, -1.0)
     edges = predicted - sense * LEAD - timing["offset"]
     first = int(np.searchsorted(predicted, JUDGED_FROM))
-    stop = predicted[first + CYCLES] + 1.3e-9
-    deck = transistor_deck(setup, fit, edges[edges < stop], False, stop)
+    if first + CYCLES >= predicted.size:
+        raise lm.MeasureError(f"{predicted.size - first} predicted edges from {JUDGED_FROM * 1e9:.1f} ns, "
+                              f"{CYCLES + 1} needed")
+    # the divided edge that closes the last cycle rises within this
+    stop = float(predicted[first + CYCLES] + 0.5e-9)
+    return predicted, edges[edges < stop], first, stop
+
+
+def transistor_run(setup, fit, timing, minutes):
+    """Ten judged cycles with the pump live from the start and every reference edge placed on a
+    divided edge, alternately LEAD ahead and behind: count, correction sign and power."""
+    predicted, edges, first, stop = reference_plan(timing)
+    period = 32 / timing["frequency"]
+    deck = transistor_deck(setup, fit, edges, False, stop)
     text, cpu, wall = run_deck(deck, setup.folder, "transistor", minutes)
     table = lm.read_table(setup.folder / "transistor.txt",
                           ["v(xpfd.ref_clk)", "v(div)", "v(osc_p)", "v(osc_n)", "v(vp)", "v(vn)", "i(vdd)"])
@@ -522,9 +555,14 @@ def transistor_run(setup, fit, timing, minutes):
     errors = np.array([error for error, _ in changes])
     if not np.all(np.diff(np.sign(errors)) != 0):
         raise lm.MeasureError(f"the reference did not alternate lead and lag: {np.round(errors * 1e12, 1)} ps")
-    power = -lm.average(time_axis, table["i(vdd)"], divided[0], divided[-1]) * setup.vdd
+    drift = lm.lead_drift(errors)
+    if abs(drift) > LEAD_DRIFT:
+        raise lm.MeasureError(f"the reference's mean lead moved {drift * 1e12:.1f} ps over the judged cycles: "
+                              f"{np.round(errors * 1e12, 1)} ps")
+    power, moved = settled_power(time_axis, table["i(vdd)"], divided, setup.vdd)
     return dict(count_errors=sum(count != 32 for count in counts), counts=counts, sign_errors=lm.sign_errors(changes),
                 changes=[[error * 1e12, change * 1e3] for error, change in changes], power_mw=power * 1e3,
+                lead_drift=drift, current_moved=moved, first_judged=float(predicted[first]),
                 cpu_s=cpu, wall_s=wall, stop=float(stop), points=timepoints(text))
 
 
@@ -603,6 +641,10 @@ def loop_main(setup):
             "sign_errors": transistor["sign_errors"],
             "power_mw": transistor["power_mw"],
             "free_running_error_ppm": free_ppm,
+            "timing_departure_ppm": transistor["timing"]["departure_ppm"],
+            "judged_from_ns": transistor["first_judged"] * 1e9,
+            "lead_drift_ps": transistor["lead_drift"] * 1e12,
+            "judged_current_moved_pct": transistor["current_moved"] * 100,
             "transistor_cpu_s": transistor["cpu_s"],
             "transistor_wall_s": transistor["wall_s"],
             "transistor_cpu_min_per_us": transistor["cpu_s"] / 60 / (transistor["stop"] * 1e6),

@@ -126,6 +126,40 @@ def lock_verdict(ref_edges, div_edges, states, time, control, ppm_per_volt, end,
             "worst_wander": max(one["wander"] for one in windows)}
 
 
+def settled_frequency(edges, cycles, bound_ppm):
+    """Mean frequency over the last `cycles` periods of a clock's edges, and its departure (ppm)
+    from the mean over the `cycles` periods before them. A departure beyond bound_ppm raises, so a
+    reading taken while the frequency still moves fails."""
+    edges = np.asarray(edges, float)
+    if cycles < 1 or edges.size < 2 * cycles + 1 or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{edges.size} rising edges in order are too few for two windows of {cycles} cycles")
+    last = cycles / (edges[-1] - edges[-1 - cycles])
+    before = cycles / (edges[-1 - cycles] - edges[-1 - 2 * cycles])
+    departure = (last / before - 1) * 1e6
+    if not abs(departure) <= bound_ppm:
+        raise MeasureError(f"the frequency moved {departure:.1f} ppm between its last two windows of {cycles} "
+                           f"cycles, more than {bound_ppm:g}")
+    return float(last), float(departure)
+
+
+def placed_edges(known, period, count):
+    """Known edges followed by `count` more at the given period from the last of them."""
+    known = np.asarray(known, float)
+    if known.size == 0 or np.any(np.diff(known) <= 0) or not period > 0:
+        raise MeasureError(f"no edges to continue: {known.size} known, period {period:g} s")
+    return np.concatenate([known, known[-1] + period * np.arange(1, count + 1)])
+
+
+def lead_drift(errors):
+    """Change of the mean lead between the first and the last pair of an alternating error
+    sequence, which is zero while the reference follows the divided edges."""
+    errors = np.asarray(errors, float)
+    if errors.size < 4:
+        raise MeasureError(f"{errors.size} cycles are too few for a drift")
+    last = errors[-2:] if errors.size % 2 == 0 else errors[-3:-1]
+    return float(np.mean(last) - np.mean(errors[:2]))
+
+
 def correction_changes(ref_edges, div_edges, time, control, before=100e-12, after=1e-9):
     """Phase error and change of the control voltage of each reference cycle, from `before` ahead
     of the earlier of its two edges to `after` past the later one, which spans the pump's pulse."""

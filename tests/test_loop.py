@@ -165,3 +165,65 @@ def test_settling_end_is_one_period_before_the_stop():
     for stop in (0.5e-6, loop.SETTLE_STOP + 2 * loop.T_REF):
         with pytest.raises(lm.MeasureError):
             loop.settling_end(np.linspace(0, stop, 50))
+
+
+def timing_result(frequency=5.0e9, first=2.5e-9, offset=71e-12, stop=loop.TIMING_STOP):
+    period = 32 / frequency
+    div_edges = first + period * np.arange(int((stop - first) / period) + 1)
+    return dict(frequency=frequency, div_edges=div_edges.tolist(), offset=offset)
+
+
+def test_reference_follows_the_timing_runs_edges_then_its_settled_period():
+    timing = timing_result()
+    # an oscillator that ran 1 % slow early on: the reference keeps to its real edges
+    timing["div_edges"][0] -= 60e-12
+    predicted, edges, first, stop = loop.reference_plan(timing)
+    known = len(timing["div_edges"])
+    assert np.allclose(predicted[:known], timing["div_edges"], rtol=0, atol=1e-18)
+    assert np.allclose(np.diff(predicted[known - 1:]), 32 / 5.0e9, rtol=1e-12)
+    # alternately LEAD ahead and behind, less the pfd's delay
+    leads = predicted[:edges.size] - timing["offset"] - edges
+    assert np.allclose(leads, loop.LEAD * np.array([1, -1] * edges.size)[:edges.size], rtol=0, atol=1e-18)
+    assert predicted[first] >= loop.JUDGED_FROM > predicted[first - 1]
+    assert stop == pytest.approx(predicted[first + loop.CYCLES] + 0.5e-9)
+    assert edges[-1] < stop
+
+
+def test_judged_cycles_start_after_the_first_divided_cycles_and_before_the_timing_runs_end():
+    assert 2 * loop.T_REF < loop.JUDGED_FROM < loop.TIMING_STOP
+    _, _, first, _ = loop.reference_plan(timing_result())
+    assert first >= 2
+
+
+def test_reference_plan_needs_edges():
+    with pytest.raises(lm.MeasureError):
+        loop.reference_plan(dict(frequency=5e9, div_edges=[], offset=0.0))
+
+
+def supply(early, late, cycles=10):
+    """Supply current of cycles of 6.4 ns, the first two at early and the rest at late."""
+    divided = 20e-9 + 6.4e-9 * np.arange(cycles + 1)
+    time = np.linspace(divided[0], divided[-1], 64001)
+    current = np.where(time < divided[2], early, late)
+    return time, current, divided
+
+
+def test_settled_power_known_answer():
+    power, moved = loop.settled_power(*supply(-12e-3, -12e-3), 1.2)
+    assert power == pytest.approx(14.4e-3, rel=1e-6)
+    assert moved == pytest.approx(0.0, abs=1e-9)
+    power, _ = loop.settled_power(*supply(-12.02e-3, -12e-3), 1.2)
+    assert power == pytest.approx(1.2 * (2 * 12.02e-3 + 8 * 12e-3) / 10, rel=1e-4)
+
+
+@pytest.mark.parametrize("early", [-12.2e-3, -11.8e-3])
+def test_settled_power_fails_current_still_moving(early):
+    # the ten-cycle run at fast judged from 8.9 ns: 17.11 mW over its first two cycles against 17.27
+    with pytest.raises(lm.MeasureError):
+        loop.settled_power(*supply(early, -12e-3), 1.2)
+
+
+def test_settled_power_needs_cycles():
+    time, current, divided = supply(-12e-3, -12e-3)
+    with pytest.raises(lm.MeasureError):
+        loop.settled_power(time, current, divided[:4], 1.2)

@@ -309,3 +309,62 @@ def test_read_table(tmp_path):
     empty.write_text("")
     with pytest.raises(lm.MeasureError):
         lm.read_table(empty, ["v(div)"])
+
+
+# settled frequency and placed edges
+
+def settling_edges(error_ppm, tau, stop=40e-9, frequency=5e9):
+    """Rising edges of a clock whose frequency starts error_ppm off and settles with time constant tau."""
+    time = np.linspace(0, stop, 400001)
+    instant = frequency * (1 + error_ppm * 1e-6 * np.exp(-time / tau))
+    phase = np.concatenate([[0.0], np.cumsum((instant[1:] + instant[:-1]) / 2 * np.diff(time))])
+    return np.interp(np.arange(1, int(phase[-1])), phase, time)
+
+
+def test_settled_frequency_known_answer():
+    edges = 0.3e-9 + np.arange(200) / 5.04e9
+    frequency, departure = lm.settled_frequency(edges, 32, 20.0)
+    assert frequency == pytest.approx(5.04e9, rel=1e-9)
+    assert departure == pytest.approx(0.0, abs=1e-6)
+    frequency, _ = lm.settled_frequency(edges[::2], 32, 20.0)
+    assert frequency == pytest.approx(2.52e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("error_ppm", [-10000.0, 10000.0])
+def test_settled_frequency_fails_a_reading_taken_too_early(error_ppm):
+    # 1 % off at the start with a 5 ns time constant, both ways: still moving at 20 ns, settled at 80
+    with pytest.raises(lm.MeasureError):
+        lm.settled_frequency(settling_edges(error_ppm, 5e-9, stop=20e-9), 32, 20.0)
+    frequency, departure = lm.settled_frequency(settling_edges(error_ppm, 5e-9, stop=80e-9), 32, 20.0)
+    assert frequency == pytest.approx(5e9, rel=2e-6)
+    assert abs(departure) < 1.0
+
+
+def test_settled_frequency_needs_two_windows_in_order():
+    edges = np.arange(64) / 5e9
+    with pytest.raises(lm.MeasureError):
+        lm.settled_frequency(edges, 32, 20.0)
+    with pytest.raises(lm.MeasureError):
+        lm.settled_frequency(np.concatenate([edges, edges[-1:] - 1e-12]), 32, 20.0)
+    with pytest.raises(lm.MeasureError):
+        lm.settled_frequency([], 32, 20.0)
+
+
+def test_placed_edges_follow_the_known_ones():
+    known = [2.5e-9, 8.9e-9, 15.31e-9]
+    placed = lm.placed_edges(known, 6.4e-9, 3)
+    assert np.allclose(placed, [2.5e-9, 8.9e-9, 15.31e-9, 21.71e-9, 28.11e-9, 34.51e-9], rtol=0, atol=1e-18)
+    for bad in (([], 6.4e-9), (known[::-1], 6.4e-9), (known, 0.0), (known, -6.4e-9)):
+        with pytest.raises(lm.MeasureError):
+            lm.placed_edges(*bad, 3)
+
+
+def test_lead_drift_known_answer_and_both_signs():
+    alternating = 50e-12 * np.array([1, -1] * 5)
+    assert lm.lead_drift(alternating + 3e-12) == pytest.approx(0.0, abs=1e-18)
+    # the failed run of CI run ab5284f at fast
+    seen = np.array([-54.8, 41.0, -69.7, 21.4, -88.8, 3.6, -104.6, -10.4, -115.1, -18.4]) * 1e-12
+    assert lm.lead_drift(seen) == pytest.approx(-59.85e-12, abs=1e-15)
+    assert lm.lead_drift(-seen) == pytest.approx(59.85e-12, abs=1e-15)
+    with pytest.raises(lm.MeasureError):
+        lm.lead_drift(seen[:3])
