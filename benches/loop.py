@@ -441,7 +441,7 @@ def steps_figures(setup, fit, schedule, name="steps"):
 
 # ten-cycle transistor run
 
-def transistor_deck(setup, fit, ref_edges, hold, stop, max_step=4e-12):
+def transistor_deck(setup, fit, ref_edges, hold, stop, table="transistor.txt", max_step=4e-12):
     """Every analog block as transistors, the band and code static behind kit buffers as the logic
     holds them, and the pump's hold asserted (hold=True) or released from the start."""
     # klu found no operating point for the whole transistor loop at tt
@@ -474,16 +474,16 @@ def transistor_deck(setup, fit, ref_edges, hold, stop, max_step=4e-12):
     vectors = "v(xpfd.ref_clk) v(div) v(osc_p) v(osc_n) v(vp) v(vn) i(vdd)"
     lines.append(f".save {vectors}")
     lines.append(f".tran {max_step} {stop} 0 {max_step}")
-    return finish(lines, table_control([], "transistor.txt", vectors))
+    return finish(lines, table_control([], table, vectors))
 
 
 def transistor_timing(setup, fit, minutes):
     """The loop with the pump held and one reference edge: the divided edges that the reference is
     placed on, the delay from the reference source to the pfd's internal edge, and the settled
     free-running frequency of the transistor oscillator at the fitted code."""
-    text, cpu, wall = run_deck(transistor_deck(setup, fit, [WARM_EDGE], True, TIMING_STOP), setup.folder,
-                               "transistor_timing", minutes)
-    table = lm.read_table(setup.folder / "transistor.txt", ["v(xpfd.ref_clk)", "v(div)", "v(osc_p)", "v(osc_n)"])
+    deck = transistor_deck(setup, fit, [WARM_EDGE], True, TIMING_STOP, "transistor_timing.txt")
+    text, cpu, wall = run_deck(deck, setup.folder, "transistor_timing", minutes)
+    table = lm.read_table(setup.folder / "transistor_timing.txt", ["v(xpfd.ref_clk)", "v(div)", "v(osc_p)", "v(osc_n)"])
     time_axis, half = table["time"], setup.vdd / 2
     osc_edges = lm.crossings(time_axis, table["v(osc_p)"] - table["v(osc_n)"], 0.0)
     div_edges = lm.crossings(time_axis, table["v(div)"], half)
