@@ -1448,3 +1448,84 @@ pending list after CI run 70c652d
      - both rows given their reason in full (commit 5e3b3e0); every later change to the list was
        read by `signoff run signoff/pacholt.toml --only lock`, which reads the pending list and
        runs no bench
+
+
+loop bench on the damped amplitude loop
+---------------------------------------
+
+The figures below come from the schematic at fast, on the oscillator of commit 8c0ce2d (the damped
+amplitude loop) with the loop bench's fits of band 12, code 631 and Kvp 99.0 MHz/V. The dev runs are
+the loop bench's own decks run through `signoff sim` of a configuration that was not committed: the
+oscillator fit, the 10 ns timing run, the ten-cycle run placed from it as in CI run ab5284f, and the
+timing run's deck held for 90 ns with the amplitude loop's nodes recorded. In that held run the
+oscillator's frequency, in windows of 32 cycles against its mean at 79 to 86 ns (5.05330 GHz), and
+the nodes at each window's middle were these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - window (ns)
+     - frequency (ppm)
+     - tail_ref (V)
+     - amplitude_control (V)
+     - vp - vn (mV)
+   * - 3.3 to 9.6
+     - -1137
+     - 0.4696
+     - 0.9023
+     - -15.4
+   * - 9.6 to 16.0
+     - -827
+     - 0.4895
+     - 0.8130
+     - -7.1
+   * - 16.0 to 22.3
+     - -213
+     - 0.4909
+     - 0.8098
+     - -3.9
+   * - 22.3 to 28.6
+     - -51
+     - 0.4917
+     - 0.8088
+     - -2.3
+   * - 28.6 to 35.0
+     - -6
+     - 0.4919
+     - 0.8083
+     - -1.5
+   * - 35.0 to 85.6
+     - 1 to 13
+     - 0.4920
+     - 0.8081 to 0.8082
+     - -1.1 to -0.7
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - with the damped amplitude loop the ten-cycle run's reference drifted by about 8.5 ps a cycle
+       at fast (CI run ab5284f); the dev run repeated it to 0.1 ps (-54.8, 41.0, -69.7, 21.4, -88.8,
+       3.6, -104.6, -10.4, -115.1 and -18.4 ps)
+     - the timing run read the oscillator from 4 to 10 ns, 5.04536 GHz, 1,570 ppm below the
+       5.05330 GHz it reaches from about 35 ns. Its period fell from 202 ps to 197.4 ps at 3.5 ns,
+       rose to 198.36 ps at 8 ns and then fell to 197.89 ps. Over the same time tail_ref rose by
+       22 mV, about 750 ppm at 32 to 35 ppm a mV (estimate from the settling notes at slow), and
+       vp - vn came back from -15.4 to -0.7 mV, about 290 ppm at the fitted Kvp. The judged cycles
+       ran from 8.9 to 73 ns, where the oscillator had mostly settled, so the reference set at the
+       early frequency fell behind by about 1,300 ppm at first and less later, as the pump's lag
+       corrections pulled vp - vn down to -30 mV. The supply power rose too, from 16.98 mW in the
+       first divided cycle to 17.27 mW from 28 ns on, so the judged cycles also read power before
+       it had settled. The oscillator of CI run 70c652d was not run in this deck, so why its early
+       frequency happened to serve is not known
+     - the timing run lasts 30 ns and reads the frequency over its last 16 cycles, after checking
+       that they lie within 100 ppm of the 16 before them (33.8 ppm at 30 ns at fast, where the same
+       check gives -1,909 ppm at 10 ns and 110 ppm at 20 ns in the held run). The reference keeps to the timing run's own
+       divided edges and continues at that period after them. The judged cycles begin at the first
+       predicted edge after 18 ns, their supply current over the first two cycles must lie within
+       0.5 % of that over the last two (0.9 % from 8.9 ns in the dev run), and the mean lead of
+       their last pair within 25 ps of that of their first. The run stops 0.5 ns after the edge
+       that closes the last cycle instead of 1.3 ns
