@@ -42,9 +42,9 @@ STEPS_PULL_IN = 0.15e-6
 STEPS_BEFORE = 16
 STEP_SETTLED = 2e-12
 
-# ten-cycle transistor run. Over the first 20 ns the oscillator's frequency rises by about 0.1 % while
-# its amplitude loop settles and vp - vn recovers from the start, and the supply current by about
-# 1.5 %. The timing run therefore lasts until its last two windows of FREQUENCY_CYCLES agree within
+# ten-cycle transistor run. Over the first 20 to 30 ns the oscillator's frequency rises by about 0.15 %
+# while its amplitude loop settles and vp - vn recovers from the start, and the supply current by about
+# 1.7 %. The timing run therefore lasts until its last two windows of FREQUENCY_CYCLES agree within
 # FREQUENCY_SETTLED, the reference keeps to the timing run's own divided edges and then to its settled
 # period, and the judged cycles begin at JUDGED_FROM
 CYCLES = 10
