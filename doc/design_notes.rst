@@ -1529,3 +1529,28 @@ the nodes at each window's middle were these.
        0.5 % of that over the last two (0.9 % from 8.9 ns in the dev run), and the mean lead of
        their last pair within 25 ps of that of their first. The run stops 0.5 ns after the edge
        that closes the last cycle instead of 1.3 ns
+   * - the fix costs CPU time: the timing run of 30 ns and the ten-cycle run to 85.4 to 86.6 ns took
+       1,168 to 1,195 CPU s a corner (below), against 748 s for the 10 ns timing run and the ten-cycle
+       run to 73.7 ns of the dev runs at fast on the same machine
+     - the judged cycles wait for the supply current to settle, and the timing run for the
+       frequency; both runs spend their first 20 ns starting the same oscillator, and the timing run
+       settles slowest at slow (-165, -107 and -72 ppm between its last two windows at 20, 25 and
+       30 ns) and fast (110, 86 and 34 ppm), while tt settled within 30 ppm by 20 ns
+     - open: a shorter timing run needs a looser bound or a start that does not repeat the
+       oscillator's settling; judged from 8.9 ns as before with the reference on the timing run's
+       edges would save about 12 ns of the ten-cycle run but reads power 0.9 % early
+   * - `signoff sim` of the loop bench at fast, tt and slow, one at a time (commit 0919c19, whose
+       bench differs from the committed one only in a comment), on a machine that other sessions
+       shared: every ten-cycle check passed
+     - fast: band 12, code 631, Kvp 99.00 MHz/V, timing departure 33.8 ppm, judged from 21.62 ns,
+       count and sign errors 0 and 0, power 17.260 mW, lead drift -3.38 ps, current moved -0.12 %,
+       locked with -4.19 ps, phase and frequency step agreements 48.59 and 64.66 %, varactor A
+       127.06 %; tt: band 18, code 406, Kvp 94.18 MHz/V, -11.4 ppm, 21.87 ns, 0 and 0, 15.927 mW,
+       -3.22 ps, -0.17 %, locked with -0.41 ps, 14.79 and 60.36 %, 124.62 %; slow: band 23, code 412,
+       Kvp 92.12 MHz/V, -72.0 ppm, 22.64 ns, 0 and 0, 14.832 mW, -1.65 ps, 0.27 %, locked with
+       4.37 ps, 9.33 and 44.62 %, 124.03 %
+     - the bench took 65.5, 67.0 and 67.3 CPU minutes and 25.5, 26.2 and 26.1 minutes of wall time
+       (fast, tt, slow): timing runs 297, 274 and 342 s, ten-cycle runs 871, 896 and 854 s, settling
+       runs 1,363, 1,438 and 1,407 s, steps runs 1,201, 1,217 and 1,190 s. The settling and steps
+       runs took 1.3 times their CPU time of commit 305182d at tt alone, so the machine was slower
+       than then. The bench's time-out is 140 minutes
