@@ -1554,3 +1554,18 @@ the nodes at each window's middle were these.
        runs 1,363, 1,438 and 1,407 s, steps runs 1,201, 1,217 and 1,190 s. The settling and steps
        runs took 1.3 times their CPU time of commit 305182d at tt alone, so the machine was slower
        than then. The bench's time-out is 140 minutes
+   * - with the damped amplitude loop the holdover bench at fast (125 °C) read a static correction
+       of -94.76 ppm against its bound of -94 to 94 (-79.9 ppm in CI run 70c652d), and a holdover of
+       106.3 ppm against 90.4 (`signoff sim` of the holdover bench at fast on commit 0919c19, 395.5
+       CPU s); its own fit gave band 14, 5.0472 GHz and Kvp 129.7 MHz/V, with the lock's mean lead
+       -13.46 ps and a decision balance of -1
+     - not traced; the correction is the mean control voltage times the bench's fitted Kvp, and the
+       fits read the oscillator before its amplitude loop settles (fit-loading)
+     - open (holdover_static_correction at fast)
+   * - the spur bench at fast on the same commit (`signoff sim --samples 0`, 84.4 CPU s) read a
+       reference spur of -60.14 dBc against -64.2 in CI run 70c652d, with a ripple of 2.779 mV and
+       its own Kvp of 110.6 MHz/V at 5.1529 GHz
+     - not traced; the sink excess (-3.10 %), the pump's gains (4.98, 4.24, 2.39 and 1.69), the
+       reset pulse (75.4 ps), the offset (1.64 ps) and the sink excess in lock (2.51 to 4.09 %) read
+       as in CI run 70c652d
+     - none; the row still meets -42 dBc
