@@ -1640,3 +1640,123 @@ the relock run 67 to 123 CPU s.
        2.35 us), where the 5 ps step had held. At slow on dc6bf42 all 48 returns held, the worst
        1.82 us at 0.875 (156.25 MHz). The fine step roughly doubled the relock run, to 176 to
        232 CPU s, and the corner's three runs to 1598 CPU s at slow and 1717 at fast
+
+loop bench on the damped amplitude loop
+---------------------------------------
+
+The figures below come from the schematic at fast, on the oscillator of commit 8c0ce2d (the damped
+amplitude loop) with the loop bench's fits of band 12, code 631 and Kvp 99.0 MHz/V. The dev runs are
+the loop bench's own decks run through `signoff sim` of a configuration that was not committed: the
+oscillator fit, the 10 ns timing run, the ten-cycle run placed from it as in CI run ab5284f, and the
+timing run's deck held for 90 ns with the amplitude loop's nodes recorded. In that held run the
+oscillator's frequency, in windows of 32 cycles against its mean at 79 to 86 ns (5.05330 GHz), and
+the nodes at each window's middle were these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - window (ns)
+     - frequency (ppm)
+     - tail_ref (V)
+     - amplitude_control (V)
+     - vp - vn (mV)
+   * - 3.3 to 9.6
+     - -1137
+     - 0.4696
+     - 0.9023
+     - -15.4
+   * - 9.6 to 16.0
+     - -827
+     - 0.4895
+     - 0.8130
+     - -7.1
+   * - 16.0 to 22.3
+     - -213
+     - 0.4909
+     - 0.8098
+     - -3.9
+   * - 22.3 to 28.6
+     - -51
+     - 0.4917
+     - 0.8088
+     - -2.3
+   * - 28.6 to 35.0
+     - -6
+     - 0.4919
+     - 0.8083
+     - -1.5
+   * - 35.0 to 85.6
+     - 1 to 13
+     - 0.4920
+     - 0.8081 to 0.8082
+     - -1.1 to -0.7
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - with the damped amplitude loop the ten-cycle run's reference drifted by about 8.5 ps a cycle
+       at fast (CI run ab5284f); the dev run repeated it to 0.1 ps (-54.8, 41.0, -69.7, 21.4, -88.8,
+       3.6, -104.6, -10.4, -115.1 and -18.4 ps)
+     - the timing run read the oscillator from 4 to 10 ns, 5.04536 GHz, 1,570 ppm below the
+       5.05330 GHz it reaches from about 35 ns. Its period fell from 202 ps to 197.4 ps at 3.5 ns,
+       rose to 198.36 ps at 8 ns and then fell to 197.89 ps. Over the same time tail_ref rose by
+       22 mV, about 750 ppm at 32 to 35 ppm a mV (estimate from the settling notes at slow), and
+       vp - vn came back from -15.4 to -0.7 mV, about 290 ppm at the fitted Kvp. The judged cycles
+       ran from 8.9 to 73 ns, where the oscillator had mostly settled, so the reference set at the
+       early frequency fell behind by about 1,300 ppm at first and less later, as the pump's lag
+       corrections pulled vp - vn down to -30 mV. The supply power rose too, from 16.98 mW in the
+       first divided cycle to 17.27 mW from 28 ns on, so the judged cycles also read power before
+       it had settled. The oscillator of CI run 70c652d was not run in this deck, so why its early
+       frequency happened to serve is not known
+     - the timing run lasts 30 ns and reads the frequency over its last 16 cycles, after checking
+       that they lie within 100 ppm of the 16 before them (33.8 ppm at 30 ns at fast, where the same
+       check gives -1,909 ppm at 10 ns and 110 ppm at 20 ns in the held run). The reference keeps to the timing run's own
+       divided edges and continues at that period after them. The judged cycles begin at the first
+       predicted edge after 18 ns, their supply current over the first two cycles must lie within
+       0.5 % of that over the last two (0.9 % from 8.9 ns in the dev run), and the mean lead of
+       their last pair within 25 ps of that of their first. The run stops 0.5 ns after the edge
+       that closes the last cycle instead of 1.3 ns
+   * - the fix costs CPU time: the timing run of 30 ns and the ten-cycle run to 85.4 to 86.6 ns took
+       1,168 to 1,195 CPU s a corner (below), against 748 s for the 10 ns timing run and the ten-cycle
+       run to 73.7 ns of the dev runs at fast on the same machine
+     - the judged cycles wait for the supply current to settle, and the timing run for the
+       frequency; both runs spend their first 20 ns starting the same oscillator, and the timing run
+       settles slowest at slow (-165, -107 and -72 ppm between its last two windows at 20, 25 and
+       30 ns) and fast (110, 86 and 34 ppm), while tt settled within 30 ppm by 20 ns
+     - open: a shorter timing run needs a looser bound or a start that does not repeat the
+       oscillator's settling; judged from 8.9 ns as before with the reference on the timing run's
+       edges would save about 12 ns of the ten-cycle run but reads power 0.9 % early
+   * - `signoff sim` of the loop bench at fast, tt and slow, one at a time (commit 0919c19, whose
+       bench differs from the committed one only in a comment), on a machine that other sessions
+       shared: every ten-cycle check passed
+     - fast: band 12, code 631, Kvp 99.00 MHz/V, timing departure 33.8 ppm, judged from 21.62 ns,
+       count and sign errors 0 and 0, power 17.260 mW, lead drift -3.38 ps, current moved -0.12 %,
+       locked with -4.19 ps, phase and frequency step agreements 48.59 and 64.66 %, varactor A
+       127.06 %; tt: band 18, code 406, Kvp 94.18 MHz/V, -11.4 ppm, 21.87 ns, 0 and 0, 15.927 mW,
+       -3.22 ps, -0.17 %, locked with -0.41 ps, 14.79 and 60.36 %, 124.62 %; slow: band 23, code 412,
+       Kvp 92.12 MHz/V, -72.0 ppm, 22.64 ns, 0 and 0, 14.832 mW, -1.65 ps, 0.27 %, locked with
+       4.37 ps, 9.33 and 44.62 %, 124.03 %
+     - the bench took 65.5, 67.0 and 67.3 CPU minutes and 25.5, 26.2 and 26.1 minutes of wall time
+       (fast, tt, slow): timing runs 297, 274 and 342 s, ten-cycle runs 871, 896 and 854 s, settling
+       runs 1,363, 1,438 and 1,407 s, steps runs 1,201, 1,217 and 1,190 s. The settling and steps
+       runs took 1.3 times their CPU time of commit 305182d at tt alone, so the machine was slower
+       than then. The bench's time-out is 140 minutes
+   * - with the damped amplitude loop the holdover bench at fast (125 °C) read a static correction
+       of -94.76 ppm against its bound of -94 to 94 (-79.9 ppm in CI run 70c652d), and a holdover of
+       106.3 ppm against 90.4 (`signoff sim` of the holdover bench at fast on commit 0919c19, 395.5
+       CPU s); its own fit gave band 14, 5.0472 GHz and Kvp 129.7 MHz/V, with the lock's mean lead
+       -13.46 ps and a decision balance of -1
+     - not traced; the correction is the mean control voltage times the bench's fitted Kvp, and the
+       fits read the oscillator before its amplitude loop settles (fit-loading)
+     - open (holdover_static_correction at fast)
+   * - the spur bench at fast on the same commit (`signoff sim --samples 0`, 84.4 CPU s) read a
+       reference spur of -60.14 dBc against -64.2 in CI run 70c652d, with a ripple of 2.779 mV and
+       its own Kvp of 110.6 MHz/V at 5.1529 GHz
+     - not traced; the sink excess (-3.10 %), the pump's gains (4.98, 4.24, 2.39 and 1.69), the
+       reset pulse (75.4 ps), the offset (1.64 ps) and the sink excess in lock (2.51 to 4.09 %) read
+       as in CI run 70c652d
+     - none; the row still meets -42 dBc
