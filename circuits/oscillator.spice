@@ -67,10 +67,12 @@ XE2 amplitude_control replica error_tail vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.
 XE3 error_tail i_osc vss vss sg13_lv_nmos w=0.4u l=0.5u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; 10 uA tail
 XE4 error_mirror error_mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; mirror load
 XE5 amplitude_control error_mirror vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; as XE4
-XCc amplitude_control vdd cap_cmim w=10u l=10u ; 0.15 pF, dominant pole of the amplitude loop
+XCc compensation vdd cap_cmim w=6.26u l=6.26u ; 60 fF, integrator of the amplitude loop, 0.4 of the 0.15 pF that settled in 6 ns time constants
+XRc amplitude_control compensation vss rppd w=0.5u l=68.6u b=0 ; 35k, a zero at 76 MHz with XCc that damps the loop against the tail mirror's pole
 Cw_error_mirror error_mirror vss 2f ; local
 Cw_error_tail error_tail vss 2f ; local
 Cw_amplitude_control amplitude_control vss 3f ; local
+Cw_compensation compensation vss 1f ; local
 
 * fixed tank capacitance
 XCfix osc_p osc_n cap_cmim w=17.2u l=17.2u ; 0.44 pF, sets the band centre
@@ -133,7 +135,9 @@ Cw_bias100 bias100 vss 3f ; 30 um
 Cw_vdac_low vdac_low vss 3f ; 30 um
 
 * band decode: a unit adds its capacitance while its bit is low
-* off units are biased at vdd/2, so the tank swing on their plates leaves every junction reverse biased
+* off units are biased at vdd/2, so the tank swing on their plates leaves every junction reverse biased;
+* bits 1 and 2 carry a capacitor across the divider's upper resistor, because their plates charge through
+* the divider with time constants of about 4.5 and 7.5 ns (estimate), and the tank's frequency and loss follow
 Xi0 on0 band0 vdd vss sg13g2_inv_1
 Xr0 hi0 on0 vdd vss sg13g2_inv_1
 XRa0 hi0 bias0 vss rppd w=0.5u l=98u b=0 ; 50k divider
@@ -142,10 +146,12 @@ Xi1 on1 band1 vdd vss sg13g2_inv_1
 Xr1 hi1 on1 vdd vss sg13g2_inv_1
 XRa1 hi1 bias1 vss rppd w=0.5u l=98u b=0 ; 50k divider
 XRb1 bias1 vss vss rppd w=0.5u l=98u b=0 ; 50k divider
+XCa1 hi1 bias1 cap_cmim w=9.3u l=9.3u ; 132 fF, about the capacitance of bias1's four plates of about 33 fF, so bias1 steps with hi1 at once
 Xi2 on2 band2 vdd vss sg13g2_inv_1
 Xr2 hi2 on2 vdd vss sg13g2_inv_1
 XRa2 hi2 bias2 vss rppd w=0.5u l=98u b=0 ; 50k divider
 XRb2 bias2 vss vss rppd w=0.5u l=98u b=0 ; 50k divider
+XCa2 hi2 bias2 cap_cmim w=13.1u l=13.1u ; 264 fF, of bias2's eight plates, as XCa1
 Xi3 on3 band3 vdd vss sg13g2_inv_1
 Xr3 hi3 on3 vdd vss sg13g2_inv_1
 XRa3 hi3 bias3 vss rppd w=0.5u l=98u b=0 ; 50k divider
