@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from tables import MeasureError, crossings
+from tables import MeasureError, crossings, read_table
 
 MIN_CYCLES = 4
 SETTLED = 5e-4
@@ -210,6 +210,22 @@ def lookback_reading(time, difference, start, width, count):
     return reading, max(moves, key=abs)
 
 
+def error_left(time, difference, start, width, count, longest):
+    """Share by which a reading over start .. start + width may still move: the least-squares slope
+    of the frequency over the reading and the count - 1 windows just before it, times longest.
+
+    A first-order tail with a time constant up to longest has at most this much left, because the
+    slope over the windows is at least the slope at the reading. Where a fast part and a slow tail
+    cancel over the look-back, the last windows still carry the tail's slope."""
+    if not (width > 0 and count >= 2 and longest > 0):
+        raise TuningError("an error bound needs a positive width and time constant and two or more windows")
+    centres = start + width / 2 - width * np.arange(count)
+    values = np.array([frequency_between(time, difference, centre - width / 2, centre + width / 2)[0]
+                       for centre in centres])
+    slope = np.polyfit(centres - centres[0], values, 1)[0]
+    return float(longest * slope / values[0])
+
+
 def frequency_between(time, difference, start, stop):
     """frequency() over the samples from start to stop."""
     time, difference = np.asarray(time, float), np.asarray(difference, float)
@@ -237,6 +253,17 @@ def ramp_pairs(time, difference, vdac, start, stop, width):
     if len(pairs) < 3:
         raise TuningError(f"a staircase of {len(pairs)} windows, fewer than three")
     return pairs
+
+
+def one_way(pairs, rising):
+    """The pairs of one leg of a staircase from its turning point on: a rising leg starts at its
+    lowest vdac and a falling one at its highest, because the dac's filter carries vdac on past the
+    turn of the code."""
+    volts = np.array([pair[0] for pair in pairs], float)
+    if volts.size < 3:
+        raise TuningError(f"a staircase leg of {volts.size} windows, fewer than three")
+    turn = int(np.argmin(volts) if rising else np.argmax(volts))
+    return list(pairs[turn:])
 
 
 def slope_curve(pairs):
@@ -280,6 +307,24 @@ def mean_curve(first, second):
                   if curve_volts[0] <= volt <= curve_volts[-1]]
         values.append(np.mean(inside))
     return volts, np.array(values)
+
+
+def interpolated_curve(curves, centres, target):
+    """Slope curve of a band centred at target from the staircase bands' curves (band: (volts,
+    slopes)) by linear interpolation in their centre frequencies, between the two that bracket
+    target or, beyond them, from the nearest two; every curve is read on the union of their volts."""
+    bands = sorted(curves, key=lambda band: centres[band])
+    if len(bands) < 2:
+        raise TuningError(f"a slope by interpolation needs two staircase bands, not {len(bands)}")
+    index = min(max(int(np.searchsorted([centres[band] for band in bands], target)), 1), len(bands) - 1)
+    lower, upper = bands[index - 1], bands[index]
+    if centres[upper] <= centres[lower]:
+        raise TuningError(f"staircase bands {lower} and {upper} share a centre frequency")
+    volts = np.union1d(curves[lower][0], curves[upper][0])
+    weight = (target - centres[lower]) / (centres[upper] - centres[lower])
+    low = np.interp(volts, *curves[lower])
+    high = np.interp(volts, *curves[upper])
+    return volts, low + weight * (high - low)
 
 
 def code_steps(vdac, volts, slopes, reach=0.02):
@@ -341,28 +386,6 @@ def stress(columns, devices):
     return largest
 
 
-def read_columns(path):
-    """Columns of an ngspice wrdata table written with wr_singlescale and wr_vecnames whose
-    first column is a sweep (frequency, a swept source) rather than time."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    if not header or len(rows) < 2:
-        raise MeasureError(f"{path} holds fewer than two rows of data")
-    if {len(row) for row in rows} != {len(header)}:
-        raise MeasureError(f"{path}: rows and header differ in width")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise MeasureError(f"{path} holds a field that is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
-    return {name.lower(): data[:, index] for index, name in enumerate(header)}
-
-
 def held_levels(time, vdac, codes, hold, bound):
     """vdac at the end of each of codes holds of length hold, after checking that each has settled:
     its end may differ from its value a quarter of the hold earlier by at most bound LSB of the span.
@@ -393,7 +416,7 @@ def held_levels(time, vdac, codes, hold, bound):
 
 def read_dac_table(path, codes, hold, bound):
     """vdac at every code from the held transient's table, codes 0 to codes - 1 in order."""
-    data = read_columns(path)
-    if "time" not in data or "v(vdac)" not in data:
-        raise TuningError(f"{path} lacks time or v(vdac)")
+    data = {name.lower(): values for name, values in read_table(path).items()}
+    if "v(vdac)" not in data:
+        raise TuningError(f"{path} lacks v(vdac)")
     return held_levels(data["time"], data["v(vdac)"], codes, hold, bound)

@@ -37,22 +37,23 @@ def plan(name, segment=SEGMENT):
 
 def settling(time, difference, change, stop, width=tuning.WIDTH, lookback=tuning.LOOKBACK, bound=tuning.SETTLED):
     """Settling after one change, read as the tuning bench reads it: the shortest settling time
-    from which every later reading in the segment passes its look-back, and the shortest from which
-    every later reading that ends REFERENCE or more before the segment's last window lies within
-    bound of it."""
+    from which every later reading in the segment passes its look-back and its error bound, and the
+    shortest from which every later reading that ends REFERENCE or more before the segment's last
+    window lies within bound of it."""
     keep = (time >= change) & (time <= stop + width)
     time, difference = time[keep], difference[keep]
     last, _ = mt.frequency_between(time, difference, stop - width, stop)
-    earliest = (lookback - 1) * width + tuning.LEAD
-    settles = np.arange(earliest, stop - change - 2 * width, SCAN)
+    earliest = lookback * width + tuning.LEAD
+    settles = np.arange(earliest, stop - change - width, SCAN)
     if settles.size < 2:
         raise mt.TuningError("a segment too short for one look-back")
-    moved, error = [], []
+    moved, error, left = [], [], []
     for settle in settles:
-        reading, move = mt.lookback_reading(time, difference, change + settle + width, width, lookback)
+        reading, move = mt.lookback_reading(time, difference, change + settle, width, lookback)
         moved.append(move)
+        left.append(mt.error_left(time, difference, change + settle, width, tuning.RECENT, tuning.LONGEST))
         error.append((reading - last) / last)
-    moved, error = np.abs(moved), np.abs(error)
+    moved, error, left = np.abs(moved), np.abs(error), np.abs(left)
 
     def first_after(values):
         failing = np.nonzero(values > bound)[0]
@@ -63,8 +64,8 @@ def settling(time, difference, change, stop, width=tuning.WIDTH, lookback=tuning
         return settles[failing[-1] + 1]
 
     compared = settles <= stop - change - 2 * width - REFERENCE
-    return dict(frequency=last, lookback=first_after(moved), true=first_after(error[compared]), settles=settles,
-                moved=moved, error=error)
+    return dict(frequency=last, lookback=first_after(moved), judged=first_after(np.maximum(moved, left)),
+                true=first_after(error[compared]), settles=settles, moved=moved, left=left, error=error)
 
 
 def report(folder, chosen):
@@ -82,9 +83,12 @@ def report(folder, chosen):
             kind = f"{'set' if reading['band'] >> bit & 1 else 'clear'} bit {bit}"
         form = lambda value: "not settled" if value is None else f"{value * 1e9:.1f} ns"  # noqa: E731
         print(f"settle: {chosen['name']} band {reading['band']} ({kind}) {result['frequency'] / 1e9:.6f} GHz, "
-              f"look-back passes from {form(result['lookback'])}, within {tuning.SETTLED:.0e} of the end from "
-              f"{form(result['true'])}")
+              f"look-back passes from {form(result['lookback'])}, look-back and error bound from "
+              f"{form(result['judged'])}, within {tuning.SETTLED:.0e} of the end from {form(result['true'])}")
         marks = [10e-9, 12e-9, 15e-9, 20e-9, 25e-9]
+        print("settle:   bound at " + " ".join(
+            f"{mark * 1e9:.0f}:{1e6 * np.interp(mark, result['settles'], result['left']):.1f}" for mark in marks
+            if result['settles'][0] <= mark <= result['settles'][-1]) + " ppm")
         print("settle:   error at " + " ".join(
             f"{mark * 1e9:.0f}:{1e6 * np.interp(mark, result['settles'], result['error']):.1f}" for mark in marks
             if result['settles'][0] <= mark <= result['settles'][-1]) + " ppm")

@@ -5,10 +5,11 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, names=None):
+def read_table(path, names=None, first="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, keyed by
-    the header's names (time first); names, when given, must all be present and are the columns
-    returned with time. Names are matched without regard to case."""
+    the header's names; the first column is first (time, or the sweep of an ac or dc run) and may not
+    run backwards. names, when given, must all be present and are the columns returned with the
+    first. Names are matched without regard to case."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -17,8 +18,8 @@ def read_table(path, names=None):
         raise MeasureError(f"cannot read {path}: {error}") from None
     if not header or len(rows) < 2:
         raise MeasureError(f"{path} holds fewer than two rows of data")
-    if header[0].lower() != "time":
-        raise MeasureError(f"{path}: the first column is {header[0]}, not time")
+    if header[0].lower() != first.lower():
+        raise MeasureError(f"{path}: the first column is {header[0]}, not {first}")
     widths = {len(row) for row in rows}
     if widths != {len(header)}:
         raise MeasureError(f"{path}: rows and header differ in width")
@@ -29,7 +30,7 @@ def read_table(path, names=None):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {header[0]} runs backwards")
     columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
     if names is None:
         return {name: columns[name.lower()] for name in header}

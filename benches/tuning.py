@@ -23,20 +23,23 @@ GAIN_STEP = 0.04
 GAIN_SETTINGS = ((0, 0), (1, -1), (1, 1))
 GAIN_SEGMENT = 14e-9
 STEP = 4e-12
-# the amplitude loop rings after the start and after every band change with a period of about 13 ns
-# and a decay of about 9 ns, longest at fast and where a cleared bit brings its bank units into the
-# tank; settling times by flipped bit, for a change that sets the bit and one that clears it. a
-# cleared bit 2 at slow leaves a monotone tail still 8 ppm a window at 28 ns
-START = 38e-9
-SETTLE_SET = (12e-9, 20e-9, 25e-9)
-SETTLE_CLEAR = (19e-9, 24e-9, 38e-9)
+# settling times by flipped bit, for a change that sets the bit and one that clears it: where every
+# reading of the settling deck (benches/settle.py) passed its look-back at tt, slow and fast, plus
+# about 2 ns
+START = 25e-9
+SETTLE_SET = (11.5e-9, 15.5e-9, 17e-9)
+SETTLE_CLEAR = (16.5e-9, 15.5e-9, 18e-9)
 GROUP = 8
 WIDTH = 1.2e-9
 SETTLED = 5e-5
 # each reading is compared with the LOOKBACK windows before it, which must start LEAD or more after
-# the change, past the fast part of its settling
+# the change, past the fast part of its settling; the slope over the reading and the RECENT - 1
+# windows before it, times LONGEST, bounds what a tail may still move. the slowest tail is the bank
+# plates recharging through their 50k after bit 2 changes, about 12 ns at slow
 LOOKBACK = 7
 LEAD = 2e-9
+RECENT = 4
+LONGEST = 15e-9
 LEVELS = 32
 LEVEL = 1e-9
 HOLD = 8e-9
@@ -45,7 +48,7 @@ DAC_HOLD = 1e-6
 DAC_EDGE = 0.2e-9
 DAC_STEP = 100e-9
 DAC_SETTLED_LSB = 0.02
-UNREAD = {"startup_gain_min", "device_voltage_max_v", "settle_change_max_ppm", "settle_moved_max_ppm",
+UNREAD = {"startup_gain_min", "device_voltage_max_v", "settle_left_max_ppm", "settle_moved_max_ppm",
           "vdac_low_v", "vdac_high_v", "start_current_ma", "cpu_s", "wall_s"}
 # the staircases run in the covering bands whose centres lie nearest 30 MHz inside the span's ends;
 # the settled swing's frequency lies about 1 % above the small-signal resonance at rest
@@ -57,6 +60,9 @@ PROCESSES = int(os.environ.get("TUNING_PROCESSES", "4"))
 # a chain took up to 54 minutes of wall time in a whole CI run
 RUN_MINUTES = 110
 SOURCE_OHMS = "w=2u l=7.7u"
+# the band and code bits come from the logic's flops, whose output stage is about 1 kohm; a kit
+# buffer in each of the 15 lines cost about 15 % of a chain's CPU time
+DRIVER_OHMS = 1000
 BUFFER_NETS = dict(osc_p="osc_p", osc_n="osc_n", d2_p="d2_p", d2_n="d2_n", out_en_sync="out_en",
                    clk_out_p="clk_out_p", clk_out_n="clk_out_n", i_buf="i_buf", vdd="vdd", vss="0")
 DIODE = "sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u"
@@ -92,12 +98,13 @@ def level_pwl(values, times, vdd, edge=EDGE):
 
 
 def word_sources(name, words, times, count, vdd):
-    """A bus that takes words[k] from times[k], each bit behind a kit buffer; name0 is the lsb."""
+    """A bus that takes words[k] from times[k], each bit through a driver's output resistance;
+    name0 is the lsb."""
     lines = []
     for index in range(count):
         bits = [(word >> index) & 1 for word in words]
         lines.append(f"v{name}{index} {name}{index}_src 0 pwl({level_pwl(bits, times, vdd)})")
-        lines.append(f"x{name}{index}_buf {name}{index} {name}{index}_src vdd 0 sg13g2_buf_1")
+        lines.append(f"r{name}{index}_driver {name}{index}_src {name}{index} {DRIVER_OHMS}")
     return lines
 
 
@@ -235,16 +242,17 @@ def chain_plan(group, code, last=None, ramp_to=None):
         if index:
             bit = mt.flipped_bit(order[index - 1], band)
             settle = (SETTLE_SET if band >> bit & 1 else SETTLE_CLEAR)[bit]
-        if settle - (LOOKBACK - 1) * WIDTH < LEAD:
+        if settle - LOOKBACK * WIDTH < LEAD:
             raise mt.TuningError(f"a settling time of {settle * 1e9:.1f} ns leaves the look-back less than "
                                  f"{LEAD * 1e9:.1f} ns after the change")
         readings.append(dict(band=band, code=code, change=time, window=time + settle))
-        time += settle + 2 * WIDTH
+        time += settle + WIDTH
     ramp = None
     if ramp_to is not None:
         codes = [round(code + (ramp_to - code) * level / LEVELS) for level in range(1, LEVELS + 1)]
         times = [time + LEVEL * level for level in range(LEVELS)]
-        ramp = dict(band=order[-1], codes=codes, times=times, start=time, stop=time + LEVELS * LEVEL + HOLD)
+        ramp = dict(band=order[-1], codes=codes, times=times, rising=ramp_to > code, start=time,
+                    stop=time + LEVELS * LEVEL + HOLD)
         time = ramp["stop"]
     return dict(name=f"chain_{group}_{code}", group=group, code=code, readings=readings, ramp=ramp, stop=time)
 
@@ -263,7 +271,7 @@ def chain_deck(setup, plan, nets):
     wanted = ["osc_p", "osc_n", "vdac"]
     vectors = " ".join(f"v({net})" for net in wanted + [net for net in nets if net not in wanted])
     # one step past the plan's stop, so that the last window lies inside the run whatever the rounding
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP} {plan['stop'] + STEP:.9e} 0 {STEP}",
+    control = ["set wr_singlescale", "set wr_vecnames", "option klu", f"tran {STEP} {plan['stop'] + STEP:.9e} 0 {STEP}",
                "let supply = -i(vosc)", f"wrdata {plan['name']}.txt {vectors} supply"]
     return finish(lines, control)
 
@@ -327,9 +335,7 @@ def startup_results(folder, names):
         raise mt.TuningError(f"start-up operating points for {len(pairs)} bands, expected {BANDS}")
     gains, resonances = {}, {}
     for band, gm, gds in pairs:
-        data = mt.read_columns(folder / f"startup_{band}.txt")
-        if not {"frequency", "real_part", "imaginary_part"} <= set(data):
-            raise mt.TuningError(f"startup_{band}.txt lacks a column")
+        data = tables.read_table(folder / f"startup_{band}.txt", ["real_part", "imaginary_part"], first="frequency")
         gains[int(band)], resonances[int(band)] = mt.loop_gain(
             data["frequency"], data["real_part"] + 1j * data["imaginary_part"], float(gm), float(gds))
     return gains, resonances
@@ -342,22 +348,57 @@ def chain_results(folder, plan, devices):
     readings = []
     for reading in plan["readings"]:
         start = reading["window"]
-        first, _ = mt.frequency_between(time_axis, difference, start, start + WIDTH)
-        second, moved = mt.lookback_reading(time_axis, difference, start + WIDTH, WIDTH, LOOKBACK)
-        keep = (time_axis >= start + WIDTH) & (time_axis <= start + 2 * WIDTH)
+        frequency, moved = mt.lookback_reading(time_axis, difference, start, WIDTH, LOOKBACK)
+        left = mt.error_left(time_axis, difference, start, WIDTH, RECENT, LONGEST)
+        keep = (time_axis >= start) & (time_axis <= start + WIDTH)
         piece = {name: values[keep] for name, values in data.items()}
         readings.append(dict(
-            band=reading["band"], code=reading["code"], frequency=second, change=(second - first) / second,
-            moved=moved,
+            band=reading["band"], code=reading["code"], frequency=frequency, left=left, moved=moved,
             settle=reading["window"] - reading["change"],
-            amplitude=mt.amplitude(piece["time"], piece["v(osc_p)"], piece["v(osc_n)"], start + WIDTH),
+            amplitude=mt.amplitude(piece["time"], piece["v(osc_p)"], piece["v(osc_n)"], start),
             stress=mt.stress(piece, devices), vdac=float(np.mean(piece["v(vdac)"])),
             supply=float(np.mean(piece["supply"]))))
     pairs = None
     if plan["ramp"]:
         ramp = plan["ramp"]
-        pairs = mt.ramp_pairs(time_axis, difference, data["v(vdac)"], ramp["start"], ramp["stop"], WIDTH)
+        pairs = mt.one_way(mt.ramp_pairs(time_axis, difference, data["v(vdac)"], ramp["start"], ramp["stop"], WIDTH),
+                           ramp["rising"])
     return readings, pairs, mt.stress(data, devices), float(data["supply"][0])
+
+
+def dac_steps(staircases, ranges, vdac, covering):
+    """Code steps of the covering bands from the staircases ({band: {"up": pairs, "down": pairs}}).
+
+    A staircase band's slope, as a share of its own dac range, is the mean of its two legs, whose
+    shapes must agree for the tank to follow vdac; a covering band takes the shape interpolated in
+    frequency between the staircase bands of its varactor b network, times its own range. Returns
+    the staircase bands' curves and their legs' shape differences, the steps, and the covering bands
+    whose network has fewer than two staircase bands."""
+    span = vdac[-1] - vdac[0]
+    kdac = {band: (ranges[band][1] - ranges[band][0]) / span for band in ranges}
+    centres = {band: sum(ranges[band]) / 2 for band in ranges}
+    curves, lags = {}, {}
+    for band, legs in staircases.items():
+        if set(legs) != {"up", "down"}:
+            raise mt.TuningError(f"staircase band {band} has legs {sorted(legs)}, not up and down")
+        up, down = ((volts, slopes / kdac[band]) for volts, slopes in
+                    (mt.slope_curve(thinned(legs[leg])) for leg in ("up", "down")))
+        lags[band] = mt.shape_difference(up, down)
+        curves[band] = mt.mean_curve(up, down)
+    steps, unshaped = {}, []
+    for band in covering:
+        kin = {other: curves[other] for other in curves if varactor_b_network(other) == varactor_b_network(band)}
+        if len(kin) < 2:
+            unshaped.append(band)
+            continue
+        volts, shares = mt.interpolated_curve(kin, centres, centres[band])
+        steps[band] = mt.code_steps(vdac, volts, shares * kdac[band])
+    return curves, lags, steps, unshaped
+
+
+def varactor_b_network(band):
+    """Which of varactor b's networks and biases a band tunes through; one serves every band."""
+    return 0
 
 
 def thinned(pairs, spacing=SPACING):
@@ -380,10 +421,10 @@ def cpu_since(before, before_self):
 
 def write_table(path, rows):
     with open(path, "w") as handle:
-        handle.write("band,code,frequency_hz,amplitude_v,stress_v,vdac_v,change,moved\n")
+        handle.write("band,code,frequency_hz,amplitude_v,stress_v,vdac_v,left,moved\n")
         for row in rows:
             handle.write(f"{row['band']},{row['code']},{row['frequency']:.9g},{row['amplitude']:.4g},"
-                         f"{row['stress']:.4g},{row['vdac']:.5g},{row['change']:.3g},{row['moved']:.3g}\n")
+                         f"{row['stress']:.4g},{row['vdac']:.5g},{row['left']:.3g},{row['moved']:.3g}\n")
 
 
 def main(argv):
@@ -407,11 +448,13 @@ def main(argv):
     if not stair_low < stair_high:
         raise mt.TuningError(f"the staircase bands {stair_low} and {stair_high} do not rise with the span")
 
-    # both dac ends of every band, a staircase up in the upper band and down in the lower one
-    plans = [chain_plan(stair_high // GROUP, 0, stair_high, CODES - 1),
-             chain_plan(stair_low // GROUP, CODES - 1, stair_low, 0)]
-    plans += [chain_plan(group, code) for code in (0, CODES - 1) for group in range(BANDS // GROUP)
-              if (group, code) not in ((stair_high // GROUP, 0), (stair_low // GROUP, CODES - 1))]
+    # both dac ends of every band; the chains of the staircase bands' groups end in them and run a
+    # staircase from their settled code to the other end, so each staircase band is read up and down
+    if stair_low // GROUP == stair_high // GROUP:
+        raise mt.TuningError(f"the staircase bands {stair_low} and {stair_high} lie in one chain's group")
+    ends = {stair_low // GROUP: stair_low, stair_high // GROUP: stair_high}
+    plans = [chain_plan(group, code, ends[group], CODES - 1 - code) for group in sorted(ends) for code in (0, CODES - 1)]
+    plans += [chain_plan(group, code) for code in (0, CODES - 1) for group in range(BANDS // GROUP) if group not in ends]
     jobs = [(plan["name"], chain_deck(setup, plan, nets)) for plan in plans]
     jobs.insert(2, ("dac", dac_deck(setup)))
     if full:
@@ -428,13 +471,13 @@ def main(argv):
         if plan["code"] == 0 and plan["group"] == 0:
             rest_current = current
         if pairs:
-            staircases[plan["ramp"]["band"]] = pairs
+            staircases.setdefault(plan["ramp"]["band"], {})["up" if plan["ramp"]["rising"] else "down"] = pairs
     write_table(setup.folder / "tuning_table.csv", readings)
     for row in readings:
         print(f"tuning: band {row['band']} code {row['code']} {row['frequency'] / 1e9:.6f} GHz after "
-              f"{row['settle'] * 1e9:.0f} ns, change {row['change']:+.1e}, moved {row['moved']:+.1e}, amplitude {row['amplitude']:.3f} V, "
+              f"{row['settle'] * 1e9:.1f} ns, left {row['left']:+.1e}, moved {row['moved']:+.1e}, amplitude {row['amplitude']:.3f} V, "
               f"device {row['stress']:.3f} V")
-    unsettled = [row for row in readings if not (abs(row["change"]) <= SETTLED and abs(row["moved"]) <= SETTLED)]
+    unsettled = [row for row in readings if not (abs(row["left"]) <= SETTLED and abs(row["moved"]) <= SETTLED)]
 
     low = {row["band"]: row["frequency"] for row in readings if row["code"] == 0}
     high = {row["band"]: row["frequency"] for row in readings if row["code"] == CODES - 1}
@@ -443,26 +486,20 @@ def main(argv):
     overlap = mt.overlaps(ranges)
     covering = mt.covering_bands(ranges)
 
-    # slope of each staircase band as a share of its own dac range; every covering band takes the
-    # mean of the two times its own range, and the steps count only where the two agree
     span = vdac[-1] - vdac[0]
     kdac = {band: (ranges[band][1] - ranges[band][0]) / span for band in ranges}
-    curves = {}
-    for band, pairs in staircases.items():
-        volts, slopes = mt.slope_curve(thinned(pairs))
-        curves[band] = (volts, slopes / kdac[band])
-    shape, shared = mt.shape_difference(curves[stair_low], curves[stair_high])
-    volts, shares = mt.mean_curve(curves[stair_low], curves[stair_high])
-    steps = {band: mt.code_steps(vdac, volts, shares * kdac[band]) for band in covering}
-    smallest = min(covering, key=lambda band: steps[band].min())
-    largest = max(covering, key=lambda band: steps[band].max())
-    spread = mt.slope_spread(volts, shares)
+    curves, lags, steps, unshaped = dac_steps(staircases, ranges, vdac, covering)
+    lag_band = max(lags, key=lambda band: lags[band][0])
+    shape = lags[lag_band][0]
+    spread = max(mt.slope_spread(*curves[band]) for band in curves)
     inside = {stair_low, stair_high} <= set(covering)
-    followed = inside and shape <= SHAPE_BOUND
+    followed = inside and shape <= SHAPE_BOUND and not unshaped
+    if steps:
+        smallest = min(steps, key=lambda band: steps[band].min())
+        largest = max(steps, key=lambda band: steps[band].max())
 
     kvp, kcm = gain_results(setup.folder, gain_windows) if full else (None, None)
 
-    centres = {band: sum(ranges[band]) / 2 for band in ranges}
     middle = min(ranges, key=lambda b: abs(centres[b] - mt.TARGET))
     band_step = (centres[min(middle + 1, BANDS - 1)] - centres[max(middle - 1, 0)]) / (
         min(middle + 1, BANDS - 1) - max(middle - 1, 0))
@@ -485,7 +522,7 @@ def main(argv):
         ("dac_range_max_mhz", max(ranges[b][1] - ranges[b][0] for b in covering) / 1e6, ".3f"),
         ("varactor_b_spread_pct", 100 * spread, ".2f"),
         ("staircase_shape_pct", 100 * shape, ".2f"),
-        ("settle_change_max_ppm", 1e6 * max(abs(row["change"]) for row in readings), ".2f"),
+        ("settle_left_max_ppm", 1e6 * max(abs(row["left"]) for row in readings), ".2f"),
         ("settle_moved_max_ppm", 1e6 * max(abs(row["moved"]) for row in readings), ".2f"),
         ("vdac_low_v", vdac[0], ".4f"),
         ("vdac_high_v", vdac[-1], ".4f"),
@@ -501,34 +538,38 @@ def main(argv):
     figures += [("cpu_s", cpu_since(before, before_self), ".1f"),
                 ("wall_s", time.time() - started, ".1f")]
     # a figure read from the band readings is withheld, and its row fails, while any reading moves
-    # by more than SETTLED from any of the windows over its look-back
+    # by more than SETTLED from any of the windows over its look-back or may still move by more
     for name, value, form in figures:
         if unsettled and name not in UNREAD:
             print(f"tuning: not settled, not judged: {name} {value:{form}}")
         else:
             print(f"{name} = {value:{form}}")
     if unsettled:
-        print(f"tuning: {len(unsettled)} of {len(readings)} readings move by more than {SETTLED:.0e} between their "
-              f"look-back windows: " + ", ".join(
-                  f"band {row['band']} code {row['code']} {row['change']:+.1e} {row['moved']:+.1e}"
+        print(f"tuning: {len(unsettled)} of {len(readings)} readings move by more than {SETTLED:.0e} over their "
+              f"look-back or may still move by more (left, moved): " + ", ".join(
+                  f"band {row['band']} code {row['code']} {row['left']:+.1e} {row['moved']:+.1e}"
                   for row in unsettled))
     overlap_band = min(overlap, key=overlap.get)
     print(f"tuning: cover bands {low_band} to {high_band}, covering {covering[0]} to {covering[-1]}, "
           f"smallest overlap bands {overlap_band} and {overlap_band + 1}")
-    print(f"tuning: staircases up in band {stair_high} and down in band {stair_low} "
-          f"({len(staircases[stair_high])} and {len(staircases[stair_low])} windows); smallest step in band "
-          f"{smallest}, largest in band {largest}")
+    for band, legs in sorted(staircases.items()):
+        print(f"tuning: staircase band {band}, {len(legs['up'])} windows up and {len(legs['down'])} down, which "
+              f"differ in shape by {100 * lags[band][0]:.2f} % over {lags[band][1][0]:.3f} to {lags[band][1][1]:.3f} V")
+    if steps:
+        print(f"tuning: smallest step in band {smallest}, largest in band {largest}")
     print(f"tuning: largest settled device voltage in band {worst_stress['band']} code {worst_stress['code']}, "
           f"smallest swing in band {smallest_swing['band']} code {smallest_swing['code']}")
     if not inside:
         print(f"tuning: dac steps not read: the staircase bands {stair_low} and {stair_high} are not both among "
               f"the covering bands")
+    elif unshaped:
+        print(f"tuning: dac steps not read: bands {unshaped} share varactor b's network with fewer than two "
+              f"staircase bands")
     elif not followed:
-        print(f"tuning: dac steps not read: the staircases up in band {stair_high} and down in band {stair_low} "
-              f"differ in shape by {100 * shape:.1f} % over {shared[0]:.3f} to {shared[1]:.3f} V, more than "
-              f"{100 * SHAPE_BOUND:.0f} %, so the tank does not follow vdac on the staircase; their mean would give "
-              f"{steps[smallest].min() / 1e3:.2f} to {steps[largest].max() / 1e3:.2f} kHz")
-    for band in covering:
+        print(f"tuning: dac steps not read: the staircases up and down in band {lag_band} differ in shape by "
+              f"{100 * shape:.1f} %, more than {100 * SHAPE_BOUND:.0f} %, so the tank does not follow vdac on the "
+              f"staircase; the steps would be {steps[smallest].min() / 1e3:.2f} to {steps[largest].max() / 1e3:.2f} kHz")
+    for band in steps:
         print(f"tuning: band {band} f {ranges[band][0] / 1e9:.5f} to {ranges[band][1] / 1e9:.5f} GHz, "
               f"kdac {kdac[band] / 1e6:.2f} MHz/V, steps {steps[band].min() / 1e3:.2f} to "
               f"{steps[band].max() / 1e3:.2f} kHz")

@@ -192,6 +192,57 @@ def test_lookback_fails_an_early_reading(sign, period):
     assert abs(reading / 5.0e9 - 1) <= bound
 
 
+def judged(time, wave, start):
+    """A reading's share off 5 GHz, the look-back's largest move and the error bound, as the bench
+    takes them."""
+    reading, moved = mt.lookback_reading(time, wave, start, tuning.WIDTH, tuning.LOOKBACK)
+    left = mt.error_left(time, wave, start, tuning.WIDTH, tuning.RECENT, tuning.LONGEST)
+    return reading / 5.0e9 - 1, moved, left
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_error_left_fails_a_tail_read_early(sign):
+    # 403 ppm with 10 ns leaves 90 ppm 15 ns after the change and 1 ppm at 60 ns
+    time, wave = tail(slow=sign * 403e-6, slow_tau=10e-9, stop=90e-9)
+    off, _, left = judged(time, wave, 20e-9)
+    assert off == pytest.approx(sign * 90e-6 * np.exp(-tuning.WIDTH / 2 / 10e-9), rel=0.1)
+    assert -sign * left > max(abs(off), tuning.SETTLED)
+    assert -sign * left < 2.5 * abs(off)
+    off, moved, left = judged(time, wave, 65e-9)
+    assert abs(off) < 2e-6
+    assert abs(left) <= tuning.SETTLED and abs(moved) <= tuning.SETTLED
+
+
+def test_error_left_fails_a_tail_the_look_back_passes():
+    # a fast overshoot over the look-back hides a slow tail 79 ppm short, as after band 16 to 20
+    time = np.arange(0, 60e-9, 2e-12)
+    after = np.maximum(time - 5e-9, 0)
+    rate = 5.0e9 * (1 - 270e-6 * np.exp(-after / 10e-9) + 281e-6 * np.exp(-after / 3e-9))
+    rate[time < 5e-9] = 5.0e9 * (1 - 8e-3)
+    wave = np.sin(2 * np.pi * np.cumsum(rate) * 2e-12)
+    off, moved, left = judged(time, wave, 16e-9)
+    assert off < -70e-6
+    assert abs(moved) <= tuning.SETTLED
+    assert left > tuning.SETTLED
+
+
+@pytest.mark.parametrize("start", np.arange(15e-9, 26e-9, 1e-9))
+def test_error_left_or_look_back_fails_ringing(start):
+    time, wave = tail(slow=-150e-6, slow_tau=20e-9, period=13e-9, stop=60e-9)
+    _, moved, left = judged(time, wave, start)
+    assert abs(moved) > tuning.SETTLED or abs(left) > tuning.SETTLED
+
+
+def test_error_left_without_windows_or_outside_run_fails():
+    time, wave = tail(stop=15e-9)
+    with pytest.raises(mt.TuningError):
+        mt.error_left(time, wave, 10e-9, 1.2e-9, 1, 15e-9)
+    with pytest.raises(mt.TuningError):
+        mt.error_left(time, wave, 14e-9, 1.2e-9, 4, 15e-9)
+    with pytest.raises(mt.TuningError):
+        mt.error_left(time, wave, 1e-9, 1.2e-9, 4, 15e-9)
+
+
 def test_lookback_reading_outside_run_or_without_windows_fails():
     time, wave = tail(stop=15e-9)
     with pytest.raises(mt.TuningError):
@@ -261,6 +312,52 @@ def test_mean_curve_averages_where_both_reach():
     assert list(volts) == [0.3, 0.5, 0.7, 0.9]
     assert list(values) == [1.0, 3.0, 3.5, 4.0]
     assert list(mt.mean_curve(second, first)[1]) == [1.0, 3.0, 3.5, 4.0]
+
+
+def test_one_way_starts_at_the_turn():
+    pairs = [(1.0, 5.0), (1.02, 5.1), (1.01, 5.05), (0.9, 4.9), (0.8, 4.8)]
+    assert mt.one_way(pairs, rising=False) == pairs[1:]
+    assert mt.one_way(pairs[::-1], rising=True) == pairs[::-1][:1] + pairs[::-1][1:]
+    assert mt.one_way([(0.5, 1), (0.4, 2), (0.6, 3), (0.7, 4)], rising=True) == [(0.4, 2), (0.6, 3), (0.7, 4)]
+    with pytest.raises(mt.TuningError):
+        mt.one_way([(0.5, 1), (0.6, 2)], rising=True)
+
+
+def shaped(peak, at=0.7):
+    volts = np.linspace(0.35, 1.1, 61)
+    return volts, 1.33 * (1 + peak * np.exp(-((volts - at) / 0.06) ** 2))
+
+
+def test_interpolated_curve_known_answer_and_ends():
+    curves = {6: shaped(0.0), 24: shaped(0.2)}
+    centres = {6: 4.9e9, 24: 5.1e9}
+    for target, share in ((4.95e9, 0.25), (5.0e9, 0.5), (5.15e9, 1.25), (4.85e9, -0.25)):
+        volts, values = mt.interpolated_curve(curves, centres, target)
+        assert values[np.argmin(abs(volts - 0.7))] == pytest.approx(1.33 * (1 + 0.2 * share), rel=1e-9)
+    with pytest.raises(mt.TuningError):
+        mt.interpolated_curve({6: curves[6]}, centres, 5.0e9)
+
+
+def test_interpolated_curve_takes_the_bracketing_pair():
+    curves = {2: shaped(0.3), 12: shaped(0.0), 22: shaped(0.1)}
+    centres = {2: 4.8e9, 12: 5.0e9, 22: 5.2e9}
+    volts, values = mt.interpolated_curve(curves, centres, 5.1e9)
+    assert values[np.argmin(abs(volts - 0.7))] == pytest.approx(1.33 * 1.05, rel=1e-9)
+    volts, values = mt.interpolated_curve(dict(reversed(list(curves.items()))), centres, 4.9e9)
+    assert values[np.argmin(abs(volts - 0.7))] == pytest.approx(1.33 * 1.15, rel=1e-9)
+
+
+def test_band_with_its_own_slope_peak_reads_its_own_steps():
+    # a lower staircase band with a 9.5 % slope peak and an upper one without: the lower band's
+    # largest step comes from its own curve, where the mean of the two would read it about 5 % low
+    vdac = 0.35 + 0.75 * np.arange(1024) / 1023
+    lower, upper = shaped(0.095), shaped(0.0)
+    centres = {6: 4.9e9, 16: 5.1e9}
+    truth = mt.code_steps(vdac, *lower).max()
+    volts, values = mt.interpolated_curve({6: lower, 16: upper}, centres, 4.9e9)
+    assert mt.code_steps(vdac, volts, values).max() == pytest.approx(truth, rel=1e-3)
+    volts, values = mt.mean_curve(lower, upper)
+    assert mt.code_steps(vdac, volts, values).max() < truth * 0.96
 
 
 def test_code_steps_known_answer():
@@ -415,7 +512,55 @@ def test_dac_table_case_file():
         mt.read_dac_table(path, 4, 1e-6, 0.02)
 
 
+import tables  # noqa: E402
 import tuning  # noqa: E402
+
+
+def test_table_reader_takes_a_sweep_first(tmp_path):
+    path = tmp_path / "startup_3.txt"
+    path.write_text("frequency real_part imaginary_part\n3.5e9 0.01 -0.2\n5e9 0.004 0.0\n7e9 0.003 0.3\n")
+    data = tables.read_table(path, ["real_part", "imaginary_part"], first="frequency")
+    assert list(data) == ["frequency", "real_part", "imaginary_part"]
+    assert data["frequency"][1] == 5e9 and data["imaginary_part"][2] == 0.3
+    with pytest.raises(mt.MeasureError):
+        tables.read_table(path, ["real_part"])
+    path.write_text("frequency real_part\n7e9 0.01\n3.5e9 0.004\n")
+    with pytest.raises(mt.MeasureError):
+        tables.read_table(path, ["real_part"], first="frequency")
+    path.write_text("frequency real_part\n3.5e9 0.01\n")
+    with pytest.raises(mt.MeasureError):
+        tables.read_table(path, ["real_part"], first="frequency")
+    path.write_text("frequency real_part\n3.5e9 0.01\n5e9 nan\n")
+    with pytest.raises(mt.MeasureError):
+        tables.read_table(path, ["real_part"], first="frequency")
+
+
+def test_startup_results_read_the_sweep(tmp_path):
+    frequencies = np.linspace(3.5e9, 7e9, 36)
+    omega = 2 * np.pi * frequencies
+    lines = []
+    for band in range(tuning.BANDS):
+        admittance = 4e-3 - 9.5e-3 + 1j * (omega * 1e-12 - 1 / (omega * 1 / ((2 * np.pi * 5e9) ** 2 * 1e-12)))
+        (tmp_path / f"startup_{band}.txt").write_text("frequency real_part imaginary_part\n" + "".join(
+            f"{f:.6e} {a.real:.9e} {a.imag:.9e}\n" for f, a in zip(frequencies, admittance)))
+        lines.append(f"pair {band} 20e-3 1e-3")
+    (tmp_path / "startup_all.log").write_text("\n".join(lines) + "\n")
+    gains, resonances = tuning.startup_results(tmp_path, ["startup_all"])
+    assert gains[31] == pytest.approx(9.5 / 4, rel=1e-6)
+    assert resonances[0] == pytest.approx(5e9, rel=2e-3)
+    (tmp_path / "startup_7.txt").write_text("time real_part imaginary_part\n0 1 1\n1 1 1\n")
+    with pytest.raises(mt.MeasureError):
+        tuning.startup_results(tmp_path, ["startup_all"])
+
+
+def test_chain_table_short_fails(tmp_path):
+    plan = tuning.chain_plan(0, 0)
+    time = np.arange(0, plan["readings"][-1]["window"], 4e-12)
+    wave = np.sin(2 * np.pi * 5e9 * time)
+    (tmp_path / f"{plan['name']}.txt").write_text("time v(osc_p) v(osc_n) v(vdac) supply\n" + "".join(
+        f"{t:.6e} {1.2 + w / 4:.6f} {1.2 - w / 4:.6f} 0.35 0.005\n" for t, w in zip(time, wave)))
+    with pytest.raises(mt.TuningError):
+        tuning.chain_results(tmp_path, plan, [("osc_p", "osc_n", "0", "0")])
 
 
 def test_thinned_keeps_spacing():
@@ -435,12 +580,12 @@ def test_chain_plan_settles_by_flipped_bit():
         bit = (before["band"] ^ reading["band"]).bit_length() - 1
         settle = (tuning.SETTLE_SET if reading["band"] >> bit & 1 else tuning.SETTLE_CLEAR)[bit]
         assert reading["window"] - reading["change"] == pytest.approx(settle)
-        assert reading["change"] == pytest.approx(before["window"] + 2 * tuning.WIDTH)
+        assert reading["change"] == pytest.approx(before["window"] + tuning.WIDTH)
     ramp = plan["ramp"]
     assert ramp["band"] == 21 and ramp["codes"][-1] == 1023 and len(ramp["codes"]) == tuning.LEVELS
-    assert ramp["codes"] == sorted(ramp["codes"])
+    assert ramp["codes"] == sorted(ramp["codes"]) and ramp["rising"]
     down = tuning.chain_plan(1, 1023, 9, 0)["ramp"]
-    assert down["codes"][-1] == 0 and down["codes"] == sorted(down["codes"], reverse=True)
+    assert down["codes"][-1] == 0 and down["codes"] == sorted(down["codes"], reverse=True) and not down["rising"]
 
 
 def test_chain_plan_outside_group_fails():
@@ -477,5 +622,55 @@ def test_chain_deck_runs_past_its_last_window(group, code):
     text = tuning.chain_deck(setup, plan, [])
     stop = float(re.search(r"^tran \S+ (\S+) ", text, re.M).group(1))
     # the last reading's window ends where chain_results computes it
-    last = plan["readings"][-1]["window"] + tuning.WIDTH + tuning.WIDTH
+    last = plan["readings"][-1]["window"] + tuning.WIDTH
     assert last <= stop < plan["stop"] + 2 * tuning.STEP
+
+
+def staircase_model(peaks, lag=0.0):
+    """Staircase pairs up and down in bands 6 and 16 and ranges of bands 4 to 18 for a tank whose
+    slope share has a peak of peaks[band] at 0.7 V; the down leg reads vdac lag volts late."""
+    vdac = 0.35 + 0.75 * np.arange(1024) / 1023
+    grid = np.linspace(0.35, 1.1, 601)
+
+    def shape(band):
+        weight = (band - 6) / 10
+        peak = peaks[6] + weight * (peaks[16] - peaks[6])
+        values = 1 + peak * np.exp(-((grid - 0.7) / 0.06) ** 2)
+        return values / np.trapezoid(values, grid) * 0.75
+
+    def frequency(band, volts):
+        rise = np.concatenate(([0.0], np.cumsum(np.diff(grid) * (shape(band)[1:] + shape(band)[:-1]) / 2)))
+        return 4.9e9 + 20e6 * (band - 6) + 36e6 / 0.75 * np.interp(volts, grid, rise)
+
+    ranges = {band: (frequency(band, 0.35), frequency(band, 1.1)) for band in range(4, 19)}
+    steps = np.linspace(0.36, 1.09, 40)
+    staircases = {band: {"up": [(v, frequency(band, v)) for v in steps],
+                         "down": [(v + lag, frequency(band, v)) for v in steps[::-1]]} for band in (6, 16)}
+    truth = {band: np.diff([frequency(band, v) for v in vdac]) for band in ranges}
+    return staircases, ranges, vdac, truth
+
+
+def test_dac_steps_follow_each_band():
+    staircases, ranges, vdac, truth = staircase_model({6: 0.095, 16: 0.0})
+    curves, lags, steps, unshaped = tuning.dac_steps(staircases, ranges, vdac, list(range(4, 19)))
+    assert not unshaped and max(lag for lag, _ in lags.values()) < 0.01
+    for band in (4, 6, 11, 16, 18):
+        assert steps[band].max() == pytest.approx(truth[band].max(), rel=0.01)
+        assert steps[band].min() == pytest.approx(truth[band].min(), rel=0.01)
+    # the mean of the two staircase bands misreads band 6's largest step
+    volts, shares = mt.mean_curve(curves[6], curves[16])
+    kdac = (ranges[6][1] - ranges[6][0]) / 0.75
+    assert mt.code_steps(vdac, volts, shares * kdac).max() < 0.97 * truth[6].max()
+
+
+def test_dac_steps_lagging_leg_and_other_network(monkeypatch):
+    staircases, ranges, vdac, _ = staircase_model({6: 0.2, 16: 0.2}, lag=0.05)
+    _, lags, _, _ = tuning.dac_steps(staircases, ranges, vdac, [6, 16])
+    assert min(lag for lag, _ in lags.values()) > tuning.SHAPE_BOUND
+    staircases, ranges, vdac, _ = staircase_model({6: 0.0, 16: 0.0})
+    monkeypatch.setattr(tuning, "varactor_b_network", lambda band: band >= 12)
+    _, _, steps, unshaped = tuning.dac_steps(staircases, ranges, vdac, list(range(4, 19)))
+    assert unshaped == list(range(4, 19)) and not steps
+    del staircases[16]["down"]
+    with pytest.raises(mt.TuningError):
+        tuning.dac_steps(staircases, ranges, vdac, [6])

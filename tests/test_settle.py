@@ -18,20 +18,21 @@ def tail(offset, constant, stop=40.1e-9, step=4e-12):
 @pytest.mark.parametrize("offset", [1e-3, -1e-3])
 @pytest.mark.parametrize("constant", [4e-9, 6e-9])
 def test_settling_of_a_known_tail(offset, constant):
-    # the reading spans 1.2 to 2.4 ns after the settling time, so it lies within 5e-5 from
-    # constant * ln(20) less 1.8 ns
+    # the reading spans the 1.2 ns after the settling time, so it lies within 5e-5 from
+    # constant * ln(20) less 0.6 ns
     time, wave = tail(offset, constant)
     result = settle.settling(time, wave, 0.0, 40e-9)
-    expected = constant * np.log(abs(offset) / 5e-5) - 1.8e-9
+    expected = constant * np.log(abs(offset) / 5e-5) - 0.6e-9
     assert result["true"] == pytest.approx(expected, abs=0.5e-9)
     assert result["lookback"] >= result["true"] - 0.2e-9
+    assert result["judged"] >= result["lookback"]
     assert result["frequency"] == pytest.approx(5e9, rel=2e-5)
 
 
 def test_settling_that_never_comes_is_none():
     time, wave = tail(1e-2, 20e-9)
     result = settle.settling(time, wave, 0.0, 40e-9)
-    assert result["true"] is None and result["lookback"] is None
+    assert result["true"] is None and result["lookback"] is None and result["judged"] is None
 
 
 def test_settling_of_a_short_or_missing_segment_fails():
