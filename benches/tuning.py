@@ -23,23 +23,23 @@ GAIN_STEP = 0.04
 GAIN_SETTINGS = ((0, 0), (1, -1), (1, 1))
 GAIN_SEGMENT = 14e-9
 STEP = 4e-12
-# settling times by flipped bit, for a change that sets the bit and one that clears it: where every
-# reading of the settling deck (benches/settle.py) passed its look-back at tt, slow and fast, plus
-# about 2 ns
-START = 25e-9
-SETTLE_SET = (11.5e-9, 15.5e-9, 17e-9)
-SETTLE_CLEAR = (16.5e-9, 15.5e-9, 18e-9)
+# settling times by flipped bit, for a change that sets the bit and one that clears it, to the start
+# of the reading: where every reading of the settling deck (benches/settle.py) passed its look-back
+# and error bound at tt, plus about 2 ns
+START = 30e-9
+SETTLE_SET = (17e-9, 17e-9, 18e-9)
+SETTLE_CLEAR = (16.5e-9, 18e-9, 20.5e-9)
 GROUP = 8
 WIDTH = 1.2e-9
 SETTLED = 5e-5
 # each reading is compared with the LOOKBACK windows before it, which must start LEAD or more after
 # the change, past the fast part of its settling; the slope over the reading and the RECENT - 1
-# windows before it, times LONGEST, bounds what a tail may still move. the slowest tail is the bank
-# plates recharging through their 50k after bit 2 changes, about 12 ns at slow
-LOOKBACK = 7
+# windows before it, times LONGEST, bounds what a tail may still move. the slowest tail is vdac_low's
+# divider taking back the high-code segment's charge after a start, about 25 ns at tt
+LOOKBACK = 6
 LEAD = 2e-9
-RECENT = 4
-LONGEST = 15e-9
+RECENT = 6
+LONGEST = 30e-9
 LEVELS = 32
 LEVEL = 1e-9
 HOLD = 8e-9

@@ -91,8 +91,8 @@ XRgp vn gate_p vss rppd w=0.5u l=7.6u b=0 ; 4k, vn pole near 80 MHz
 XRgn vn gate_n vss rppd w=0.5u l=7.6u b=0 ; 4k, vn pole near 80 MHz
 XVA3 fixed gate_p fixed vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=10.3p as=10.8p pd=60.8u ps=64.0u rfmode=1 ; half of kvp, wider for the coupling loss and the lower source-bulk voltage
 XVA4 fixed gate_n fixed vss sg13_lv_nmos w=54u l=0.25u ng=18 ad=10.3p as=10.8p pd=60.8u ps=64.0u rfmode=1 ; as XVA3
-XRf1 vdd fixed vss rppd w=0.5u l=118u b=0 ; 60k, fixed = vdd/3
-XRf2 fixed vss vss rppd w=0.5u l=58.5u b=0 ; 30k
+XRf1 vdd fixed vss rppd w=0.5u l=39u b=0 ; 20k, fixed = vdd/3 within 7 ns with XCf, since the start moves the sub-pair's channel charge onto fixed
+XRf2 fixed vss vss rppd w=0.5u l=19.3u b=0 ; 10k
 XCf fixed vss cap_cmim w=26u l=26u ; 1 pF decoupling
 Cw_gate_p gate_p vss 3f ; 20 um
 Cw_gate_n gate_n vss 3f ; 20 um
@@ -146,12 +146,12 @@ Xi1 on1 band1 vdd vss sg13g2_inv_1
 Xr1 hi1 on1 vdd vss sg13g2_inv_1
 XRa1 hi1 bias1 vss rppd w=0.5u l=98u b=0 ; 50k divider
 XRb1 bias1 vss vss rppd w=0.5u l=98u b=0 ; 50k divider
-XCa1 hi1 bias1 cap_cmim w=9.3u l=9.3u ; 132 fF, about the capacitance of bias1's four plates of about 33 fF, so bias1 steps with hi1 at once
+XCa1 hi1 bias1 cap_cmim w=11.1u l=11.1u ; 186 fF, about the load of bias1's four plates and their 50k feeds, so bias1 steps with hi1 at once
 Xi2 on2 band2 vdd vss sg13g2_inv_1
 Xr2 hi2 on2 vdd vss sg13g2_inv_1
 XRa2 hi2 bias2 vss rppd w=0.5u l=98u b=0 ; 50k divider
 XRb2 bias2 vss vss rppd w=0.5u l=98u b=0 ; 50k divider
-XCa2 hi2 bias2 cap_cmim w=13.1u l=13.1u ; 264 fF, of bias2's eight plates, as XCa1
+XCa2 hi2 bias2 cap_cmim w=15.6u l=15.6u ; 370 fF, of bias2's eight plates, as XCa1
 Xi3 on3 band3 vdd vss sg13g2_inv_1
 Xr3 hi3 on3 vdd vss sg13g2_inv_1
 XRa3 hi3 bias3 vss rppd w=0.5u l=98u b=0 ; 50k divider

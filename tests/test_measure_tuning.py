@@ -206,8 +206,10 @@ def test_error_left_fails_a_tail_read_early(sign):
     time, wave = tail(slow=sign * 403e-6, slow_tau=10e-9, stop=90e-9)
     off, _, left = judged(time, wave, 20e-9)
     assert off == pytest.approx(sign * 90e-6 * np.exp(-tuning.WIDTH / 2 / 10e-9), rel=0.1)
-    assert -sign * left > max(abs(off), tuning.SETTLED)
-    assert -sign * left < 2.5 * abs(off)
+    # the slope over the windows before the reading is steeper than at the reading itself
+    expected = tuning.LONGEST / 10e-9 * abs(off)
+    assert expected < -sign * left < 1.5 * expected
+    assert -sign * left > tuning.SETTLED
     off, moved, left = judged(time, wave, 65e-9)
     assert abs(off) < 2e-6
     assert abs(left) <= tuning.SETTLED and abs(moved) <= tuning.SETTLED
