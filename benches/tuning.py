@@ -271,7 +271,8 @@ def chain_deck(setup, plan, nets):
     wanted = ["osc_p", "osc_n", "vdac"]
     vectors = " ".join(f"v({net})" for net in wanted + [net for net in nets if net not in wanted])
     # one step past the plan's stop, so that the last window lies inside the run whatever the rounding
-    control = ["set wr_singlescale", "set wr_vecnames", "option klu", f"tran {STEP} {plan['stop'] + STEP:.9e} 0 {STEP}",
+    # no klu here: it stopped chain 2 at code 0 with a time step too small at its second band change
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP} {plan['stop'] + STEP:.9e} 0 {STEP}",
                "let supply = -i(vosc)", f"wrdata {plan['name']}.txt {vectors} supply"]
     return finish(lines, control)
 
