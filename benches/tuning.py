@@ -60,8 +60,8 @@ PROCESSES = int(os.environ.get("TUNING_PROCESSES", "4"))
 # a chain took up to 54 minutes of wall time in a whole CI run
 RUN_MINUTES = 110
 SOURCE_OHMS = "w=2u l=7.7u"
-# the band and code bits come from the logic's flops, whose output stage is about 1 kohm; a kit
-# buffer in each of the 15 lines cost about 15 % of a chain's CPU time
+# the band and code bits come from the logic's flops; 1 kohm stands for a small kit cell's output
+# stage (estimate), where a kit buffer in each of the 15 lines cost about 15 % of a chain's CPU time
 DRIVER_OHMS = 1000
 BUFFER_NETS = dict(osc_p="osc_p", osc_n="osc_n", d2_p="d2_p", d2_n="d2_n", out_en_sync="out_en",
                    clk_out_p="clk_out_p", clk_out_n="clk_out_n", i_buf="i_buf", vdd="vdd", vss="0")

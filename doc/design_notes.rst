@@ -1448,3 +1448,79 @@ pending list after CI run 70c652d
      - both rows given their reason in full (commit 5e3b3e0); every later change to the list was
        read by `signoff run signoff/pacholt.toml --only lock`, which reads the pending list and
        runs no bench
+
+
+tuning bench cost and settled check
+-----------------------------------
+
+The figures below come from the schematic at tt. Dev runs went through `signoff sim` with
+configurations that were not committed: a profile of a 30 ns cut of chain 2 at code 0, the settling
+deck (benches/settle.py) and a hold deck that keeps one band for 80 to 180 ns after the start. The
+oscillator of each run is named by its commit or by the change on top of it. Runs shared the
+machine with other benches, so their CPU times carry some contention.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the bench costs 134 to 147 CPU minutes a corner in CI run 70c652d against 45 (tuning-cpu)
+     - profile of the 30 ns cut on commit 550e656 (attempt 3 of the oscillator, 7,800 time points
+       of about 3.9 ps, 3.3 iterations a point, device evaluation 86 % of the time and the matrix
+       solution 1.5 %): 108.1 CPU s as the bench stood, 91.5 s with the 15 kit buffers on the band
+       and code lines replaced by sources through a resistance, 97.5 s with KLU, 78.5 s with both;
+       a throwaway copy without the DAC (vdac from a source through 5k) took 37.3 s, and one whose
+       DAC kept its ladder, followers and leg switches but lost its 56 kit cells (their outputs
+       held by sources at code 0) took 54.4 s against 94.1 s for the same bench run beside it. The
+       DAC is about two thirds of every step and its kit-cell decoder alone about 40 %, although
+       both stay static through each chain
+     - the bench's band and code lines are driven through 1 kohm, about a flop's output stage, and
+       the chains run with KLU (commit b824988); the DAC stays transistors, so its decoder is the
+       next lever and belongs to the DAC
+   * - the first reading of every chain, 25 ns after the start (38 ns in CI run 70c652d), lay 70 to
+       90 ppm from the settled frequency, although every look-back passed
+     - hold deck at tt with attempt 4 of the oscillator: band 20 at code 1023 lay 107, 88, 50, 24
+       and 4 ppm from its value at 160 ns at 10, 25, 40, 60 and 100 ns after the start, band 28
+       at code 0 73, 46 and 20 ppm at 25, 40 and 60 ns, a time constant of about 25 ns. The node
+       fixed, the source and drain bias of varactor a's vn sub-pair (60k and 30k with 1 pF, about
+       20 ns), stood 2.5 mV above its end at 10 ns and 1.1 mV at 30 ns: the start moves the
+       sub-pair's channel charge onto it. A tail this slow moves by 2 to 3 ppm a ns, which a
+       look-back of 8.4 ns and 5e-5 cannot see
+     - fixed's divider 20k and 10k (commit 2e81449), about 7 ns with the 1 pF and 40 uA more from
+       vdd: band 20 at code 1023 then lay 9, 6 and 2 ppm from its value at 80 ns at 25, 40 and 50 ns,
+       and band 28 at code 0 -9, -3 and -2 ppm at 25, 35 and 50 ns. What remains at code 1023 is
+       vdac_low taking back the high-code segment's charge (1.7 mV at 10 ns, about 25 ns)
+   * - the look-back alone passed a reading 83 to 98 ppm off after band 16 to 20 at tt
+       (tuning-settle-check)
+     - a fast part over the look-back cancels a slow tail, or a tail slower than the look-back
+       moves too little over it
+     - each reading also bounds what a tail may still move, the least-squares slope over the
+       reading and the five windows before it times 30 ns, the longest time constant left
+       (vdac_low); a reading fails when that or any of its six look-back windows is beyond 5e-5.
+       Tests: a 10 ns tail 90 ppm short read early fails and settled passes, in both signs; a fast
+       overshoot that hides a slow tail 79 ppm short from the look-back fails the bound; ringing
+       with a 13 ns period fails at every phase; a short or garbled chain table fails
+   * - attempt 4 of the oscillator (XCa2 370 fF, XCa1 186 fF) had been run at slow only
+     - settling deck, plan bit2 at tt on commit 550e656 with attempt 4: set bit 2 came within 5 ppm
+       of its end from 11 ns (22 ppm at 12 ns with attempt 3) and passed the look-back and error
+       bound (six windows, 35 ns) from 16.0 ns against 24.4; clear bit 2 from 22.0 against 22.6
+     - taken (commit 2e81449)
+   * - the staircase up in one band and down in another mixed the tank's lag with a difference
+       between bands, and one mean shape served every covering band (design review T-5)
+     - the lag check compared unlike bands, and a band with its own slope peak read the mean
+     - the chains of the two staircase bands' groups end in them at both codes, so each staircase
+       band runs up from code 0 and down from code 1023, each leg from a settled code; the legs'
+       shapes must agree within 10 %, a band's slope is their mean, and each covering band takes
+       the shape interpolated in frequency between the staircase bands that share its varactor b
+       network (one network today), times its own dac range. Tests: a lower staircase band with a
+       9.5 % slope peak reads its own largest step within 0.2 %, where the mean of the two bands
+       reads it 3.8 % low; a down leg 50 mV late fails the lag check; bands of a network with fewer
+       than two staircase bands read no step
+   * - KLU stopped the chains of the bench at tt (signoff sim on commit 2e81449): chains 1 and 2 at
+       code 0 ended with a time step too small at 49.4 ns, their second band change
+     - not found; a dev run of chain 2 at code 0 to 56 ns stopped there with KLU (182.8 CPU s) and
+       ran through with the default solver (252.2 CPU s)
+     - the chains run with the default solver again (commit d6d3b7d); the dac transfer keeps KLU,
+       which it has always used
