@@ -25,10 +25,11 @@ GAIN_SEGMENT = 14e-9
 STEP = 4e-12
 # settling times by flipped bit, for a change that sets the bit and one that clears it, to the start
 # of the reading: where every reading of the settling deck (benches/settle.py) passed its look-back
-# and error bound at tt, plus about 2 ns
+# and error bound at tt, plus about 2 ns. a cleared bit 0 waits 20 ns, because in the bench at tt
+# band 20 after 21 still had 50.3 ppm left at 16.5 ns
 START = 30e-9
 SETTLE_SET = (17e-9, 17e-9, 18e-9)
-SETTLE_CLEAR = (16.5e-9, 18e-9, 20.5e-9)
+SETTLE_CLEAR = (20e-9, 18e-9, 20.5e-9)
 GROUP = 8
 WIDTH = 1.2e-9
 SETTLED = 5e-5
