@@ -1469,13 +1469,13 @@ machine with other benches, so their CPU times carry some contention.
    * - the bench costs 134 to 147 CPU minutes a corner in CI run 70c652d against 45 (tuning-cpu)
      - profile of the 30 ns cut on commit 550e656 (attempt 3 of the oscillator, 7,800 time points
        of about 3.9 ps, 3.3 iterations a point, device evaluation 86 % of the time and the matrix
-       solution 1.5 %): 108.1 CPU s as the bench stood, 91.5 s with the 15 kit buffers on the band
-       and code lines replaced by sources through a resistance, 97.5 s with KLU, 78.5 s with both;
-       a throwaway copy without the DAC (vdac from a source through 5k) took 37.3 s, and one whose
-       DAC kept its ladder, followers and leg switches but lost its 56 kit cells (their outputs
-       held by sources at code 0) took 54.4 s against 94.1 s for the same bench run beside it. The
-       DAC is about two thirds of every step and its kit-cell decoder alone about 40 %, although
-       both stay static through each chain
+       solution 1.5 %), in three sets of runs side by side: 108.1 CPU s as the bench stood, 91.5 s
+       with the 15 kit buffers on the band and code lines replaced by sources through a resistance
+       and 97.5 s with KLU; then 78.5 s with both and 37.3 s for a throwaway copy without the DAC
+       (vdac from a source through 5k); then 94.1 s with both and 54.4 s for a copy whose DAC kept
+       its ladder, followers and leg switches but lost its 56 kit cells (their outputs held by
+       sources at code 0), each from ngspice's own accounting. The DAC is about two thirds of every
+       step and its kit-cell decoder alone about 40 %, although both stay static through each chain
      - the bench's band and code lines are driven through 1 kohm, about a flop's output stage, and
        the chains run with KLU (commit b824988); the DAC stays transistors, so its decoder is the
        next lever and belongs to the DAC
@@ -1524,3 +1524,21 @@ machine with other benches, so their CPU times carry some contention.
        ran through with the default solver (252.2 CPU s)
      - the chains run with the default solver again (commit d6d3b7d); the dac transfer keeps KLU,
        which it has always used
+   * - the bench at tt on commit d6d3b7d (signoff sim, three runs side by side, other benches on the
+       machine) withheld every figure read from the bands: 62 of 64 readings passed, but band 20 at
+       code 0 after band 21 and band 4 at code 1023 after band 5 had 50.3 and 57 ppm left at 16.5 ns
+       (moved 9.3 and 12 ppm). The figures it printed unjudged: cover 4.65625 to 5.40559 GHz,
+       overlap 42.91 % (bands 11 and 12), dac step 22.98 to 50.97 kHz (staircase bands 12 and 20,
+       legs 9.97 and 6.39 % apart in shape), amplitude 0.2084 to 0.2173 V, settled device voltage
+       1.3971 V, band step 21.597 MHz, varactor b spread 32.96 %; judged: start-up gain 2.810 and
+       device voltage 1.6181 V over the whole run. It took 6,858.6 CPU s (114 minutes) and 2,577 s
+       of wall time, 1,452 ns of transient at 3.1 to 5.6 CPU s a ns
+     - a cleared bit 0 leaves a small residue of the amplitude loop that the error bound, 30 ns
+       times the slope, reads as up to 57 ppm at 16.5 ns; the settling deck had shown 14.4 ns at
+       most for it
+     - a cleared bit 0 waits 20 ns (commit be79ab6); dev runs of 21 to 20 at code 0 and 13 to 12
+       at code 1023 then read left -5.6 and -12.4 ppm and moved 5.9 and -2.4 ppm, within 0.6 and
+       3.2 ppm of the bench's readings at 16.5 ns. The whole bench was not run again, nor at slow
+       or fast. Its cost stays far above 45 CPU minutes (tuning-cpu): the readings now wait for the
+       error bound, four staircase legs take 160 ns, and the static DAC takes two thirds of every
+       step
