@@ -41,6 +41,9 @@ LOOKBACK = 6
 LEAD = 2e-9
 RECENT = 6
 LONGEST = 30e-9
+# a reading that fails its settled check is read once more in a chain of its own, from the start
+# in its band and after RETRY_START, which no start or band change in the dev runs came near
+RETRY_START = 2 * START
 LEVELS = 32
 LEVEL = 1e-9
 HOLD = 8e-9
@@ -256,6 +259,35 @@ def chain_plan(group, code, last=None, ramp_to=None):
                     stop=time + LEVELS * LEVEL + HOLD)
         time = ramp["stop"]
     return dict(name=f"chain_{group}_{code}", group=group, code=code, readings=readings, ramp=ramp, stop=time)
+
+
+def retry_plan(reading):
+    """A chain of one reading for a band and code whose reading failed its settled check: the band
+    from the start, read RETRY_START after it."""
+    band, code = reading["band"], reading["code"]
+    return dict(name=f"retry_{band}_{code}", group=band // GROUP, code=code,
+                readings=[dict(band=band, code=code, change=0.0, window=RETRY_START)], ramp=None,
+                stop=RETRY_START + WIDTH)
+
+
+def settled(row):
+    return abs(row["left"]) <= SETTLED and abs(row["moved"]) <= SETTLED
+
+
+def read_again(readings, results):
+    """Readings with each unsettled one replaced by its retry's row, given results {(band, code):
+    row}; a retry that is missing raises, and one that is still unsettled stays unsettled."""
+    out = []
+    for row in readings:
+        if settled(row):
+            out.append(row)
+            continue
+        try:
+            again = results[(row["band"], row["code"])]
+        except KeyError:
+            raise mt.TuningError(f"no retry of band {row['band']} code {row['code']}") from None
+        out.append(again | dict(first_left=row["left"], first_moved=row["moved"]))
+    return out
 
 
 def chain_deck(setup, plan, nets):
@@ -474,12 +506,26 @@ def main(argv):
             rest_current = current
         if pairs:
             staircases.setdefault(plan["ramp"]["band"], {})["up" if plan["ramp"]["rising"] else "down"] = pairs
+
+    # unsettled readings read once more from a start in their own band
+    retries = [retry_plan(row) for row in readings if not settled(row)]
+    if retries:
+        run_all(setup, [(plan["name"], chain_deck(setup, plan, nets)) for plan in retries])
+        results = {}
+        for plan in retries:
+            rows, _, stress, _ = chain_results(setup.folder, plan, devices)
+            whole.append(stress)
+            results[(plan["readings"][0]["band"], plan["code"])] = rows[0]
+        readings = read_again(readings, results)
+        print("tuning: read again from a start in their band: " + ", ".join(
+            f"band {row['band']} code {row['code']} (left {row['first_left']:+.1e}, moved {row['first_moved']:+.1e}, "
+            f"then {row['left']:+.1e}, {row['moved']:+.1e})" for row in readings if "first_left" in row))
     write_table(setup.folder / "tuning_table.csv", readings)
     for row in readings:
         print(f"tuning: band {row['band']} code {row['code']} {row['frequency'] / 1e9:.6f} GHz after "
               f"{row['settle'] * 1e9:.1f} ns, left {row['left']:+.1e}, moved {row['moved']:+.1e}, amplitude {row['amplitude']:.3f} V, "
               f"device {row['stress']:.3f} V")
-    unsettled = [row for row in readings if not (abs(row["left"]) <= SETTLED and abs(row["moved"]) <= SETTLED)]
+    unsettled = [row for row in readings if not settled(row)]
 
     low = {row["band"]: row["frequency"] for row in readings if row["code"] == 0}
     high = {row["band"]: row["frequency"] for row in readings if row["code"] == CODES - 1}

@@ -676,3 +676,28 @@ def test_dac_steps_lagging_leg_and_other_network(monkeypatch):
     del staircases[16]["down"]
     with pytest.raises(mt.TuningError):
         tuning.dac_steps(staircases, ranges, vdac, [6])
+
+
+def test_retry_plan_reads_its_band_from_a_start():
+    plan = tuning.retry_plan(dict(band=20, code=0))
+    (reading,) = plan["readings"]
+    assert (reading["band"], reading["code"], reading["change"]) == (20, 0, 0.0)
+    assert reading["window"] == pytest.approx(2 * tuning.START)
+    assert plan["stop"] == pytest.approx(reading["window"] + tuning.WIDTH)
+    assert plan["ramp"] is None and plan["name"] == "retry_20_0"
+
+
+def test_read_again_replaces_only_unsettled_readings():
+    settled_row = dict(band=3, code=0, frequency=4.9e9, left=1e-5, moved=-2e-5)
+    early = dict(band=20, code=0, frequency=5.0e9, left=5.7e-5, moved=1e-5)
+    late = dict(band=4, code=1023, frequency=4.95e9, left=-1e-5, moved=-6e-5)
+    results = {(20, 0): dict(band=20, code=0, frequency=5.0001e9, left=2e-6, moved=3e-6),
+               (4, 1023): dict(band=4, code=1023, frequency=4.9502e9, left=-8e-5, moved=1e-6)}
+    out = tuning.read_again([settled_row, early, late], results)
+    assert out[0] is settled_row
+    assert out[1]["frequency"] == 5.0001e9 and out[1]["first_left"] == 5.7e-5
+    assert tuning.settled(out[1])
+    # a retry that is still unsettled stays unsettled, so the band figures stay withheld
+    assert not tuning.settled(out[2]) and out[2]["first_moved"] == -6e-5
+    with pytest.raises(mt.MeasureError):
+        tuning.read_again([settled_row, early], {})
