@@ -137,13 +137,13 @@ is a tool this project needs but does not contain. Only a run whose last line re
 
 | bench | what it runs | rows |
 |---|---|---|
-| loop | fit of the transistor oscillator loaded as in the loop, then side by side: the settling run at trtol 3 (model oscillator and dividers, every other block schematic, logic through d_cosim) preset through the registers at least 100 ppm and 200 ps off, stopped two 64-cycle windows and 4 cycles after the logic first tracks (3.0 us at most) and judged over those two windows; the steps run (same hybrid, integral path frozen through the registers) with a 100 ps phase step and a 200 ppm frequency step, compared with the model (the full-period step runs in make full-period); ten reference cycles on transistors whose reference alternates lead and lag | lock, count, sign, power, agreement, lock offset, varactor A sense |
-| model | block fits (oscillator, pfd, sampler, pump, filter, DAC) and the behavioural loop: lock from reset with the band search, relock after 16 reference losses at 16 return phases, bandwidth and peaking from eight 1 ps tones; a run that never locks prints the run's length after reset release (55.98 us) as its lock time, a lower bound, with model.lock_unlocked = 1, and a return without lock counts as the 2.4 us window; bandwidth and peaking are printed only when the loop holds lock from the start of the tones to their end | lock and relock time, bandwidth, peaking |
-| dac | transistor DAC with the bias block and varactor B's network as load: static levels of the carries, the code toggled every 12.8 ns across 511/512, 395/396 and 383/384, a 448 to 576 step | own rows: excursion, carries, span, pole |
-| spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp, the pfd's timing, and 15 reference cycles of pfd, pump and filter in lock | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain and offset |
+| tuning | oscillator with divider, enabled buffer and filter, driven by the DAC with the bias block, the band and code lines from sources through 1 kohm: ac at rest for the start-up gain of every band; both DAC ends of every band in eight chains of eight bands in Gray order, read 30 ns after the start and 16.5 to 20.5 ns after a band change, each reading judged against its six 1.2 ns look-back windows and against the error a tail may still leave (the slope over the last six windows times 30 ns), both within 5e-5, and a reading that fails read once more from a start in its own band after 60 ns; in each of two staircase bands the code rising from 0 and falling from 1023, whose shapes must agree within 10 %, each covering band's slope interpolated in frequency between them; the DAC's transfer with varactor B's network as load, every code held 1 us in a backward-Euler transient and checked over the last quarter of its hold within 0.02 LSB; make tuning adds the vp and vn steps | cover, overlap, DAC step, own rows of start-up gain, settled swing and device voltage over the whole run |
+| loop | fit of the transistor oscillator loaded as in the loop, then side by side: the settling run at trtol 3 (model oscillator and dividers, every other block schematic, logic through d_cosim) preset through the registers at least 100 ppm and 200 ps off, stopped two 64-cycle windows and 4 cycles after the logic first tracks (3.0 us at most) and judged over those two windows; the steps run (same hybrid, integral path frozen through the registers) with a 100 ps phase step and a 200 ppm frequency step, compared with the model (the full-period step runs in make full-period); a 30 ns timing run of the transistor loop with the pump held, whose last two 16-cycle windows must agree within 100 ppm, then ten reference cycles on transistors from about 18 ns on, whose reference keeps to the timing run's own divided edges and alternates lead and lag, with the supply current and the mean lead checked settled over them | lock, count, sign, power, agreement, lock offset, varactor A sense |
+| model | block fits (oscillator, pfd, sampler, pump, filter, DAC) and the behavioural loop: lock from reset with the band search, read at the rise after which lock holds to the end of the run; relock after 16 reference losses 2.5 us apart, each return placed against the last reference edge before its loss at 16 phases of the period, each read at the rise after which lock holds for at least 0.5 us; bandwidth and peaking from eight 1 ps tones that run 2 us before two windows of one base period, printed only when no tone's gain differs between the windows by more than 0.3 dB and lock holds through the tones; a run that never locks prints the run's length after reset release as its lock time, a lower bound, and a return without held lock counts as the 2.5 us window | lock and relock time, bandwidth, peaking |
 | holdover | pfd, sampler, pump, filter and DAC with the bias block at 125 °C: a search for the sampler's zero, lock there, then the reference stops; the oscillator's gains from the loaded transistor oscillator | holdover, own rows of the lock it starts from |
-| logic | Icarus reset test and a self-checking bench closed around a nominal loop model (18 cases) | logic |
-| tuning | oscillator with divider, enabled buffer and filter, driven by the DAC with the bias block: ac at rest for the start-up gain of every band; both DAC ends of every band in eight runs, four side by side (eight bands a run in Gray order, read 38 ns after the start, 12, 20 and 25 ns after a change that sets band bit 0, 1 and 2 and 19, 24 and 38 ns after one that clears it), each reading judged against the seven 1.2 ns windows over the 8.4 ns before it within 5e-5; a staircase of the code rising in one covering band and falling in another; the DAC's transfer with varactor B's network as load, every code held 1 us in a backward-Euler transient and checked over the last quarter of its hold within 0.02 LSB; make tuning adds the vp and vn steps | cover, overlap, DAC step, own rows of start-up gain, settled swing and device voltage over the whole run |
+| spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp, the pfd's timing, and 15 reference cycles of pfd, pump and filter in lock | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain and offset |
+| dac | transistor DAC with the bias block and varactor B's network as load: static levels of the carries, the code toggled every 12.8 ns across 511/512, 395/396 and 383/384, a 448 to 576 step, and the logic's push after a return in track (256 codes from 700 and back, 7 and 40 logic cycles long) against the model's DAC R and C at the corner | own rows: excursion, carries, span, pole, push against the model |
+| logic | Icarus reset test and a self-checking bench closed around a nominal loop model (57 cases, among them a reference loss at each cycle from 8 before to 8 after the search's end, a search that never ends, the integral path frozen in lock with the reference moved, and BAND_STEP written 0 and 255) | logic |
 
 `signoff run` plants each fault below in a copy of the project and requires the row it names to
 fail there. Each patch's first lines say it is a deliberate test bug.
@@ -151,7 +151,7 @@ fail there. Each patch's first lines say it is a deliberate test bug.
 | fault | patch in tests/faults/ | row that must fail |
 |---|---|---|
 | logic_hold_returns_to_track | a return from a reference loss goes back to track whenever the loss did not come during acquisition, so an interrupted or unstarted search is skipped | logic_bench (logic bench) |
-| circuit_pump_master_short | the pump's source master drawn with 16 fingers where the sources are sized against 24, raising Icp by about half | bandwidth_high (model bench at tt, slow and fast); under it CI run 70c652d gave 3.86 (tt), 3.03 (slow) and 4.64 MHz (fast), from the coarse edge step; without it slow now reads 4.09 MHz, above the limit, so the fault stands pending |
+| circuit_pump_master_short | the pump's source master drawn with 16 fingers where the sources are sized against 24, raising Icp by about half | bandwidth_high (model bench at tt, slow and fast); a listed miss (signoff/pending): without the fault the bandwidth is not read at any corner, because the two tone windows differ by more than their bound, so the fault can catch nothing |
 | circuit_filter_resistors_half | the proportional filter's two resistors drawn at half their length, halving the proportional gain | lock_time (model bench at tt, slow and fast); a listed miss (signoff/pending): under it CI run 70c652d gave lock at 40.8 us at tt and no lock within 56 us at slow, and at fast the bench stopped in the pump's compliance fit |
 
 The model contains the phase-domain oscillator and dividers (model/vco_band.va, OpenVAF), whose
