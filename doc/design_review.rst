@@ -316,36 +316,45 @@ the benches' own measurement functions and a whole .ci/run in a clean clone back
      - CI took 6,268 s and 751 CPU minutes against its 7,200 s, the tuning bench alone 134 to 147
        CPU minutes and 87 to 90 minutes of wall time a corner.
      - CI cannot land the rest
-     - A damped amplitude loop so that the tank settles sooner, tuning chains read against a
-       check that bounds the remaining tail, the bench's bit lines driven through a resistor from
-       their sources, and the heavy benches started first.
-     - TUNING_T1
+     - A damped amplitude loop so that the tank settles sooner, the bench's bit lines driven
+       through a resistor from their sources, and the longest benches listed first so that they
+       start at once. The tuning bench still costs about 114 CPU minutes a corner alone.
+     - CPU and wall table in the README from the whole .ci/run named there; the tuning bench's
+       cost stays pending (tuning-cpu, ci-cpu); tests/test_measure_tuning.py
+       test_error_left_fails_a_tail_the_look_back_passes and test_read_again_replaces_only_unsettled_readings
    * - T-2
      - The bandwidth tones switched on at the start of their own fit window, so a true 4.07 MHz
        read 3.97 MHz.
      - bandwidth rows can pass a failing loop
      - Tones running at least 2 us before two read windows whose difference is bounded.
-     - READINGS_T2
+     - bandwidth and peaking rows at every corner (not read while the windows differ by more than
+       0.3 dB, pending bandwidth-scatter); tests/test_model.py test_band_reading_of_a_linear_loop
+       (tones switched on at the window fail, tones 2 us ahead read the known bandwidth)
    * - T-3
      - Each relock return was placed in absolute time, so every return after the first landed at
        one phase of the grid it lost and the worst phase was never run.
      - relock rows can miss their worst case
      - Each return's phase set against the last reference edge before its loss.
-     - READINGS_T3
+     - relock rows at every corner and both reference ends; tests/test_model.py
+       test_relock_returns_cover_the_lost_grid and tests/test_stimulus.py
+       test_gap_resumes_against_the_lost_grid_not_absolute_time
    * - T-4
      - Lock and relock times took the first rise of the lock flag, so a flag that flickers read
        early.
      - lock rows can pass a loop that has not locked
      - The rise after which lock holds to the next loss or the end of the run, a drop before then
        failing the run, with returns spaced for 0.5 us of held lock after the worst relock.
-     - READINGS_T4
+     - lock and relock rows; tests/test_model.py test_lock_time_takes_the_rise_that_holds and
+       test_relock_times_take_the_rise_that_holds (a flag that flickers)
    * - T-5
      - The DAC steps came from a staircase up in one band and down in another and one mean shape
        applied to every covering band, so a band with its own slope read wrong.
      - DAC-step rows can pass a wrong step
      - Both directions in each staircase band, and each covering band's slope interpolated in
        frequency between staircase bands that share varactor B's network and bias.
-     - TUNING_T5
+     - dac_step_min and dac_step_max (pending); tests/test_measure_tuning.py
+       test_band_with_its_own_slope_peak_reads_its_own_steps and
+       test_dac_steps_lagging_leg_and_other_network
    * - T-6
      - With the integral path frozen a locked loop that slipped cycles kept lock, because only the
        rails ended it.
