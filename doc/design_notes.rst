@@ -1640,3 +1640,94 @@ the relock run 67 to 123 CPU s.
        2.35 us), where the 5 ps step had held. At slow on dc6bf42 all 48 returns held, the worst
        1.82 us at 0.875 (156.25 MHz). The fine step roughly doubled the relock run, to 176 to
        232 CPU s, and the corner's three runs to 1598 CPU s at slow and 1717 at fast
+
+Relock that falls back to track after a return
+----------------------------------------------
+
+On commit 809ed92 the model bench at fast and 156.25 MHz, and at slow and 152.34 MHz, had two
+returns each whose lock rose and fell to track again 0.75 to 0.93 us later, so relock_time at
+fast and relock_time_ref_range at slow printed the 2.5 us window as a lower bound. This section
+traces the fall at fast and 156.25 MHz and records the logic changes tried against it.
+
+All figures are from the model fitted to the schematic. The fits and the relock deck are those
+of `signoff sim signoff/pacholt.toml model --corner fast -j 1` on commit 5c981c6, stopped once
+its relock deck was written. Dev runs are that deck run by hand with the code, band, vp - vn and
+phase saved and the decision pairs, clk_logic and ref_missing dumped from the event nodes, one or
+two side by side (about 110 CPU s each). Their scripts were not committed. On the RTL of 5c981c6
+the deck gave the bench's figures of 809ed92 again: the returns at 0.25 and 0.8125 of a period
+rose at 1.347 and 1.632 us and fell at 2.273 and 2.478 us, and the other 14 held from 1.16 to
+1.75 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - return at 0.25
+     - return at 0.8125
+   * - code held over the loss
+     - 554
+     - 554
+   * - push to code 298 and back (us after the return)
+     - 0.15 to 0.45
+     - 0.15 to 0.78
+   * - code path in catch-up before lock
+     - 554, 555 from 1.1 us
+     - 554, 555, 554
+   * - lock rise (us) and code at the rise
+     - 1.347, 555
+     - 1.632, 554
+   * - net up pairs in the 64 before the rise (half windows)
+     - +19 (+12 and +7)
+     - +14 (+12 and +2)
+   * - net up pairs in the 64 after the rise
+     - -39
+     - -46
+   * - net pairs at the tracking Ki before the code moved
+     - -54, code 554 at 2.37 us
+     - -49, no move before the next loss
+   * - fall to track (us), at a window sum of 16 of 128
+     - 2.273
+     - 2.478
+
+The band stayed at 13 through every return, the logic went only through HOLD, TRACK and
+LOCKED, and each push put the held code back exactly, so neither a band step nor the push
+moved the loop. At the return at 0.25 the mean of vp - vn over 0.1 us windows stayed between
+23.3 and 26.4 mV before the loss and from the end of the pull-in on (the filter's RC is 4.8 ns),
+so the pfd's pull-in had ended well before the lock rose. The fall is the lock detector's own loss rule: each half window was within
+12 of its middle, so lock rose with the whole window 14 to 19 pairs one-sided, while the catch-up
+Ki (1/8 code a pair) had left the accumulator about 0.5 to 0.6 code inside a code that turned
+out too high. At the tracking Ki of 0.011 code a pair the decisions then stayed one-sided for
+longer than the 64-pair window allows (48 off the middle), 0.93 and 0.85 us after the rise. Six
+of the other 14 returns came within 9 to 18 pairs of that bound (-30 to -39 after lock).
+
+Every variant below shows the same swing. Over the catch-up the decisions lean up (+9 to +23
+net pairs of 64 before lock at most returns), and after it they lean down for 0.6 to 0.8 us, even
+with the code at its held value 554, while the phase moves by 1 to 2 ps with the code standing.
+That swing, and not the catch-up Ki alone, is what the lock rule sees. Its source, a slow tail of
+the pull-in in the model's pump at small leads or the bang-bang integral's own slow cycle, was
+not traced.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - at fast and 156.25 MHz the returns at 0.25 and 0.8125 rose to lock at 1.347 and 1.632 us
+       and fell at 2.273 and 2.478 us (relock_time and relock_time_ref_range missed, model,
+       bench on 809ed92 and dev run on 5c981c6)
+     - lock rose while each half of the 64-pair window was within 12 of its middle but the
+       catch-up had left the code up to 0.6 code past its target, and the tracking Ki walked it
+       back too slowly for the one-sided bound of 48 pairs
+     - open. Six dev attempts on the relock deck at fast and 156.25 MHz, none taken because none
+       held lock after all 16 returns. A catch-up Ki halved every 16 pairs (256, 128, 64) with
+       lock withheld until it ended held 12 of 16. RESUME_KI at 64, the last acquisition Ki,
+       held 15 (worst 1.82 us at 0.875), but the return at 0.8125 never locked as the code
+       cycled over 553 to 555. RESUME_KI at 128 held 14 (0.25 fell at 2.27 us, and 0.8125 rose at 2.04 us, too
+       late for 0.5 us of held lock). Catch-up steps
+       that change the code landing on the edge of the code they enter held 15 (worst 1.83 us
+       at 0.75), but the return at 0.1875 rose at 1.25 us and fell at 2.10 us; with RESUME_KI
+       at 64 it held 15 (0.875 never locked) and at 128 it held 14. The logic bench gave 0
+       failures of 57 cases with the halved Ki and with the edge landing
