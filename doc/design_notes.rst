@@ -1701,6 +1701,16 @@ out too high. At the tracking Ki of 0.011 code a pair the decisions then stayed 
 longer than the 64-pair window allows (48 off the middle), 0.93 and 0.85 us after the rise. Six
 of the other 14 returns came within 9 to 18 pairs of that bound (-30 to -39 after lock).
 
+The bench on commit 5c981c6 at slow (`signoff sim signoff/pacholt.toml model --corner slow -j 1`,
+1097 CPU s and 697 s of wall time for the three runs, model) gave the figures of 809ed92 again:
+lock 40.09, 43.29 and 39.43 us and worst relock 1.58, 2.5 and 1.69 us at 156.25, 152.34 and
+160.16 MHz, with the returns at 0.5 and 0.75 at 152.34 MHz rising at 1.533 and 1.598 us and
+falling at 2.282 and 2.397 us. A dev run of that run's relock deck shows the same cause. The
+catch-up carried the code from its held 304 and 303 up to 305, the rise came with 12 and 18 net
+up pairs in the window, and the tracking Ki brought the code back to 304 within 0.19 us. At 304
+the decisions then stayed down (53 net down pairs in the 64 after each rise), so the window
+reached its one-sided bound while the code needed one more step.
+
 Every variant below shows the same swing. Over the catch-up the decisions lean up (+9 to +23
 net pairs of 64 before lock at most returns), and after it they lean down for 0.6 to 0.8 us, even
 with the code at its held value 554, while the phase moves by 1 to 2 ps with the code standing.
