@@ -1702,7 +1702,7 @@ longer than the 64-pair window allows (48 off the middle), 0.93 and 0.85 us afte
 of the other 14 returns came within 9 to 18 pairs of that bound (-30 to -39 after lock).
 
 The bench on commit 5c981c6 at slow (`signoff sim signoff/pacholt.toml model --corner slow -j 1`,
-1097 CPU s and 697 s of wall time for the three runs, model) gave the figures of 809ed92 again:
+1130 CPU s and 697 s of wall time for the three runs, model) gave the figures of 809ed92 again:
 lock 40.09, 43.29 and 39.43 us and worst relock 1.58, 2.5 and 1.69 us at 156.25, 152.34 and
 160.16 MHz, with the returns at 0.5 and 0.75 at 152.34 MHz rising at 1.533 and 1.598 us and
 falling at 2.282 and 2.397 us. A dev run of that run's relock deck shows the same cause. The
