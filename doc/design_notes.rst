@@ -1854,7 +1854,7 @@ machine with other benches, so their CPU times carry some contention.
        error bound, four staircase legs take 160 ns, and the static DAC takes two thirds of every
        step
 
-Relock that falls back to track after a return
+relock that falls back to track after a return
 ----------------------------------------------
 
 On commit 809ed92 the model bench at fast and 156.25 MHz, and at slow and 152.34 MHz, had two
