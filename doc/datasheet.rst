@@ -78,7 +78,7 @@ to one cycle after. The request passes a two-flop synchroniser, and reg_ack foll
      - BAND_STEP
      - rw
      - 160
-     - codes the code moves by when track steps the band, in units of 4 codes
+     - codes the code moves by when track steps the band, in units of 4 codes; a write is clamped to 8 to 240 (32 to 960 codes, so a step never reaches the far rail) and reads back as clamped
    * - 3
      - PRESET_HIGH
      - rw
@@ -182,13 +182,17 @@ KI register once lock is declared. Lock itself is declared as from reset, by the
 sum and the still code, and never during the pull-in.
 
 Calibration fails (cal_fail asserted, status readable) when band 0 or 31 is reached with the code
-still at a rail, or when the search ends with a count more than 2 % from 512.
+still at a rail, when the search ends with a count more than 2 % from 512, or when the search has
+not ended after 13 windows of 64 ticks (832 ticks: its five windows and eight more), as reference
+losses that repeat its steps can make it. The search holds its result until the sequencer takes it,
+so a loss in the cycle that ends the search does not lose the result.
 
 Two test modes are set through CONTROL. The band override with the code preset skips or abandons
 the search and starts acquisition from the preset band and code. The integral freeze holds the
 code while the pump stays live, so the loop responds through its proportional path alone. While it
-is set, one-sided decisions, which the pump's static offset leaves in lock with the code held, do
-not clear lock; a rail or a loss of the reference still does. The loop bench uses both.
+is set, lock is never declared: a locked loop goes back to track and STATUS bit 7 reads 0, since
+with the code held the running sum cannot tell a moved reference from the pump's static offset. A
+rail steps no band while it is set. The loop bench uses both.
 
 Results
 -------
