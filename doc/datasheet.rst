@@ -199,53 +199,55 @@ Results
 
 "Schematic" means the hand-written netlists with estimated wire loads; nothing is extracted yet.
 "Model" means the behavioural loop fitted to the schematic at that corner. Each figure names its
-run; "CI run 70c652d" is the whole .ci/run of commit 70c652d in a fresh clone on 2026-12-22, which
-ended in SIGNOFF FAIL (see the README). No jitter estimate exists yet, and no figure here is random
+run; "CI run 1b562cd" is the whole .ci/run of commit 1b562cd in a fresh clone on 2026-12-23, which
+ended in SIGNOFF OPEN (see the README). No jitter estimate exists yet, and no figure here is random
 jitter.
 
 ::
 
    | row or figure | limit | tt | slow | fast | run | from |
    |---|---|---|---|---|---|---|
-   | cover_low (GHz) | at most 4.875 | 4.656 | 4.516 | 4.797 | tuning bench, CI run 70c652d | schematic |
-   | cover_high (GHz) | at least 5.125 | 5.405 | 5.278 | 5.513 | tuning bench, same run | schematic |
-   | band_overlap (%) | at least 20 | 42.7 | 32.0 | 50.9 | tuning bench, same run | schematic |
-   | dac_step_min, dac_step_max (kHz) | 25 to 50 | 23.57 to 50.73 | 15.81 to 47.01 | not read (the staircases differ in shape by 13.4 % against 10 %) | tuning bench, same run | schematic |
+   | cover_low (GHz) | at most 4.875 | 4.656 | 4.516 | 4.797 | tuning bench, CI run 1b562cd | schematic |
+   | cover_high (GHz) | at least 5.125 | 5.406 | 5.278 | 5.514 | tuning bench, same run | schematic |
+   | band_overlap (%) | at least 20 | 42.9 | 32.0 | 50.9 | tuning bench, same run | schematic |
+   | dac_step_min, dac_step_max (kHz) | 25 to 50 | 22.45 to 50.85 (missed) | 15.97 to 47.01 (missed) | not read (the staircases differ in shape by 11.3 % against 10 %) | tuning bench, same run | schematic |
    | oscillator start-up loop gain, least of 32 bands | at least 2 (own) | 2.81 | 2.16 | 3.29 | tuning bench, same run | schematic |
    | smallest settled swing a side (V) | at least 0.15 (own) | 0.208 | 0.202 | 0.215 | tuning bench, same run | schematic |
-   | largest device voltage over the whole run, start-up included (V) | at most 1.5 (own) | 1.636 | 1.526 | 1.727 | tuning bench, same run | schematic |
-   | largest device voltage in the reading windows (V) | printed | 1.397 | 1.336 | 1.456 | tuning bench, same run | schematic |
-   | bandwidth (MHz) | 2 to 4 | 3.07 | 4.09 (missed) | 3.07 | model bench by `signoff sim` at each corner, nominal reference, commit 7301101 (the netlists of CI run 70c652d) | model |
-   | peaking (dB) | at most 1.5 | 0 | 0 | 0.39 | model bench, same runs as bandwidth | model |
-   | lock time from reset (us) | at most 50 | 40.6 | 40.4 | 38.9 | model bench, CI run 70c652d | model |
-   | lock time at 152.34 and 160.16 MHz (us) | at most 50 | 40.8, 37.3 | 42.6, 39.8 | 40.0, 39.7 | model bench, same run | model |
-   | worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.40, 1.42, 1.44 | 1.34, 1.40, 1.51 | 1.58, 1.31, 1.47 | model bench, same run | model |
-   | reference spur (dBc) | at most -42 | -64.7 | -64.9 | -64.2 | spur bench, CI run 70c652d | schematic |
-   | reference spur, 10 samples, worst (dBc) | at most -42 | -56.8 | | | spur bench, same run | schematic |
+   | largest device voltage over the whole run, start-up included (V) | at most 1.5 (own) | 1.618 | 1.515 | 1.705 | tuning bench, same run | schematic |
+   | largest device voltage in the reading windows (V) | printed | 1.397 | 1.336 | 1.457 | tuning bench, same run | schematic |
+   | bandwidth (MHz) | 2 to 4 | not read | not read | not read | model bench, same run: the two tone windows differ by 2.42, 1.71 and 0.53 dB against 0.3 dB; their unsettled mean is 2.66, 4.53 and 3.09 MHz | model |
+   | peaking (dB) | at most 1.5 | not read | not read | not read | model bench, same run (unsettled mean 1.01, 0.34 and 0.20 dB) | model |
+   | lock time from reset (us) | at most 50 | 38.7 | 42.8 | 41.8 | model bench, same run | model |
+   | lock time at 152.34 and 160.16 MHz (us) | at most 50 | 40.9, 38.3 | 40.5, 37.7 | 39.0, 38.3 | model bench, same run | model |
+   | worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.59, 1.75, 1.59 | 1.52, 1.84, 1.62 | 2.5 (missed: one return fell back to track), 1.69, 1.63 | model bench, same run | model |
+   | reference spur (dBc) | at most -42 | -60.9 | -63.0 | -60.6 | spur bench, same run | schematic |
+   | reference spur, 10 samples, worst (dBc) | at most -42 | -53.5 | | | spur bench, same run | schematic |
    | sink excess, least (%) | at least 0 | -2.84 | -3.79 | -3.10 | spur bench, same run (10 samples: -3.32) | schematic |
-   | pump charge against Icp times lead at 5, 10, 30, 50 ps | 0.8 to 1.2 (own) | 5.5, 4.5, 2.6, 1.9 | 5.8, 4.3, 2.8, 2.1 | 5.0, 4.2, 2.4, 1.7 | spur bench, same run | schematic |
+   | pump charge against Icp times lead at 5, 10, 30, 50 ps | 0.8 to 1.2 (own) | 5.5, 4.5, 2.6, 1.9 | 5.8, 4.3, 2.8, 2.1 | 5.0, 4.2, 2.4, 1.7 | spur bench, same run, each lead on its first cycle | schematic |
    | pfd reset pulse (ps) | at most 150 (own) | 103 | 139 | 75 | spur bench, same run | schematic |
    | pump offset against the sampler's zero (ps) | -6 to 6 (own) | 1.35 | 1.92 | 1.64 | spur bench, same run | schematic |
-   | holdover, 100 ns to 2 us at 125 °C (ppm) | at most 300 | 78.3 | 113.5 | 90.4 | holdover bench, CI run 70c652d | schematic |
-   | static correction released by hold (ppm) | -94 to 94 (own) | -62.7 | -91.1 | -79.9 | holdover bench, same run | schematic |
-   | DAC excursion while the code toggles (LSB) | at most 1 (own) | 0.84 | 1.04 | 0.71 | dac bench, CI run 70c652d | schematic |
+   | holdover, 100 ns to 2 us at 125 °C (ppm) | at most 300 | 103.0 | 151.5 | 110.1 | holdover bench, same run | schematic |
+   | static correction released by hold (ppm) | -94 to 94 (own, stretch) | -83.1 | -121.1 (missed) | -93.9 | holdover bench, same run | schematic |
+   | DAC excursion while the code toggles (LSB) | at most 1 (own) | 0.84 | 1.04 (missed) | 0.71 | dac bench, same run | schematic |
    | DAC span (V) | 0.32 to 0.38, 1.02 to 1.18 (own) | 0.347 to 1.094 | 0.329 to 1.040 | 0.364 to 1.148 | dac bench, same run | schematic |
    | DAC carry steps (LSB) | 0.5 to 1.5 (own) | 0.94 to 1.07 | 0.58 to 1.22 | 0.99 to 1.22 | dac bench, same run | schematic |
    | DAC pole (MHz) | at least 10 (own) | 12.7 | 10.2 | 15.9 | dac bench, same run | schematic |
-   | logic bench failures, cases | 0, at least 5 | 0, 18 | | | logic bench, CI run 70c652d | RTL |
+   | logic bench failures, cases | 0, at least 5 | 0, 57 | | | logic bench, same run | RTL |
    | logic outputs unknown after reset | 0 | 0 | | | Icarus reset test, same run | RTL |
-   | loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, CI run 70c652d | schematic |
-   | loop.power_mw, all analog blocks | at most 36 | 15.87 | 14.83 | 17.18 | loop bench, ten-cycle run, same run | schematic |
-   | varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.9 | 124.2 | 127.8 | loop bench, fit, same run | schematic |
-   | loop.locked | 1 | 1 (tracking from 1.14 us, -0.20 ps, -0.05 ppm) | 1 (tracking from 1.14 us, 3.06 ps, 0.54 ppm) | 1 (tracking from 1.27 us, -4.06 ps, -0.01 ppm) | loop bench's settling run at trtol 3, stopped two verdict windows after tracking, same run | model oscillator and dividers, other blocks schematic |
-   | lock phase offset, mean over the two verdict windows (ps) | -6 to 6 (own) | -0.20 | 3.06 | -4.06 | same settling run | model oscillator and dividers, other blocks schematic |
-   | phase and frequency step agreement (%) | at most 20 | 15.7, 56.3 | 9.9, 46.1 | 48.8, 75.2 | loop bench's steps run at trtol 1 against the model's steps frozen at the same preset code, same run | hybrid against model |
+   | loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, same run | schematic |
+   | loop.power_mw, all analog blocks | at most 36 | 15.95 | 14.86 | 17.29 | loop bench, ten-cycle run, same run | schematic |
+   | varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.5 | 124.0 | 126.5 | loop bench, fit, same run | schematic |
+   | loop.locked | 1 | 1 (tracking from 1.32 us, -0.03 ps, -0.01 ppm) | 1 (tracking from 1.18 us, 3.71 ps, 0.87 ppm) | 1 (tracking from 1.28 us, -4.30 ps, -0.05 ppm) | loop bench's settling run at trtol 3, stopped two verdict windows after tracking, same run | model oscillator and dividers, other blocks schematic |
+   | static proportional correction over the verdict windows (ppm) | printed | -52.4 | -41.2 | -61.8 | same settling run | model oscillator and dividers, other blocks schematic |
+   | lock phase offset, mean over the two verdict windows (ps) | -6 to 6 (own) | -0.03 | 3.71 | -4.30 | same settling run | model oscillator and dividers, other blocks schematic |
+   | phase and frequency step agreement (%) | at most 20 | 15.5, 47.6 | 8.7, 51.1 | 48.7, 70.9 | loop bench's steps run at trtol 1 against the model's steps frozen at the same preset code, same run | hybrid against model |
 
 Power by block
 --------------
 
 Supply current of each block from its own testbench (schematic, tt), in mW at 1.2 V. The
-loop bench's ten-cycle transistor run gives 15.87 mW for all analog blocks together at tt.
+loop bench's ten-cycle transistor run gives 15.95 mW for all analog blocks together at tt
+(CI run 1b562cd).
 
 .. list-table::
    :header-rows: 1

@@ -318,7 +318,9 @@ the benches' own measurement functions and a whole .ci/run in a clean clone back
      - CI cannot land the rest
      - A damped amplitude loop so that the tank settles sooner, the bench's bit lines driven
        through a resistor from their sources, and the longest benches listed first so that they
-       start at once. The tuning bench still costs about 114 CPU minutes a corner alone.
+       start at once (the sign-off does not start them in that order). The tuning bench still
+       costs 90 to 105 CPU minutes a corner in CI run 1b562cd, which took 5266 s and 566 CPU
+       minutes.
      - CPU and wall table in the README from the whole .ci/run named there; the tuning bench's
        cost stays pending (tuning-cpu, ci-cpu); tests/test_measure_tuning.py
        test_error_left_fails_a_tail_the_look_back_passes and test_read_again_replaces_only_unsettled_readings

@@ -27,7 +27,7 @@ def read(path):
     return rows
 
 
-def draw(rows, out, corner):
+def draw(rows, out, corner, run):
     figure, axis = plt.subplots(figsize=(7, 5))
     for band in sorted({row[0] for row in rows}):
         points = sorted((code, f) for b, code, f in rows if b == band)
@@ -38,7 +38,7 @@ def draw(rows, out, corner):
     axis.set_xlabel("DAC code")
     axis.set_ylabel("frequency (GHz)")
     axis.set_xlim(0, 1120)
-    axis.set_title(f"oscillator tuning, 32 bands, corner {corner} (tuning bench, schematic)")
+    axis.set_title(f"oscillator tuning, 32 bands, corner {corner}\ntuning bench, {run}, schematic", fontsize=10)
     figure.text(0.01, 0.01, "made by tools/tuning_plot.py from the tuning bench's table", fontsize=6)
     figure.tight_layout()
     figure.savefig(out, dpi=120)
@@ -48,10 +48,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table")
     parser.add_argument("corner")
+    parser.add_argument("--run", required=True, help="the run that wrote the table, for the title")
     parser.add_argument("--out")
     args = parser.parse_args(argv)
     out = Path(args.out) if args.out else Path(__file__).resolve().parents[1] / "doc" / f"tuning_{args.corner}.png"
-    draw(read(args.table), out, args.corner)
+    draw(read(args.table), out, args.corner, args.run)
     return 0
 
 
