@@ -23,12 +23,19 @@ SPLITS = (-0.28, -0.14, 0.0, 0.14, 0.28)
 LEADS = (5e-12, 10e-12, 30e-12, 50e-12)
 HARMONICS = (1, 2, 3)
 
-# the lock run holds each lead, counted from the sampler's zero, for a few reference cycles and
-# reads the last two; the first segment sits at the sampler's zero and also gives the ripple
-SETTLE_CYCLES = 3
-SEGMENT_CYCLES = 2
-SEGMENT_LEADS = (5e-12, 10e-12, 30e-12, 50e-12, -5e-12, -10e-12)
+# the lock run holds each lead, counted from the sampler's zero, for HOLD_CYCLES reference cycles and
+# reads the last two; a lead is then alternated in sign for ALTERNATING_CYCLES and the last two of
+# each sign are read. The zero segment also gives the ripple, and its first cycle has the pump held.
+HOLD_CYCLES = 4
+ZERO_CYCLES = 1 + HOLD_CYCLES
+ALTERNATING_CYCLES = 6
+BOTH_SIGNS = (5e-12, 10e-12)
 READ_CYCLES = 2
+NEAR_LEAD = 10e-12
+# two cycles read together may differ in charge by this share of Icp times their lead from the
+# zero (the smallest lead for the zero itself); the pump's memory row allows 10 %
+SETTLED = 0.05
+
 TIMING_CYCLES = 2
 PUMP_PULSE = 1.2e-9
 PUMP_READ = (0.5e-9, 1.1e-9)
@@ -42,8 +49,16 @@ OSCILLATOR_SETTLE = (2.8e-9, 0.3e-9, 0.3e-9)
 
 
 def segments():
-    """(lead from the sampler's zero, cycles) of the lock run in order; each holds READ_CYCLES or more."""
-    return [(0.0, SETTLE_CYCLES)] + [(lead, SEGMENT_CYCLES) for lead in SEGMENT_LEADS]
+    """(kind, lead, leads of its cycles from the sampler's zero) of the lock run in order. Each
+    alternating segment follows the held one of the same lead, so its first cycle already follows
+    a cycle of the other sign."""
+    plan = [("zero", 0.0, [0.0] * ZERO_CYCLES)]
+    for lead in LEADS:
+        plan.append(("held", lead, [lead] * HOLD_CYCLES))
+        plan.append(("alternating", lead, [-lead, lead] * (ALTERNATING_CYCLES // 2)))
+    for lead in BOTH_SIGNS:
+        plan.append(("held", -lead, [-lead] * HOLD_CYCLES))
+    return plan
 
 
 # measurements
@@ -156,11 +171,46 @@ def worst_gain(ratios):
     return max(ratios, key=lambda ratio: abs(ratio - 1))
 
 
+def charge_spread(charges, icp, lead):
+    """Difference of the charges of two cycles read together, against Icp times the lead."""
+    charges = np.asarray(charges, float)
+    if charges.size != 2 or not np.all(np.isfinite(charges)):
+        raise MeasureError(f"a settled reading needs two charges, not {charges.size}")
+    if icp <= 0 or lead == 0 or not math.isfinite(lead):
+        raise MeasureError(f"no spread against a current of {icp:g} A and a lead of {lead:g} s")
+    return float(abs(charges[1] - charges[0]) / (icp * abs(lead)))
+
+
+def pump_memory(held, alternating):
+    """Largest difference, in percent of the held gain, between the gain of an alternating lead and
+    that of the same lead and sign held, and that lead. A sign with no held reading is not compared."""
+    worst = None
+    for lead, gain in alternating.items():
+        if lead not in held:
+            continue
+        if held[lead] <= 0:
+            raise MeasureError(f"the held gain at {lead:g} s is {held[lead]:g}")
+        difference = 100 * abs(gain / held[lead] - 1)
+        if worst is None or difference > worst[0]:
+            worst = (difference, lead)
+    if worst is None:
+        raise MeasureError("no alternating lead has a held reading to compare with")
+    return worst
+
+
 def excess_pct(sink, source):
     """Sink current above its source, in percent of the source."""
     if source <= 0 or sink <= 0:
         raise MeasureError(f"a source of {source:g} A or a sink of {sink:g} A is not flowing")
     return 100 * (sink - source) / source
+
+
+def excess_difference(rows):
+    """Largest difference of the two paths' sink excess with vp = vn, on the dummy and on the filter."""
+    centre = {row["path"]: row for row in rows if row["split"] == 0}
+    if sorted(centre) != ["1", "2"]:
+        raise MeasureError(f"paths {sorted(centre)} with vp = vn, not 1 and 2")
+    return max(abs(centre["1"][state] - centre["2"][state]) for state in ("dummy", "filter"))
 
 
 def frequency(time, wave, start, stop):
@@ -220,7 +270,8 @@ def sink_figures(tables, up_at, down_at):
     values = [row[state] for row in rows for state in ("dummy", "filter")]
     locked = [row[state] for row in centre for state in ("dummy", "filter")]
     return dict(icp=float(np.mean([row["source"] for row in centre])), excess_min=min(values),
-                excess_max=max(values), lock_min=min(locked), lock_max=max(locked), rows=rows)
+                excess_max=max(values), lock_min=min(locked), lock_max=max(locked),
+                difference=excess_difference(rows), rows=rows)
 
 
 def rise_delays(edges, rises):
@@ -254,12 +305,17 @@ def timing_figures(table, trial, vdd):
     return dict(delay=delay, first_div=float(later[0]), sampler_zero=float(np.mean(up) - np.mean(down)))
 
 
+def gain_name(lead):
+    return f"pump_gain_{round(lead * 1e12)}ps"
+
+
 def lock_figures(table, plan, first, icp, kvp, vdd, base):
-    """Gains, the pump's and the sampler's zeros, the reset pulse and the ripple of a lock run."""
+    """Gains held and alternating, the pump's and the sampler's zeros, the overlap of up and dn and
+    the ripple of a lock run, and the figures whose readings have not settled."""
     time, half = table["time"], vdd / 2
     if np.max(table["v(pump_hold)"][time > 2e-9]) > half:
         raise MeasureError("pump_hold rose with the reference present")
-    count = sum(cycles for _, cycles in plan)
+    count = sum(len(leads) for _, _, leads in plan)
     ref_clk = crossings(time, table["v(xpfd.ref_clk)"], half)
     ref_clk = ref_clk[ref_clk > first - T_REF / 2]
     if ref_clk.size < count:
@@ -274,36 +330,67 @@ def lock_figures(table, plan, first, icp, kvp, vdd, base):
     charges = np.array([window_charge(time, current, start, start + T_REF) for start in starts])
 
     # the sampler's toggle flop on ref and the fifth tspc on div load alternate cycles differently,
-    # so each segment is read as the mean of its last two cycles
-    rows, index = [], 0
-    for lead, cycles in plan:
-        read = slice(index + cycles - READ_CYCLES, index + cycles)
-        rows.append(dict(lead=lead, measured=float(np.mean(leads[read])), charge=float(np.mean(charges[read])),
-                         skew=float(np.mean(skews[read])), charges=[float(charge) for charge in charges[index:read.stop]],
-                         start=float(starts[read.start])))
-        index += cycles
-    zero = rows[0]
-    gains = {}
-    for lead in LEADS:
-        ratios = [gain_ratio(row["charge"], zero["charge"], icp, row["measured"] - zero["measured"])
-                  for row in rows if math.isclose(abs(row["lead"]), lead)]
-        gains[lead] = worst_gain(ratios)
-    near = [row for row in rows if abs(row["lead"]) <= 10e-12]
+    # so every reading is the mean of two successive cycles
+    if not plan or plan[0][0] != "zero":
+        raise MeasureError("the lock run must start at the sampler's zero")
+    readings, near_cycles, index = [], [], 0
+    for kind, lead, nominal in plan:
+        cycles = np.arange(index, index + len(nominal))
+        nominal = np.asarray(nominal, float)
+        index += len(nominal)
+        if abs(lead) <= NEAR_LEAD:
+            near_cycles += [cycle for cycle in cycles if cycle > 0]
+        groups = [(lead, cycles[-READ_CYCLES:])]
+        if kind == "alternating":
+            tail = cycles[-2 * READ_CYCLES:]
+            groups = [(float(value), tail[nominal[-2 * READ_CYCLES:] == value]) for value in (-lead, lead)]
+        for value, picks in groups:
+            row = dict(kind=kind, lead=value, cycles=[int(cycle) for cycle in picks],
+                       measured=float(np.mean(leads[picks])), charge=float(np.mean(charges[picks])),
+                       skew=float(np.mean(skews[picks])), start=float(starts[picks[0]]),
+                       charges=[float(charge) for charge in charges[cycles]])
+            if kind == "zero":
+                row["spread"] = charge_spread(charges[picks], icp, min(LEADS))
+            else:
+                zero = readings[0]
+                span = row["measured"] - zero["measured"]
+                row["spread"] = charge_spread(charges[picks], icp, span)
+                row["gain"] = gain_ratio(row["charge"], zero["charge"], icp, span)
+            row["settled"] = row["spread"] <= SETTLED
+            readings.append(row)
+    zero = readings[0]
+
+    held = {row["lead"]: row["gain"] for row in readings if row["kind"] == "held"}
+    alternating = {row["lead"]: row["gain"] for row in readings if row["kind"] == "alternating"}
+    gains = {lead: worst_gain([held[value] for value in (lead, -lead) if value in held]) for lead in LEADS}
+    memory, memory_lead = pump_memory(held, alternating)
+    near = [row for row in readings if row["kind"] != "alternating" and abs(row["lead"]) <= NEAR_LEAD]
     pump_zero = zero_crossing([row["measured"] for row in near], [row["charge"] for row in near])
     # dn rises later than up as the reference leads more
     sampler_zero = zero_crossing([row["measured"] for row in near], [-row["skew"] for row in near])
+
+    # a figure is withheld while any reading it rests on, the zero's included, has not settled
+    used = {gain_name(lead): [row for row in readings if row["kind"] == "held" and abs(row["lead"]) == lead]
+            for lead in LEADS}
+    used["offset_ps"] = near
+    used["pump_memory_pct"] = [row for row in readings if row["kind"] != "zero" and row["lead"] in held]
+    unsettled = [name for name, rows in used.items() if not all(row["settled"] for row in [zero, *rows])]
 
     control = table["v(vp)"] - table["v(vn)"]
     spurs = []
     for harmonic in HARMONICS:
         amplitude = tone(time, control, harmonic * F_REF, zero["start"], READ_CYCLES)
         spurs.append(dict(harmonic=harmonic, amplitude=amplitude, dbc=spur_dbc(kvp, amplitude, harmonic)))
-    widths = []
-    for start in starts[1:]:
-        inside = (time >= start) & (time <= start + T_REF)
-        widths.append(overlap(time[inside], table["v(up)"][inside], table["v(dn)"][inside], half))
-    return dict(gains=gains, pump_zero=pump_zero, sampler_zero=sampler_zero, offset=pump_zero - sampler_zero,
-                spurs=spurs, reset_pulse=max(widths), rows=rows, base=base)
+    overlaps = []
+    for cycle in near_cycles:
+        inside = (time >= starts[cycle]) & (time <= starts[cycle] + T_REF)
+        overlaps.append(overlap(time[inside], table["v(up)"][inside], table["v(dn)"][inside], half))
+    if not overlaps:
+        raise MeasureError("no cycle near the sampler's zero to read the overlap from")
+    return dict(gains=gains, held=held, alternating=alternating, memory=memory, memory_lead=memory_lead,
+                pump_zero=pump_zero, sampler_zero=sampler_zero, offset=pump_zero - sampler_zero, spurs=spurs,
+                overlap_min=min(overlaps), overlap_max=max(overlaps), overlaps=overlaps, readings=readings,
+                unsettled=unsettled, base=base)
 
 
 # decks
@@ -337,12 +424,6 @@ def finish(lines, control):
 
 def table_control(analysis, table, vectors):
     return ["set wr_singlescale", "set wr_vecnames", analysis, f"wrdata {table} {vectors}"]
-
-
-def reference_edges(first_div, reference_delay, plan):
-    """Source edges of the reference that put its internal edge each cycle's lead ahead of div."""
-    leads = [lead for lead, cycles in plan for _ in range(cycles)]
-    return np.array([first_div + index * T_REF - reference_delay - lead for index, lead in enumerate(leads)])
 
 
 def oscillator_inputs():
@@ -505,7 +586,7 @@ def lock_run(setup, timing, icp, kvp):
     plan = segments()
     base = timing["sampler_zero"]
     first = timing["first_div"]
-    leads = [base + lead for lead, cycles in plan for _ in range(cycles)]
+    leads = [base + lead for _, _, nominal in plan for lead in nominal]
     edges = first + np.arange(len(leads)) * T_REF - timing["delay"] - stimulus.EDGE / 2 - np.array(leads)
     stop = first + len(leads) * T_REF - 0.5e-9
     _, cpu = ngrun.run(lock_deck(setup, edges, stop, first + T_REF - 1e-9), setup.folder, "lock")
@@ -526,19 +607,31 @@ def main():
     figures = {"ref_spur_dbc": worst["dbc"], "ripple_mv": worst["amplitude"] * 1e3,
                "sink_excess_pct": sink["excess_min"], "sink_excess_max_pct": sink["excess_max"],
                "sink_excess_lock_min_pct": sink["lock_min"], "sink_excess_lock_max_pct": sink["lock_max"],
+               "sink_excess_difference_pct": sink["difference"],
                "icp_ua": sink["icp"] * 1e6, "kvp_mhz_per_v": oscillator["kvp"] * 1e-6,
                "oscillator_ghz": oscillator["f_measured"] * 1e-9}
     for lead in LEADS:
-        figures[f"pump_gain_{round(lead * 1e12)}ps"] = lock["gains"][lead]
-    figures["reset_pulse_ps"] = lock["reset_pulse"] * 1e12
+        figures[gain_name(lead)] = lock["gains"][lead]
+    figures["pump_memory_pct"] = lock["memory"]
+    figures["overlap_min_ps"] = lock["overlap_min"] * 1e12
+    figures["overlap_max_ps"] = lock["overlap_max"] * 1e12
     figures["offset_ps"] = lock["offset"] * 1e12
     figures["sampler_zero_ps"] = lock["sampler_zero"] * 1e12
-    figures["excess_pulse_ps"] = max(sink["lock_max"], 0) / 100 * lock["reset_pulse"] * 1e12
+    figures["excess_pulse_ps"] = max(sink["lock_max"], 0) / 100 * lock["overlap_max"] * 1e12
     figures["cpu_s"] = sum(part["cpu_s"] for part in record.values())
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not a number")
-        print(f"{name} = {value:.6g}")
+        # a figure resting on an unsettled reading is withheld, so its row fails
+        if name in lock["unsettled"]:
+            print(f"spur: not settled, not judged: {name} {value:.6g}")
+        else:
+            print(f"{name} = {value:.6g}")
+    for row in lock["readings"]:
+        if not row["settled"]:
+            print(f"spur: {row['kind']} lead {row['lead'] * 1e12:+g} ps not settled, cycles {row['cycles']} differ by "
+                  f"{row['spread']:.3f} of Icp times the lead against {SETTLED}")
+    print(f"spur: pump memory worst at {lock['memory_lead'] * 1e12:+g} ps")
     return 0
 
 

@@ -175,15 +175,36 @@ def test_sink_figures_pick_the_smallest_in_both_orders():
     assert found["lock_min"] == pytest.approx(1.5)
 
 
+def test_excess_difference_in_both_orders():
+    rows = [dict(split=0.0, path="1", dummy=2.5, filter=3.0), dict(split=0.0, path="2", dummy=2.0, filter=3.1),
+            dict(split=0.28, path="1", dummy=2.5, filter=9.0)]
+    assert spur.excess_difference(rows) == pytest.approx(0.5)
+    rows[0], rows[1] = dict(rows[1], path="1"), dict(rows[0], path="2")
+    assert spur.excess_difference(rows) == pytest.approx(0.5)
+    rows[1]["filter"] = 2.0
+    assert spur.excess_difference(rows) == pytest.approx(1.1)
+    with pytest.raises(MeasureError):
+        spur.excess_difference(rows[1:])
+
+
+def test_sink_figures_difference_of_the_paths():
+    good = sink_table(200e-6, 203e-6, 203e-6, "1")
+    apart = sink_table(200e-6, 203e-6, 206e-6, "2")
+    found = spur.sink_figures([good, good, apart, good, good], spur.SINK_UP_AT, spur.SINK_DOWN_AT)
+    # path 1 at 2 % on the filter, path 2 at 3 %
+    assert found["difference"] == pytest.approx(1.0)
+
+
 def test_sink_figures_missing_split_fails():
     with pytest.raises(MeasureError):
         spur.sink_figures([sink_table(200e-6, 203e-6, 203e-6, "1")] * 4, spur.SINK_UP_AT, spur.SINK_DOWN_AT)
 
 
-def lock_table(pump_gain=1.0, pfd_offset=0.0, icp=200e-6, width=120e-12, ripple=2e-3):
-    """An ideal detector and pump: up from the reference, dn from div, both cut width after the later."""
-    plan = spur.segments()
-    leads = [lead for lead, cycles in plan for _ in range(cycles)]
+def lock_table(pump_gain=1.0, pfd_offset=0.0, icp=200e-6, width=120e-12, ripple=2e-3, plan=None, history=None):
+    """An ideal detector and pump: up from the reference, dn from div, both cut width (a number, or
+    a function of the cycle) after the later. history(leads, cycle) adds a charge to that cycle."""
+    plan = plan or spur.segments()
+    leads = [lead for _, _, nominal in plan for lead in nominal]
     step = 1e-12
     first = 2e-9
     time = np.arange(0, first + len(leads) * PERIOD + 0.5e-9, step)
@@ -191,11 +212,14 @@ def lock_table(pump_gain=1.0, pfd_offset=0.0, icp=200e-6, width=120e-12, ripple=
     div = first + np.arange(len(leads)) * PERIOD
     up = np.zeros_like(time)
     down = np.zeros_like(time)
-    for t_ref, t_div in zip(ref, div):
-        cut = max(t_ref, t_div) + width
+    extra = np.zeros_like(time)
+    for cycle, (t_ref, t_div) in enumerate(zip(ref, div)):
+        cut = max(t_ref, t_div) + (width(cycle) if callable(width) else width)
         up = np.maximum(up, square(time, t_ref + 0.4e-9, cut - t_ref, 1e-12))
         down = np.maximum(down, square(time, t_div + 0.4e-9, cut - t_div, 1e-12))
-    current = icp * pump_gain * (up - down) / VDD + icp * pfd_offset / PERIOD
+        if history:
+            extra += history(leads, cycle) / 100e-12 * square(time, cut + 0.5e-9, 100e-12, 1e-12) / VDD
+    current = icp * pump_gain * (up - down) / VDD + icp * pfd_offset / PERIOD + extra
     control = ripple * np.sin(2 * np.pi * spur.F_REF * (time - first))
     table = {"time": time}
     table["v(xpfd.ref_clk)"] = np.max([square(time, edge, PERIOD / 2, 5e-12) for edge in ref], axis=0)
@@ -210,7 +234,10 @@ def test_lock_figures_ideal_pump():
     found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
     for lead in spur.LEADS:
         assert found["gains"][lead] == pytest.approx(1.0, abs=0.02)
-    assert found["reset_pulse"] == pytest.approx(120e-12, abs=1e-12)
+    assert found["unsettled"] == []
+    assert found["memory"] == pytest.approx(0.0, abs=1.0)
+    assert found["overlap_min"] == pytest.approx(120e-12, abs=1e-12)
+    assert found["overlap_max"] == pytest.approx(120e-12, abs=1e-12)
     assert found["offset"] == pytest.approx(0.0, abs=0.3e-12)
     assert found["spurs"][0]["amplitude"] == pytest.approx(2e-3, rel=0.02)
     assert found["spurs"][0]["dbc"] == pytest.approx(spur.spur_dbc(200e6, 2e-3), abs=0.1)
@@ -220,10 +247,84 @@ def test_lock_figures_catch_a_doubled_gain_and_an_offset():
     table, plan, first = lock_table(pump_gain=2.0)
     found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
     assert found["gains"][5e-12] == pytest.approx(2.0, abs=0.04)
+    assert found["gains"][50e-12] == pytest.approx(2.0, abs=0.04)
     table, plan, first = lock_table(pfd_offset=4e-12)
     found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
     # a static charge of Icp times 4 ps puts the pump's zero 4 ps behind the sampler's
     assert found["offset"] == pytest.approx(-4e-12, abs=0.3e-12)
+
+
+def since_change(leads, cycle):
+    count = 0
+    while cycle - count > 0 and leads[cycle - count - 1] == leads[cycle]:
+        count += 1
+    return count
+
+
+def fading(leads, cycle):
+    # a pump that gives twice its charge on a new lead and forgets the excess by 0.2 a cycle
+    return 200e-6 * leads[cycle] * 0.2 ** since_change(leads, cycle)
+
+
+def test_held_reading_settles_and_a_first_cycle_reading_fails():
+    table, plan, first = lock_table(history=fading)
+    found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
+    held = [row for row in found["readings"] if row["kind"] == "held"]
+    assert all(row["settled"] for row in held)
+    # the last two of four cycles give 1 + 0.04 and 1 + 0.008
+    assert found["held"][10e-12] == pytest.approx(1.024, abs=0.01)
+    assert found["held"][-5e-12] == pytest.approx(1.024, abs=0.01)
+    for lead in spur.LEADS:
+        assert spur.gain_name(lead) not in found["unsettled"]
+
+    early = [(kind, lead, nominal[:2] if kind == "held" else nominal) for kind, lead, nominal in plan]
+    table, plan, first = lock_table(history=fading, plan=early)
+    found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
+    # the first two cycles give 2 and 1.2
+    assert all(row["spread"] == pytest.approx(0.8, abs=0.03) for row in found["readings"] if row["kind"] == "held")
+    for name in [spur.gain_name(lead) for lead in spur.LEADS] + ["offset_ps", "pump_memory_pct"]:
+        assert name in found["unsettled"]
+
+
+def test_an_unsettled_zero_withholds_every_gain():
+    def drifting(leads, cycle):
+        return 2e-15 * 0.3 ** cycle
+
+    short = [("zero", 0.0, [0.0] * 3)] + spur.segments()[1:]
+    table, plan, first = lock_table(history=drifting, plan=short)
+    found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
+    assert not found["readings"][0]["settled"]
+    assert {spur.gain_name(lead) for lead in spur.LEADS} <= set(found["unsettled"])
+    table, plan, first = lock_table(history=drifting)
+    found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
+    assert found["readings"][0]["settled"]
+
+
+def test_lock_figures_memory_of_the_last_cycle():
+    def remembering(leads, cycle):
+        # 5 % of Icp times the previous cycle's lead
+        return 0.05 * 200e-6 * leads[cycle - 1] if cycle else 0.0
+
+    table, plan, first = lock_table(history=remembering)
+    found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
+    # held 1.05 against alternating 0.95
+    assert found["held"][30e-12] == pytest.approx(1.05, abs=0.01)
+    assert found["alternating"][-10e-12] == pytest.approx(0.95, abs=0.01)
+    assert found["memory"] == pytest.approx(100 * 0.1 / 1.05, abs=0.3)
+    assert found["unsettled"] == []
+
+
+def test_lock_figures_overlap_window_in_both_orders():
+    near = [cycle for cycle, lead in enumerate(lead for _, _, nominal in spur.segments() for lead in nominal)
+            if abs(lead) <= 10e-12 and cycle > 0]
+    far = next(cycle for cycle, lead in enumerate(lead for _, _, nominal in spur.segments() for lead in nominal)
+               if abs(lead) == 50e-12)
+    for short, wide in ((near[1], near[-2]), (near[-2], near[1])):
+        widths = {short: 100e-12, wide: 150e-12, far: 300e-12}
+        table, plan, first = lock_table(width=lambda cycle: widths.get(cycle, 120e-12))
+        found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
+        assert found["overlap_min"] == pytest.approx(100e-12, abs=1e-12)
+        assert found["overlap_max"] == pytest.approx(150e-12, abs=1e-12)
 
 
 def test_lock_figures_reject_a_raised_hold():
@@ -231,6 +332,35 @@ def test_lock_figures_reject_a_raised_hold():
     table["v(pump_hold)"] = np.where(table["time"] > 20e-9, VDD, 0.0)
     with pytest.raises(MeasureError):
         spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
+
+
+def test_lock_figures_reject_a_short_run():
+    table, plan, first = lock_table()
+    cut = table["time"] < table["time"][-1] - 3 * PERIOD
+    with pytest.raises(MeasureError):
+        spur.lock_figures({name: wave[cut] for name, wave in table.items()}, plan, first, 200e-6, 200e6, VDD, 0.0)
+
+
+def test_charge_spread():
+    assert spur.charge_spread([2.0e-15, 2.1e-15], 200e-6, 5e-12) == pytest.approx(0.1)
+    assert spur.charge_spread([2.1e-15, 2.0e-15], 200e-6, -5e-12) == pytest.approx(0.1)
+    assert spur.charge_spread([2.0e-15, 2.2e-15], 200e-6, 10e-12) == pytest.approx(0.1)
+    for charges, icp, lead in (([2e-15], 200e-6, 5e-12), ([2e-15, np.nan], 200e-6, 5e-12),
+                               ([2e-15, 2e-15], 0.0, 5e-12), ([2e-15, 2e-15], 200e-6, 0.0)):
+        with pytest.raises(MeasureError):
+            spur.charge_spread(charges, icp, lead)
+
+
+def test_pump_memory_picks_the_worst_in_both_orders():
+    held = {5e-12: 1.0, -5e-12: 1.1, 30e-12: 0.9}
+    assert spur.pump_memory(held, {5e-12: 1.05, -5e-12: 0.88, -30e-12: 2.0}) == pytest.approx((20.0, -5e-12))
+    assert spur.pump_memory(held, {-5e-12: 0.88, 5e-12: 1.05}) == pytest.approx((20.0, -5e-12))
+    assert spur.pump_memory(held, {30e-12: 0.81, 5e-12: 0.95}) == pytest.approx((10.0, 30e-12))
+    assert spur.pump_memory(held, {5e-12: 0.95, 30e-12: 0.81}) == pytest.approx((10.0, 30e-12))
+    with pytest.raises(MeasureError):
+        spur.pump_memory(held, {50e-12: 1.0})
+    with pytest.raises(MeasureError):
+        spur.pump_memory({5e-12: -1.0}, {5e-12: 1.0})
 
 
 def test_garbled_and_missing_tables_fail(tmp_path):
