@@ -23,17 +23,20 @@ SPLITS = (-0.28, -0.14, 0.0, 0.14, 0.28)
 LEADS = (5e-12, 10e-12, 30e-12, 50e-12)
 HARMONICS = (1, 2, 3)
 
-# the lock run holds each lead, counted from the sampler's zero, for HOLD_CYCLES reference cycles and
-# reads the last two; a lead is then alternated in sign for ALTERNATING_CYCLES and the last two of
-# each sign are read. The zero segment also gives the ripple, and its first cycle has the pump held.
-HOLD_CYCLES = 4
+# The detector's outputs alternate from cycle to cycle by about 4 ps (the sampler's toggle flop on
+# ref and the fifth tspc on div load alternate cycles differently), so a reading is the mean of two
+# successive cycles, and each of them must agree with the cycle two before it, which the detector
+# loads alike. One cycle after a change of lead is left for the pump's memory, so a held lead takes
+# five cycles. An alternating segment follows the held one of the same lead and ends on four cycles
+# whose first already follows a cycle of the other sign.
+HOLD_CYCLES = 5
 ZERO_CYCLES = 1 + HOLD_CYCLES
-ALTERNATING_CYCLES = 6
+ALTERNATING_CYCLES = 4
 BOTH_SIGNS = (5e-12, 10e-12)
 READ_CYCLES = 2
 NEAR_LEAD = 10e-12
-# two cycles read together may differ in charge by this share of Icp times their lead from the
-# zero (the smallest lead for the zero itself); the pump's memory row allows 10 %
+# a cycle read may differ in charge from the cycle two before it by this share of Icp times the lead
+# (the smallest lead for the zero); the pump's memory row allows 10 %
 SETTLED = 0.05
 
 TIMING_CYCLES = 2
@@ -49,9 +52,8 @@ OSCILLATOR_SETTLE = (2.8e-9, 0.3e-9, 0.3e-9)
 
 
 def segments():
-    """(kind, lead, leads of its cycles from the sampler's zero) of the lock run in order. Each
-    alternating segment follows the held one of the same lead, so its first cycle already follows
-    a cycle of the other sign."""
+    """(kind, lead, leads of its cycles from the sampler's zero) of the lock run in order; the
+    zero's first cycle has the pump held."""
     plan = [("zero", 0.0, [0.0] * ZERO_CYCLES)]
     for lead in LEADS:
         plan.append(("held", lead, [lead] * HOLD_CYCLES))
@@ -172,18 +174,21 @@ def worst_gain(ratios):
 
 
 def charge_spread(charges, icp, lead):
-    """Difference of the charges of two cycles read together, against Icp times the lead."""
+    """Largest change of the last two cycles' charges from the cycles two before them, against Icp
+    times the lead."""
     charges = np.asarray(charges, float)
-    if charges.size != 2 or not np.all(np.isfinite(charges)):
-        raise MeasureError(f"a settled reading needs two charges, not {charges.size}")
+    if charges.size < 2 * READ_CYCLES or not np.all(np.isfinite(charges)):
+        raise MeasureError(f"a settled reading needs {2 * READ_CYCLES} charges of one lead, not {charges.size}")
     if icp <= 0 or lead == 0 or not math.isfinite(lead):
         raise MeasureError(f"no spread against a current of {icp:g} A and a lead of {lead:g} s")
-    return float(abs(charges[1] - charges[0]) / (icp * abs(lead)))
+    last = charges[-2 * READ_CYCLES:]
+    return float(np.max(np.abs(last[READ_CYCLES:] - last[:READ_CYCLES])) / (icp * abs(lead)))
 
 
 def pump_memory(held, alternating):
-    """Largest difference, in percent of the held gain, between the gain of an alternating lead and
-    that of the same lead and sign held, and that lead. A sign with no held reading is not compared."""
+    """Largest difference, in percent of the held gain, between an alternating gain and the held
+    gain under the same key (lead and sign, and the detector's cycle), and that key. An alternating
+    gain with no held one is not compared."""
     worst = None
     for lead, gain in alternating.items():
         if lead not in held:
@@ -329,41 +334,45 @@ def lock_figures(table, plan, first, icp, kvp, vdd, base):
     starts = np.minimum(ref_clk, ref_clk + leads) - 1e-9
     charges = np.array([window_charge(time, current, start, start + T_REF) for start in starts])
 
-    # the sampler's toggle flop on ref and the fifth tspc on div load alternate cycles differently,
-    # so every reading is the mean of two successive cycles
     if not plan or plan[0][0] != "zero":
         raise MeasureError("the lock run must start at the sampler's zero")
-    readings, near_cycles, index = [], [], 0
+    readings, cycle_gains, near_cycles, index = [], {}, [], 0
     for kind, lead, nominal in plan:
         cycles = np.arange(index, index + len(nominal))
-        nominal = np.asarray(nominal, float)
         index += len(nominal)
         if abs(lead) <= NEAR_LEAD:
             near_cycles += [cycle for cycle in cycles if cycle > 0]
-        groups = [(lead, cycles[-READ_CYCLES:])]
-        if kind == "alternating":
-            tail = cycles[-2 * READ_CYCLES:]
-            groups = [(float(value), tail[nominal[-2 * READ_CYCLES:] == value]) for value in (-lead, lead)]
-        for value, picks in groups:
-            row = dict(kind=kind, lead=value, cycles=[int(cycle) for cycle in picks],
-                       measured=float(np.mean(leads[picks])), charge=float(np.mean(charges[picks])),
-                       skew=float(np.mean(skews[picks])), start=float(starts[picks[0]]),
-                       charges=[float(charge) for charge in charges[cycles]])
-            if kind == "zero":
-                row["spread"] = charge_spread(charges[picks], icp, min(LEADS))
-            else:
-                zero = readings[0]
-                span = row["measured"] - zero["measured"]
-                row["spread"] = charge_spread(charges[picks], icp, span)
-                row["gain"] = gain_ratio(row["charge"], zero["charge"], icp, span)
-            row["settled"] = row["spread"] <= SETTLED
-            readings.append(row)
+        picks = cycles[-READ_CYCLES:]
+        # the first cycle of a held lead is left to the pump's memory of the lead before
+        checked = cycles if kind == "alternating" else cycles[1:]
+        row = dict(kind=kind, lead=lead, cycles=[int(cycle) for cycle in picks],
+                   measured=float(np.mean(leads[picks])), charge=float(np.mean(charges[picks])),
+                   skew=float(np.mean(skews[picks])), start=float(starts[picks[0]]),
+                   charges=[float(charge) for charge in charges[cycles]],
+                   spread=charge_spread(charges[checked], icp, lead or min(LEADS)))
+        row["settled"] = row["spread"] <= SETTLED
+        readings.append(row)
+        if kind == "zero":
+            # the zero of each of the detector's two cycles
+            zeros = {int(cycle) % 2: (charges[cycle], leads[cycle]) for cycle in picks}
+            continue
+        if kind == "held":
+            zero = readings[0]
+            row["gain"] = gain_ratio(row["charge"], zero["charge"], icp, row["measured"] - zero["measured"])
+        # each cycle's gain against the zero of the same cycle of the detector
+        for cycle in checked[-2 * READ_CYCLES:] if kind == "alternating" else picks:
+            charge, measured = zeros[int(cycle) % 2]
+            cycle_gains.setdefault((kind, nominal[cycle - cycles[0]], int(cycle) % 2), []).append(
+                gain_ratio(charges[cycle], charge, icp, leads[cycle] - measured))
     zero = readings[0]
 
     held = {row["lead"]: row["gain"] for row in readings if row["kind"] == "held"}
-    alternating = {row["lead"]: row["gain"] for row in readings if row["kind"] == "alternating"}
     gains = {lead: worst_gain([held[value] for value in (lead, -lead) if value in held]) for lead in LEADS}
-    memory, memory_lead = pump_memory(held, alternating)
+    # an alternating lead is set against the held one of the same sign on the same cycle of the
+    # detector, so the detector's own alternation does not enter
+    by_cycle = {kind: {(lead, parity): float(np.mean(values)) for (each, lead, parity), values in cycle_gains.items()
+                       if each == kind} for kind in ("held", "alternating")}
+    memory, memory_key = pump_memory(by_cycle["held"], by_cycle["alternating"])
     near = [row for row in readings if row["kind"] != "alternating" and abs(row["lead"]) <= NEAR_LEAD]
     pump_zero = zero_crossing([row["measured"] for row in near], [row["charge"] for row in near])
     # dn rises later than up as the reference leads more
@@ -373,7 +382,7 @@ def lock_figures(table, plan, first, icp, kvp, vdd, base):
     used = {gain_name(lead): [row for row in readings if row["kind"] == "held" and abs(row["lead"]) == lead]
             for lead in LEADS}
     used["offset_ps"] = near
-    used["pump_memory_pct"] = [row for row in readings if row["kind"] != "zero" and row["lead"] in held]
+    used["pump_memory_pct"] = [row for row in readings if row["kind"] != "zero"]
     unsettled = [name for name, rows in used.items() if not all(row["settled"] for row in [zero, *rows])]
 
     control = table["v(vp)"] - table["v(vn)"]
@@ -387,7 +396,9 @@ def lock_figures(table, plan, first, icp, kvp, vdd, base):
         overlaps.append(overlap(time[inside], table["v(up)"][inside], table["v(dn)"][inside], half))
     if not overlaps:
         raise MeasureError("no cycle near the sampler's zero to read the overlap from")
-    return dict(gains=gains, held=held, alternating=alternating, memory=memory, memory_lead=memory_lead,
+    cycle_table = [dict(kind=kind, lead=lead, parity=parity, gain=gain)
+                   for kind, found in by_cycle.items() for (lead, parity), gain in found.items()]
+    return dict(gains=gains, held=held, by_cycle=cycle_table, memory=memory, memory_lead=memory_key[0],
                 pump_zero=pump_zero, sampler_zero=sampler_zero, offset=pump_zero - sampler_zero, spurs=spurs,
                 overlap_min=min(overlaps), overlap_max=max(overlaps), overlaps=overlaps, readings=readings,
                 unsettled=unsettled, base=base)

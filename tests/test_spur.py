@@ -200,9 +200,11 @@ def test_sink_figures_missing_split_fails():
         spur.sink_figures([sink_table(200e-6, 203e-6, 203e-6, "1")] * 4, spur.SINK_UP_AT, spur.SINK_DOWN_AT)
 
 
-def lock_table(pump_gain=1.0, pfd_offset=0.0, icp=200e-6, width=120e-12, ripple=2e-3, plan=None, history=None):
+def lock_table(pump_gain=1.0, pfd_offset=0.0, icp=200e-6, width=120e-12, ripple=2e-3, plan=None, history=None,
+               wobble=0.0):
     """An ideal detector and pump: up from the reference, dn from div, both cut width (a number, or
-    a function of the cycle) after the later. history(leads, cycle) adds a charge to that cycle."""
+    a function of the cycle) after the later. history(leads, cycle) adds a charge to that cycle, and
+    up rises wobble late on even cycles and early on odd ones."""
     plan = plan or spur.segments()
     leads = [lead for _, _, nominal in plan for lead in nominal]
     step = 1e-12
@@ -215,7 +217,8 @@ def lock_table(pump_gain=1.0, pfd_offset=0.0, icp=200e-6, width=120e-12, ripple=
     extra = np.zeros_like(time)
     for cycle, (t_ref, t_div) in enumerate(zip(ref, div)):
         cut = max(t_ref, t_div) + (width(cycle) if callable(width) else width)
-        up = np.maximum(up, square(time, t_ref + 0.4e-9, cut - t_ref, 1e-12))
+        shift = wobble if cycle % 2 == 0 else -wobble
+        up = np.maximum(up, square(time, t_ref + 0.4e-9 + shift, cut - t_ref - shift, 1e-12))
         down = np.maximum(down, square(time, t_div + 0.4e-9, cut - t_div, 1e-12))
         if history:
             extra += history(leads, cycle) / 100e-12 * square(time, cut + 0.5e-9, 100e-12, 1e-12) / VDD
@@ -261,43 +264,56 @@ def since_change(leads, cycle):
     return count
 
 
-def fading(leads, cycle):
-    # a pump that gives twice its charge on a new lead and forgets the excess by 0.2 a cycle
-    return 200e-6 * leads[cycle] * 0.2 ** since_change(leads, cycle)
+def fading(decay):
+    # a pump that gives twice its charge on a new lead and forgets the excess by decay a cycle
+    return lambda leads, cycle: 200e-6 * leads[cycle] * decay ** since_change(leads, cycle)
 
 
-def test_held_reading_settles_and_a_first_cycle_reading_fails():
-    table, plan, first = lock_table(history=fading)
+def test_held_reading_with_one_cycle_of_memory_settles():
+    table, plan, first = lock_table(history=fading(0.02))
     found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
     held = [row for row in found["readings"] if row["kind"] == "held"]
-    assert all(row["settled"] for row in held)
-    # the last two of four cycles give 1 + 0.04 and 1 + 0.008
-    assert found["held"][10e-12] == pytest.approx(1.024, abs=0.01)
-    assert found["held"][-5e-12] == pytest.approx(1.024, abs=0.01)
-    for lead in spur.LEADS:
-        assert spur.gain_name(lead) not in found["unsettled"]
+    # cycles 4 and 5 of a lead against 2 and 3: 0.02 - 0.02 ** 3
+    assert all(row["spread"] == pytest.approx(0.02, abs=0.003) for row in held)
+    assert found["held"][10e-12] == pytest.approx(1.0, abs=0.01)
+    assert found["held"][-5e-12] == pytest.approx(1.0, abs=0.01)
+    assert found["unsettled"] == []
+    # every alternating cycle is a new lead, so it gives twice
+    assert found["memory"] == pytest.approx(100.0, abs=3)
 
-    early = [(kind, lead, nominal[:2] if kind == "held" else nominal) for kind, lead, nominal in plan]
-    table, plan, first = lock_table(history=fading, plan=early)
+
+def test_held_reading_with_a_longer_memory_is_withheld():
+    table, plan, first = lock_table(history=fading(0.2))
     found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
-    # the first two cycles give 2 and 1.2
-    assert all(row["spread"] == pytest.approx(0.8, abs=0.03) for row in found["readings"] if row["kind"] == "held")
+    held = [row for row in found["readings"] if row["kind"] == "held"]
+    # 0.2 - 0.2 ** 3
+    assert all(row["spread"] == pytest.approx(0.192, abs=0.01) for row in held)
     for name in [spur.gain_name(lead) for lead in spur.LEADS] + ["offset_ps", "pump_memory_pct"]:
         assert name in found["unsettled"]
 
 
+def test_a_reading_on_the_first_cycles_fails():
+    for cycles in (2, 3, 4):
+        early = [(kind, lead, nominal[:cycles] if kind == "held" else nominal) for kind, lead, nominal in spur.segments()]
+        table, plan, first = lock_table(history=fading(0.02), plan=early)
+        with pytest.raises(MeasureError):
+            spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
+
+
 def test_an_unsettled_zero_withholds_every_gain():
     def drifting(leads, cycle):
-        return 2e-15 * 0.3 ** cycle
+        return 2e-15 * 0.1 ** cycle
 
-    short = [("zero", 0.0, [0.0] * 3)] + spur.segments()[1:]
+    short = [("zero", 0.0, [0.0] * 5)] + spur.segments()[1:]
     table, plan, first = lock_table(history=drifting, plan=short)
     found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
-    assert not found["readings"][0]["settled"]
+    # cycles 3 and 4 against 1 and 2, against Icp times 5 ps
+    assert found["readings"][0]["spread"] == pytest.approx(0.198, abs=0.01)
     assert {spur.gain_name(lead) for lead in spur.LEADS} <= set(found["unsettled"])
     table, plan, first = lock_table(history=drifting)
     found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
-    assert found["readings"][0]["settled"]
+    assert found["readings"][0]["spread"] == pytest.approx(0.0198, abs=0.005)
+    assert found["unsettled"] == []
 
 
 def test_lock_figures_memory_of_the_last_cycle():
@@ -309,9 +325,22 @@ def test_lock_figures_memory_of_the_last_cycle():
     found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
     # held 1.05 against alternating 0.95
     assert found["held"][30e-12] == pytest.approx(1.05, abs=0.01)
-    assert found["alternating"][-10e-12] == pytest.approx(0.95, abs=0.01)
+    alternating = {(row["lead"], row["parity"]): row["gain"] for row in found["by_cycle"] if row["kind"] == "alternating"}
+    assert all(gain == pytest.approx(0.95, abs=0.01) for gain in alternating.values())
     assert found["memory"] == pytest.approx(100 * 0.1 / 1.05, abs=0.3)
     assert found["unsettled"] == []
+
+
+def test_the_detectors_alternate_cycles_are_no_memory():
+    # up 2 ps late and early in turn, as the detector's own loads give
+    table, plan, first = lock_table(wobble=2e-12)
+    found = spur.lock_figures(table, plan, first, 200e-6, 200e6, VDD, 0.0)
+    assert found["unsettled"] == []
+    assert found["memory"] == pytest.approx(0.0, abs=1.0)
+    for lead in spur.LEADS:
+        assert found["gains"][lead] == pytest.approx(1.0, abs=0.02)
+    alternating = [row["gain"] for row in found["by_cycle"] if row["kind"] == "alternating"]
+    assert all(gain == pytest.approx(1.0, abs=0.02) for gain in alternating)
 
 
 def test_lock_figures_overlap_window_in_both_orders():
@@ -342,11 +371,12 @@ def test_lock_figures_reject_a_short_run():
 
 
 def test_charge_spread():
-    assert spur.charge_spread([2.0e-15, 2.1e-15], 200e-6, 5e-12) == pytest.approx(0.1)
-    assert spur.charge_spread([2.1e-15, 2.0e-15], 200e-6, -5e-12) == pytest.approx(0.1)
-    assert spur.charge_spread([2.0e-15, 2.2e-15], 200e-6, 10e-12) == pytest.approx(0.1)
-    for charges, icp, lead in (([2e-15], 200e-6, 5e-12), ([2e-15, np.nan], 200e-6, 5e-12),
-                               ([2e-15, 2e-15], 0.0, 5e-12), ([2e-15, 2e-15], 200e-6, 0.0)):
+    # cycles alternate by 3 fC and the last two moved by 0.1 and 0.05 fC from those two before
+    assert spur.charge_spread([1e-15, 2.0e-15, 5.0e-15, 2.1e-15, 5.05e-15], 200e-6, 5e-12) == pytest.approx(0.1)
+    assert spur.charge_spread([2.1e-15, 5.05e-15, 2.0e-15, 5.0e-15], 200e-6, -5e-12) == pytest.approx(0.1)
+    assert spur.charge_spread([2.0e-15, 5.0e-15, 2.0e-15, 5.2e-15], 200e-6, 10e-12) == pytest.approx(0.1)
+    for charges, icp, lead in (([2e-15, 5e-15, 2e-15], 200e-6, 5e-12), ([2e-15, 5e-15, 2e-15, np.nan], 200e-6, 5e-12),
+                               ([2e-15] * 4, 0.0, 5e-12), ([2e-15] * 4, 200e-6, 0.0)):
         with pytest.raises(MeasureError):
             spur.charge_spread(charges, icp, lead)
 
@@ -354,6 +384,8 @@ def test_charge_spread():
 def test_pump_memory_picks_the_worst_in_both_orders():
     held = {5e-12: 1.0, -5e-12: 1.1, 30e-12: 0.9}
     assert spur.pump_memory(held, {5e-12: 1.05, -5e-12: 0.88, -30e-12: 2.0}) == pytest.approx((20.0, -5e-12))
+    by_cycle = {(5e-12, 0): 1.0, (5e-12, 1): 1.2}
+    assert spur.pump_memory(by_cycle, {(5e-12, 1): 1.14, (5e-12, 0): 1.03}) == (pytest.approx(5.0), (5e-12, 1))
     assert spur.pump_memory(held, {-5e-12: 0.88, 5e-12: 1.05}) == pytest.approx((20.0, -5e-12))
     assert spur.pump_memory(held, {30e-12: 0.81, 5e-12: 0.95}) == pytest.approx((10.0, 30e-12))
     assert spur.pump_memory(held, {5e-12: 0.95, 30e-12: 0.81}) == pytest.approx((10.0, 30e-12))
