@@ -223,9 +223,11 @@ jitter.
    | reference spur (dBc) | at most -42 | -64.7 | -64.9 | -64.2 | spur bench, CI run 70c652d | schematic |
    | reference spur, 10 samples, worst (dBc) | at most -42 | -56.8 | | | spur bench, same run | schematic |
    | sink excess, least (%) | at least 0 | -2.84 | -3.79 | -3.10 | spur bench, same run (10 samples: -3.32) | schematic |
-   | pump charge against Icp times lead at 5, 10, 30, 50 ps | 0.8 to 1.2 (own) | 5.5, 4.5, 2.6, 1.9 | 5.8, 4.3, 2.8, 2.1 | 5.0, 4.2, 2.4, 1.7 | spur bench, same run | schematic |
-   | pfd reset pulse (ps) | at most 150 (own) | 103 | 139 | 75 | spur bench, same run | schematic |
-   | pump offset against the sampler's zero (ps) | -6 to 6 (own) | 1.35 | 1.92 | 1.64 | spur bench, same run | schematic |
+   | pump charge against Icp times lead at 5, 10, 30, 50 ps, read after held cycles | 0.8 to 1.2 (own) | not judged (not settled): 4.39, 4.00, 2.37, 1.74 | not judged: 4.33, 3.83, 2.49, 1.94 | not judged: 3.90, 3.89, 2.22; 1.62 at 50 ps, settled | spur bench by `signoff sim` at each corner on commit 04d75ed | schematic |
+   | pump memory, alternating against held leads (%) | at most 10 (own) | not judged (not settled): 14.2 | not judged: 13.2 | not judged: 15.8 | spur bench, same runs | schematic |
+   | overlap of up and dn in lock (ps) | 240 to 450 (own) | 95.0 to 102.9 | 132.0 to 138.7 | 68.6 to 75.4 | spur bench, same runs | schematic |
+   | pump offset against the sampler's zero (ps) | -6 to 6 (own) | not judged (not settled): 0.73 | not judged: 0.61 | not judged: 1.31 | spur bench, same runs | schematic |
+   | difference of the two paths' sink excess with vp = vn (%) | at most 0.4 (own) | 0.033 | 0.040 | 0.009 | spur bench, same runs (10 samples at tt, sink runs of the CI run on 1b562cd: 0.67) | schematic |
    | holdover, 100 ns to 2 us at 125 °C (ppm) | at most 300 | 78.3 | 113.5 | 90.4 | holdover bench, CI run 70c652d | schematic |
    | static correction released by hold (ppm) | -94 to 94 (own) | -62.7 | -91.1 | -79.9 | holdover bench, same run | schematic |
    | DAC excursion while the code toggles (LSB) | at most 1 (own) | 0.84 | 1.04 | 0.71 | dac bench, CI run 70c652d | schematic |

@@ -1954,3 +1954,105 @@ not traced.
        at 0.75), but the return at 0.1875 rose at 1.25 us and fell at 2.10 us; with RESUME_KI
        at 64 it held 15 (0.875 never locked) and at 128 it held 14. The logic bench gave 0
        failures of 57 cases with the halved Ki and with the edge landing
+
+
+spur bench: held and alternating leads, the overlap window
+-----------------------------------------------------------
+
+The spur bench's lock run holds each lead of 5, 10, 30 and 50 ps for five reference cycles, then
+alternates it in sign for four, and holds -5 and -10 ps for five, 52 cycles with the sampler's
+zero at the start. A reading is the mean of the last two cycles. The detector's outputs alternate
+from one cycle to the next, because the sampler's toggle flop on ref and the fifth tspc on div
+load alternate cycles differently: at tt the rise of up less that of dn at the sampler's zero is
+0.4 and -3.5 ps on alternate cycles, and the lead measured at the pfd's internal edges 1.7 ps apart.
+With today's pump two successive cycles of one held lead therefore differ by 3 to 4 fC, three to
+four times Icp times 5 ps, whether the pump has settled or not. Each read cycle is checked against
+the cycle two before it instead, within 5 % of Icp times the lead (the smallest lead for the zero),
+and the first cycle of a held lead is left to the pump's memory of the lead before. An alternating
+lead is set against the held lead's cycle on the same side of the detector's alternation, each
+against the zero of that side. A figure that rests on a reading over the bound is withheld, so
+its row fails. The bench's tests run an ideal detector and pump with a 2 ps alternation of up, a
+pump that forgets a new lead's excess by 0.02 and by 0.2 a cycle, one that keeps 5 % of the last
+cycle's lead, and lock runs cut to two, three and four held cycles, which fail.
+
+The figures below come from `signoff sim signoff/pacholt.toml spur --corner C --samples 0` on
+commit 04d75ed, schematic, one run at a time, tt and slow while a CI run used the machine and
+fast after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - charge a cycle against Icp times the lead at 5, 10, 30 and 50 ps, worse sign, withheld
+       where not settled
+     - 4.39, 4.00, 2.37, 1.74, none settled
+     - 4.33, 3.83, 2.49, 1.94, none settled
+     - 3.90, 3.89, 2.22 not settled, 1.62 settled
+   * - change from the cycle two before, zero and held leads (share of Icp times the lead)
+     - 0.76; 0.15 to 0.61
+     - 0.84; 0.23 to 1.13
+     - 0.03; 0.05 to 1.48
+   * - the same, alternating leads
+     - 0.21 to 0.44
+     - 0.26 to 0.32
+     - 0.02 to 0.25
+   * - alternating against held gain, worst (%), withheld
+     - 14.2 at -10 ps
+     - 13.2 at -10 ps
+     - 15.8 at +50 ps
+   * - overlap of up and dn within 10 ps of the sampler's zero (ps)
+     - 95.0 to 102.9
+     - 132.0 to 138.7
+     - 68.6 to 75.4
+   * - pump offset against the sampler's zero (ps), withheld
+     - 0.73
+     - 0.61
+     - 1.31
+   * - difference of the two paths' sink excess with vp = vn (%)
+     - 0.033
+     - 0.040
+     - 0.009
+   * - reference spur (dBc)
+     - -61.3
+     - -62.9
+     - -60.4
+   * - CPU of the bench, of which the lock run (s)
+     - 137.5, 103.1
+     - 145.4, 109.7
+     - 159.1, 118.5
+
+The bench first read each lead on its first two cycles (CI run of 1b562cd, 68.5 to 81.4 CPU s
+a run), where today's pump gave 6.65, 4.69, 1.48 and 1.16 at tt in one sample. Its held readings
+above agree with the review's six held cycles (4.72, 4.13, 2.40, 1.75 at tt). The sink figures of
+the ten samples at tt below come from the sink runs of the CI run of 1b562cd, whose sink deck is
+that of 04d75ed, read through the bench's excess_difference by hand; the bench has not run its
+samples since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - pump_gain_5ps to pump_gain_30ps, pump_memory and pump_offset withheld at every corner,
+       pump_gain_50ps 1.62 at fast (spur bench on 04d75ed)
+     - the pump's charge a cycle still moves by up to 1.48 of Icp times the lead between cycles
+       two apart after four cycles held: the steering lines do not reach their rails inside the
+       overlap and the diodes' source nodes refill for more than 3 ns (second review, S-1)
+     - none in the bench, which must not settle a figure the pump does not give; the pump and
+       pfd are being repaired on their own branch
+   * - overlap_window_low: 95.0 (tt), 132.0 (slow) and 68.6 ps (fast) against 240
+     - the pfd cuts both outputs a fixed number of gates after both flops are set, sized for the
+       150 ps reset pulse that a wrong offset budget asked for (second review, S-4)
+     - the pfd's repair, as above
+   * - sink_excess_match over 10 samples at tt: 0.48, 0.65 and 0.67 % in samples 4 to 6 against
+       0.4 (0.009 to 0.040 % without mismatch)
+     - the loops hold the two paths' excess on their dummies within 0.03 % of each other in every
+       sample, but the step from dummy to filter, which no loop holds (sink_excess_lock_high), is
+       0.17 to 1.38 % and differs between the paths under mismatch
+     - none yet; the pump's repair with one excess target for both sinks (S-4)

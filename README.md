@@ -60,9 +60,11 @@ estimate exists yet, and no figure here is random jitter.
 | reference spur (dBc) | at most -42 | -64.7 | -64.9 | -64.2 | spur bench, CI run 70c652d | schematic |
 | reference spur, 10 samples, worst (dBc) | at most -42 | -56.8 | | | spur bench, same run | schematic |
 | sink excess, least (%) | at least 0 | -2.84 | -3.79 | -3.10 | spur bench, same run (10 samples: -3.32) | schematic |
-| pump charge against Icp times lead at 5, 10, 30, 50 ps | 0.8 to 1.2 (own) | 5.5, 4.5, 2.6, 1.9 | 5.8, 4.3, 2.8, 2.1 | 5.0, 4.2, 2.4, 1.7 | spur bench, same run | schematic |
-| pfd reset pulse (ps) | at most 150 (own) | 103 | 139 | 75 | spur bench, same run | schematic |
-| pump offset against the sampler's zero (ps) | -6 to 6 (own) | 1.35 | 1.92 | 1.64 | spur bench, same run | schematic |
+| pump charge against Icp times lead at 5, 10, 30, 50 ps, read after held cycles | 0.8 to 1.2 (own) | not judged (not settled): 4.39, 4.00, 2.37, 1.74 | not judged: 4.33, 3.83, 2.49, 1.94 | not judged: 3.90, 3.89, 2.22; 1.62 at 50 ps, settled | spur bench by `signoff sim` at each corner on commit 04d75ed | schematic |
+| pump memory, alternating against held leads (%) | at most 10 (own) | not judged (not settled): 14.2 | not judged: 13.2 | not judged: 15.8 | spur bench, same runs | schematic |
+| overlap of up and dn in lock (ps) | 240 to 450 (own) | 95.0 to 102.9 | 132.0 to 138.7 | 68.6 to 75.4 | spur bench, same runs | schematic |
+| pump offset against the sampler's zero (ps) | -6 to 6 (own) | not judged (not settled): 0.73 | not judged: 0.61 | not judged: 1.31 | spur bench, same runs | schematic |
+| difference of the two paths' sink excess with vp = vn (%) | at most 0.4 (own) | 0.033 | 0.040 | 0.009 | spur bench, same runs (10 samples at tt, sink runs of the CI run on 1b562cd: 0.67) | schematic |
 | holdover, 100 ns to 2 us at 125 °C (ppm) | at most 300 | 78.3 | 113.5 | 90.4 | holdover bench, CI run 70c652d | schematic |
 | static correction released by hold (ppm) | -94 to 94 (own) | -62.7 | -91.1 | -79.9 | holdover bench, same run | schematic |
 | DAC excursion while the code toggles (LSB) | at most 1 (own) | 0.84 | 1.04 | 0.71 | dac bench, CI run 70c652d | schematic |
@@ -141,7 +143,7 @@ is a tool this project needs but does not contain. Only a run whose last line re
 | loop | fit of the transistor oscillator loaded as in the loop, then side by side: the settling run at trtol 3 (model oscillator and dividers, every other block schematic, logic through d_cosim) preset through the registers at least 100 ppm and 200 ps off, stopped two 64-cycle windows and 4 cycles after the logic first tracks (3.0 us at most) and judged over those two windows; the steps run (same hybrid, integral path frozen through the registers) with a 100 ps phase step and a 200 ppm frequency step, compared with the model (the full-period step runs in make full-period); a 30 ns timing run of the transistor loop with the pump held, whose last two 16-cycle windows must agree within 100 ppm, then ten reference cycles on transistors from about 18 ns on, whose reference keeps to the timing run's own divided edges and alternates lead and lag, with the supply current and the mean lead checked settled over them | lock, count, sign, power, agreement, lock offset, varactor A sense |
 | model | block fits (oscillator, pfd, sampler, pump, filter, DAC) and the behavioural loop: lock from reset with the band search, read at the rise after which lock holds to the end of the run; relock after 16 reference losses 2.5 us apart, each return placed against the last reference edge before its loss at 16 phases of the period, each read at the rise after which lock holds for at least 0.5 us; bandwidth and peaking from eight 1 ps tones that run 2 us before two windows of one base period, printed only when no tone's gain differs between the windows by more than 0.3 dB and lock holds through the tones; a run that never locks prints the run's length after reset release as its lock time, a lower bound, and a return without held lock counts as the 2.5 us window | lock and relock time, bandwidth, peaking |
 | holdover | pfd, sampler, pump, filter and DAC with the bias block at 125 °C: a search for the sampler's zero, lock there, then the reference stops; the oscillator's gains from the loaded transistor oscillator | holdover, own rows of the lock it starts from |
-| spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp, the pfd's timing, and 15 reference cycles of pfd, pump and filter in lock | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain and offset |
+| spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp, the pfd's timing, and 52 reference cycles of pfd, pump and filter in lock: the sampler's zero, each lead of 5, 10, 30 and 50 ps held five cycles and then alternated in sign for four, and -5 and -10 ps held five; a reading is the mean of two successive cycles, each of which must lie within 5 % of Icp times the lead of the cycle two before it (the detector loads alternate cycles differently), or the figures that rest on it are withheld | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain, memory and offset, the overlap of up and dn, and the two paths' sink excess |
 | dac | transistor DAC with the bias block and varactor B's network as load: static levels of the carries, the code toggled every 12.8 ns across 511/512, 395/396 and 383/384, a 448 to 576 step, and the logic's push after a return in track (256 codes from 700 and back, 7 and 40 logic cycles long) against the model's DAC R and C at the corner | own rows: excursion, carries, span, pole, push against the model |
 | logic | Icarus reset test and a self-checking bench closed around a nominal loop model (57 cases, among them a reference loss at each cycle from 8 before to 8 after the search's end, a search that never ends, the integral path frozen in lock with the reference moved, and BAND_STEP written 0 and 255) | logic |
 
@@ -176,7 +178,7 @@ length, so every figure below is higher than the same bench alone gives (the loo
 |---|---|---|---|---|---|
 | loop | 3 (tt, slow, fast) | 60.7 to 62.6 minutes: settling run 22.4 to 23.6, steps run 17.6 to 20.4, ten-cycle and timing runs 14.1 to 15.3, fits 3.8 to 4.4 | 52 to 61 minutes | 130 minutes | bench's printed CPU and wall figures |
 | model | 9 (3 corners, 3 reference frequencies), and 3 more under each of the two circuit faults | 5.8 to 7.5 minutes | 4 to 9 minutes | 60 minutes | bench's printed CPU figures |
-| spur | 13 (3 corners, 10 samples at tt) | 86 to 109 s | about the same | 20 minutes | bench's printed CPU figure |
+| spur | 13 (3 corners, 10 samples at tt) | 86 to 109 s; 137 to 159 s with the held and alternating leads (`signoff sim` at each corner on commit 04d75ed) | about the same | 20 minutes | bench's printed CPU figure |
 | holdover | 3 (at 125 °C) | 433 to 487 s | about the same | 45 minutes | bench's printed CPU figure |
 | dac | 3 | 36 to 44 s | about the same | 12 minutes | bench's printed CPU figure |
 | logic | 1, and 1 more under the logic fault | about 5 s | 5 s | signoff's default | run folder |
