@@ -2042,10 +2042,11 @@ samples since.
    * - pump_gain_5ps to pump_gain_30ps, pump_memory and pump_offset withheld at every corner,
        pump_gain_50ps 1.62 at fast (spur bench on 04d75ed)
      - the pump's charge a cycle still moves by up to 1.48 of Icp times the lead between cycles
-       two apart after four cycles held: the steering lines do not reach their rails inside the
-       overlap and the diodes' source nodes refill for more than 3 ns (second review, S-1)
-     - none in the bench, which must not settle a figure the pump does not give; the pump and
-       pfd are being repaired on their own branch
+       two apart after four cycles held; the second review (S-1) traced the pump's memory to
+       steering lines that do not reach their rails inside the overlap and to the diodes' source
+       nodes, which refill for more than 3 ns
+     - none in the bench, which must not pass a reading the pump has not settled; the pump's and
+       pfd's repair (S-1) comes first
    * - overlap_window_low: 95.0 (tt), 132.0 (slow) and 68.6 ps (fast) against 240
      - the pfd cuts both outputs a fixed number of gates after both flops are set, sized for the
        150 ps reset pulse that a wrong offset budget asked for (second review, S-4)
