@@ -230,7 +230,7 @@ test or run that now covers each case. A case that is still open names its pendi
      - Reset pulse cut to 75 to 139 ps; the model fits the small-lead gain at every corner.
      - spur bench rows overlap_window_low and overlap_window_high, which replace the 150 ps cap on
        the reset pulse (second review, S-4), and pump_gain_5ps to pump_gain_50ps read after held
-       cycles (pending, not settled at 1.6 to 4.4)
+       cycles (pending at 1.6 to 4.4, settled only at 50 ps and fast)
    * - R-10
      - After the reference stopped, the common mode dipped to 0.695 V and recovered with 40 ns,
        about +120 ppm at 100 ns through varactor A's residue.
