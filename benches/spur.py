@@ -354,17 +354,16 @@ def lock_figures(table, plan, first, icp, kvp, vdd, base):
         readings.append(row)
         if kind == "zero":
             # the zero of each of the detector's two cycles
+            zero = row
             zeros = {int(cycle) % 2: (charges[cycle], leads[cycle]) for cycle in picks}
             continue
         if kind == "held":
-            zero = readings[0]
             row["gain"] = gain_ratio(row["charge"], zero["charge"], icp, row["measured"] - zero["measured"])
         # each cycle's gain against the zero of the same cycle of the detector
         for cycle in checked[-2 * READ_CYCLES:] if kind == "alternating" else picks:
             charge, measured = zeros[int(cycle) % 2]
             cycle_gains.setdefault((kind, nominal[cycle - cycles[0]], int(cycle) % 2), []).append(
                 gain_ratio(charges[cycle], charge, icp, leads[cycle] - measured))
-    zero = readings[0]
 
     held = {row["lead"]: row["gain"] for row in readings if row["kind"] == "held"}
     gains = {lead: worst_gain([held[value] for value in (lead, -lead) if value in held]) for lead in LEADS}
