@@ -23,12 +23,22 @@ SPLITS = (-0.28, -0.14, 0.0, 0.14, 0.28)
 LEADS = (5e-12, 10e-12, 30e-12, 50e-12)
 HARMONICS = (1, 2, 3)
 
-# the lock run holds each lead, counted from the sampler's zero, for a few reference cycles and
-# reads the last two; the first segment sits at the sampler's zero and also gives the ripple
-SETTLE_CYCLES = 3
-SEGMENT_CYCLES = 2
-SEGMENT_LEADS = (5e-12, 10e-12, 30e-12, 50e-12, -5e-12, -10e-12)
+# The detector's outputs alternate from cycle to cycle by about 4 ps (the sampler's toggle flop on
+# ref and the fifth tspc on div load alternate cycles differently), so a reading is the mean of two
+# successive cycles, and each of them must agree with the cycle two before it, which the detector
+# loads alike. One cycle after a change of lead is left for the pump's memory, so a held lead takes
+# five cycles. An alternating segment follows the held one of the same lead and ends on four cycles
+# whose first already follows a cycle of the other sign.
+HOLD_CYCLES = 5
+ZERO_CYCLES = 1 + HOLD_CYCLES
+ALTERNATING_CYCLES = 4
+BOTH_SIGNS = (5e-12, 10e-12)
 READ_CYCLES = 2
+NEAR_LEAD = 10e-12
+# a cycle read may differ in charge from the cycle two before it by this share of Icp times the lead
+# (the smallest lead for the zero); the pump's memory row allows 10 %
+SETTLED = 0.05
+
 TIMING_CYCLES = 2
 PUMP_PULSE = 1.2e-9
 PUMP_READ = (0.5e-9, 1.1e-9)
@@ -42,8 +52,15 @@ OSCILLATOR_SETTLE = (2.8e-9, 0.3e-9, 0.3e-9)
 
 
 def segments():
-    """(lead from the sampler's zero, cycles) of the lock run in order; each holds READ_CYCLES or more."""
-    return [(0.0, SETTLE_CYCLES)] + [(lead, SEGMENT_CYCLES) for lead in SEGMENT_LEADS]
+    """(kind, lead, leads of its cycles from the sampler's zero) of the lock run in order; the
+    zero's first cycle has the pump held."""
+    plan = [("zero", 0.0, [0.0] * ZERO_CYCLES)]
+    for lead in LEADS:
+        plan.append(("held", lead, [lead] * HOLD_CYCLES))
+        plan.append(("alternating", lead, [-lead, lead] * (ALTERNATING_CYCLES // 2)))
+    for lead in BOTH_SIGNS:
+        plan.append(("held", -lead, [-lead] * HOLD_CYCLES))
+    return plan
 
 
 # measurements
@@ -156,11 +173,49 @@ def worst_gain(ratios):
     return max(ratios, key=lambda ratio: abs(ratio - 1))
 
 
+def charge_spread(charges, icp, lead):
+    """Largest change of the last two cycles' charges from the cycles two before them, against Icp
+    times the lead."""
+    charges = np.asarray(charges, float)
+    if charges.size < 2 * READ_CYCLES or not np.all(np.isfinite(charges)):
+        raise MeasureError(f"a settled reading needs {2 * READ_CYCLES} charges of one lead, not {charges.size}")
+    if icp <= 0 or lead == 0 or not math.isfinite(lead):
+        raise MeasureError(f"no spread against a current of {icp:g} A and a lead of {lead:g} s")
+    last = charges[-2 * READ_CYCLES:]
+    return float(np.max(np.abs(last[READ_CYCLES:] - last[:READ_CYCLES])) / (icp * abs(lead)))
+
+
+def pump_memory(held, alternating):
+    """Largest difference, in percent of the held gain, between an alternating gain and the held
+    gain under the same key (lead and sign, and the detector's cycle), and that key. An alternating
+    gain with no held one is not compared."""
+    worst = None
+    for lead, gain in alternating.items():
+        if lead not in held:
+            continue
+        if held[lead] <= 0:
+            raise MeasureError(f"the held gain at {lead:g} s is {held[lead]:g}")
+        difference = 100 * abs(gain / held[lead] - 1)
+        if worst is None or difference > worst[0]:
+            worst = (difference, lead)
+    if worst is None:
+        raise MeasureError("no alternating lead has a held reading to compare with")
+    return worst
+
+
 def excess_pct(sink, source):
     """Sink current above its source, in percent of the source."""
     if source <= 0 or sink <= 0:
         raise MeasureError(f"a source of {source:g} A or a sink of {sink:g} A is not flowing")
     return 100 * (sink - source) / source
+
+
+def excess_difference(rows):
+    """Largest difference of the two paths' sink excess with vp = vn, on the dummy and on the filter."""
+    centre = {row["path"]: row for row in rows if row["split"] == 0}
+    if sorted(centre) != ["1", "2"]:
+        raise MeasureError(f"paths {sorted(centre)} with vp = vn, not 1 and 2")
+    return max(abs(centre["1"][state] - centre["2"][state]) for state in ("dummy", "filter"))
 
 
 def frequency(time, wave, start, stop):
@@ -220,7 +275,8 @@ def sink_figures(tables, up_at, down_at):
     values = [row[state] for row in rows for state in ("dummy", "filter")]
     locked = [row[state] for row in centre for state in ("dummy", "filter")]
     return dict(icp=float(np.mean([row["source"] for row in centre])), excess_min=min(values),
-                excess_max=max(values), lock_min=min(locked), lock_max=max(locked), rows=rows)
+                excess_max=max(values), lock_min=min(locked), lock_max=max(locked),
+                difference=excess_difference(rows), rows=rows)
 
 
 def rise_delays(edges, rises):
@@ -254,12 +310,17 @@ def timing_figures(table, trial, vdd):
     return dict(delay=delay, first_div=float(later[0]), sampler_zero=float(np.mean(up) - np.mean(down)))
 
 
+def gain_name(lead):
+    return f"pump_gain_{round(lead * 1e12)}ps"
+
+
 def lock_figures(table, plan, first, icp, kvp, vdd, base):
-    """Gains, the pump's and the sampler's zeros, the reset pulse and the ripple of a lock run."""
+    """Gains held and alternating, the pump's and the sampler's zeros, the overlap of up and dn and
+    the ripple of a lock run, and the figures whose readings have not settled."""
     time, half = table["time"], vdd / 2
     if np.max(table["v(pump_hold)"][time > 2e-9]) > half:
         raise MeasureError("pump_hold rose with the reference present")
-    count = sum(cycles for _, cycles in plan)
+    count = sum(len(leads) for _, _, leads in plan)
     ref_clk = crossings(time, table["v(xpfd.ref_clk)"], half)
     ref_clk = ref_clk[ref_clk > first - T_REF / 2]
     if ref_clk.size < count:
@@ -273,37 +334,73 @@ def lock_figures(table, plan, first, icp, kvp, vdd, base):
     starts = np.minimum(ref_clk, ref_clk + leads) - 1e-9
     charges = np.array([window_charge(time, current, start, start + T_REF) for start in starts])
 
-    # the sampler's toggle flop on ref and the fifth tspc on div load alternate cycles differently,
-    # so each segment is read as the mean of its last two cycles
-    rows, index = [], 0
-    for lead, cycles in plan:
-        read = slice(index + cycles - READ_CYCLES, index + cycles)
-        rows.append(dict(lead=lead, measured=float(np.mean(leads[read])), charge=float(np.mean(charges[read])),
-                         skew=float(np.mean(skews[read])), charges=[float(charge) for charge in charges[index:read.stop]],
-                         start=float(starts[read.start])))
-        index += cycles
-    zero = rows[0]
-    gains = {}
-    for lead in LEADS:
-        ratios = [gain_ratio(row["charge"], zero["charge"], icp, row["measured"] - zero["measured"])
-                  for row in rows if math.isclose(abs(row["lead"]), lead)]
-        gains[lead] = worst_gain(ratios)
-    near = [row for row in rows if abs(row["lead"]) <= 10e-12]
+    if not plan or plan[0][0] != "zero":
+        raise MeasureError("the lock run must start at the sampler's zero")
+    readings, cycle_gains, near_cycles, index = [], {}, [], 0
+    for kind, lead, nominal in plan:
+        cycles = np.arange(index, index + len(nominal))
+        index += len(nominal)
+        if abs(lead) <= NEAR_LEAD:
+            near_cycles += [cycle for cycle in cycles if cycle > 0]
+        picks = cycles[-READ_CYCLES:]
+        # the first cycle of a held lead is left to the pump's memory of the lead before
+        checked = cycles if kind == "alternating" else cycles[1:]
+        row = dict(kind=kind, lead=lead, cycles=[int(cycle) for cycle in picks],
+                   measured=float(np.mean(leads[picks])), charge=float(np.mean(charges[picks])),
+                   skew=float(np.mean(skews[picks])), start=float(starts[picks[0]]),
+                   charges=[float(charge) for charge in charges[cycles]],
+                   spread=charge_spread(charges[checked], icp, lead or min(LEADS)))
+        row["settled"] = row["spread"] <= SETTLED
+        readings.append(row)
+        if kind == "zero":
+            # the zero of each of the detector's two cycles
+            zero = row
+            zeros = {int(cycle) % 2: (charges[cycle], leads[cycle]) for cycle in picks}
+            continue
+        if kind == "held":
+            row["gain"] = gain_ratio(row["charge"], zero["charge"], icp, row["measured"] - zero["measured"])
+        # each cycle's gain against the zero of the same cycle of the detector
+        for cycle in checked[-2 * READ_CYCLES:] if kind == "alternating" else picks:
+            charge, measured = zeros[int(cycle) % 2]
+            cycle_gains.setdefault((kind, nominal[cycle - cycles[0]], int(cycle) % 2), []).append(
+                gain_ratio(charges[cycle], charge, icp, leads[cycle] - measured))
+
+    held = {row["lead"]: row["gain"] for row in readings if row["kind"] == "held"}
+    gains = {lead: worst_gain([held[value] for value in (lead, -lead) if value in held]) for lead in LEADS}
+    # an alternating lead is set against the held one of the same sign on the same cycle of the
+    # detector, so the detector's own alternation does not enter
+    by_cycle = {kind: {(lead, parity): float(np.mean(values)) for (each, lead, parity), values in cycle_gains.items()
+                       if each == kind} for kind in ("held", "alternating")}
+    memory, memory_key = pump_memory(by_cycle["held"], by_cycle["alternating"])
+    near = [row for row in readings if row["kind"] != "alternating" and abs(row["lead"]) <= NEAR_LEAD]
     pump_zero = zero_crossing([row["measured"] for row in near], [row["charge"] for row in near])
     # dn rises later than up as the reference leads more
     sampler_zero = zero_crossing([row["measured"] for row in near], [-row["skew"] for row in near])
+
+    # a figure is withheld while any reading it rests on, the zero's included, has not settled
+    used = {gain_name(lead): [row for row in readings if row["kind"] == "held" and abs(row["lead"]) == lead]
+            for lead in LEADS}
+    used["offset_ps"] = near
+    used["pump_memory_pct"] = [row for row in readings if row["kind"] != "zero"]
+    unsettled = [name for name, rows in used.items() if not all(row["settled"] for row in [zero, *rows])]
 
     control = table["v(vp)"] - table["v(vn)"]
     spurs = []
     for harmonic in HARMONICS:
         amplitude = tone(time, control, harmonic * F_REF, zero["start"], READ_CYCLES)
         spurs.append(dict(harmonic=harmonic, amplitude=amplitude, dbc=spur_dbc(kvp, amplitude, harmonic)))
-    widths = []
-    for start in starts[1:]:
-        inside = (time >= start) & (time <= start + T_REF)
-        widths.append(overlap(time[inside], table["v(up)"][inside], table["v(dn)"][inside], half))
-    return dict(gains=gains, pump_zero=pump_zero, sampler_zero=sampler_zero, offset=pump_zero - sampler_zero,
-                spurs=spurs, reset_pulse=max(widths), rows=rows, base=base)
+    overlaps = []
+    for cycle in near_cycles:
+        inside = (time >= starts[cycle]) & (time <= starts[cycle] + T_REF)
+        overlaps.append(overlap(time[inside], table["v(up)"][inside], table["v(dn)"][inside], half))
+    if not overlaps:
+        raise MeasureError("no cycle near the sampler's zero to read the overlap from")
+    cycle_table = [dict(kind=kind, lead=lead, parity=parity, gain=gain)
+                   for kind, found in by_cycle.items() for (lead, parity), gain in found.items()]
+    return dict(gains=gains, held=held, by_cycle=cycle_table, memory=memory, memory_lead=memory_key[0],
+                pump_zero=pump_zero, sampler_zero=sampler_zero, offset=pump_zero - sampler_zero, spurs=spurs,
+                overlap_min=min(overlaps), overlap_max=max(overlaps), overlaps=overlaps, readings=readings,
+                unsettled=unsettled, base=base)
 
 
 # decks
@@ -337,12 +434,6 @@ def finish(lines, control):
 
 def table_control(analysis, table, vectors):
     return ["set wr_singlescale", "set wr_vecnames", analysis, f"wrdata {table} {vectors}"]
-
-
-def reference_edges(first_div, reference_delay, plan):
-    """Source edges of the reference that put its internal edge each cycle's lead ahead of div."""
-    leads = [lead for lead, cycles in plan for _ in range(cycles)]
-    return np.array([first_div + index * T_REF - reference_delay - lead for index, lead in enumerate(leads)])
 
 
 def oscillator_inputs():
@@ -505,7 +596,7 @@ def lock_run(setup, timing, icp, kvp):
     plan = segments()
     base = timing["sampler_zero"]
     first = timing["first_div"]
-    leads = [base + lead for lead, cycles in plan for _ in range(cycles)]
+    leads = [base + lead for _, _, nominal in plan for lead in nominal]
     edges = first + np.arange(len(leads)) * T_REF - timing["delay"] - stimulus.EDGE / 2 - np.array(leads)
     stop = first + len(leads) * T_REF - 0.5e-9
     _, cpu = ngrun.run(lock_deck(setup, edges, stop, first + T_REF - 1e-9), setup.folder, "lock")
@@ -526,19 +617,31 @@ def main():
     figures = {"ref_spur_dbc": worst["dbc"], "ripple_mv": worst["amplitude"] * 1e3,
                "sink_excess_pct": sink["excess_min"], "sink_excess_max_pct": sink["excess_max"],
                "sink_excess_lock_min_pct": sink["lock_min"], "sink_excess_lock_max_pct": sink["lock_max"],
+               "sink_excess_difference_pct": sink["difference"],
                "icp_ua": sink["icp"] * 1e6, "kvp_mhz_per_v": oscillator["kvp"] * 1e-6,
                "oscillator_ghz": oscillator["f_measured"] * 1e-9}
     for lead in LEADS:
-        figures[f"pump_gain_{round(lead * 1e12)}ps"] = lock["gains"][lead]
-    figures["reset_pulse_ps"] = lock["reset_pulse"] * 1e12
+        figures[gain_name(lead)] = lock["gains"][lead]
+    figures["pump_memory_pct"] = lock["memory"]
+    figures["overlap_min_ps"] = lock["overlap_min"] * 1e12
+    figures["overlap_max_ps"] = lock["overlap_max"] * 1e12
     figures["offset_ps"] = lock["offset"] * 1e12
     figures["sampler_zero_ps"] = lock["sampler_zero"] * 1e12
-    figures["excess_pulse_ps"] = max(sink["lock_max"], 0) / 100 * lock["reset_pulse"] * 1e12
+    figures["excess_pulse_ps"] = max(sink["lock_max"], 0) / 100 * lock["overlap_max"] * 1e12
     figures["cpu_s"] = sum(part["cpu_s"] for part in record.values())
     for name, value in figures.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not a number")
-        print(f"{name} = {value:.6g}")
+        # a figure resting on an unsettled reading is withheld, so its row fails
+        if name in lock["unsettled"]:
+            print(f"spur: not settled, not judged: {name} {value:.6g}")
+        else:
+            print(f"{name} = {value:.6g}")
+    for row in lock["readings"]:
+        if not row["settled"]:
+            print(f"spur: {row['kind']} lead {row['lead'] * 1e12:+g} ps not settled, cycles {row['cycles']} differ by "
+                  f"{row['spread']:.3f} of Icp times the lead against {SETTLED}")
+    print(f"spur: pump memory worst at {lock['memory_lead'] * 1e12:+g} ps")
     return 0
 
 
