@@ -26,12 +26,12 @@ PRESET_PPM = 150.0
 START_ERROR = 200e-12
 START_LEAD = 300e-12
 # the run stops SETTLE_MARGIN reference cycles and both verdict windows after the logic first
-# tracks, and its verdict is read one period before that; a loop that tracks late or never runs
-# on to SETTLE_LONGEST, where the windows then hold cycles without tracking
+# enters its locked state, and its verdict is read one period before that; a loop that locks late
+# or never runs on to SETTLE_LONGEST, where the windows then hold cycles out of the locked state
 SETTLE_MARGIN = 4
 SETTLE_LONGEST = 3.0e-6
 SETTLE_STOP = SETTLE_LONGEST + T_REF
-SETTLE_AFTER_TRACK = (2 * lm.LOCK_WINDOW + SETTLE_MARGIN + 1) * T_REF
+SETTLE_AFTER_LOCK = (2 * lm.LOCK_WINDOW + SETTLE_MARGIN + 1) * T_REF
 
 # steps run: the phase and frequency steps that the agreement rows compare, and the full-period
 # step of the make target
@@ -245,12 +245,12 @@ def hybrid_deck(setup, fit, title, edges, writes, stop, table, trtol, t_step=20e
     return finish(lines, control)
 
 
-def tracking_stop(vdd, stop, after):
-    """Control lines that run the transient until the logic first tracks (TRACK 011 or LOCKED 100)
-    and then for `after` more, or to stop. The levels keep clear of the bridges' undefined vdd/2."""
+def locked_stop(vdd, stop, after):
+    """Control lines that run the transient until the logic first enters its locked state (LOCKED
+    100) and then for `after` more, or to stop. The levels keep clear of the bridges' undefined
+    vdd/2."""
     high, low = 0.75 * vdd, 0.25 * vdd
     return [
-        f"stop when v(w_state1) > {high:g} when v(w_state0) > {high:g}",
         f"stop when v(w_state2) > {high:g} when v(w_state1) < {low:g} when v(w_state0) < {low:g}",
         "run",
         "let last = length(time) - 1",
@@ -272,7 +272,7 @@ def settling_deck(setup, fit, writes, delay):
     edges = stimulus.edge_times(T_REF, SETTLE_STOP, start=delay)
     return hybrid_deck(setup, fit, "settling run: behavioural oscillator and dividers, other blocks transistors",
                        edges, writes, SETTLE_STOP, "settle.txt", SETTLE_TRTOL,
-                       until=tracking_stop(setup.vdd, SETTLE_STOP, SETTLE_AFTER_TRACK))
+                       until=locked_stop(setup.vdd, SETTLE_STOP, SETTLE_AFTER_LOCK))
 
 
 def hybrid_table(setup, name):
@@ -321,9 +321,9 @@ def settling_run(setup, fit, minutes):
 
 def settling_end(time_axis):
     """End of the verdict windows: one period before the run's last time point, which is the
-    tracking stop or SETTLE_STOP."""
+    locked stop or SETTLE_STOP."""
     stop = float(time_axis[-1])
-    if stop > SETTLE_STOP + T_REF or stop < SETTLE_AFTER_TRACK:
+    if stop > SETTLE_STOP + T_REF or stop < SETTLE_AFTER_LOCK:
         raise lm.MeasureError(f"the settling run ended at {stop * 1e6:.3f} us")
     return stop - T_REF
 
@@ -337,12 +337,13 @@ def settling_figures(setup, fit):
         raise lm.MeasureError(f"the settling run started with {start_error * 1e12:.0f} ps of phase error, "
                               f"under {START_ERROR * 1e12:.0f} ps")
     at_edges = np.minimum(np.searchsorted(time_axis, run["ref_edges"]), time_axis.size - 1)
-    verdict = lm.lock_verdict(run["ref_edges"], run["div_edges"], run["state"][at_edges], time_axis, run["control"],
-                              fit["kvp"] / F_OUT * 1e6, end)
+    verdict = lm.lock_verdict(run["ref_edges"], run["div_edges"], run["state"][at_edges], run["code"][at_edges],
+                              time_axis, run["control"], fit["kvp"] / F_OUT * 1e6, end)
     check_band(run, fit, end)
     judged = time_axis <= end
     return dict(verdict=verdict, start_error=start_error, release=run["release"],
                 track=lm.first_tracking(time_axis, run["state"], run["release"]),
+                locked=lm.first_tracking(time_axis, run["state"], run["release"], (lm.LOCKED_STATE,)),
                 lock_code=int(run["code"][judged][-1]), end=end, stop=float(time_axis[-1]))
 
 
@@ -527,13 +528,29 @@ def reference_plan(timing):
     return predicted, edges[edges < stop], first, stop
 
 
-def transistor_run(setup, fit, timing, minutes):
+def full_correction(blocks):
+    """Change of v(vp) - v(vn) a second of lead that Icp gives into the filter: the pump drives Icp
+    into one side's capacitance and draws it from the other's. Icp and the capacitance come from
+    the block fit at the corner."""
+    icp, capacitance = blocks["icp"], blocks["c_filter"]
+    if not (icp > 0 and capacitance > 0):
+        raise lm.MeasureError(f"the block fit gave Icp {icp:g} A and {capacitance:g} F a side")
+    return 2 * icp / capacitance
+
+
+def transistor_run(setup, fit, blocks, timing, minutes):
     """Ten judged cycles with the pump live from the start and every reference edge placed on a
-    divided edge, alternately LEAD ahead and behind: count, correction sign and power."""
+    divided edge, alternately LEAD ahead and behind: count, correction sign and size, and power."""
+    full_gain = full_correction(blocks)
     predicted, edges, first, stop = reference_plan(timing)
-    period = 32 / timing["frequency"]
     deck = transistor_deck(setup, fit, edges, False, stop)
     text, cpu, wall = run_deck(deck, setup.folder, "transistor", minutes)
+    out = transistor_figures(setup, predicted, first, 32 / timing["frequency"], full_gain)
+    return out | dict(cpu_s=cpu, wall_s=wall, stop=float(stop), points=timepoints(text))
+
+
+def transistor_figures(setup, predicted, first, period, full_gain):
+    """Count, correction and power of the ten judged cycles from the run's table."""
     table = lm.read_table(setup.folder / "transistor.txt",
                           ["v(xpfd.ref_clk)", "v(div)", "v(osc_p)", "v(osc_n)", "v(vp)", "v(vn)", "i(vdd)"])
     time_axis, half = table["time"], setup.vdd / 2
@@ -560,10 +577,11 @@ def transistor_run(setup, fit, timing, minutes):
         raise lm.MeasureError(f"the reference's mean lead moved {drift * 1e12:.1f} ps over the judged cycles: "
                               f"{np.round(errors * 1e12, 1)} ps")
     power, moved = settled_power(time_axis, table["i(vdd)"], divided, setup.vdd)
-    return dict(count_errors=sum(count != 32 for count in counts), counts=counts, sign_errors=lm.sign_errors(changes),
-                changes=[[error * 1e12, change * 1e3] for error, change in changes], power_mw=power * 1e3,
-                lead_drift=drift, current_moved=moved, first_judged=float(predicted[first]),
-                cpu_s=cpu, wall_s=wall, stop=float(stop), points=timepoints(text))
+    shares = lm.correction_shares(changes, full_gain)
+    return dict(count_errors=sum(count != 32 for count in counts), counts=counts,
+                sign_errors=lm.sign_errors(changes, full_gain), shares=shares, weakest_share=min(shares),
+                full_gain=full_gain, changes=[[error * 1e12, change * 1e3] for error, change in changes],
+                power_mw=power * 1e3, lead_drift=drift, current_moved=moved, first_judged=float(predicted[first]))
 
 
 # model comparison
@@ -620,7 +638,7 @@ def loop_main(setup):
 
     def transistor_side():
         timing = transistor_timing(setup, fit, minutes=TRANSISTOR_MINUTES)
-        transistor = transistor_run(setup, fit, timing, minutes=TRANSISTOR_MINUTES)
+        transistor = transistor_run(setup, fit, blocks, timing, minutes=TRANSISTOR_MINUTES)
         transistor["timing"] = timing
         begun = time.monotonic()
         steps = model.step_responses(setup, fits)
@@ -639,6 +657,8 @@ def loop_main(setup):
         print_figures({
             "count_errors": transistor["count_errors"],
             "sign_errors": transistor["sign_errors"],
+            "weakest_correction_pct": transistor["weakest_share"] * 100,
+            "full_correction_mv_per_ps": transistor["full_gain"] * 1e-9,
             "power_mw": transistor["power_mw"],
             "free_running_error_ppm": free_ppm,
             "timing_departure_ppm": transistor["timing"]["departure_ppm"],
@@ -674,6 +694,7 @@ def loop_main(setup):
         "lock_error_ppm": verdict["worst_ppm"],
         "lock_wander_ps": verdict["worst_wander"] * 1e12,
         "static_correction_ppm": verdict["static_ppm"],
+        "lock_code_span": verdict["code_span"],
         "start_error_ps": settle["start_error"] * 1e12,
         "preset_code": settle["preset"],
         "lock_code": settle["lock_code"],
@@ -684,6 +705,10 @@ def loop_main(setup):
         print("the logic never entered track in the settling run", file=sys.stderr)
     else:
         figures["track_us"] = settle["track"] * 1e6
+    if settle["locked"] is None:
+        print("the logic never entered its locked state in the settling run", file=sys.stderr)
+    else:
+        figures["locked_us"] = settle["locked"] * 1e6
     print_figures(figures | {
         "settle_cpu_s": settle["cpu_s"],
         "settle_wall_s": settle["wall_s"],

@@ -5,12 +5,16 @@ import numpy as np
 from tables import MeasureError, average, crossings, read_table  # noqa: F401
 
 TRACKING_STATES = (3, 4)
+LOCKED_STATE = 4
 LOCK_WINDOW = 64
 OFFSET_BUDGET = 6e-12
 # ppm: mean frequency error; phase: mean phase error (s); wander: departure from that mean (s);
 # static: mean proportional correction (ppm), here what the offset budget releases at the highest
-# crossover of 2.5 MHz
-LOCK_LIMITS = dict(ppm=20.0, phase=OFFSET_BUDGET, wander=30e-12, static=2 * math.pi * 2.5e6 * OFFSET_BUDGET * 1e6)
+# crossover of 2.5 MHz; codes: span of the code over both windows
+LOCK_LIMITS = dict(ppm=20.0, phase=OFFSET_BUDGET, wander=30e-12, static=2 * math.pi * 2.5e6 * OFFSET_BUDGET * 1e6,
+                   codes=2)
+# share of the charge Icp times the lead that each judged cycle's correction must reach
+CORRECTION_SHARE = 0.5
 
 
 def cycle_counts(fast_edges, slow_edges):
@@ -66,12 +70,13 @@ def start_error(ref_edges, div_edges, release):
     return phase_errors(later[:1], div_edges)[0]
 
 
-def first_tracking(time, states, after):
-    """Time of the first sample after `after` with the logic tracking (state 3 or 4), or None."""
+def first_tracking(time, states, after, wanted=TRACKING_STATES):
+    """Time of the first sample after `after` with the logic in one of the wanted states (by default
+    tracking, state 3 or 4), or None."""
     time, states = np.asarray(time, float), np.asarray(states)
     if time.shape != states.shape or time.size == 0:
         raise MeasureError(f"{time.size} times against {states.size} states")
-    found = np.flatnonzero((time > after) & np.isin(states, TRACKING_STATES))
+    found = np.flatnonzero((time > after) & np.isin(states, wanted))
     return float(time[found[0]]) if found.size else None
 
 
@@ -88,7 +93,8 @@ def lock_windows(ref_edges, end, window):
 
 def window_figures(ref_edges, div_edges, states, time, control, ppm_per_volt, first, last):
     """Mean frequency error (ppm), mean phase error, wander about that mean, static proportional
-    correction (ppm) and whether the logic tracked, over reference edges first to last."""
+    correction (ppm) and whether the logic stayed in its locked state, over reference edges first
+    to last."""
     ref, div = counted_pairs(ref_edges, div_edges, first)
     cycles = last - first
     if ref.size < cycles + 1:
@@ -98,28 +104,33 @@ def window_figures(ref_edges, div_edges, states, time, control, ppm_per_volt, fi
     mean = float(np.mean(errors))
     ppm = ((ref[-1] - ref[0]) / (div[-1] - div[0]) - 1) * 1e6
     static = average(time, control, ref[0], ref[-1]) * ppm_per_volt
-    tracking = bool(np.all(np.isin(np.asarray(states)[first:last + 1], TRACKING_STATES)))
+    held = bool(np.all(np.asarray(states)[first:last + 1] == LOCKED_STATE))
     return dict(ppm=float(ppm), phase=mean, wander=float(np.max(np.abs(errors - mean))), static=float(static),
-                tracking=tracking)
+                locked_state=held)
 
 
 def window_locked(figures, limits):
-    return (figures["tracking"] and abs(figures["ppm"]) <= limits["ppm"] and abs(figures["phase"]) <= limits["phase"]
-            and figures["wander"] < limits["wander"] and abs(figures["static"]) <= limits["static"])
+    return (figures["locked_state"] and abs(figures["ppm"]) <= limits["ppm"]
+            and abs(figures["phase"]) <= limits["phase"] and figures["wander"] < limits["wander"]
+            and abs(figures["static"]) <= limits["static"])
 
 
-def lock_verdict(ref_edges, div_edges, states, time, control, ppm_per_volt, end, window=LOCK_WINDOW,
+def lock_verdict(ref_edges, div_edges, states, codes, time, control, ppm_per_volt, end, window=LOCK_WINDOW,
                  limits=LOCK_LIMITS):
     """Locked only when both of the last two windows before end hold every limit: |ppm| (mean
     frequency error), |phase| (mean phase error), wander (largest departure from that mean, below),
-    |static| (mean control voltage times the oscillator's gain, ppm), with the logic tracking.
-    states holds the logic's state at each reference edge."""
-    if len(states) != len(ref_edges):
-        raise MeasureError("the logic's state must be given at every reference edge")
+    |static| (mean control voltage times the oscillator's gain, ppm), with the logic in its locked
+    state throughout and the code spanning at most limits["codes"] over both. states and codes hold
+    the logic's state and code at each reference edge."""
+    if len(states) != len(ref_edges) or len(codes) != len(ref_edges):
+        raise MeasureError("the logic's state and code must be given at every reference edge")
+    spans = lock_windows(ref_edges, end, window)
     windows = [window_figures(ref_edges, div_edges, states, time, control, ppm_per_volt, first, last)
-               for first, last in lock_windows(ref_edges, end, window)]
-    locked = all(window_locked(one, limits) for one in windows)
-    return {"locked": int(locked), "windows": windows,
+               for first, last in spans]
+    held = np.asarray(codes)[spans[0][0]:spans[-1][1] + 1]
+    code_span = int(np.max(held) - np.min(held))
+    locked = code_span <= limits["codes"] and all(window_locked(one, limits) for one in windows)
+    return {"locked": int(locked), "windows": windows, "code_span": code_span,
             "mean_phase": float(np.mean([one["phase"] for one in windows])),
             "static_ppm": float(np.mean([one["static"] for one in windows])),
             "worst_ppm": max((one["ppm"] for one in windows), key=abs),
@@ -173,13 +184,21 @@ def correction_changes(ref_edges, div_edges, time, control, before=100e-12, afte
     return out
 
 
-def sign_errors(changes):
-    """Cycles whose control voltage moved against their phase error, or not at all. A reference
-    that leads (t_div > t_ref) must raise v(vp) - v(vn)."""
+def correction_shares(changes, full_gain):
+    """Each cycle's change of the control voltage as a share of full_gain (volts a second of phase
+    error) times its phase error, negative where it moved against the error. A reference that leads
+    (t_div > t_ref) must raise v(vp) - v(vn)."""
     if not changes:
         raise MeasureError("no cycles to judge")
-    return sum(1 for error, change in changes
-               if error == 0 or change == 0 or math.copysign(1, change) != math.copysign(1, error))
+    if not full_gain > 0:
+        raise MeasureError(f"a full correction of {full_gain:g} V/s")
+    return [change / (full_gain * error) if error != 0 else -math.inf for error, change in changes]
+
+
+def sign_errors(changes, full_gain, share=CORRECTION_SHARE):
+    """Cycles whose control voltage moved against their phase error, or with it by less than share
+    of full_gain times the error, so a pump stuck, swapped or weak fails."""
+    return sum(1 for one in correction_shares(changes, full_gain) if not one >= share)
 
 
 def step_errors(ref_edges, div_edges, step_time, cycles, before=16):

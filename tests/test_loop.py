@@ -145,17 +145,160 @@ def test_step_comparison_needs_settled_runs_in_both_orders():
     assert loop.step_comparison(settled, steps(wander=0.5 * loop.STEP_SETTLED))["phase"] < 1
 
 
-def test_settling_run_stops_after_tracking_and_the_verdict_windows():
+def test_settling_run_stops_after_the_locked_state_and_the_verdict_windows():
     lines = control(loop.settling_deck(SETUP, FIT, loop.settling_writes(FIT, 300), 1e-9))
     run = lines.index("run")
     stops = [line for line in lines[:run] if line.startswith("stop when")]
-    assert stops == ["stop when v(w_state1) > 0.9 when v(w_state0) > 0.9",
-                     "stop when v(w_state2) > 0.9 when v(w_state1) < 0.3 when v(w_state0) < 0.3"]
+    # LOCKED is 100; TRACK (011) must not stop it
+    assert stops == ["stop when v(w_state2) > 0.9 when v(w_state1) < 0.3 when v(w_state0) < 0.3"]
     guard = lines.index(next(line for line in lines if line.startswith("if time[last] <")))
     assert run < guard < lines.index("resume") < lines.index("end") < lines.index("rusage all")
     assert float(lines[guard].split("<")[1]) == pytest.approx(loop.SETTLE_STOP - loop.T_REF / 2)
     after = float(lines[guard + 1].split("+")[1])
     assert after == pytest.approx((2 * lm.LOCK_WINDOW + loop.SETTLE_MARGIN + 1) * loop.T_REF)
+
+
+def settling_table(folder, errors, states, codes, control, release=10, ppm=0.0):
+    """A settle.txt of a hybrid run whose reference cycle k has phase error errors[k] (t_div -
+    t_ref), the logic in states[k] with codes[k], and control volts across the filter; the hold is
+    released ahead of cycle release and the run ends one period after its last reference edge."""
+    errors = np.asarray(errors, float)
+    ref = 50e-9 + np.arange(errors.size) * PERIOD * (1 + ppm * 1e-6)
+    div = ref + errors
+    ramp = 10e-12
+    marks = [0.0, ref[-1] + PERIOD]
+    for edge in np.concatenate([ref, div]):
+        marks += [edge - ramp, edge + ramp, edge + PERIOD / 2 - ramp, edge + PERIOD / 2 + ramp]
+    time = np.unique(np.array(marks))
+    time = time[(time >= 0) & (time <= ref[-1] + PERIOD)]
+
+    def clock(edges):
+        # high from each rising edge for half a period, with linear ramps of 2 * ramp
+        phase = np.full(time.size, 0.0)
+        for edge in edges:
+            phase = np.maximum(phase, np.clip((time - edge + ramp) / (2 * ramp), 0, 1)
+                               * np.clip((edge + PERIOD / 2 + ramp - time) / (2 * ramp), 0, 1))
+        return 1.2 * phase
+
+    cycle = np.clip(np.searchsorted(ref, time, side="right") - 1, 0, errors.size - 1)
+    state, code = np.asarray(states)[cycle], np.asarray(codes)[cycle]
+    columns = {"v(xpfd.ref_clk)": clock(ref), "v(div)": clock(div), "v(vp)": 0.8 + control / 2 + 0 * time,
+               "v(vn)": 0.8 - control / 2 + 0 * time, "v(vdac)": 0.7 + 0 * time,
+               "v(hold)": np.where(time < ref[release] - PERIOD / 4, 1.2, 0.0)}
+    for index, name in enumerate(loop.WATCHED[:3]):
+        columns[f"v(w_{name})"] = 1.2 * ((state >> (2 - index)) & 1)
+    columns["v(w_lock)"] = 1.2 * (state == lm.LOCKED_STATE)
+    for index in range(5):
+        columns[f"v(w_band{index})"] = 1.2 * ((FIT["band"] >> index) & 1) + 0 * time
+    for index in range(10):
+        columns[f"v(dac{index})"] = 1.2 * ((code >> index) & 1)
+    names = list(columns)
+    rows = np.column_stack([time] + [columns[name] for name in names])
+    path = Path(folder) / "settle.txt"
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(names) + "\n")
+        for row in rows:
+            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
+    return path
+
+
+def settling_case(start=300e-12, tau=20, lead=0.0, locked_at=150, cycles=None):
+    """Phase errors that decay from start with tau cycles to lead, the logic tracking from cycle
+    40 and locked from locked_at, and as many cycles as the locked stop leaves."""
+    stop = locked_at + 2 * lm.LOCK_WINDOW + loop.SETTLE_MARGIN + 1
+    cycles = stop + 1 if cycles is None else cycles
+    index = np.arange(cycles)
+    errors = lead + (start - lead) * np.exp(-np.maximum(index - 10, 0) / tau)
+    states = np.where(index < 40, 2, np.where(index < locked_at, 3, lm.LOCKED_STATE))
+    return errors, states, np.full(cycles, 270)
+
+
+def judged_settling(tmp_path, errors, states, codes, control=0.0, **change):
+    settling_table(tmp_path, errors, states, codes, control, **change)
+    setup = SimpleNamespace(**vars(SETUP), folder=tmp_path)
+    return loop.settling_figures(setup, FIT)
+
+
+# 88 MHz/V against 5 GHz
+PPM_PER_VOLT = FIT["kvp"] / loop.F_OUT * 1e6
+
+
+def test_settling_figures_locked_run(tmp_path):
+    errors, states, codes = settling_case(lead=-0.2e-12)
+    settle = judged_settling(tmp_path, errors, states, codes, control=-44.8 / PPM_PER_VOLT)
+    verdict = settle["verdict"]
+    assert verdict["locked"] == 1
+    assert verdict["mean_phase"] == pytest.approx(-0.2e-12, abs=0.05e-12)
+    assert verdict["static_ppm"] == pytest.approx(-44.8, rel=1e-3)
+    assert verdict["code_span"] == 0
+    assert settle["start_error"] == pytest.approx(300e-12, rel=1e-3)
+    assert settle["locked"] == pytest.approx(50e-9 + 150 * PERIOD, abs=20e-12)
+    assert settle["track"] == pytest.approx(50e-9 + 40 * PERIOD, abs=20e-12)
+
+
+def test_settling_figures_fail_a_code_walking_at_the_tracking_ki(tmp_path):
+    # a code 12 steps short, held by the proportional path with a static lead of 0.9 ps and 66 ppm
+    # of static correction, walked up one code in 1.1 us by one-sided decisions, which keep the
+    # logic in track; every other bound holds
+    errors, _, _ = settling_case(lead=0.9e-12)
+    index = np.arange(errors.size)
+    codes = 258 + np.floor(index * PERIOD / 1.1e-6).astype(int)
+    states = np.where(index < 40, 2, 3)
+    settle = judged_settling(tmp_path, errors, states, codes, control=66 / PPM_PER_VOLT)
+    verdict = settle["verdict"]
+    assert verdict["locked"] == 0
+    assert settle["locked"] is None
+    assert verdict["code_span"] <= lm.LOCK_LIMITS["codes"]
+    for window in verdict["windows"]:
+        assert not window["locked_state"]
+        assert abs(window["static"]) <= lm.LOCK_LIMITS["static"]
+        assert abs(window["phase"]) <= lm.LOCK_LIMITS["phase"]
+        assert abs(window["ppm"]) <= lm.LOCK_LIMITS["ppm"]
+        assert window["wander"] < lm.LOCK_LIMITS["wander"]
+
+
+def test_settling_figures_fail_a_code_that_moves_in_the_locked_state(tmp_path):
+    errors, states, _ = settling_case(lead=0.9e-12)
+    codes = np.full(errors.size, 258)
+    codes[-60:] = 261
+    settle = judged_settling(tmp_path, errors, states, codes, control=66 / PPM_PER_VOLT)
+    assert settle["verdict"]["code_span"] == 3
+    assert settle["verdict"]["locked"] == 0
+    codes[-60:] = 260
+    assert judged_settling(tmp_path, errors, states, codes, control=66 / PPM_PER_VOLT)["verdict"]["locked"] == 1
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_settling_figures_fail_a_static_correction_over_the_offset_budget(tmp_path, sense):
+    errors, states, codes = settling_case()
+    assert judged_settling(tmp_path, errors, states, codes, control=sense * 90 / PPM_PER_VOLT)["verdict"]["locked"] == 1
+    assert judged_settling(tmp_path, errors, states, codes, control=sense * 100 / PPM_PER_VOLT)["verdict"]["locked"] == 0
+
+
+def test_settling_figures_fail_a_reading_taken_too_early(tmp_path):
+    # a phase error that decays with 60 cycles from 300 ps still moves by over 30 ps in the
+    # windows that follow a lock flag raised at cycle 60, and has settled behind one raised at 300
+    errors, states, codes = settling_case(tau=60, locked_at=60)
+    early = judged_settling(tmp_path, errors, states, codes)["verdict"]
+    assert early["locked"] == 0
+    assert early["worst_wander"] > lm.LOCK_LIMITS["wander"]
+    errors, states, codes = settling_case(tau=60, locked_at=300)
+    assert judged_settling(tmp_path, errors, states, codes)["verdict"]["locked"] == 1
+
+
+def test_settling_figures_fail_a_late_lock_at_the_longest_run(tmp_path):
+    # the run went on to SETTLE_STOP because the logic locked only 100 cycles before its end
+    cycles = int(round((loop.SETTLE_STOP - 50e-9) / PERIOD))
+    errors, states, codes = settling_case(locked_at=cycles - 100, cycles=cycles)
+    settle = judged_settling(tmp_path, errors, states, codes)
+    assert settle["verdict"]["locked"] == 0
+    assert [window["locked_state"] for window in settle["verdict"]["windows"]] == [False, True]
+
+
+def test_settling_figures_need_a_start_error(tmp_path):
+    errors, states, codes = settling_case(start=150e-12)
+    with pytest.raises(lm.MeasureError):
+        judged_settling(tmp_path, errors, states, codes)
 
 
 def test_settling_end_is_one_period_before_the_stop():
@@ -227,3 +370,65 @@ def test_settled_power_needs_cycles():
     time, current, divided = supply(-12e-3, -12e-3)
     with pytest.raises(lm.MeasureError):
         loop.settled_power(time, current, divided[:4], 1.2)
+
+
+# ten-cycle run
+
+BLOCKS = dict(icp=216e-6, c_filter=1.8e-12)
+
+
+def test_full_correction_from_the_block_fit():
+    # 216 uA into 1.8 pF a side moves v(vp) - v(vn) by 0.24 mV a ps of lead
+    assert loop.full_correction(BLOCKS) == pytest.approx(2 * 216e-6 / 1.8e-12)
+    for bad in (dict(BLOCKS, icp=0.0), dict(BLOCKS, c_filter=-1e-12), dict(BLOCKS, icp=float("nan"))):
+        with pytest.raises(lm.MeasureError):
+            loop.full_correction(bad)
+
+
+def transistor_table(folder, gain, tau=10e-9, step=5e-12):
+    """A transistor.txt of the ten-cycle run: the pfd's reference edges LEAD ahead and behind the
+    divided edges of timing_result in turn, 32 oscillator cycles a divided cycle, and a control
+    voltage that steps by gain (V/s) times each cycle's error after its later edge and decays with
+    tau."""
+    timing = timing_result()
+    predicted, _, first, stop = loop.reference_plan(timing)
+    sense = np.where(np.arange(predicted.size) % 2 == 0, 1.0, -1.0)
+    ref, div = predicted - sense * loop.LEAD, predicted
+    time = np.arange(1e-9, stop + 1e-9, step)
+    ramp = 10e-12
+
+    def clock(edges):
+        level = np.zeros(time.size)
+        for edge in edges:
+            level = np.maximum(level, np.clip((time - edge + ramp) / (2 * ramp), 0, 1)
+                               * np.clip((edge + 3.2e-9 + ramp - time) / (2 * ramp), 0, 1))
+        return 1.2 * level
+
+    oscillator = 0.3 * np.sin(2 * np.pi * timing["frequency"] * (time - div[0]) + np.pi / 2)
+    control = np.zeros(time.size)
+    for t_ref, t_div in zip(ref, div):
+        later = max(t_ref, t_div) + 100e-12
+        control += np.where(time >= later, gain * (t_div - t_ref) * np.exp(-(time - later) / tau), 0.0)
+    columns = {"v(xpfd.ref_clk)": clock(ref), "v(div)": clock(div), "v(osc_p)": 0.9 + oscillator,
+               "v(osc_n)": 0.9 - oscillator, "v(vp)": 0.8 + control / 2, "v(vn)": 0.8 - control / 2,
+               "i(vdd)": np.full(time.size, -12e-3)}
+    with open(Path(folder) / "transistor.txt", "w") as handle:
+        handle.write(" time " + " ".join(columns) + "\n")
+        for row in np.column_stack([time] + list(columns.values())):
+            handle.write(" " + " ".join(f"{value:.12e}" for value in row) + "\n")
+    return predicted, first, 32 / timing["frequency"]
+
+
+@pytest.mark.parametrize("share, errors", [(1.0, 0), (0.1, 10), (-1.0, 10)])
+def test_transistor_figures_judge_the_size_of_each_correction(tmp_path, share, errors):
+    # a pump that gives Icp times the lead, a tenth of it, and one swapped
+    full = loop.full_correction(BLOCKS)
+    predicted, first, period = transistor_table(tmp_path, share * full)
+    setup = SimpleNamespace(**vars(SETUP), folder=tmp_path)
+    out = loop.transistor_figures(setup, predicted, first, period, full)
+    assert out["count_errors"] == 0
+    assert out["sign_errors"] == errors
+    assert out["power_mw"] == pytest.approx(14.4, rel=1e-6)
+    # the decay of 10 ns over the 1 ns after each later edge, and the previous cycle's decay
+    assert out["weakest_share"] == pytest.approx(share * 0.93, rel=0.05)
+    assert [round(abs(error)) for error, _ in out["changes"]] == [50] * 10

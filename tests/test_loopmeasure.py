@@ -42,20 +42,22 @@ def test_bus_value_msb_first():
 
 # lock verdict
 
-def settled_run(errors, ppm=0.0, states=None, control=0.0, cycles=200):
+def settled_run(errors, ppm=0.0, states=None, codes=None, control=0.0, cycles=200):
     """Edges of a run that ends in the given per-cycle phase errors (the last len(errors) cycles),
-    with the divided clock ppm fast, the logic in the given states and a constant control voltage."""
+    with the divided clock ppm fast, the logic in the given states (locked by default) and codes
+    (270 by default) and a constant control voltage."""
     ref = 10e-9 + np.arange(cycles + 1) * PERIOD
     errors = np.concatenate([np.full(cycles + 1 - len(errors), errors[0]), errors])
     drift = -ppm * 1e-6 * (ref - ref[0])
     div = ref + errors + drift
-    states = np.full(ref.size, 3) if states is None else states
+    states = np.full(ref.size, lm.LOCKED_STATE) if states is None else states
+    codes = np.full(ref.size, 270) if codes is None else codes
     time = np.linspace(0, ref[-1] + 5e-9, 4001)
-    return ref, div, states, time, np.full(time.size, control), ref[-1] + 1e-9
+    return ref, div, states, codes, time, np.full(time.size, control), ref[-1] + 1e-9
 
 
-def judge(ref, div, states, time, control, end):
-    return lm.lock_verdict(ref, div, states, time, control, PPM_PER_VOLT, end)
+def judge(ref, div, states, codes, time, control, end):
+    return lm.lock_verdict(ref, div, states, codes, time, control, PPM_PER_VOLT, end)
 
 
 def wobble(size, amplitude, offset=0.0):
@@ -77,10 +79,10 @@ def test_lock_verdict_wander_bound(amplitude, locked):
 
 @pytest.mark.parametrize("ppm, locked", [(15.0, 1), (-15.0, 1), (25.0, 0), (-25.0, 0)])
 def test_lock_verdict_frequency_bound(ppm, locked):
-    ref, div, states, time, control, end = settled_run(wobble(129, 1e-12), ppm=ppm)
+    ref, div, states, codes, time, control, end = settled_run(wobble(129, 1e-12), ppm=ppm)
     # centre the drift of the last two windows on zero phase error
     div = div - np.mean((div - ref)[-129:])
-    verdict = judge(ref, div, states, time, control, end)
+    verdict = judge(ref, div, states, codes, time, control, end)
     assert verdict["worst_ppm"] == pytest.approx(ppm, rel=0.02)
     assert verdict["locked"] == locked
 
@@ -101,18 +103,47 @@ def test_lock_verdict_judges_both_windows(bad_first):
 
 def test_lock_verdict_judges_the_windows_before_the_end():
     # a run that settles only after the judged end
-    ref, div, states, time, control, _ = settled_run(np.concatenate([wobble(129, 45e-12), wobble(129, 1e-12)]),
-                                                     cycles=300)
-    assert judge(ref, div, states, time, control, ref[-1] + 1e-9)["locked"] == 1
-    assert judge(ref, div, states, time, control, ref[-130] + 1e-9)["locked"] == 0
+    ref, div, states, codes, time, control, _ = settled_run(
+        np.concatenate([wobble(129, 45e-12), wobble(129, 1e-12)]), cycles=300)
+    assert judge(ref, div, states, codes, time, control, ref[-1] + 1e-9)["locked"] == 1
+    assert judge(ref, div, states, codes, time, control, ref[-130] + 1e-9)["locked"] == 0
 
 
-def test_lock_verdict_needs_tracking():
-    states = np.full(201, 3)
-    states[-100] = 2
-    assert judge(*settled_run(wobble(129, 5e-12), states=states))["locked"] == 0
-    states[-100] = 4
+@pytest.mark.parametrize("at", [-129, -100, -1])
+def test_lock_verdict_needs_the_locked_state_throughout(at):
+    # a single reference edge of either window in track fails, and so does one in acquisition
+    for state, locked in ((3, 0), (2, 0), (lm.LOCKED_STATE, 1)):
+        states = np.full(201, lm.LOCKED_STATE)
+        states[at] = state
+        verdict = judge(*settled_run(wobble(129, 5e-12), states=states))
+        assert verdict["locked"] == locked
+    # tracking through both windows is not lock
+    assert judge(*settled_run(wobble(129, 5e-12), states=np.full(201, 3)))["locked"] == 0
+
+
+def test_lock_verdict_ignores_states_before_the_windows():
+    states = np.full(201, lm.LOCKED_STATE)
+    states[:-129] = 3
     assert judge(*settled_run(wobble(129, 5e-12), states=states))["locked"] == 1
+    states[-129] = 3
+    assert judge(*settled_run(wobble(129, 5e-12), states=states))["locked"] == 0
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_lock_verdict_code_span(sense):
+    # a code within 2 codes over both windows passes, 3 fails, whichever way it moves and in
+    # whichever window
+    for step, locked in ((2, 1), (3, 0)):
+        for at in (-128, -60, -1):
+            codes = np.full(201, 270)
+            codes[at:] += sense * step
+            verdict = judge(*settled_run(wobble(129, 5e-12), codes=codes))
+            assert verdict["code_span"] == step
+            assert verdict["locked"] == locked
+    # a move before the windows is not judged
+    codes = np.full(201, 270)
+    codes[:-129] = 290
+    assert judge(*settled_run(wobble(129, 5e-12), codes=codes))["locked"] == 1
 
 
 @pytest.mark.parametrize("control", [0.3, -0.3])
@@ -135,12 +166,14 @@ def test_lock_verdict_rejects_a_runaway_loop(ppm):
 
 
 def test_lock_verdict_needs_enough_cycles():
-    ref, div, states, time, control, end = settled_run(wobble(90, 1e-12), cycles=100)
+    ref, div, states, codes, time, control, end = settled_run(wobble(90, 1e-12), cycles=100)
     with pytest.raises(lm.MeasureError):
-        judge(ref, div, states, time, control, end)
-    ref, div, states, time, control, end = settled_run(wobble(129, 1e-12))
+        judge(ref, div, states, codes, time, control, end)
+    ref, div, states, codes, time, control, end = settled_run(wobble(129, 1e-12))
     with pytest.raises(lm.MeasureError):
-        judge(ref, div, states[:-1], time, control, end)
+        judge(ref, div, states[:-1], codes, time, control, end)
+    with pytest.raises(lm.MeasureError):
+        judge(ref, div, states, codes[:-1], time, control, end)
 
 
 def test_start_error():
@@ -155,6 +188,9 @@ def test_first_tracking():
     states = np.array([0, 2, 3, 2, 2, 4, 4, 3, 3, 3])
     assert lm.first_tracking(time, states, 0.0) == pytest.approx(2e-7)
     assert lm.first_tracking(time, states, 3.5e-7) == pytest.approx(5e-7)
+    assert lm.first_tracking(time, states, 0.0, (lm.LOCKED_STATE,)) == pytest.approx(5e-7)
+    assert lm.first_tracking(time, states, 5.5e-7, (lm.LOCKED_STATE,)) == pytest.approx(6e-7)
+    assert lm.first_tracking(time, states, 6.5e-7, (lm.LOCKED_STATE,)) is None
     assert lm.first_tracking(time, np.full(10, 2), 0.0) is None
     with pytest.raises(lm.MeasureError):
         lm.first_tracking(time, states[:-1], 0.0)
@@ -176,34 +212,68 @@ def pumped_run(cycles, lead, gain, stuck=0.0, tau=10e-9):
     return ref, div, time, control
 
 
+# 1 mV a ps of lead, the full correction of pumped_run's gain of 1e-3
+FULL = 1e9
+
+
 def test_sign_errors_right_loop():
     changes = lm.correction_changes(*pumped_run(10, 50e-12, 1e-3))
-    assert lm.sign_errors(changes) == 0
+    assert lm.sign_errors(changes, FULL) == 0
     assert [change > 0 for _, change in changes] == [True, False] * 5
     # the step less its decay over the 1 ns after it
     assert changes[0][1] == pytest.approx(50e-3 * np.exp(-0.9 / 10), rel=0.02)
 
 
 def test_sign_errors_swapped_loop():
-    assert lm.sign_errors(lm.correction_changes(*pumped_run(10, 50e-12, -1e-3))) == 10
+    assert lm.sign_errors(lm.correction_changes(*pumped_run(10, 50e-12, -1e-3)), FULL) == 10
 
 
 @pytest.mark.parametrize("stuck", [0.05, -0.05])
 def test_sign_errors_stuck_pump(stuck):
-    assert lm.sign_errors(lm.correction_changes(*pumped_run(10, 50e-12, 0.0, stuck=stuck))) == 5
+    assert lm.sign_errors(lm.correction_changes(*pumped_run(10, 50e-12, 0.0, stuck=stuck)), FULL) == 5
 
 
 def test_sign_errors_dead_pump():
     ref, div, time, control = pumped_run(10, 50e-12, 0.0)
-    assert lm.sign_errors(lm.correction_changes(ref, div, time, control + 0.02)) == 10
+    assert lm.sign_errors(lm.correction_changes(ref, div, time, control + 0.02), FULL) == 10
 
 
-def test_sign_errors_need_cycles_inside_the_run():
+@pytest.mark.parametrize("lead", [50e-12, -50e-12, 20e-12])
+def test_correction_shares_known_signal(lead):
+    # a filter that holds its charge: each cycle moves by exactly the signal's gain times the error
+    changes = lm.correction_changes(*pumped_run(10, lead, 0.7e-3, tau=1.0))
+    assert lm.correction_shares(changes, FULL) == pytest.approx([0.7] * 10, rel=1e-3)
+    assert lm.correction_shares(changes, FULL / 2) == pytest.approx([1.4] * 10, rel=1e-3)
+    assert lm.sign_errors(changes, FULL) == 0
+
+
+@pytest.mark.parametrize("lead", [50e-12, -50e-12])
+def test_sign_errors_weak_pump(lead):
+    # a tenth of the full correction fails every cycle, and so do 0.45 of it, while 0.55 passes
+    for gain, errors in ((0.1e-3, 10), (0.45e-3, 10), (0.55e-3, 0), (1e-3, 0)):
+        changes = lm.correction_changes(*pumped_run(10, lead, gain, tau=1.0))
+        assert lm.sign_errors(changes, FULL) == errors
+
+
+def test_sign_errors_judge_each_cycle():
+    ref, div, time, control = pumped_run(10, 50e-12, 1e-3, tau=1.0)
+    changes = lm.correction_changes(ref, div, time, control)
+    weak = list(changes)
+    weak[3] = (weak[3][0], weak[3][1] * 0.1)
+    assert lm.sign_errors(weak, FULL) == 1
+    assert min(lm.correction_shares(weak, FULL)) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_sign_errors_need_cycles_inside_the_run_and_a_full_correction():
     ref, div, time, control = pumped_run(10, 50e-12, 1e-3)
     with pytest.raises(lm.MeasureError):
         lm.correction_changes(ref + 10e-9, div + 10e-9, time, control)
     with pytest.raises(lm.MeasureError):
-        lm.sign_errors([])
+        lm.sign_errors([], FULL)
+    changes = lm.correction_changes(ref, div, time, control)
+    for bad in (0.0, -FULL, float("nan")):
+        with pytest.raises(lm.MeasureError):
+            lm.sign_errors(changes, bad)
 
 
 # step responses
