@@ -59,6 +59,12 @@ JUDGED_FROM = 18e-9
 LEAD_DRIFT = LEAD / 2
 POWER_SETTLED = 0.5e-2
 
+# register writes: a request high for WRITE_HIGH logic cycles and low for WRITE_LOW. The logic's
+# synchroniser passes a level that one clock edge has sampled, so each phase keeps an edge to
+# spare, and the data, changed a cycle before the next request, outlasts the edge that writes it
+WRITE_HIGH = 3
+WRITE_LOW = 2
+
 # truncation error tolerance of the hybrid runs. ngspice drops trtol from 7 to 1 for the whole
 # circuit once an XSPICE device is in it. At 3 the settled phase error moved by 0.05 ps with 0.7
 # of the time points, but the control voltage by 1.5 mV a cycle, which the frequency step's
@@ -178,7 +184,7 @@ def logic_lines(setup, library, writes):
         f".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=30p t_fall=30p",
         f'.model logic d_cosim simulation="./{library.name}" delay=100p',
     ]
-    lines += registers.sources(writes, vdd, T_LOGIC, start=T_LOGIC)
+    lines += registers.sources(writes, vdd, T_LOGIC, start=T_LOGIC, high=WRITE_HIGH, low=WRITE_LOW)
     digital_in = [f"l_{name}" for name in LOGIC_INPUTS]
     lines.append(f"ain [{' '.join(LOGIC_INPUTS)}] [{' '.join(digital_in)}] to_digital")
     lines.append(f"acore [{' '.join(digital_in)}] [{' '.join('l_' + name for name in LOGIC_OUTPUTS)}] logic")
@@ -315,7 +321,7 @@ def settling_run(setup, fit, minutes):
     delay = start_delay(fit, Steps(writes), preset, START_LEAD)
     text, cpu, wall = run_deck(settling_deck(setup, fit, writes, delay), setup.folder, "settle", minutes)
     check_trtol(text, "settle", SETTLE_TRTOL)
-    out = settling_figures(setup, fit)
+    out = settling_figures(setup, fit, preset)
     return out | dict(preset=preset, cpu_s=cpu, wall_s=wall, points=timepoints(text))
 
 
@@ -328,7 +334,15 @@ def settling_end(time_axis):
     return stop - T_REF
 
 
-def settling_figures(setup, fit):
+def check_preset(run, preset):
+    """The code must start from the preset at the release of the hold, so a lost write fails."""
+    at = int(np.searchsorted(run["time"], run["release"] + T_LOGIC / 2))
+    if at >= run["time"].size or run["code"][at] != preset:
+        found = run["code"][min(at, run["time"].size - 1)]
+        raise lm.MeasureError(f"the code was {found} half a logic cycle after the release, not the preset {preset}")
+
+
+def settling_figures(setup, fit, preset):
     run = hybrid_table(setup, "settle.txt")
     time_axis = run["time"]
     end = settling_end(time_axis)
@@ -340,6 +354,7 @@ def settling_figures(setup, fit):
     verdict = lm.lock_verdict(run["ref_edges"], run["div_edges"], run["state"][at_edges], run["code"][at_edges],
                               time_axis, run["control"], fit["kvp"] / F_OUT * 1e6, end)
     check_band(run, fit, end)
+    check_preset(run, preset)
     judged = time_axis <= end
     return dict(verdict=verdict, start_error=start_error, release=run["release"],
                 track=lm.first_tracking(time_axis, run["state"], run["release"]),
@@ -357,7 +372,7 @@ class Steps:
         unknown = set(kinds) - set(PHASE_LIKE) - {"frequency"}
         if unknown or not kinds:
             raise lm.MeasureError(f"no steps run has the steps {sorted(unknown) or 'none'}")
-        timed = registers.schedule(writes, T_LOGIC, T_LOGIC)
+        timed = registers.schedule(writes, T_LOGIC, T_LOGIC, WRITE_HIGH, WRITE_LOW)
         # the logic releases the hold about four logic cycles after the request of its last write
         self.release = timed[-1][0] + 4 * T_LOGIC
         self.latest_release = self.release + 4 * T_LOGIC
@@ -678,8 +693,10 @@ def loop_main(setup):
             "phase_step_error_pct": agreement["phase"],
             "frequency_step_error_pct": agreement["frequency"],
             "steps_start_error_ps": steps["start_error"] * 1e12,
+            "steps_release_us": steps["release"] * 1e6,
             "steps_cpu_s": steps["cpu_s"],
             "steps_wall_s": steps["wall_s"],
+            "steps_points": steps["points"],
             "steps_cpu_min_per_us": steps["cpu_s"] / 60 / (steps["stop"] * 1e6),
         })
         settle = settle_job.result()
@@ -712,6 +729,7 @@ def loop_main(setup):
     print_figures(figures | {
         "settle_cpu_s": settle["cpu_s"],
         "settle_wall_s": settle["wall_s"],
+        "settle_points": settle["points"],
         "settle_cpu_min_per_us": settle["cpu_s"] / 60 / (settle["stop"] * 1e6),
         "bench_wall_s": time.monotonic() - started,
     })

@@ -32,20 +32,22 @@ def preset(code):
     return [(PRESET_HIGH, code >> 2), (PRESET_LOW, code & 3)]
 
 
-def schedule(writes, start, clock_period):
+def schedule(writes, start, clock_period, high=HALF_CYCLES, low=HALF_CYCLES):
     """Times of each write's request edges: [(rise, fall, address, data)], one write after another
-    from start, each HALF_CYCLES logic cycles high and as many low."""
+    from start, each `high` logic cycles high and `low` low (HALF_CYCLES by default)."""
     if start < clock_period:
         raise ValueError("the first write must start one logic cycle or more after time 0")
+    if high < 2 or low < 2:
+        raise ValueError(f"a request {high} logic cycles high and {low} low leaves no cycle for the synchroniser")
     out, time = [], start
     for at, (address, data) in writes:
         time = max(time, at)
         if not 0 <= address <= 7 or not 0 <= data <= 255:
             raise ValueError(f"register write {address}, {data} is out of range")
         rise = time
-        fall = rise + HALF_CYCLES * clock_period
+        fall = rise + high * clock_period
         out.append((rise, fall, address, data))
-        time = fall + HALF_CYCLES * clock_period
+        time = fall + low * clock_period
     return out
 
 
@@ -60,11 +62,11 @@ def pwl(points, vdd, edge=50e-12):
     return " ".join(text)
 
 
-def sources(writes, vdd, clock_period, start=0.0):
+def sources(writes, vdd, clock_period, start=0.0, high=HALF_CYCLES, low=HALF_CYCLES):
     """Voltage sources that drive the register port nodes reg_req, reg_we, reg_addr2..0 and
     reg_wdata7..0 for a list of (earliest time, (address, data)) writes. The address and data are
     set one logic cycle before the request rises and kept one cycle after it falls."""
-    timed = schedule(writes, start, clock_period)
+    timed = schedule(writes, start, clock_period, high, low)
     request = [(point, bit) for rise, fall, _, _ in timed for point, bit in ((rise, 1), (fall, 0))]
     bus = {f"reg_addr{index}": [] for index in range(3)}
     bus |= {f"reg_wdata{index}": [] for index in range(8)}

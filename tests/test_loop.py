@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
 import loopmeasure as lm  # noqa: E402
 import ngrun  # noqa: E402
+import registers  # noqa: E402
 import stimulus  # noqa: E402
 
 FIT = dict(f0=5.0e9, kdac=47e6, kdac2=0.0, kvp=88e6, kcm=0.0, vdac0=0.72, vcm0=0.79, band=19, code=270,
@@ -213,10 +214,10 @@ def settling_case(start=300e-12, tau=20, lead=0.0, locked_at=150, cycles=None):
     return errors, states, np.full(cycles, 270)
 
 
-def judged_settling(tmp_path, errors, states, codes, control=0.0, **change):
+def judged_settling(tmp_path, errors, states, codes, control=0.0, preset=None, **change):
     settling_table(tmp_path, errors, states, codes, control, **change)
     setup = SimpleNamespace(**vars(SETUP), folder=tmp_path)
-    return loop.settling_figures(setup, FIT)
+    return loop.settling_figures(setup, FIT, codes[10] if preset is None else preset)
 
 
 # 88 MHz/V against 5 GHz
@@ -299,6 +300,28 @@ def test_settling_figures_need_a_start_error(tmp_path):
     errors, states, codes = settling_case(start=150e-12)
     with pytest.raises(lm.MeasureError):
         judged_settling(tmp_path, errors, states, codes)
+
+
+def test_settling_figures_need_the_preset_at_the_release(tmp_path):
+    # a lost preset write leaves the code elsewhere when the hold is released
+    errors, states, codes = settling_case()
+    assert judged_settling(tmp_path, errors, states, codes, preset=270)["verdict"]["locked"] == 1
+    with pytest.raises(lm.MeasureError):
+        judged_settling(tmp_path, errors, states, codes, preset=512)
+
+
+def test_register_writes_of_the_hybrid_runs():
+    writes = loop.settling_writes(FIT, 300)
+    timed = registers.schedule(writes, loop.T_LOGIC, loop.T_LOGIC, loop.WRITE_HIGH, loop.WRITE_LOW)
+    assert [(address, data) for _, _, address, data in timed] == [(registers.PRESET_HIGH, 75),
+                                                                  (registers.CONTROL, 0x80 | 19)]
+    assert timed[1][0] - timed[0][0] == pytest.approx(5 * loop.T_LOGIC)
+    assert timed[0][1] - timed[0][0] == pytest.approx(3 * loop.T_LOGIC)
+    lines = loop.logic_lines(SETUP, SETUP.logic_short, writes)
+    request = next(line for line in lines if line.startswith("vreg_req"))
+    assert f"{timed[1][0]:.6e} 0" in request and f"{timed[1][1]:.6e} 1.2" in request
+    # the steps run writes the code's two low bits as well
+    assert len(registers.schedule(loop.steps_writes(FIT), loop.T_LOGIC, loop.T_LOGIC)) == 3
 
 
 def test_settling_end_is_one_period_before_the_stop():

@@ -55,3 +55,16 @@ def test_out_of_range_fails():
         registers.sources([(0, (8, 0))], 1.2, T, start=T)
     with pytest.raises(ValueError):
         registers.sources([(0, (0, 0))], 1.2, T, start=0)
+
+
+def test_shorter_requests():
+    writes = [(0, (registers.PRESET_HIGH, 0xA5)), (0, (registers.CONTROL, 0x93))]
+    timed = registers.schedule(writes, 2 * T, T, high=3, low=2)
+    assert [time for rise, fall, _, _ in timed for time in (rise, fall)] == pytest.approx([2 * T, 5 * T, 7 * T, 10 * T])
+    table = {line.split()[1]: levels(line) for line in registers.sources(writes, 1.2, T, 2 * T, high=3, low=2)}
+    # the first write's data holds a cycle past its request's fall
+    data = sum(int(level_at(table[f"reg_wdata{i}"], 6 * T - 1e-12) > 0.6) << i for i in range(8))
+    assert data == 0xA5
+    for high, low in ((1, 2), (3, 1)):
+        with pytest.raises(ValueError):
+            registers.schedule(writes, 2 * T, T, high=high, low=low)
