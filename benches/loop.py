@@ -38,7 +38,10 @@ SETTLE_AFTER_LOCK = (2 * lm.LOCK_WINDOW + SETTLE_MARGIN + 1) * T_REF
 FULL_STEP = T_REF
 PHASE_LIKE = dict(phase=stimulus.PHASE_STEP, full_period=FULL_STEP)
 AGREEMENT_STEPS = ("phase", "frequency")
-STEPS_PULL_IN = 0.15e-6
+# the proportional loop takes up the release's phase error of about 40 to 50 ps within 0.13 us at
+# every corner, so the 16 cycles of wander ahead of the first step start 0.15 us after the release;
+# the wander check still fails a loop that has not settled by then
+STEPS_PULL_IN = 0.10e-6
 STEPS_BEFORE = 16
 STEP_SETTLED = 2e-12
 
