@@ -62,9 +62,12 @@ JUDGED_FROM = 18e-9
 LEAD_DRIFT = LEAD / 2
 POWER_SETTLED = 0.5e-2
 
-# register writes: a request high for WRITE_HIGH logic cycles and low for WRITE_LOW. The logic's
-# synchroniser passes a level that one clock edge has sampled, so each phase keeps an edge to
-# spare, and the data, changed a cycle before the next request, outlasts the edge that writes it
+# register writes: a request high for WRITE_HIGH logic cycles and low for WRITE_LOW, from
+# WRITES_START. The model oscillator's clk_logic rises within 0.1 ns of every multiple of T_LOGIC,
+# so the requests start half a cycle off that grid; the reset synchroniser lets the first request be
+# sampled only at the fourth clock edge, and the write then lands two edges later, 3.5 cycles after
+# the request rose, while its data holds for four
+WRITES_START = 1.5 * T_LOGIC
 WRITE_HIGH = 3
 WRITE_LOW = 2
 
@@ -187,7 +190,7 @@ def logic_lines(setup, library, writes):
         f".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=30p t_fall=30p",
         f'.model logic d_cosim simulation="./{library.name}" delay=100p',
     ]
-    lines += registers.sources(writes, vdd, T_LOGIC, start=T_LOGIC, high=WRITE_HIGH, low=WRITE_LOW)
+    lines += registers.sources(writes, vdd, T_LOGIC, start=WRITES_START, high=WRITE_HIGH, low=WRITE_LOW)
     digital_in = [f"l_{name}" for name in LOGIC_INPUTS]
     lines.append(f"ain [{' '.join(LOGIC_INPUTS)}] [{' '.join(digital_in)}] to_digital")
     lines.append(f"acore [{' '.join(digital_in)}] [{' '.join('l_' + name for name in LOGIC_OUTPUTS)}] logic")
@@ -375,7 +378,7 @@ class Steps:
         unknown = set(kinds) - set(PHASE_LIKE) - {"frequency"}
         if unknown or not kinds:
             raise lm.MeasureError(f"no steps run has the steps {sorted(unknown) or 'none'}")
-        timed = registers.schedule(writes, T_LOGIC, T_LOGIC, WRITE_HIGH, WRITE_LOW)
+        timed = registers.schedule(writes, WRITES_START, T_LOGIC, WRITE_HIGH, WRITE_LOW)
         # the logic releases the hold about four logic cycles after the request of its last write
         self.release = timed[-1][0] + 4 * T_LOGIC
         self.latest_release = self.release + 4 * T_LOGIC

@@ -312,11 +312,17 @@ def test_settling_figures_need_the_preset_at_the_release(tmp_path):
 
 def test_register_writes_of_the_hybrid_runs():
     writes = loop.settling_writes(FIT, 300)
-    timed = registers.schedule(writes, loop.T_LOGIC, loop.T_LOGIC, loop.WRITE_HIGH, loop.WRITE_LOW)
+    timed = registers.schedule(writes, loop.WRITES_START, loop.T_LOGIC, loop.WRITE_HIGH, loop.WRITE_LOW)
     assert [(address, data) for _, _, address, data in timed] == [(registers.PRESET_HIGH, 75),
                                                                   (registers.CONTROL, 0x80 | 19)]
     assert timed[1][0] - timed[0][0] == pytest.approx(5 * loop.T_LOGIC)
     assert timed[0][1] - timed[0][0] == pytest.approx(3 * loop.T_LOGIC)
+    # every request edge lies half a logic cycle from clk_logic's grid
+    for rise, fall, _, _ in timed:
+        for edge in (rise, fall):
+            assert (edge / loop.T_LOGIC) % 1 == pytest.approx(0.5, abs=1e-9)
+    # the first write lands on clk_logic's sixth edge, at 64 ns, inside its data's hold
+    assert timed[1][0] - loop.T_LOGIC > 5 * loop.T_LOGIC
     lines = loop.logic_lines(SETUP, SETUP.logic_short, writes)
     request = next(line for line in lines if line.startswith("vreg_req"))
     assert f"{timed[1][0]:.6e} 0" in request and f"{timed[1][1]:.6e} 1.2" in request
