@@ -379,3 +379,110 @@ the benches' own measurement functions and a whole .ci/run in a clean clone back
        thirteen windows raises cal_fail.
      - logic bench cases of a loss of 4 and 40 cycles at each edge from 8 before to 8 after the
        search's end, and a loss in every search window
+
+Second review
+-------------
+
+The second review read the pump with its pfd and filter, the loop and model benches, the tuning
+bench, the DAC and the logic. The table names, for each case, the test or run that covers it now,
+or the pending row that keeps it open. The pump's repair (S-1 to S-4) was started on a branch of
+its own and has not landed, so every row that rests on it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S-1
+     - The steering lines never reach the rail at the 100 ps overlap, so the charge a cycle is 2
+       to 6 times Icp times the lead and depends on earlier cycles.
+     - proportional gain and model agreement
+     - Overlap of 240 to 450 ps with every steering line rail to rail, the gain read after held
+       cycles, held against alternating leads within 10 %.
+     - spur bench rows pump_gain_5ps to pump_gain_50ps (read from the last two of five held
+       cycles), pump_memory, overlap_window_low and overlap_window_high; tests/test_spur.py
+       test_a_reading_on_the_first_cycles_fails, test_held_reading_with_a_longer_memory_is_withheld
+       and test_pump_memory_picks_the_worst_in_both_orders; open (pending rows of those names)
+   * - S-2
+     - Both sources share one gate line, so a pulse on one path moves the other's current.
+     - no differential charge, offset over budget
+     - A gate line and decoupling for each source.
+     - spur bench gain and pump_offset rows; open (pump repair not landed)
+   * - S-3
+     - A source's current moves with the split of vp and vn, so a sink is about 3 % below it.
+     - breaks sink at least source
+     - Source current within 1 % over ±0.28 V.
+     - sink_excess rows, nominal and 10 samples; open (pending sink_excess, sink_excess_nominal)
+   * - S-4
+     - The offset budget capped the overlap at 150 ps from a wrong derivation.
+     - wrong limit
+     - The own row reset_pulse replaced by the overlap window; one excess target for both sinks,
+       the two excesses within 0.4 %.
+     - overlap_window_low and overlap_window_high, sink_excess_match and
+       sink_excess_match_nominal (spur bench; tests/test_spur.py test_excess_difference_in_both_orders);
+       open (pending overlap_window_low, sink_excess_match)
+   * - S-5
+     - The DAC steps span more than 2:1.
+     - fails dac_step_max
+     - Varactor B flat, the f³ term taken out per band eighth.
+     - tuning bench dac_step rows; open (issue of the soft start and the DAC steps)
+   * - S-6
+     - Carries fall to 0.58 LSB at slow and the ref_hi follower has 93 mV across it.
+     - DAC steps at slow
+     - Matched switches in the series arms, 0.19 V across the followers.
+     - dac bench carry and excursion rows; open (pending dac_excursion)
+   * - S-7
+     - A loss in the cycle of the search's done pulse hangs the search.
+     - hangs the IP
+     - Result held until taken, cal_fail after thirteen windows.
+     - logic bench cases of the third review's T-8
+   * - S-8
+     - loop.locked counted tracking as locked, and the sign test had no floor on the size of a
+       correction.
+     - a met row that can pass a loop still settling
+     - The locked state through both windows, the code within 2 codes, the static correction
+       within 94 ppm, and each ten-cycle correction at least half of Icp times the lead.
+     - loop bench; tests/test_loop.py test_settling_figures_fail_a_code_walking_at_the_tracking_ki,
+       test_settling_figures_fail_a_static_correction_over_the_offset_budget and
+       test_transistor_figures_judge_the_size_of_each_correction; tests/test_loopmeasure.py
+       test_sign_errors_weak_pump (a tenth of the charge fails); the oscillator fit read once its
+       amplitude loop has settled is open (fit-loading)
+   * - S-9
+     - Relock takes up to 2.4 us in the model.
+     - fails relock_time
+     - A design change that brings relock under 1.6 us.
+     - relock rows; open at fast (pending relock_time, six logic attempts)
+   * - S-10
+     - The model's pump forgets within a cycle and is fitted from alternating pulses only.
+     - fails frequency_step_agreement
+     - The pump repaired first, the model's pump fitted from held and alternating leads, both runs
+       frozen at the same code.
+     - agreement rows; open (pending frequency_step_agreement, phase_step_agreement)
+   * - S-11
+     - The tuning bench read bands before they settled.
+     - binding tuning rows unmet in CI
+     - Every band read once settled and checked between windows.
+     - tuning bench in CI run 1b562cd, every reading settled or read again; its cost is open
+       (tuning-cpu)
+   * - S-12
+     - CI took 401 CPU minutes and 71 minutes on 8 cores.
+     - CI near its limit
+     - Loop bench under 45 CPU minutes a corner, the whole run under 60 minutes.
+     - CPU table in the README from CI run 1b562cd (5266 s, 566 CPU minutes, loop bench 51 to 54
+       CPU minutes a corner); open (ci-cpu, tuning-cpu)
+   * - S-13
+     - Devices see up to 1.73 V over a start-up.
+     - device stress
+     - A soft start of the tail's ceiling.
+     - tuning bench's device-voltage row; open (pending oscillator_device_voltage)
+   * - S-14
+     - The model's bandwidth rests on a pump gain of about 3 at 10 ps.
+     - fails the bandwidth rows on a linear pump
+     - Icp times R re-centred from the measured linear gain, the pump's spread counted in the ±20 %
+       product.
+     - bandwidth rows; open (pending bandwidth_low, bandwidth_high, peaking), after the pump's
+       repair
