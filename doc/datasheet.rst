@@ -239,7 +239,7 @@ jitter.
    | loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, same run | schematic |
    | loop.power_mw, all analog blocks | at most 36 | 15.95 | 14.86 | 17.29 | loop bench, ten-cycle run, same run | schematic |
    | varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.5 | 124.0 | 126.5 | loop bench, fit, same run | schematic |
-   | loop.locked | 1 | 1 (tracking from 1.32 us, -0.03 ps, -0.01 ppm) | 1 (tracking from 1.18 us, 3.71 ps, 0.87 ppm) | 1 (tracking from 1.28 us, -4.30 ps, -0.05 ppm) | loop bench's settling run at trtol 3, stopped two verdict windows after tracking, same run | model oscillator and dividers, other blocks schematic |
+   | loop.locked | 1 | 1 (tracking from 1.32 us, -0.03 ps, -0.01 ppm) | 1 (tracking from 1.18 us, 3.71 ps, 0.87 ppm) | 1 (tracking from 1.28 us, -4.30 ps, -0.05 ppm) | loop bench's settling run at trtol 3, stopped two verdict windows after tracking, same run; under today's verdict on the logic's locked state `signoff sim` of the loop bench on 8103cfc gave 1 at every corner, locked from 1.83, 1.57 and 1.73 us | model oscillator and dividers, other blocks schematic |
    | static proportional correction over the verdict windows (ppm) | printed | -52.4 | -41.2 | -61.8 | same settling run | model oscillator and dividers, other blocks schematic |
    | lock phase offset, mean over the two verdict windows (ps) | -6 to 6 (own) | -0.03 | 3.71 | -4.30 | same settling run | model oscillator and dividers, other blocks schematic |
    | phase and frequency step agreement (%) | at most 20 | 15.5, 47.6 | 8.7, 51.1 | 48.7, 70.9 | loop bench's steps run at trtol 1 against the model's steps frozen at the same preset code, same run | hybrid against model |

@@ -2104,3 +2104,36 @@ samples since.
        sample, but the step from dummy to filter, which no loop holds (sink_excess_lock_high), is
        0.17 to 1.38 % and differs between the paths under mismatch
      - none yet; the pump's repair with one excess target for both sinks (S-4)
+
+
+pump repair, loop verdict and settled fit in progress
+-----------------------------------------------------
+
+The loop bench's verdict now needs the logic's locked state through both windows, the code within
+2 codes over them and the static correction within 94 ppm, and each ten-cycle correction must reach
+half of 2 Icp times the lead over the filter's capacitance. On commit 8103cfc (`signoff sim` of the
+loop bench at every corner) the loop was locked at tt, slow and fast under it, at 46.4 to 49.5 CPU
+minutes a corner against 45 (loop-cpu).
+
+Two repairs were started on branches of their own and have not landed, so no figure of the
+product's rows comes from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - attempt
+     - what it gave
+     - state
+   * - pump: dummies held at the source's node, cascoded sources with their own gate and cascode
+       lines, slower damped sink loops; the pfd's overlap set by an rppd charging a pmos gate
+       (branch pump, commit 1f3ced1)
+     - in a plain deck at tt (dev run, schematic) the charge a cycle read after held leads was
+       0.85 of Icp times the lead at -10 ps and 0.87 to 0.88 with alternating leads at 5 ps;
+       the spur bench, slow and fast were not run on it
+     - open (pump_gain_5ps to pump_gain_50ps, overlap_window_low, sink_excess and the rows that
+       rest on the pump)
+   * - oscillator fit read once its amplitude loop has settled (branch model, commit 7417168)
+     - Kvp 219.4 against 94.2 MHz/V at tt, so the model's crossover rose to 5.61 MHz on today's
+       pump gain of about 3; the fit cost 218 against 121 CPU s
+     - open (fit-loading); it lands with the linear pump and the loop's re-centring
