@@ -2106,14 +2106,77 @@ samples since.
      - none yet; the pump's repair with one excess target for both sinks (S-4)
 
 
+
+loop bench verdict on the locked state
+--------------------------------------
+
+The settling run's verdict now requires the logic's locked state (LOCKED, not TRACK) at every
+reference edge of both 64-cycle windows, the code within 2 codes over them and the static
+correction within 94 ppm, and the run stops two windows and 4 cycles after the logic first locks.
+Each cycle of the ten-cycle run must move v(vp) - v(vn) with its phase error by at least half of
+2·Icp·lead/C, Icp and C being the block fit's at the corner. The figures below come from `signoff
+sim` of the loop bench at tt (model oscillator and dividers, other blocks schematic, for the
+settling and steps runs; schematic for the ten-cycle run), from the tt folder of the CI run of
+commit 1b562cd, and from dev runs of those decks, as named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - the settling run of the CI run of 1b562cd at tt passed under the verdict before (tracking
+       from 1.318 us, stopped at 2.170 us), but the logic entered its locked state only at about
+       1.55 us, inside the first window
+     - the lock detector needs the code still for 64 logic cycles after its last move of more than
+       2 codes (0.73 us there) and the running sums balanced, while track begins when the last Ki
+       stage ends
+     - the run stops after the locked state; on 2744c98 it locked at 1.830 us (track from
+       1.318 us), stopped at 2.682 us and was judged locked: -0.19 ps, -0.012 ppm, wander 0.01 ps,
+       static correction -59.6 ppm, code span 0, start error 241.2 ps from preset 436 (fitted
+       code 412, locked at 419). The ten-cycle run gave count and sign errors 0 and 0 with its
+       weakest cycle at 238 % of 2·Icp·lead/C (0.277 mV/ps from the block fit); the phase and
+       frequency step agreements read 15.68 and 55.83 %
+   * - the bench's cost against 45 CPU minutes a corner
+     - the wait for the locked state adds about 0.5 us to the settling run; the bench took
+       50.8 CPU minutes and 23.8 minutes of wall time at tt on 2744c98 with the machine otherwise
+       nearly idle: fits 169 s, settling run 1,314 s (49,473 accepted and 15,150 rejected time
+       points), steps run 766 s, ten-cycle run 561 s, timing run 229 s, the model's steps 8 s
+     - open (loop-cpu); attempts below
+   * - first recorded attempt, failed: register requests three logic cycles high and two low from
+       12.8 ns lost the first write in the settling and steps runs (`signoff sim` on 28328f6, code
+       512 at the release)
+     - a dev run of that steps deck with reg_ack brought out: clk_logic rose at 0.06, 12.88,
+       25.68, 38.47, 51.27 and 64.06 ns, within 80 ps of each request edge; the reset synchroniser
+       let the request synchroniser first sample at 38.47 ns, so the first write landed at
+       64.06 ns, when the bus already held the CONTROL write's data
+     - second recorded attempt, taken (2744c98): the requests start at 19.2 ns, half a logic cycle
+       off clk_logic's edges, so the first write lands 3.5 cycles after its request rose while its
+       data holds for four, and the settling run checks its preset at the release; the release
+       came at 0.128 us against 0.166 us before
+   * - the steps run's pull-in of 0.15 us before its 16 cycles of wander
+     - in the CI run of 1b562cd the release's phase error of -40 to -51 ps settled within 0.13 us
+       at every corner, with a 16-cycle wander of 0.43, 0.53 and 0.33 ps (tt, slow, fast) 0.15 us
+       after the release against the 2 ps bound
+     - third recorded attempt, taken: a pull-in of 0.10 us, whose wander window starts 0.15 us
+       after the release; the wander check still fails a loop that has not settled
+   * - fourth recorded attempt, not taken: the model oscillator's step bounded only around div's
+       rising edge, which the pfd samples (dev runs of a 0.8 us cut of the settling deck of the
+       CI run of 1b562cd at tt, with a copy of model/vco_phase.va built under /tmp)
+     - 17,007 against 18,415 time points and 70,726 against 73,662 iterations (-4 %), 397 against
+       406 s of analysis time in runs not side by side; the phase error agreed within 0.8 ps and
+       the code within 4 codes at 0.79 us
+     - model/vco_phase.va belongs to the model's own work; described there, not changed here
+   * - fifth recorded attempt, not taken: KLU for the timing and ten-cycle runs
+     - the timing deck at tt took 203.8 against 223.7 s side by side with the same 7,720 time
+       points, its divided edges within 0.012 ps and its frequency within 1.1 ppm, but at fast KLU
+       found no operating point ("timestep too small") in a 2 ns cut of that corner's deck
+     - the transistor runs keep the sparse solver
+
 pump repair, loop verdict and settled fit in progress
 -----------------------------------------------------
 
-The loop bench's verdict now needs the logic's locked state through both windows, the code within
-2 codes over them and the static correction within 94 ppm, and each ten-cycle correction must reach
-half of 2 Icp times the lead over the filter's capacitance. On commit 8103cfc (`signoff sim` of the
-loop bench at every corner) the loop was locked at tt, slow and fast under it, at 46.4 to 49.5 CPU
-minutes a corner against 45 (loop-cpu).
+The loop bench's verdict on the locked state (previous section) was run at every corner on commit
+8103cfc (`signoff sim` of the loop bench). The loop was locked at tt, slow and fast, at 46.4 to 49.5
+CPU minutes a corner against 45 (loop-cpu).
 
 Two repairs were started on branches of their own and have not landed, so no figure of the
 product's rows comes from them.
@@ -2136,4 +2199,10 @@ product's rows comes from them.
    * - oscillator fit read once its amplitude loop has settled (branch model, commit 7417168)
      - Kvp 219.4 against 94.2 MHz/V at tt, so the model's crossover rose to 5.61 MHz on today's
        pump gain of about 3; the fit cost 218 against 121 CPU s
-     - open (fit-loading); it lands with the linear pump and the loop's re-centring
+     - open (fit-loading); it lands with the linear pump and the loop's re-centring. Its five
+       attempts: five readings in one ngspice process (the operating point after a transient fell
+       into source stepping, stopped after 10 CPU minutes); an 8 ps step ceiling (no CPU saved,
+       1,235 ppm low); looser tolerances (about 8 % less CPU, not taken); the varactor networks'
+       nodes held at their means (neighbours dragged, 496 ppm off); the fit as taken, whose f0
+       still lies about 75 ppm from readings after 26 ns because the varactor networks' start
+       tails of 5 to 25 ns are left
