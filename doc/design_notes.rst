@@ -2206,3 +2206,18 @@ product's rows comes from them.
        nodes held at their means (neighbours dragged, 496 ppm off); the fit as taken, whose f0
        still lies about 75 ppm from readings after 26 ns because the varactor networks' start
        tails of 5 to 25 ns are left
+
+CI run of eee8cd4
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the project's CI on eee8cd4 ended in SIGNOFF FAIL after 6124 s, with frequency_step_agreement
+       failing at every corner (51.8 to 65.7 %) and not on the pending list
+     - the row was dropped by mistake while the pending reasons were rewritten from CI run 1b562cd
+     - the row is back with the figures of both runs
