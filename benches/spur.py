@@ -194,7 +194,7 @@ def pump_memory(held, alternating):
         if lead not in held:
             continue
         if held[lead] <= 0:
-            raise MeasureError(f"the held gain at {lead:g} s is {held[lead]:g}")
+            raise MeasureError(f"the held gain at {lead} is {held[lead]:g}")
         difference = 100 * abs(gain / held[lead] - 1)
         if worst is None or difference > worst[0]:
             worst = (difference, lead)

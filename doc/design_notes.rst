@@ -2221,3 +2221,8 @@ CI run of eee8cd4
        failing at every corner (51.8 to 65.7 %) and not on the pending list
      - the row was dropped by mistake while the pending reasons were rewritten from CI run 1b562cd
      - the row is back with the figures of both runs
+   * - the spur bench stopped with a TypeError where a trial pump gave a held gain below zero on
+       one cycle of the detector (trial on branch pump at slow, schematic)
+     - the pump memory's error message formatted its key, a lead and a detector cycle, as a number
+     - the key is printed as it is, so the bench fails that corner with its own message; a test
+       gives a negative held gain under such a key

@@ -393,6 +393,8 @@ def test_pump_memory_picks_the_worst_in_both_orders():
         spur.pump_memory(held, {50e-12: 1.0})
     with pytest.raises(MeasureError):
         spur.pump_memory({5e-12: -1.0}, {5e-12: 1.0})
+    with pytest.raises(MeasureError):
+        spur.pump_memory({(5e-12, 1): -0.5}, {(5e-12, 1): 1.0})
 
 
 def test_garbled_and_missing_tables_fail(tmp_path):
