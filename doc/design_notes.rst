@@ -2226,3 +2226,392 @@ CI run of eee8cd4
      - the pump memory's error message formatted its key, a lead and a detector cycle, as a number
      - the key is printed as it is, so the bench fails that corner with its own message; a test
        gives a negative held gain under such a key
+
+pump, pfd and oscillator readings on branches
+---------------------------------------------
+
+Three branches worked on review items S-1 to S-4 and on the oscillator's settled readings. None is
+in the product, because none meets its rows yet and the settled fit costs more than CI can take.
+Each branch is kept in main's history by a merge that takes none of its files, so a trial's netlist
+can be read back with `git show COMMIT:circuits/chargepump.spice`. The earlier branches named in the
+sections above (pump at 1f3ced1, model at 7417168) were lost with their worktrees before they were
+recorded this way, so those hashes do not resolve.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - branch
+     - what it holds
+     - why it is not in the product
+   * - pump (7d787b9)
+     - the pfd's cut delayed by a 4.2 kohm rppd charging a pmos gate, the flops reset from the cut
+       latch (overlap 274 to 422 ps over the corners), and a pump without its diodes
+     - the specification keeps a diode-connected device in each path; the pump's gain, memory,
+       offset, sink excess and excess offset rows are not met
+   * - pump2 (655f5a5)
+     - the pfd of branch pump, the diodes back with a 10 uA keep-alive on each diode's source node
+     - gains near 0.5, memory 31 %, sink excess -20 to +26 % at 0.28 V apart, tt only
+   * - model (b232b66)
+     - the fit, spur and holdover benches' oscillator readings taken once settled, with tests
+     - the fit costs 626 against 117 CPU s at tt, about 8.5 CPU minutes more in each of CI's 15
+       loop and model runs, and its Kvp (219.8 against 94.2 MHz/V) puts the crossover near
+       5.6 MHz on today's pump; it lands with the linear pump and the loop's re-centring
+
+branch pump: the pfd's overlap and a pump without diodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+
+The work on review items S-1, S-2 and S-4 (second review) changed the pfd's overlap and the
+pump's steering. The overlap window is now met at every corner. The pump's gain, offset and
+memory rows are not. Figures name their run. "Spur bench" means `signoff sim
+signoff/pacholt.toml spur --corner C --samples 0 --out DIR`, schematic, without mismatch samples.
+"Plain deck" means benches/pfd_tb.sp or benches/chargepump_tb.sp run with `ngspice -b`, one
+thread, with a header of the corner's kit sections. The 10 mismatch samples were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - overlap of up and dn at the pump 95.0 ps (tt), 132.0 (slow), 68.6 (fast) against 240 to
+       450 (spur bench on 04d75ed)
+     - the cut came a fixed number of gates after both flops were set
+     - the set edge of the cut latch passes an inv_2, a 4.2 kohm rppd charging a 2/1 um pmos gate
+       and an inv_2, an nmos empties the delay node once the flops clear, and the flops are reset
+       from the cut latch through gate_n, so the cut alone ends both outputs. Overlap 341.4 to
+       345.8 ps (tt), 420.7 to 421.7 (slow), 274.2 to 277.1 (fast), spur bench on e92c5ea
+   * - the first delay (5 kohm and a 4/1 um pmos gate, inv_1 stages) gave 588 ps (tt), 730 (slow)
+       and 475 (fast) of up width at zero phase, and 3.7 kohm with a 2/1 um gate 387, 497 and 303
+       (plain pfd deck on d8351fc); the spur bench at slow read 495.8 to 503.0 ps
+     - two inv_1 stages on a slow ramp and the reset's inverter on the cut node made about 260 ps
+       of the window out of gates, which spread 1.64 times from fast to slow
+     - inv_2 into the resistor and after it, the reset pins driven from gate_n by a buf_2; the
+       spread fell to 1.55 times (plain pfd deck, fast and slow, dev copy of the pfd)
+   * - the diode's source node mid1 swung by about 0.5 V at every pulse and refilled from the
+       filter for ns (S-1)
+     - the blocking diodes of the reference design sat between each filter node and its steering
+       switch
+     - diodes left out. Each nmos steering switch is saturated when on, so it holds the sink's
+       drain at about 0.47 V (tt) whichever node the sink draws from. With the 120 ps pulses of
+       the plain pump deck at tt (e92c5ea) the charge of the sixth cycle against Icp times the
+       lead is 1.10 at +50 ps, 1.24 at -50 ps and 1.36 at +10 ps, with 0.05 fC at zero lead,
+       against 4.72 to 1.75 held before (S-1)
+   * - with vp and vn 0.28 V apart a sink was 2.84 % (tt) below its source
+     - the source's drain stepped between the dummy (held at the sink's node) and the filter
+       node it drives (S-3)
+     - each loop now holds its dummy at the node its source drives (loop 1 at vp, loop 2 at vn),
+       so the source sees one drain voltage in both states. sink_excess -0.356 % (tt), -0.628 %
+       (slow), -0.623 % (fast), spur bench on e92c5ea; still below 0, open
+   * - open: the sink still reads 0.36 to 0.63 % below its source at 0.28 V apart
+     - the sink's drain now steps by the split through the saturated switch, whose 0.13 um
+       channel passes part of it (the sink's output conductance is about 100 uS at tt)
+     - not tried: longer steering switches or a cascode under them
+   * - both sources shared one 5 pF gate line (S-2)
+     - a kick from one source's drain reached the other source
+     - each source and its bleed have their own line from the master's gate through 10 kohm with
+       2 pF to vdd
+   * - open: the sink excess on the filter is 1.84 % (tt), 1.26 % (slow), 2.48 % (fast) against
+       0.86 to 0.87 % on the dummy with vp = vn, so excess_offset reads 6.38 ps (tt) and 6.88 ps
+       (fast) against 5 (spur bench on e92c5ea)
+     - not found; the step from dummy to filter was there before the change (0.8 to 1.6 %)
+     - bleed cut to 1/120 of the source so that the dummy's excess is 0.86 %; the two paths'
+       excesses agree within 0.034 % at every corner
+   * - open: charge a cycle in the spur bench 0.42 to 0.86 (tt), 0.63 to 0.71 (fast) and -0.27 to
+       1.68 (slow) of Icp times the lead, pump offset 17.8 ps (tt), 17.3 (slow), 19.1 (fast), no
+       reading settled within 0.05 (spur bench on e92c5ea)
+     - not settled. In a dev run of the spur bench's lock deck at tt (commit 883015d, which adds
+       an RC to the loops' inputs to e92c5ea's pump and has the pfd of d8351fc) up and dn rise and
+       fall together at the sampler's zero, yet source 2 gives 87.2 fC a cycle against source 1's
+       82.6 fC. With up leading by 50 ps, up lasts 440 ps and dn 380 ps against 400 ps each, but
+       source 1's charge rises by only 5.9 fC and source 2's by 4.1 fC. So the sources still
+       exchange charge with the filter at each switching edge. The likely path is each source's
+       1152 um drain (about 0.2 pF of junction and the switches' gates), which the steering
+       switch connects to a filter node that has moved away from its dummy. The plain pump deck,
+       whose filter node vn carries no oscillator load, shows no such offset
+     - next: a cascode under each source with its own cascode line, so that the node the switch
+       sees is small; then the pfd's cut, which comes 20 ps sooner after the later edge when the
+       edges are 50 ps apart (nand2 with one input already high)
+   * - the spur bench at slow on e92c5ea stopped with "TypeError: unsupported format string passed
+       to tuple.__format__"
+     - a held gain at or below zero (-0.487 at +5 ps on one cycle of the detector) reached the
+       error message of pump_memory in benches/spur.py, which formats its tuple key with :g
+     - bench bug reported, not changed (the bench is not this branch's). The slow figures above
+       were read from that run's tables with the bench's own functions, its pump_memory wrapped
+       so that it does not stop
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - attempt
+     - what it gave
+     - state
+   * - pfd delay 5 kohm, 4/1 um pmos gate (d8351fc before its resistor change)
+     - up width at zero phase 588 ps (tt), 730 (slow), 475 (fast), plain pfd deck
+     - too long
+   * - pfd delay 3.7 kohm, 2/1 um gate, inv_1 stages, flops reset by an inv_2 on the cut
+       (d8351fc)
+     - 387, 497 and 303 ps in the plain pfd deck; spur bench at slow 495.8 to 503.0 ps, with the
+       former pump's gains 0.42 to 1.68 and offset over 6 ps
+     - replaced
+   * - pump with dummies held at the source's node and the diodes' gates on the filter nodes
+       (not run alone)
+     - the diodes' source nodes would still swing, so this gave way to leaving the diodes out
+     - replaced the same hour
+   * - a nmos cascode under each steering pair, biased from a 0.5/4 um diode fed by one source
+       finger (dev op at tt)
+     - the cascode's gate sat at 0.49 V, the sink went into triode (0.11 V across it, 437 uS)
+     - taken out; the saturated switch does the same with 0.47 V to spare
+   * - pump of 4089187 (no diodes, own gate lines, dummies at the sources' nodes, bleed 1/120)
+       with the pfd of d8351fc
+     - spur bench: held gains 0.54 to 0.81 at tt and 0.64 to 0.72 at fast, none settled at tt;
+       overlap 383.9 to 389.5 ps (tt) and 300.7 to 305.4 (fast); sink_excess -0.356 % (tt)
+     - kept
+   * - each loop's filter input through 100 kohm and 1 pF (883015d)
+     - spur bench at tt: gains 0.47 to 0.75, offset 16.6 ps, memory 45 %
+     - reverted (e93b6c9); the loop's input was not the cause
+   * - a pmos cascode under each source (384/0.13 um, 48 fingers) on its own 1 pF cascode line,
+       biased by a 2/1 um pmos diode on a 10 uA mirror of i_cp (about 0.24 V across the source and
+       0.12 V across the cascode at tt), on e92c5ea in a copy of the tree, not committed
+     - spur bench at tt: held gains 0.59 to 0.79 at positive leads, offset 13.9 ps, the -5 and -10
+       ps readings off (1.44 and 0.30); at fast the small leads went wild (-20.0 and 10.1) with
+       offset 4.1 ps; both runs stopped in pump_memory's error message (bench bug below) and were
+       read with the bench's own functions
+     - not taken; the cascode leaves 0.03 V at slow with vp at 0.94 V, and its loop effects were
+       not understood in the time
+   * - pump of e92c5ea with the pfd of 457c0da
+     - the figures in the table below
+     - branch state
+
+Spur bench on e92c5ea (schematic, --samples 0; tt alone, then slow and fast side by side while
+another run used the machine). Each run cost 157.8 CPU s (tt), 164.3 (fast); the slow run stopped
+in the bench before its CPU was printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - overlap of up and dn near the sampler's zero (ps)
+     - 341.4 to 345.8
+     - 420.7 to 421.7
+     - 274.2 to 277.1
+   * - charge a cycle against Icp times the lead at 5, 10, 30 and 50 ps, worse sign, not settled
+     - 0.423, 0.505, 0.646, 0.679
+     - -0.274, -0.008, 0.419, 0.536
+     - 0.628, 0.626, 0.654, 0.654
+   * - the same at -5 and -10 ps
+     - 0.734, 0.861
+     - 1.681, 1.348
+     - 0.690, 0.706
+   * - change from the cycle two before (share of Icp times the lead), zero; held and alternating
+     - 0.197; 0.068 to 0.419
+     - 0.500; 0.039 to 0.432
+     - 0.186; 0.015 to 0.807
+   * - pump memory (%), withheld
+     - 88.2 at -5 ps
+     - not read
+     - 57.4 at -5 ps
+   * - pump offset (ps), withheld
+     - 17.83
+     - 17.33
+     - 19.08
+   * - reference spur (dBc)
+     - -66.69
+     - -59.06
+     - -63.34
+   * - sink_excess, worst over ±0.28 V (%)
+     - -0.356
+     - -0.628
+     - -0.623
+   * - sink excess with vp = vn, dummy to filter (%)
+     - 0.856 to 1.844
+     - 0.872 to 1.259
+     - 0.862 to 2.481
+   * - difference of the two paths' excess (%)
+     - 0.0017
+     - 0.033
+     - 0.00001
+   * - excess_offset (ps)
+     - 6.38
+     - 5.31
+     - 6.88
+   * - Icp (uA)
+     - 216.5
+     - 186.7
+     - 254.6
+
+The plain pump deck at tt on e92c5ea gives 563.9 uA from the pump's supply at idle; the same
+operating point deck gives 7.4 uA less than the former pump, the bleeds' share. In the plain pfd
+deck on e92c5ea the up width at zero phase is 343.0 ps (tt), 428.3 (slow) and 276.5 (fast), and
+the pfd draws 129.8 uA (tt), 120.4 (slow) and 140.9 (fast) at zero phase, 8.7 uA more than the
+former pfd's 121.1 uA at tt (slow and fast of the former pfd were not run).
+
+branch pump2: the diodes back with a keep-alive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+
+The diode-connected device on the sink side of each path is back, with its dummy twin between the
+dummy node and the dummy steering switch, on top of the pump of branch pump (each source on its own
+gate line of about 10 kohm with 2 pF, bleed 1/120, each loop holding its dummy at the node its
+source drives) and the pfd with the 4.2 kohm delay (overlap 341 to 346 ps at tt). Each diode's
+source node also carries a 10 uA keep-alive to ground. None of the spur bench's gain, memory,
+offset or sink excess rows is met yet. Figures named `signoff sim` come from `signoff sim
+signoff/pacholt.toml spur --corner tt --samples 0` (schematic). Figures named dev come from the
+spur bench's own sink and lock decks of that run, with the chargepump subcircuit replaced by the
+trial's and the lock deck's extra node voltages written out, run by hand with ngspice -b, one
+thread, at tt (schematic). Slow and fast were not run on any trial below. The `signoff sim` of
+2896f31 at tt, run at nice 19 while the project's CI used the machine, stopped at the bench's
+20-minute time-out with no figure, so the keep-alive's figures are from the dev run alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - diodes back, dummies held at the source's node (`signoff sim` on 5954762, 166.7 CPU s):
+       pump_gain_5ps to 50ps 0.48, 0.50, 0.57 and 0.57, pump_memory 32.1 %, pump_offset 6.17 ps,
+       all withheld as not settled; sink_excess -19.64 % (filter side at 0.28 V apart, up to
+       +26.52 % at the other sign); excess_offset 6.00 ps against 5; sink_excess_lock 0.86 to
+       1.73 %, sink_excess_match 0.0003 %, overlap 341.4 to 345.8 ps, spur -75.2 dBc
+     - between pulses the diode's source node floats and creeps up through the diode in weak
+       inversion (0.46 V 1 ns after a pulse, 0.527 V before the next, still rising about
+       6 mV/ns), and each pulse pulls it to about 0.29 V, so the node's refill never settles and
+       the zero's cycles drifted by 0.24 of Icp times 5 ps. The sink's drain follows the node its
+       sink draws from (vn on the filter, the dummy at vp otherwise), and the sink (320 um by 2 um)
+       moves by about 1.3 % for 25 mV of drain at 216 uA (DC sweep, dev), so 0.28 V between vp
+       and vn moves it by 20 %
+     - the keep-alive below for the node; the sink's drain is still open
+   * - without the diodes (branch pump's last state, e92c5ea, dev lock run): gains 0.42, 0.51,
+       0.65 and 0.68, memory 88 %, offset 17.8 ps, none settled, spur -66.7 dBc
+     - not traced; recorded because the diodes' return made no row worse than this
+     - none
+   * - each loop holding its dummy at the node its sink draws from, as the plan has it (dev sink
+       run, diodes back): sink excess on the filter -8.85 to +14.36 % over vp minus vn of
+       ±0.28 V, source 1 +11.70 % and -11.13 % between its states at -0.28 and +0.28 V
+     - the source's drain then steps by vp minus vn between its states, and the step couples
+       through the source's drain-gate capacitance (about 0.35 pF) into its gate line, whose
+       time constant is hundreds of ns; its headroom at 0.94 V leaves it little output
+       resistance as well. Held at the source's node, the source moved by under 0.06 % between
+       states and by under 0.62 % with the other path's pulse (dev sink runs)
+     - the loops stay on the source's node, which S-3 needs; the sink's drain needs its own hold
+       (below)
+   * - keep-alive of 10 uA on each diode's source node (2896f31, dev lock run): gains 0.51, 0.52,
+       0.56 and 0.57, memory 31.2 % at -5 ps, offset 7.81 ps, spur -72.9 dBc; every reading
+       settled but held -5 ps (0.159 of Icp times the lead against 0.05), which follows the
+       alternating 50 ps segment
+     - the node now swings 0.40 to 0.24 V and is back within 1 ns. The gain stays near half
+       because, with 20 ps more lead, the charge a cycle rose by 0.75 of Icp times that lead
+       on vp and by 0.47 on vn (held 30 against held 50 ps). Part of it is the sink's
+       charge during its steering transition, which the diode's node shares with the sink's
+       drain, and part of it is on the source's side and was not traced. The slow memory after
+       large leads points at a node with a time constant of tens of ns (the source gate lines,
+       the loops or the filter's common mode), not yet told apart
+     - kept, because it settled the readings. Its current is a common-mode load on the filter;
+       a mismatch of the two keep-alives between paths is a differential current over the whole
+       period, about 3 ps of offset for 1 % of 10 uA, which no sample run has yet measured
+   * - a diode of 30 um in place of 60 um with the keep-alive (dev sink run): sink excess -21.3 to
+       +32.2 %
+     - its larger drop leaves the sink even less drain voltage at the low filter node
+     - not taken; its lock run was stopped unfinished when the machine filled
+   * - sink_excess at 0.28 V apart, whichever node each loop holds
+     - one node for the dummy cannot serve both the source's drain and the sink's drain, since
+       the diode carries the filter's split to the sink's drain
+     - proposed, not tried: drive the nmos steering switches from lines whose high level is a
+       replica of the sink's drain voltage plus the switch's gate voltage, so each switch works
+       as the sink's cascode, separate from the pmos steering lines that must reach vdd. That
+       needs the diode's drop under about 0.35 V at the low filter node, which a 60 um diode
+       (about 0.5 V at 216 uA) does not give
+
+branch model: settled oscillator readings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+
+The oscillator fit of the loop and model benches, the spur bench's own Kvp deck and the holdover
+bench's own gain deck now read a frequency only once it has settled. A reading is the mean frequency
+of a run's last 8 cycles. It stands only when it agrees with the 8 cycles before it, and those with
+the 8 before them, within 5e-5 (1e-3 for the band probes of the fit and the holdover bench's band
+run). A reading outside its bound fails the bench. Every gain run is a 28 ns transient at a 4 ps
+step from its own operating point, and the probes and the band run last 10 ns. All figures are
+schematic figures. The fit was run alone through its own function (dev runs with the header and
+netlist of the spur bench's runs at each corner), the spur and holdover benches by `signoff sim`
+at tt on 20 ns gain runs. The loop and model benches, the fast corner, and the spur and holdover
+benches on 28 ns runs were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure or attempt
+     - cause or result
+     - fix or state
+   * - the fit read cycles 4 to 10 of 2.2 ns runs at a 2 ps step: Kvp 94.22 MHz/V, band 18,
+       code 412, f0 5.003419 GHz, 117.1 CPU s (dev run at tt on ba2abb0)
+     - the kick of 0.18 V puts 115 mA into each coil, so the tank starts at about 2.4 V, and the
+       amplitude loop rings for about 12 ns at tt; vp and vn (through the filter's 10 ns pole) and
+       fixed follow for 15 to 25 ns
+     - settled readings: at tt Kvp 219.80 MHz/V, band 16, code 395, f0 5.004687 GHz, 626.3 CPU s
+       (probes 53.2 and 45.1 s, the five-run set 528.0 s); at slow Kvp 193.45 MHz/V, band 21,
+       code 752, f0 4.990130 GHz, 590.0 CPU s (probes at bands 16 and 22 45.7 and 42.9 s, set 501.4 s); dev
+       runs on fc4ad52, one set at each corner
+   * - the first settled fit ran its gain runs for 20 ns (commit 17d0764)
+     - at tt Kvp 220.24 MHz/V, band 16, code 396 at 441.1 CPU s; at slow the set at band 21 failed,
+       its runs still moving by 58 and 30 ppm a window at 20 ns, and so did the spur deck at slow
+       (65 and 54 ppm), since the amplitude loop rings for about 20 ns there
+     - gain runs of 28 ns (commit fc4ad52)
+   * - a kick of the settled swing (0.02 V, the coil current equal to the tank's), the amplitude
+       loop's nodes started from a settled reading
+     - the swing is right within the first ns, but fixed, vp and vn leave a tail of 10 to 30 ppm a
+       window up to 23 ns, still 62 ppm off at 23 ns against 25 ppm at 18 ns with the kick of 0.18 V
+       (dev runs at tt, band 18, code 512)
+     - not taken
+   * - every slow node (vdac, vp, vn, fixed, bias70, bias100, vdac_low, the amplitude loop's nodes)
+       started at its settled window mean
+     - fixed still rises 4 mV within the first ns, as the start moves the vn sub-pair's channel
+       charge onto it, and the run settles no sooner
+     - not taken
+   * - vp and vn from sources through 260 ohm in place of the filter and its test currents
+     - within 1.5 ppm of the end at 18 ns, no sooner than with the filter (dev run at tt)
+     - not taken, the fit keeps the filter as the loop loads it
+   * - the step: 2 ps against 4 ps
+     - at 18 ns the tank read 5.055638 GHz at 2 ps against 5.051023 GHz at 4 ps (913 ppm, the
+       trapezoidal rule's warp), at 6.6 against 2.9 CPU s a ns (dev runs at tt, band 18, code 512)
+     - the fit takes 4 ps, the step of the loop bench's transistor deck and of the tuning bench, so
+       the fitted frequency matches the runs it stands for
+   * - the spur bench's own Kvp stepped vp - vn by 0.4 V within one 6.1 ns run, read 2.8 ns after
+       the start: 94.43 MHz/V, spur -61.32 dBc, oscillator run 25.0 CPU s, bench 132.3 s
+       (`signoff sim` of the spur bench at tt, `--samples 0`, on ba2abb0)
+     - in a 48 ns run with the same steps (dev run at tt) the vn sub-pair's gate network and fixed
+       still moved the frequency by 270 ppm a window 10 ns after a step
+     - two runs at +split and -split, each from its own operating point. With 20 ns runs
+       (`signoff sim` of the spur bench, `--samples 0`, on 3825847) tt gave Kvp 206.89 MHz/V at
+       5.00252 GHz, spur -54.51 dBc against -42, oscillator run 136.6 CPU s and bench 263.6 s, and
+       slow failed as above. The 28 ns runs on fc4ad52 were stopped unfinished at slow and not
+       started at tt, since a full sign-off run then held the machine at a load of 25
+   * - the holdover bench read its gains over cycles 10 to 30 of 7 ns runs: Kvp 155.93 MHz/V,
+       band 17, 57.4 CPU s (dev run of the former decks at the lock levels of the run below, tt
+       and 125 C)
+     - read before the amplitude loop settles, as the fit
+     - settled readings with 20 ns gain runs (`signoff sim` of the holdover bench at tt on
+       5f32877): Kvp 184.23 MHz/V, kcm -17.9, kdac 42.5 MHz/V, band 17, 128.4 CPU s for the band
+       and gain runs (15.5 and 112.9 s) and 428.4 s for the bench; the static correction becomes
+       -98.24 ppm against its stretch row's 94 (-83.1 in CI run 1b562cd), the frequency error
+       118.7 ppm against 300. The 28 ns runs on fc4ad52 were stopped unfinished, as the spur
+       bench's
+
+The model bench's crossover is Icp times the pump's gain at 10 ps times 2R times Kvp over 2 pi,
+over 32. The settled fit at 219.80 MHz/V would put it near 5.62 MHz on today's pump (the 5.61 MHz
+of the earlier lost branch scaled by the two fits' Kvp, computed, not run). A crossover of 2.1 MHz at a pump
+gain of 1.0 needs Icp times R of 2 pi times 32 times 2.1 MHz over 2 times 219.80 MHz/V, 0.960 V
+(Icp times 2R over 2 pi of 0.306 V/rad). Holding the filter pole 1/(2 pi R C) above 4 fc (8.4 MHz)
+asks R C under 18.9 ns, so R under 10.5 kohm with today's 1.8 pF a side. At Icp 210 uA that is
+R = 4.57 kohm (pole 19.3 MHz), or at today's 5.6 kohm a side Icp = 171 uA (pole 15.8 MHz). The same
+Icp times R gives 1.85 MHz at slow on its settled Kvp of 193.45 MHz/V.
