@@ -17,30 +17,38 @@ Cw_qrn qrn vss 1f ; about 10 um of metal2
 Cw_qdn qdn vss 1f ; about 10 um of metal2
 
 * reset path
-Xrs rst_n qr qd vdd vss sg13g2_nand2_1 ; and of both flops
-Xrd1 rst_d rst_n vdd vss sg13g2_inv_1 ; reset delay
-Xrd2 rstb rst_d vdd vss sg13g2_inv_2 ; drives both reset pins
+* The flops are reset from the cut latch, so the outputs are always ended by the
+* cut, never by the flops' own 260 ps reset, and the cut holds until both clear.
+Xrd2 rstb cut vdd vss sg13g2_inv_2 ; drives both reset pins
 Cw_rstb rstb vss 2f ; about 20 um of metal2 to both flops
 
 * output cut
-* The kit flop takes about 260 ps from its reset pin to q, far above the
-* pump's overlap budget. The outputs are therefore cut a fixed number of gates
-* after both flops are set and stay cut until both have cleared. The set is
-* taken from buffered q so that its delay hardly depends on which flop came
-* first, which keeps the gain close to one through zero.
+* The outputs are cut a fixed time after both flops are set, which sets the
+* overlap of up and dn at the pump. Most of it is an rppd charging a pmos gate,
+* so the window spreads over the corners less than a chain of gates would. The
+* set is taken from buffered q so that its delay hardly depends on which flop
+* came first, which keeps the gain close to one through zero.
 Xbu1 qr_n1 qr vdd vss sg13g2_inv_1 ; sharpens the slow flop edge
 Xbu2 qr_b qr_n1 vdd vss sg13g2_inv_2 ; sharpens the slow flop edge
 Xbd1 qd_n1 qd vdd vss sg13g2_inv_1 ; sharpens the slow flop edge
 Xbd2 qd_b qd_n1 vdd vss sg13g2_inv_2 ; sharpens the slow flop edge
 Xkb both_n qr_b qd_b vdd vss sg13g2_nand2_2 ; both flops set, strong so the arrival order hardly matters
+Xkd1 both both_n vdd vss sg13g2_inv_1 ; drives the delay resistor
+XRK both dly vss rppd w=0.5u l=7u b=0 ; overlap delay, about 3.7 kohm
+XMKc vdd dly vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; overlap delay, about 30 fF of gate in inversion
+XMKr dly both_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; empties the delay once both flops clear
+Xkd2 dly_n dly vdd vss sg13g2_inv_1 ; squares the delayed edge
 Xka any_q qrn qdn vdd vss sg13g2_nand2_1 ; either flop still set
-Xk1 cut both_n hold_n vdd vss sg13g2_nand2_2 ; cut latch
+Xk1 cut dly_n hold_n vdd vss sg13g2_nand2_2 ; cut latch
 Xk2 hold_n any_q cut vdd vss sg13g2_nand2_1 ; cut latch, holds until both flops clear
 Xkg gate_n cut vdd vss sg13g2_inv_4 ; drives both output gates
 Xgu up_int_n qr_b gate_n vdd vss sg13g2_nand2_2 ; up source, drives the split
 Xgd dn_int_n qd_b gate_n vdd vss sg13g2_nand2_2 ; dn source, drives the split
 Cw_qr_b qr_b vss 1f ; about 10 um of metal2
 Cw_qd_b qd_b vss 1f ; about 10 um of metal2
+Cw_both both vss 0.5f ; about 5 um of metal1
+Cw_dly dly vss 1f ; about 10 um of metal1
+Cw_dly_n dly_n vss 0.5f ; about 5 um of metal1
 Cw_cut cut vss 0.5f ; about 5 um of metal1
 Cw_gate_n gate_n vss 1f ; about 10 um of metal2 to both gates
 
