@@ -34,7 +34,13 @@ Cw_tap tap vss 2f ; short local wire
 Cw_rtop rtop vss 3f ; short local wire
 Cw_ramp ramp vss 2f ; short local wire
 Cw_rtail rtail vss 2f ; short local wire
-Cw_pcp pcp vss 30f ; gate line to both sources and bleeds, about 300 um
+Cw_pcp pcp vss 5f ; master gate, short local wire
+XRG1 pcp pcp1 vss rppd w=0.5u l=19u b=0 ; source 1 gate line, about 10 kohm, keeps path 2's kicks off it
+XRG2 pcp pcp2 vss rppd w=0.5u l=19u b=0 ; source 2 gate line, about 10 kohm, keeps path 1's kicks off it
+XCG1 pcp1 vdd cap_cmim w=36.6u l=36.6u ; 2 pF decoupling of source 1's gate line
+XCG2 pcp2 vdd cap_cmim w=36.6u l=36.6u ; 2 pF decoupling of source 2's gate line
+Cw_pcp1 pcp1 vss 15f ; gate line to source 1 and bleed 1, about 150 um
+Cw_pcp2 pcp2 vss 15f ; gate line to source 2 and bleed 2, about 150 um
 
 * hold and steering logic
 XLH1 holdb pump_hold hold vdd vss sg13g2_nor2_1 ; any hold input
@@ -72,23 +78,19 @@ Cw_dneb dneb vss 6f ; steering gate line, about 60 um
 * MESFET Phase-Locked Loops, chapter 5
 
 * path 1 (up): source 1 into vp, sink 1 from vn
-XMS1 src1 pcp vdd vdd sg13_lv_pmos w=1152u l=2u ng=144 ad=218.9p as=221.3p pd=1196.2u ps=1212.6u ; six times the master, 0.15 V headroom, long so vp against vn moves it little
+XMS1 src1 pcp1 vdd vdd sg13_lv_pmos w=1152u l=2u ng=144 ad=218.9p as=221.3p pd=1196.2u ps=1212.6u ; six times the master, 0.15 V headroom, long so vp against vn moves it little
 XMU1 src1 upeb vp vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to vp, about 30 mV at 214 uA
 XMU2 src1 upe dum1 vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to dummy 1
-XMD1 vn vn mid1 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; blocks the filter in hold, about 0.5 V at 214 uA, narrow for little charge on its source
-XMD2 dum1 dum1 mdum1 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; dummy twin of the diode, same drop
-XMK1 mid1 upe snk1 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from vn, about 40 mV
-XMK2 mdum1 upeb snk1 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 1
+XMK1 vn upe snk1 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from vn, about 40 mV
+XMK2 dum1 upeb snk1 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 1
 XMN1 snk1 gsnk1 vss vss sg13_lv_nmos w=320u l=2u ng=64 ad=60.8p as=62.3p pd=343.7u ps=354.3u ; sink, weak inversion for 0.15 V headroom, long against drain-induced barrier lowering
-XMP1 bl1 pcp vdd vdd sg13_lv_pmos w=28.8u l=2u ng=4 ad=5.47p as=7.9p pd=30.3u ps=45.4u ; bleed 1/40 of the source sets the sink excess
+XMP1 bl1 pcp1 vdd vdd sg13_lv_pmos w=9.6u l=2u ng=2 ad=1.82p as=3.26p pd=10.36u ps=20.56u ; bleed 1/120 of the source sets the sink excess, under the 5 ps excess budget at 450 ps
 XMB11 bl1 upe dum1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; bleed into dummy 1 with its path
 XMB12 bl1 upeb vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; bleed away while the path is on the filter
 Cw_bl1 bl1 vss 1f ; inside the bleed
 Cw_src1 src1 vss 10f ; source to steering pair
 Cw_dum1 dum1 vss 8f ; dummy node
 XCD1 dum1 vss cap_cmim w=28.6u l=28.6u ; 1.2 pF holds dummy 1 against the diode's gate kick when its path steers
-Cw_mid1 mid1 vss 5f ; diode to steering
-Cw_mdum1 mdum1 vss 5f ; diode to steering
 Cw_snk1 snk1 vss 10f ; steering pair to sink
 
 * sink-control loop 1: dummy 1 held at vn
@@ -97,7 +99,7 @@ Cw_snk1 snk1 vss 10f ; steering pair to sink
 * sink's drain sees the same voltage in both states. While the path is on the filter the bleed is
 * steered to ground and dummy 1 carries no current, so the loop holds its sink where it was.
 XMF11 fa1 dum1 tail1 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input, dummy side
-XMF12 fo1 vn tail1 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input on vn, where sink 1 draws from the filter
+XMF12 fo1 vp tail1 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input on vp, where source 1 drives the filter
 XMF14 fa1 fa1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA, wide so the input pair stays saturated with vn at 0.95 V
 XMF15 fo1 fa1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA, wide so the input pair stays saturated with vn at 0.95 V
 XMG1 vdd fo1 gsnk1 vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; level shift to the sink gate
@@ -108,28 +110,24 @@ Cw_fa1 fa1 vss 2f ; short local wire
 Cw_tail1 tail1 vss 2f ; short local wire
 
 * path 2 (dn): source 2 into vn, sink 2 from vp
-XMS2 src2 pcp vdd vdd sg13_lv_pmos w=1152u l=2u ng=144 ad=218.9p as=221.3p pd=1196.2u ps=1212.6u ; six times the master, 0.15 V headroom, long so vp against vn moves it little
+XMS2 src2 pcp2 vdd vdd sg13_lv_pmos w=1152u l=2u ng=144 ad=218.9p as=221.3p pd=1196.2u ps=1212.6u ; six times the master, 0.15 V headroom, long so vp against vn moves it little
 XMU3 src2 dneb vn vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to vn, about 30 mV at 214 uA
 XMU4 src2 dne dum2 vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to dummy 2
-XMD3 vp vp mid2 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; blocks the filter in hold, about 0.5 V at 214 uA, narrow for little charge on its source
-XMD4 dum2 dum2 mdum2 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; dummy twin of the diode, same drop
-XMK3 mid2 dne snk2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from vp, about 40 mV
-XMK4 mdum2 dneb snk2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 2
+XMK3 vp dne snk2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from vp, about 40 mV
+XMK4 dum2 dneb snk2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 2
 XMN2 snk2 gsnk2 vss vss sg13_lv_nmos w=320u l=2u ng=64 ad=60.8p as=62.3p pd=343.7u ps=354.3u ; sink, weak inversion for 0.15 V headroom, long against drain-induced barrier lowering
-XMP2 bl2 pcp vdd vdd sg13_lv_pmos w=28.8u l=2u ng=4 ad=5.47p as=7.9p pd=30.3u ps=45.4u ; bleed 1/40 of the source sets the sink excess
+XMP2 bl2 pcp2 vdd vdd sg13_lv_pmos w=9.6u l=2u ng=2 ad=1.82p as=3.26p pd=10.36u ps=20.56u ; bleed 1/120 of the source sets the sink excess, under the 5 ps excess budget at 450 ps
 XMB21 bl2 dne dum2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; bleed into dummy 2 with its path
 XMB22 bl2 dneb vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; bleed away while the path is on the filter
 Cw_bl2 bl2 vss 1f ; inside the bleed
 Cw_src2 src2 vss 10f ; source to steering pair
 Cw_dum2 dum2 vss 8f ; dummy node
 XCD2 dum2 vss cap_cmim w=28.6u l=28.6u ; 1.2 pF holds dummy 2 against the diode's gate kick when its path steers
-Cw_mid2 mid2 vss 5f ; diode to steering
-Cw_mdum2 mdum2 vss 5f ; diode to steering
 Cw_snk2 snk2 vss 10f ; steering pair to sink
 
 * sink-control loop 2: dummy 2 held at vp
 XMF21 fa2 dum2 tail2 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input, dummy side
-XMF22 fo2 vp tail2 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input on vp, where sink 2 draws from the filter
+XMF22 fo2 vn tail2 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input on vn, where source 2 drives the filter
 XMF24 fa2 fa2 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA, wide so the input pair stays saturated with vp at 0.95 V
 XMF25 fo2 fa2 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA, wide so the input pair stays saturated with vp at 0.95 V
 XMG2 vdd fo2 gsnk2 vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; level shift to the sink gate
