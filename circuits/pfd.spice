@@ -19,7 +19,7 @@ Cw_qdn qdn vss 1f ; about 10 um of metal2
 * reset path
 * The flops are reset from the cut latch, so the outputs are always ended by the
 * cut, never by the flops' own 260 ps reset, and the cut holds until both clear.
-Xrd2 rstb cut vdd vss sg13g2_inv_2 ; drives both reset pins
+Xrd2 rstb gate_n vdd vss sg13g2_buf_2 ; drives both reset pins, off the cut's own node
 Cw_rstb rstb vss 2f ; about 20 um of metal2 to both flops
 
 * output cut
@@ -33,11 +33,11 @@ Xbu2 qr_b qr_n1 vdd vss sg13g2_inv_2 ; sharpens the slow flop edge
 Xbd1 qd_n1 qd vdd vss sg13g2_inv_1 ; sharpens the slow flop edge
 Xbd2 qd_b qd_n1 vdd vss sg13g2_inv_2 ; sharpens the slow flop edge
 Xkb both_n qr_b qd_b vdd vss sg13g2_nand2_2 ; both flops set, strong so the arrival order hardly matters
-Xkd1 both both_n vdd vss sg13g2_inv_1 ; drives the delay resistor
-XRK both dly vss rppd w=0.5u l=7u b=0 ; overlap delay, about 3.7 kohm
+Xkd1 both both_n vdd vss sg13g2_inv_2 ; drives the delay resistor, strong so the resistor sets the delay
+XRK both dly vss rppd w=0.5u l=8u b=0 ; overlap delay, about 4.2 kohm
 XMKc vdd dly vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; overlap delay, about 30 fF of gate in inversion
 XMKr dly both_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; empties the delay once both flops clear
-Xkd2 dly_n dly vdd vss sg13g2_inv_1 ; squares the delayed edge
+Xkd2 dly_n dly vdd vss sg13g2_inv_2 ; squares the delayed edge
 Xka any_q qrn qdn vdd vss sg13g2_nand2_1 ; either flop still set
 Xk1 cut dly_n hold_n vdd vss sg13g2_nand2_2 ; cut latch
 Xk2 hold_n any_q cut vdd vss sg13g2_nand2_1 ; cut latch, holds until both flops clear
