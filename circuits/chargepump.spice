@@ -99,9 +99,7 @@ Cw_snk1 snk1 vss 10f ; steering pair to sink
 * sink's drain sees the same voltage in both states. While the path is on the filter the bleed is
 * steered to ground and dummy 1 carries no current, so the loop holds its sink where it was.
 XMF11 fa1 dum1 tail1 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input, dummy side
-XMF12 fo1 vpf1 tail1 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input on vp, where source 1 drives the filter
-XRF1 vp vpf1 vss rppd w=0.5u l=190u b=0 ; about 100 kohm, so the loop sees vp's mean and not its steps while pumping
-XCR1 vpf1 vss cap_cmim w=26u l=26u ; 1 pF, 100 ns with the resistor
+XMF12 fo1 vp tail1 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input on vp, where source 1 drives the filter
 XMF14 fa1 fa1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA, wide so the input pair stays saturated with vn at 0.95 V
 XMF15 fo1 fa1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA, wide so the input pair stays saturated with vn at 0.95 V
 XMG1 vdd fo1 gsnk1 vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; level shift to the sink gate
@@ -109,7 +107,6 @@ XCF1 fo1 dum1 cap_cmim w=20u l=20u ; miller capacitor around follower and sink
 Cw_fo1 fo1 vss 3f ; short local wire
 Cw_gsnk1 gsnk1 vss 5f ; sink gate line
 Cw_fa1 fa1 vss 2f ; short local wire
-Cw_vpf1 vpf1 vss 2f ; short local wire
 Cw_tail1 tail1 vss 2f ; short local wire
 
 * path 2 (dn): source 2 into vn, sink 2 from vp
@@ -130,9 +127,7 @@ Cw_snk2 snk2 vss 10f ; steering pair to sink
 
 * sink-control loop 2: dummy 2 held at vp
 XMF21 fa2 dum2 tail2 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input, dummy side
-XMF22 fo2 vnf2 tail2 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input on vn, where source 2 drives the filter
-XRF2 vn vnf2 vss rppd w=0.5u l=190u b=0 ; about 100 kohm, so the loop sees vn's mean and not its steps while pumping
-XCR2 vnf2 vss cap_cmim w=26u l=26u ; 1 pF, 100 ns with the resistor
+XMF22 fo2 vn tail2 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input on vn, where source 2 drives the filter
 XMF24 fa2 fa2 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA, wide so the input pair stays saturated with vp at 0.95 V
 XMF25 fo2 fa2 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA, wide so the input pair stays saturated with vp at 0.95 V
 XMG2 vdd fo2 gsnk2 vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; level shift to the sink gate
@@ -140,7 +135,6 @@ XCF2 fo2 dum2 cap_cmim w=20u l=20u ; miller capacitor around follower and sink
 Cw_fo2 fo2 vss 3f ; short local wire
 Cw_gsnk2 gsnk2 vss 5f ; sink gate line
 Cw_fa2 fa2 vss 2f ; short local wire
-Cw_vnf2 vnf2 vss 2f ; short local wire
 Cw_tail2 tail2 vss 2f ; short local wire
 
 Cw_vp vp vss 15f ; output to the filter, about 150 um
