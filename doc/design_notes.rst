@@ -2221,3 +2221,186 @@ CI run of eee8cd4
        failing at every corner (51.8 to 65.7 %) and not on the pending list
      - the row was dropped by mistake while the pending reasons were rewritten from CI run 1b562cd
      - the row is back with the figures of both runs
+
+pump steered in full
+--------------------
+
+The work on review items S-1, S-2 and S-4 (second review) changed the pfd's overlap and the
+pump's steering. The overlap window is now met at every corner. The pump's gain, offset and
+memory rows are not. Figures name their run. "Spur bench" means `signoff sim
+signoff/pacholt.toml spur --corner C --samples 0 --out DIR`, schematic, without mismatch samples.
+"Plain deck" means benches/pfd_tb.sp or benches/chargepump_tb.sp run with `ngspice -b`, one
+thread, with a header of the corner's kit sections. The 10 mismatch samples were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - overlap of up and dn at the pump 95.0 ps (tt), 132.0 (slow), 68.6 (fast) against 240 to
+       450 (spur bench on 04d75ed)
+     - the cut came a fixed number of gates after both flops were set
+     - the set edge of the cut latch passes an inv_2, a 4.2 kohm rppd charging a 2/1 um pmos gate
+       and an inv_2, an nmos empties the delay node once the flops clear, and the flops are reset
+       from the cut latch through gate_n, so the cut alone ends both outputs. Overlap 341.4 to
+       345.8 ps (tt), 420.7 to 421.7 (slow), 274.2 to 277.1 (fast), spur bench on e92c5ea
+   * - the first delay (5 kohm and a 4/1 um pmos gate, inv_1 stages) gave 588 ps (tt), 730 (slow)
+       and 475 (fast) of up width at zero phase, and 3.7 kohm with a 2/1 um gate 387, 497 and 303
+       (plain pfd deck on d8351fc); the spur bench at slow read 495.8 to 503.0 ps
+     - two inv_1 stages on a slow ramp and the reset's inverter on the cut node made about 260 ps
+       of the window out of gates, which spread 1.64 times from fast to slow
+     - inv_2 into the resistor and after it, the reset pins driven from gate_n by a buf_2; the
+       spread fell to 1.55 times (plain pfd deck, fast and slow, dev copy of the pfd)
+   * - the diode's source node mid1 swung by about 0.5 V at every pulse and refilled from the
+       filter for ns (S-1)
+     - the blocking diodes of the reference design sat between each filter node and its steering
+       switch
+     - diodes left out. Each nmos steering switch is saturated when on, so it holds the sink's
+       drain at about 0.47 V (tt) whichever node the sink draws from. With the 120 ps pulses of
+       the plain pump deck at tt (e92c5ea) the charge of the sixth cycle against Icp times the
+       lead is 1.10 at +50 ps, 1.24 at -50 ps and 1.36 at +10 ps, with 0.05 fC at zero lead,
+       against 4.72 to 1.75 held before (S-1)
+   * - with vp and vn 0.28 V apart a sink was 2.84 % (tt) below its source
+     - the source's drain stepped between the dummy (held at the sink's node) and the filter
+       node it drives (S-3)
+     - each loop now holds its dummy at the node its source drives (loop 1 at vp, loop 2 at vn),
+       so the source sees one drain voltage in both states. sink_excess -0.356 % (tt), -0.628 %
+       (slow), -0.623 % (fast), spur bench on e92c5ea; still below 0, open
+   * - open: the sink still reads 0.36 to 0.63 % below its source at 0.28 V apart
+     - the sink's drain now steps by the split through the saturated switch, whose 0.13 um
+       channel passes part of it (the sink's output conductance is about 100 uS at tt)
+     - not tried: longer steering switches or a cascode under them
+   * - both sources shared one 5 pF gate line (S-2)
+     - a kick from one source's drain reached the other source
+     - each source and its bleed have their own line from the master's gate through 10 kohm with
+       2 pF to vdd
+   * - open: the sink excess on the filter is 1.84 % (tt), 1.26 % (slow), 2.48 % (fast) against
+       0.86 to 0.87 % on the dummy with vp = vn, so excess_offset reads 6.38 ps (tt) and 6.88 ps
+       (fast) against 5 (spur bench on e92c5ea)
+     - not found; the step from dummy to filter was there before the change (0.8 to 1.6 %)
+     - bleed cut to 1/120 of the source so that the dummy's excess is 0.86 %; the two paths'
+       excesses agree within 0.034 % at every corner
+   * - open: charge a cycle in the spur bench 0.42 to 0.86 (tt), 0.63 to 0.71 (fast) and -0.27 to
+       1.68 (slow) of Icp times the lead, pump offset 17.8 ps (tt), 17.3 (slow), 19.1 (fast), no
+       reading settled within 0.05 (spur bench on e92c5ea)
+     - not settled. In a dev run of the spur bench's lock deck at tt (commit 883015d, which adds
+       an RC to the loops' inputs to e92c5ea's pump and has the pfd of d8351fc) up and dn rise and
+       fall together at the sampler's zero, yet source 2 gives 87.2 fC a cycle against source 1's
+       82.6 fC. With up leading by 50 ps, up lasts 440 ps and dn 380 ps against 400 ps each, but
+       source 1's charge rises by only 5.9 fC and source 2's by 4.1 fC. So the sources still
+       exchange charge with the filter at each switching edge. The likely path is each source's
+       1152 um drain (about 0.2 pF of junction and the switches' gates), which the steering
+       switch connects to a filter node that has moved away from its dummy. The plain pump deck,
+       whose filter node vn carries no oscillator load, shows no such offset
+     - next: a cascode under each source with its own cascode line, so that the node the switch
+       sees is small; then the pfd's cut, which comes 20 ps sooner after the later edge when the
+       edges are 50 ps apart (nand2 with one input already high)
+   * - the spur bench at slow on e92c5ea stopped with "TypeError: unsupported format string passed
+       to tuple.__format__"
+     - a held gain at or below zero (-0.487 at +5 ps on one cycle of the detector) reached the
+       error message of pump_memory in benches/spur.py, which formats its tuple key with :g
+     - bench bug reported, not changed (the bench is not this branch's). The slow figures above
+       were read from that run's tables with the bench's own functions, its pump_memory wrapped
+       so that it does not stop
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - attempt
+     - what it gave
+     - state
+   * - pfd delay 5 kohm, 4/1 um pmos gate (d8351fc before its resistor change)
+     - up width at zero phase 588 ps (tt), 730 (slow), 475 (fast), plain pfd deck
+     - too long
+   * - pfd delay 3.7 kohm, 2/1 um gate, inv_1 stages, flops reset by an inv_2 on the cut
+       (d8351fc)
+     - 387, 497 and 303 ps in the plain pfd deck; spur bench at slow 495.8 to 503.0 ps, with the
+       former pump's gains 0.42 to 1.68 and offset over 6 ps
+     - replaced
+   * - pump with dummies held at the source's node and the diodes' gates on the filter nodes
+       (not run alone)
+     - the diodes' source nodes would still swing, so this gave way to leaving the diodes out
+     - replaced the same hour
+   * - a nmos cascode under each steering pair, biased from a 0.5/4 um diode fed by one source
+       finger (dev op at tt)
+     - the cascode's gate sat at 0.49 V, the sink went into triode (0.11 V across it, 437 uS)
+     - taken out; the saturated switch does the same with 0.47 V to spare
+   * - pump of 4089187 (no diodes, own gate lines, dummies at the sources' nodes, bleed 1/120)
+       with the pfd of d8351fc
+     - spur bench: held gains 0.54 to 0.81 at tt and 0.64 to 0.72 at fast, none settled at tt;
+       overlap 383.9 to 389.5 ps (tt) and 300.7 to 305.4 (fast); sink_excess -0.356 % (tt)
+     - kept
+   * - each loop's filter input through 100 kohm and 1 pF (883015d)
+     - spur bench at tt: gains 0.47 to 0.75, offset 16.6 ps, memory 45 %
+     - reverted (e93b6c9); the loop's input was not the cause
+   * - pump of e92c5ea with the pfd of 457c0da
+     - the figures in the table below
+     - branch state
+
+Spur bench on e92c5ea (schematic, --samples 0; tt alone, then slow and fast side by side while
+another run used the machine). Each run cost 157.8 CPU s (tt), 164.3 (fast); the slow run stopped
+in the bench before its CPU was printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - overlap of up and dn near the sampler's zero (ps)
+     - 341.4 to 345.8
+     - 420.7 to 421.7
+     - 274.2 to 277.1
+   * - charge a cycle against Icp times the lead at 5, 10, 30 and 50 ps, worse sign, not settled
+     - 0.423, 0.505, 0.646, 0.679
+     - -0.274, -0.008, 0.419, 0.536
+     - 0.628, 0.626, 0.654, 0.654
+   * - the same at -5 and -10 ps
+     - 0.734, 0.861
+     - 1.681, 1.348
+     - 0.690, 0.706
+   * - change from the cycle two before (share of Icp times the lead), zero; held and alternating
+     - 0.197; 0.068 to 0.419
+     - 0.500; 0.039 to 0.432
+     - 0.186; 0.015 to 0.807
+   * - pump memory (%), withheld
+     - 88.2 at -5 ps
+     - not read
+     - 57.4 at -5 ps
+   * - pump offset (ps), withheld
+     - 17.83
+     - 17.33
+     - 19.08
+   * - reference spur (dBc)
+     - -66.69
+     - -59.06
+     - -63.34
+   * - sink_excess, worst over ±0.28 V (%)
+     - -0.356
+     - -0.628
+     - -0.623
+   * - sink excess with vp = vn, dummy to filter (%)
+     - 0.856 to 1.844
+     - 0.872 to 1.259
+     - 0.862 to 2.481
+   * - difference of the two paths' excess (%)
+     - 0.0017
+     - 0.033
+     - 0.00001
+   * - excess_offset (ps)
+     - 6.38
+     - 5.31
+     - 6.88
+   * - Icp (uA)
+     - 216.5
+     - 186.7
+     - 254.6
+
+The plain pump deck at tt on e92c5ea gives 563.9 uA from the pump's supply at idle; the same
+operating point deck gives 7.4 uA less than the former pump, the bleeds' share. The pfd's supply
+current at zero phase in the plain pfd deck is in the table of the report row below.
