@@ -2402,5 +2402,7 @@ in the bench before its CPU was printed.
      - 254.6
 
 The plain pump deck at tt on e92c5ea gives 563.9 uA from the pump's supply at idle; the same
-operating point deck gives 7.4 uA less than the former pump, the bleeds' share. The pfd's supply
-current at zero phase in the plain pfd deck is in the table of the report row below.
+operating point deck gives 7.4 uA less than the former pump, the bleeds' share. In the plain pfd
+deck on e92c5ea the up width at zero phase is 343.0 ps (tt), 428.3 (slow) and 276.5 (fast), and
+the pfd draws 129.8 uA (tt), 120.4 (slow) and 140.9 (fast) at zero phase, 8.7 uA more than the
+former pfd's 121.1 uA at tt (slow and fast of the former pfd were not run).
