@@ -2336,6 +2336,15 @@ thread, with a header of the corner's kit sections. The 10 mismatch samples were
    * - each loop's filter input through 100 kohm and 1 pF (883015d)
      - spur bench at tt: gains 0.47 to 0.75, offset 16.6 ps, memory 45 %
      - reverted (e93b6c9); the loop's input was not the cause
+   * - a pmos cascode under each source (384/0.13 um, 48 fingers) on its own 1 pF cascode line,
+       biased by a 2/1 um pmos diode on a 10 uA mirror of i_cp (about 0.24 V across the source and
+       0.12 V across the cascode at tt), on e92c5ea in a copy of the tree, not committed
+     - spur bench at tt: held gains 0.59 to 0.79 at positive leads, offset 13.9 ps, the -5 and -10
+       ps readings off (1.44 and 0.30); at fast the small leads went wild (-20.0 and 10.1) with
+       offset 4.1 ps; both runs stopped in pump_memory's error message (bench bug below) and were
+       read with the bench's own functions
+     - not taken; the cascode leaves 0.03 V at slow with vp at 0.94 V, and its loop effects were
+       not understood in the time
    * - pump of e92c5ea with the pfd of 457c0da
      - the figures in the table below
      - branch state
