@@ -84,8 +84,10 @@ Cw_dneb dneb vss 6f ; steering gate line, about 60 um
 XMS1 src1 pcp1 vdd vdd sg13_lv_pmos w=1152u l=2u ng=144 ad=218.9p as=221.3p pd=1196.2u ps=1212.6u ; six times the master, 0.15 V headroom, long so vp against vn moves it little
 XMU1 src1 upeb vp vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to vp, about 30 mV at 214 uA
 XMU2 src1 upe dum1 vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to dummy 1
-XMK1 vn upe snk1 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from vn, saturated, sink's drain about 0.47 V
-XMK2 dum1 upeb snk1 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 1, saturated
+XMD1 vn vn mid1 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; blocks the filter in hold
+XMD2 dum1 dum1 mdum1 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; dummy twin of the diode
+XMK1 mid1 upe snk1 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from vn
+XMK2 mdum1 upeb snk1 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 1, saturated
 XMN1 snk1 gsnk1 vss vss sg13_lv_nmos w=320u l=2u ng=64 ad=60.8p as=62.3p pd=343.7u ps=354.3u ; sink, weak inversion for 0.15 V headroom, long against drain-induced barrier lowering
 XMP1 bl1 pcp1 vdd vdd sg13_lv_pmos w=9.6u l=2u ng=2 ad=1.82p as=3.26p pd=10.36u ps=20.56u ; bleed 1/120 of the source sets the sink excess, under the 5 ps excess budget at 450 ps
 XMB11 bl1 upe dum1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; bleed into dummy 1 with its path
@@ -94,6 +96,8 @@ Cw_bl1 bl1 vss 1f ; inside the bleed
 Cw_src1 src1 vss 10f ; source to steering pair
 Cw_dum1 dum1 vss 8f ; dummy node
 XCD1 dum1 vss cap_cmim w=28.6u l=28.6u ; 1.2 pF holds dummy 1 while its path is on the filter
+Cw_mid1 mid1 vss 5f ; diode to steering
+Cw_mdum1 mdum1 vss 5f ; diode to steering
 Cw_snk1 snk1 vss 10f ; steering pair to sink
 
 * sink-control loop 1: dummy 1 held at vp
@@ -116,8 +120,10 @@ Cw_tail1 tail1 vss 2f ; short local wire
 XMS2 src2 pcp2 vdd vdd sg13_lv_pmos w=1152u l=2u ng=144 ad=218.9p as=221.3p pd=1196.2u ps=1212.6u ; six times the master, 0.15 V headroom, long so vp against vn moves it little
 XMU3 src2 dneb vn vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to vn, about 30 mV at 214 uA
 XMU4 src2 dne dum2 vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to dummy 2
-XMK3 vp dne snk2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from vp, saturated, sink's drain about 0.47 V
-XMK4 dum2 dneb snk2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 2, saturated
+XMD3 vp vp mid2 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; blocks the filter in hold
+XMD4 dum2 dum2 mdum2 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; dummy twin of the diode
+XMK3 mid2 dne snk2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from vp
+XMK4 mdum2 dneb snk2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 2, saturated
 XMN2 snk2 gsnk2 vss vss sg13_lv_nmos w=320u l=2u ng=64 ad=60.8p as=62.3p pd=343.7u ps=354.3u ; sink, weak inversion for 0.15 V headroom, long against drain-induced barrier lowering
 XMP2 bl2 pcp2 vdd vdd sg13_lv_pmos w=9.6u l=2u ng=2 ad=1.82p as=3.26p pd=10.36u ps=20.56u ; bleed 1/120 of the source sets the sink excess, under the 5 ps excess budget at 450 ps
 XMB21 bl2 dne dum2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; bleed into dummy 2 with its path
@@ -126,6 +132,8 @@ Cw_bl2 bl2 vss 1f ; inside the bleed
 Cw_src2 src2 vss 10f ; source to steering pair
 Cw_dum2 dum2 vss 8f ; dummy node
 XCD2 dum2 vss cap_cmim w=28.6u l=28.6u ; 1.2 pF holds dummy 2 while its path is on the filter
+Cw_mid2 mid2 vss 5f ; diode to steering
+Cw_mdum2 mdum2 vss 5f ; diode to steering
 Cw_snk2 snk2 vss 10f ; steering pair to sink
 
 * sink-control loop 2: dummy 2 held at vn
