@@ -97,6 +97,7 @@ Cw_src1 src1 vss 10f ; source to steering pair
 Cw_dum1 dum1 vss 8f ; dummy node
 XCD1 dum1 vss cap_cmim w=28.6u l=28.6u ; 1.2 pF holds dummy 1 while its path is on the filter
 Cw_mid1 mid1 vss 5f ; diode to steering
+XMA1 mid1 i_cp vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; keep-alive 10 uA
 Cw_mdum1 mdum1 vss 5f ; diode to steering
 Cw_snk1 snk1 vss 10f ; steering pair to sink
 
@@ -133,6 +134,7 @@ Cw_src2 src2 vss 10f ; source to steering pair
 Cw_dum2 dum2 vss 8f ; dummy node
 XCD2 dum2 vss cap_cmim w=28.6u l=28.6u ; 1.2 pF holds dummy 2 while its path is on the filter
 Cw_mid2 mid2 vss 5f ; diode to steering
+XMA2 mid2 i_cp vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; keep-alive 10 uA
 Cw_mdum2 mdum2 vss 5f ; diode to steering
 Cw_snk2 snk2 vss 10f ; steering pair to sink
 
