@@ -74,20 +74,19 @@ Cw_upeb upeb vss 6f ; steering gate line, about 60 um
 Cw_dne dne vss 6f ; steering gate line, about 60 um
 Cw_dneb dneb vss 6f ; steering gate line, about 60 um
 
-* steering pump with sink-control loops, after A Design of GHz-Range GaAs MESFET Phase-Locked
-* Loops, chapter 5. The blocking diodes of that design are left out. Their source nodes swung by
-* 0.5 V at every pulse and refilled from the filter for ns, which gave the pump its memory. Each
-* nmos steering switch is saturated when on, so it holds the sink's drain at the same voltage
-* whichever node the sink draws from.
+* steering pump with blocking diodes and sink-control loops, after A Design of GHz-Range GaAs
+* MESFET Phase-Locked Loops, chapter 5. A keep-alive current holds each diode on between pulses, so
+* its source node swings by about 0.15 V in a pulse and refills within the cycle instead of
+* creeping up for ns from a floating node.
 
 * path 1 (up): source 1 into vp, sink 1 from vn
 XMS1 src1 pcp1 vdd vdd sg13_lv_pmos w=1152u l=2u ng=144 ad=218.9p as=221.3p pd=1196.2u ps=1212.6u ; six times the master, 0.15 V headroom, long so vp against vn moves it little
 XMU1 src1 upeb vp vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to vp, about 30 mV at 214 uA
 XMU2 src1 upe dum1 vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to dummy 1
-XMD1 vn vn mid1 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; blocks the filter in hold
+XMD1 vn vn mid1 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; blocks the filter in hold, about 0.5 V at 216 uA
 XMD2 dum1 dum1 mdum1 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; dummy twin of the diode
 XMK1 mid1 upe snk1 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from vn
-XMK2 mdum1 upeb snk1 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 1, saturated
+XMK2 mdum1 upeb snk1 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 1
 XMN1 snk1 gsnk1 vss vss sg13_lv_nmos w=320u l=2u ng=64 ad=60.8p as=62.3p pd=343.7u ps=354.3u ; sink, weak inversion for 0.15 V headroom, long against drain-induced barrier lowering
 XMP1 bl1 pcp1 vdd vdd sg13_lv_pmos w=9.6u l=2u ng=2 ad=1.82p as=3.26p pd=10.36u ps=20.56u ; bleed 1/120 of the source sets the sink excess, under the 5 ps excess budget at 450 ps
 XMB11 bl1 upe dum1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; bleed into dummy 1 with its path
@@ -97,15 +96,17 @@ Cw_src1 src1 vss 10f ; source to steering pair
 Cw_dum1 dum1 vss 8f ; dummy node
 XCD1 dum1 vss cap_cmim w=28.6u l=28.6u ; 1.2 pF holds dummy 1 while its path is on the filter
 Cw_mid1 mid1 vss 5f ; diode to steering
-XMA1 mid1 i_cp vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; keep-alive 10 uA
+XMA1 mid1 i_cp vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; keep-alive 10 uA, a common-mode load the filter's loop takes
 Cw_mdum1 mdum1 vss 5f ; diode to steering
 Cw_snk1 snk1 vss 10f ; steering pair to sink
 
 * sink-control loop 1: dummy 1 held at vp
 * The bleed can only leave dummy 1 through sink 1, so the loop sets the sink 1/120 above its source
 * whatever the amplifier's offset. Dummy 1 sits at vp, where source 1 drives the filter, so the
-* source's drain sees the same voltage in both states. While the path is on the filter the bleed is
-* steered to ground and dummy 1 carries no current, so the loop holds its sink where it was.
+* source's drain sees the same voltage in both states. Held at vn instead, source 1 moved by 11.7 %
+* between its states at 0.28 V apart, through its drain and the drain's kick into its gate. While the
+* path is on the filter the bleed is steered to ground and dummy 1 carries no current, so the loop
+* holds its sink where it was.
 XMF11 fa1 dum1 tail1 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input, dummy side
 XMF12 fo1 vp tail1 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; input on vp, where source 1 drives the filter
 XMF14 fa1 fa1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA, wide so the input pair stays saturated with vp at 0.95 V
@@ -121,10 +122,10 @@ Cw_tail1 tail1 vss 2f ; short local wire
 XMS2 src2 pcp2 vdd vdd sg13_lv_pmos w=1152u l=2u ng=144 ad=218.9p as=221.3p pd=1196.2u ps=1212.6u ; six times the master, 0.15 V headroom, long so vp against vn moves it little
 XMU3 src2 dneb vn vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to vn, about 30 mV at 214 uA
 XMU4 src2 dne dum2 vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to dummy 2
-XMD3 vp vp mid2 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; blocks the filter in hold
+XMD3 vp vp mid2 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; blocks the filter in hold, about 0.5 V at 216 uA
 XMD4 dum2 dum2 mdum2 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; dummy twin of the diode
 XMK3 mid2 dne snk2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from vp
-XMK4 mdum2 dneb snk2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 2, saturated
+XMK4 mdum2 dneb snk2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 2
 XMN2 snk2 gsnk2 vss vss sg13_lv_nmos w=320u l=2u ng=64 ad=60.8p as=62.3p pd=343.7u ps=354.3u ; sink, weak inversion for 0.15 V headroom, long against drain-induced barrier lowering
 XMP2 bl2 pcp2 vdd vdd sg13_lv_pmos w=9.6u l=2u ng=2 ad=1.82p as=3.26p pd=10.36u ps=20.56u ; bleed 1/120 of the source sets the sink excess, under the 5 ps excess budget at 450 ps
 XMB21 bl2 dne dum2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; bleed into dummy 2 with its path
@@ -134,7 +135,7 @@ Cw_src2 src2 vss 10f ; source to steering pair
 Cw_dum2 dum2 vss 8f ; dummy node
 XCD2 dum2 vss cap_cmim w=28.6u l=28.6u ; 1.2 pF holds dummy 2 while its path is on the filter
 Cw_mid2 mid2 vss 5f ; diode to steering
-XMA2 mid2 i_cp vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; keep-alive 10 uA
+XMA2 mid2 i_cp vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; keep-alive 10 uA, a common-mode load the filter's loop takes
 Cw_mdum2 mdum2 vss 5f ; diode to steering
 Cw_snk2 snk2 vss 10f ; steering pair to sink
 
