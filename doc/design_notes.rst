@@ -2221,3 +2221,78 @@ CI run of eee8cd4
        failing at every corner (51.8 to 65.7 %) and not on the pending list
      - the row was dropped by mistake while the pending reasons were rewritten from CI run 1b562cd
      - the row is back with the figures of both runs
+
+pump steered in full
+--------------------
+
+The diode-connected device on the sink side of each path is back, with its dummy twin between the
+dummy node and the dummy steering switch, on top of the pump of branch pump (each source on its own
+gate line of about 10 kohm with 2 pF, bleed 1/120, each loop holding its dummy at the node its
+source drives) and the pfd with the 4.2 kohm delay (overlap 341 to 346 ps at tt). Each diode's
+source node also carries a 10 uA keep-alive to ground. None of the spur bench's gain, memory,
+offset or sink excess rows is met yet. Figures named `signoff sim` come from `signoff sim
+signoff/pacholt.toml spur --corner tt --samples 0` (schematic). Figures named dev come from the
+spur bench's own sink and lock decks of that run, with the chargepump subcircuit replaced by the
+trial's and the lock deck's extra node voltages written out, run by hand with ngspice -b, one
+thread, at tt (schematic). Slow and fast were not run on any trial below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - diodes back, dummies held at the source's node (`signoff sim` on 5954762, 166.7 CPU s):
+       pump_gain_5ps to 50ps 0.48, 0.50, 0.57 and 0.57, pump_memory 32.1 %, pump_offset 6.17 ps,
+       all withheld as not settled; sink_excess -19.64 % (filter side at 0.28 V apart, up to
+       +26.52 % at the other sign); excess_offset 6.00 ps against 5; sink_excess_lock 0.86 to
+       1.73 %, sink_excess_match 0.0003 %, overlap 341.4 to 345.8 ps, spur -75.2 dBc
+     - between pulses the diode's source node floats and creeps up through the diode in weak
+       inversion (0.46 V 1 ns after a pulse, 0.527 V before the next, still rising 7 mV/ns); each
+       pulse pulls it to about 0.29 V, so the node's refill never settles and the zero's cycles
+       drifted by 0.24 of Icp times 5 ps. The sink's drain follows the node its sink draws from
+       (vn on the filter, the dummy at vp otherwise), and the sink (320 um by 2 um) moves by about
+       1.3 % for 25 mV of drain at 216 uA (DC sweep, dev), so 0.28 V between vp and vn moves it
+       by 20 %
+     - the keep-alive below for the node; the sink's drain is still open
+   * - without the diodes (branch pump's last state, e92c5ea, dev lock run): gains 0.42, 0.51,
+       0.65 and 0.68, memory 88 %, offset 17.8 ps, none settled, spur -66.7 dBc
+     - not traced; recorded because the diodes' return made no row worse than this
+     - none
+   * - each loop holding its dummy at the node its sink draws from, as the plan has it (dev sink
+       run, diodes back): sink excess on the filter -8.85 to +14.36 % over vp minus vn of
+       ±0.28 V, source 1 +11.70 % and -11.13 % between its states at -0.28 and +0.28 V
+     - the source's drain then steps by vp minus vn between its states, and the step couples
+       through the source's drain-gate capacitance (about 0.35 pF) into its gate line, whose
+       time constant is hundreds of ns; its headroom at 0.94 V leaves it little output
+       resistance as well. Held at the source's node, the source moved by under 0.06 % between
+       states and by under 0.62 % with the other path's pulse (dev sink runs)
+     - the loops stay on the source's node, which S-3 needs; the sink's drain needs its own hold
+       (below)
+   * - keep-alive of 10 uA on each diode's source node (2896f31, dev lock run): gains 0.51, 0.52,
+       0.56 and 0.57, memory 31.2 % at -5 ps, offset 7.81 ps, spur -72.9 dBc; every reading
+       settled but held -5 ps (0.159 of Icp times the lead against 0.05), which follows the
+       alternating 50 ps segment
+     - the node now swings 0.40 to 0.24 V and is back within 1 ns. The gain stays near half
+       because, with 20 ps more lead, the charge a cycle rose by 0.75 of Icp times the extra
+       width on vp and by 0.47 on vn (held 30 against held 50 ps). Part of it is the sink's
+       charge during its steering transition, which the diode's node shares with the sink's
+       drain, and part of it is on the source's side and was not traced. The slow memory after
+       large leads points at a node with a time constant of tens of ns (the source gate lines,
+       the loops or the filter's common mode), not yet told apart
+     - kept, because it settled the readings. Its current is a common-mode load on the filter;
+       a mismatch of the two keep-alives between paths is a differential current over the whole
+       period, about 3 ps of offset for 1 % of 10 uA, which no sample run has yet measured
+   * - a diode of 30 um in place of 60 um with the keep-alive (dev sink run): sink excess -21.3 to
+       +32.2 %
+     - its larger drop leaves the sink even less drain voltage at the low filter node
+     - not taken; its lock run was stopped unfinished when the machine filled
+   * - sink_excess at 0.28 V apart, whichever node each loop holds
+     - one node for the dummy cannot serve both the source's drain and the sink's drain, since
+       the diode carries the filter's split to the sink's drain
+     - proposed, not tried: drive the nmos steering switches from lines whose high level is a
+       replica of the sink's drain voltage plus the switch's gate voltage, so each switch works
+       as the sink's cascode, separate from the pmos steering lines that must reach vdd. That
+       needs the diode's drop under about 0.35 V at the low filter node, which a 60 um diode
+       (about 0.5 V at 216 uA) does not give
