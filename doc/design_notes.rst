@@ -2249,9 +2249,9 @@ thread, at tt (schematic). Slow and fast were not run on any trial below.
        +26.52 % at the other sign); excess_offset 6.00 ps against 5; sink_excess_lock 0.86 to
        1.73 %, sink_excess_match 0.0003 %, overlap 341.4 to 345.8 ps, spur -75.2 dBc
      - between pulses the diode's source node floats and creeps up through the diode in weak
-       inversion (0.46 V 1 ns after a pulse, 0.527 V before the next, still rising 7 mV/ns); each
-       pulse pulls it to about 0.29 V, so the node's refill never settles and the zero's cycles
-       drifted by 0.24 of Icp times 5 ps. The sink's drain follows the node its sink draws from
+       inversion (0.46 V 1 ns after a pulse, 0.527 V before the next, still rising about
+       6 mV/ns), and each pulse pulls it to about 0.29 V, so the node's refill never settles and
+       the zero's cycles drifted by 0.24 of Icp times 5 ps. The sink's drain follows the node its sink draws from
        (vn on the filter, the dummy at vp otherwise), and the sink (320 um by 2 um) moves by about
        1.3 % for 25 mV of drain at 216 uA (DC sweep, dev), so 0.28 V between vp and vn moves it
        by 20 %
@@ -2275,8 +2275,8 @@ thread, at tt (schematic). Slow and fast were not run on any trial below.
        settled but held -5 ps (0.159 of Icp times the lead against 0.05), which follows the
        alternating 50 ps segment
      - the node now swings 0.40 to 0.24 V and is back within 1 ns. The gain stays near half
-       because, with 20 ps more lead, the charge a cycle rose by 0.75 of Icp times the extra
-       width on vp and by 0.47 on vn (held 30 against held 50 ps). Part of it is the sink's
+       because, with 20 ps more lead, the charge a cycle rose by 0.75 of Icp times that lead
+       on vp and by 0.47 on vn (held 30 against held 50 ps). Part of it is the sink's
        charge during its steering transition, which the diode's node shares with the sink's
        drain, and part of it is on the source's side and was not traced. The slow memory after
        large leads points at a node with a time constant of tens of ns (the source gate lines,
