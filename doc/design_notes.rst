@@ -2251,10 +2251,10 @@ thread, at tt (schematic). Slow and fast were not run on any trial below.
      - between pulses the diode's source node floats and creeps up through the diode in weak
        inversion (0.46 V 1 ns after a pulse, 0.527 V before the next, still rising about
        6 mV/ns), and each pulse pulls it to about 0.29 V, so the node's refill never settles and
-       the zero's cycles drifted by 0.24 of Icp times 5 ps. The sink's drain follows the node its sink draws from
-       (vn on the filter, the dummy at vp otherwise), and the sink (320 um by 2 um) moves by about
-       1.3 % for 25 mV of drain at 216 uA (DC sweep, dev), so 0.28 V between vp and vn moves it
-       by 20 %
+       the zero's cycles drifted by 0.24 of Icp times 5 ps. The sink's drain follows the node its
+       sink draws from (vn on the filter, the dummy at vp otherwise), and the sink (320 um by 2 um)
+       moves by about 1.3 % for 25 mV of drain at 216 uA (DC sweep, dev), so 0.28 V between vp
+       and vn moves it by 20 %
      - the keep-alive below for the node; the sink's drain is still open
    * - without the diodes (branch pump's last state, e92c5ea, dev lock run): gains 0.42, 0.51,
        0.65 and 0.68, memory 88 %, offset 17.8 ps, none settled, spur -66.7 dBc
