@@ -2234,7 +2234,9 @@ offset or sink excess rows is met yet. Figures named `signoff sim` come from `si
 signoff/pacholt.toml spur --corner tt --samples 0` (schematic). Figures named dev come from the
 spur bench's own sink and lock decks of that run, with the chargepump subcircuit replaced by the
 trial's and the lock deck's extra node voltages written out, run by hand with ngspice -b, one
-thread, at tt (schematic). Slow and fast were not run on any trial below.
+thread, at tt (schematic). Slow and fast were not run on any trial below. The `signoff sim` of
+2896f31 at tt, run at nice 19 while the project's CI used the machine, stopped at the bench's
+20-minute time-out with no figure, so the keep-alive's figures are from the dev run alone.
 
 .. list-table::
    :header-rows: 1
