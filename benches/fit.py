@@ -21,10 +21,19 @@ CARRIES = ((0, 1), (1, 2), (3, 4), (7, 8), (15, 16), (31, 32), (63, 64), (127, 1
 # oscillator fit stimulus
 DIFF_CURRENT = 5e-6
 CM_CURRENT = 2e-6
-OSC_STOP = 2.2e-9
-OSC_FIRST = 4
-OSC_CYCLES = 6
 OSC_KICK = 0.18
+# the transistor runs of the loop and tuning benches take 4 ps; at 2 ps the tank reads about
+# 900 ppm higher (trapezoidal warp), so the fit takes the step of the runs it models
+OSC_STEP = 4e-12
+# a reading is the mean frequency of the last OSC_WINDOW cycles, taken only when it agrees with the
+# window before it and that one with the window before it. The amplitude loop rings for about 12 ns
+# after the start at tt, so the gain runs last 20 ns; the band probes need only 1e-3.
+OSC_WINDOW = 8
+OSC_STOP = 20e-9
+OSC_SETTLED = 5e-5
+PROBE_STOP = 10e-9
+PROBE_SETTLED = 1e-3
+OSC_VECTORS = ("v(osc_p)", "v(osc_n)", "v(vdac)", "v(vp)", "v(vn)")
 
 COMPLIANCE_LIMIT = 1.5
 ZERO_SPAN = 10.5e-12
@@ -115,11 +124,11 @@ def dac_instance():
 
 # oscillator fit
 
-def oscillator_deck(setup, runs):
+def oscillator_deck(setup, runs, stop=OSC_STOP, tag="fit"):
     """The transistor oscillator loaded as in the loop: the divider and the enabled output buffer on its
     tank, the transistor DAC with the bias block's references into varactor B, and vp and vn held by
     the filter at the bias block's vcm. A test current into the filter sets vp - vn and one into vcm
-    moves the common mode. One transient per run."""
+    moves the common mode. One transient per run, each written to {tag}_{index}.txt."""
     # KLU read every figure of a five-run set at band 19 (tt) the same to seven digits as the
     # default solver, with 15 % less CPU
     lines = [preamble(setup, "oscillator fit"), ".option klu", bias_block(), diode_load("i_cp")]
@@ -145,41 +154,58 @@ def oscillator_deck(setup, runs):
         "xbuf osc_p osc_n out_en_sync clk_out_p clk_out_n i_buf vdd 0 outbuf",
         "cload_p clk_out_p 0 80f",
         "cload_n clk_out_n 0 80f",
-        # started near its settled swing, so that the frequency settles within a few cycles
+        # the kick overshoots, but the amplitude loop then settles sooner than from a kick of the
+        # settled swing, which leaves the varactor networks a slower tail (dev runs at tt)
         f".ic v(osc_p)={setup.vdd + OSC_KICK} v(osc_n)={setup.vdd - OSC_KICK}",
     ]
-    control = []
+    control = ["set wr_singlescale", "set wr_vecnames"]
     for index, run in enumerate(runs):
         # the sources are altered in place, as a reset reloads the whole netlist (1.2 s each);
-        # each tran still solves its own operating point, and the figures read the same to seven
-        # digits
+        # each tran still solves its own operating point
         control += [f"alter @vband{bit}[dc] = {((run['band'] >> bit) & 1) * setup.vdd}" for bit in range(5)]
         control += [f"alter @vcode[dc] = {run['code']}", f"alter @idiff[dc] = {run.get('i_diff', 0)}",
                     f"alter @icm[dc] = {run.get('i_cm', 0)}"]
-        first, last = OSC_FIRST, OSC_FIRST + OSC_CYCLES
-        control += [
-            f"tran 2p {OSC_STOP} 0 2p", "let osc = v(osc_p) - v(osc_n)", "let diff = v(vp) - v(vn)",
-            "let common = 0.5 * (v(vp) + v(vn))",
-            f"meas tran start{index} when osc=0 rise={first}", f"meas tran stop{index} when osc=0 rise={last}",
-            f"meas tran vdac{index} avg v(vdac) from=start{index} to=stop{index}",
-            f"meas tran diff{index} avg diff from=start{index} to=stop{index}",
-            f"meas tran common{index} avg common from=start{index} to=stop{index}",
-        ]
+        control += [f"tran {OSC_STEP:.3g} {stop:.4g} 0 {OSC_STEP:.3g}", f"wrdata {tag}_{index}.txt {' '.join(OSC_VECTORS)}"]
     return finish(lines, control)
 
 
-def measure_oscillator(setup, runs, tag):
-    """Frequency, vdac, vp - vn and common mode of each run."""
-    text, cpu = ngrun.run(oscillator_deck(setup, runs), setup.folder, f"fit_{tag}")
-    kinds = ("start", "stop", "vdac", "diff", "common")
-    values = ngrun.measures(text, [f"{kind}{index}" for index in range(len(runs)) for kind in kinds])
+def settled_frequency(time, wave, cycles=OSC_WINDOW, bound=OSC_SETTLED):
+    """Mean frequency of the last `cycles` rising zero crossings of wave, with its window. The
+    reading stands only when it agrees with the window of as many cycles before it, and that one
+    with the window before it, within bound (relative); otherwise it raises."""
+    edges = crossings(time, wave, 0.0)
+    if edges.size < 3 * cycles + 1:
+        raise MeasureError(f"{edges.size} oscillator edges, three windows of {cycles} cycles need {3 * cycles + 1}")
+    ends = edges[-1 - 3 * cycles::cycles]
+    windows = cycles / np.diff(ends)
+    moves = np.diff(windows) / windows[1:]
+    if np.max(np.abs(moves)) > bound:
+        raise MeasureError(f"the oscillator has not settled: its last three {cycles}-cycle windows move by "
+                           f"{moves[0] * 1e6:.1f} and {moves[1] * 1e6:.1f} ppm against {bound * 1e6:g}")
+    return dict(f=float(windows[-1]), start=float(ends[-2]), stop=float(ends[-1]),
+                moved=float(np.max(np.abs(moves))))
+
+
+def oscillator_reading(table, bound=OSC_SETTLED):
+    """Settled frequency of one run's table, with vdac, vp - vn and the common mode over its window."""
+    time = table["time"]
+    reading = settled_frequency(time, table["v(osc_p)"] - table["v(osc_n)"], bound=bound)
+    window = reading["start"], reading["stop"]
+    return dict(f=reading["f"], vdac=average(time, table["v(vdac)"], *window),
+                diff=average(time, table["v(vp)"] - table["v(vn)"], *window),
+                common=average(time, (table["v(vp)"] + table["v(vn)"]) / 2, *window), moved=reading["moved"])
+
+
+def measure_oscillator(setup, runs, tag, stop=OSC_STOP, bound=OSC_SETTLED):
+    """Settled frequency, vdac, vp - vn and common mode of each run."""
+    _, cpu = ngrun.run(oscillator_deck(setup, runs, stop, f"fit_{tag}"), setup.folder, f"fit_{tag}")
     out = []
     for index in range(len(runs)):
-        span = values[f"stop{index}"] - values[f"start{index}"]
-        if span <= 0:
-            raise ngrun.SimulationError(f"{tag}: run {index} gave no oscillation period")
-        out.append(dict(f=OSC_CYCLES / span, vdac=values[f"vdac{index}"], diff=values[f"diff{index}"],
-                        common=values[f"common{index}"]))
+        table = read_table(setup.folder / f"fit_{tag}_{index}.txt", list(OSC_VECTORS))
+        try:
+            out.append(oscillator_reading(table, bound))
+        except MeasureError as error:
+            raise MeasureError(f"{tag}, run {index}: {error}") from None
     return out, cpu
 
 
@@ -235,14 +261,16 @@ def fit_oscillator(setup):
     vdac is read in each run at codes 256, 512 and 768, and the dac is taken as the line through
     those points."""
     target = setup.f_out
-    (first,), cpu = measure_oscillator(setup, [dict(band=BAND_START, code=CODE_MIDDLE)], f"band{BAND_START}")
+    (first,), cpu = measure_oscillator(setup, [dict(band=BAND_START, code=CODE_MIDDLE)], f"band{BAND_START}",
+                                       PROBE_STOP, PROBE_SETTLED)
     tried = {BAND_START: first["f"]}
     # a second band at the middle code alone fixes the bank's curve, so the full set of runs is
     # made once at the band the curve picks
     probe = next_band(tried, target)
     if probe == BAND_START:
         probe += 1 if probe < 31 else -1
-    (second,), seconds = measure_oscillator(setup, [dict(band=probe, code=CODE_MIDDLE)], f"band{probe}_probe")
+    (second,), seconds = measure_oscillator(setup, [dict(band=probe, code=CODE_MIDDLE)], f"band{probe}_probe",
+                                            PROBE_STOP, PROBE_SETTLED)
     cpu += seconds
     tried[probe] = second["f"]
     band, sets = next_band(tried, target), set()

@@ -319,13 +319,93 @@ def test_oscillator_deck_sets_each_run_by_its_sources():
     from types import SimpleNamespace
     setup = SimpleNamespace(header="header.spice", netlist="netlist.spice", vdd=1.2)
     runs = [dict(band=19, code=256), dict(band=6, code=512, i_diff=-5e-6, i_cm=2e-6)]
-    control = fit.oscillator_deck(setup, runs).split(".control")[1].splitlines()
+    control = fit.oscillator_deck(setup, runs, 20e-9, "fit_x").split(".control")[1].splitlines()
     assert "reset" not in control and not any(line.startswith("alterparam") for line in control)
     trans = [index for index, line in enumerate(control) if line.startswith("tran ")]
     assert len(trans) == 2
+    assert control[trans[0]] == "tran 4e-12 2e-08 0 4e-12"
     first, second = control[:trans[0]], control[trans[0]:trans[1]]
     # band 19 is 10011, band 6 is 00110, bit 0 first
     assert [line.split("= ")[1] for line in first if line.startswith("alter @vband")] == ["1.2", "1.2", "0.0", "0.0", "1.2"]
     assert [line.split("= ")[1] for line in second if line.startswith("alter @vband")] == ["0.0", "1.2", "1.2", "0.0", "0.0"]
     assert "alter @vcode[dc] = 256" in first and "alter @idiff[dc] = 0" in first
     assert "alter @idiff[dc] = -5e-06" in second and "alter @icm[dc] = 2e-06" in second
+    # each run writes its own table with every vector the reading needs
+    assert control[trans[0] + 1] == "wrdata fit_x_0.txt " + " ".join(fit.OSC_VECTORS)
+    assert control[trans[1] + 1] == "wrdata fit_x_1.txt " + " ".join(fit.OSC_VECTORS)
+
+
+def settling_wave(stop, offset=3e-3, constant=3e-9, f_end=5.0e9, step=1e-12, diff=0.0, kvp=200e6):
+    """A tank whose frequency starts offset above its end and settles with the constant, with vp - vn
+    at diff moving the end frequency by kvp."""
+    time = np.arange(0, stop, step)
+    rate = (f_end + kvp * diff) * (1 + offset * np.exp(-time / constant))
+    wave = np.sin(2 * np.pi * np.cumsum(rate) * step + 0.3)
+    half = np.full(time.size, diff / 2)
+    return {"time": time, "v(osc_p)": 1.2 + 0.2 * wave, "v(osc_n)": 1.2 - 0.2 * wave, "v(vdac)": np.full(time.size, 0.7),
+            "v(vp)": 0.8 + half, "v(vn)": 0.8 - half}
+
+
+def test_settled_frequency_fails_early_and_passes_late():
+    early = settling_wave(8e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        fit.settled_frequency(early["time"], early["v(osc_p)"] - early["v(osc_n)"])
+    late = settling_wave(40e-9)
+    reading = fit.settled_frequency(late["time"], late["v(osc_p)"] - late["v(osc_n)"])
+    # 3e-3 exp(-38.4 / 3) is 8e-9, and the last window ends at the run's end
+    assert reading["f"] == pytest.approx(5.0e9, rel=2e-6)
+    assert reading["moved"] < fit.OSC_SETTLED
+    assert late["time"][-1] - reading["stop"] < 0.2e-9
+    assert reading["stop"] - reading["start"] == pytest.approx(fit.OSC_WINDOW / 5.0e9, rel=1e-4)
+
+
+def test_settled_frequency_looser_bound_for_the_band_probes():
+    # at 10 ns the windows move by about 1e-4, inside the probes' bound and outside the gains'
+    wave = settling_wave(10e-9)
+    osc = wave["v(osc_p)"] - wave["v(osc_n)"]
+    with pytest.raises(MeasureError):
+        fit.settled_frequency(wave["time"], osc)
+    assert fit.settled_frequency(wave["time"], osc, bound=fit.PROBE_SETTLED)["f"] == pytest.approx(5.0e9, rel=1e-3)
+
+
+def test_settled_frequency_of_a_short_or_dead_run_fails():
+    short = settling_wave(4e-9)
+    with pytest.raises(MeasureError, match="edges"):
+        fit.settled_frequency(short["time"], short["v(osc_p)"] - short["v(osc_n)"])
+    with pytest.raises(MeasureError):
+        fit.settled_frequency(short["time"], np.zeros(short["time"].size))
+
+
+def test_settled_readings_give_kvp_and_catch_a_doubled_one():
+    def read(kvp):
+        up, down = (fit.oscillator_reading(settling_wave(40e-9, diff=diff, kvp=kvp)) for diff in (0.057, -0.057))
+        return (up["f"] - down["f"]) / (up["diff"] - down["diff"])
+
+    assert read(200e6) == pytest.approx(200e6, rel=1e-3)
+    assert read(400e6) == pytest.approx(400e6, rel=1e-3)
+    assert read(400e6) != pytest.approx(200e6, rel=0.2)
+
+
+def test_measure_oscillator_fails_on_a_missing_or_garbled_run(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+    setup = SimpleNamespace(header="header.spice", netlist="netlist.spice", vdd=1.2, folder=tmp_path)
+    wave = settling_wave(40e-9, step=4e-12)
+    names = ["time", *fit.OSC_VECTORS]
+
+    def fake_run(text, folder, name):
+        rows = np.column_stack([wave[column] for column in names])
+        np.savetxt(folder / f"{name}_0.txt", rows, header=" ".join(names), comments="")
+        return "", 1.0
+
+    monkeypatch.setattr(fit.ngrun, "run", fake_run)
+    runs = [dict(band=18, code=512), dict(band=18, code=256)]
+    with pytest.raises(MeasureError, match="fit_band18_1"):
+        fit.measure_oscillator(setup, runs, "band18")
+    (reading,), cpu = fit.measure_oscillator(setup, runs[:1], "band18")
+    assert reading["f"] == pytest.approx(5.0e9, rel=1e-5) and cpu == 1.0
+    text = (tmp_path / "fit_band18_0.txt").read_text().splitlines()
+    text[40] = text[40].replace("e", "x", 1)
+    (tmp_path / "fit_band18_0.txt").write_text("\n".join(text))
+    monkeypatch.setattr(fit.ngrun, "run", lambda text, folder, name: ("", 1.0))
+    with pytest.raises(MeasureError, match="not a number"):
+        fit.measure_oscillator(setup, runs[:1], "band18")
