@@ -261,7 +261,7 @@ def fit_oscillator(setup):
     vdac is read in each run at codes 256, 512 and 768, and the dac is taken as the line through
     those points."""
     target = setup.f_out
-    (first,), cpu = measure_oscillator(setup, [dict(band=BAND_START, code=CODE_MIDDLE)], f"band{BAND_START}",
+    (first,), cpu = measure_oscillator(setup, [dict(band=BAND_START, code=CODE_MIDDLE)], f"band{BAND_START}_probe",
                                        PROBE_STOP, PROBE_SETTLED)
     tried = {BAND_START: first["f"]}
     # a second band at the middle code alone fixes the bank's curve, so the full set of runs is

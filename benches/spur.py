@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ngrun  # noqa: E402
+import fit  # noqa: E402
 from fit import Setup  # noqa: E402
 import stimulus  # noqa: E402
 from tables import MeasureError, crossings, read_table  # noqa: E402
@@ -46,9 +47,12 @@ IDLE_READ = (0.2e-9, 0.8e-9)
 SINK_UP_AT = 1e-9
 SINK_DOWN_AT = 1e-9 + 2 * PUMP_PULSE
 
-# each segment of v(vp)-v(vn) in the oscillator run and the time its start is left to settle
-OSCILLATOR_SEGMENTS = ((0, 3.7e-9), (3.7e-9, 4.9e-9), (4.9e-9, 6.1e-9))
-OSCILLATOR_SETTLE = (2.8e-9, 0.3e-9, 0.3e-9)
+# the oscillator's gain from two runs at +split and -split, each read settled as the loop's fit
+# reads (its last 8 cycles agreeing with the two windows before them within 5e-5); a step of the
+# split within one run leaves the vn sub-pair's gate network and fixed settling for over 10 ns
+OSCILLATOR_SIGNS = (1, -1)
+OSCILLATOR_STOP = 20e-9
+OSCILLATOR_STEP = 4e-12
 
 
 def segments():
@@ -218,15 +222,6 @@ def excess_difference(rows):
     return max(abs(centre["1"][state] - centre["2"][state]) for state in ("dummy", "filter"))
 
 
-def frequency(time, wave, start, stop):
-    """Mean frequency from the rising zero crossings between start and stop."""
-    edges = crossings(time, wave, 0.0)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 3:
-        raise MeasureError(f"only {edges.size} oscillator edges from {start:g} to {stop:g} s")
-    return float((edges.size - 1) / (edges[-1] - edges[0]))
-
-
 def window_mean(time, value, start, stop):
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 3:
@@ -236,22 +231,24 @@ def window_mean(time, value, start, stop):
 
 # figures from the tables
 
-def oscillator_figures(table):
-    """Kvp from +split, -split, +split and the mean frequency, with Kvp referred to F_OUT by the
-    cube of the frequency, since the tank's capacitance goes as 1/f**2 and Kvp as f * dC/C."""
-    time, wave = table["time"], table["v(osc_p)"] - table["v(osc_n)"]
-    split = table["v(vp)"] - table["v(vn)"]
+def oscillator_figures(tables):
+    """Kvp from the settled runs at +split and -split, referred to F_OUT by the cube of the
+    frequency, since the tank's capacitance goes as 1/f**2 and Kvp as f * dC/C."""
+    if len(tables) != len(OSCILLATOR_SIGNS):
+        raise MeasureError(f"{len(tables)} oscillator tables for {len(OSCILLATOR_SIGNS)} runs")
     found, splits = [], []
-    for (start, stop), settle in zip(OSCILLATOR_SEGMENTS, OSCILLATOR_SETTLE):
-        found.append(frequency(time, wave, start + settle, stop))
-        splits.append(window_mean(time, split, start + settle, stop))
-    step = (splits[0] + splits[2]) / 2 - splits[1]
-    if step < KVP_SPLIT / 2:
+    for table in tables:
+        time = table["time"]
+        reading = fit.settled_frequency(time, table["v(osc_p)"] - table["v(osc_n)"])
+        found.append(reading["f"])
+        splits.append(window_mean(time, table["v(vp)"] - table["v(vn)"], reading["start"], reading["stop"]))
+    step = splits[0] - splits[1]
+    if step < KVP_SPLIT:
         raise MeasureError(f"v(vp)-v(vn) moved by only {step:g} V at the oscillator")
-    kvp = ((found[0] + found[2]) / 2 - found[1]) / step
+    kvp = (found[0] - found[1]) / step
     if kvp <= 0:
         raise MeasureError(f"the oscillator's gain has the wrong sign: {kvp:g} Hz/V from {found}")
-    centre = ((found[0] + found[2]) / 2 + found[1]) / 2
+    centre = (found[0] + found[1]) / 2
     return dict(kvp_measured=kvp, f_measured=centre, kvp=kvp * (F_OUT / centre) ** 3, frequencies=found,
                 splits=splits)
 
@@ -538,20 +535,16 @@ def sink_deck(setup):
 
 
 def oscillator_deck(setup):
-    """The oscillator loaded as in the loop (divider, buffer enabled, the dac at mid-code), with
-    v(vp)-v(vn) at +split, -split and +split again, so a drift of the amplitude cancels."""
+    """The oscillator loaded as in the loop (divider, buffer enabled, the dac at mid-code), one run
+    with v(vp)-v(vn) at +split and one at -split, each from its own operating point."""
     lines = preamble(setup, "spur oscillator gain: transistor oscillator loaded as in the loop")
     lines += bias_block()
     lines += [diode_load(pin) for pin in ("i_cp", "i_amp")]
     lines += level_sources("band", BAND, 5, setup.vdd)
     lines += level_sources("dac", CODE, 10, setup.vdd)
-    for node, sign in (("vp", 1), ("vn", -1)):
-        levels = [VCM + sign * KVP_SPLIT / 2 * (1 if index % 2 == 0 else -1) for index in range(len(OSCILLATOR_SEGMENTS))]
-        points = [f"0 {levels[0]:.4f}"]
-        for index, (_, stop) in enumerate(OSCILLATOR_SEGMENTS[:-1]):
-            points += [f"{stop:.4g} {levels[index]:.4f}", f"{stop + 20e-12:.4g} {levels[index + 1]:.4f}"]
+    for node in ("vp", "vn"):
         # a low source impedance, as the filter's capacitors give within a cycle
-        lines += [f"v{node} {node}_src 0 pwl({' '.join(points)})", f"xr{node} {node}_src {node} 0 rppd w=1u l=1u b=0"]
+        lines += [f"v{node} {node}_src 0 {VCM}", f"xr{node} {node}_src {node} 0 rppd w=1u l=1u b=0"]
     lines += ["xdac dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vref_lo vref_hi vdac vdd 0 dac",
               "xosc osc_p osc_n band4 band3 band2 band1 band0 vp vn vdac i_osc vdd 0 oscillator",
               "xdiv osc_p osc_n d2_p d2_n i_div vdd 0 cml_div2",
@@ -564,17 +557,22 @@ def oscillator_deck(setup):
               "cload_p clk_out_p 0 80f",
               "cload_n clk_out_n 0 80f",
               "cw_vp vp 0 40f", "cw_vn vn 0 40f", "cw_vdac vdac 0 60f",
-              ".ic v(osc_p)=1.3 v(osc_n)=1.1",
-              f".tran 2p {OSCILLATOR_SEGMENTS[-1][1]:.4g} 0 4p"]
-    return finish(lines, table_control("run", "oscillator.txt", "v(osc_p) v(osc_n) v(vp) v(vn)"))
+              ".ic v(osc_p)=1.3 v(osc_n)=1.1"]
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for index, sign in enumerate(OSCILLATOR_SIGNS):
+        control += [f"alter @vvp[dc] = {VCM + sign * KVP_SPLIT / 2:.4f}", f"alter @vvn[dc] = {VCM - sign * KVP_SPLIT / 2:.4f}",
+                    f"tran {OSCILLATOR_STEP:.3g} {OSCILLATOR_STOP:.4g} 0 {OSCILLATOR_STEP:.3g}",
+                    f"wrdata oscillator{index}.txt v(osc_p) v(osc_n) v(vp) v(vn)"]
+    return finish(lines, control)
 
 
 # runs
 
 def oscillator_gain(setup):
     _, cpu = ngrun.run(oscillator_deck(setup), setup.folder, "oscillator")
-    table = read_table(setup.folder / "oscillator.txt", ["v(osc_p)", "v(osc_n)", "v(vp)", "v(vn)"])
-    return oscillator_figures(table) | dict(cpu_s=cpu)
+    tables = [read_table(setup.folder / f"oscillator{index}.txt", ["v(osc_p)", "v(osc_n)", "v(vp)", "v(vn)"])
+              for index in range(len(OSCILLATOR_SIGNS))]
+    return oscillator_figures(tables) | dict(cpu_s=cpu)
 
 
 def sink_currents(setup):

@@ -111,40 +111,46 @@ def test_excess_pct():
         spur.excess_pct(200e-6, 0.0)
 
 
-def test_frequency():
-    time = np.linspace(0, 2e-9, 20001)
-    wave = np.sin(2 * np.pi * 5e9 * time)
-    assert spur.frequency(time, wave, 0.1e-9, 1.9e-9) == pytest.approx(5e9, rel=1e-4)
-    with pytest.raises(MeasureError):
-        spur.frequency(time, wave, 0.1e-9, 0.3e-9)
-
-
-def oscillator_table(kvp, slow_drift=0.0):
-    """A tank whose frequency follows v(vp)-v(vn) in the run's three segments."""
-    time = np.arange(0, spur.OSCILLATOR_SEGMENTS[-1][1], 0.5e-12)
-    split = np.where((time >= spur.OSCILLATOR_SEGMENTS[1][0]) & (time < spur.OSCILLATOR_SEGMENTS[1][1]), -0.1, 0.1)
-    rate = 4.9e9 + kvp * split + slow_drift * time / time[-1]
-    phase = 2 * np.pi * np.cumsum(rate) * 0.5e-12
-    return {"time": time, "v(osc_p)": 1.2 + 0.3 * np.sin(phase), "v(osc_n)": 1.2 - 0.3 * np.sin(phase),
-            "v(vp)": 0.8 + split / 2, "v(vn)": 0.8 - split / 2}
+def oscillator_tables(kvp, stop=spur.OSCILLATOR_STOP, offset=2e-3, constant=3e-9, step=1e-12):
+    """Runs at +split and -split of a tank whose frequency follows v(vp)-v(vn) and settles from
+    offset above its end with the constant."""
+    tables = []
+    for sign in spur.OSCILLATOR_SIGNS:
+        time = np.arange(0, stop, step)
+        split = sign * spur.KVP_SPLIT
+        rate = (4.9e9 + kvp * split) * (1 + offset * np.exp(-time / constant))
+        phase = 2 * np.pi * np.cumsum(rate) * step
+        tables.append({"time": time, "v(osc_p)": 1.2 + 0.3 * np.sin(phase), "v(osc_n)": 1.2 - 0.3 * np.sin(phase),
+                       "v(vp)": np.full(time.size, 0.8 + split / 2), "v(vn)": np.full(time.size, 0.8 - split / 2)})
+    return tables
 
 
 def test_oscillator_figures_known_gain():
-    found = spur.oscillator_figures(oscillator_table(200e6))
-    assert found["kvp_measured"] == pytest.approx(200e6, rel=0.02)
+    found = spur.oscillator_figures(oscillator_tables(200e6))
+    assert found["kvp_measured"] == pytest.approx(200e6, rel=1e-4)
+    assert found["f_measured"] == pytest.approx(4.9e9, rel=1e-5)
     assert found["kvp"] == pytest.approx(found["kvp_measured"] * (spur.F_OUT / found["f_measured"]) ** 3, rel=1e-9)
-    drifting = spur.oscillator_figures(oscillator_table(200e6, slow_drift=10e6))
-    assert drifting["kvp_measured"] == pytest.approx(200e6, rel=0.03)
-    assert spur.oscillator_figures(oscillator_table(100e6))["kvp_measured"] == pytest.approx(100e6, rel=0.02)
+    doubled = spur.oscillator_figures(oscillator_tables(400e6))
+    assert doubled["kvp_measured"] == pytest.approx(400e6, rel=1e-4)
+    assert doubled["kvp_measured"] != pytest.approx(200e6, rel=0.2)
+
+
+def test_oscillator_figures_read_too_early_fail():
+    # 6 ns of a 3 ns tail from 2e-3 leaves the last windows moving by about 1e-4
+    with pytest.raises(MeasureError, match="not settled"):
+        spur.oscillator_figures(oscillator_tables(200e6, stop=6e-9))
 
 
 def test_oscillator_figures_wrong_sign_or_dead_split_fails():
     with pytest.raises(MeasureError):
-        spur.oscillator_figures(oscillator_table(-200e6))
-    table = oscillator_table(200e6)
-    table["v(vp)"] = table["v(vn)"] = np.full_like(table["time"], 0.8)
+        spur.oscillator_figures(oscillator_tables(-200e6))
+    tables = oscillator_tables(200e6)
+    for table in tables:
+        table["v(vp)"] = table["v(vn)"] = np.full_like(table["time"], 0.8)
     with pytest.raises(MeasureError):
-        spur.oscillator_figures(table)
+        spur.oscillator_figures(tables)
+    with pytest.raises(MeasureError):
+        spur.oscillator_figures(tables[:1])
 
 
 def sink_table(source, sink_idle, sink_on, path):
@@ -402,7 +408,7 @@ def test_garbled_and_missing_tables_fail(tmp_path):
         read_table(tmp_path / "lock.txt", ["v(vp)"])
     table = read_table(CASES / "spur_short.txt", ["v(osc_p)", "v(osc_n)", "v(vp)", "v(vn)"])
     with pytest.raises(MeasureError):
-        spur.oscillator_figures(table)
+        spur.oscillator_figures([table, table])
 
 
 def test_timing_figures_sampler_zero_sign():
@@ -425,16 +431,13 @@ def test_timing_figures_sampler_zero_sign():
         spur.timing_figures(table, trial, VDD)
 
 
-def test_oscillator_deck_follows_the_segments():
+def test_oscillator_deck_runs_each_split():
     setup = type("Setup", (), dict(header="header.spice", netlist="cells.spice", vdd=VDD))()
-    deck = spur.oscillator_deck(setup)
-    stop = spur.OSCILLATOR_SEGMENTS[-1][1]
-    assert f".tran 2p {stop:.4g} 0 4p" in deck
-    source = next(line for line in deck.splitlines() if line.startswith("vvp "))
-    points = source[source.index("(") + 1:source.rindex(")")].split()
-    times, levels = [float(value) for value in points[::2]], [float(value) for value in points[1::2]]
-    for (_, end), next_level, level in zip(spur.OSCILLATOR_SEGMENTS[:-1], levels[2::2], levels[1::2]):
-        assert end in times
-        assert next_level == pytest.approx(level - spur.KVP_SPLIT * (1 if level > spur.VCM else -1))
-    for (start, end), settle in zip(spur.OSCILLATOR_SEGMENTS, spur.OSCILLATOR_SETTLE):
-        assert end - start - settle >= 0.5e-9
+    control = spur.oscillator_deck(setup).split(".control")[1].splitlines()
+    trans = [index for index, line in enumerate(control) if line.startswith("tran ")]
+    assert len(trans) == len(spur.OSCILLATOR_SIGNS)
+    assert control[trans[0]] == "tran 4e-12 2e-08 0 4e-12"
+    # +split first: vp above vn by the split, then below
+    assert control[trans[0] - 2:trans[0]] == ["alter @vvp[dc] = 0.9000", "alter @vvn[dc] = 0.7000"]
+    assert control[trans[1] - 2:trans[1]] == ["alter @vvp[dc] = 0.7000", "alter @vvn[dc] = 0.9000"]
+    assert control[trans[1] + 1] == "wrdata oscillator1.txt v(osc_p) v(osc_n) v(vp) v(vn)"
