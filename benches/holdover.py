@@ -30,9 +30,10 @@ LEAD_TOLERANCE = 1e-12
 DIFFERENCE_STEP = 0.04
 COMMON_STEP = 0.025
 DAC_STEP = 0.02
-FIT_FIRST = 10
-FIT_CYCLES = 20
-FIT_STOP = 7e-9
+# the gain runs are read settled as the loop's oscillator fit reads them: the last 8 cycles,
+# agreeing with the two windows before them within 5e-5; the band run within 1e-3
+FIT_STOP = 20e-9
+BAND_STOP = 10e-9
 
 
 class Setup(fit.Setup):
@@ -276,9 +277,10 @@ def holdover_run(setup, zero, cycles):
 
 # oscillator gains
 
-def fit_deck(setup, band, runs, first=FIT_FIRST, cycles=FIT_CYCLES, stop=FIT_STOP):
+def fit_deck(setup, band, runs, name, stop=FIT_STOP):
     """The transistor oscillator loaded as in the loop (divider, enabled output buffer, bias block);
-    vp, vn and vdac come through resistors from the run's levels, one transient per run."""
+    vp, vn and vdac come through resistors from the run's levels, one transient per run, each
+    written to {name}_{index}.txt."""
     lines = [preamble(setup, f"holdover: oscillator gains, band {band}"), bias_block(),
              diode_load("i_cp"), diode_load("i_amp")]
     lines += level_sources("band", band, 5, setup.vdd)
@@ -299,20 +301,25 @@ def fit_deck(setup, band, runs, first=FIT_FIRST, cycles=FIT_CYCLES, stop=FIT_STO
               "xen_buf en en_src vdd 0 sg13g2_buf_1",
               ".ic v(osc_p)=1.3 v(osc_n)=1.1",
               ".save v(osc_p) v(osc_n)"]
-    control = []
+    control = ["set wr_singlescale", "set wr_vecnames"]
     for index, run in enumerate(runs):
         control += [f"alterparam vp_set={run['vp']:.6f}", f"alterparam vn_set={run['vn']:.6f}",
-                    f"alterparam vdac_set={run['vdac']:.6f}", "reset", f"tran 4p {stop:.3e} 0 4p", "let osc = v(osc_p) - v(osc_n)",
-                    f"meas tran start{index} when osc=0 rise={first}",
-                    f"meas tran stop{index} when osc=0 rise={first + cycles}"]
+                    f"alterparam vdac_set={run['vdac']:.6f}", "reset", f"tran 4p {stop:.3e} 0 4p",
+                    f"wrdata {name}_{index}.txt v(osc_p) v(osc_n)"]
     return finish(lines, control)
 
 
-def measure_frequencies(setup, band, runs, name, first=FIT_FIRST, cycles=FIT_CYCLES, stop=FIT_STOP):
-    log = setup.run(fit_deck(setup, band, runs, first, cycles, stop), name)
-    names = [f"{kind}{index}" for index in range(len(runs)) for kind in ("start", "stop")]
-    values = ngrun.measures(log, names)
-    return [cycles / (values[f"stop{index}"] - values[f"start{index}"]) for index in range(len(runs))]
+def measure_frequencies(setup, band, runs, name, stop=FIT_STOP, bound=fit.OSC_SETTLED):
+    """Settled frequency of each run; a run whose last windows still move by more than bound fails."""
+    setup.run(fit_deck(setup, band, runs, name, stop), name)
+    out = []
+    for index in range(len(runs)):
+        table = read_table(setup.folder / f"{name}_{index}.txt", ["v(osc_p)", "v(osc_n)"])
+        try:
+            out.append(fit.settled_frequency(table["time"], table["v(osc_p)"] - table["v(osc_n)"], bound=bound)["f"])
+        except MeasureError as error:
+            raise MeasureError(f"{name}, run {index}: {error}") from None
+    return out
 
 
 def design_runs(common, vdac):
@@ -339,8 +346,9 @@ def solve_gains(runs, frequencies):
 
 def oscillator_gains(setup, common, vdac):
     """The band nearest F_OUT from one run at the starting band, then the gains there."""
-    # the band only needs to be found within one step, so its run is short
-    first = measure_frequencies(setup, BAND_START, [dict(vp=common, vn=common, vdac=vdac)], "fit_band", 6, 10, 4e-9)[0]
+    # the band only needs to be found within one step, so its run is short and its bound loose
+    first = measure_frequencies(setup, BAND_START, [dict(vp=common, vn=common, vdac=vdac)], "fit_band", BAND_STOP,
+                                fit.PROBE_SETTLED)[0]
     band = int(min(31, max(0, BAND_START + round((F_OUT - first) / BAND_STEP_HZ))))
     runs = design_runs(common, vdac)
     gains = solve_gains(runs, measure_frequencies(setup, band, runs, "fit_gains"))
