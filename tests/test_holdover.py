@@ -201,3 +201,45 @@ def test_loop_deck_saves_exactly_what_it_writes():
     assert "wrdata table.txt v(div) v(vp)" in lines
     assert "tran 10p 2.000000e-08 0 1.000e-08" in lines
     assert sum(line.startswith(".save") for line in lines) == 1
+
+
+def write_runs(folder, name, frequencies, stop, offset=2e-3, constant=3e-9, step=2e-12):
+    """One table a run of a tank that settles to each frequency from offset above it."""
+    time = np.arange(0, stop, step)
+    for index, frequency in enumerate(frequencies):
+        phase = 2 * np.pi * np.cumsum(frequency * (1 + offset * np.exp(-time / constant))) * step
+        rows = np.column_stack([time, 1.2 + 0.2 * np.sin(phase), 1.2 - 0.2 * np.sin(phase)])
+        np.savetxt(Path(folder) / f"{name}_{index}.txt", rows, header="time v(osc_p) v(osc_n)", comments="")
+
+
+class FakeSetup(SimpleNamespace):
+    def run(self, text, name, minutes=20):
+        self.decks.append(text)
+        return ""
+
+
+def test_gains_from_settled_runs_and_a_doubled_kvp(tmp_path):
+    setup = FakeSetup(header="header.spice", netlist="netlist.spice", vdd=VDD, folder=tmp_path, decks=[])
+    runs = holdover.design_runs(0.8, 0.7)
+    for kvp in (150e6, 300e6):
+        frequencies = [5e9 + kvp * run["signs"][0] * holdover.DIFFERENCE_STEP + 20e6 * run["signs"][1] * holdover.COMMON_STEP
+                       for run in runs]
+        write_runs(tmp_path, "fit_gains", frequencies, 20e-9)
+        gains = holdover.solve_gains(runs, holdover.measure_frequencies(setup, 18, runs, "fit_gains"))
+        assert gains["kvp"] == pytest.approx(kvp, rel=1e-3)
+        assert gains["kcm"] == pytest.approx(20e6, abs=0.3e6)
+    assert "wrdata fit_gains_3.txt v(osc_p) v(osc_n)" in setup.decks[-1].splitlines()
+
+
+def test_gain_runs_read_too_early_or_missing_fail(tmp_path):
+    setup = FakeSetup(header="header.spice", netlist="netlist.spice", vdd=VDD, folder=tmp_path, decks=[])
+    runs = holdover.design_runs(0.8, 0.7)
+    write_runs(tmp_path, "fit_gains", [5e9] * 4, 7e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        holdover.measure_frequencies(setup, 18, runs, "fit_gains")
+    # the band run's looser bound takes the same short run
+    assert holdover.measure_frequencies(setup, 18, runs[:1], "fit_gains", bound=1e-3)[0] == pytest.approx(5e9, rel=1e-3)
+    (tmp_path / "fit_gains_2.txt").unlink()
+    write_runs(tmp_path, "fit_gains", [5e9] * 2, 20e-9)
+    with pytest.raises(MeasureError):
+        holdover.measure_frequencies(setup, 18, runs, "fit_gains")
