@@ -2221,3 +2221,75 @@ CI run of eee8cd4
        failing at every corner (51.8 to 65.7 %) and not on the pending list
      - the row was dropped by mistake while the pending reasons were rewritten from CI run 1b562cd
      - the row is back with the figures of both runs
+
+Settled oscillator readings (branch model)
+------------------------------------------
+
+The oscillator fit of the loop and model benches, the spur bench's own Kvp deck and the holdover
+bench's own gain deck now read a frequency only once it has settled. A reading is the mean frequency
+of a run's last 8 cycles. It stands only when it agrees with the 8 cycles before it, and those with
+the 8 before them, within 5e-5 (1e-3 for the band probes of the fit and the holdover bench's band
+run). A reading outside its bound fails the bench. Every run is a 20 ns transient at a 4 ps step from
+its own operating point (10 ns for the probes and the band run). The figures below are schematic
+figures at tt. The fit was run alone through its own function (dev runs, header and netlist of the
+spur bench's tt run), the spur and holdover benches by `signoff sim` at tt. Slow and fast were not
+run, nor the loop and model benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure or attempt
+     - cause or result
+     - fix or state
+   * - the fit read cycles 4 to 10 of 2.2 ns runs at a 2 ps step: Kvp 94.22 MHz/V, band 18,
+       code 412, f0 5.003419 GHz, 117.1 CPU s (dev run at tt on ba2abb0)
+     - the kick of 0.18 V puts 115 mA into each coil, so the tank starts at about 2.4 V, and the
+       amplitude loop rings for about 12 ns; vp and vn (through the filter's 10 ns pole) and
+       fixed follow for 15 to 25 ns
+     - settled readings: Kvp 220.24 MHz/V, band 16, code 396, f0 5.004635 GHz, kcm -60.8 and kdac
+       57.0 MHz/V at 441.1 CPU s (probes 49.0 and 37.9 s, the five-run set 354.2 s), dev run at tt
+       on 17d0764; one set sufficed
+   * - a kick of the settled swing (0.02 V, the coil current equal to the tank's), the amplitude
+       loop's nodes started from a settled reading
+     - the swing is right within the first ns, but fixed, vp and vn leave a tail of 10 to 30 ppm a
+       window up to 23 ns, still 62 ppm off at 23 ns against 25 ppm at 18 ns with the kick of 0.18 V
+       (dev runs at tt, band 18, code 512)
+     - not taken
+   * - every slow node (vdac, vp, vn, fixed, bias70, bias100, vdac_low, the amplitude loop's nodes)
+       started at its settled window mean
+     - fixed still rises 4 mV within the first ns, as the start moves the vn sub-pair's channel
+       charge onto it, and the run settles no sooner
+     - not taken
+   * - vp and vn from sources through 260 ohm in place of the filter and its test currents
+     - within 1.5 ppm of the end at 18 ns, no sooner than with the filter (dev run at tt)
+     - not taken, the fit keeps the filter as the loop loads it
+   * - the step: 2 ps against 4 ps
+     - at 18 ns the tank read 5.055638 GHz at 2 ps against 5.051023 GHz at 4 ps (913 ppm, the
+       trapezoidal rule's warp), at 6.6 against 2.9 CPU s a ns (dev runs at tt, band 18, code 512)
+     - the fit takes 4 ps, the step of the loop bench's transistor deck and of the tuning bench, so
+       the fitted frequency matches the runs it stands for
+   * - the spur bench's own Kvp stepped vp - vn by 0.4 V within one 6.1 ns run, read 2.8 ns after
+       the start: 94.43 MHz/V, spur -61.32 dBc, oscillator run 25.0 CPU s, bench 132.3 s
+       (`signoff sim` of the spur bench at tt, `--samples 0`, on ba2abb0)
+     - in a 48 ns run with the same steps (dev run at tt) the vn sub-pair's gate network and fixed
+       still moved the frequency by 270 ppm a window 10 ns after a step
+     - two runs at +split and -split, each from its own operating point: Kvp 206.89 MHz/V at
+       5.00252 GHz, spur -54.51 dBc against -42, oscillator run 136.6 CPU s, bench 263.6 s
+       (`signoff sim` of the spur bench at tt, `--samples 0`, on the spur bench's commit of this
+       branch)
+   * - the holdover bench read its gains over cycles 10 to 30 of 7 ns runs: Kvp 155.93 MHz/V,
+       band 17, 57.4 CPU s (dev run of the former decks at the same lock levels, tt and 125 C)
+     - read before the amplitude loop settles, as the fit
+     - settled readings: Kvp 184.23 MHz/V, kcm -17.9, kdac 42.5 MHz/V, band 17, 128.4 CPU s for the
+       gain runs and 428.4 s for the bench; the static correction becomes -98.24 ppm against its
+       stretch row's 94 (-83.1 in CI run 1b562cd), the frequency error 118.7 ppm against 300
+       (`signoff sim` of the holdover bench at tt on the holdover commit of this branch)
+
+The model bench's crossover is Icp times the pump's gain at 10 ps times 2R times Kvp over 2 pi,
+over 32. The settled fit at 220.24 MHz/V would put it near 5.63 MHz on today's pump (the 5.61 MHz of
+commit 7417168 scaled by the two fits' Kvp, computed, not run). A crossover of 2.1 MHz at a pump
+gain of 1.0 needs Icp times R of 2 pi times 32 times 2.1 MHz over 2 times 220.24 MHz/V, 0.959 V
+(Icp times 2R over 2 pi of 0.305 V/rad). Holding the filter pole 1/(2 pi R C) above 4 fc (8.4 MHz)
+asks R C under 18.9 ns, so R under 10.5 kohm with today's 1.8 pF a side. At Icp 210 uA that is
+R = 4.57 kohm (pole 19.4 MHz), or at today's 5.6 kohm a side Icp = 171 uA (pole 15.8 MHz).
