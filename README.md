@@ -135,10 +135,10 @@ is a tool this project needs but does not contain. Only a run whose last line re
 | bench | what it runs | rows |
 |---|---|---|
 | tuning | oscillator with divider, enabled buffer and filter, driven by the DAC with the bias block, the band and code lines from sources through 1 kohm: ac at rest for the start-up gain of every band; both DAC ends of every band in eight chains of eight bands in Gray order, read 30 ns after the start and 16.5 to 20.5 ns after a band change, each reading judged against its six 1.2 ns look-back windows and against the error a tail may still leave (the slope over the last six windows times 30 ns), both within 5e-5, and a reading that fails read once more from a start in its own band after 60 ns; in each of two staircase bands the code rising from 0 and falling from 1023, whose shapes must agree within 10 %, each covering band's slope interpolated in frequency between them; the DAC's transfer with varactor B's network as load, every code held 1 us in a backward-Euler transient and checked over the last quarter of its hold within 0.02 LSB; make tuning adds the vp and vn steps | cover, overlap, DAC step, own rows of start-up gain, settled swing and device voltage over the whole run |
-| loop | fit of the transistor oscillator loaded as in the loop, then side by side: the settling run at trtol 3 (model oscillator and dividers, every other block schematic, logic through d_cosim) preset through the registers at least 100 ppm and 200 ps off, stopped two 64-cycle windows and 4 cycles after the logic first tracks (3.0 us at most) and judged over those two windows; the steps run (same hybrid, integral path frozen through the registers) with a 100 ps phase step and a 200 ppm frequency step, compared with the model (the full-period step runs in make full-period); a 30 ns timing run of the transistor loop with the pump held, whose last two 16-cycle windows must agree within 100 ppm, then ten reference cycles on transistors from about 18 ns on, whose reference keeps to the timing run's own divided edges and alternates lead and lag, with the supply current and the mean lead checked settled over them | lock, count, sign, power, agreement, lock offset, varactor A sense |
-| model | block fits (oscillator, pfd, sampler, pump, filter, DAC) and the behavioural loop: lock from reset with the band search, read at the rise after which lock holds to the end of the run; relock after 16 reference losses 2.5 us apart, each return placed against the last reference edge before its loss at 16 phases of the period, each read at the rise after which lock holds for at least 0.5 us; bandwidth and peaking from eight 1 ps tones that run 2 us before two windows of one base period, printed only when no tone's gain differs between the windows by more than 0.3 dB and lock holds through the tones; a run that never locks prints the run's length after reset release as its lock time, a lower bound, and a return without held lock counts as the 2.5 us window | lock and relock time, bandwidth, peaking |
-| holdover | pfd, sampler, pump, filter and DAC with the bias block at 125 °C: a search for the sampler's zero, lock there, then the reference stops; the oscillator's gains from the loaded transistor oscillator | holdover, own rows of the lock it starts from |
-| spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp, the pfd's timing, and 52 reference cycles of pfd, pump and filter in lock: the sampler's zero, each lead of 5, 10, 30 and 50 ps held five cycles and then alternated in sign for four, and -5 and -10 ps held five; a reading is the mean of two successive cycles, each of which must lie within 5 % of Icp times the lead of the cycle two before it (the detector loads alternate cycles differently), or the figures that rest on it are withheld | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain, memory and offset, the overlap of up and dn, and the two paths' sink excess |
+| loop | fit of the transistor oscillator loaded as in the loop (20 ns runs at a 4 ps step, each read over its last 8 cycles once they agree with the 8 before and those with the 8 before them within 5e-5, band probes of 10 ns within 1e-3, a reading outside its bound failing the bench), then side by side: the settling run at trtol 3 (model oscillator and dividers, every other block schematic, logic through d_cosim) preset through the registers at least 100 ppm and 200 ps off, stopped two 64-cycle windows and 4 cycles after the logic first tracks (3.0 us at most) and judged over those two windows; the steps run (same hybrid, integral path frozen through the registers) with a 100 ps phase step and a 200 ppm frequency step, compared with the model (the full-period step runs in make full-period); a 30 ns timing run of the transistor loop with the pump held, whose last two 16-cycle windows must agree within 100 ppm, then ten reference cycles on transistors from about 18 ns on, whose reference keeps to the timing run's own divided edges and alternates lead and lag, with the supply current and the mean lead checked settled over them | lock, count, sign, power, agreement, lock offset, varactor A sense |
+| model | block fits (oscillator as in the loop bench, pfd, sampler, pump, filter, DAC) and the behavioural loop: lock from reset with the band search, read at the rise after which lock holds to the end of the run; relock after 16 reference losses 2.5 us apart, each return placed against the last reference edge before its loss at 16 phases of the period, each read at the rise after which lock holds for at least 0.5 us; bandwidth and peaking from eight 1 ps tones that run 2 us before two windows of one base period, printed only when no tone's gain differs between the windows by more than 0.3 dB and lock holds through the tones; a run that never locks prints the run's length after reset release as its lock time, a lower bound, and a return without held lock counts as the 2.5 us window | lock and relock time, bandwidth, peaking |
+| holdover | pfd, sampler, pump, filter and DAC with the bias block at 125 °C: a search for the sampler's zero, lock there, then the reference stops; the oscillator's gains from four 20 ns runs of the loaded transistor oscillator in a half fraction, read settled as the loop bench's fit reads them (the band from one 10 ns run within 1e-3) | holdover, own rows of the lock it starts from |
+| spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp (two 20 ns runs at vp - vn of +0.2 and -0.2 V, read settled as the loop bench's fit reads them), the pfd's timing, and 52 reference cycles of pfd, pump and filter in lock: the sampler's zero, each lead of 5, 10, 30 and 50 ps held five cycles and then alternated in sign for four, and -5 and -10 ps held five; a reading is the mean of two successive cycles, each of which must lie within 5 % of Icp times the lead of the cycle two before it (the detector loads alternate cycles differently), or the figures that rest on it are withheld | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain, memory and offset, the overlap of up and dn, and the two paths' sink excess |
 | dac | transistor DAC with the bias block and varactor B's network as load: static levels of the carries, the code toggled every 12.8 ns across 511/512, 395/396 and 383/384, a 448 to 576 step, and the logic's push after a return in track (256 codes from 700 and back, 7 and 40 logic cycles long) against the model's DAC R and C at the corner | own rows: excursion, carries, span, pole, push against the model |
 | logic | Icarus reset test and a self-checking bench closed around a nominal loop model (57 cases, among them a reference loss at each cycle from 8 before to 8 after the search's end, a search that never ends, the integral path frozen in lock with the reference moved, and BAND_STEP written 0 and 255) | logic |
 
