@@ -27,9 +27,10 @@ OSC_KICK = 0.18
 OSC_STEP = 4e-12
 # a reading is the mean frequency of the last OSC_WINDOW cycles, taken only when it agrees with the
 # window before it and that one with the window before it. The amplitude loop rings for about 12 ns
-# after the start at tt, so the gain runs last 20 ns; the band probes need only 1e-3.
+# after the start at tt and for about 20 ns at slow (where 20 ns runs moved by up to 58 ppm a
+# window), so the gain runs last 28 ns; the band probes need only 1e-3.
 OSC_WINDOW = 8
-OSC_STOP = 20e-9
+OSC_STOP = 28e-9
 OSC_SETTLED = 5e-5
 PROBE_STOP = 10e-9
 PROBE_SETTLED = 1e-3

@@ -32,7 +32,7 @@ COMMON_STEP = 0.025
 DAC_STEP = 0.02
 # the gain runs are read settled as the loop's oscillator fit reads them: the last 8 cycles,
 # agreeing with the two windows before them within 5e-5; the band run within 1e-3
-FIT_STOP = 20e-9
+FIT_STOP = 28e-9
 BAND_STOP = 10e-9
 
 

@@ -51,7 +51,7 @@ SINK_DOWN_AT = 1e-9 + 2 * PUMP_PULSE
 # reads (its last 8 cycles agreeing with the two windows before them within 5e-5); a step of the
 # split within one run leaves the vn sub-pair's gate network and fixed settling for over 10 ns
 OSCILLATOR_SIGNS = (1, -1)
-OSCILLATOR_STOP = 20e-9
+OSCILLATOR_STOP = 28e-9
 OSCILLATOR_STEP = 4e-12
 
 

@@ -436,7 +436,7 @@ def test_oscillator_deck_runs_each_split():
     control = spur.oscillator_deck(setup).split(".control")[1].splitlines()
     trans = [index for index, line in enumerate(control) if line.startswith("tran ")]
     assert len(trans) == len(spur.OSCILLATOR_SIGNS)
-    assert control[trans[0]] == "tran 4e-12 2e-08 0 4e-12"
+    assert control[trans[0]] == "tran 4e-12 2.8e-08 0 4e-12"
     # +split first: vp above vn by the split, then below
     assert control[trans[0] - 2:trans[0]] == ["alter @vvp[dc] = 0.9000", "alter @vvn[dc] = 0.7000"]
     assert control[trans[1] - 2:trans[1]] == ["alter @vvp[dc] = 0.7000", "alter @vvn[dc] = 0.9000"]
