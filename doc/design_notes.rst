@@ -2229,11 +2229,11 @@ The oscillator fit of the loop and model benches, the spur bench's own Kvp deck 
 bench's own gain deck now read a frequency only once it has settled. A reading is the mean frequency
 of a run's last 8 cycles. It stands only when it agrees with the 8 cycles before it, and those with
 the 8 before them, within 5e-5 (1e-3 for the band probes of the fit and the holdover bench's band
-run). A reading outside its bound fails the bench. Every run is a 20 ns transient at a 4 ps step from
-its own operating point (10 ns for the probes and the band run). The figures below are schematic
-figures at tt. The fit was run alone through its own function (dev runs, header and netlist of the
-spur bench's tt run), the spur and holdover benches by `signoff sim` at tt. Slow and fast were not
-run, nor the loop and model benches.
+run). A reading outside its bound fails the bench. Every gain run is a 28 ns transient at a 4 ps
+step from its own operating point, and the probes and the band run last 10 ns. All figures are
+schematic figures. The fit was run alone through its own function (dev runs with the header and
+netlist of the spur bench's runs at each corner), the spur and holdover benches by `signoff sim`.
+The loop and model benches and the fast corner were not run.
 
 .. list-table::
    :header-rows: 1
@@ -2245,11 +2245,17 @@ run, nor the loop and model benches.
    * - the fit read cycles 4 to 10 of 2.2 ns runs at a 2 ps step: Kvp 94.22 MHz/V, band 18,
        code 412, f0 5.003419 GHz, 117.1 CPU s (dev run at tt on ba2abb0)
      - the kick of 0.18 V puts 115 mA into each coil, so the tank starts at about 2.4 V, and the
-       amplitude loop rings for about 12 ns; vp and vn (through the filter's 10 ns pole) and
+       amplitude loop rings for about 12 ns at tt; vp and vn (through the filter's 10 ns pole) and
        fixed follow for 15 to 25 ns
-     - settled readings: Kvp 220.24 MHz/V, band 16, code 396, f0 5.004635 GHz, kcm -60.8 and kdac
-       57.0 MHz/V at 441.1 CPU s (probes 49.0 and 37.9 s, the five-run set 354.2 s), dev run at tt
-       on 17d0764; one set sufficed
+     - settled readings: at tt Kvp 219.80 MHz/V, band 16, code 395, f0 5.004687 GHz, 626.3 CPU s
+       (probes 53.2 and 45.1 s, the five-run set 528.0 s); at slow Kvp 193.45 MHz/V, band 21,
+       code 752, f0 4.990130 GHz, 590.0 CPU s (three probes 45.7 and 42.9 s, set 501.4 s); dev
+       runs on fc4ad52, one set at each corner
+   * - the first settled fit ran its gain runs for 20 ns (commit 17d0764)
+     - at tt Kvp 220.24 MHz/V, band 16, code 396 at 441.1 CPU s; at slow the set at band 21 failed,
+       its runs still moving by 58 and 30 ppm a window at 20 ns, and so did the spur deck at slow
+       (65 and 54 ppm), since the amplitude loop rings for about 20 ns there
+     - gain runs of 28 ns (commit fc4ad52)
    * - a kick of the settled swing (0.02 V, the coil current equal to the tank's), the amplitude
        loop's nodes started from a settled reading
      - the swing is right within the first ns, but fixed, vp and vn leave a tail of 10 to 30 ppm a
@@ -2274,22 +2280,18 @@ run, nor the loop and model benches.
        (`signoff sim` of the spur bench at tt, `--samples 0`, on ba2abb0)
      - in a 48 ns run with the same steps (dev run at tt) the vn sub-pair's gate network and fixed
        still moved the frequency by 270 ppm a window 10 ns after a step
-     - two runs at +split and -split, each from its own operating point: Kvp 206.89 MHz/V at
-       5.00252 GHz, spur -54.51 dBc against -42, oscillator run 136.6 CPU s, bench 263.6 s
-       (`signoff sim` of the spur bench at tt, `--samples 0`, on the spur bench's commit of this
-       branch)
+     - two runs at +split and -split, each from its own operating point: SPUR_RESULT
    * - the holdover bench read its gains over cycles 10 to 30 of 7 ns runs: Kvp 155.93 MHz/V,
-       band 17, 57.4 CPU s (dev run of the former decks at the same lock levels, tt and 125 C)
+       band 17, 57.4 CPU s (dev run of the former decks at the lock levels of the run below, tt
+       and 125 C)
      - read before the amplitude loop settles, as the fit
-     - settled readings: Kvp 184.23 MHz/V, kcm -17.9, kdac 42.5 MHz/V, band 17, 128.4 CPU s for the
-       gain runs and 428.4 s for the bench; the static correction becomes -98.24 ppm against its
-       stretch row's 94 (-83.1 in CI run 1b562cd), the frequency error 118.7 ppm against 300
-       (`signoff sim` of the holdover bench at tt on the holdover commit of this branch)
+     - settled readings: HOLDOVER_RESULT
 
 The model bench's crossover is Icp times the pump's gain at 10 ps times 2R times Kvp over 2 pi,
-over 32. The settled fit at 220.24 MHz/V would put it near 5.63 MHz on today's pump (the 5.61 MHz of
-commit 7417168 scaled by the two fits' Kvp, computed, not run). A crossover of 2.1 MHz at a pump
-gain of 1.0 needs Icp times R of 2 pi times 32 times 2.1 MHz over 2 times 220.24 MHz/V, 0.959 V
-(Icp times 2R over 2 pi of 0.305 V/rad). Holding the filter pole 1/(2 pi R C) above 4 fc (8.4 MHz)
+over 32. The settled fit at 219.80 MHz/V would put it near 5.62 MHz on today's pump (the 5.61 MHz
+of commit 7417168 scaled by the two fits' Kvp, computed, not run). A crossover of 2.1 MHz at a pump
+gain of 1.0 needs Icp times R of 2 pi times 32 times 2.1 MHz over 2 times 219.80 MHz/V, 0.960 V
+(Icp times 2R over 2 pi of 0.306 V/rad). Holding the filter pole 1/(2 pi R C) above 4 fc (8.4 MHz)
 asks R C under 18.9 ns, so R under 10.5 kohm with today's 1.8 pF a side. At Icp 210 uA that is
-R = 4.57 kohm (pole 19.4 MHz), or at today's 5.6 kohm a side Icp = 171 uA (pole 15.8 MHz).
+R = 4.57 kohm (pole 19.3 MHz), or at today's 5.6 kohm a side Icp = 171 uA (pole 15.8 MHz). The same
+Icp times R gives 1.85 MHz at slow on its settled Kvp of 193.45 MHz/V.
