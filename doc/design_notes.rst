@@ -2232,8 +2232,9 @@ the 8 before them, within 5e-5 (1e-3 for the band probes of the fit and the hold
 run). A reading outside its bound fails the bench. Every gain run is a 28 ns transient at a 4 ps
 step from its own operating point, and the probes and the band run last 10 ns. All figures are
 schematic figures. The fit was run alone through its own function (dev runs with the header and
-netlist of the spur bench's runs at each corner), the spur and holdover benches by `signoff sim`.
-The loop and model benches and the fast corner were not run.
+netlist of the spur bench's runs at each corner), the spur and holdover benches by `signoff sim`
+at tt on 20 ns gain runs. The loop and model benches, the fast corner, and the spur and holdover
+benches on 28 ns runs were not run.
 
 .. list-table::
    :header-rows: 1
@@ -2249,7 +2250,7 @@ The loop and model benches and the fast corner were not run.
        fixed follow for 15 to 25 ns
      - settled readings: at tt Kvp 219.80 MHz/V, band 16, code 395, f0 5.004687 GHz, 626.3 CPU s
        (probes 53.2 and 45.1 s, the five-run set 528.0 s); at slow Kvp 193.45 MHz/V, band 21,
-       code 752, f0 4.990130 GHz, 590.0 CPU s (three probes 45.7 and 42.9 s, set 501.4 s); dev
+       code 752, f0 4.990130 GHz, 590.0 CPU s (probes at bands 16 and 22 45.7 and 42.9 s, set 501.4 s); dev
        runs on fc4ad52, one set at each corner
    * - the first settled fit ran its gain runs for 20 ns (commit 17d0764)
      - at tt Kvp 220.24 MHz/V, band 16, code 396 at 441.1 CPU s; at slow the set at band 21 failed,
@@ -2280,12 +2281,21 @@ The loop and model benches and the fast corner were not run.
        (`signoff sim` of the spur bench at tt, `--samples 0`, on ba2abb0)
      - in a 48 ns run with the same steps (dev run at tt) the vn sub-pair's gate network and fixed
        still moved the frequency by 270 ppm a window 10 ns after a step
-     - two runs at +split and -split, each from its own operating point: SPUR_RESULT
+     - two runs at +split and -split, each from its own operating point. With 20 ns runs
+       (`signoff sim` of the spur bench, `--samples 0`, on 3825847) tt gave Kvp 206.89 MHz/V at
+       5.00252 GHz, spur -54.51 dBc against -42, oscillator run 136.6 CPU s and bench 263.6 s, and
+       slow failed as above. The 28 ns runs on fc4ad52 were stopped unfinished at slow and not
+       started at tt, since a full sign-off run then held the machine at a load of 25
    * - the holdover bench read its gains over cycles 10 to 30 of 7 ns runs: Kvp 155.93 MHz/V,
        band 17, 57.4 CPU s (dev run of the former decks at the lock levels of the run below, tt
        and 125 C)
      - read before the amplitude loop settles, as the fit
-     - settled readings: HOLDOVER_RESULT
+     - settled readings with 20 ns gain runs (`signoff sim` of the holdover bench at tt on
+       5f32877): Kvp 184.23 MHz/V, kcm -17.9, kdac 42.5 MHz/V, band 17, 128.4 CPU s for the band
+       and gain runs (15.5 and 112.9 s) and 428.4 s for the bench; the static correction becomes
+       -98.24 ppm against its stretch row's 94 (-83.1 in CI run 1b562cd), the frequency error
+       118.7 ppm against 300. The 28 ns runs on fc4ad52 were stopped unfinished, as the spur
+       bench's
 
 The model bench's crossover is Icp times the pump's gain at 10 ps times 2R times Kvp over 2 pi,
 over 32. The settled fit at 219.80 MHz/V would put it near 5.62 MHz on today's pump (the 5.61 MHz
