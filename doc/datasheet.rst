@@ -199,7 +199,7 @@ Results
 
 "Schematic" means the hand-written netlists with estimated wire loads; nothing is extracted yet.
 "Model" means the behavioural loop fitted to the schematic at that corner. Each figure names its
-run; "CI run 1b562cd" is the whole .ci/run of commit 1b562cd in a fresh clone on 2026-12-23, which
+run; "CI run ed1db7a" is the whole .ci/run of commit ed1db7a in a fresh clone on 2026-12-23, which
 ended in SIGNOFF OPEN (see the README). No jitter estimate exists yet, and no figure here is random
 jitter.
 
@@ -207,7 +207,7 @@ jitter.
 
    | row or figure | limit | tt | slow | fast | run | from |
    |---|---|---|---|---|---|---|
-   | cover_low (GHz) | at most 4.875 | 4.656 | 4.516 | 4.797 | tuning bench, CI run 1b562cd | schematic |
+   | cover_low (GHz) | at most 4.875 | 4.656 | 4.516 | 4.797 | tuning bench, CI run ed1db7a | schematic |
    | cover_high (GHz) | at least 5.125 | 5.406 | 5.278 | 5.514 | tuning bench, same run | schematic |
    | band_overlap (%) | at least 20 | 42.9 | 32.0 | 50.9 | tuning bench, same run | schematic |
    | dac_step_min, dac_step_max (kHz) | 25 to 50 | 22.45 to 50.85 (missed) | 15.97 to 47.01 (missed) | not read (the staircases differ in shape by 11.3 % against 10 %) | tuning bench, same run | schematic |
@@ -220,14 +220,14 @@ jitter.
    | lock time from reset (us) | at most 50 | 38.7 | 42.8 | 41.8 | model bench, same run | model |
    | lock time at 152.34 and 160.16 MHz (us) | at most 50 | 40.9, 38.3 | 40.5, 37.7 | 39.0, 38.3 | model bench, same run | model |
    | worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.59, 1.75, 1.59 | 1.52, 1.84, 1.62 | 2.5 (missed: one return fell back to track), 1.69, 1.63 | model bench, same run | model |
-   | reference spur (dBc) | at most -42 | -60.9 | -63.0 | -60.6 | spur bench, same run | schematic |
-   | reference spur, 10 samples, worst (dBc) | at most -42 | -53.5 | | | spur bench, same run | schematic |
+   | reference spur (dBc) | at most -42 | -61.3 | -62.9 | -60.4 | spur bench, same run | schematic |
+   | reference spur, 10 samples, worst (dBc) | at most -42 | -54.7 | | | spur bench, same run | schematic |
    | sink excess, least (%) | at least 0 | -2.84 | -3.79 | -3.10 | spur bench, same run (10 samples: -3.32) | schematic |
-   | pump charge against Icp times lead at 5, 10, 30, 50 ps, read after held cycles | 0.8 to 1.2 (own) | not judged (not settled): 4.39, 4.00, 2.37, 1.74 | not judged: 4.33, 3.83, 2.49, 1.94 | not judged: 3.90, 3.89, 2.22; 1.62 at 50 ps, settled | spur bench by `signoff sim` at each corner on commit 04d75ed | schematic |
-   | pump memory, alternating against held leads (%) | at most 10 (own) | not judged (not settled): 14.2 | not judged: 13.2 | not judged: 15.8 | spur bench, same runs | schematic |
-   | overlap of up and dn in lock (ps) | 240 to 450 (own) | 95.0 to 102.9 | 132.0 to 138.7 | 68.6 to 75.4 | spur bench, same runs | schematic |
-   | pump offset against the sampler's zero (ps) | -6 to 6 (own) | not judged (not settled): 0.73 | not judged: 0.61 | not judged: 1.31 | spur bench, same runs | schematic |
-   | difference of the two paths' sink excess with vp = vn (%) | at most 0.4 (own) | 0.033 | 0.040 | 0.009 | spur bench, same runs (10 samples at tt, sink runs of the CI run on 1b562cd: 0.67) | schematic |
+   | pump charge against Icp times lead at 5, 10, 30, 50 ps, read after held cycles | 0.8 to 1.2 (own) | not judged (not settled): 4.39, 4.00, 2.37, 1.74 | not judged: 4.33, 3.83, 2.49, 1.94 | not judged: 3.90, 3.89, 2.22; 1.62 at 50 ps, settled | spur bench, same run | schematic |
+   | pump memory, alternating against held leads (%) | at most 10 (own) | not judged (not settled): 14.2 | not judged: 13.2 | not judged: 15.8 | spur bench, same run | schematic |
+   | overlap of up and dn in lock (ps) | 240 to 450 (own) | 95.0 to 102.9 | 132.0 to 138.7 | 68.6 to 75.4 | spur bench, same run | schematic |
+   | pump offset against the sampler's zero (ps) | -6 to 6 (own) | not judged (not settled): 0.73 | not judged: 0.61 | not judged: 1.31 | spur bench, same run | schematic |
+   | difference of the two paths' sink excess with vp = vn (%) | at most 0.4 (own) | 0.033 | 0.040 | 0.009 | spur bench, same run (10 samples at tt: 0.67) | schematic |
    | holdover, 100 ns to 2 us at 125 °C (ppm) | at most 300 | 103.0 | 151.5 | 110.1 | holdover bench, same run | schematic |
    | static correction released by hold (ppm) | -94 to 94 (own, stretch) | -83.1 | -121.1 (missed) | -93.9 | holdover bench, same run | schematic |
    | DAC excursion while the code toggles (LSB) | at most 1 (own) | 0.84 | 1.04 (missed) | 0.71 | dac bench, same run | schematic |
@@ -239,17 +239,17 @@ jitter.
    | loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, same run | schematic |
    | loop.power_mw, all analog blocks | at most 36 | 15.95 | 14.86 | 17.29 | loop bench, ten-cycle run, same run | schematic |
    | varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.5 | 124.0 | 126.5 | loop bench, fit, same run | schematic |
-   | loop.locked | 1 | 1 (tracking from 1.32 us, -0.03 ps, -0.01 ppm) | 1 (tracking from 1.18 us, 3.71 ps, 0.87 ppm) | 1 (tracking from 1.28 us, -4.30 ps, -0.05 ppm) | loop bench's settling run at trtol 3, stopped two verdict windows after tracking, same run; under today's verdict on the logic's locked state `signoff sim` of the loop bench on 8103cfc gave 1 at every corner, locked from 1.83, 1.57 and 1.73 us | model oscillator and dividers, other blocks schematic |
-   | static proportional correction over the verdict windows (ppm) | printed | -52.4 | -41.2 | -61.8 | same settling run | model oscillator and dividers, other blocks schematic |
-   | lock phase offset, mean over the two verdict windows (ps) | -6 to 6 (own) | -0.03 | 3.71 | -4.30 | same settling run | model oscillator and dividers, other blocks schematic |
-   | phase and frequency step agreement (%) | at most 20 | 15.5, 47.6 | 8.7, 51.1 | 48.7, 70.9 | loop bench's steps run at trtol 1 against the model's steps frozen at the same preset code, same run | hybrid against model |
+   | loop.locked | 1 | 1 (locked from 1.83 us, -0.19 ps, -0.01 ppm, code span 0) | 1 (locked from 1.57 us, 3.68 ps, 0.87 ppm, code span 0) | 1 (locked from 1.73 us, -4.30 ps, -0.05 ppm, code span 0) | loop bench's settling run at trtol 3, stopped two verdict windows and 4 cycles after the logic first locked, same run | model oscillator and dividers, other blocks schematic |
+   | static proportional correction over the verdict windows (ppm) | -94 to 94 (part of loop.locked) | -59.6 | -41.2 | -61.8 | same settling run | model oscillator and dividers, other blocks schematic |
+   | lock phase offset, mean over the two verdict windows (ps) | -6 to 6 (own) | -0.19 | 3.68 | -4.30 | same settling run | model oscillator and dividers, other blocks schematic |
+   | phase and frequency step agreement (%) | at most 20 | 15.7, 55.8 (missed) | 8.7, 51.8 (missed) | 48.6, 65.7 (missed) | loop bench's steps run at trtol 1 against the model's steps frozen at the same preset code, same run | hybrid against model |
 
 Power by block
 --------------
 
 Supply current of each block from its own testbench (schematic, tt), in mW at 1.2 V. The
 loop bench's ten-cycle transistor run gives 15.95 mW for all analog blocks together at tt
-(CI run 1b562cd).
+(CI run ed1db7a).
 
 .. list-table::
    :header-rows: 1

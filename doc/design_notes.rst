@@ -2221,6 +2221,14 @@ CI run of eee8cd4
        failing at every corner (51.8 to 65.7 %) and not on the pending list
      - the row was dropped by mistake while the pending reasons were rewritten from CI run 1b562cd
      - the row is back with the figures of both runs
+   * - the whole CI run of ed1db7a in a fresh clone with an empty HOME took 6314 s and 742 CPU
+       minutes (spec check 5746 s, faults 509 s) and ended in SIGNOFF OPEN; its tuning bench at fast
+       took 86 minutes of wall time
+     - the tuning bench's cost (tuning-cpu), with the pump's development runs beside it at the
+       lowest priority
+     - open (ci-cpu, tuning-cpu, loop-cpu); every figure of the benches equals that of CI run
+       1b562cd except the spur bench's held readings and the loop bench's verdict on the locked
+       state, which landed between them
    * - the spur bench stopped with a TypeError where a trial pump gave a held gain below zero on
        one cycle of the detector (trial on branch pump at slow, schematic)
      - the pump memory's error message formatted its key, a lead and a detector cycle, as a number

@@ -30,15 +30,16 @@ Rows of the specification that are not met yet, and parts that are not built yet
 
 "Schematic" means the hand-written netlists with junction areas and estimated wire loads; nothing
 is extracted yet. "Model" means the behavioural loop fitted to the schematic at that corner. "CI
-run 1b562cd" is the whole .ci/run of commit 1b562cd in a fresh clone with an empty HOME on
-2026-12-23, which ended in `SIGNOFF OPEN` with every failing item on the pending list. Development
-simulations ran beside it: up to two at a time at full priority for about its first 30 minutes, and
-after that up to four at the lowest priority, so its wall time is somewhat longer than the same run
-alone would take. No jitter estimate exists yet, and no figure here is random jitter.
+run ed1db7a" is the whole .ci/run of commit ed1db7a in a fresh clone with an empty HOME on
+2026-12-23, which ended in `SIGNOFF OPEN` with every failing item on the pending list. Later
+commits change only documents, plots and the pending list. Development simulations of the pump ran
+beside it at the lowest priority, one to four processes at a time, so its wall and CPU times are
+somewhat longer than the same run alone would take. No jitter estimate exists yet, and no figure
+here is random jitter.
 
 | row or figure | limit | tt | slow | fast | run | from |
 |---|---|---|---|---|---|---|
-| cover_low (GHz) | at most 4.875 | 4.656 | 4.516 | 4.797 | tuning bench, CI run 1b562cd | schematic |
+| cover_low (GHz) | at most 4.875 | 4.656 | 4.516 | 4.797 | tuning bench, CI run ed1db7a | schematic |
 | cover_high (GHz) | at least 5.125 | 5.406 | 5.278 | 5.514 | tuning bench, same run | schematic |
 | band_overlap (%) | at least 20 | 42.9 | 32.0 | 50.9 | tuning bench, same run | schematic |
 | dac_step_min, dac_step_max (kHz) | 25 to 50 | 22.45 to 50.85 (missed) | 15.97 to 47.01 (missed) | not read (the staircases differ in shape by 11.3 % against 10 %) | tuning bench, same run | schematic |
@@ -51,14 +52,14 @@ alone would take. No jitter estimate exists yet, and no figure here is random ji
 | lock time from reset (us) | at most 50 | 38.7 | 42.8 | 41.8 | model bench, same run | model |
 | lock time at 152.34 and 160.16 MHz (us) | at most 50 | 40.9, 38.3 | 40.5, 37.7 | 39.0, 38.3 | model bench, same run | model |
 | worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.59, 1.75, 1.59 | 1.52, 1.84, 1.62 | 2.5 (missed: one return fell back to track), 1.69, 1.63 | model bench, same run | model |
-| reference spur (dBc) | at most -42 | -60.9 | -63.0 | -60.6 | spur bench, same run | schematic |
-| reference spur, 10 samples, worst (dBc) | at most -42 | -53.5 | | | spur bench, same run | schematic |
+| reference spur (dBc) | at most -42 | -61.3 | -62.9 | -60.4 | spur bench, same run | schematic |
+| reference spur, 10 samples, worst (dBc) | at most -42 | -54.7 | | | spur bench, same run | schematic |
 | sink excess, least (%) | at least 0 | -2.84 | -3.79 | -3.10 | spur bench, same run (10 samples: -3.32) | schematic |
-| pump charge against Icp times lead at 5, 10, 30, 50 ps, read after held cycles | 0.8 to 1.2 (own) | not judged (not settled): 4.39, 4.00, 2.37, 1.74 | not judged: 4.33, 3.83, 2.49, 1.94 | not judged: 3.90, 3.89, 2.22; 1.62 at 50 ps, settled | spur bench by `signoff sim` at each corner on commit 04d75ed | schematic |
-| pump memory, alternating against held leads (%) | at most 10 (own) | not judged (not settled): 14.2 | not judged: 13.2 | not judged: 15.8 | spur bench, same runs | schematic |
-| overlap of up and dn in lock (ps) | 240 to 450 (own) | 95.0 to 102.9 | 132.0 to 138.7 | 68.6 to 75.4 | spur bench, same runs | schematic |
-| pump offset against the sampler's zero (ps) | -6 to 6 (own) | not judged (not settled): 0.73 | not judged: 0.61 | not judged: 1.31 | spur bench, same runs | schematic |
-| difference of the two paths' sink excess with vp = vn (%) | at most 0.4 (own) | 0.033 | 0.040 | 0.009 | spur bench, same runs (10 samples at tt, sink runs of the CI run on 1b562cd: 0.67) | schematic |
+| pump charge against Icp times lead at 5, 10, 30, 50 ps, read after held cycles | 0.8 to 1.2 (own) | not judged (not settled): 4.39, 4.00, 2.37, 1.74 | not judged: 4.33, 3.83, 2.49, 1.94 | not judged: 3.90, 3.89, 2.22; 1.62 at 50 ps, settled | spur bench, same run | schematic |
+| pump memory, alternating against held leads (%) | at most 10 (own) | not judged (not settled): 14.2 | not judged: 13.2 | not judged: 15.8 | spur bench, same run | schematic |
+| overlap of up and dn in lock (ps) | 240 to 450 (own) | 95.0 to 102.9 | 132.0 to 138.7 | 68.6 to 75.4 | spur bench, same run | schematic |
+| pump offset against the sampler's zero (ps) | -6 to 6 (own) | not judged (not settled): 0.73 | not judged: 0.61 | not judged: 1.31 | spur bench, same run | schematic |
+| difference of the two paths' sink excess with vp = vn (%) | at most 0.4 (own) | 0.033 | 0.040 | 0.009 | spur bench, same run (10 samples at tt: 0.67) | schematic |
 | holdover, 100 ns to 2 us at 125 °C (ppm) | at most 300 | 103.0 | 151.5 | 110.1 | holdover bench, same run | schematic |
 | static correction released by hold (ppm) | -94 to 94 (own, stretch) | -83.1 | -121.1 (missed) | -93.9 | holdover bench, same run | schematic |
 | DAC excursion while the code toggles (LSB) | at most 1 (own) | 0.84 | 1.04 (missed) | 0.71 | dac bench, same run | schematic |
@@ -70,17 +71,17 @@ alone would take. No jitter estimate exists yet, and no figure here is random ji
 | loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, same run | schematic |
 | loop.power_mw, all analog blocks | at most 36 | 15.95 | 14.86 | 17.29 | loop bench, ten-cycle run, same run | schematic |
 | varactor A's vn sub-pair against vp (%) | at least 50 (own) | 124.5 | 124.0 | 126.5 | loop bench, fit, same run | schematic |
-| loop.locked | 1 | 1 (tracking from 1.32 us, -0.03 ps, -0.01 ppm) | 1 (tracking from 1.18 us, 3.71 ps, 0.87 ppm) | 1 (tracking from 1.28 us, -4.30 ps, -0.05 ppm) | loop bench's settling run at trtol 3, stopped two verdict windows after tracking, same run; under today's verdict on the logic's locked state `signoff sim` of the loop bench on 8103cfc gave 1 at every corner, locked from 1.83, 1.57 and 1.73 us | model oscillator and dividers, other blocks schematic |
-| static proportional correction over the verdict windows (ppm) | printed | -52.4 | -41.2 | -61.8 | same settling run | model oscillator and dividers, other blocks schematic |
-| lock phase offset, mean over the two verdict windows (ps) | -6 to 6 (own) | -0.03 | 3.71 | -4.30 | same settling run | model oscillator and dividers, other blocks schematic |
-| phase and frequency step agreement (%) | at most 20 | 15.5, 47.6 | 8.7, 51.1 | 48.7, 70.9 | loop bench's steps run at trtol 1 against the model's steps frozen at the same preset code, same run | hybrid against model |
+| loop.locked | 1 | 1 (locked from 1.83 us, -0.19 ps, -0.01 ppm, code span 0) | 1 (locked from 1.57 us, 3.68 ps, 0.87 ppm, code span 0) | 1 (locked from 1.73 us, -4.30 ps, -0.05 ppm, code span 0) | loop bench's settling run at trtol 3, stopped two verdict windows and 4 cycles after the logic first locked, same run | model oscillator and dividers, other blocks schematic |
+| static proportional correction over the verdict windows (ppm) | -94 to 94 (part of loop.locked) | -59.6 | -41.2 | -61.8 | same settling run | model oscillator and dividers, other blocks schematic |
+| lock phase offset, mean over the two verdict windows (ps) | -6 to 6 (own) | -0.19 | 3.68 | -4.30 | same settling run | model oscillator and dividers, other blocks schematic |
+| phase and frequency step agreement (%) | at most 20 | 15.7, 55.8 (missed) | 8.7, 51.8 (missed) | 48.6, 65.7 (missed) | loop bench's steps run at trtol 1 against the model's steps frozen at the same preset code, same run | hybrid against model |
 
 ## Plots
 
 | file | generator | run | from |
 |---|---|---|---|
-| doc/lock_transient_tt.png | tools/plots.py lock | settling run at tt of CI run 1b562cd (phase error, vp - vn, vdac and the logic's state) | model oscillator and dividers, other blocks schematic |
-| doc/tuning_tt.png, doc/tuning_slow.png, doc/tuning_fast.png | tools/tuning_plot.py | tuning bench of CI run 1b562cd, every band reading settled by its look-back | schematic |
+| doc/lock_transient_tt.png | tools/plots.py lock | settling run at tt of CI run ed1db7a (phase error, vp - vn, vdac and the logic's state) | model oscillator and dividers, other blocks schematic |
+| doc/tuning_tt.png, doc/tuning_slow.png, doc/tuning_fast.png | tools/tuning_plot.py | tuning bench of CI run ed1db7a, every band reading settled by its look-back | schematic |
 
 ## Blocks
 
@@ -162,9 +163,9 @@ estimate that stands for the sampler's input jitter until the jitter budget give
 
 ## CPU time
 
-CPU time of one run of each bench, one thread for each ngspice run, from CI run 1b562cd. Each
+CPU time of one run of each bench, one thread for each ngspice run, from CI run ed1db7a. Each
 ngspice run's own CPU is read with wait4 on that child, so runs side by side in one bench are not
-counted twice. In that run the spec check kept about 20 processes busy on 8 cores for most of its
+counted twice. In that run the spec check kept 12 to 24 processes busy on 8 cores for most of its
 length, so every figure below is higher than the same bench alone gives (the loop bench at tt took
 49.7 CPU minutes and 20.9 minutes of wall time alone, `signoff sim` on commit 305182d). The
 sign-off does not start its benches in the order of signoff/pacholt.toml, so listing the longest
@@ -172,16 +173,16 @@ first does not make them start first.
 
 | bench | runs in CI | CPU a run | wall a run | time-out | source |
 |---|---|---|---|---|---|
-| loop | 3 (tt, slow, fast) | 50.9 to 53.8 minutes: settling run 17.8 to 19.7, steps run 14.6 to 16.0, ten-cycle and timing runs 14.5 to 16.0, fits 2.9 to 3.1 | 35 to 40 minutes | 140 minutes | bench's printed CPU and wall figures |
-| model | 9 (3 corners, 3 reference frequencies), and 3 more under each of the two circuit faults | 5.0 to 7.1 minutes | 7 to 10 minutes | 60 minutes | bench's printed CPU and wall figures |
-| spur | 13 (3 corners, 10 samples at tt) | 69 to 81 s; 137 to 159 s with the held and alternating leads (`signoff sim` at each corner on commit 04d75ed) | 1.3 to 3.3 minutes | 20 minutes | ngspice_times.txt of each run folder |
-| holdover | 3 (at 125 °C) | 308 to 340 s | about 3 minutes, its runs side by side | 45 minutes | ngspice_times.txt of each run folder |
-| dac | 3 | 37 to 42 s | about 1 minute | 12 minutes | ngspice_times.txt of each run folder |
+| loop | 3 (tt, slow, fast) | 69.9 to 73.9 minutes: settling run 27.7 to 31.8, steps run 18.5 to 19.4, ten-cycle and timing runs 19.6 to 21.3, fits 3.1 to 4.6 | 42 to 53 minutes, the settling run the longest | 140 minutes | bench's printed CPU and wall figures |
+| model | 9 (3 corners, 3 reference frequencies), and 3 more under each of the two circuit faults | 5.9 to 8.0 minutes | 3.2 to 6.5 minutes for the model's own runs | 60 minutes | bench's printed CPU and wall figures |
+| spur | 13 (3 corners, 10 samples at tt) | 158 to 184 s | 3 to 5 minutes | 20 minutes | bench's printed CPU |
+| holdover | 3 (at 125 °C) | 379 to 429 s | about 4 minutes, its runs side by side | 45 minutes | bench's printed CPU |
+| dac | 3 | 68 to 71 s | about 1 minute | 12 minutes | bench's printed CPU |
 | logic | 1, and 1 more under the logic fault | about 5 s | 5 s | signoff's default | run folder |
-| tuning | 3 | 90.2 (slow), 90.7 (tt) and 105.1 (fast) minutes | 70 to 79 minutes, four ngspice runs side by side | 120 minutes | bench's printed CPU and wall figures |
+| tuning | 3 | 114.9 (tt), 113.8 (slow) and 136.7 (fast) minutes | 78, 82 and 86 minutes, four ngspice runs side by side | 120 minutes | bench's printed CPU and wall figures |
 
-CI run 1b562cd took 5266 s of wall time and 566 CPU minutes (user and system time of all child
-processes), of which the spec check took 4733 s and the three faults 492 s. It is over CI's 60
-minutes of wall time on 8 cores and almost three times its aim of 200 CPU minutes (pending rows
-ci-cpu and tuning-cpu). The earlier CI run 70c652d took 6268 s and 751 CPU minutes, its tuning bench
-134 to 147 CPU minutes a corner.
+CI run ed1db7a took 6314 s of wall time and 742 CPU minutes (user and system time of all child
+processes), of which the spec check took 5746 s and the three faults 509 s. It is over CI's 60
+minutes of wall time on 8 cores and over three times its aim of 200 CPU minutes (pending rows
+ci-cpu, tuning-cpu and loop-cpu). The project's own CI took 6126 s on commit eee8cd4, whose
+benches differ from ed1db7a only in one error message, and CI run 1b562cd took 5266 s and 566 CPU minutes.
