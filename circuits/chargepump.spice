@@ -74,60 +74,6 @@ Cw_upeb upeb vss 6f ; steering gate line, about 60 um
 Cw_dne dne vss 6f ; steering gate line, about 60 um
 Cw_dneb dneb vss 6f ; steering gate line, about 60 um
 
-* cascode steering lines, inverters from the full-swing lines, high at the cascode level of their path
-* Each on nmos switch sees the same gate level whichever node its sink draws from, so it holds the
-* sink's drain at about 0.15 V in both states. The level is a switch replica at the switch's current
-* density on a resistor of 0.15 V, fed by a copy of the source master. A buffer drives each line
-* supply, because the lines draw about 14 uA on average, which sagged a bare replica by 75 mV.
-XMC1 vref1 pcp vdd vdd sg13_lv_pmos w=192u l=2u ng=24 ad=36.5p as=38.9p pd=198.1u ps=214.5u ; copy of the source master, 36 uA
-XMC2 vref1 vref1 rcas1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; switch replica, a sixth of a 24 um switch
-XRC1 rcas1 vss vss rppd w=0.5u l=8u b=0 ; about 4.2 kohm, the sink's drain level at 36 uA
-XMC3 vref2 pcp vdd vdd sg13_lv_pmos w=192u l=2u ng=24 ad=36.5p as=38.9p pd=198.1u ps=214.5u ; copy of the source master, 36 uA
-XMC4 vref2 vref2 rcas2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; switch replica, a sixth of a 24 um switch
-XRC2 rcas2 vss vss rppd w=0.5u l=8u b=0 ; about 4.2 kohm, the sink's drain level at 36 uA
-XMV11 va1 vcas1 vtail1 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; buffer input on the line supply
-XMV12 vo1 vref1 vtail1 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; buffer input on the replica
-XMV13 va1 va1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA
-XMV14 vo1 va1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA
-XMV15 vtail1 i_cp vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; buffer tail 10 uA
-XMV16 vcas1 vo1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; output, 60 uA plus the lines' charge
-XMV17 vcas1 i_cp vss vss sg13_lv_nmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u ; output bias 60 uA, so the output pole sits well above the buffer's bandwidth
-XCV1 vo1 vcas1 cap_cmim w=36.6u l=36.6u ; 2 pF miller capacitor, the buffer's dominant pole
-XCC1 vcas1 vss cap_cmim w=58u l=58u ; 5 pF takes each line's charge between the buffer's corrections
-XMV21 va2 vcas2 vtail2 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; buffer input on the line supply
-XMV22 vo2 vref2 vtail2 vss sg13_lv_nmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; buffer input on the replica
-XMV23 va2 va2 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA
-XMV24 vo2 va2 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; mirror load 5 uA
-XMV25 vtail2 i_cp vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; buffer tail 10 uA
-XMV26 vcas2 vo2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u ; output, 60 uA plus the lines' charge
-XMV27 vcas2 i_cp vss vss sg13_lv_nmos w=12u l=1u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u ; output bias 60 uA, so the output pole sits well above the buffer's bandwidth
-XCV2 vo2 vcas2 cap_cmim w=36.6u l=36.6u ; 2 pF miller capacitor, the buffer's dominant pole
-XCC2 vcas2 vss cap_cmim w=58u l=58u ; 5 pF takes each line's charge between the buffer's corrections
-Cw_vcas1 vcas1 vss 10f ; line supply to the path 1 gates, about 100 um
-Cw_vcas2 vcas2 vss 10f ; line supply to the path 2 gates, about 100 um
-Cw_vref1 vref1 vss 2f ; short local wire
-Cw_vref2 vref2 vss 2f ; short local wire
-Cw_rcas1 rcas1 vss 2f ; short local wire
-Cw_rcas2 rcas2 vss 2f ; short local wire
-Cw_va1 va1 vss 2f ; short local wire
-Cw_va2 va2 vss 2f ; short local wire
-Cw_vo1 vo1 vss 2f ; short local wire
-Cw_vo2 vo2 vss 2f ; short local wire
-Cw_vtail1 vtail1 vss 2f ; short local wire
-Cw_vtail2 vtail2 vss 2f ; short local wire
-XKU1 upk upeb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; filter line pull-down, follows upeb
-XKU2 upk upeb vcas1 vcas1 sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; pull-up to the cascode level, own well so 0.7 V of drive turns it on
-XKU3 upkb upe vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; dummy line pull-down, follows upe
-XKU4 upkb upe vcas1 vcas1 sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; pull-up to the cascode level, own well so 0.7 V of drive turns it on
-XKD1 dnk dneb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; filter line pull-down, follows dneb
-XKD2 dnk dneb vcas2 vcas2 sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; pull-up to the cascode level, own well so 0.7 V of drive turns it on
-XKD3 dnkb dne vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; dummy line pull-down, follows dne
-XKD4 dnkb dne vcas2 vcas2 sg13_lv_pmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u ; pull-up to the cascode level, own well so 0.7 V of drive turns it on
-Cw_upk upk vss 6f ; steering gate line, about 60 um
-Cw_upkb upkb vss 6f ; steering gate line, about 60 um
-Cw_dnk dnk vss 6f ; steering gate line, about 60 um
-Cw_dnkb dnkb vss 6f ; steering gate line, about 60 um
-
 * steering pump with blocking diodes and sink-control loops, after A Design of GHz-Range GaAs
 * MESFET Phase-Locked Loops, chapter 5. A keep-alive current holds each diode on between pulses, so
 * its source node swings by about 0.15 V in a pulse and refills within the cycle instead of
@@ -137,10 +83,10 @@ Cw_dnkb dnkb vss 6f ; steering gate line, about 60 um
 XMS1 src1 pcp1 vdd vdd sg13_lv_pmos w=1152u l=2u ng=144 ad=218.9p as=221.3p pd=1196.2u ps=1212.6u ; six times the master, 0.15 V headroom, long so vp against vn moves it little
 XMU1 src1 upeb vp vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to vp, about 30 mV at 214 uA
 XMU2 src1 upe dum1 vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to dummy 1
-XMD1 vn vn mid1 vss sg13_lv_nmos w=120u l=0.3u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u ; blocks the filter in hold, 0.37 V at 216 uA, long because the short device sits 0.08 V higher
-XMD2 dum1 dum1 mdum1 vss sg13_lv_nmos w=120u l=0.3u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u ; dummy twin of the diode
-XMK1 mid1 upk snk1 vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer from vn, the sink's cascode while on
-XMK2 mdum1 upkb snk1 vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer from dummy 1, the sink's cascode while on
+XMD1 vn vn mid1 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; blocks the filter in hold, about 0.5 V at 216 uA
+XMD2 dum1 dum1 mdum1 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; dummy twin of the diode
+XMK1 mid1 upe snk1 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from vn
+XMK2 mdum1 upeb snk1 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 1
 XMN1 snk1 gsnk1 vss vss sg13_lv_nmos w=320u l=2u ng=64 ad=60.8p as=62.3p pd=343.7u ps=354.3u ; sink, weak inversion for 0.15 V headroom, long against drain-induced barrier lowering
 XMP1 bl1 pcp1 vdd vdd sg13_lv_pmos w=9.6u l=2u ng=2 ad=1.82p as=3.26p pd=10.36u ps=20.56u ; bleed 1/120 of the source sets the sink excess, under the 5 ps excess budget at 450 ps
 XMB11 bl1 upe dum1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; bleed into dummy 1 with its path
@@ -148,7 +94,7 @@ XMB12 bl1 upeb vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.6
 Cw_bl1 bl1 vss 1f ; inside the bleed
 Cw_src1 src1 vss 10f ; source to steering pair
 Cw_dum1 dum1 vss 8f ; dummy node
-XCD1 dum1 vss cap_cmim w=52u l=52u ; 4 pF holds dummy 1 against the twin diode's refill while its path is on the filter
+XCD1 dum1 vss cap_cmim w=28.6u l=28.6u ; 1.2 pF holds dummy 1 while its path is on the filter
 Cw_mid1 mid1 vss 5f ; diode to steering
 XMA1 mid1 i_cp vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; keep-alive 10 uA, a common-mode load the filter's loop takes
 Cw_mdum1 mdum1 vss 5f ; diode to steering
@@ -176,10 +122,10 @@ Cw_tail1 tail1 vss 2f ; short local wire
 XMS2 src2 pcp2 vdd vdd sg13_lv_pmos w=1152u l=2u ng=144 ad=218.9p as=221.3p pd=1196.2u ps=1212.6u ; six times the master, 0.15 V headroom, long so vp against vn moves it little
 XMU3 src2 dneb vn vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to vn, about 30 mV at 214 uA
 XMU4 src2 dne dum2 vdd sg13_lv_pmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer to dummy 2
-XMD3 vp vp mid2 vss sg13_lv_nmos w=120u l=0.3u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u ; blocks the filter in hold, 0.37 V at 216 uA, long because the short device sits 0.08 V higher
-XMD4 dum2 dum2 mdum2 vss sg13_lv_nmos w=120u l=0.3u ng=24 ad=22.8p as=24.3p pd=129.1u ps=139.7u ; dummy twin of the diode
-XMK3 mid2 dnk snk2 vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer from vp, the sink's cascode while on
-XMK4 mdum2 dnkb snk2 vss sg13_lv_nmos w=24u l=0.13u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u ; steer from dummy 2, the sink's cascode while on
+XMD3 vp vp mid2 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; blocks the filter in hold, about 0.5 V at 216 uA
+XMD4 dum2 dum2 mdum2 vss sg13_lv_nmos w=60u l=0.13u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.1u ; dummy twin of the diode
+XMK3 mid2 dne snk2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from vp
+XMK4 mdum2 dneb snk2 vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u ; steer from dummy 2
 XMN2 snk2 gsnk2 vss vss sg13_lv_nmos w=320u l=2u ng=64 ad=60.8p as=62.3p pd=343.7u ps=354.3u ; sink, weak inversion for 0.15 V headroom, long against drain-induced barrier lowering
 XMP2 bl2 pcp2 vdd vdd sg13_lv_pmos w=9.6u l=2u ng=2 ad=1.82p as=3.26p pd=10.36u ps=20.56u ; bleed 1/120 of the source sets the sink excess, under the 5 ps excess budget at 450 ps
 XMB21 bl2 dne dum2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; bleed into dummy 2 with its path
@@ -187,7 +133,7 @@ XMB22 bl2 dneb vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.6
 Cw_bl2 bl2 vss 1f ; inside the bleed
 Cw_src2 src2 vss 10f ; source to steering pair
 Cw_dum2 dum2 vss 8f ; dummy node
-XCD2 dum2 vss cap_cmim w=52u l=52u ; 4 pF holds dummy 2 against the twin diode's refill while its path is on the filter
+XCD2 dum2 vss cap_cmim w=28.6u l=28.6u ; 1.2 pF holds dummy 2 while its path is on the filter
 Cw_mid2 mid2 vss 5f ; diode to steering
 XMA2 mid2 i_cp vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; keep-alive 10 uA, a common-mode load the filter's loop takes
 Cw_mdum2 mdum2 vss 5f ; diode to steering
