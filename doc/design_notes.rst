@@ -2293,8 +2293,112 @@ thread, at tt (schematic). Slow and fast were not run on any trial below. The `s
    * - sink_excess at 0.28 V apart, whichever node each loop holds
      - one node for the dummy cannot serve both the source's drain and the sink's drain, since
        the diode carries the filter's split to the sink's drain
-     - proposed, not tried: drive the nmos steering switches from lines whose high level is a
-       replica of the sink's drain voltage plus the switch's gate voltage, so each switch works
-       as the sink's cascode, separate from the pmos steering lines that must reach vdd. That
-       needs the diode's drop under about 0.35 V at the low filter node, which a 60 um diode
-       (about 0.5 V at 216 uA) does not give
+     - tried on commit 797a9b9 (next table), which the sink runs took and the lock runs did not
+
+The trial of commit 797a9b9 drives the nmos steering switches from lines of their own. Each line is
+an inverter from the full-swing line of the other state, pulled up to a level of its path. The level
+is a replica of the switch (4 um of the 24 um switch at 36 uA) on about 4.2 kohm, fed by a copy of
+the source master, and buffered by an amplifier with a pmos output stage and a 5 pF decoupling
+capacitor. The diodes and their twins are 120 um by 0.3 um, and the dummy capacitors 4 pF. The
+commit was reverted (43d2d02), so the branch's circuit is that of f43f684. Figures come from dev
+runs as above at tt (schematic) on the netlist named in each row. No `signoff sim` was run on it,
+nor slow or fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - the diode's drop at 216 uA is 0.485 V for 60 um by 0.13 um (DC operating point, dev, source
+       at 0.3 V), too much for a cascode at the 0.66 V filter node
+     - the kit's short nmos sits higher in threshold than a longer one: 0.431 V at 0.2 um, 0.403 V
+       at 0.3 um and 0.393 V at 0.5 um for 60 um, 0.367 V for 120 um by 0.3 um and 0.319 V for
+       240 um by 0.5 um
+     - 120 um by 0.3 um (0.367 V, 36 square um of gate) leaves the switch about 0.14 V of drain at
+       0.66 V
+   * - line pull-ups in nor and nand gates from the level (first netlist, not committed): sink
+       excess on the filter -39.7 to -33.0 %, gains 0.27, 0.23, 0.36 and 0.40, offset -167 ps, spur
+       -48.9 dBc
+     - the filter line rose to 0.63 V only 0.7 ns after the edge, because two pmos in series with
+       their wells at vdd had 0.7 V of drive less the body effect, while the dummy line fell within
+       0.1 ns and left the sink's drain at 0.03 V
+     - inverters from upe and upeb (dne and dneb) with a 16 um pull-up whose well sits at the level.
+       Both lines then switch within about 0.3 ns
+   * - bare replica level (no buffer, dummy capacitors 1.2 and then 4 pF): sink excess on the filter
+       -4.53 to +2.86 % and -4.04 to +3.45 %, at vp equal to vn -1.10 and -0.54 %. The lock runs
+       stopped in the bench's memory step (a held gain at or below zero), and with 4 pF the charge a
+       cycle at zero lead read about 45 ps of Icp
+     - the lines draw about 14 uA on average, and the replica's resistor plus its 1/gm (about
+       5 kohm) let the level sag from 0.700 to 0.624 V within 300 ns, so the sink's drain fell from
+       0.134 to 0.072 V
+     - a buffer from the replica to each level
+   * - buffer with 20 uA output bias and a 1 pF miller capacitor: gains 0.32, 0.62, 0.76 and 0.63,
+       none settled, memory 121.5 %, offset -28.9 ps, spur -55.4 dBc
+     - the buffer's output pole (5 pF against about 0.5 mS, by estimate) sat near its bandwidth, and
+       the level rang from 0.678 to 0.706 V over 100 ns
+     - 60 uA output bias and a 2 pF miller capacitor (797a9b9)
+   * - 797a9b9 (sink run): sink excess on the filter -4.40 % (filter side at 0.28 V apart) to
+       +3.74 %, at vp equal to vn -0.63 % against the dummy state's +0.86 %, sink_excess_match
+       0.011 %, each source moved under 0.08 % between its states and under 0.12 % with the other
+       path's pulse
+     - against 5954762's -19.6 to +26.5 %, the cascode holds the sink's drain within about 20 mV
+       over ±0.28 V. What is left has two causes. The 0.13 um switch lets its source follow its
+       drain by 0.05 to 0.09 V/V (the sink's drain 0.123 V to 0.135 V at -0.28 V apart, 0.144 V to
+       0.122 V at +0.28 V, dummy state to filter state, dev sink run of the 20 uA buffer). While the
+       path is on the filter, the twin diode refills its source node from the dummy node, which
+       drops 5 mV, and the sink loop answers with 0.6 to 1.7 mV on the sink's gate, worth about 1.5
+       to 5 % in weak inversion. The 4 pF dummy capacitors halved the deficit at vp equal to vn
+       (-1.10 to -0.54 %). Each line's first edge also dips the level by 7 mV
+     - open. The dummy node needs a hold that the twin diode's refill cannot move, and the switches
+       a lower drain coefficient
+   * - 797a9b9 (lock run): gains 0.47, 0.59, 0.81 and 0.64, none settled, memory 216.9 % at -10 ps,
+       offset -31.8 ps, spur -55.4 dBc, overlap 341.4 to 345.8 ps
+     - the level still dropped from 0.694 to 0.681 V when the pulses began and came back over about
+       100 ns, so the sink's drain wandered for the whole run. The held gains differ between the
+       detector's two cycles (0.27 and 0.68 at 5 ps), which points at a disturbance with a period of
+       two cycles, not traced
+     - reverted (43d2d02), because 2896f31 settled every reading. A level that needs no buffer, or
+       one that settles within a cycle, is the next step
+   * - switches and replica 0.3 um long on top of 797a9b9's netlist: sink excess on the filter -4.16
+       to +1.59 %, at vp equal to vn -1.42 %, gains 13.8, 5.9, 1.18 and 2.76, offset -0.54 ps, none
+       settled
+     - the sink loops oscillated, with dummy 1 swinging from 0.68 to 1.04 V. Not traced further,
+       though the longer switches add capacitance at the sink's drain inside each loop
+     - not taken
+
+The gain of about one half was traced on the lock run of f43f684 (2896f31's circuit with comments)
+(dev, tt, schematic) by the charge a cycle of each steering device and diode, held 30 ps against
+held 50 ps, in units of Icp times the 20 ps. The detector's up pulse grew by 21.3 ps and its dn
+pulse by -0.5 ps, so the detector gives the full lead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - device
+     - charge a cycle
+     - reading
+   * - source 1 into vp (XMU1)
+     - +0.95
+     - nearly the whole lead
+   * - sink 1 from vn (diode XMD1, switch XMK1)
+     - +0.72
+     - the sink on the filter gives 0.23 less than its source
+   * - source 2 into vn (XMU3)
+     - +0.26
+     - path 2's pulse is unchanged, yet it delivers more
+   * - sink 2 from vp (diode XMD3)
+     - +0.18
+     - likewise
+   * - net on vp and on vn
+     - +0.77, -0.46
+     - 0.95 less 0.18, and 0.26 less 0.72
+
+Between the two segments vp minus vn moved from 3.3 to 6.8 mV at the start of each cycle, and source
+2's current over the whole cycle rose by 0.195 of the same unit. By estimate, the sinks' drift with
+the filter's split (about 0.08 % a mV in 5954762's sink run) accounts for about 0.05 of each path's
+share. The rest of path 2's answer to a lead on path 1 was not traced. The loss thus lies in two
+places, path 2's charge following path 1's lead and the sink on the filter falling short of its
+source, and not in the detector's pulses.
