@@ -2350,9 +2350,9 @@ thread, with a header of the corner's kit sections. The 10 mismatch samples were
        to tuple.__format__"
      - a held gain at or below zero (-0.487 at +5 ps on one cycle of the detector) reached the
        error message of pump_memory in benches/spur.py, which formats its tuple key with :g
-     - bench bug reported, not changed (the bench is not this branch's). The slow figures above
-       were read from that run's tables with the bench's own functions, its pump_memory wrapped
-       so that it does not stop
+     - the bench was not changed on the branch; main fixed it in ed1db7a (the row of the CI run
+       of eee8cd4 above). The slow figures above were read from that run's tables with the
+       bench's own functions, its pump_memory wrapped so that it does not stop
 
 .. list-table::
    :header-rows: 1
