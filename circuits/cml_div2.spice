@@ -1,14 +1,22 @@
 .subckt cml_div2 osc_p osc_n d2_p d2_n i_div vdd vss
 
 * bias and clock common mode
-XRB i_div gate_t vss rppd w=1u l=14u b=0 ; lifts i_div 0.18 V above the diode, to bias the clock gates
-XMB gate_t gate_t vss vss sg13_lv_nmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror unit, 50 uA
-XRCP ck_p i_div vss rppd w=0.5u l=18u b=0 ; clock bias feed, 9 kohm, high-pass corner near 0.1 GHz
-XRCN ck_n i_div vss rppd w=0.5u l=18u b=0 ; clock bias feed, as XRCP
+* The clock gates sit at 3/4 of vdd, not on a drop set by i_div. i_div falls to about 31 uA
+* at slow, 1.14 V and -40 C, where a drop of i_div times a resistor left the tails in triode,
+* and rises to about 83 uA when fast and hot, where a larger drop put the gates so near vdd
+* that the latches ran free of the clock.
+XMB i_div i_div vss vss sg13_lv_nmos w=2u l=0.4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror unit, 50 uA
+XRT vdd ck_cm vss rppd w=0.5u l=18u b=0 ; upper leg of a 3/4 vdd divider, 36 kohm in all, about 33 uA
+XRD1 ck_cm cm1 vss rppd w=0.5u l=18u b=0 ; lower leg, three units as XRT
+XRD2 cm1 cm2 vss rppd w=0.5u l=18u b=0 ; lower leg, as XRD1
+XRD3 cm2 vss vss rppd w=0.5u l=18u b=0 ; lower leg, as XRD1
+XCCM ck_cm vss cap_cmim w=10u l=10u ; 155 fF, pole near 150 MHz with the divider
+XRCP ck_p ck_cm vss rppd w=0.5u l=18u b=0 ; clock bias feed, 9 kohm, high-pass corner near 0.1 GHz
+XRCN ck_n ck_cm vss rppd w=0.5u l=18u b=0 ; clock bias feed, as XRCP
 XCCP osc_p ck_p cap_cmim w=10u l=10u ; coupling, 155 fF, about 5x the clock gates
 XCCN osc_n ck_n cap_cmim w=10u l=10u ; coupling, as XCCP
-XMTM tail_m gate_t vss vss sg13_lv_nmos w=40u l=0.4u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u ; 20 units, 0.6 to 0.75 mA with the tail near the triode edge
-XMTS tail_s gate_t vss vss sg13_lv_nmos w=40u l=0.4u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u ; 20 units, as XMTM
+XMTM tail_m i_div vss vss sg13_lv_nmos w=40u l=0.4u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u ; 20 units, 0.6 mA cold and slow to 1.7 mA hot and fast
+XMTS tail_s i_div vss vss sg13_lv_nmos w=40u l=0.4u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u ; 20 units, as XMTM
 
 * master latch, transparent while osc_n is high
 * XRM2 is longer on purpose. A matched latch pair can sit balanced after power-up with
@@ -44,7 +52,7 @@ Cw_hold_s hold_s vss 2f ; est. local wire
 Cw_tail_m tail_m vss 3f ; est. local wire
 Cw_tail_s tail_s vss 3f ; est. local wire
 Cw_i_div i_div vss 5f ; est. bias route inside the block
-Cw_gate_t gate_t vss 3f ; est. local wire
+Cw_ck_cm ck_cm vss 3f ; est. local wire
 Cw_ck_p ck_p vss 4f ; est. local wire
 Cw_ck_n ck_n vss 4f ; est. local wire
 .ends cml_div2

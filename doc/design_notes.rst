@@ -403,6 +403,30 @@ dividers
      - the chain was designed for a 0.45 V tank, while the real tank swings 0.14 to 0.27 V a
        side, and the coupling ratio was 0.65 with 500 ohm loads
      - coupling capacitors of about 155 fF, 800 ohm loads, cml2cmos widened 1.5 times
+   * - the chain stopped at slow transistors, 1.14 V and -40 C: d2 sat at a rail and div had no
+       edge at 4.3, 5.0 and 5.9 GHz, tank at 0.186 V a side (`signoff sim` of the chain bench at
+       slow, temp -40, on the tree before this fix: ratio error 1 at every frequency)
+     - i_div fell to 30.9 uA against 49 at tt (operating point of the bias block, dev run), and the
+       clock common mode, i_div times 3.6 kohm above the mirror diode, fell with it to 0.69 V, so
+       the tails sat at 43 mV in triode. The divider still halved the clock (its own outputs read
+       2.000), but at 0.19 to 0.21 V peak differential. The self-biased inverters of cml2cmos, at
+       mid-rail with both devices near threshold, could not convert that at 2.2 to 3 GHz
+     - first trials on a short dev deck (divider, converter and two tspc, i_div from a source of
+       the corner's value): the common mode drop lengthened to 24, 32 and 40 um converted 4.3 and
+       5.0 GHz but not 5.9, and at 32 um the divider ran free of the clock at slow and fast at
+       125 C (ratios 1.47 to 2.37), where i_div reaches 57 to 83 uA and the gates sat within
+       0.1 V of vdd. 30 tail units in place of 20 helped only at 4.3 GHz. The fix holds the clock
+       common mode at 3/4 of vdd from an rppd divider, and replaces the converter's first stage
+       by two pairs that take the divider's levels DC-coupled into pmos mirrors. A first sizing
+       (mirror pmos 2 um, tail 0.7 um) converted on the short deck but stopped the first tspc at
+       5.9 GHz in the chain bench (d2 reached only 0.89 V); mirror pmos 3 um and tail 1 um give
+       d2 of -0.06 to 1.20 V there and met the chain rows (`signoff sim` of the chain bench at
+       slow, temp -40, ratio error 0 at 4.3, 5.0 and 5.9 GHz, 704 CPU s). The short deck with the
+       final sizes divided at 0.15 V a side at 5.9 GHz and up to 6.2 GHz cold, and at slow and
+       fast 125 C, tt and fast -40 C. The converter draws about 0.54 mA at tt on the short deck,
+       output driver included, against the plan's 0.5 mA. The start-up from a supply ramp at
+       this corner (benches/chain_startup_tb.sp) and every other bench were not run on the final
+       circuits (pending rows chain-startup and chain-reruns)
 
 outbuf
 ------
