@@ -486,3 +486,8 @@ its own and has not landed, so every row that rests on it is still open.
        product.
      - bandwidth rows; open (pending bandwidth_low, bandwidth_high, peaking), after the pump's
        repair
+   * - S-15
+     - At slow, 1.14 V and -40 C the clock common mode left the divider's tails in triode, and the converter stopped.
+     - no div, no logic clock
+     - Clock common mode at 3/4 of vdd, DC-coupled converter.
+     - chain bench rows at that crossing
