@@ -200,7 +200,8 @@ Results
 "Schematic" means the hand-written netlists with estimated wire loads; nothing is extracted yet.
 "Model" means the behavioural loop fitted to the schematic at that corner. Each figure names its
 run; "CI run ed1db7a" is the whole .ci/run of commit ed1db7a in a fresh clone on 2026-12-23, which
-ended in SIGNOFF OPEN (see the README). No jitter estimate exists yet, and no figure here is random
+ended in SIGNOFF OPEN (see the README). cml_div2 and cml2cmos changed after that run, and its
+figures were not read again on them (pending row chain-reruns). No jitter estimate exists yet, and no figure here is random
 jitter.
 
 ::

@@ -32,7 +32,8 @@ Rows of the specification that are not met yet, and parts that are not built yet
 is extracted yet. "Model" means the behavioural loop fitted to the schematic at that corner. "CI
 run ed1db7a" is the whole .ci/run of commit ed1db7a in a fresh clone with an empty HOME on
 2026-12-23, which ended in `SIGNOFF OPEN` with every failing item on the pending list. Later
-commits change only documents, plots and the pending list. Development simulations of the pump ran
+commits change cml_div2 and cml2cmos and add the chain bench, and none of the rows from that run
+was read again on them (pending row chain-reruns). Development simulations of the pump ran
 beside it at the lowest priority, one to four processes at a time, so its wall and CPU times are
 somewhat longer than the same run alone would take. No jitter estimate exists yet, and no figure
 here is random jitter.
