@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ngrun  # noqa: E402
 import stimulus  # noqa: E402
-from fit import Setup, bias_block, diode_load, finish, preamble  # noqa: E402
+from fit import Setup, bias_block, diode_load, divider_chain, finish, preamble  # noqa: E402
 from tables import MeasureError, edges, read_table  # noqa: E402
 
 # the band search's sweep, from below the lowest band to above the highest
@@ -32,13 +32,7 @@ def deck(setup, frequency):
         f"vtank_n tank_n vdd sin(0 {-SWING} {frequency:g})",
         f"rtank_p tank_p osc_p {TANK_OHMS}",
         f"rtank_n tank_n osc_n {TANK_OHMS}",
-        "xdiv osc_p osc_n d2_p d2_n i_div vdd 0 cml_div2",
-        "xc2c d2_p d2_n d2 vdd 0 cml2cmos",
-        "xt1 d2 q1 vdd 0 tspc",
-        "xt2 q1 q2 vdd 0 tspc",
-        "xt3 q2 q3 vdd 0 tspc",
-        "xt4 q3 div vdd 0 tspc",
-        "xt5 div clk_logic vdd 0 tspc",
+        *divider_chain(),
         f"ven out_en_src 0 {setup.vdd}",
         "xen_buf out_en_sync out_en_src vdd 0 sg13g2_buf_1",
         "xbuf osc_p osc_n out_en_sync clk_out_p clk_out_n i_buf vdd 0 outbuf",

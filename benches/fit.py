@@ -104,6 +104,19 @@ def bias_block():
     return "xbias bias_ok i_osc i_div i_buf i_cp i_amp vcm vref_lo vref_hi vdd 0 bias"
 
 
+def divider_chain():
+    """cml_div2, cml2cmos and the five tspc from the tank to div and clk_logic, as in the loop."""
+    return [
+        "xdiv osc_p osc_n d2_p d2_n i_div vdd 0 cml_div2",
+        "xc2c d2_p d2_n d2 vdd 0 cml2cmos",
+        "xt1 d2 q1 vdd 0 tspc",
+        "xt2 q1 q2 vdd 0 tspc",
+        "xt3 q2 q3 vdd 0 tspc",
+        "xt4 q3 div vdd 0 tspc",
+        "xt5 div clk_logic vdd 0 tspc",
+    ]
+
+
 def diode_load(pin):
     # stands for the receiving block's own mirror input
     return f"x{pin}_load {pin} {pin} 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u"

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loopmeasure as lm  # noqa: E402
 import ngrun  # noqa: E402
-from fit import Setup, fit_blocks, fit_oscillator, opposite_sense_pct  # noqa: E402
+from fit import Setup, divider_chain, fit_blocks, fit_oscillator, opposite_sense_pct  # noqa: E402
 import registers  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -479,13 +479,7 @@ def transistor_deck(setup, fit, ref_edges, hold, stop, table="transistor.txt", m
     lines += [
         "xen_buf out_en_sync vdd_levels vdd_levels 0 sg13g2_buf_1",
         "xosc osc_p osc_n band4 band3 band2 band1 band0 vp vn vdac i_osc vdd 0 oscillator",
-        "xdiv osc_p osc_n d2_p d2_n i_div vdd 0 cml_div2",
-        "xc2c d2_p d2_n d2 vdd 0 cml2cmos",
-        "xt1 d2 q1 vdd 0 tspc",
-        "xt2 q1 q2 vdd 0 tspc",
-        "xt3 q2 q3 vdd 0 tspc",
-        "xt4 q3 div vdd 0 tspc",
-        "xt5 div clk_logic vdd 0 tspc",
+        *divider_chain(),
         "xbuf osc_p osc_n out_en_sync clk_out_p clk_out_n i_buf vdd 0 outbuf",
         "cload_p clk_out_p 0 80f",
         "cload_n clk_out_n 0 80f",
