@@ -117,6 +117,14 @@ def divider_chain():
     ]
 
 
+def divider_start(vdd):
+    """The divide-by-2 latched at the start of a run, as the tank's .ic lines start the oscillator.
+    The converter's pairs are DC-coupled to d2_p and d2_n and carry the divider's balanced operating
+    point to d2 with a gain of thousands, and no operating point was found for the ten-cycle loop
+    deck at any corner or for the holdover's oscillator deck at tt and 125 C while it was free."""
+    return f".ic v(d2_p)={vdd - 0.05:.3f} v(d2_n)={vdd - 0.4:.3f}"
+
+
 def diode_load(pin):
     # stands for the receiving block's own mirror input
     return f"x{pin}_load {pin} {pin} 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u"

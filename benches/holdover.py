@@ -298,6 +298,7 @@ def fit_deck(setup, band, runs, first=FIT_FIRST, cycles=FIT_CYCLES, stop=FIT_STO
               f"ven en_src 0 {setup.vdd}",
               "xen_buf en en_src vdd 0 sg13g2_buf_1",
               ".ic v(osc_p)=1.3 v(osc_n)=1.1",
+              fit.divider_start(setup.vdd),
               ".save v(osc_p) v(osc_n)"]
     control = []
     for index, run in enumerate(runs):

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import loopmeasure as lm  # noqa: E402
 import ngrun  # noqa: E402
-from fit import Setup, divider_chain, fit_blocks, fit_oscillator, opposite_sense_pct  # noqa: E402
+from fit import Setup, divider_chain, divider_start, fit_blocks, fit_oscillator, opposite_sense_pct  # noqa: E402
 import registers  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -486,6 +486,7 @@ def transistor_deck(setup, fit, ref_edges, hold, stop, table="transistor.txt", m
         # the logic's clock input and the sampler's pairing flops are its load
         "cw_clk clk_logic 0 20f",
         ".ic v(osc_p)=1.3 v(osc_n)=1.1",
+        divider_start(setup.vdd),
     ]
     vectors = "v(xpfd.ref_clk) v(div) v(osc_p) v(osc_n) v(vp) v(vn) i(vdd)"
     lines.append(f".save {vectors}")

@@ -427,6 +427,19 @@ dividers
        output driver included, against the plan's 0.5 mA. The start-up from a supply ramp at
        this corner (benches/chain_startup_tb.sp) and every other bench were not run on the final
        circuits (pending rows chain-startup and chain-reruns)
+   * - CI on f98646b: no operating point for the ten-cycle loop deck at every corner and for the
+       holdover's oscillator deck at tt and 125 C (ngspice stopped, source stepping failed, every
+       node NaN)
+     - the converter's pairs, now DC-coupled, carry the divider's balanced operating point to d2
+       with a gain of thousands, so Newton's method had no firm level for d2 and the tspc chain.
+       The chain bench and the oscillator fit still found theirs. On a copy of the loop deck at tt
+       (band 16, code 512, 0.2 ns runs): the former converter found it; removing the weak latch
+       found the holdover deck's but not the loop deck's; .nodeset on b_p, b_n and d2 did not
+       help
+     - those two decks start the divider latched, .ic v(d2_p) at vdd - 0.05 V and v(d2_n) at
+       vdd - 0.4 V, beside the tank's .ic (benches/fit.py, divider_start). The loop deck's 30 ns
+       timing run at tt then ran to its end (308 CPU s, four div edges 6.39 ns apart, tank
+       5.010 GHz, dev run)
 
 outbuf
 ------

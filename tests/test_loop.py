@@ -461,3 +461,11 @@ def test_transistor_figures_judge_the_size_of_each_correction(tmp_path, share, e
     # the decay of 10 ns over the 1 ns after each later edge, and the previous cycle's decay
     assert out["weakest_share"] == pytest.approx(share * 0.93, rel=0.05)
     assert [round(abs(error)) for error, _ in out["changes"]] == [50] * 10
+
+
+def test_transistor_deck_starts_the_divider_latched_high_on_d2_p():
+    deck = loop.transistor_deck(SETUP, FIT, [5.5e-9], True, 30e-9)
+    starts = [line for line in deck.splitlines() if line.startswith(".ic")]
+    assert ".ic v(d2_p)=1.150 v(d2_n)=0.800" in starts
+    low = SimpleNamespace(**{**vars(SETUP), "vdd": 1.14})
+    assert ".ic v(d2_p)=1.090 v(d2_n)=0.740" in loop.transistor_deck(low, FIT, [5.5e-9], True, 30e-9)
