@@ -491,3 +491,8 @@ its own and has not landed, so every row that rests on it is still open.
      - no div, no logic clock
      - Clock common mode at 3/4 of vdd, DC-coupled converter.
      - chain bench rows at that crossing
+   * - S-16
+     - Spur figures rest on an unsettled oscillator gain; the bandwidth read as "not read".
+     - spur about 7 dB optimistic, bandwidth miss hidden
+     - Spur rows say so; bandwidth written as missed, 7.08 MHz at tt.
+     - README and datasheet results; pending bandwidth_high, spur-kvp-unsettled

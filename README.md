@@ -48,13 +48,13 @@ here is random jitter.
 | smallest settled swing a side (V) | at least 0.15 (own) | 0.208 | 0.202 | 0.215 | tuning bench, same run | schematic |
 | largest device voltage over the whole run, start-up included (V) | at most 1.5 (own) | 1.618 | 1.515 | 1.705 | tuning bench, same run | schematic |
 | largest device voltage in the reading windows (V) | printed | 1.397 | 1.336 | 1.457 | tuning bench, same run | schematic |
-| bandwidth (MHz) | 2 to 4 | not read | not read | not read | model bench, same run: the two tone windows differ by 2.42, 1.71 and 0.53 dB against 0.3 dB; their unsettled mean is 2.66, 4.53 and 3.09 MHz | model |
+| bandwidth (MHz) | 2 to 4 | missed: 7.08 MHz at tt with the settled oscillator gain (model bench, fit-loading) | not read | not read | model bench, same run: at slow and fast the two tone windows differ by 1.71 and 0.53 dB against 0.3 dB, so the figure is not read (their unsettled means are 4.53 and 3.09 MHz) | model |
 | peaking (dB) | at most 1.5 | not read | not read | not read | model bench, same run (unsettled mean 1.01, 0.34 and 0.20 dB) | model |
 | lock time from reset (us) | at most 50 | 38.7 | 42.8 | 41.8 | model bench, same run | model |
 | lock time at 152.34 and 160.16 MHz (us) | at most 50 | 40.9, 38.3 | 40.5, 37.7 | 39.0, 38.3 | model bench, same run | model |
 | worst relock time of 16 returns at 156.25, 152.34 and 160.16 MHz (us) | at most 2 | 1.59, 1.75, 1.59 | 1.52, 1.84, 1.62 | 2.5 (missed: one return fell back to track), 1.69, 1.63 | model bench, same run | model |
-| reference spur (dBc) | at most -42 | -61.3 | -62.9 | -60.4 | spur bench, same run | schematic |
-| reference spur, 10 samples, worst (dBc) | at most -42 | -54.7 | | | spur bench, same run | schematic |
+| reference spur (dBc) | at most -42 | -61.3 | -62.9 | -60.4 | spur bench, same run; oscillator gain read before the amplitude settles (94.4 MHz/V at tt against about 219 settled), so these figures read about 7 dB low | schematic |
+| reference spur, 10 samples, worst (dBc) | at most -42 | -54.7 | | | spur bench, same run; oscillator gain read before the amplitude settles (94.4 MHz/V at tt against about 219 settled), so these figures read about 7 dB low | schematic |
 | sink excess, least (%) | at least 0 | -2.84 | -3.79 | -3.10 | spur bench, same run (10 samples: -3.32) | schematic |
 | pump charge against Icp times lead at 5, 10, 30, 50 ps, read after held cycles | 0.8 to 1.2 (own) | not judged (not settled): 4.39, 4.00, 2.37, 1.74 | not judged: 4.33, 3.83, 2.49, 1.94 | not judged: 3.90, 3.89, 2.22; 1.62 at 50 ps, settled | spur bench, same run | schematic |
 | pump memory, alternating against held leads (%) | at most 10 (own) | not judged (not settled): 14.2 | not judged: 13.2 | not judged: 15.8 | spur bench, same run | schematic |
