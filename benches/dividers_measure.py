@@ -38,10 +38,9 @@ def ratio(input_edges, output_edges, start, stop):
 
 def clearance(input_edges, output_edges):
     """Smallest distance from any output edge to an input edge."""
-    gaps = [min(abs(edge - other) for other in input_edges) for edge in output_edges]
-    if not gaps or not input_edges:
+    if len(input_edges) == 0 or len(output_edges) == 0:
         raise MeasureError("no edges to compare")
-    return min(gaps)
+    return min(min(abs(edge - other) for other in input_edges) for edge in output_edges)
 
 
 def ratio_by_count(input_choices, output_edges, start, stop):
@@ -170,7 +169,7 @@ def chain_figures(path, vdd, start):
     figures["osc_to_div_traced_spread"] = max(traced) - min(traced)
     nearest = trace_back(div_in_window, [osc_zero])
     figures["osc_to_div_next"] = sum(nearest) / len(nearest)
-    logic_edges = sorted(edge for edge in rises["clk_logic"] + falls["clk_logic"]
+    logic_edges = sorted(edge for edge in [*rises["clk_logic"], *falls["clk_logic"]]
                          if start <= edge < stop)
     after_rise = trace_back(logic_edges, [rises["div"]])
     after_fall = trace_back(logic_edges, [falls["div"]])

@@ -263,8 +263,9 @@ loop bench's ten-cycle transistor run gives 15.95 mW for all analog blocks toget
      - 3.2 to 3.8 settled
      - tuning sweep (make tuning)
    * - cml_div2, cml2cmos, five tspc
-     - 2.8 (cml_div2 1.66 mA, cml2cmos 0.54 mA)
-     - benches/dividers_tb.sp (0.2 V tank, 5 GHz, currents averaged from 16 ns by hand)
+     - 2.9 (cml_div2 1.71 mA with its 49 uA bias, cml2cmos 0.54 mA, five tspc 0.15 mA)
+     - benches/dividers_tb.sp at tt (0.2 V tank, 5 GHz), currents from 16 ns on read by
+       benches/dividers_measure.py
    * - chargepump, propfilter
      - 0.99
      - spur bench (pump 571 uA) and holdover bench (filter about 250 uA)

@@ -233,3 +233,14 @@ def test_tspc_toggle_reports_a_limit_above_the_sweep(tmp_path):
     assert figures["toggle_above_sweep"]
     toggle_table(str(path), failing={13})
     assert not dm.toggle_figures(str(path), VDD)["toggle_above_sweep"]
+
+
+def test_clearance_takes_edge_arrays_as_the_bench_reads_them():
+    import numpy as np
+    inputs = np.array([0.0, 1.0, 2.0])
+    assert dm.clearance(inputs, np.array([0.25, 1.9])) == pytest.approx(0.1)
+    assert dm.clearance(inputs, np.array([1.9, 0.25])) == pytest.approx(0.1)
+    with pytest.raises(dm.MeasureError):
+        dm.clearance(np.array([]), np.array([0.5]))
+    with pytest.raises(dm.MeasureError):
+        dm.clearance(inputs, np.array([]))
