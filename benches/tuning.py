@@ -461,10 +461,68 @@ def write_table(path, rows):
                          f"{row['stress']:.4g},{row['vdac']:.5g},{row['left']:.3g},{row['moved']:.3g}\n")
 
 
+# crossings: the corner's transistors against the opposite passives, one end of the range each
+CROSSED = {"wcs": "bcs", "bcs": "wcs"}
+CROSSING_ENDS = {"ss": ("low", 0, 0), "ff": ("high", BANDS - 1, CODES - 1)}
+
+
+def crossed_header(text):
+    """The header's text with the resistor, capacitor and hbt sections swapped between wcs and bcs,
+    the transistor and diode sections kept; a header without all three sections raises."""
+    pattern = re.compile(r"(corner(RES|CAP|HBT)\.lib\s+(res|cap|hbt)_)(\w+)")
+    found = [match.group(4) for match in pattern.finditer(text)]
+    if len(found) != 3 or any(section not in CROSSED for section in found):
+        raise ngrun.SimulationError(f"the header's passive sections are {found or 'missing'}; a crossing needs "
+                                    f"res, cap and hbt each at wcs or bcs")
+    return pattern.sub(lambda match: match.group(1) + CROSSED[match.group(4)], text)
+
+
+def crossing_plan(process):
+    """One reading from a start at the range's end that the crossing moves inward: band 0 at code 0
+    for slow transistors, band 31 at code 1023 for fast ones, read START after the start as the
+    first band of a chain."""
+    if process not in CROSSING_ENDS:
+        raise ngrun.SimulationError(f"no crossing for process {process}; it is run at ss and ff")
+    end, band, code = CROSSING_ENDS[process]
+    return end, dict(name=f"crossing_{end}", group=band // GROUP, code=code,
+                     readings=[dict(band=band, code=code, change=0.0, window=START)], ramp=None, stop=START + WIDTH)
+
+
+def crossing_main(argv):
+    setup = Setup()
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before_self = resource.getrusage(resource.RUSAGE_SELF)
+    process = os.environ.get("SIGNOFF_PROCESS", "")
+    end, plan = crossing_plan(process)
+    try:
+        text = Path(setup.header).read_text()
+    except OSError as error:
+        raise ngrun.SimulationError(f"cannot read the header: {error}") from None
+    crossed = setup.folder / "crossed_header.spice"
+    crossed.write_text(crossed_header(text))
+    setup.header = str(crossed)
+    devices, nets = stress_nets(oscillator_devices())
+    run_all(setup, [(plan["name"], chain_deck(setup, plan, nets))])
+    (row,), _, _, _ = chain_results(setup.folder, plan, devices)
+    print(f"crossing: {process} transistors with the opposite passives, band {row['band']} code {row['code']} "
+          f"{row['frequency'] / 1e9:.6f} GHz after {row['settle'] * 1e9:.1f} ns, left {row['left']:+.1e}, moved "
+          f"{row['moved']:+.1e}, amplitude {row['amplitude']:.3f} V, device {row['stress']:.3f} V")
+    if not settled(row):
+        raise mt.TuningError(f"the reading moves by {row['moved']:+.1e} over its look-back and may move by "
+                             f"{row['left']:+.1e}, more than {SETTLED:.0e}")
+    print(f"{end}_ghz = {row['frequency'] / 1e9:.5f}")
+    print(f"cpu_s = {cpu_since(before, before_self):.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    return 0
+
+
 def main(argv):
+    if argv[1:] == ["crossing"]:
+        return crossing_main(argv)
     full = argv[1:] == ["full"]
     if argv[1:] not in ([], ["full"]):
-        raise ngrun.SimulationError(f"unknown arguments {argv[1:]}; the only one is 'full'")
+        raise ngrun.SimulationError(f"unknown arguments {argv[1:]}; the only ones are 'full' and 'crossing'")
     setup = Setup()
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -2,9 +2,9 @@
 
 * bank unit cell, repeated 1, 2, 4, 8 and 16 times per bit
 .subckt oscillator_unit osc_p osc_n on bias vss
-XCp osc_p plate_p cap_cmim w=4u l=4u ; 24.6 fF, one band step per unit
-XCn osc_n plate_n cap_cmim w=4u l=4u ; 24.6 fF, one band step per unit
-XS plate_p on plate_n vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u ; about 110 ohm, unit q near 30, keeps band 0 starting at slow
+XCp osc_p plate_p cap_cmim w=4.16u l=4.16u ; 26.6 fF, one band step per unit, sized so band 0 at code 0 reaches 4.83 GHz with slow transistors and fast passives
+XCn osc_n plate_n cap_cmim w=4.16u l=4.16u ; as XCp
+XS plate_p on plate_n vss sg13_lv_nmos w=6.5u l=0.13u ng=2 ad=1.235p as=2.21p pd=7.26u ps=14.36u ; about 100 ohm, scaled with the plates, unit q near 30, keeps band 0 starting at slow
 XRp plate_p bias vss rppd w=0.5u l=98u b=0 ; 50k, light load on the tank when off
 XRn plate_n bias vss rppd w=0.5u l=98u b=0 ; 50k, light load on the tank when off
 Cw_plate_p plate_p vss 1f ; 10 um local
@@ -75,7 +75,7 @@ Cw_amplitude_control amplitude_control vss 3f ; local
 Cw_compensation compensation vss 1f ; local
 
 * fixed tank capacitance
-XCfix osc_p osc_n cap_cmim w=17.2u l=17.2u ; 0.44 pF, sets the band centre
+XCfix osc_p osc_n cap_cmim w=17.14u l=17.14u ; 0.437 pF, centres the range between the two crossings of transistors and passives
 
 * varactor pair a, vp sub-pair: gates on the tank
 XVA1 vp osc_p vp vss sg13_lv_nmos w=27.6u l=0.25u ng=12 ad=5.24p as=5.93p pd=32.16u ps=37.76u rfmode=1 ; half of kvp

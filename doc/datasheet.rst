@@ -200,8 +200,8 @@ Results
 "Schematic" means the hand-written netlists with estimated wire loads; nothing is extracted yet.
 "Model" means the behavioural loop fitted to the schematic at that corner. Each figure names its
 run; "CI run ed1db7a" is the whole .ci/run of commit ed1db7a in a fresh clone on 2026-12-23, which
-ended in SIGNOFF OPEN (see the README). cml_div2 and cml2cmos changed after that run, and its
-figures were not read again on them (pending row chain-reruns). No jitter estimate exists yet, and no figure here is random
+ended in SIGNOFF OPEN (see the README). cml_div2, cml2cmos and the oscillator's bank and fixed capacitor
+changed after that run, and its figures were not read again on them (pending row chain-reruns). No jitter estimate exists yet, and no figure here is random
 jitter.
 
 ::
@@ -235,6 +235,7 @@ jitter.
    | DAC span (V) | 0.32 to 0.38, 1.02 to 1.18 (own) | 0.347 to 1.094 | 0.329 to 1.040 | 0.364 to 1.148 | dac bench, same run | schematic |
    | DAC carry steps (LSB) | 0.5 to 1.5 (own) | 0.94 to 1.07 | 0.58 to 1.22 | 0.99 to 1.22 | dac bench, same run | schematic |
    | DAC pole (MHz) | at least 10 (own) | 12.7 | 10.2 | 15.9 | dac bench, same run | schematic |
+   | range's ends where transistors meet the opposite passives (GHz) | band 0 at code 0 at most 4.875, band 31 at code 1023 at least 5.125 (own) | | 4.833 (ss with bcs passives, 1.14 V, -40 C) | 5.166 (ff with wcs passives, 1.26 V, 125 C) | crossing bench, `signoff sim` on this commit (not CI run ed1db7a) | schematic |
    | logic bench failures, cases | 0, at least 5 | 0, 57 | | | logic bench, same run | RTL |
    | logic outputs unknown after reset | 0 | 0 | | | Icarus reset test, same run | RTL |
    | loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, same run | schematic |

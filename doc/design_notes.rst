@@ -368,6 +368,21 @@ oscillator
        (order 2) at 4 ps took 1320 points and 30.6 s; reltol 2e-3 took 25.2 s and KLU 22.7 s, but
        no run compared their readings with the default, and KLU stopped an earlier bench at a band
        edge, so neither is taken
+   * - the range's low end missed 4.875 GHz with slow transistors and fast passives: band 0 at
+       code 0 read 4.891 GHz at 1.14 V and -40 C (crossing bench, `signoff sim` at slow with
+       temp -40, before this fix); fast transistors with slow passives at 1.26 V and 125 C read
+       5.171 GHz at band 31 and code 1023 against at least 5.125
+     - the range was placed between the project's three corners, which pair slow transistors
+       with slow passives. Fast passives shrink the MIM capacitors, and slow, cold transistors
+       add the least device capacitance, so the low end passes 4.875 GHz
+     - the bank swing grew and the range was centred between the two crossings. Ac dev runs at
+       rest (the tuning bench's start-up deck; its resonance lies 0.7 to 1.4 % below the settled
+       transient) gave, for unit plates of 4.16 um with the switch at 6.5 um: 4.815 GHz at
+       band 0 (4.855 before) and 5.119 at band 31 (5.100 before) with the fixed capacitor at
+       16.98 um, and 4.799 and 5.094 at 17.14 um, which is taken. Its smallest band overlap at
+       slow at rest fell from 41.3 to 35.8 %, and band 0's start-up gain at slow from 2.15 to
+       2.10. The crossing bench then read 4.833 GHz (at most 4.875) and 5.166 GHz (at least
+       5.125), `signoff sim` of the crossing bench on this commit, schematic
 
 
 dividers

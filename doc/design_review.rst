@@ -496,3 +496,8 @@ its own and has not landed, so every row that rests on it is still open.
      - spur about 7 dB optimistic, bandwidth miss hidden
      - Spur rows say so; bandwidth written as missed, 7.08 MHz at tt.
      - README and datasheet results; pending bandwidth_high, spur-kvp-unsettled
+   * - S-17
+     - With slow transistors and fast passives the range started at 4.891 GHz.
+     - a 152.34 MHz reference cannot lock there
+     - Bank unit plates 4.16 um, switch 6.5 um, fixed capacitor recentred.
+     - crossing bench rows at both crossings

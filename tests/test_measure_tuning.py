@@ -701,3 +701,40 @@ def test_read_again_replaces_only_unsettled_readings():
     assert not tuning.settled(out[2]) and out[2]["first_moved"] == -6e-5
     with pytest.raises(mt.MeasureError):
         tuning.read_again([settled_row, early], {})
+
+
+SLOW_HEADER = """* slow temp=-40.0
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.lib /kit/models/cornerDIO.lib dio_ss
+.temp -40.0
+"""
+
+
+def test_crossed_header_swaps_the_passives_alone_both_ways():
+    crossed = tuning.crossed_header(SLOW_HEADER)
+    assert "res_bcs" in crossed and "cap_bcs" in crossed and "hbt_bcs" in crossed
+    assert "mos_ss" in crossed and "dio_ss" in crossed and "wcs" not in crossed
+    assert tuning.crossed_header(crossed) == SLOW_HEADER
+
+
+@pytest.mark.parametrize("garbled", [
+    SLOW_HEADER.replace("cap_wcs", "cap_typ"),
+    SLOW_HEADER.replace(".lib /kit/models/cornerHBT.lib hbt_wcs\n", ""),
+    ""])
+def test_crossed_header_refuses_a_typical_or_missing_section(garbled):
+    with pytest.raises(tuning.ngrun.SimulationError):
+        tuning.crossed_header(garbled)
+
+
+def test_crossing_plan_reads_the_end_that_each_crossing_moves_inward():
+    low, plan = tuning.crossing_plan("ss")
+    assert low == "low" and plan["readings"] == [dict(band=0, code=0, change=0.0, window=tuning.START)]
+    high, plan = tuning.crossing_plan("ff")
+    assert high == "high" and plan["readings"][0]["band"] == 31 and plan["readings"][0]["code"] == 1023
+    assert plan["stop"] == pytest.approx(tuning.START + tuning.WIDTH)
+    with pytest.raises(tuning.ngrun.SimulationError):
+        tuning.crossing_plan("tt")

@@ -32,8 +32,9 @@ Rows of the specification that are not met yet, and parts that are not built yet
 is extracted yet. "Model" means the behavioural loop fitted to the schematic at that corner. "CI
 run ed1db7a" is the whole .ci/run of commit ed1db7a in a fresh clone with an empty HOME on
 2026-12-23, which ended in `SIGNOFF OPEN` with every failing item on the pending list. Later
-commits change cml_div2 and cml2cmos and add the chain bench, and none of the rows from that run
-was read again on them (pending row chain-reruns). Development simulations of the pump ran
+commits change cml_div2, cml2cmos and the oscillator's bank and fixed capacitor, and add the chain
+and crossing benches, and none of the rows from that run was read again on them (pending row
+chain-reruns). Development simulations of the pump ran
 beside it at the lowest priority, one to four processes at a time, so its wall and CPU times are
 somewhat longer than the same run alone would take. No jitter estimate exists yet, and no figure
 here is random jitter.
@@ -68,6 +69,7 @@ here is random jitter.
 | DAC carry steps (LSB) | 0.5 to 1.5 (own) | 0.94 to 1.07 | 0.58 to 1.22 | 0.99 to 1.22 | dac bench, same run | schematic |
 | DAC pole (MHz) | at least 10 (own) | 12.7 | 10.2 | 15.9 | dac bench, same run | schematic |
 | div and clk_logic ratio error at slow, 1.14 V, -40 C, 4.3 to 5.9 GHz | at most 1e-3 (own) | | 0 | | chain bench, `signoff sim` at slow with temp -40 on this commit (not CI run ed1db7a) | schematic |
+| range's ends where transistors meet the opposite passives (GHz) | band 0 at code 0 at most 4.875, band 31 at code 1023 at least 5.125 (own) | | 4.833 (ss with bcs passives, 1.14 V, -40 C) | 5.166 (ff with wcs passives, 1.26 V, 125 C) | crossing bench, `signoff sim` on this commit (not CI run ed1db7a) | schematic |
 | logic bench failures, cases | 0, at least 5 | 0, 57 | | | logic bench, same run | RTL |
 | logic outputs unknown after reset | 0 | 0 | | | Icarus reset test, same run | RTL |
 | loop.count_errors, loop.sign_errors (of 10 cycles) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, ten-cycle transistor run, same run | schematic |
@@ -144,6 +146,7 @@ is a tool this project needs but does not contain. Only a run whose last line re
 | spur | pump with held outputs at five differential voltages, the loaded oscillator for Kvp, the pfd's timing, and 52 reference cycles of pfd, pump and filter in lock: the sampler's zero, each lead of 5, 10, 30 and 50 ps held five cycles and then alternated in sign for four, and -5 and -10 ps held five; a reading is the mean of two successive cycles, each of which must lie within 5 % of Icp times the lead of the cycle two before it (the detector loads alternate cycles differently), or the figures that rest on it are withheld | reference spur, sink excess (3 corners and 10 samples), own rows of the pump's gain, memory and offset, the overlap of up and dn, and the two paths' sink excess |
 | dac | transistor DAC with the bias block and varactor B's network as load: static levels of the carries, the code toggled every 12.8 ns across 511/512, 395/396 and 383/384, a 448 to 576 step, and the logic's push after a return in track (256 codes from 700 and back, 7 and 40 logic cycles long) against the model's DAC R and C at the corner | own rows: excursion, carries, span, pole, push against the model |
 | chain | bias block, cml_div2, cml2cmos, four tspc to div and the fifth to clk_logic, loaded by the pfd, sampler and enabled buffer, the tank driven through 100 ohm a side at 0.186 V a side at 4.3, 5.0 and 5.9 GHz, from the operating point; every whole period of div and clk_logic from 20 to 60 ns must hold 32 and 64 tank cycles; at slow and -40 C only | own rows: chain_div_ratio, chain_logic_ratio |
+| crossing | the tuning bench's deck at one range end with the corner's transistors and the opposite passives (res, cap and hbt swapped between wcs and bcs): band 0 at code 0 with slow transistors, 1.14 V and -40 C; band 31 at code 1023 with fast transistors, 1.26 V and 125 C; read 30 ns after the start as the tuning bench reads a chain's first band, with its look-back and error bound within 5e-5 | own rows: crossing_cover_low, crossing_cover_high |
 | logic | Icarus reset test and a self-checking bench closed around a nominal loop model (57 cases, among them a reference loss at each cycle from 8 before to 8 after the search's end, a search that never ends, the integral path frozen in lock with the reference moved, and BAND_STEP written 0 and 255) | logic |
 
 `signoff run` plants each fault below in a copy of the project and requires the row it names to
@@ -182,6 +185,7 @@ first does not make them start first.
 | holdover | 3 (at 125 °C) | 379 to 429 s | about 4 minutes, its runs side by side | 45 minutes | bench's printed CPU |
 | dac | 3 | 68 to 71 s | about 1 minute | 12 minutes | bench's printed CPU |
 | chain | 1 (slow at -40 C) | 704 s, three runs side by side | about 4 minutes | 30 minutes | bench's printed CPU, `signoff sim` on this commit's circuits, not yet in a CI run |
+| crossing | 2 (slow at -40 C, fast at 125 C) | 157 (fast) and 385 s (slow), under a load of 20 to 29 on 8 cores | 8 and 21 minutes under that load | 30 minutes | bench's printed CPU, `signoff sim` on this commit's circuits, not yet in a CI run |
 | logic | 1, and 1 more under the logic fault | about 5 s | 5 s | signoff's default | run folder |
 | tuning | 3 | 114.9 (tt), 113.8 (slow) and 136.7 (fast) minutes | 78, 82 and 86 minutes, four ngspice runs side by side | 120 minutes | bench's printed CPU and wall figures |
 
