@@ -265,9 +265,13 @@ def retry_plan(reading):
     """A chain of one reading for a band and code whose reading failed its settled check: the band
     from the start, read RETRY_START after it."""
     band, code = reading["band"], reading["code"]
-    return dict(name=f"retry_{band}_{code}", group=band // GROUP, code=code,
-                readings=[dict(band=band, code=code, change=0.0, window=RETRY_START)], ramp=None,
-                stop=RETRY_START + WIDTH)
+    return single_plan(f"retry_{band}_{code}", band, code, RETRY_START)
+
+
+def single_plan(name, band, code, window):
+    """A chain of one reading: the band and code from the start, read window after it."""
+    return dict(name=name, group=band // GROUP, code=code,
+                readings=[dict(band=band, code=code, change=0.0, window=window)], ramp=None, stop=window + WIDTH)
 
 
 def settled(row):
@@ -484,11 +488,10 @@ def crossing_plan(process):
     if process not in CROSSING_ENDS:
         raise ngrun.SimulationError(f"no crossing for process {process}; it is run at ss and ff")
     end, band, code = CROSSING_ENDS[process]
-    return end, dict(name=f"crossing_{end}", group=band // GROUP, code=code,
-                     readings=[dict(band=band, code=code, change=0.0, window=START)], ramp=None, stop=START + WIDTH)
+    return end, single_plan(f"crossing_{end}", band, code, START)
 
 
-def crossing_main(argv):
+def crossing_main():
     setup = Setup()
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -519,7 +522,7 @@ def crossing_main(argv):
 
 def main(argv):
     if argv[1:] == ["crossing"]:
-        return crossing_main(argv)
+        return crossing_main()
     full = argv[1:] == ["full"]
     if argv[1:] not in ([], ["full"]):
         raise ngrun.SimulationError(f"unknown arguments {argv[1:]}; the only ones are 'full' and 'crossing'")
